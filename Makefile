@@ -1,0 +1,50 @@
+# Wood build, sign-off and tests
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KIT ?= sky130
+BLOCK ?= twin_tia
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+NETLIST = blocks/$(BLOCK)/$(BLOCK).$(KIT).spice
+PARAMS = build/layout/$(BLOCK)_$(KIT).params.tcl
+GDS = build/gds/$(BLOCK).gds
+SOURCES = blocks/$(BLOCK)/topology.py blocks/$(BLOCK)/sizing.$(KIT).toml
+
+.PHONY: install netlist layout signoff run test pending clean
+
+# Install the package and its test tools
+install: .installed
+.installed: pyproject.toml
+	$(PYTHON) -m pip install --no-cache-dir --quiet -e '.[test]'
+	touch $@
+
+# Write the schematic netlist from topology and sizing
+netlist: install
+	$(PYTHON) -m wood.spice.netlist --block $(BLOCK) --kit $(KIT)
+
+# Draw the cell with Magic
+layout: install
+	$(PYTHON) -m wood.layout.params --block $(BLOCK) --kit $(KIT) --output $(PARAMS)
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) blocks/$(BLOCK)/layout/$(BLOCK)_$(KIT).tcl < /dev/null
+	test -s $(GDS)
+
+# Build, then hand over to signoff untouched
+signoff: install
+	$(PYTHON) -m wood signoff --block $(BLOCK) --kit $(KIT)
+
+run: signoff
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Run the tests, then sign off and print the open items whatever the verdict
+test: install
+	$(PYTHON) -m pytest -q
+	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build runs .installed

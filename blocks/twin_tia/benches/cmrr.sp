@@ -1,0 +1,36 @@
+* twin_tia cmrr bench: differential over common-mode transimpedance at 10 MHz
+
+* Device under test, diodes and load
+xdut inl ind out vdd 0 twin_tia
+vdd vdd 0 {vdd}
+cload out 0 {load_ff*1e-15}
+xdl 0 inl sky130_fd_pr__model__parasitic__diode_pd2nw area={pd_fingers*pd_finger_w*pd_finger_l} perim={2*pd_fingers*(pd_finger_w+pd_finger_l)}
+xdd 0 ind sky130_fd_pr__model__parasitic__diode_pd2nw area={pd_fingers*pd_finger_w*pd_finger_l} perim={2*pd_fingers*(pd_finger_w+pd_finger_l)}
+
+* Differential drive: light minus dark = 1 A at the diodes
+.param common=0
+il inl 0 dc 0 ac {0.5*(1-common)} 0
+id ind 0 dc 0 ac {0.5*(1-common)} 180
+
+* Common drive: 1 A through the diffusion pole, copied onto both diodes
+isource 0 pole dc 0 ac {common}
+rpole pole 0 1
+cpole pole 0 {1/(2*3.14159265358979*cm_pole_mhz*1e6)}
+gl inl 0 pole 0 1
+gd ind 0 pole 0 1
+
+.control
+ac lin 1 10Meg 10Meg
+let zdm = abs(v(out))
+set zdm = "$&zdm"
+
+alterparam common=1
+reset
+ac lin 1 10Meg 10Meg
+
+* Refer to the common current that reaches each diode, v(pole) in A
+let zcm = abs(v(out))/abs(v(pole))
+let cmrrdb = 20*log10($zdm/zcm)
+echo "cmrr_db = $&cmrrdb"
+.endc
+.end

@@ -1,0 +1,154 @@
+Design review results
+=====================
+
+The plan was reviewed before any design work, and a second set of cases was
+raised later from the plan and the specification. This table keeps each
+finding with its failing case, its severity, the fix, and the test or run
+that covers it in this project. A part that is not built yet is marked open,
+and its row in ``signoff/pending`` names it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With gm Rf near 1 a TIA's gain nulls between two temperatures that both pass (34 dBOhm at ss, 1.62 V, 50 C).
+     - serious
+     - zt is held at five temperatures at every corner and printed in the expected sense.
+     - The zt row in ``signoff run`` (25 points on the extracted cell), and ``tests/test_ac_sense.py`` (flipped and nulled cells print -60 dBOhm). gm Rf >= 3 in the optimiser is open (``wood:size``).
+   * - 2
+     - The seed bandwidth of equation (1) was six times optimistic where ro is not small against Rf.
+     - serious
+     - Seed from (1+A)/(2 pi CinT (Rf+ro)) and print equation (1) beside it.
+     - ``doc/hand_sizing.md`` uses both forms. The seed cross-check is open (``wood:seed``).
+   * - 3
+     - The CSDA limits bandwidth at ss, 1.62 V, -40 C, where its current density is fixed by the self-bias.
+     - serious
+     - RL between the CSDA drains sets gain and pole by a resistance.
+     - RL is in ``topology.py``. The bw and zt rows in ``signoff run`` show the corner still failing (``twin_tia_sky130:spec:bw*``, ``zt*``).
+   * - 4
+     - The CSDA output was unloaded in the benches.
+     - serious
+     - ``load_ff`` (30 fF) on out in every bench.
+     - Every deck in ``blocks/twin_tia/benches`` and the loop bench.
+   * - 5
+     - ngspice draws mismatch afresh at every reset.
+     - serious
+     - ``setseed`` before every reset in the optimiser's runner.
+     - Open (``wood:size``). Signoff draws its own fixed-seed samples.
+   * - 6
+     - Rf drawn in several pieces but simulated as one reads 50 % low.
+     - serious
+     - The topology declares each resistor as the drawn string of pieces.
+     - ``topology.py`` and the netlist writer, ``tests/test_netlist.py``, and the resistor-string test of schematic against extracted DC resistance (``tests/test_rstring.py``).
+   * - 7
+     - CMRR scored on 8 samples passes where 30 fresh samples fail.
+     - serious
+     - Score the same 30 samples over five temperatures and gate the layout on ``wood mc``.
+     - The cmrr_mismatch row in ``signoff run``. The optimiser and ``wood mc`` are open (``wood:size``, ``wood:mc``).
+   * - 8
+     - A failed corner vanished in the reducer through NaN ordering.
+     - serious
+     - Every figure must appear once at every point, or the trial is infeasible.
+     - Open (``wood:size``). The project's own deck runner (``wood.spice.deck``) fails on an empty or unparsed figure.
+   * - 9
+     - Command benches found devices by exact net names and missed extracted pieces.
+     - serious
+     - Match base net names, trace strings piece by piece, fail on no match or two.
+     - ``wood/benches/loop.py`` and ``tests/test_loop.py`` on a netlist in the extracted style under ``tests/cases``. The dcgain bench is open (``cherry_hooper_*``).
+   * - 10
+     - A locked wildcard pending row hid regressions.
+     - serious
+     - One pending row per specification row and fault.
+     - ``signoff run`` compares ``signoff/pending`` with the lock on every run.
+   * - 11
+     - rf_halved could not fail zt while the CSDA gain keeps 22 dB of margin.
+     - serious
+     - RL makes the CSDA gain a sizing variable, and the fault stands as a listed miss if the margin stays above 6 dB.
+     - Open (``twin_tia_sky130:faults:rf_halved``).
+   * - 12
+     - A planted code fault ran the installed console script.
+     - moderate
+     - Fault tests run as ``python -m pytest`` from the copy root.
+     - Open (``twin_tia_sky130:faults:ss_dropped``, ``minmax_swapped``).
+   * - 13
+     - No release could be cut while SG13G2 and Cherry-Hooper rows stand.
+     - moderate
+     - A release needs an empty pending list.
+     - ``signoff/pending``.
+   * - 14
+     - CMRR referred to the source current reads 3 dB high.
+     - moderate
+     - Refer both transimpedances to the current at the diodes.
+     - ``blocks/twin_tia/benches/cmrr.sp`` divides by v(pole), the common current at each diode.
+   * - 15
+     - Commands took no seed, kit or block.
+     - moderate
+     - Every command takes ``--kit`` and ``--block``, and bad input exits with one line.
+     - ``wood signoff`` and ``wood.spice.netlist`` (``tests/test_netlist.py`` with ``nokit``). Other commands are open.
+   * - 16
+     - CI planned at 30 minutes on 8 cores could pass 60 on 2.
+     - moderate
+     - Budget 20 minutes on 8 cores and 55 on 2.
+     - The CI log prints the time of ``make test``. See also second review case 3.
+   * - 17
+     - Six names of ddnwpsub read 8 % low.
+     - moderate
+     - Evaluate the whole subcircuit.
+     - Open (``wood:seed``, SG13G2).
+   * - 18
+     - Kept plots grow memory by 22 MB a trial.
+     - moderate
+     - ``destroy all`` after each trial.
+     - Open (``wood:size``).
+   * - 19
+     - ``.lib`` loading took 7 to 10 s a run.
+     - moderate
+     - Explicit includes, one file at a time.
+     - ``wood/kits/sky130.py``.
+   * - 20
+     - The supply current at ff is 79 times that at ss cold.
+     - moderate
+     - idd stays a stretch row.
+     - The idd row in ``signoff run`` (7.5 mA at ff_rlow on the schematic).
+   * - 21
+     - The diode capacitance was taken at 0.9 V, not at the trip point.
+     - moderate
+     - The seed uses the computed trip point.
+     - Open (``wood:seed``). ``doc/hand_sizing.md`` states the trip point.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Result
+     - Fix
+     - Covered by
+   * - S1
+     - CMRR under mismatch was held only at tt. On the hand point the nominal CMRR at ss_rhigh, 85 C is 32.1 dB, and 30 fixed-seed samples there reach 29.7 dB on the schematic (``signoff sim ... cmrr --schematic``), while all 150 samples at tt pass. The case holds, at a corner other than ss cold, where the nominal CMRR already fails.
+     - held
+     - A project row, cmrr_mismatch_corners, runs the 30 samples at every corner at its own temperature. The optimiser and ``wood mc`` must score the same points.
+     - The cmrr_mismatch_corners row in ``signoff run`` (under ``twin_tia_sky130:spec:cmrr*``). The optimiser is open (``wood:size``).
+   * - S2
+     - The piece count of a string is a design variable that ``alterparam`` cannot change.
+     - held (by reasoning; the runner is not built)
+     - The optimiser groups each batch by its piece counts and writes a netlist for each group.
+     - ``tests/test_rstring.py`` shows that the simulated DC resistance follows a changed count. The runner is open (``wood:size``).
+   * - S3
+     - The CI budget covered one twin TIA run, but four configurations are planned.
+     - held
+     - Budget the sign-off runs together and size the benches to that.
+     - The CI log prints the time of ``make test``. The closing note of each landing gives the measured time.

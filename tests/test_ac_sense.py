@@ -1,0 +1,34 @@
+"""Sense projection of the ac bench"""
+
+import os
+
+import pytest
+
+from wood.spice import deck
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def run_ac(case, tmp_path):
+    corner = deck.corners("twin_tia", "sky130")["tt"]
+    cell = open(os.path.join(CASES, case)).read()
+    return deck.bench("twin_tia", "ac", cell, deck.header("sky130", corner), str(tmp_path))
+
+
+def test_expected_sense_passes(tmp_path):
+    print("running the ac bench on a 1 kOhm cell in the expected sense")
+    figures = run_ac("sense_right.spice", tmp_path)
+    assert figures["zt_dbohm"] == pytest.approx(60.0, abs=0.1)
+
+
+@pytest.mark.parametrize("case", ["sense_flipped.spice", "sense_null.spice"])
+def test_flipped_or_null_fails(case, tmp_path):
+    print(f"running the ac bench on {case}")
+    figures = run_ac(case, tmp_path)
+    assert figures["zt_dbohm"] < 60.0
+
+
+def test_missing_figure_is_an_error(tmp_path):
+    with pytest.raises(deck.DeckError):
+        deck.run("* broken deck\nr1 a 0 1\n.control\necho \"zt_dbohm = \"\n.endc\n.end\n",
+                 str(tmp_path))

@@ -1,0 +1,107 @@
+"""Netlist and layout parameter writers"""
+
+import os
+import shutil
+
+import pytest
+
+from wood import block as blocks
+from wood import kits
+from wood.layout import params
+from wood.spice import netlist
+
+ROOT = blocks.root()
+
+
+def test_committed_netlist_is_current():
+    print("writing the twin_tia netlist and comparing it with the committed one")
+    committed = open(os.path.join(ROOT, "blocks/twin_tia/twin_tia.sky130.spice")).read()
+    assert netlist.write("twin_tia", "sky130") == committed
+
+
+def test_first_line_names_generator():
+    first = netlist.write("twin_tia", "sky130").splitlines()[0]
+    assert first.startswith("*") and "wood.spice.netlist" in first
+
+
+def test_no_ideal_element_in_cell():
+    print("checking that every element of the cell is a kit device")
+    text = netlist.write("twin_tia", "sky130")
+    body = [line for line in text.splitlines()
+            if line and not line.startswith(("*", ".subckt", ".ends"))]
+    assert body
+    for line in body:
+        assert line[0].lower() == "x", line
+        assert "sky130_fd_pr__" in line, line
+
+
+def test_strings_and_dummies_follow_sizing():
+    print("checking piece counts and the dummies")
+    topology = blocks.load_topology("twin_tia")
+    sizing = blocks.load_sizing("twin_tia", "sky130")
+    pieces = list(blocks.string_pieces(topology, sizing, 0.35))
+    for name, group in (("rfl", "rf"), ("rfd", "rf"), ("rl", "rl")):
+        count = [piece for piece in pieces if piece["string"] == name]
+        assert len(count) == sizing[group]["pieces"]
+    dummies = [piece for piece in pieces if piece["dummy"]]
+    assert len(dummies) == 2
+    assert all(piece["a"] == piece["b"] == "vss" for piece in dummies)
+
+
+def test_string_runs_from_inverter_end():
+    topology = blocks.load_topology("twin_tia")
+    sizing = {"rf": {"piece_l": 2.0, "pieces": 3, "piece_w": 0.35},
+              "rl": {"piece_l": 2.0, "pieces": 1}}
+    pieces = [piece for piece in blocks.string_pieces(topology, sizing, 0.35)
+              if piece["string"] == "rfl"]
+    assert [(piece["a"], piece["b"]) for piece in pieces] == [
+        ("tial", "rfl_1"), ("rfl_1", "rfl_2"), ("rfl_2", "inl")]
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(kits.KitError):
+        netlist.write("twin_tia", "nokit")
+    assert netlist.main(["--kit", "nokit", "--output", os.devnull]) == 2
+
+
+def test_unknown_block_fails():
+    with pytest.raises(blocks.BlockError):
+        netlist.write("nothing", "sky130")
+
+
+def test_missing_and_garbled_sizing_fail(tmp_path):
+    print("checking a missing and a garbled sizing file")
+    shutil.copytree(os.path.join(ROOT, "blocks"), tmp_path / "blocks")
+    sizing = tmp_path / "blocks/twin_tia/sizing.sky130.toml"
+    sizing.write_text("[tia\nwn = ")
+    with pytest.raises(blocks.BlockError):
+        netlist.write("twin_tia", "sky130", base=str(tmp_path))
+    sizing.unlink()
+    with pytest.raises(blocks.BlockError):
+        netlist.write("twin_tia", "sky130", base=str(tmp_path))
+
+
+def test_missing_sizing_key_fails(tmp_path):
+    shutil.copytree(os.path.join(ROOT, "blocks"), tmp_path / "blocks")
+    sizing = tmp_path / "blocks/twin_tia/sizing.sky130.toml"
+    sizing.write_text(sizing.read_text().replace("nf = 8\n", "", 1))
+    with pytest.raises(blocks.BlockError):
+        netlist.write("twin_tia", "sky130", base=str(tmp_path))
+
+
+def test_zero_pieces_fail(tmp_path):
+    shutil.copytree(os.path.join(ROOT, "blocks"), tmp_path / "blocks")
+    sizing = tmp_path / "blocks/twin_tia/sizing.sky130.toml"
+    sizing.write_text(sizing.read_text().replace("pieces = 2", "pieces = 0"))
+    with pytest.raises(blocks.BlockError):
+        netlist.write("twin_tia", "sky130", base=str(tmp_path))
+
+
+def test_layout_params_list_every_device():
+    print("checking the layout parameters against the netlist")
+    text = params.write("twin_tia", "sky130")
+    assert text.startswith("# ") and "wood.layout.params" in text.splitlines()[0]
+    spice = netlist.write("twin_tia", "sky130")
+    devices = [line.split()[0][1:] for line in spice.splitlines() if line.startswith("x")]
+    for name in devices:
+        assert f"name {name} " in text, name

@@ -1,0 +1,48 @@
+"""SKY130 kit adapter"""
+
+import os
+
+NAME = "sky130"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+RESISTOR = "sky130_fd_pr__res_high_po"
+RESISTOR_W = 0.35
+VDD = 1.8
+PHOTODIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"
+
+PARAMETER_FILES = {"nom": "nom", "typical": "nom", "high": "high", "low": "low"}
+
+
+def model_dir():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return os.path.join(root, "sky130A", "libs.tech", "combined")
+
+
+def model_includes(process="tt", res="typical", cap="typical"):
+    """Return the kit's model files one by one, as signoff's run decks list them."""
+    base = model_dir()
+    res_file = PARAMETER_FILES[res]
+    cap_file = PARAMETER_FILES[cap]
+    names = [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{res_file}.spice",
+        f"continuous/parameters_cap_{cap_file}.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+        "continuous/models_bjt.spice",
+        "continuous/models_diodes.spice",
+        "continuous/models_resistors.spice",
+        "continuous/models_capacitors.spice",
+        f"corners/{process}.spice",
+        f"corners/{process}/specialized_cells.spice",
+        f"rescap/res_{res}__cap_{cap}.spice",
+        f"rescap/res_{res}__cap_{cap}__lin.spice",
+    ]
+    switches = [
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    return switches + [f".include {os.path.join(base, name)}" for name in names]

@@ -1,0 +1,1 @@
+"""SPICE writers and runners"""

@@ -1,0 +1,69 @@
+"""Bench deck runner for the project's own tests"""
+
+import os
+import re
+import subprocess
+import tomllib
+
+from wood import block as blocks
+from wood import kits
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
+
+
+class DeckError(Exception):
+    pass
+
+
+def corners(block, kit_name, base=None):
+    """Return the locked corners of a block on a kit, by name."""
+    path = os.path.join(base or blocks.root(), "signoff", f"{block}_{kit_name}.limits.toml")
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def header(kit_name, corner, temp=None):
+    """Return model includes, temperature and parameters for one corner."""
+    kit = kits.load(kit_name)
+    lines = kit.model_includes(
+        corner["process"], corner.get("res", "typical"), corner.get("cap", "typical"))
+    lines.append(f".temp {corner['temp'] if temp is None else temp}")
+    lines.append(f".param vdd={corner['vdd']}")
+    for name, number in corner.get("params", {}).items():
+        lines.append(f".param {name}={number}")
+    return "\n".join(lines)
+
+
+def run(deck_text, folder, name="run"):
+    """Run one deck in batch mode in its own folder and return its figures."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck_text)
+    done = subprocess.run(
+        ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.out"), "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    if done.returncode:
+        raise DeckError(f"ngspice exited {done.returncode} on {path}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise DeckError(f"unparsed figure in {path}: {line.strip()}")
+    return figures
+
+
+def bench(block, bench_name, cell_text, header_text, folder):
+    """Run a committed bench deck on a given cell netlist."""
+    path = os.path.join(blocks.block_dir(block), "benches", f"{bench_name}.sp")
+    with open(path) as handle:
+        title, body = handle.read().split("\n", 1)
+    text = "\n".join([title, header_text, cell_text, body])
+    return run(text, folder, bench_name)

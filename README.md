@@ -1,0 +1,53 @@
+# Wood
+
+Wood sizes an inductorless optical receiver front end that sits behind an on-chip differential n-well photodiode, lays the cell out and hands it to sign-off. The first block is the twin inverter TIA with a complementary self-biased differential amplifier (CSDA) on SKY130, after Hermans and Steyaert, "A High-Speed 850-nm Optical Receiver Front-End in 0.18-um CMOS" (Section III, Fig. 4).
+
+## Set-up and use
+
+You need the tools of this machine: Python 3.11, ngspice, Magic, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make run` | installs the package, writes the netlist, draws the layout and runs `signoff run signoff/twin_tia_sky130.toml` |
+| `make test` | installs the package and its test tools, runs pytest, then everything `make run` does, and prints `signoff/pending` |
+
+Both commands install what they need first. Other targets are `make netlist`, `make layout` (writes `build/gds/twin_tia.gds`) and `make clean`. `python -m wood signoff --kit sky130 --block twin_tia` builds and then runs `signoff run` with its output and exit status untouched.
+
+## The twin TIA
+
+| Port | Direction | Description |
+|---|---|---|
+| inl | input | cathode (n-well) of the illuminated junctions |
+| ind | input | cathode (n-well) of the dark junctions |
+| out | output | CSDA output, single ended, drives 30 fF |
+| vdd | supply | 1.8 V |
+| vss | supply | ground and substrate |
+
+Each TIA is a CMOS inverter with a feedback string Rf of res_high_po pieces. The CSDA is the Bazes amplifier with a load string RL between its two drain nodes (vb and out). The transimpedance is positive in the sense of the benches: out rises when photocurrent is drawn from inl into the illuminated diode. The photodiode is not part of the cell. The benches build it from the kit's pd2nw junction with the locked geometry (5 fingers of 3 um by 50 um for each junction).
+
+| File | Contents |
+|---|---|
+| `blocks/twin_tia/topology.py` | devices, nets, resistor strings and dummies |
+| `blocks/twin_tia/sizing.sky130.toml` | the sizing point |
+| `blocks/twin_tia/twin_tia.sky130.spice` | the schematic netlist, written by `wood.spice.netlist` |
+| `blocks/twin_tia/benches/` | the ac, noise, cmrr and eye decks |
+| `blocks/twin_tia/layout/twin_tia_sky130.tcl` | the Magic script that draws the cell |
+| `signoff/twin_tia_sky130.toml` | the sign-off configuration |
+| `doc/hand_sizing.md` | the hand calculation of the sizing point |
+| `doc/design_review.rst` | the findings of the design review and what covers them |
+
+## Benches
+
+| Bench | Kind | Prints |
+|---|---|---|
+| ac | deck | `zt_dbohm` at 1 MHz in the expected sense, `bw_mhz`, `idd_ma` |
+| noise | deck | `in_rms_na`, from 100 kHz to 400 MHz, with the illuminated diode's source as input |
+| cmrr | deck | `cmrr_db` at 10 MHz, both transimpedances referred to the current at the diodes |
+| loop | command (`python3 -m wood.benches.loop`) | `pm_deg`, the worse of the two TIA loops by Tian's method |
+| eye | deck with post script (`python3 -m wood.benches.eye`) | `opening_pct` at 500 Mb/s PRBS7 |
+
+A flipped or nulled transimpedance prints `zt_dbohm = -60`, so it fails the zt row.
+
+## Open items
+
+`signoff/pending` lists every row, cell and fault that is not met or not built yet, with the best figure in its reason. A release is cut only when it is empty. CI prints it at the end of every run.
