@@ -1,0 +1,761 @@
+# twin_tia layout, sky130
+
+source build/layout/twin_tia_sky130.params.tcl
+
+drc off
+snap internal
+box values 0 0 0 0
+load $cell_name
+select clear
+
+# Rule values (um)
+set strip_margin 0.03
+set line_w 0.26
+set line_pitch 0.42
+set space_m1 0.14
+set track_w 0.30
+set track_pitch 0.46
+set via_half 0.13
+set tap_w 0.29
+set ring_m1_w 0.26
+set tap_to_diff 0.34
+set tap_to_poly 0.26
+set well_over_tap 0.18
+set ndiff_to_well 0.34
+set well_to_ptap 0.34
+set res_space 0.48
+set res_contact_len 2.16
+set pad_bump 0.015
+set gap_line [expr {$space_m1 + $pad_bump + $line_w / 2.0}]
+set ring_pitch [expr {$ring_m1_w / 2.0 + $space_m1 + $via_half}]
+set bridge_offset 0.45
+set via_reach [expr {$via_half + 0.03}]
+
+# Geometry helpers, all in um
+proc internal {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [internal [expr {min($x0, $x1)}]] [internal [expr {min($y0, $y1)}]] \
+        [internal [expr {max($x0, $x1)}]] [internal [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc vline {layer x y0 y1 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+proc hline {layer y x0 x1 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+# Via1 with its own landing metal, long in y on met1 and long in x on met2
+proc via1 {x y} {
+    global via_half via_reach
+    rect metal1 [expr {$x - $via_half}] [expr {$y - $via_reach}] \
+        [expr {$x + $via_half}] [expr {$y + $via_reach}]
+    rect metal2 [expr {$x - $via_reach}] [expr {$y - $via_half}] \
+        [expr {$x + $via_reach}] [expr {$y + $via_half}]
+    rect via1 [expr {$x - $via_half}] [expr {$y - $via_half}] \
+        [expr {$x + $via_half}] [expr {$y + $via_half}]
+}
+
+proc snap_down {value} {
+    return [expr {floor($value * 200.0 + 1e-6) / 200.0}]
+}
+
+# Draw a met2 track through a list of via positions
+proc track {y xs} {
+    global track_w via_reach
+    if {[llength $xs] == 0} {return}
+    set xs [lsort -real $xs]
+    hline metal2 $y [expr {[lindex $xs 0] - $via_reach}] [expr {[lindex $xs end] + $via_reach}] $track_w
+    foreach x $xs {via1 $x $y}
+}
+
+# Draw a met1 vertical through a list of via heights
+proc drop {x ys} {
+    global line_w via_reach
+    if {[llength $ys] == 0} {return}
+    set all [lsort -real $ys]
+    vline metal1 $x [expr {[lindex $all 0] - $via_reach}] [expr {[lindex $all end] + $via_reach}] $line_w
+    foreach y $ys {via1 $x $y}
+}
+
+# Closed tap ring on the centre lines x0 x1 y0 y1
+proc tap_ring {diff contact x0 y0 x1 y1} {
+    global tap_w ring_m1_w
+    set half [expr {$tap_w / 2.0}]
+    set sides [list [list $x0 $y0 $x1 $y0] [list $x0 $y1 $x1 $y1] \
+        [list $x0 $y0 $x0 $y1] [list $x1 $y0 $x1 $y1]]
+    foreach side $sides {
+        lassign $side xa ya xb yb
+        set horizontal [expr {$ya == $yb}]
+        if {$horizontal} {
+            hline $diff $ya [expr {$xa - $half}] [expr {$xb + $half}] $tap_w
+            hline locali $ya [expr {$xa - 0.085}] [expr {$xb + 0.085}] 0.17
+            hline $contact $ya [expr {$xa + 0.3}] [expr {$xb - 0.3}] 0.17
+            hline mcon $ya [expr {$xa + 0.3}] [expr {$xb - 0.3}] 0.17
+            hline metal1 $ya [expr {$xa - $ring_m1_w / 2.0}] [expr {$xb + $ring_m1_w / 2.0}] $ring_m1_w
+        } else {
+            vline $diff $xa [expr {$ya - $half}] [expr {$yb + $half}] $tap_w
+            vline locali $xa [expr {$ya - 0.085}] [expr {$yb + 0.085}] 0.17
+            vline $contact $xa [expr {$ya + 0.3}] [expr {$yb - 0.3}] 0.17
+            vline mcon $xa [expr {$ya + 0.3}] [expr {$yb - 0.3}] 0.17
+            vline metal1 $xa [expr {$ya - $ring_m1_w / 2.0}] [expr {$yb + $ring_m1_w / 2.0}] $ring_m1_w
+        }
+    }
+}
+
+proc put_label {text layer x y} {
+    set xi [internal $x]
+    set yi [internal $y]
+    box values [expr {$xi - 10}] [expr {$yi - 10}] [expr {$xi + 10}] [expr {$yi + 10}]
+    label $text c $layer
+}
+
+
+# Move the selected instance so that its bounding box is centred on (x, y)
+proc centre_selection {x y flip} {
+    set bbox [select bbox]
+    set dx [expr {[internal $x] - ([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
+    set dy [expr {[internal $y] - ([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
+    if {$dx > 0} {move e ${dx}i} elseif {$dx < 0} {move w [expr {-$dx}]i}
+    if {$dy > 0} {move n ${dy}i} elseif {$dy < 0} {move s [expr {-$dy}]i}
+    if {$flip} {sideways}
+}
+
+# Stage each new instance apart, since Magic refuses to stack a copy on itself
+set stage 0
+proc stage_box {} {
+    global stage
+    incr stage
+    set x [expr {$stage * 40000}]
+    box values $x 0 $x 0
+}
+
+# Read the device list
+foreach device $mosfets {
+    dict set mos [dict get $device name] $device
+}
+foreach name {mnl mpl mnd mpd mna mnb mpa mpb mnt mpt} {
+    if {![dict exists $mos $name]} {
+        error "twin_tia layout: device $name is missing from the params file"
+    }
+}
+
+proc mos_get {name key} {
+    global mos
+    return [dict get $mos $name $key]
+}
+
+set net_tial [mos_get mnl drain]
+set net_tiad [mos_get mnd drain]
+set net_inl  [mos_get mnl gate]
+set net_ind  [mos_get mnd gate]
+set net_vb   [mos_get mna drain]
+set net_out  [mos_get mnb drain]
+set net_ps   [mos_get mpa source]
+set net_ns   [mos_get mna source]
+set net_vdd  [mos_get mpl source]
+set net_vss  [mos_get mnl source]
+
+# Units: whole inverter and tail devices, pair devices split in two by fingers
+set units {}
+proc add_unit {unit device fingers} {
+    global units
+    set finger_w [expr {double([mos_get $device w]) / [mos_get $device nf]}]
+    dict set units $unit [dict create device $device type [mos_get $device type] \
+        wf $finger_w l [mos_get $device l] nf $fingers]
+}
+
+foreach device {mpl mnl mpd mnd mpt mnt} {
+    add_unit $device $device [mos_get $device nf]
+}
+foreach device {mpa mna mpb mnb} {
+    set nf [mos_get $device nf]
+    set larger [expr {($nf + 1) / 2}]
+    set smaller [expr {$nf - $larger}]
+    if {$smaller == 0} {
+        error "twin_tia layout: $device needs two fingers to be split"
+    }
+    if {[string index $device 2] eq "a"} {
+        add_unit ${device}_left $device $larger
+        add_unit ${device}_right $device $smaller
+    } else {
+        add_unit ${device}_left $device $smaller
+        add_unit ${device}_right $device $larger
+    }
+}
+
+proc unit_get {unit key} {
+    global units
+    return [dict get $units $unit $key]
+}
+
+proc max_of {key args} {
+    set best -1e9
+    foreach unit $args {
+        set best [expr {max($best, [unit_get $unit $key])}]
+    }
+    return $best
+}
+
+# Generate the transistors and measure their finger pitch
+puts "twin_tia: generating transistors"
+dict for {unit record} $units {
+    if {[dict get $record type] eq "n"} {
+        set generator sky130::sky130_fd_pr__nfet_01v8
+        set well_margin 0.0
+        set gate_to_contact 0.275
+    } else {
+        set generator sky130::sky130_fd_pr__pfet_01v8
+        set well_margin 0.36
+        set gate_to_contact 0.32
+    }
+    set wf [dict get $record wf]
+    set l [dict get $record l]
+    set nf [dict get $record nf]
+    select clear
+    stage_box
+    magic::gencell $generator $unit w $wf l $l nf $nf m 1 guard 0 \
+        topc 1 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+    select clear
+    select cell $unit
+    set bbox [select bbox]
+    set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
+    set pitch [expr {round(($width - 0.29 - $well_margin) / $nf * 200.0) / 200.0}]
+    dict set units $unit pitch $pitch
+    dict set units $unit strip_edge [expr {$nf * $pitch / 2.0 + 0.115}]
+    dict set units $unit pad_half [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
+    dict set units $unit pad_y [expr {$wf / 2.0 + $gate_to_contact}]
+    dict set units $unit half_h [expr {$wf / 2.0 + $gate_to_contact + 0.165}]
+}
+
+# Generate the resistor pieces. The generator draws the body 0.16 um shorter
+# than l, and Magic's extraction adds the 0.16 um back, so l goes in unchanged.
+puts "twin_tia: generating resistor pieces"
+foreach piece $pieces {
+    set name [dict get $piece name]
+    set w [expr {[dict exists $piece w] ? [dict get $piece w] : $resistor_w}]
+    set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    if {[info commands ${generator}_draw] eq ""} {
+        error "twin_tia layout: no high-resistance poly generator for w = $w"
+    }
+    select clear
+    stage_box
+    magic::gencell $generator $name w $w l [dict get $piece l] \
+        m 1 nx 1 guard 0
+    select clear
+    select cell $name
+    set bbox [select bbox]
+    dict set piece_w $name $w
+    dict set piece_h $name [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
+}
+
+# Resistor row: feedback strings beside the axis, a dummy at each end, load strings after
+set strings {}
+set dummies {}
+foreach piece $pieces {
+    if {[dict get $piece dummy]} {
+        lappend dummies $piece
+    } else {
+        dict lappend strings [dict get $piece string] $piece
+    }
+}
+
+proc piece_index {piece} {
+    regexp {([0-9]+)$} [dict get $piece name] -> index
+    return [scan $index %d]
+}
+proc by_index {a b} {
+    return [expr {[piece_index $a] - [piece_index $b]}]
+}
+
+set rf_left {}
+set rf_right {}
+set others {}
+dict for {string list} $strings {
+    set list [lsort -command by_index $list]
+    set first [lindex $list 0]
+    if {[dict get $first group] eq "rf" && [dict get $first a] eq $net_tial} {
+        set rf_left $list
+    } elseif {[dict get $first group] eq "rf" && [dict get $first a] eq $net_tiad} {
+        set rf_right $list
+    } else {
+        lappend others $list
+    }
+}
+
+# Fill slots outward from the axis on each side
+set fill_left 0.0
+set fill_right 0.0
+proc next_slot {side name} {
+    global fill_left fill_right piece_w res_space
+    set w [dict get $piece_w $name]
+    if {$side eq "left"} {
+        set x [expr {-($fill_left + $res_space / 2.0 + $w / 2.0)}]
+        set fill_left [expr {$fill_left + $w + $res_space}]
+    } else {
+        set x [expr {$fill_right + $res_space / 2.0 + $w / 2.0}]
+        set fill_right [expr {$fill_right + $w + $res_space}]
+    }
+    return $x
+}
+
+set placed_strings {}
+foreach list [list $rf_left $rf_right] side {left right} {
+    if {[llength $list] == 0} {continue}
+    set xs {}
+    foreach piece $list {lappend xs [next_slot $side [dict get $piece name]]}
+    lappend placed_strings [list $list $xs]
+}
+set placed_dummies {}
+set index 0
+foreach piece $dummies {
+    set side [expr {$index % 2 == 0 ? "left" : "right"}]
+    lappend placed_dummies [list $piece [next_slot $side [dict get $piece name]]]
+    incr index
+}
+foreach list $others {
+    set xs {}
+    foreach piece $list {lappend xs [next_slot right [dict get $piece name]]}
+    lappend placed_strings [list $list $xs]
+}
+set row_left [expr {-($fill_left - $res_space / 2.0)}]
+set row_right [expr {$fill_right - $res_space / 2.0}]
+
+# String ends: net, piece centre, top or bottom, piece name
+set ends {}
+foreach entry $placed_strings {
+    lassign $entry list xs
+    set first [lindex $list 0]
+    set last [lindex $list end]
+    lappend ends [list [dict get $first a] [lindex $xs 0] top [dict get $first name]]
+    set last_side [expr {([llength $list] - 1) % 2 == 0 ? "bottom" : "top"}]
+    lappend ends [list [dict get $last b] [lindex $xs end] $last_side [dict get $last name]]
+}
+
+set left_nets [list $net_tial $net_inl $net_vb]
+set bottom_nets {}
+set cr_nets {}
+foreach end $ends {
+    lassign $end net x where
+    if {[lsearch $cr_nets $net] < 0} {lappend cr_nets $net}
+    if {$where eq "bottom" && [lsearch $bottom_nets $net] < 0} {lappend bottom_nets $net}
+}
+proc uses_channel {net} {
+    global cr_nets
+    return [expr {[lsearch $cr_nets $net] >= 0}]
+}
+
+# Horizontal plan, measured outward from the axis. The outer columns are pushed
+# out past the resistor row only when a drop would land on a resistor stub.
+set riser_tail [expr {[max_of strip_edge mpt mnt] + $gap_line}]
+set edge_tia [max_of strip_edge mpl mnl mpd mnd]
+proc make_plan {min_drop_in} {
+    global riser_tail gap_line ring_pitch line_pitch tap_w tap_to_diff strip_margin \
+        edge_tia well_over_tap well_to_ptap
+    set plan {}
+    foreach side {left right} sign {-1 1} {
+        set edge_b [max_of strip_edge mpb_$side mnb_$side]
+        set edge_a [max_of strip_edge mpa_$side mna_$side]
+        set centre_b [expr {$riser_tail + $gap_line + $edge_b}]
+        set riser_b [expr {$centre_b + $edge_b + $gap_line}]
+        set centre_a [expr {$riser_b + $gap_line + $edge_a}]
+        set riser_a [expr {$centre_a + $edge_a + $gap_line}]
+        set ring_c [expr {$riser_a + $ring_pitch}]
+        set drop_in [expr {max($ring_c + $ring_pitch, $min_drop_in)}]
+        set drop_out [expr {$drop_in + $line_pitch}]
+        set ring_in [expr {$drop_out + $ring_pitch}]
+        set centre_tia [expr {$ring_in + $tap_w / 2.0 + $tap_to_diff - $strip_margin + $edge_tia}]
+        set riser_tia [expr {$centre_tia + $edge_tia + $gap_line}]
+        set ring_out [expr {$riser_tia + $ring_pitch}]
+        set well_edge [expr {$ring_out + $tap_w / 2.0 + $well_over_tap}]
+        set sub_ring [expr {$well_edge + $well_to_ptap + $tap_w / 2.0}]
+        foreach key {sign centre_b riser_b centre_a riser_a ring_c drop_in drop_out \
+                ring_in centre_tia riser_tia ring_out well_edge sub_ring} {
+            dict set plan $side $key [set $key]
+        }
+    }
+    return $plan
+}
+
+proc px {side key} {
+    global plan
+    return [expr {[dict get $plan $side sign] * [dict get $plan $side $key]}]
+}
+
+# Stub and side riser positions that keep clear of the drops, or nothing if none fit
+proc clear_of {x taken} {
+    foreach other $taken {
+        if {abs($x - $other) < 0.45} {return 0}
+    }
+    return 1
+}
+proc route_row {} {
+    global ends piece_w bottom_nets left_nets row_left row_right line_pitch
+    set drops [list [px left drop_in] [px right drop_in] [px left drop_out] \
+        [px right drop_out] [px left riser_tia] [px right riser_tia]]
+    set stub_x {}
+    foreach end $ends {
+        lassign $end net x where name
+        set room [expr {max(0.0, [dict get $piece_w $name] / 2.0 - 0.18)}]
+        set found ""
+        for {set step 0} {$step * 0.05 <= $room + 1e-9} {incr step} {
+            foreach candidate [list [expr {$x - $step * 0.05}] [expr {$x + $step * 0.05}]] {
+                if {$found eq "" && [clear_of $candidate $drops]} {set found $candidate}
+            }
+        }
+        if {$found eq ""} {return {}}
+        dict set stub_x $name,$where $found
+    }
+    set side_x {}
+    set taken $drops
+    foreach net $bottom_nets {
+        set left [expr {[lsearch $left_nets $net] >= 0}]
+        set x [expr {$left ? $row_left - 0.6 : $row_right + 0.6}]
+        while {![clear_of $x $taken]} {
+            set x [expr {$left ? $x - 0.05 : $x + 0.05}]
+        }
+        dict set side_x $net $x
+        lappend taken $x
+    }
+    return [list $stub_x $side_x]
+}
+
+set plan [make_plan 0.0]
+set routes [route_row]
+if {[llength $routes] == 0} {
+    set reach [expr {max(-$row_left, $row_right) + 0.6 + [llength $bottom_nets] * $line_pitch}]
+    set plan [make_plan [expr {$reach + $gap_line}]]
+    set routes [route_row]
+}
+lassign $routes stub_x side_x
+
+# Vertical plan: p row at y = 0, n row below it, then the channel and the resistor row
+set p_units {mpl mpd mpa_left mpa_right mpb_left mpb_right mpt}
+set n_units {mnl mnd mna_left mna_right mnb_left mnb_right mnt}
+set half_p [max_of half_h {*}$p_units]
+set half_n [max_of half_h {*}$n_units]
+set wf_n [max_of wf {*}$n_units]
+set y_p 0.0
+set ring_top [expr {$y_p + $half_p + $tap_to_poly + $tap_w / 2.0}]
+set ring_bottom [expr {$y_p - $half_p - $tap_to_poly - $tap_w / 2.0}]
+set well_top [expr {$ring_top + $tap_w / 2.0 + $well_over_tap}]
+set well_bottom [expr {$ring_bottom - $tap_w / 2.0 - $well_over_tap}]
+set y_n [expr {min($well_bottom - $ndiff_to_well - $wf_n / 2.0, \
+    $ring_bottom - $tap_w / 2.0 - $tap_to_poly - $half_n)}]
+set y_n [snap_down $y_n]
+
+foreach unit $p_units {dict set unit_y $unit $y_p}
+foreach unit $n_units {dict set unit_y $unit $y_n}
+foreach side {left right} code {l d} {
+    dict set unit_x mp$code [px $side centre_tia]
+    dict set unit_x mn$code [px $side centre_tia]
+    foreach pair {a b} {
+        dict set unit_x mp${pair}_$side [px $side centre_$pair]
+        dict set unit_x mn${pair}_$side [px $side centre_$pair]
+    }
+}
+dict set unit_x mpt 0.0
+dict set unit_x mnt 0.0
+
+# Track levels, in pitches from the row centre
+set p_levels [dict create $net_ps 0 $net_vdd 1 $net_vb -1 $net_out 2 $net_tial -2 $net_tiad 3]
+set n_levels [dict create $net_ns 0 $net_vss 1 $net_vb -1 $net_out 2 $net_tial -2 $net_tiad -2]
+proc p_track {net} {
+    global p_levels track_pitch y_p
+    return [expr {$y_p + [dict get $p_levels $net] * $track_pitch}]
+}
+proc n_track {net} {
+    global n_levels track_pitch y_n
+    return [expr {$y_n + [dict get $n_levels $net] * $track_pitch}]
+}
+
+foreach {row_units levels} [list $p_units $p_levels $n_units $n_levels] {
+    foreach unit $row_units {
+        set device [unit_get $unit device]
+        foreach terminal {drain source} {
+            set net [mos_get $device $terminal]
+            set offset [expr {abs([dict get $levels $net]) * $track_pitch + 0.16}]
+            if {$offset > [unit_get $unit wf] / 2.0} {
+                error "twin_tia layout: fingers of $unit are too narrow for the $net track"
+            }
+        }
+    }
+}
+
+# Channel between the n row and the resistor row
+set cr_levels [dict create $net_tial 0 $net_tiad 0 $net_inl 1 $net_ind 1 $net_vb 2 $net_out 3]
+set cr_top [expr {$y_n - $half_n - 0.3}]
+proc cr_track {net} {
+    global cr_levels cr_top track_pitch
+    return [expr {$cr_top - [dict get $cr_levels $net] * $track_pitch}]
+}
+set row_top [snap_down [expr {$cr_top - 3 * $track_pitch - 0.45}]]
+
+# Place the transistors, the right half mirrored
+puts "twin_tia: placing transistors"
+dict for {unit record} $units {
+    set flip [expr {[dict get $unit_x $unit] > 0}]
+    dict set units $unit flip $flip
+    select clear
+    select cell $unit
+    centre_selection [dict get $unit_x $unit] [dict get $unit_y $unit] $flip
+}
+
+# Place the resistor pieces, tops aligned
+puts "twin_tia: placing resistor pieces"
+set row_bottom $row_top
+proc place_piece {piece x} {
+    global piece_h row_top row_bottom piece_y
+    set name [dict get $piece name]
+    set h [dict get $piece_h $name]
+    set y [expr {$row_top - $h / 2.0}]
+    dict set piece_y $name $y
+    set row_bottom [expr {min($row_bottom, $row_top - $h)}]
+    select clear
+    select cell $name
+    centre_selection $x $y 0
+}
+foreach entry $placed_strings {
+    lassign $entry list xs
+    foreach piece $list x $xs {place_piece $piece $x}
+}
+foreach entry $placed_dummies {
+    lassign $entry piece x
+    place_piece $piece $x
+}
+
+proc terminal_y {name where} {
+    global piece_h piece_y res_contact_len
+    set reach [expr {[dict get $piece_h $name] / 2.0 - $res_contact_len / 2.0}]
+    set y [dict get $piece_y $name]
+    return [expr {$where eq "top" ? $y + $reach : $y - $reach}]
+}
+
+# Channel below the resistor row
+set cb_top [expr {$row_bottom - 0.45}]
+set cb_level 0
+foreach net $bottom_nets {
+    dict set cb_y $net [expr {$cb_top - $cb_level * $track_pitch}]
+    incr cb_level
+}
+set sub_bottom [snap_down [expr {min($row_bottom - 1.0, $cb_top - $cb_level * $track_pitch - 0.14)}]]
+set sub_top [expr {$well_top + $well_to_ptap + $tap_w / 2.0}]
+
+# Wells and tap rings
+puts "twin_tia: drawing wells and rings"
+rect nwell [px left well_edge] $well_bottom [px right well_edge] $well_top
+tap_ring nsd nsc [px left ring_out] $ring_bottom [px left ring_in] $ring_top
+tap_ring nsd nsc [px left ring_c] $ring_bottom [px right ring_c] $ring_top
+tap_ring nsd nsc [px right ring_in] $ring_bottom [px right ring_out] $ring_top
+tap_ring psd psc [px left sub_ring] $sub_bottom [px right sub_ring] $sub_top
+
+# Contact strip positions of a unit; role d or s
+proc strips {unit role} {
+    global unit_x
+    set nf [unit_get $unit nf]
+    set pitch [unit_get $unit pitch]
+    set flip [unit_get $unit flip]
+    set cx [dict get $unit_x $unit]
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set logical [expr {$flip ? $nf - $i : $i}]
+        set is_drain [expr {$logical % 2 == 0}]
+        if {($role eq "d") == $is_drain} {
+            lappend xs [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        }
+    }
+    return $xs
+}
+
+# Gate bars over the poly contacts at both ends of the fingers, run out to the risers
+proc gate_bars {unit risers} {
+    global unit_x unit_y
+    set nf [unit_get $unit nf]
+    set pitch [unit_get $unit pitch]
+    set cx [dict get $unit_x $unit]
+    set cy [dict get $unit_y $unit]
+    set span [expr {($nf - 1) / 2.0 * $pitch + [unit_get $unit pad_half]}]
+    set x0 [expr {$cx - $span}]
+    set x1 [expr {$cx + $span}]
+    foreach riser $risers {
+        set x0 [expr {min($x0, $riser - 0.13)}]
+        set x1 [expr {max($x1, $riser + 0.13)}]
+    }
+    set pad_y [unit_get $unit pad_y]
+    hline metal1 [expr {$cy + $pad_y}] $x0 $x1 0.23
+    hline metal1 [expr {$cy - $pad_y}] $x0 $x1 0.23
+}
+
+# Gate riser from the top of a p unit to the bottom of an n unit, bridged in met2 over the ring
+proc riser {x p_unit n_unit {reach {}}} {
+    global y_p y_n ring_bottom bridge_offset line_w via_reach
+    set top [expr {$y_p + [unit_get $p_unit pad_y] + 0.115}]
+    set bottom [expr {$y_n - [unit_get $n_unit pad_y] - 0.115}]
+    if {$reach ne ""} {
+        set bottom [expr {min($bottom, $reach - $via_reach)}]
+        via1 $x $reach
+    }
+    set upper [expr {$ring_bottom + $bridge_offset}]
+    set lower [expr {$ring_bottom - $bridge_offset}]
+    vline metal1 $x $upper $top $line_w
+    vline metal1 $x $bottom $lower $line_w
+    vline metal2 $x [expr {$lower - $via_reach}] [expr {$upper + $via_reach}] $line_w
+    via1 $x $upper
+    via1 $x $lower
+    gate_bars $p_unit [list $x]
+    gate_bars $n_unit [list $x]
+}
+
+# Gate risers
+puts "twin_tia: routing"
+foreach side {left right} net [list $net_inl $net_ind] unit_p {mpl mpd} unit_n {mnl mnd} {
+    set reach [expr {[uses_channel $net] ? [cr_track $net] : ""}]
+    riser [px $side riser_tia] $unit_p $unit_n $reach
+}
+foreach side {left right} {
+    riser [px $side riser_a] mpa_$side mna_$side
+    riser [px $side riser_b] mpb_$side mnb_$side
+}
+riser [expr {-$riser_tail}] mpt mnt
+riser $riser_tail mpt mnt
+
+# P row tracks
+set xs {}
+foreach unit {mpa_left mpa_right mpb_left mpb_right} {lappend xs {*}[strips $unit s]}
+track [p_track $net_ps] [concat $xs [strips mpt d]]
+
+set xs [concat [strips mpl s] [strips mpd s] [strips mpt s]]
+foreach key {ring_out ring_in ring_c} {
+    lappend xs [px left $key] [px right $key]
+}
+track [p_track $net_vdd] $xs
+
+track [p_track $net_vb] [concat [strips mpa_left d] [strips mpa_right d] \
+    [list [expr {-$riser_tail}] $riser_tail [px left drop_out]]]
+track [p_track $net_out] [concat [strips mpb_left d] [strips mpb_right d] \
+    [list [px right drop_out]]]
+track [p_track $net_tial] [concat [strips mpl d] \
+    [list [px left drop_in] [px left riser_a] [px right riser_a]]]
+track [p_track $net_tiad] [concat [strips mpd d] \
+    [list [px right drop_in] [px left riser_b] [px right riser_b]]]
+
+# N row tracks
+set xs {}
+foreach unit {mna_left mna_right mnb_left mnb_right} {lappend xs {*}[strips $unit s]}
+track [n_track $net_ns] [concat $xs [strips mnt d]]
+
+track [n_track $net_vss] [concat [strips mnl s] [strips mnd s] [strips mnt s] \
+    [list [px left sub_ring] [px right sub_ring]]]
+track [n_track $net_vb] [concat [strips mna_left d] [strips mna_right d] \
+    [list [expr {-$riser_tail}] $riser_tail [px left drop_out]]]
+track [n_track $net_out] [concat [strips mnb_left d] [strips mnb_right d] \
+    [list [px right drop_out]]]
+track [n_track $net_tial] [concat [strips mnl d] [list [px left drop_in]]]
+track [n_track $net_tiad] [concat [strips mnd d] [list [px right drop_in]]]
+
+# Drops from the rows to the channel
+foreach {net x} [list $net_tial [px left drop_in] $net_tiad [px right drop_in] \
+        $net_vb [px left drop_out] $net_out [px right drop_out]] {
+    set ys [list [p_track $net] [n_track $net]]
+    if {[uses_channel $net]} {lappend ys [cr_track $net]}
+    drop $x $ys
+}
+
+# Channel tracks above and below the resistor row
+set source_x [dict create \
+    $net_tial [px left drop_in] $net_tiad [px right drop_in] \
+    $net_vb [px left drop_out] $net_out [px right drop_out] \
+    $net_inl [px left riser_tia] $net_ind [px right riser_tia]]
+set cr_xs {}
+set cb_xs {}
+foreach end $ends {
+    lassign $end net x where name
+    if {![dict exists $source_x $net]} {
+        error "twin_tia layout: resistor net $net has no route"
+    }
+    set x [dict get $stub_x $name,$where]
+    if {$where eq "top"} {
+        dict lappend cr_xs $net $x
+        vline metal1 $x [terminal_y $name top] [expr {[cr_track $net] + $via_reach}] $line_w
+    } else {
+        dict lappend cb_xs $net $x
+        vline metal1 $x [expr {[dict get $cb_y $net] - $via_reach}] [terminal_y $name bottom] $line_w
+    }
+}
+foreach net $bottom_nets {
+    set x [dict get $side_x $net]
+    dict lappend cr_xs $net $x
+    dict lappend cb_xs $net $x
+    drop $x [list [cr_track $net] [dict get $cb_y $net]]
+}
+dict for {net xs} $cr_xs {
+    track [cr_track $net] [concat $xs [list [dict get $source_x $net]]]
+}
+dict for {net xs} $cb_xs {
+    track [dict get $cb_y $net] $xs
+}
+
+# Series links inside each string
+foreach entry $placed_strings {
+    lassign $entry list xs
+    for {set k 0} {$k < [llength $list] - 1} {incr k} {
+        set where [expr {$k % 2 == 0 ? "bottom" : "top"}]
+        set name_a [dict get [lindex $list $k] name]
+        set name_b [dict get [lindex $list [expr {$k + 1}]] name]
+        set xa [lindex $xs $k]
+        set xb [lindex $xs [expr {$k + 1}]]
+        set reach_a [expr {[dict get $piece_w $name_a] / 2.0 - 0.05}]
+        set reach_b [expr {[dict get $piece_w $name_b] / 2.0 - 0.05}]
+        hline metal1 [terminal_y $name_a $where] \
+            [expr {min($xa - $reach_a, $xb - $reach_b)}] \
+            [expr {max($xa + $reach_a, $xb + $reach_b)}] 0.3
+    }
+}
+
+# Dummies shorted and tied to the substrate ring
+foreach entry $placed_dummies {
+    lassign $entry piece x
+    set name [dict get $piece name]
+    vline metal1 $x [terminal_y $name bottom] [terminal_y $name top] 0.25
+    vline metal1 $x $sub_bottom [terminal_y $name bottom] $line_w
+}
+
+# Labels on metal, ports first
+set label_y [expr {$y_n - 0.5 * $track_pitch}]
+put_label $net_vdd metal2 0.0 [p_track $net_vdd]
+put_label $net_vss metal1 0.0 $sub_bottom
+put_label $net_inl metal1 [px left riser_tia] $label_y
+put_label $net_ind metal1 [px right riser_tia] $label_y
+put_label $net_out metal1 [px right drop_out] $label_y
+put_label $net_tial metal1 [px left drop_in] $label_y
+put_label $net_tiad metal1 [px right drop_in] $label_y
+put_label $net_vb metal1 [px left drop_out] $label_y
+put_label $net_ps metal2 0.0 [p_track $net_ps]
+put_label $net_ns metal2 0.0 [n_track $net_ns]
+
+set index 1
+foreach port $ports {
+    select clear
+    findlabel $port
+    port make $index
+    incr index
+}
+select clear
+
+# Write the GDS
+file mkdir build/gds
+gds write build/gds/twin_tia.gds
+
+select top cell
+set bbox [select bbox]
+set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
+set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
+puts [format "twin_tia: bounding box %.3f x %.3f um, area %.1f um2" $width $height [expr {$width * $height}]]
+quit -noprompt

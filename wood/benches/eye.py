@@ -1,0 +1,146 @@
+"""Eye opening of the eye bench"""
+
+import os
+import sys
+
+import numpy as np
+
+from wood.benches import prbs
+
+WAVEFORM = "eye_out.txt"
+COLUMNS = ["time", "v(out)"]
+PHASES_PER_UI = 64
+SEARCH_UI = 4
+MIN_SWING = 1e-6
+
+
+class EyeError(Exception):
+    pass
+
+
+def read_waveform(path):
+    """Return time and v(out) from the deck's wrdata file."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+        if [word.lower() for word in header] != COLUMNS:
+            raise EyeError(f"{path} holds {' '.join(header) or 'nothing'},"
+                           f" not {' '.join(COLUMNS)}")
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except OSError as error:
+        raise EyeError(f"can't read {path}: {error.strerror}")
+    except (ValueError, UnicodeDecodeError) as error:
+        raise EyeError(f"can't read {path}: {error}")
+    if data.shape[0] < 2 or data.shape[1] != len(COLUMNS):
+        raise EyeError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise EyeError(f"{path} holds a NaN or an infinity")
+    times, values = data[:, 0], data[:, 1]
+    if not np.all(np.diff(times) > 0):
+        raise EyeError(f"the times in {path} do not rise")
+    return times, values
+
+
+def run_end(bits, level):
+    """Return the index of the last bit of the longest run of level, counted round the period."""
+    count = len(bits)
+    starts = [index for index in range(count) if bits[index] != bits[index - 1]]
+    if not starts:
+        raise EyeError("the bits never change")
+    longest, end = 0, None
+    for index in starts:
+        if bits[index] != level:
+            continue
+        length = 1
+        while bits[(index + length) % count] == level:
+            length += 1
+        if length > longest:
+            longest, end = length, (index + length - 1) % count
+    return end
+
+
+def eye(times, values, bits, interval):
+    """Return the best opening over the sampling phases, as a dict.
+
+    Bit k of the last full period is sampled at its start plus a delay that sweeps
+    SEARCH_UI unit intervals, so the latency of the cell needs no guess. At each delay
+    the opening is the lowest 1 sample less the highest 0 sample, and the swing is the
+    sample at the end of the longest run of ones less that of the longest run of zeros.
+    """
+    bits = np.asarray(bits)
+    count = len(bits)
+    period = count * interval
+    periods = int(times[-1] / period + 1e-9)
+    if periods < 2:
+        raise EyeError(f"the run holds {times[-1] / period:.2f} PRBS periods and needs 2 or more")
+    start = (periods - 1) * period
+    high_at, low_at = run_end(bits, 1), run_end(bits, 0)
+
+    # Sweep the sampling delay over SEARCH_UI unit intervals
+    best, searched = None, 0
+    for step in range(SEARCH_UI * PHASES_PER_UI):
+        delay = step * interval / PHASES_PER_UI
+        instants = start + np.arange(count) * interval + delay
+        if instants[-1] > times[-1]:
+            break
+        searched += 1
+        samples = np.interp(instants, times, values)
+        swing = abs(samples[high_at] - samples[low_at])
+        if swing < MIN_SWING:
+            continue
+        opening = samples[bits == 1].min() - samples[bits == 0].max()
+        share = 100 * opening / swing
+        if best is None or share > best["opening_pct"]:
+            best = {"opening_pct": share, "delay": delay, "opening": opening, "swing": swing,
+                    "start": start}
+    if searched < PHASES_PER_UI:
+        raise EyeError("the run ends less than one unit interval after the last period")
+    if best is None:
+        raise EyeError(f"out swings less than {MIN_SWING * 1e6:g} uV between the longest runs")
+    return best
+
+
+def setting(key):
+    value = os.environ.get(f"SIGNOFF_{key}")
+    if not value:
+        raise EyeError(f"SIGNOFF_{key} is not set (run this script as the post of the eye bench)")
+    return value
+
+
+def run():
+    folder, rate = setting("DIR"), setting("BIT_RATE_MBPS")
+    try:
+        bits, written = prbs.read(prbs.location())
+    except prbs.StimulusError as error:
+        raise EyeError(str(error))
+    try:
+        rate = float(rate)
+    except ValueError:
+        raise EyeError(f"SIGNOFF_BIT_RATE_MBPS is {rate}, not a number")
+
+    # Refuse a stimulus written for another bit rate
+    if abs(written - rate) > 1e-9 * rate:
+        raise EyeError(f"the stimulus was written for {written:g} Mb/s, not the corner's"
+                       f" {rate:g} Mb/s (rerun {prbs.GENERATOR})")
+
+    interval = 1e-6 / rate
+    times, values = read_waveform(os.path.join(folder, WAVEFORM))
+    found = eye(times, values, bits, interval)
+    print(f"eye: {len(bits)} bits at {rate:g} Mb/s, last period from"
+          f" {found['start'] * 1e9:.1f} ns, best phase {found['delay'] / interval:.2f} UI"
+          f" after the bit edge, opening {found['opening'] * 1e3:.2f} mV of"
+          f" {found['swing'] * 1e3:.2f} mV")
+    print(f"opening_pct = {found['opening_pct']:.2f}")
+
+
+def main():
+    try:
+        run()
+    except EyeError as error:
+        print(f"eye: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
