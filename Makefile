@@ -40,8 +40,9 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Run the tests, then sign off and print the open items whatever the verdict
+# Build, run the tests, then sign off and print the open items whatever the verdict
 test: install
+	$(MAKE) --no-print-directory layout
 	$(PYTHON) -m pytest -q
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status

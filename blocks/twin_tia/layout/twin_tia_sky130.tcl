@@ -2,13 +2,14 @@
 
 source build/layout/twin_tia_sky130.params.tcl
 
+# Open the top cell
 drc off
 snap internal
 box values 0 0 0 0
 load $cell_name
 select clear
 
-# Rule values (um)
+# Set rule values (um)
 set strip_margin 0.03
 set line_w 0.26
 set line_pitch 0.42
@@ -31,7 +32,7 @@ set ring_pitch [expr {$ring_m1_w / 2.0 + $space_m1 + $via_half}]
 set bridge_offset 0.45
 set via_reach [expr {$via_half + 0.03}]
 
-# Geometry helpers, all in um
+# Convert um to internal units (0.005 um on the sky130A grid) and paint
 proc internal {value} {
     return [expr {int(round($value * 200.0))}]
 }
@@ -52,7 +53,7 @@ proc hline {layer y x0 x1 width} {
     rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
 }
 
-# Via1 with its own landing metal, long in y on met1 and long in x on met2
+# Drop a via1 with its own landing metal, long in y on met1 and long in x on met2
 proc via1 {x y} {
     global via_half via_reach
     rect metal1 [expr {$x - $via_half}] [expr {$y - $via_reach}] \
@@ -85,7 +86,7 @@ proc drop {x ys} {
     foreach y $ys {via1 $x $y}
 }
 
-# Closed tap ring on the centre lines x0 x1 y0 y1
+# Draw a closed tap ring on the centre lines x0 x1 y0 y1
 proc tap_ring {diff contact x0 y0 x1 y1} {
     global tap_w ring_m1_w
     set half [expr {$tap_w / 2.0}]
@@ -118,7 +119,7 @@ proc put_label {text layer x y} {
 }
 
 
-# Move the selected instance so that its bounding box is centred on (x, y)
+# Centre the selected instance on (x, y)
 proc centre_selection {x y flip} {
     set bbox [select bbox]
     set dx [expr {[internal $x] - ([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
@@ -128,7 +129,7 @@ proc centre_selection {x y flip} {
     if {$flip} {sideways}
 }
 
-# Stage each new instance apart, since Magic refuses to stack a copy on itself
+# Stage each new instance apart, because Magic refuses to place a copy on itself
 set stage 0
 proc stage_box {} {
     global stage
@@ -163,7 +164,7 @@ set net_ns   [mos_get mna source]
 set net_vdd  [mos_get mpl source]
 set net_vss  [mos_get mnl source]
 
-# Units: whole inverter and tail devices, pair devices split in two by fingers
+# Split the pair devices into two units by fingers
 set units {}
 proc add_unit {unit device fingers} {
     global units
@@ -204,7 +205,9 @@ proc max_of {key args} {
     return $best
 }
 
-# Generate the transistors and measure their finger pitch
+# Generate the transistors and measure their finger pitch. The pitch is read
+# back from the cell width (a pfet cell carries 0.18 um of well on each side),
+# and the gate contact offsets are the generators' own gate_to_polycont.
 puts "twin_tia: generating transistors"
 dict for {unit record} $units {
     if {[dict get $record type] eq "n"} {
@@ -256,7 +259,7 @@ foreach piece $pieces {
     dict set piece_h $name [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
 }
 
-# Resistor row: feedback strings beside the axis, a dummy at each end, load strings after
+# Sort the pieces into strings, dummies and sides
 set strings {}
 set dummies {}
 foreach piece $pieces {
@@ -290,7 +293,7 @@ dict for {string list} $strings {
     }
 }
 
-# Fill slots outward from the axis on each side
+# Fill slots outward from the axis, dummies after the feedback strings
 set fill_left 0.0
 set fill_right 0.0
 proc next_slot {side name} {
@@ -328,7 +331,7 @@ foreach list $others {
 set row_left [expr {-($fill_left - $res_space / 2.0)}]
 set row_right [expr {$fill_right - $res_space / 2.0}]
 
-# String ends: net, piece centre, top or bottom, piece name
+# Find the string ends (net, piece centre, top or bottom, piece name)
 set ends {}
 foreach entry $placed_strings {
     lassign $entry list xs
@@ -352,8 +355,8 @@ proc uses_channel {net} {
     return [expr {[lsearch $cr_nets $net] >= 0}]
 }
 
-# Horizontal plan, measured outward from the axis. The outer columns are pushed
-# out past the resistor row only when a drop would land on a resistor stub.
+# Plan the columns outward from the axis. The outer columns are pushed out
+# past the resistor row only when a drop would land on a resistor stub.
 set riser_tail [expr {[max_of strip_edge mpt mnt] + $gap_line}]
 set edge_tia [max_of strip_edge mpl mnl mpd mnd]
 proc make_plan {min_drop_in} {
@@ -389,7 +392,7 @@ proc px {side key} {
     return [expr {[dict get $plan $side sign] * [dict get $plan $side $key]}]
 }
 
-# Stub and side riser positions that keep clear of the drops, or nothing if none fit
+# Place stubs and side risers clear of the drops, or give up
 proc clear_of {x taken} {
     foreach other $taken {
         if {abs($x - $other) < 0.45} {return 0}
@@ -436,7 +439,7 @@ if {[llength $routes] == 0} {
 }
 lassign $routes stub_x side_x
 
-# Vertical plan: p row at y = 0, n row below it, then the channel and the resistor row
+# Plan the rows: p row at y = 0, n row below, then the channel and the resistor row
 set p_units {mpl mpd mpa_left mpa_right mpb_left mpb_right mpt}
 set n_units {mnl mnd mna_left mna_right mnb_left mnb_right mnt}
 set half_p [max_of half_h {*}$p_units]
@@ -464,7 +467,7 @@ foreach side {left right} code {l d} {
 dict set unit_x mpt 0.0
 dict set unit_x mnt 0.0
 
-# Track levels, in pitches from the row centre
+# Assign track levels, in pitches from the row centre
 set p_levels [dict create $net_ps 0 $net_vdd 1 $net_vb -1 $net_out 2 $net_tial -2 $net_tiad 3]
 set n_levels [dict create $net_ns 0 $net_vss 1 $net_vb -1 $net_out 2 $net_tial -2 $net_tiad -2]
 proc p_track {net} {
@@ -489,7 +492,7 @@ foreach {row_units levels} [list $p_units $p_levels $n_units $n_levels] {
     }
 }
 
-# Channel between the n row and the resistor row
+# Plan the channel above the resistor row
 set cr_levels [dict create $net_tial 0 $net_tiad 0 $net_inl 1 $net_ind 1 $net_vb 2 $net_out 3]
 set cr_top [expr {$y_n - $half_n - 0.3}]
 proc cr_track {net} {
@@ -538,7 +541,7 @@ proc terminal_y {name where} {
     return [expr {$where eq "top" ? $y + $reach : $y - $reach}]
 }
 
-# Channel below the resistor row
+# Plan the channel below the resistor row
 set cb_top [expr {$row_bottom - 0.45}]
 set cb_level 0
 foreach net $bottom_nets {
@@ -548,7 +551,7 @@ foreach net $bottom_nets {
 set sub_bottom [snap_down [expr {min($row_bottom - 1.0, $cb_top - $cb_level * $track_pitch - 0.14)}]]
 set sub_top [expr {$well_top + $well_to_ptap + $tap_w / 2.0}]
 
-# Wells and tap rings
+# Draw the well and tap rings
 puts "twin_tia: drawing wells and rings"
 rect nwell [px left well_edge] $well_bottom [px right well_edge] $well_top
 tap_ring nsd nsc [px left ring_out] $ring_bottom [px left ring_in] $ring_top
@@ -556,7 +559,15 @@ tap_ring nsd nsc [px left ring_c] $ring_bottom [px right ring_c] $ring_top
 tap_ring nsd nsc [px right ring_in] $ring_bottom [px right ring_out] $ring_top
 tap_ring psd psc [px left sub_ring] $sub_bottom [px right sub_ring] $sub_top
 
-# Contact strip positions of a unit; role d or s
+# Run a substrate tap under the n row to keep the n devices within the
+# latch-up distance of a tap in a wide cell. It is tied to the ring in li only,
+# so the met1 risers and drops can cross it.
+set tap_y [expr {$y_n - $half_n - $tap_to_poly - $tap_w / 2.0}]
+hline psd $tap_y [px left sub_ring] [px right sub_ring] $tap_w
+hline locali $tap_y [px left sub_ring] [px right sub_ring] 0.17
+hline psc $tap_y [expr {[px left sub_ring] + 0.5}] [expr {[px right sub_ring] - 0.5}] 0.17
+
+# List the contact strips of a unit (role d or s)
 proc strips {unit role} {
     global unit_x
     set nf [unit_get $unit nf]
@@ -574,7 +585,7 @@ proc strips {unit role} {
     return $xs
 }
 
-# Gate bars over the poly contacts at both ends of the fingers, run out to the risers
+# Join the poly contacts at both ends of the fingers and run out to the risers
 proc gate_bars {unit risers} {
     global unit_x unit_y
     set nf [unit_get $unit nf]
@@ -593,7 +604,7 @@ proc gate_bars {unit risers} {
     hline metal1 [expr {$cy - $pad_y}] $x0 $x1 0.23
 }
 
-# Gate riser from the top of a p unit to the bottom of an n unit, bridged in met2 over the ring
+# Run a gate riser from a p unit to an n unit, bridged in met2 over the ring
 proc riser {x p_unit n_unit {reach {}}} {
     global y_p y_n ring_bottom bridge_offset line_w via_reach
     set top [expr {$y_p + [unit_get $p_unit pad_y] + 0.115}]
@@ -613,7 +624,7 @@ proc riser {x p_unit n_unit {reach {}}} {
     gate_bars $n_unit [list $x]
 }
 
-# Gate risers
+# Route the gates
 puts "twin_tia: routing"
 foreach side {left right} net [list $net_inl $net_ind] unit_p {mpl mpd} unit_n {mnl mnd} {
     set reach [expr {[uses_channel $net] ? [cr_track $net] : ""}]
@@ -626,7 +637,7 @@ foreach side {left right} {
 riser [expr {-$riser_tail}] mpt mnt
 riser $riser_tail mpt mnt
 
-# P row tracks
+# Route the p row
 set xs {}
 foreach unit {mpa_left mpa_right mpb_left mpb_right} {lappend xs {*}[strips $unit s]}
 track [p_track $net_ps] [concat $xs [strips mpt d]]
@@ -646,7 +657,7 @@ track [p_track $net_tial] [concat [strips mpl d] \
 track [p_track $net_tiad] [concat [strips mpd d] \
     [list [px right drop_in] [px left riser_b] [px right riser_b]]]
 
-# N row tracks
+# Route the n row
 set xs {}
 foreach unit {mna_left mna_right mnb_left mnb_right} {lappend xs {*}[strips $unit s]}
 track [n_track $net_ns] [concat $xs [strips mnt d]]
@@ -660,7 +671,7 @@ track [n_track $net_out] [concat [strips mnb_left d] [strips mnb_right d] \
 track [n_track $net_tial] [concat [strips mnl d] [list [px left drop_in]]]
 track [n_track $net_tiad] [concat [strips mnd d] [list [px right drop_in]]]
 
-# Drops from the rows to the channel
+# Drop the row nets to the channel
 foreach {net x} [list $net_tial [px left drop_in] $net_tiad [px right drop_in] \
         $net_vb [px left drop_out] $net_out [px right drop_out]] {
     set ys [list [p_track $net] [n_track $net]]
@@ -668,7 +679,7 @@ foreach {net x} [list $net_tial [px left drop_in] $net_tiad [px right drop_in] \
     drop $x $ys
 }
 
-# Channel tracks above and below the resistor row
+# Route the resistor ends through the channels
 set source_x [dict create \
     $net_tial [px left drop_in] $net_tiad [px right drop_in] \
     $net_vb [px left drop_out] $net_out [px right drop_out] \
@@ -702,7 +713,7 @@ dict for {net xs} $cb_xs {
     track [dict get $cb_y $net] $xs
 }
 
-# Series links inside each string
+# Link the pieces of each string
 foreach entry $placed_strings {
     lassign $entry list xs
     for {set k 0} {$k < [llength $list] - 1} {incr k} {
@@ -719,7 +730,7 @@ foreach entry $placed_strings {
     }
 }
 
-# Dummies shorted and tied to the substrate ring
+# Short the dummies to the substrate ring
 foreach entry $placed_dummies {
     lassign $entry piece x
     set name [dict get $piece name]
@@ -727,7 +738,7 @@ foreach entry $placed_dummies {
     vline metal1 $x $sub_bottom [terminal_y $name bottom] $line_w
 }
 
-# Labels on metal, ports first
+# Label the nets and make the ports
 set label_y [expr {$y_n - 0.5 * $track_pitch}]
 put_label $net_vdd metal2 0.0 [p_track $net_vdd]
 put_label $net_vss metal1 0.0 $sub_bottom
@@ -749,7 +760,7 @@ foreach port $ports {
 }
 select clear
 
-# Write the GDS
+# Write the GDS and report the size
 file mkdir build/gds
 gds write build/gds/twin_tia.gds
 

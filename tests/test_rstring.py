@@ -1,0 +1,79 @@
+"""Resistor string DC resistance, schematic against extraction"""
+
+import copy
+import os
+import subprocess
+
+import pytest
+
+from wood import block as blocks
+from wood.benches import rstring
+from wood.spice import deck, netlist
+
+ROOT = blocks.root()
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+EXTRACTED = os.path.join(ROOT, "build/extracted/twin_tia.spice")
+
+
+def header():
+    return deck.header("sky130", deck.corners("twin_tia", "sky130")["tt"])
+
+
+def measure(text, folder, first="tial", last="inl"):
+    return rstring.resistance(text, "twin_tia", first, last, header(), str(folder))
+
+
+def test_extracted_rf_matches_schematic(tmp_path):
+    print("extracting the built layout with signoff extract")
+    gds = os.path.join(ROOT, "build/gds/twin_tia.gds")
+    assert os.path.exists(gds), "build the layout first (make layout)"
+    done = subprocess.run(["signoff", "extract", "signoff/twin_tia_sky130.toml"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    schematic = open(os.path.join(ROOT, "blocks/twin_tia/twin_tia.sky130.spice")).read()
+    extracted = open(EXTRACTED).read()
+    for first, last in (("tial", "inl"), ("tiad", "ind")):
+        drawn = measure(schematic, tmp_path / f"s_{first}", first, last)
+        built = measure(extracted, tmp_path / f"e_{first}", first, last)
+        print(f"Rf {first} to {last}: schematic {drawn:.1f} Ohm, extracted {built:.1f} Ohm")
+        assert built == pytest.approx(drawn, rel=0.02)
+
+
+def test_resistance_follows_piece_count(tmp_path, monkeypatch):
+    print("writing the netlist with two and three Rf pieces")
+    sizing = blocks.load_sizing("twin_tia", "sky130")
+    values = {}
+    for count in (2, 3):
+        changed = copy.deepcopy(sizing)
+        changed["rf"]["pieces"] = count
+        monkeypatch.setattr(blocks, "load_sizing", lambda *args, **kw: changed)
+        values[count] = measure(netlist.write("twin_tia", "sky130"), tmp_path / str(count))
+    print(f"two pieces {values[2]:.1f} Ohm, three pieces {values[3]:.1f} Ohm")
+    assert values[3] / values[2] == pytest.approx(1.5, rel=0.01)
+
+
+def test_extracted_style_adds_wire_pieces(tmp_path):
+    text = open(os.path.join(CASES, "rstring_extracted.spice")).read()
+    pieces = measure(text, tmp_path / "pieces")
+    plain = text.replace("R0 tial tial__1 5", "R0 tial tial__1 0.001").replace(
+        "R1 tial__1 tial__2 5", "R1 tial__1 tial__2 0.001").replace(
+        "R2 inl inl__1 10", "R2 inl inl__1 0.001")
+    bare = measure(plain, tmp_path / "bare")
+    assert pieces - bare == pytest.approx(20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["rstring_open.spice", "rstring_garbled.spice"])
+def test_open_or_garbled_string_fails(case, tmp_path):
+    text = open(os.path.join(CASES, case)).read()
+    with pytest.raises(rstring.StringError):
+        measure(text, tmp_path)
+
+
+def test_missing_net_fails(tmp_path):
+    text = open(os.path.join(CASES, "rstring_extracted.spice")).read()
+    with pytest.raises(rstring.StringError):
+        measure(text, tmp_path, "tiad", "ind")
+
+
+def test_missing_netlist_fails():
+    assert rstring.main([os.path.join(CASES, "no_such_file.spice")]) == 1
