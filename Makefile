@@ -5,13 +5,14 @@ PDK_ROOT ?= /opt/pdk
 KIT ?= sky130
 BLOCK ?= twin_tia
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 NETLIST = blocks/$(BLOCK)/$(BLOCK).$(KIT).spice
 PARAMS = build/layout/$(BLOCK)_$(KIT).params.tcl
 GDS = build/gds/$(BLOCK).gds
 SOURCES = blocks/$(BLOCK)/topology.py blocks/$(BLOCK)/sizing.$(KIT).toml
 
-.PHONY: install netlist layout signoff run test pending clean
+.PHONY: install netlist layout check-guard signoff run test pending clean
 
 # Install the package and its test tools
 install: .installed
@@ -20,21 +21,26 @@ install: .installed
 	touch $@
 
 # Write the schematic netlist from topology and sizing
-netlist: install
+netlist:
 	$(PYTHON) -m wood.spice.netlist --block $(BLOCK) --kit $(KIT)
 
 # Draw the cell with Magic
-layout: install
+layout:
 	$(PYTHON) -m wood.layout.params --block $(BLOCK) --kit $(KIT) --output $(PARAMS)
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) blocks/$(BLOCK)/layout/$(BLOCK)_$(KIT).tcl < /dev/null
 	test -s $(GDS)
 
+# Check the substrate ring of the built cell
+check-guard:
+	$(PYTHON_EXE) wood/checks/guard_ring.py $(GDS) --cell $(BLOCK)
+
 # Build, then hand over to signoff untouched
-signoff: install
+signoff:
 	$(PYTHON) -m wood signoff --block $(BLOCK) --kit $(KIT)
 
-run: signoff
+run: install
+	$(MAKE) --no-print-directory signoff
 
 pending:
 	@echo "signoff/pending:"
@@ -43,6 +49,7 @@ pending:
 # Build, run the tests, then sign off and print the open items whatever the verdict
 test: install
 	$(MAKE) --no-print-directory layout
+	$(MAKE) --no-print-directory check-guard
 	$(PYTHON) -m pytest -q
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status

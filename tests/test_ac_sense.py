@@ -1,5 +1,6 @@
 """Sense projection of the ac bench"""
 
+import math
 import os
 
 import pytest
@@ -32,3 +33,14 @@ def test_missing_figure_is_an_error(tmp_path):
     with pytest.raises(deck.DeckError):
         deck.run("* broken deck\nr1 a 0 1\n.control\necho \"zt_dbohm = \"\n.endc\n.end\n",
                  str(tmp_path))
+
+
+def test_bandwidth_of_one_pole(tmp_path):
+    print("running the ac bench on a cell with one output pole")
+    figures = run_ac("ac_one_pole.spice", tmp_path)
+
+    # The bench's own 30 fF load sits beside the 0.5305 pF pole capacitor
+    expected = 1 / (2 * math.pi * 1e3 * (0.5305e-12 + 30e-15)) / 1e6
+    print(f"bench {figures['bw_mhz']:.1f} MHz, hand {expected:.1f} MHz")
+    assert figures["bw_mhz"] == pytest.approx(expected, rel=0.02)
+    assert figures["zt_dbohm"] == pytest.approx(60.0, abs=0.1)

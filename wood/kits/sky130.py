@@ -10,6 +10,9 @@ RESISTOR_W = 0.35
 VDD = 1.8
 PHOTODIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"
 
+# Source and drain diffusion between gates as Magic's generator draws it (um)
+DIFF_REGION = 0.31
+
 PARAMETER_FILES = {"nom": "nom", "typical": "nom", "high": "high", "low": "low"}
 
 

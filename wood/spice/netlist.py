@@ -12,6 +12,21 @@ def fmt(number):
     return f"{number:.6g}"
 
 
+def diffusion(width, fingers, region):
+    """Return ad, pd, as, ps of a multi-finger device with sources at both ends."""
+    finger = width / fingers
+    inner = (finger * region, 2 * (finger + region))
+    end = (finger * region, 2 * (finger + region))
+    if fingers % 2:
+        drains = [end] + [inner] * ((fingers - 1) // 2)
+        sources = [end] + [inner] * ((fingers - 1) // 2)
+    else:
+        drains = [inner] * (fingers // 2)
+        sources = [end, end] + [inner] * (fingers // 2 - 1)
+    return (sum(area for area, _ in drains), sum(perimeter for _, perimeter in drains),
+            sum(area for area, _ in sources), sum(perimeter for _, perimeter in sources))
+
+
 def write(block, kit_name, base=None):
     """Return the schematic netlist of a block on a kit as text."""
     kit = kits.load(kit_name)
@@ -28,9 +43,12 @@ def write(block, kit_name, base=None):
     for device in blocks.mosfets(topology, sizing):
         model = kit.NFET if device["type"] == "n" else kit.PFET
         nets = " ".join(device[key] for key in ("drain", "gate", "source", "body"))
+        drain_area, drain_perimeter, source_area, source_perimeter = diffusion(
+            device["w"], device["nf"], kit.DIFF_REGION)
         lines.append(
             f"x{device['name']} {nets} {model} w={fmt(device['w'])} "
-            f"l={fmt(device['l'])} nf={device['nf']}")
+            f"l={fmt(device['l'])} nf={device['nf']} ad={fmt(drain_area)} "
+            f"pd={fmt(drain_perimeter)} as={fmt(source_area)} ps={fmt(source_perimeter)}")
 
     # Resistor pieces
     for piece in blocks.string_pieces(topology, sizing, kit.RESISTOR_W):
