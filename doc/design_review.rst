@@ -73,7 +73,7 @@ First review
      - rf_halved could not fail zt while the CSDA gain keeps 22 dB of margin.
      - serious
      - RL makes the CSDA gain a sizing variable, and the fault stands as a listed miss if the margin stays above 6 dB.
-     - Open (``twin_tia_sky130:faults:rf_halved``).
+     - The rf_halved fault in ``signoff run`` (``tests/faults/rf_halved.patch``). It stands as a listed miss (``twin_tia_sky130:faults:rf_halved``) because the zt row already fails at ss_rlow, -40 C without it, so signoff cannot count it as caught.
    * - 12
      - A planted code fault ran the installed console script.
      - moderate

@@ -13,14 +13,17 @@ select clear
 set strip_margin 0.03
 set line_w 0.26
 set line_pitch 0.42
+set column_pitch 0.80
 set space_m1 0.14
 set track_w 0.30
 set track_pitch 0.46
+set channel_pitch 0.60
 set via_half 0.13
 set tap_w 0.29
 set ring_m1_w 0.26
 set tap_to_diff 0.34
 set tap_to_poly 0.26
+set poly_endcap 0.13
 set well_over_tap 0.18
 set ndiff_to_well 0.34
 set well_to_ptap 0.34
@@ -29,8 +32,19 @@ set res_contact_len 2.16
 set pad_bump 0.015
 set gap_line [expr {$space_m1 + $pad_bump + $line_w / 2.0}]
 set ring_pitch [expr {$ring_m1_w / 2.0 + $space_m1 + $via_half}]
-set bridge_offset 0.45
 set via_reach [expr {$via_half + 0.03}]
+
+# Set supply and routing choices (um)
+set rail_w 1.30
+set source_track_w 0.50
+set drain_window 0.70
+set bridge_up 0.45
+set bridge_down 1.60
+set cross_drop 0.50
+set riser_clear 0.30
+set strap_len 0.90
+set interleave_below 0.26
+set outer_drain_units {mpl mnl mpd mnd}
 
 # Convert um to internal units (0.005 um on the sky130A grid) and paint
 proc internal {value} {
@@ -64,25 +78,59 @@ proc via1 {x y} {
         [expr {$x + $via_half}] [expr {$y + $via_half}]
 }
 
+# Drop a via2 with its landing metal, long in x on met2
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
 proc snap_down {value} {
     return [expr {floor($value * 200.0 + 1e-6) / 200.0}]
 }
 
 # Draw a met2 track through a list of via positions
-proc track {y xs} {
+proc track {y xs {width {}}} {
     global track_w via_reach
     if {[llength $xs] == 0} {return}
+    if {$width eq ""} {set width $track_w}
     set xs [lsort -real $xs]
-    hline metal2 $y [expr {[lindex $xs 0] - $via_reach}] [expr {[lindex $xs end] + $via_reach}] $track_w
+    hline metal2 $y [expr {[lindex $xs 0] - $via_reach}] [expr {[lindex $xs end] + $via_reach}] $width
     foreach x $xs {via1 $x $y}
 }
 
-# Draw a met1 vertical through a list of via heights
-proc drop {x ys} {
+# Draw a met3 run at height y through via2 stacks at the listed columns
+proc cross {y xs} {
+    if {[llength $xs] < 2} {return}
+    set xs [lsort -real $xs]
+    hline metal3 $y [expr {[lindex $xs 0] - 0.165}] [expr {[lindex $xs end] + 0.165}] 0.30
+    foreach x $xs {via2 $x $y}
+}
+
+# Draw a met1 column between two heights. Each band {upper lower} that lies
+# inside is hopped in met2, with a via1 at both of its heights.
+proc column {x ya yb bands} {
     global line_w via_reach
+    set top [expr {max($ya, $yb)}]
+    set bottom [expr {min($ya, $yb)}]
+    set cursor $top
+    foreach band [lsort -real -decreasing -index 0 $bands] {
+        lassign $band upper lower
+        if {$upper > $cursor || $lower < $bottom} {continue}
+        vline metal1 $x $upper $cursor $line_w
+        vline metal2 $x [expr {$lower - $via_reach}] [expr {$upper + $via_reach}] $line_w
+        via1 $x $upper
+        via1 $x $lower
+        set cursor $lower
+    }
+    vline metal1 $x $bottom $cursor $line_w
+}
+
+# Draw a met1 column through a list of via heights
+proc drop {x ys bands} {
     if {[llength $ys] == 0} {return}
     set all [lsort -real $ys]
-    vline metal1 $x [expr {[lindex $all 0] - $via_reach}] [expr {[lindex $all end] + $via_reach}] $line_w
+    column $x [lindex $all 0] [lindex $all end] $bands
     foreach y $ys {via1 $x $y}
 }
 
@@ -120,13 +168,14 @@ proc put_label {text layer x y} {
 
 
 # Centre the selected instance on (x, y)
-proc centre_selection {x y flip} {
+proc centre_selection {x y flip {upside 0}} {
     set bbox [select bbox]
     set dx [expr {[internal $x] - ([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
     set dy [expr {[internal $y] - ([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
     if {$dx > 0} {move e ${dx}i} elseif {$dx < 0} {move w [expr {-$dx}]i}
     if {$dy > 0} {move n ${dy}i} elseif {$dy < 0} {move s [expr {-$dy}]i}
     if {$flip} {sideways}
+    if {$upside} {upsidedown}
 }
 
 # Stage each new instance apart, because Magic refuses to place a copy on itself
@@ -205,37 +254,136 @@ proc max_of {key args} {
     return $best
 }
 
+proc min_of {key args} {
+    set best 1e9
+    foreach unit $args {
+        set best [expr {min($best, [unit_get $unit $key])}]
+    }
+    return $best
+}
+
+# Set the row offsets of the pair drain tracks. In the p row they sit near
+# the finger ends, so that each drain strip needs little met1. In the n row
+# vb runs on the gap side, so that the tail gate risers reach it in a short
+# stub.
+set p_units {mpl mpd mpa_left mpa_right mpb_left mpb_right mpt}
+set n_units {mnl mnd mna_left mna_right mnb_left mnb_right mnt}
+set offset_p [expr {min(4.1, [min_of wf mpa_left mpa_right mpb_left mpb_right] / 2.0 - 0.9)}]
+set offset_n [expr {min(1.6, [min_of wf mna_left mna_right mnb_left mnb_right] / 2.0 - 0.35)}]
+
+# A tail cell with gate contacts on both sides feeds its sources through
+# straps at the finger ends, which the pair tracks across it must clear
+foreach unit {mpt mnt} {
+    if {[unit_get $unit nf] > 1 && [unit_get $unit l] < $interleave_below} {
+        set limit [expr {[unit_get $unit wf] / 2.0 - 0.1 - $strap_len - $space_m1 - $track_w / 2.0}]
+        if {[unit_get $unit type] eq "p"} {
+            set offset_p [expr {min($offset_p, $limit)}]
+        } else {
+            set offset_n [expr {min($offset_n, $limit)}]
+        }
+    }
+}
+set least_offset [expr {$source_track_w / 2.0 + $space_m1 + $via_half + 0.03}]
+if {$offset_p < $least_offset || $offset_n < $least_offset} {
+    error "twin_tia layout: pair fingers are too narrow for three tracks"
+}
+proc drain_offset {unit} {
+    global offset_p offset_n net_vb net_out
+    set net [mos_get [unit_get $unit device] drain]
+    set offset [expr {[unit_get $unit type] eq "p" ? $offset_p : $offset_n}]
+    if {$net eq $net_vb} {return $offset}
+    if {$net eq $net_out} {return [expr {-$offset}]}
+    return 0.0
+}
+
 # Generate the transistors and measure their finger pitch. The pitch is read
 # back from the cell width (a pfet cell carries 0.18 um of well on each side),
 # and the gate contact offsets are the generators' own gate_to_polycont.
+# Gates are asked for on the side facing the other row only, so that the
+# sources can leave the far side in met1. Below the generator's own length
+# limit it alternates the contacts on both sides anyway, which is detected
+# from the cell height.
+#
+# In the pair and tail units the generator's outer (drain) strips serve as
+# sources, so that each drain strip is shared by two fingers, as the
+# schematic's ad and pd assume. The TIA units keep their drains outside,
+# because a source strip that feeds one finger doubles the contact
+# resistance Magic puts on that finger's terminal. Drains, and the sources
+# of the pairs, carry met1 only where their track crosses. The rest of the
+# strip stays in li, to keep the coupling between strips low.
 puts "twin_tia: generating transistors"
+proc window {wf offset} {
+    global drain_window
+    if {$offset == 0.0} {
+        return [expr {int(ceil(100.0 * $drain_window / $wf))}]
+    }
+    set span [expr {$wf / 2.0 - abs($offset) + $drain_window / 2.0}]
+    return -[expr {min(100, int(ceil(100.0 * $span / $wf)))}]
+}
 dict for {unit record} $units {
     if {[dict get $record type] eq "n"} {
         set generator sky130::sky130_fd_pr__nfet_01v8
         set well_margin 0.0
         set gate_to_contact 0.275
+        set contacts {topc 1 botc 0}
     } else {
         set generator sky130::sky130_fd_pr__pfet_01v8
         set well_margin 0.36
         set gate_to_contact 0.32
+        set contacts {topc 0 botc 1}
     }
     set wf [dict get $record wf]
     set l [dict get $record l]
     set nf [dict get $record nf]
+    set offset [drain_offset $unit]
+    set inner [expr {[lsearch $outer_drain_units $unit] < 0}]
+    set source [mos_get [dict get $record device] source]
+    set drain_cover [window $wf $offset]
+    set source_cover [expr {$source eq $net_vdd || $source eq $net_vss ? 100 : [window $wf 0.0]}]
+    if {$inner} {
+        set metal [list viasrc $drain_cover viadrn $source_cover]
+    } else {
+        set metal [list viasrc $source_cover viadrn $drain_cover]
+    }
     select clear
     stage_box
     magic::gencell $generator $unit w $wf l $l nf $nf m 1 guard 0 \
-        topc 1 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
+        {*}$contacts full_metal 1 {*}$metal viagate 100
     select clear
     select cell $unit
     set bbox [select bbox]
+    set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
+    set both [expr {$height > $wf + 2.0 * $gate_to_contact + 0.27}]
+
+    # Anchor the drain metal at the bottom by turning a two-sided cell upside
+    # down, because the generator keeps only a top anchor. A one-sided cell
+    # cannot turn, so it is drawn again with full metal.
+    set upside [expr {$offset < 0.0 && $both}]
+    if {$offset < 0.0 && !$both} {
+        delete
+        select clear
+        stage_box
+        magic::gencell $generator $unit w $wf l $l nf $nf m 1 guard 0 \
+            {*}$contacts full_metal 1 viasrc 100 viadrn 100 viagate 100
+        select clear
+        select cell $unit
+        set bbox [select bbox]
+    }
     set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
+    set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
     set pitch [expr {round(($width - 0.29 - $well_margin) / $nf * 200.0) / 200.0}]
+    dict set units $unit inner $inner
+    dict set units $unit both $both
+    dict set units $unit upside $upside
     dict set units $unit pitch $pitch
+    dict set units $unit height $height
     dict set units $unit strip_edge [expr {$nf * $pitch / 2.0 + 0.115}]
     dict set units $unit pad_half [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
     dict set units $unit pad_y [expr {$wf / 2.0 + $gate_to_contact}]
     dict set units $unit half_h [expr {$wf / 2.0 + $gate_to_contact + 0.165}]
+    dict set units $unit reach [expr {$wf / 2.0 + $gate_to_contact + 0.185}]
+    dict set units $unit outer [expr {$both ? $wf / 2.0 + $gate_to_contact + 0.165 \
+        : $wf / 2.0 + $poly_endcap}]
 }
 
 # Generate the resistor pieces. The generator draws the body 0.16 um shorter
@@ -323,7 +471,20 @@ foreach piece $dummies {
     lappend placed_dummies [list $piece [next_slot $side [dict get $piece name]]]
     incr index
 }
+# Turn a load string end for end, so that out takes the top, next to the channel
+proc turned {list} {
+    set result {}
+    foreach piece [lreverse $list] {
+        set a [dict get $piece a]
+        dict set piece a [dict get $piece b]
+        dict set piece b $a
+        lappend result $piece
+    }
+    return $result
+}
+set others_from [llength $placed_strings]
 foreach list $others {
+    if {[dict get [lindex $list end] b] eq $net_out} {set list [turned $list]}
     set xs {}
     foreach piece $list {lappend xs [next_slot right [dict get $piece name]]}
     lappend placed_strings [list $list $xs]
@@ -332,17 +493,21 @@ set row_left [expr {-($fill_left - $res_space / 2.0)}]
 set row_right [expr {$fill_right - $res_space / 2.0}]
 
 # Find the string ends (net, piece centre, top or bottom, piece name)
-set ends {}
-foreach entry $placed_strings {
-    lassign $entry list xs
-    set first [lindex $list 0]
-    set last [lindex $list end]
-    lappend ends [list [dict get $first a] [lindex $xs 0] top [dict get $first name]]
-    set last_side [expr {([llength $list] - 1) % 2 == 0 ? "bottom" : "top"}]
-    lappend ends [list [dict get $last b] [lindex $xs end] $last_side [dict get $last name]]
+proc find_ends {} {
+    global placed_strings ends
+    set ends {}
+    foreach entry $placed_strings {
+        lassign $entry list xs
+        set first [lindex $list 0]
+        set last [lindex $list end]
+        lappend ends [list [dict get $first a] [lindex $xs 0] top [dict get $first name]]
+        set last_side [expr {([llength $list] - 1) % 2 == 0 ? "bottom" : "top"}]
+        lappend ends [list [dict get $last b] [lindex $xs end] $last_side [dict get $last name]]
+    }
 }
+find_ends
 
-set left_nets [list $net_tial $net_inl $net_vb]
+set left_nets [list $net_tial $net_inl]
 set bottom_nets {}
 set cr_nets {}
 foreach end $ends {
@@ -355,13 +520,30 @@ proc uses_channel {net} {
     return [expr {[lsearch $cr_nets $net] >= 0}]
 }
 
-# Plan the columns outward from the axis. The outer columns are pushed out
-# past the resistor row only when a drop would land on a resistor stub.
+# Find the bottom ends on the outermost pieces of the row. Their side riser
+# jogs straight into the terminal instead of running round the channel
+# below the row.
+set piece_xs {}
+foreach entry $placed_strings {lappend piece_xs {*}[lindex $entry 1]}
+foreach entry $placed_dummies {lappend piece_xs [lindex $entry 1]}
+set jog_nets {}
+foreach end $ends {
+    lassign $end net x where
+    if {$where ne "bottom"} {continue}
+    set outermost [expr {$x > 0 ? $x >= [tcl::mathfunc::max {*}$piece_xs] \
+        : $x <= [tcl::mathfunc::min {*}$piece_xs]}]
+    if {$outermost && [lsearch $jog_nets $net] < 0} {lappend jog_nets $net}
+}
+
+# Plan the columns outward from the axis. Between the central ring and each
+# TIA ring run the drops of out, vb and the TIA output, in that order, so
+# that out stays away from tiad. The outer columns are pushed out past the
+# resistor row only when a drop would land on a resistor stub.
 set riser_tail [expr {[max_of strip_edge mpt mnt] + $gap_line}]
 set edge_tia [max_of strip_edge mpl mnl mpd mnd]
 proc make_plan {min_drop_in} {
-    global riser_tail gap_line ring_pitch line_pitch tap_w tap_to_diff strip_margin \
-        edge_tia well_over_tap well_to_ptap
+    global riser_tail gap_line ring_pitch column_pitch tap_w tap_to_diff strip_margin \
+        edge_tia well_over_tap well_to_ptap riser_clear
     set plan {}
     foreach side {left right} sign {-1 1} {
         set edge_b [max_of strip_edge mpb_$side mnb_$side]
@@ -371,15 +553,16 @@ proc make_plan {min_drop_in} {
         set centre_a [expr {$riser_b + $gap_line + $edge_a}]
         set riser_a [expr {$centre_a + $edge_a + $gap_line}]
         set ring_c [expr {$riser_a + $ring_pitch}]
-        set drop_in [expr {max($ring_c + $ring_pitch, $min_drop_in)}]
-        set drop_out [expr {$drop_in + $line_pitch}]
-        set ring_in [expr {$drop_out + $ring_pitch}]
+        set col_out [expr {max($ring_c + $ring_pitch, $min_drop_in)}]
+        set col_vb [expr {$col_out + $column_pitch}]
+        set col_tia [expr {$col_vb + $column_pitch}]
+        set ring_in [expr {$col_tia + $ring_pitch}]
         set centre_tia [expr {$ring_in + $tap_w / 2.0 + $tap_to_diff - $strip_margin + $edge_tia}]
-        set riser_tia [expr {$centre_tia + $edge_tia + $gap_line}]
+        set riser_tia [expr {$centre_tia + $edge_tia + $gap_line + $riser_clear}]
         set ring_out [expr {$riser_tia + $ring_pitch}]
         set well_edge [expr {$ring_out + $tap_w / 2.0 + $well_over_tap}]
         set sub_ring [expr {$well_edge + $well_to_ptap + $tap_w / 2.0}]
-        foreach key {sign centre_b riser_b centre_a riser_a ring_c drop_in drop_out \
+        foreach key {sign centre_b riser_b centre_a riser_a ring_c col_out col_vb col_tia \
                 ring_in centre_tia riser_tia ring_out well_edge sub_ring} {
             dict set plan $side $key [set $key]
         }
@@ -392,25 +575,44 @@ proc px {side key} {
     return [expr {[dict get $plan $side sign] * [dict get $plan $side $key]}]
 }
 
-# Place stubs and side risers clear of the drops, or give up
+# Set the channel levels. tial and inl sit at the two ends of the stack,
+# since they meet across Rf.
+set cr_levels [dict create $net_tial 0 $net_tiad 0 $net_out 1 $net_vb 2 $net_inl 3 $net_ind 3]
+
+# Place stubs and side risers clear of the drops, or give up. A stub only
+# meets a drop of another net that comes down to its level or below.
 proc clear_of {x taken} {
     foreach other $taken {
         if {abs($x - $other) < 0.45} {return 0}
     }
     return 1
 }
+proc stub_clear {x net columns} {
+    global cr_levels
+    foreach column $columns {
+        lassign $column other column_net
+        if {$column_net eq $net} {continue}
+        if {[dict get $cr_levels $column_net] < [dict get $cr_levels $net]} {continue}
+        if {abs($x - $other) < 0.45} {return 0}
+    }
+    return 1
+}
 proc route_row {} {
-    global ends piece_w bottom_nets left_nets row_left row_right line_pitch
-    set drops [list [px left drop_in] [px right drop_in] [px left drop_out] \
-        [px right drop_out] [px left riser_tia] [px right riser_tia]]
+    global ends piece_w bottom_nets left_nets row_left row_right jog_nets \
+        net_tial net_tiad net_inl net_ind net_vb net_out
+    set columns [list [list [px left col_tia] $net_tial] [list [px right col_tia] $net_tiad] \
+        [list [px right col_out] $net_out] [list [px right col_vb] $net_vb] \
+        [list [px left riser_tia] $net_inl] [list [px right riser_tia] $net_ind]]
+    set drops {}
+    foreach column $columns {lappend drops [lindex $column 0]}
     set stub_x {}
     foreach end $ends {
         lassign $end net x where name
         set room [expr {max(0.0, [dict get $piece_w $name] / 2.0 - 0.18)}]
-        set found ""
+        set found [expr {$where eq "bottom" ? $x : ""}]
         for {set step 0} {$step * 0.05 <= $room + 1e-9} {incr step} {
             foreach candidate [list [expr {$x - $step * 0.05}] [expr {$x + $step * 0.05}]] {
-                if {$found eq "" && [clear_of $candidate $drops]} {set found $candidate}
+                if {$found eq "" && [stub_clear $candidate $net $columns]} {set found $candidate}
             }
         }
         if {$found eq ""} {return {}}
@@ -418,7 +620,11 @@ proc route_row {} {
     }
     set side_x {}
     set taken $drops
+    set order $jog_nets
     foreach net $bottom_nets {
+        if {[lsearch $order $net] < 0} {lappend order $net}
+    }
+    foreach net $order {
         set left [expr {[lsearch $left_nets $net] >= 0}]
         set x [expr {$left ? $row_left - 0.6 : $row_right + 0.6}]
         while {![clear_of $x $taken]} {
@@ -430,29 +636,60 @@ proc route_row {} {
     return [list $stub_x $side_x]
 }
 
+# Slide the load strings outward until their stubs clear the drops, and
+# only then widen the plan
+proc slide_others {step} {
+    global placed_strings others_from row_right
+    for {set index $others_from} {$index < [llength $placed_strings]} {incr index} {
+        lassign [lindex $placed_strings $index] list xs
+        set xs [lmap x $xs {expr {$x + $step}}]
+        lset placed_strings $index [list $list $xs]
+    }
+    set row_right [expr {$row_right + $step}]
+    find_ends
+}
+
 set plan [make_plan 0.0]
 set routes [route_row]
+set slide 0.0
+while {[llength $routes] == 0 && [llength $others] > 0 && $slide < 2.0} {
+    slide_others 0.05
+    set slide [expr {$slide + 0.05}]
+    set routes [route_row]
+}
 if {[llength $routes] == 0} {
+    slide_others [expr {-$slide}]
     set reach [expr {max(-$row_left, $row_right) + 0.6 + [llength $bottom_nets] * $line_pitch}]
     set plan [make_plan [expr {$reach + $gap_line}]]
     set routes [route_row]
 }
 lassign $routes stub_x side_x
 
-# Plan the rows: p row at y = 0, n row below, then the channel and the resistor row
-set p_units {mpl mpd mpa_left mpa_right mpb_left mpb_right mpt}
-set n_units {mnl mnd mna_left mna_right mnb_left mnb_right mnt}
+# Plan the rows: p row at y = 0, n row below, the vss rail under the n row,
+# then the channel and the resistor row. The vdd rail sits on the top side
+# of the well rings.
 set half_p [max_of half_h {*}$p_units]
 set half_n [max_of half_h {*}$n_units]
+set wf_p [max_of wf {*}$p_units]
 set wf_n [max_of wf {*}$n_units]
 set y_p 0.0
-set ring_top [expr {$y_p + $half_p + $tap_to_poly + $tap_w / 2.0}]
+set ring_top [expr {$y_p + [max_of outer {*}$p_units] + $tap_to_poly + $tap_w / 2.0}]
 set ring_bottom [expr {$y_p - $half_p - $tap_to_poly - $tap_w / 2.0}]
 set well_top [expr {$ring_top + $tap_w / 2.0 + $well_over_tap}]
 set well_bottom [expr {$ring_bottom - $tap_w / 2.0 - $well_over_tap}]
+set ring_band [list [expr {$ring_bottom + $bridge_up}] [expr {$ring_bottom - $bridge_down}]]
 set y_n [expr {min($well_bottom - $ndiff_to_well - $wf_n / 2.0, \
-    $ring_bottom - $tap_w / 2.0 - $tap_to_poly - $half_n)}]
+    $ring_bottom - $tap_w / 2.0 - $tap_to_poly - $half_n, \
+    [lindex $ring_band 1] - $via_reach - $space_m1 - $half_n + 0.05)}]
 set y_n [snap_down $y_n]
+
+set vdd_low [expr {$ring_top - $ring_m1_w / 2.0}]
+set vdd_high [expr {$vdd_low + $rail_w}]
+set vss_y [snap_down [expr {$y_n - [max_of outer {*}$n_units] - $tap_to_poly - $tap_w / 2.0}]]
+set vss_high [expr {$vss_y + $ring_m1_w / 2.0}]
+set vss_low [expr {$vss_high - $rail_w}]
+set rail_band [list [expr {$vss_high + $space_m1 + $via_reach}] \
+    [expr {$vss_low - $space_m1 - $via_reach}]]
 
 foreach unit $p_units {dict set unit_y $unit $y_p}
 foreach unit $n_units {dict set unit_y $unit $y_n}
@@ -467,48 +704,41 @@ foreach side {left right} code {l d} {
 dict set unit_x mpt 0.0
 dict set unit_x mnt 0.0
 
-# Assign track levels, in pitches from the row centre
-set p_levels [dict create $net_ps 0 $net_vdd 1 $net_vb -1 $net_out 2 $net_tial -2 $net_tiad 3]
-set n_levels [dict create $net_ns 0 $net_vss 1 $net_vb -1 $net_out 2 $net_tial -2 $net_tiad -2]
-proc p_track {net} {
-    global p_levels track_pitch y_p
-    return [expr {$y_p + [dict get $p_levels $net] * $track_pitch}]
-}
-proc n_track {net} {
-    global n_levels track_pitch y_n
-    return [expr {$y_n + [dict get $n_levels $net] * $track_pitch}]
-}
-
-foreach {row_units levels} [list $p_units $p_levels $n_units $n_levels] {
-    foreach unit $row_units {
-        set device [unit_get $unit device]
-        foreach terminal {drain source} {
-            set net [mos_get $device $terminal]
-            set offset [expr {abs([dict get $levels $net]) * $track_pitch + 0.16}]
-            if {$offset > [unit_get $unit wf] / 2.0} {
-                error "twin_tia layout: fingers of $unit are too narrow for the $net track"
-            }
-        }
+# Check that each drain track lands inside its fingers
+foreach unit [concat $p_units $n_units] {
+    set offset [expr {abs([drain_offset $unit]) + $via_reach}]
+    if {$offset > [unit_get $unit wf] / 2.0} {
+        error "twin_tia layout: fingers of $unit are too narrow for the drain track"
     }
 }
 
 # Plan the channel above the resistor row
-set cr_levels [dict create $net_tial 0 $net_tiad 0 $net_inl 1 $net_ind 1 $net_vb 2 $net_out 3]
-set cr_top [expr {$y_n - $half_n - 0.3}]
+set cr_top [expr {[lindex $rail_band 1] - 0.50}]
 proc cr_track {net} {
-    global cr_levels cr_top track_pitch
-    return [expr {$cr_top - [dict get $cr_levels $net] * $track_pitch}]
+    global cr_levels cr_top channel_pitch
+    return [expr {$cr_top - [dict get $cr_levels $net] * $channel_pitch}]
 }
-set row_top [snap_down [expr {$cr_top - 3 * $track_pitch - 0.45}]]
+set row_top [snap_down [expr {$cr_top - 3 * $channel_pitch - 0.45}]]
 
-# Place the transistors, the right half mirrored
+# Place the transistors, the right half mirrored. A cell with gate contacts
+# on one side only is placed by that side, measured from the diffusion centre.
 puts "twin_tia: placing transistors"
 dict for {unit record} $units {
     set flip [expr {[dict get $unit_x $unit] > 0}]
     dict set units $unit flip $flip
+    set y [dict get $unit_y $unit]
+    set half [expr {[dict get $record height] / 2.0}]
+    set reach [dict get $record reach]
+    if {[dict get $record both]} {
+        set centre $y
+    } elseif {[dict get $record type] eq "p"} {
+        set centre [expr {$y - $reach + $half}]
+    } else {
+        set centre [expr {$y + $reach - $half}]
+    }
     select clear
     select cell $unit
-    centre_selection [dict get $unit_x $unit] [dict get $unit_y $unit] $flip
+    centre_selection [dict get $unit_x $unit] $centre $flip [dict get $record upside]
 }
 
 # Place the resistor pieces, tops aligned
@@ -545,29 +775,42 @@ proc terminal_y {name where} {
 set cb_top [expr {$row_bottom - 0.45}]
 set cb_level 0
 foreach net $bottom_nets {
+    if {[lsearch $jog_nets $net] >= 0} {continue}
     dict set cb_y $net [expr {$cb_top - $cb_level * $track_pitch}]
     incr cb_level
 }
 set sub_bottom [snap_down [expr {min($row_bottom - 1.0, $cb_top - $cb_level * $track_pitch - 0.14)}]]
-set sub_top [expr {$well_top + $well_to_ptap + $tap_w / 2.0}]
+set sub_top [expr {max($well_top + $well_to_ptap + $tap_w / 2.0, \
+    $vdd_high + $space_m1 + $ring_m1_w / 2.0)}]
 
 # Draw the well and tap rings
-puts "twin_tia: drawing wells and rings"
+puts "twin_tia: drawing wells, rings and rails"
 rect nwell [px left well_edge] $well_bottom [px right well_edge] $well_top
 tap_ring nsd nsc [px left ring_out] $ring_bottom [px left ring_in] $ring_top
 tap_ring nsd nsc [px left ring_c] $ring_bottom [px right ring_c] $ring_top
 tap_ring nsd nsc [px right ring_in] $ring_bottom [px right ring_out] $ring_top
 tap_ring psd psc [px left sub_ring] $sub_bottom [px right sub_ring] $sub_top
 
-# Run a substrate tap under the n row to keep the n devices within the
-# latch-up distance of a tap in a wide cell. It is tied to the ring in li only,
-# so the met1 risers and drops can cross it.
-set tap_y [expr {$y_n - $half_n - $tap_to_poly - $tap_w / 2.0}]
-hline psd $tap_y [px left sub_ring] [px right sub_ring] $tap_w
-hline locali $tap_y [px left sub_ring] [px right sub_ring] 0.17
-hline psc $tap_y [expr {[px left sub_ring] + 0.5}] [expr {[px right sub_ring] - 0.5}] 0.17
+# Lay the vdd rail over the top sides of the well rings
+set rail_left [expr {[px left ring_out] - $ring_m1_w / 2.0}]
+set rail_right [expr {[px right ring_out] + $ring_m1_w / 2.0}]
+rect metal1 $rail_left $vdd_low $rail_right $vdd_high
+rect metal2 $rail_left $vdd_low $rail_right $vdd_high
+rect via1 [expr {$rail_left + 0.06}] [expr {$vdd_low + 0.06}] \
+    [expr {$rail_right - 0.06}] [expr {$vdd_high - 0.06}]
 
-# List the contact strips of a unit (role d or s)
+# Lay the vss rail under the n row: a substrate tap with contacts and a
+# wide met1 strap, joined to the substrate ring on both sides
+set sub_left [px left sub_ring]
+set sub_right [px right sub_ring]
+hline psd $vss_y $sub_left $sub_right $tap_w
+hline locali $vss_y $sub_left $sub_right 0.17
+hline psc $vss_y [expr {$sub_left + 0.5}] [expr {$sub_right - 0.5}] 0.17
+hline mcon $vss_y [expr {$sub_left + 0.5}] [expr {$sub_right - 0.5}] 0.17
+rect metal1 [expr {$sub_left - $ring_m1_w / 2.0}] $vss_low \
+    [expr {$sub_right + $ring_m1_w / 2.0}] $vss_high
+
+# List the contact strips of a unit (role d or s). Drains are the inner strips.
 proc strips {unit role} {
     global unit_x
     set nf [unit_get $unit nf]
@@ -577,7 +820,7 @@ proc strips {unit role} {
     set xs {}
     for {set i 0} {$i <= $nf} {incr i} {
         set logical [expr {$flip ? $nf - $i : $i}]
-        set is_drain [expr {$logical % 2 == 0}]
+        set is_drain [expr {$logical % 2 == [unit_get $unit inner]}]
         if {($role eq "d") == $is_drain} {
             lappend xs [expr {$cx + ($i - $nf / 2.0) * $pitch}]
         }
@@ -585,8 +828,36 @@ proc strips {unit role} {
     return $xs
 }
 
-# Join the poly contacts at both ends of the fingers and run out to the risers
-proc gate_bars {unit risers} {
+# Strap the supply sources into their rails. Where the far side is free of
+# gate contacts the strip runs on in met1, otherwise a met2 strap leaves
+# the strip end through a via1 column and hops the gate bar.
+foreach unit [concat $p_units $n_units] {
+    set source [mos_get [unit_get $unit device] source]
+    if {$source ne $net_vdd && $source ne $net_vss} {continue}
+    set sign [expr {$source eq $net_vdd ? 1 : -1}]
+    set y [dict get $unit_y $unit]
+    set end [expr {$y + $sign * ([unit_get $unit wf] / 2.0 - 0.1)}]
+    set inner [expr {$end - $sign * $strap_len}]
+    foreach x [strips $unit s] {
+        if {![unit_get $unit both]} {
+            vline metal1 $x $end [expr {$sign > 0 ? $ring_top : $vss_y}] 0.23
+            continue
+        }
+        vline metal1 $x $inner $end 0.26
+        rect via1 [expr {$x - 0.13}] [expr {$inner + $sign * 0.03}] \
+            [expr {$x + 0.13}] [expr {$end - $sign * 0.03}]
+        if {$sign > 0} {
+            vline metal2 $x $inner [expr {$vdd_low + 0.3}] $line_w
+        } else {
+            vline metal2 $x $inner $vss_low $line_w
+            rect via1 [expr {$x - 0.13}] [expr {$vss_low + 0.06}] \
+                [expr {$x + 0.13}] [expr {$vss_high - 0.06}]
+        }
+    }
+}
+
+# Join the poly contacts and run out to the risers
+proc gate_bar {unit risers} {
     global unit_x unit_y
     set nf [unit_get $unit nf]
     set pitch [unit_get $unit pitch]
@@ -600,28 +871,57 @@ proc gate_bars {unit risers} {
         set x1 [expr {max($x1, $riser + 0.13)}]
     }
     set pad_y [unit_get $unit pad_y]
-    hline metal1 [expr {$cy + $pad_y}] $x0 $x1 0.23
-    hline metal1 [expr {$cy - $pad_y}] $x0 $x1 0.23
+    if {[unit_get $unit both]} {
+        hline metal1 [expr {$cy + $pad_y}] $x0 $x1 0.23
+        hline metal1 [expr {$cy - $pad_y}] $x0 $x1 0.23
+    } else {
+        hline metal1 [bar_y $unit] $x0 $x1 0.23
+    }
 }
 
-# Run a gate riser from a p unit to an n unit, bridged in met2 over the ring
+proc bar_y {unit} {
+    global unit_y
+    set pad_y [unit_get $unit pad_y]
+    set cy [dict get $unit_y $unit]
+    return [expr {[unit_get $unit type] eq "p" ? $cy - $pad_y : $cy + $pad_y}]
+}
+
+# Run a gate riser from a p unit to an n unit, hopping the ring in met2, and
+# on to a lower track when given one. It runs beside a unit only when that
+# unit has gate contacts on both sides.
 proc riser {x p_unit n_unit {reach {}}} {
-    global y_p y_n ring_bottom bridge_offset line_w via_reach
-    set top [expr {$y_p + [unit_get $p_unit pad_y] + 0.115}]
-    set bottom [expr {$y_n - [unit_get $n_unit pad_y] - 0.115}]
+    global ring_band rail_band vss_y unit_y
+    set top [expr {[bar_y $p_unit] + 0.115}]
+    if {[unit_get $p_unit both]} {
+        set top [expr {[dict get $unit_y $p_unit] + [unit_get $p_unit pad_y] + 0.115}]
+    }
+    set bottom [expr {[bar_y $n_unit] - 0.115}]
+    if {[unit_get $n_unit both]} {
+        set bottom [expr {[dict get $unit_y $n_unit] - [unit_get $n_unit pad_y] - 0.115}]
+    }
+    set bands [list $ring_band]
     if {$reach ne ""} {
-        set bottom [expr {min($bottom, $reach - $via_reach)}]
+        set bottom [expr {min($bottom, $reach)}]
+        if {$reach < $vss_y} {lappend bands $rail_band}
         via1 $x $reach
     }
-    set upper [expr {$ring_bottom + $bridge_offset}]
-    set lower [expr {$ring_bottom - $bridge_offset}]
-    vline metal1 $x $upper $top $line_w
-    vline metal1 $x $bottom $lower $line_w
-    vline metal2 $x [expr {$lower - $via_reach}] [expr {$upper + $via_reach}] $line_w
-    via1 $x $upper
-    via1 $x $lower
-    gate_bars $p_unit [list $x]
-    gate_bars $n_unit [list $x]
+    column $x $top $bottom $bands
+    gate_bar $p_unit [list $x]
+    gate_bar $n_unit [list $x]
+}
+
+# Set the row track heights
+set p_tracks [dict create $net_ps $y_p $net_tial $y_p $net_tiad $y_p \
+    $net_vb [expr {$y_p + $offset_p}] $net_out [expr {$y_p - $offset_p}]]
+set n_tracks [dict create $net_ns $y_n $net_tial $y_n $net_tiad $y_n \
+    $net_vb [expr {$y_n + $offset_n}] $net_out [expr {$y_n - $offset_n}]]
+proc p_track {net} {
+    global p_tracks
+    return [dict get $p_tracks $net]
+}
+proc n_track {net} {
+    global n_tracks
+    return [dict get $n_tracks $net]
 }
 
 # Route the gates
@@ -634,55 +934,49 @@ foreach side {left right} {
     riser [px $side riser_a] mpa_$side mna_$side
     riser [px $side riser_b] mpb_$side mnb_$side
 }
-riser [expr {-$riser_tail}] mpt mnt
-riser $riser_tail mpt mnt
+riser [expr {-$riser_tail}] mpt mnt [n_track $net_vb]
+riser $riser_tail mpt mnt [n_track $net_vb]
 
 # Route the p row
 set xs {}
 foreach unit {mpa_left mpa_right mpb_left mpb_right} {lappend xs {*}[strips $unit s]}
-track [p_track $net_ps] [concat $xs [strips mpt d]]
-
-set xs [concat [strips mpl s] [strips mpd s] [strips mpt s]]
-foreach key {ring_out ring_in ring_c} {
-    lappend xs [px left $key] [px right $key]
-}
-track [p_track $net_vdd] $xs
-
-track [p_track $net_vb] [concat [strips mpa_left d] [strips mpa_right d] \
-    [list [expr {-$riser_tail}] $riser_tail [px left drop_out]]]
-track [p_track $net_out] [concat [strips mpb_left d] [strips mpb_right d] \
-    [list [px right drop_out]]]
-track [p_track $net_tial] [concat [strips mpl d] \
-    [list [px left drop_in] [px left riser_a] [px right riser_a]]]
-track [p_track $net_tiad] [concat [strips mpd d] \
-    [list [px right drop_in] [px left riser_b] [px right riser_b]]]
+track [p_track $net_ps] [concat $xs [strips mpt d]] $source_track_w
+track [p_track $net_vb] [concat [strips mpa_left d] [strips mpa_right d] [list [px right col_vb]]]
+track [p_track $net_out] [concat [strips mpb_left d] [strips mpb_right d] [list [px right col_out]]]
+track [p_track $net_tial] [concat [strips mpl d] [list [px left col_tia]]]
+track [p_track $net_tiad] [concat [strips mpd d] [list [px right col_tia]]]
 
 # Route the n row
 set xs {}
 foreach unit {mna_left mna_right mnb_left mnb_right} {lappend xs {*}[strips $unit s]}
-track [n_track $net_ns] [concat $xs [strips mnt d]]
-
-track [n_track $net_vss] [concat [strips mnl s] [strips mnd s] [strips mnt s] \
-    [list [px left sub_ring] [px right sub_ring]]]
+track [n_track $net_ns] [concat $xs [strips mnt d]] $source_track_w
 track [n_track $net_vb] [concat [strips mna_left d] [strips mna_right d] \
-    [list [expr {-$riser_tail}] $riser_tail [px left drop_out]]]
-track [n_track $net_out] [concat [strips mnb_left d] [strips mnb_right d] \
-    [list [px right drop_out]]]
-track [n_track $net_tial] [concat [strips mnl d] [list [px left drop_in]]]
-track [n_track $net_tiad] [concat [strips mnd d] [list [px right drop_in]]]
+    [list [expr {-$riser_tail}] $riser_tail [px right col_vb]]]
+track [n_track $net_out] [concat [strips mnb_left d] [strips mnb_right d] [list [px right col_out]]]
+track [n_track $net_tial] [concat [strips mnl d] [list [px left col_tia]]]
+track [n_track $net_tiad] [concat [strips mnd d] [list [px right col_tia]]]
 
-# Drop the row nets to the channel
-foreach {net x} [list $net_tial [px left drop_in] $net_tiad [px right drop_in] \
-        $net_vb [px left drop_out] $net_out [px right drop_out]] {
+# Drop the row nets between the rings and on to the channel
+foreach {net x} [list $net_tial [px left col_tia] $net_tiad [px right col_tia] \
+        $net_vb [px right col_vb] $net_out [px right col_out]] {
     set ys [list [p_track $net] [n_track $net]]
     if {[uses_channel $net]} {lappend ys [cr_track $net]}
-    drop $x $ys
+    drop $x $ys [list $rail_band]
 }
+
+# Cross the TIA outputs to the far pair units in met3 below the ring,
+# clear of the ring metal and of the gate bars of both rows
+set cross_tial [expr {$ring_bottom - $cross_drop}]
+set cross_tiad [lindex $ring_band 1]
+via1 [px left col_tia] $cross_tial
+cross $cross_tial [list [px left col_tia] [px left riser_a] [px right riser_a]]
+via1 [px right col_tia] $cross_tiad
+cross $cross_tiad [list [px right col_tia] [px left riser_b] [px right riser_b]]
 
 # Route the resistor ends through the channels
 set source_x [dict create \
-    $net_tial [px left drop_in] $net_tiad [px right drop_in] \
-    $net_vb [px left drop_out] $net_out [px right drop_out] \
+    $net_tial [px left col_tia] $net_tiad [px right col_tia] \
+    $net_vb [px right col_vb] $net_out [px right col_out] \
     $net_inl [px left riser_tia] $net_ind [px right riser_tia]]
 set cr_xs {}
 set cb_xs {}
@@ -695,6 +989,11 @@ foreach end $ends {
     if {$where eq "top"} {
         dict lappend cr_xs $net $x
         vline metal1 $x [terminal_y $name top] [expr {[cr_track $net] + $via_reach}] $line_w
+    } elseif {[lsearch $jog_nets $net] >= 0} {
+        set side [dict get $side_x $net]
+        set y [terminal_y $name bottom]
+        hline metal1 $y [expr {min($x, $side) - 0.13}] [expr {max($x, $side) + 0.13}] 0.3
+        vline metal1 $side [expr {$y - 0.15}] [cr_track $net] $line_w
     } else {
         dict lappend cb_xs $net $x
         vline metal1 $x [expr {[dict get $cb_y $net] - $via_reach}] [terminal_y $name bottom] $line_w
@@ -703,8 +1002,12 @@ foreach end $ends {
 foreach net $bottom_nets {
     set x [dict get $side_x $net]
     dict lappend cr_xs $net $x
+    if {[lsearch $jog_nets $net] >= 0} {
+        via1 $x [cr_track $net]
+        continue
+    }
     dict lappend cb_xs $net $x
-    drop $x [list [cr_track $net] [dict get $cb_y $net]]
+    drop $x [list [cr_track $net] [dict get $cb_y $net]] {}
 }
 dict for {net xs} $cr_xs {
     track [cr_track $net] [concat $xs [list [dict get $source_x $net]]]
@@ -739,15 +1042,15 @@ foreach entry $placed_dummies {
 }
 
 # Label the nets and make the ports
-set label_y [expr {$y_n - 0.5 * $track_pitch}]
-put_label $net_vdd metal2 0.0 [p_track $net_vdd]
-put_label $net_vss metal1 0.0 $sub_bottom
-put_label $net_inl metal1 [px left riser_tia] $label_y
-put_label $net_ind metal1 [px right riser_tia] $label_y
-put_label $net_out metal1 [px right drop_out] $label_y
-put_label $net_tial metal1 [px left drop_in] $label_y
-put_label $net_tiad metal1 [px right drop_in] $label_y
-put_label $net_vb metal1 [px left drop_out] $label_y
+put_label $net_vdd metal2 0.0 [expr {($vdd_low + $vdd_high) / 2.0}]
+put_label $net_vss metal1 0.0 [expr {($vss_low + $vss_high) / 2.0}]
+put_label $net_inl metal1 [px left riser_tia] [bar_y mnl]
+put_label $net_ind metal1 [px right riser_tia] [bar_y mnd]
+set label_y [expr {$y_n + 0.5 * $offset_n}]
+put_label $net_out metal1 [px right col_out] $label_y
+put_label $net_tial metal1 [px left col_tia] $label_y
+put_label $net_tiad metal1 [px right col_tia] $label_y
+put_label $net_vb metal1 [px right col_vb] $label_y
 put_label $net_ps metal2 0.0 [p_track $net_ps]
 put_label $net_ns metal2 0.0 [n_track $net_ns]
 

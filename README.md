@@ -11,7 +11,7 @@ You need the tools of this machine: Python 3.11, ngspice, Magic, the sky130A PDK
 | `make run` | installs the package, writes the netlist, draws the layout and runs `signoff run signoff/twin_tia_sky130.toml` |
 | `make test` | installs the package and its test tools, runs pytest, then everything `make run` does, and prints `signoff/pending` |
 
-Both commands install what they need first. Other targets are `make netlist`, `make layout` (writes `build/gds/twin_tia.gds`) and `make clean`. `python -m wood signoff --kit sky130 --block twin_tia` builds and then runs `signoff run` with its output and exit status untouched.
+Both commands install what they need first. Other targets are `make netlist`, `make layout` (writes `build/gds/twin_tia.gds`), `make check-guard` and `make clean`. `python -m wood signoff --kit sky130 --block twin_tia` builds and then runs `signoff run` with its output and exit status untouched.
 
 ## The twin TIA
 
@@ -47,6 +47,23 @@ Each TIA is a CMOS inverter with a feedback string Rf of res_high_po pieces. The
 | eye | deck with post script (`python3 -m wood.benches.eye`) | `opening_pct` at 500 Mb/s PRBS7 |
 
 A flipped or nulled transimpedance prints `zt_dbohm = -60`, so it fails the zt row.
+
+## Guard-ring check
+
+No kit rule requires the substrate ring to be closed, so `make check-guard` runs the project's own KLayout check, `wood/checks/guard_ring.py`, on the built GDS with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the `klayout` module). It passes only when the p+ tap ring (tap and psdm outside n-well) is one closed loop round every MOS gate and resistor body, with no stretch of more than 1.3 um along its centre line without a licon, and with closed li1 and metal1 over it labelled vss. On a gap it prints the place in um, for example `gap in the p+ tap ring at (-14.720, 5.345) um on the left side, 1.000 um long`.
+
+## Planted faults
+
+Each fault is a `[[fault]]` in `signoff/twin_tia_sky130.toml` and a patch under `tests/faults/`. Signoff plants it in a copy of the project, rebuilds, and expects the named check to fail.
+
+| Fault | Patch | Rebuilt | Must fail |
+|---|---|---|---|
+| rf_halved | Rf piece length halved in `sizing.sky130.toml` | netlist and layout | spec:zt |
+| dark_rf_open | rfd removed from `topology.py` | netlist and layout | spec:cmrr |
+| in_out_short | a metal wire from inl to out in the layout script | GDS | lvs |
+| guard_ring_gap | a gap in the substrate ring in the layout script | GDS | `make check-guard` |
+
+A fault can only be caught while its row passes without it, so rf_halved and dark_rf_open stay listed misses while zt and cmrr fail at ss, -40 C.
 
 ## Open items
 

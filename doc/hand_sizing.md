@@ -59,16 +59,31 @@ RL joins vb and out. For a differential signal its midpoint is nearly still, so 
 
 ## Checks at the corners
 
-The schematic was run through the committed benches with `signoff sim signoff/twin_tia_sky130.toml BENCH --schematic`. The worst values per row are in the table. Each figure names the bench run that made it.
+The schematic was run through the committed benches with `signoff sim signoff/twin_tia_sky130.toml BENCH --schematic`, on the netlist with the diffusion areas of the drawn fingers. The worst values per row are in the table.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
 | zt | >= 60 dBOhm | 49.4 dBOhm | ss_rlow, -40 C |
-| bw | >= 400 MHz | 289 MHz | ss_rhigh, 0 C |
-| noise | <= 250 nA | 1810 nA | ss_rlow, -40 C |
-| cmrr | >= 30 dB | 10.2 dB | ss_rlow, -40 C |
+| bw | >= 400 MHz | 241 MHz | ss_rhigh, 0 C |
+| noise | <= 250 nA | 1099 nA | ss_rlow, -40 C |
+| cmrr | >= 30 dB | 5.5 dB | ss_rlow, -40 C |
 | cmrr_mismatch | >= 30 dB | 31.8 dB (met) | tt, 85 C, sample 25 of 30 |
-| cmrr_mismatch_corners (project row) | >= 30 dB | 9.6 dB | ss_rlow, -40 C |
+| cmrr_mismatch_corners (project row) | >= 30 dB | 4.7 dB | ss_rlow, -40 C |
+| pm | >= 50 deg | 64.3 deg (met) | ss_rlow, 0 C |
 | idd (stretch) | <= 3 mA | 7.47 mA | ff_rlow, 85 C |
+| eye (stretch) | >= 80 % | -64 % | ss_rlow, -40 C |
 
-Every row holds at tt and at both ff corners over the five temperatures, except idd, a stretch row. At the ss corners zt, bw and noise fail at 0 C and below, and cmrr fails at 27 C and below (at every temperature at ss_rlow, where it reaches 29.9 dB at 85 C). This is the hazard that the plan names. At ss, 1.62 V, -40 C the CSDA pairs run at 0.79 uA each, with Vgs 0.17 to 0.19 V below threshold, because the tails and both pairs share 1.62 V against Vthn + |Vthp| of about 1.7 V. The CSDA gain then falls to about 0.1, so zt, noise and CMRR all fail there. That corner is left to the optimiser and stays on `signoff/pending`.
+Every row holds at tt and at both ff corners over the five temperatures, except idd, a stretch row. At the ss corners zt fails at -40 C, bw fails at 0 C and 27 C, noise fails at 0 C and below, and cmrr fails at 27 C and below (at every temperature at ss_rlow, where it reaches 29.9 dB at 85 C). This is the hazard that the plan names. At ss, 1.62 V, -40 C the CSDA pairs run at 0.79 uA each, with Vgs 0.17 to 0.19 V below threshold, because the tails and both pairs share 1.62 V against Vthn + |Vthp| of about 1.7 V. The CSDA gain then falls to about 0.1, so zt, noise and CMRR all fail there. That corner is left to the optimiser and stays on `signoff/pending`.
+
+## Attempts at ss, 1.62 V, -40 C
+
+Three changes of the CSDA were tried against the weak corner on the schematic. Each was run with `signoff sim signoff/twin_tia_sky130.toml ac --schematic --corner C` and the same for cmrr, on a copy of the project whose sizing file was changed as listed and whose netlist was written again. The table gives the figures at -40 C for ss_rlow and ss_rhigh, and the worst over the five temperatures at tt.
+
+| Attempt | Change | zt ss_rlow / ss_rhigh | bw ss_rlow / ss_rhigh | cmrr ss_rlow / ss_rhigh | worst cmrr at tt | worst bw at tt |
+|---|---|---|---|---|---|---|
+| hand point | none | 49.4 / 54.7 dBOhm | 583 / 434 MHz | 5.5 / 7.8 dB | 34.7 dB | 508 MHz |
+| 1 | short tails (l 0.15 um, 32 and 64 um) | 63.7 / 68.9 dBOhm | 367 / 351 MHz | 8.2 / 10.6 dB | 18.9 dB | 903 MHz |
+| 2 | wider tails (48 and 96 um, 12 fingers) | 52.7 / 58.1 dBOhm | 477 / 363 MHz | 9.1 / 11.4 dB | 32.4 dB | 553 MHz |
+| 3 | attempt 2 with wider pairs (30 and 60 um, 6 fingers) | 52.9 / 58.2 dBOhm | 509 / 384 MHz | 9.2 / 11.5 dB | 36.7 dB | 503 MHz |
+
+Short tails carry more current at the weak corner and pass zt there, but they sit near triode at every corner, so the common-mode rejection falls to 19 dB at tt. Long tails keep the rejection at tt and ff and leave the weak corner starved. No attempt brings cmrr at ss, -40 C near 30 dB, because the tails' gm/gds there is set by Vds of 90 to 140 mV in weak inversion and not by their size. The analysis of the CSDA section predicts this, and the optimiser has not been run yet, so the rows stay open with these figures.
