@@ -23,7 +23,7 @@ First review
      - With gm Rf near 1 a TIA's gain nulls between two temperatures that both pass (34 dBOhm at ss, 1.62 V, 50 C).
      - serious
      - zt is held at five temperatures at every corner and printed in the expected sense.
-     - The zt row in ``signoff run`` (25 points on the extracted cell), and ``tests/test_ac_sense.py`` (flipped and nulled cells print -60 dBOhm). gm Rf >= 3 in the optimiser is open (``wood:size``).
+     - The zt row in ``signoff run`` (25 points on the extracted cell), and ``tests/test_ac_sense.py`` (flipped and nulled cells print -60 dBOhm, and the deck's sense equals ``ZT_SENSE`` of the topology). gm Rf >= 3 in the optimiser is open (``wood:size``).
    * - 2
      - The seed bandwidth of equation (1) was six times optimistic where ro is not small against Rf.
      - serious
@@ -48,7 +48,7 @@ First review
      - Rf drawn in several pieces but simulated as one reads 50 % low.
      - serious
      - The topology declares each resistor as the drawn string of pieces.
-     - ``topology.py`` and the netlist writer, ``tests/test_netlist.py``, and the resistor-string test of schematic against extracted DC resistance (``tests/test_rstring.py``).
+     - ``topology.py`` and the netlist writer, ``tests/test_netlist.py``, and the resistor-string test of schematic against extracted DC resistance (``tests/test_rstring.py``, 4228 against 4159 Ohm at tt, 1.7 %).
    * - 7
      - CMRR scored on 8 samples passes where 30 fresh samples fail.
      - serious
@@ -63,7 +63,7 @@ First review
      - Command benches found devices by exact net names and missed extracted pieces.
      - serious
      - Match base net names, trace strings piece by piece, fail on no match or two.
-     - ``wood/benches/loop.py`` and ``tests/test_loop.py`` on a netlist in the extracted style under ``tests/cases``. The dcgain bench is open (``cherry_hooper_*``).
+     - ``wood/benches/loop.py`` and ``tests/test_loop.py`` on a netlist in the extracted style under ``tests/cases``, and pm printed by ``signoff run`` on the extracted cell at all 25 points (worst 59.1 deg). The dcgain bench is open (``cherry_hooper_*``).
    * - 10
      - A locked wildcard pending row hid regressions.
      - serious
@@ -124,6 +124,32 @@ First review
      - moderate
      - The seed uses the computed trip point.
      - Open (``wood:seed``). ``doc/hand_sizing.md`` states the trip point.
+
+Checks and faults of the project
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Item
+     - What it covers
+     - Status
+   * - ``make check-guard``
+     - The p+ substrate ring is one closed loop of tap with licon round every device. No kit rule requires this.
+     - Passes on the built cell, fails on the drawn test cases (``tests/test_guard_ring.py``). Caught the guard_ring_gap fault.
+   * - in_out_short
+     - A metal wire from inl to out must fail lvs.
+     - Caught by lvs (the ports inl and out are shorted).
+   * - guard_ring_gap
+     - A 1 um gap in the ring must fail ``make check-guard``.
+     - Caught, with the gap's place in um.
+   * - rf_halved
+     - Halved Rf pieces must fail the zt row.
+     - Listed miss: zt already fails at ss, -40 C.
+   * - dark_rf_open
+     - The dark TIA's Rf removed must fail the cmrr row.
+     - Listed miss: cmrr already fails at ss. With the fault, cmrr is about -6 dB at every point.
 
 Second review
 -------------

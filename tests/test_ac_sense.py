@@ -44,3 +44,10 @@ def test_bandwidth_of_one_pole(tmp_path):
     print(f"bench {figures['bw_mhz']:.1f} MHz, hand {expected:.1f} MHz")
     assert figures["bw_mhz"] == pytest.approx(expected, rel=0.02)
     assert figures["zt_dbohm"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_deck_sense_follows_topology():
+    from wood import block as blocks
+    topology = blocks.load_topology("twin_tia")
+    text = open(os.path.join(blocks.block_dir("twin_tia"), "benches", "ac.sp")).read()
+    assert f"let zt_sense = {topology.ZT_SENSE}\n" in text

@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from wood.benches import prbs
+from wood.spice import wrdata
 
 WAVEFORM = "eye_out.txt"
 COLUMNS = ["time", "v(out)"]
@@ -21,20 +22,9 @@ class EyeError(Exception):
 def read_waveform(path):
     """Return time and v(out) from the deck's wrdata file."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-        if [word.lower() for word in header] != COLUMNS:
-            raise EyeError(f"{path} holds {' '.join(header) or 'nothing'},"
-                           f" not {' '.join(COLUMNS)}")
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except OSError as error:
-        raise EyeError(f"can't read {path}: {error.strerror}")
-    except (ValueError, UnicodeDecodeError) as error:
-        raise EyeError(f"can't read {path}: {error}")
-    if data.shape[0] < 2 or data.shape[1] != len(COLUMNS):
-        raise EyeError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)):
-        raise EyeError(f"{path} holds a NaN or an infinity")
+        data = wrdata.read(path, COLUMNS)
+    except wrdata.WrdataError as error:
+        raise EyeError(str(error))
     times, values = data[:, 0], data[:, 1]
     if not np.all(np.diff(times) > 0):
         raise EyeError(f"the times in {path} do not rise")

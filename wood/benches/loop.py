@@ -12,6 +12,7 @@ import numpy as np
 
 from wood import block as blocks
 from wood import kits
+from wood.spice import wrdata
 
 BLOCK = "twin_tia"
 KIT = "sky130"
@@ -376,20 +377,9 @@ def read_run(path, names):
     """Return the frequency and one complex array a name from a wrdata file."""
     expected = ["frequency"] + [name for name in names for _ in range(2)]
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-        if [word.lower() for word in header] != [word.lower() for word in expected]:
-            raise LoopError(f"{path} holds {' '.join(header) or 'nothing'},"
-                            f" not {' '.join(expected)}")
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except OSError as error:
-        raise LoopError(f"can't read {path}: {error.strerror}")
-    except (ValueError, UnicodeDecodeError) as error:
-        raise LoopError(f"can't read {path}: {error}")
-    if data.shape[0] < 2 or data.shape[1] != len(expected):
-        raise LoopError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)):
-        raise LoopError(f"{path} holds a NaN or an infinity")
+        data = wrdata.read(path, expected)
+    except wrdata.WrdataError as error:
+        raise LoopError(str(error))
     columns = [data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index in range(len(names))]
     return data[:, 0], columns
 

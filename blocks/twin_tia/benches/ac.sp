@@ -18,8 +18,9 @@ echo "idd_ma = $&idd"
 
 ac dec 40 100k 20G
 
-* Project the response on the expected sense (out rises with light)
-let zproj = real(v(out))
+* Project the response on the expected sense, ZT_SENSE of topology.py (+1: out rises with light)
+let zt_sense = 1
+let zproj = zt_sense*real(v(out))
 meas ac zre find zproj at=1e6
 let zmag = abs(v(out))
 meas ac zref find zmag at=1e6
