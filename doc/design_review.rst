@@ -1,8 +1,8 @@
 Design review results
 =====================
 
-The plan was reviewed before any design work, and a second set of cases was
-raised later from the plan and the specification. This table keeps each
+The first design review of the plan came before any design work, and a
+second set of cases was raised later from the plan and the specification. This table keeps each
 finding with its failing case, its severity, the fix, and the test or run
 that covers it in this project. A part that is not built yet is marked open,
 and its row in ``signoff/pending`` names it.
@@ -175,6 +175,6 @@ Second review
      - ``tests/test_rstring.py`` shows that the simulated DC resistance follows a changed count. The runner is open (``wood:size``).
    * - S3
      - The CI budget covered one twin TIA run, but four configurations are planned.
-     - held
-     - Budget the sign-off runs together and size the benches to that.
-     - The CI log prints the time of ``make test``. The closing note of each landing gives the measured time.
+     - held as a planning case; the measured times are lower than the case assumed
+     - Budget the sign-off runs together and size the benches to that. The benches use one AC point for cmrr and one transient of three PRBS periods for the eye.
+     - Measured on a clean clone with the SKY130 twin TIA as the only configuration: the whole ``.ci/run`` took 4.2 min on 8 cores and 12.2 min on 2 (``taskset -c 0,1``), of which the sign-off run (faults included) took 3.7 and 11.8 min. That leaves about 43 min on 2 cores, against the 55 min of the plan, for the three configurations not built yet. The CI log prints the time of ``make test``.

@@ -1,6 +1,6 @@
 # Sign-off of the SKY130 twin TIA
 
-This report gives the figures of the hand-sized twin TIA after layout and extraction. They come from `make signoff` (signoff 1.6c) on the tree of commit d6705d5, which ended in `SIGNOFF OPEN`. Every figure was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. The run takes about 4 minutes on 8 cores. You can read the same numbers in `build/signoff/twin_tia_sky130/spec/values.csv` after your own run.
+This report gives the figures of the hand-sized twin TIA after layout and extraction. They come from `make signoff` (signoff 1.6c) on the tree of commit d6705d5, which ended in `SIGNOFF OPEN`. Every figure was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. The run takes about 3.7 minutes on 8 cores and 11.8 minutes on 2. You can read the same numbers in `build/signoff/twin_tia_sky130/spec/values.csv` after your own run.
 
 ## Checks
 
