@@ -7,10 +7,8 @@ BLOCK ?= twin_tia
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-NETLIST = blocks/$(BLOCK)/$(BLOCK).$(KIT).spice
 PARAMS = build/layout/$(BLOCK)_$(KIT).params.tcl
 GDS = build/gds/$(BLOCK).gds
-SOURCES = blocks/$(BLOCK)/topology.py blocks/$(BLOCK)/sizing.$(KIT).toml
 
 .PHONY: install netlist layout check-guard signoff run test pending clean
 
