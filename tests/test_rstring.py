@@ -77,3 +77,18 @@ def test_missing_net_fails(tmp_path):
 
 def test_missing_netlist_fails():
     assert rstring.main([os.path.join(CASES, "no_such_file.spice")]) == 1
+
+
+@pytest.mark.parametrize("ohms, passes", [(0.99e9, True), (1.01e9, False)])
+def test_open_limit_from_both_sides(ohms, passes, tmp_path):
+    print(f"measuring a plain {ohms:.3g} Ohm string against the open limit")
+    text = "\n".join([
+        "* Test cell: one plain resistor as the string (test input, not a design)",
+        ".subckt twin_tia inl ind out vdd vss",
+        "xmnl tial inl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        f"r1 tial inl {ohms}", ".ends", ""])
+    if passes:
+        assert measure(text, tmp_path) == pytest.approx(ohms, rel=1e-3)
+    else:
+        with pytest.raises(rstring.StringError):
+            measure(text, tmp_path)

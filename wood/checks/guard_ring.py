@@ -259,6 +259,18 @@ def centre_length(polygon):
     return (half + math.sqrt(max(0.0, half * half - 4.0 * area))) / 2.0
 
 
+# Return the loop round the devices, raise on a gap that would close one, else None
+def loop_or_gap(geometry, region, devices, what):
+    loop = enclosing(region, devices)
+    if loop is not None:
+        return loop
+    width = narrowest(region, geometry.units(2.0)) or geometry.units(MIN_TAP)
+    gaps = bridges(region, devices, width)
+    if gaps:
+        raise Failure(describe_gaps(geometry, what, gaps, region, width))
+    return None
+
+
 def check_ring(geometry, devices):
     # Keep tap under psdm and clear of nwell
     ptap = (geometry.region(TAP) & geometry.region(PSDM)) - geometry.region(NWELL)
@@ -266,15 +278,11 @@ def check_ring(geometry, devices):
     if ptap.is_empty():
         raise Failure("no p+ substrate ring: no tap under psdm outside nwell")
 
-    ring = enclosing(ptap, devices)
+    ring = loop_or_gap(geometry, ptap, devices, "p+ tap ring")
     if ring is not None:
         return ring
 
-    # Report the gap, else the devices left out
-    width = narrowest(ptap, geometry.units(2.0)) or geometry.units(MIN_TAP)
-    gaps = bridges(ptap, devices, width)
-    if gaps:
-        raise Failure(describe_gaps(geometry, "p+ tap ring", gaps, ptap, width))
+    # Report the devices left out
     rings = loops(ptap)
     if rings:
         biggest = max(rings, key=lambda polygon: polygon.area())
@@ -332,13 +340,9 @@ def check_metal(geometry, ring, devices, spec, name):
     over = (geometry.region(spec) & db.Region(ring)).merged()
     if over.is_empty():
         raise Failure(f"no {name} over the p+ tap ring")
-    loop = enclosing(over, devices)
+    loop = loop_or_gap(geometry, over, devices, f"{name} over the p+ tap ring")
     if loop is not None:
         return loop
-    width = narrowest(over, geometry.units(2.0)) or geometry.units(MIN_TAP)
-    gaps = bridges(over, devices, width)
-    if gaps:
-        raise Failure(describe_gaps(geometry, f"{name} over the p+ tap ring", gaps, over, width))
     raise Failure(f"the {name} over the p+ tap ring forms no loop round the devices")
 
 

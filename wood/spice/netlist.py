@@ -15,16 +15,10 @@ def fmt(number):
 def diffusion(width, fingers, region):
     """Return ad, pd, as, ps of a multi-finger device with sources at both ends."""
     finger = width / fingers
-    inner = (finger * region, 2 * (finger + region))
-    end = (finger * region, 2 * (finger + region))
-    if fingers % 2:
-        drains = [end] + [inner] * ((fingers - 1) // 2)
-        sources = [end] + [inner] * ((fingers - 1) // 2)
-    else:
-        drains = [inner] * (fingers // 2)
-        sources = [end, end] + [inner] * (fingers // 2 - 1)
-    return (sum(area for area, _ in drains), sum(perimeter for _, perimeter in drains),
-            sum(area for area, _ in sources), sum(perimeter for _, perimeter in sources))
+    area, perimeter = finger * region, 2 * (finger + region)
+    drains = (fingers + 1) // 2 if fingers % 2 else fingers // 2
+    sources = fingers + 1 - drains
+    return drains * area, drains * perimeter, sources * area, sources * perimeter
 
 
 def write(block, kit_name, base=None):
