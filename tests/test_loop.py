@@ -108,7 +108,7 @@ def test_missing_run_fails(tmp_path):
 
 def test_schematic_is_spliced():
     print("splicing the committed schematic")
-    with open(os.path.join(ROOT, "blocks/twin_tia/twin_tia.sky130.spice")) as handle:
+    with open(os.path.join(ROOT, "blocks/twin_tia/twin_tia_sky130.spice")) as handle:
         text = handle.read()
     spliced, strings = loop.splice(text, "twin_tia", LOOPS)
     assert [[piece.name for piece in string.pieces] for string in strings] == [

@@ -15,7 +15,7 @@ ROOT = blocks.root()
 
 def test_committed_netlist_is_current():
     print("writing the twin_tia netlist and comparing it with the committed one")
-    committed = open(os.path.join(ROOT, "blocks/twin_tia/twin_tia.sky130.spice")).read()
+    committed = open(os.path.join(ROOT, "blocks/twin_tia/twin_tia_sky130.spice")).read()
     assert netlist.write("twin_tia", "sky130") == committed
 
 
@@ -72,7 +72,7 @@ def test_unknown_block_fails():
 def test_missing_and_garbled_sizing_fail(tmp_path):
     print("checking a missing and a garbled sizing file")
     shutil.copytree(os.path.join(ROOT, "blocks"), tmp_path / "blocks")
-    sizing = tmp_path / "blocks/twin_tia/sizing.sky130.toml"
+    sizing = tmp_path / "blocks/twin_tia/sizing_sky130.toml"
     sizing.write_text("[tia\nwn = ")
     with pytest.raises(blocks.BlockError):
         netlist.write("twin_tia", "sky130", base=str(tmp_path))
@@ -83,7 +83,7 @@ def test_missing_and_garbled_sizing_fail(tmp_path):
 
 def test_missing_sizing_key_fails(tmp_path):
     shutil.copytree(os.path.join(ROOT, "blocks"), tmp_path / "blocks")
-    sizing = tmp_path / "blocks/twin_tia/sizing.sky130.toml"
+    sizing = tmp_path / "blocks/twin_tia/sizing_sky130.toml"
     sizing.write_text(sizing.read_text().replace("nf = 8\n", "", 1))
     with pytest.raises(blocks.BlockError):
         netlist.write("twin_tia", "sky130", base=str(tmp_path))
@@ -91,7 +91,7 @@ def test_missing_sizing_key_fails(tmp_path):
 
 def test_zero_pieces_fail(tmp_path):
     shutil.copytree(os.path.join(ROOT, "blocks"), tmp_path / "blocks")
-    sizing = tmp_path / "blocks/twin_tia/sizing.sky130.toml"
+    sizing = tmp_path / "blocks/twin_tia/sizing_sky130.toml"
     sizing.write_text(sizing.read_text().replace("pieces = 2", "pieces = 0"))
     with pytest.raises(blocks.BlockError):
         netlist.write("twin_tia", "sky130", base=str(tmp_path))

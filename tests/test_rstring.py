@@ -30,7 +30,7 @@ def test_extracted_rf_matches_schematic(tmp_path):
     done = subprocess.run(["signoff", "extract", "signoff/twin_tia_sky130.toml"],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    schematic = open(os.path.join(ROOT, "blocks/twin_tia/twin_tia.sky130.spice")).read()
+    schematic = open(os.path.join(ROOT, "blocks/twin_tia/twin_tia_sky130.spice")).read()
     extracted = open(EXTRACTED).read()
     for first, last in (("tial", "inl"), ("tiad", "ind")):
         drawn = measure(schematic, tmp_path / f"s_{first}", first, last)

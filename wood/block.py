@@ -31,7 +31,7 @@ def load_topology(block, base=None):
 
 
 def load_sizing(block, kit, base=None):
-    path = os.path.join(block_dir(block, base), f"sizing.{kit}.toml")
+    path = os.path.join(block_dir(block, base), f"sizing_{kit}.toml")
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)

@@ -28,8 +28,8 @@ Each TIA is a CMOS inverter with a feedback string Rf of res_high_po pieces. The
 | File | Contents |
 |---|---|
 | `blocks/twin_tia/topology.py` | devices, nets, resistor strings and dummies |
-| `blocks/twin_tia/sizing.sky130.toml` | the sizing point |
-| `blocks/twin_tia/twin_tia.sky130.spice` | the schematic netlist, written by `wood.spice.netlist` |
+| `blocks/twin_tia/sizing_sky130.toml` | the sizing point |
+| `blocks/twin_tia/twin_tia_sky130.spice` | the schematic netlist, written by `wood.spice.netlist` |
 | `blocks/twin_tia/benches/` | the ac, noise, cmrr and eye decks |
 | `blocks/twin_tia/layout/twin_tia_sky130.tcl` | the Magic script that draws the cell |
 | `signoff/twin_tia_sky130.toml` | the sign-off configuration |
@@ -58,7 +58,7 @@ Each fault is a `[[fault]]` in `signoff/twin_tia_sky130.toml` and a patch under 
 
 | Fault | Patch | Rebuilt | Must fail |
 |---|---|---|---|
-| rf_halved | Rf piece length halved in `sizing.sky130.toml` | netlist and layout | spec:zt |
+| rf_halved | Rf piece length halved in `sizing_sky130.toml` | netlist and layout | spec:zt |
 | dark_rf_open | rfd removed from `topology.py` | netlist and layout | spec:cmrr |
 | in_out_short | a metal wire from inl to out in the layout script | GDS | lvs |
 | guard_ring_gap | a gap in the substrate ring in the layout script | GDS | `make check-guard` |

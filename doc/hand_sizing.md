@@ -1,8 +1,8 @@
 # Hand sizing of the SKY130 twin TIA
 
-This note gives the hand calculation behind `blocks/twin_tia/sizing.sky130.toml`, the first working point of the twin TIA with CSDA on SKY130. The optimiser (`wood size`) will later start from the seed of `wood seed`. This point only has to be a real circuit that works at tt, so that the layout, benches and sign-off can be built around it.
+This note gives the hand calculation behind `blocks/twin_tia/sizing_sky130.toml`, the first working point of the twin TIA with CSDA on SKY130. The optimiser (`wood size`) will later start from the seed of `wood seed`. This point only has to be a real circuit that works at tt, so that the layout, benches and sign-off can be built around it.
 
-The operating-point figures below come from ngspice runs of the generated netlist `blocks/twin_tia/twin_tia.sky130.spice` with the explicit SKY130 model includes (`wood.spice.deck.header`) at tt, 1.8 V, 27 C, unless a corner is named.
+The operating-point figures below come from ngspice runs of the generated netlist `blocks/twin_tia/twin_tia_sky130.spice` with the explicit SKY130 model includes (`wood.spice.deck.header`) at tt, 1.8 V, 27 C, unless a corner is named.
 
 ## Sizing
 
