@@ -13,6 +13,18 @@ PHOTODIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"
 # Source and drain diffusion between gates as Magic's generator draws it (um)
 DIFF_REGION = 0.31
 
+# GDS layers (layer, datatype)
+LAYERS = {
+    "tap": (65, 44), "diff": (65, 20), "psdm": (94, 20), "nwell": (64, 20),
+    "poly": (66, 20), "poly_res": (66, 13), "diff_res": (65, 13), "licon": (66, 44),
+    "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+}
+MET1_TEXT = ((68, 5), (68, 16), (68, 20))
+
+# Tap ring contact strips start this far from each corner of the ring's centre
+# line (um), which the layout script draws and the guard-ring check allows for
+RING_CONTACT_INSET = 0.3
+
 PARAMETER_FILES = {"nom": "nom", "typical": "nom", "high": "high", "low": "low"}
 
 
