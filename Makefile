@@ -48,7 +48,7 @@ pending:
 test: install
 	$(MAKE) --no-print-directory layout
 	$(MAKE) --no-print-directory check-guard
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -26,7 +26,8 @@ def test_expected_sense_passes(tmp_path):
 def test_flipped_or_null_fails(case, tmp_path):
     print(f"running the ac bench on {case}")
     figures = run_ac(case, tmp_path)
-    assert figures["zt_dbohm"] < 60.0
+    print(f"zt_dbohm = {figures['zt_dbohm']}")
+    assert figures["zt_dbohm"] == -60
 
 
 def test_missing_figure_is_an_error(tmp_path):

@@ -15,6 +15,10 @@ from wood.benches import eye, prbs
 ROOT = blocks.root()
 RATE = 500.0
 INTERVAL = 1e-6 / RATE
+FAST_UA = 10.0
+
+# 60 dBOhm less 20 dB is 100 Ohm, times 10 uA
+FLOOR = 1e-3
 
 
 def synthetic(bits, periods=3, tail=4, latency=0.6, ramp=0.3):
@@ -44,8 +48,9 @@ def write_waveform(folder, times, values):
             handle.write(f" {time:.10e} {value:.10e}\n")
 
 
-def run_post(folder, rate=RATE):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_BIT_RATE_MBPS=str(rate))
+def run_post(folder, rate=RATE, fast_ua=FAST_UA):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_BIT_RATE_MBPS=str(rate),
+                       SIGNOFF_EYE_FAST_UA=str(fast_ua))
     return subprocess.run([sys.executable, "-m", "wood.benches.eye"], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
@@ -112,7 +117,7 @@ def test_synthetic_eye(tmp_path):
     # opening is (0.8 - 0.1) / (1.0 - 0.0) = 70 %.
     bits = prbs.prbs7()
     times, values = synthetic(bits)
-    found = eye.eye(times, values, bits, INTERVAL)
+    found = eye.eye(times, values, bits, INTERVAL, FLOOR)
     print(f"synthetic eye: {found['opening_pct']:.3f} % at {found['delay'] / INTERVAL:.3f} UI")
     assert found["opening_pct"] == pytest.approx(70.0, abs=1e-6)
     assert 0.9 <= found["delay"] / INTERVAL <= 1.6
@@ -164,7 +169,7 @@ def test_short_run_fails():
     bits = prbs.prbs7()
     times, values = synthetic(bits, periods=1)
     with pytest.raises(eye.EyeError, match="needs 2 or more"):
-        eye.eye(times, values, bits, INTERVAL)
+        eye.eye(times, values, bits, INTERVAL, FLOOR)
 
 
 def test_other_bit_rate_fails(tmp_path):
@@ -174,3 +179,47 @@ def test_other_bit_rate_fails(tmp_path):
     done = run_post(tmp_path, rate=1000.0)
     print(done.stderr)
     assert done.returncode != 0 and "written for 500 Mb/s" in done.stderr
+
+
+# Swing floor and settings
+
+def test_swing_floor_from_the_zt_row():
+    print("checking the swing floor against 10 uA through 60 dBOhm less 20 dB")
+    assert eye.swing_floor(FAST_UA) == pytest.approx(FLOOR, rel=1e-9)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.5e-6, False), (0.99e-3, False), (1.01e-3, True)])
+def test_tiny_swing_is_refused(scale, passes, tmp_path):
+    print(f"running the post script on the synthetic eye scaled to {scale * 1e3:g} mV")
+    times, values = synthetic(prbs.prbs7())
+    write_waveform(tmp_path, times, scale * values)
+    done = run_post(tmp_path)
+    print(done.stdout, done.stderr)
+    if passes:
+        assert done.returncode == 0
+        assert re.search(r"(?m)^opening_pct = 70\.00$", done.stdout)
+    else:
+        assert done.returncode != 0
+        assert done.stderr.count("\n") == 1 and "under the 1 mV floor" in done.stderr
+        assert "opening_pct" not in done.stdout
+
+
+@pytest.mark.parametrize("key, text", [
+    ("rate", "nan"), ("rate", "inf"), ("rate", "-500"), ("rate", "0"), ("rate", "fast"),
+    ("fast_ua", "nan"), ("fast_ua", "0"),
+])
+def test_bad_setting_is_refused(key, text, tmp_path):
+    print(f"running the post script with {key} = {text}")
+    times, values = synthetic(prbs.prbs7())
+    write_waveform(tmp_path, times, values)
+    done = run_post(tmp_path, **{key: text})
+    print(done.stderr)
+    assert done.returncode != 0
+    assert done.stderr.count("\n") == 1 and "Traceback" not in done.stderr
+    assert "opening_pct" not in done.stdout
+
+
+def test_missing_limits_fail(tmp_path):
+    print("reading the swing floor from a missing limits file")
+    with pytest.raises(eye.EyeError, match="can't read the zt row"):
+        eye.swing_floor(FAST_UA, str(tmp_path / "absent.toml"))

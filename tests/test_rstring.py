@@ -3,6 +3,8 @@
 import copy
 import os
 import subprocess
+import sys
+import time
 
 import pytest
 
@@ -12,7 +14,6 @@ from wood.spice import deck, netlist
 
 ROOT = blocks.root()
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-EXTRACTED = os.path.join(ROOT, "build/extracted/twin_tia.spice")
 
 
 def header():
@@ -27,11 +28,13 @@ def test_extracted_rf_matches_schematic(tmp_path):
     print("extracting the built layout with signoff extract")
     gds = os.path.join(ROOT, "build/gds/twin_tia.gds")
     assert os.path.exists(gds), "build the layout first (make layout)"
-    done = subprocess.run(["signoff", "extract", "signoff/twin_tia_sky130.toml"],
+    # Extract into this run's own folders, so that two runs in one tree do not meet
+    done = subprocess.run(["signoff", "extract", "signoff/twin_tia_sky130.toml",
+                           "--out", str(tmp_path / "extract"), "--to", str(tmp_path / "cells")],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     schematic = open(os.path.join(ROOT, "blocks/twin_tia/twin_tia_sky130.spice")).read()
-    extracted = open(EXTRACTED).read()
+    extracted = open(tmp_path / "cells" / "twin_tia.spice").read()
     for first, last in (("tial", "inl"), ("tiad", "ind")):
         drawn = measure(schematic, tmp_path / f"s_{first}", first, last)
         built = measure(extracted, tmp_path / f"e_{first}", first, last)
@@ -92,3 +95,21 @@ def test_open_limit_from_both_sides(ohms, passes, tmp_path):
     else:
         with pytest.raises(rstring.StringError):
             measure(text, tmp_path)
+
+
+def test_two_runs_in_one_tree_do_not_meet(tmp_path):
+    print("starting the extraction test twice in this tree, 2 s apart")
+    assert os.path.exists(os.path.join(ROOT, "build/gds/twin_tia.gds")), "run make layout first"
+    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+               "tests/test_rstring.py::test_extracted_rf_matches_schematic"]
+    logs = [open(tmp_path / f"run{index}.log", "w") for index in (1, 2)]
+    first = subprocess.Popen(command, cwd=ROOT, stdout=logs[0], stderr=subprocess.STDOUT)
+    time.sleep(2)
+    second = subprocess.Popen(command, cwd=ROOT, stdout=logs[1], stderr=subprocess.STDOUT)
+    codes = [first.wait(), second.wait()]
+    for log in logs:
+        log.close()
+    for index, code in enumerate(codes, 1):
+        text = (tmp_path / f"run{index}.log").read_text()
+        print(f"run {index}: exit {code}, {text.strip().splitlines()[-1]}")
+        assert code == 0, text

@@ -1,8 +1,11 @@
 """Block topology and sizing loaders"""
 
 import importlib.util
+import math
 import os
 import tomllib
+
+from wood import kits
 
 
 class BlockError(Exception):
@@ -10,6 +13,13 @@ class BlockError(Exception):
 
 
 BLOCKS = ("twin_tia",)
+
+# Sizing keys: counts are whole numbers, sizes are lengths in um
+COUNTS = {"nf", "pieces"}
+SIZES = {"wn", "wp", "l", "piece_w", "piece_l"}
+
+# Slack for sizes written in decimal (um)
+TOLERANCE = 1e-9
 
 
 def root():
@@ -31,14 +41,64 @@ def load_topology(block, base=None):
 
 
 def load_sizing(block, kit, base=None):
+    """Read a block's sizing file on a kit and check every value in it."""
     path = os.path.join(block_dir(block, base), f"sizing_{kit}.toml")
+    shown = os.path.relpath(path, base or root())
     try:
         with open(path, "rb") as handle:
-            return tomllib.load(handle)
+            data = handle.read()
     except FileNotFoundError:
-        raise BlockError(f"no sizing file {os.path.relpath(path, base or root())}")
+        raise BlockError(f"no sizing file {shown}")
+    except OSError as error:
+        raise BlockError(f"can't read {shown}: {error.strerror}")
+    try:
+        sizing = tomllib.loads(data.decode("utf-8"))
+    except UnicodeDecodeError:
+        raise BlockError(f"{shown} is not a text file")
     except tomllib.TOMLDecodeError as error:
-        raise BlockError(f"garbled sizing file {path}: {error}")
+        raise BlockError(f"garbled sizing file {shown}: {error}")
+    check_sizing(sizing, kits.load(kit), shown)
+    return sizing
+
+
+def shown_value(number):
+    return f'"{number}"' if isinstance(number, str) else repr(number)
+
+
+def check_sizing(sizing, kit, path):
+    """Raise BlockError on the first value that the kit cannot draw."""
+    for group, table in sizing.items():
+        if not isinstance(table, dict):
+            raise BlockError(f"{path}: {group} = {shown_value(table)} is not a table of sizes")
+        for key, number in table.items():
+            where = f"{path}: {group}.{key} = {shown_value(number)}"
+            if key not in COUNTS and key not in SIZES:
+                raise BlockError(f"{where} is not a sizing key"
+                                 f" (known: {', '.join(sorted(COUNTS | SIZES))})")
+            if key in COUNTS and (type(number) is not int or number < 1):
+                raise BlockError(f"{where} must be a whole number of 1 or more")
+            if key in SIZES and (type(number) not in (int, float) or not math.isfinite(number)
+                                 or number <= 0):
+                raise BlockError(f"{where} must be a finite length above 0 um")
+
+        # Hold each size to the kit's own minimum
+        where = f"{path}: {group}"
+        if "l" in table and table["l"] < kit.MOS_MIN_L - TOLERANCE:
+            raise BlockError(f"{where}.l = {table['l']!r} is below the kit's {kit.MOS_MIN_L} um")
+        for key in ("wn", "wp"):
+            if key in table:
+                fingers = table.get("nf", 1)
+                if table[key] / fingers < kit.MOS_MIN_FINGER_W - TOLERANCE:
+                    raise BlockError(
+                        f"{where}.{key} = {table[key]!r} gives {table[key] / fingers:.4g} um a"
+                        f" finger over nf = {fingers}, below the kit's {kit.MOS_MIN_FINGER_W} um")
+        if "piece_w" in table and not any(abs(table["piece_w"] - width) < TOLERANCE
+                                          for width in kit.RESISTOR_WIDTHS):
+            raise BlockError(f"{where}.piece_w = {table['piece_w']!r} is not a kit resistor width"
+                             f" ({', '.join(map(str, kit.RESISTOR_WIDTHS))} um)")
+        if "piece_l" in table and table["piece_l"] < kit.RESISTOR_MIN_L - TOLERANCE:
+            raise BlockError(f"{where}.piece_l = {table['piece_l']!r} is below the kit's"
+                             f" {kit.RESISTOR_MIN_L} um")
 
 
 def value(sizing, group, key):

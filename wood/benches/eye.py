@@ -1,10 +1,13 @@
 """Eye opening of the eye bench"""
 
+import math
 import os
 import sys
+import tomllib
 
 import numpy as np
 
+from wood import block as blocks
 from wood.benches import prbs
 from wood.spice import wrdata
 
@@ -12,7 +15,11 @@ WAVEFORM = "eye_out.txt"
 COLUMNS = ["time", "v(out)"]
 PHASES_PER_UI = 64
 SEARCH_UI = 4
-MIN_SWING = 1e-6
+LIMITS = "signoff/twin_tia_sky130.limits.toml"
+
+# A swing this far under the one that the zt row and the fast photocurrent give
+# is no eye but a dead or disconnected output, whatever its relative opening
+SWING_FLOOR_DB = 20
 
 
 class EyeError(Exception):
@@ -49,13 +56,14 @@ def run_end(bits, level):
     return end
 
 
-def eye(times, values, bits, interval):
+def eye(times, values, bits, interval, floor):
     """Return the best opening over the sampling phases, as a dict.
 
     Bit k of the last full period is sampled at its start plus a delay that sweeps
     SEARCH_UI unit intervals, so the latency of the cell needs no guess. At each delay
     the opening is the lowest 1 sample less the highest 0 sample, and the swing is the
     sample at the end of the longest run of ones less that of the longest run of zeros.
+    Phases whose swing is under floor (V) are not counted.
     """
     bits = np.asarray(bits)
     count = len(bits)
@@ -67,7 +75,7 @@ def eye(times, values, bits, interval):
     high_at, low_at = run_end(bits, 1), run_end(bits, 0)
 
     # Sweep the sampling delay over SEARCH_UI unit intervals
-    best, searched = None, 0
+    best, searched, widest = None, 0, 0.0
     for step in range(SEARCH_UI * PHASES_PER_UI):
         delay = step * interval / PHASES_PER_UI
         instants = start + np.arange(count) * interval + delay
@@ -76,7 +84,8 @@ def eye(times, values, bits, interval):
         searched += 1
         samples = np.interp(instants, times, values)
         swing = abs(samples[high_at] - samples[low_at])
-        if swing < MIN_SWING:
+        widest = max(widest, swing)
+        if swing < floor:
             continue
         opening = samples[bits == 1].min() - samples[bits == 0].max()
         share = 100 * opening / swing
@@ -86,8 +95,23 @@ def eye(times, values, bits, interval):
     if searched < PHASES_PER_UI:
         raise EyeError("the run ends less than one unit interval after the last period")
     if best is None:
-        raise EyeError(f"out swings less than {MIN_SWING * 1e6:g} uV between the longest runs")
+        raise EyeError(f"out swings {widest * 1e3:.4g} mV between the longest runs, under the"
+                       f" {floor * 1e3:.4g} mV floor set {SWING_FLOOR_DB} dB below what the zt"
+                       f" row and the stimulus give")
     return best
+
+
+def swing_floor(fast_ua, limits=None):
+    """Return the least swing (V) worth judging: the zt row's limit times the fast current."""
+    path = limits or os.path.join(blocks.root(), LIMITS)
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle)["spec"]
+        zt_dbohm = float(next(row["min"] for row in rows if row["name"] == "zt"))
+    except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration, TypeError,
+            ValueError) as error:
+        raise EyeError(f"can't read the zt row's limit from {path}: {error}")
+    return 10 ** ((zt_dbohm - SWING_FLOOR_DB) / 20) * fast_ua * 1e-6
 
 
 def setting(key):
@@ -97,16 +121,25 @@ def setting(key):
     return value
 
 
+def positive(key):
+    """Return a setting as a finite number above 0."""
+    text = setting(key)
+    try:
+        number = float(text)
+    except ValueError:
+        raise EyeError(f"SIGNOFF_{key} is {text}, not a number")
+    if not math.isfinite(number) or number <= 0:
+        raise EyeError(f"SIGNOFF_{key} is {text}, not a finite number above 0")
+    return number
+
+
 def run():
-    folder, rate = setting("DIR"), setting("BIT_RATE_MBPS")
+    folder = setting("DIR")
+    rate, fast_ua = positive("BIT_RATE_MBPS"), positive("EYE_FAST_UA")
     try:
         bits, written = prbs.read(prbs.location())
     except prbs.StimulusError as error:
         raise EyeError(str(error))
-    try:
-        rate = float(rate)
-    except ValueError:
-        raise EyeError(f"SIGNOFF_BIT_RATE_MBPS is {rate}, not a number")
 
     # Refuse a stimulus written for another bit rate
     if abs(written - rate) > 1e-9 * rate:
@@ -115,7 +148,7 @@ def run():
 
     interval = 1e-6 / rate
     times, values = read_waveform(os.path.join(folder, WAVEFORM))
-    found = eye(times, values, bits, interval)
+    found = eye(times, values, bits, interval, swing_floor(fast_ua))
     print(f"eye: {len(bits)} bits at {rate:g} Mb/s, last period from"
           f" {found['start'] * 1e9:.1f} ns, best phase {found['delay'] / interval:.2f} UI"
           f" after the bit edge, opening {found['opening'] * 1e3:.2f} mV of"

@@ -111,8 +111,12 @@ def main(argv=None):
     except (StimulusError, blocks.BlockError, OSError, KeyError) as error:
         print(f"prbs: {error}", file=sys.stderr)
         return 2
-    with open(output, "w") as handle:
-        handle.write(text)
+    try:
+        with open(output, "w") as handle:
+            handle.write(text)
+    except OSError as error:
+        print(f"prbs: can't write {output}: {error.strerror}", file=sys.stderr)
+        return 2
     print(f"wrote {os.path.relpath(output)}")
     return 0
 

@@ -10,6 +10,14 @@ RESISTOR_W = 0.35
 VDD = 1.8
 PHOTODIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"
 
+# Smallest drawn sizes that the kit's device generators accept (um)
+MOS_MIN_L = 0.15
+MOS_MIN_FINGER_W = 0.42
+RESISTOR_MIN_L = 0.50
+
+# Widths of the res_high_po pieces that the kit models and draws (um)
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
 # Source and drain diffusion between gates as Magic's generator draws it (um)
 DIFF_REGION = 0.31
 

@@ -55,9 +55,13 @@ def main(argv=None):
     except (kits.KitError, blocks.BlockError) as error:
         print(f"wood: {error}", file=sys.stderr)
         return 2
-    os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
-    with open(args.output, "w") as handle:
-        handle.write(text)
+    try:
+        os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
+        with open(args.output, "w") as handle:
+            handle.write(text)
+    except OSError as error:
+        print(f"wood: can't write {args.output}: {error.strerror}", file=sys.stderr)
+        return 2
     print(f"wrote {args.output}")
     return 0
 

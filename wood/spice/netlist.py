@@ -67,8 +67,12 @@ def main(argv=None):
         return 2
     output = args.output or os.path.join(
         blocks.block_dir(args.block), f"{args.block}_{args.kit}.spice")
-    with open(output, "w") as handle:
-        handle.write(text)
+    try:
+        with open(output, "w") as handle:
+            handle.write(text)
+    except OSError as error:
+        print(f"wood: can't write {output}: {error.strerror}", file=sys.stderr)
+        return 2
     print(f"wrote {os.path.relpath(output)}")
     return 0
 
