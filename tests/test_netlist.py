@@ -20,6 +20,7 @@ def test_committed_netlist_is_current():
 
 
 def test_first_line_names_generator():
+    print("checking the generator line of the netlist")
     first = netlist.write("twin_tia", "sky130").splitlines()[0]
     assert first.startswith("*") and "wood.spice.netlist" in first
 
@@ -49,6 +50,7 @@ def test_strings_and_dummies_follow_sizing():
 
 
 def test_string_runs_from_inverter_end():
+    print("checking that a three-piece Rf string starts at the inverter output")
     topology = blocks.load_topology("twin_tia")
     sizing = {"rf": {"piece_l": 2.0, "pieces": 3, "piece_w": 0.35},
               "rl": {"piece_l": 2.0, "pieces": 1}}
@@ -59,12 +61,14 @@ def test_string_runs_from_inverter_end():
 
 
 def test_unknown_kit_fails():
+    print("writing the netlist for kit nokit")
     with pytest.raises(kits.KitError):
         netlist.write("twin_tia", "nokit")
     assert netlist.main(["--kit", "nokit", "--output", os.devnull]) == 2
 
 
 def test_unknown_block_fails():
+    print("writing the netlist of an unknown block")
     with pytest.raises(blocks.BlockError):
         netlist.write("nothing", "sky130")
 
@@ -82,6 +86,7 @@ def test_missing_and_garbled_sizing_fail(tmp_path):
 
 
 def test_missing_sizing_key_fails(tmp_path):
+    print("writing the netlist with tia.nf left out")
     shutil.copytree(os.path.join(ROOT, "blocks"), tmp_path / "blocks")
     sizing = tmp_path / "blocks/twin_tia/sizing_sky130.toml"
     sizing.write_text(sizing.read_text().replace("nf = 8\n", "", 1))
@@ -90,6 +95,7 @@ def test_missing_sizing_key_fails(tmp_path):
 
 
 def test_zero_pieces_fail(tmp_path):
+    print("writing the netlist with no Rf pieces")
     shutil.copytree(os.path.join(ROOT, "blocks"), tmp_path / "blocks")
     sizing = tmp_path / "blocks/twin_tia/sizing_sky130.toml"
     sizing.write_text(sizing.read_text().replace("pieces = 2", "pieces = 0"))
