@@ -8,7 +8,11 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 PARAMS = build/layout/$(BLOCK)_$(KIT).params.tcl
+LAYOUT_LOG = build/layout/$(BLOCK)_$(KIT).magic.log
 GDS = build/gds/$(BLOCK).gds
+
+# Magic output that marks a failed layout script
+MAGIC_ERRORS = error|while executing|invoked from within
 
 .PHONY: install netlist layout check-guard signoff run test pending clean
 
@@ -22,12 +26,21 @@ install: .installed
 netlist:
 	$(PYTHON) -m wood.spice.netlist --block $(BLOCK) --kit $(KIT)
 
-# Draw the cell with Magic
+# Draw the cell with Magic. Magic exits 0 after a Tcl error in its script,
+# so the old GDS is removed first and the log is searched for errors.
+layout: SHELL = /bin/bash
+layout: .SHELLFLAGS = -o pipefail -c
 layout:
-	$(PYTHON) -m wood.layout.params --block $(BLOCK) --kit $(KIT) --output $(PARAMS)
-	mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) blocks/$(BLOCK)/layout/$(BLOCK)_$(KIT).tcl < /dev/null
-	test -s $(GDS)
+	rm -f $(GDS) $(PARAMS) $(LAYOUT_LOG)
+	$(PYTHON) -m wood.layout.params --block $(BLOCK) --kit $(KIT) --gds $(GDS) --output $(PARAMS)
+	mkdir -p $(dir $(GDS))
+	WOOD_LAYOUT_PARAMS=$(PARAMS) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		blocks/$(BLOCK)/layout/$(BLOCK)_$(KIT).tcl < /dev/null 2>&1 | tee $(LAYOUT_LOG)
+	@if grep -Ei '$(MAGIC_ERRORS)' $(LAYOUT_LOG) >&2; then \
+		echo "make layout: Magic reported the error above, log in $(LAYOUT_LOG)" >&2; \
+		rm -f $(GDS); exit 1; \
+	fi
+	@test -s $(GDS) || { echo "make layout: Magic wrote no $(GDS)" >&2; exit 1; }
 
 # Check the substrate ring of the built cell
 check-guard:

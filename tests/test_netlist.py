@@ -105,3 +105,15 @@ def test_layout_params_list_every_device():
     devices = [line.split()[0][1:] for line in spice.splitlines() if line.startswith("x")]
     for name in devices:
         assert f"name {name} " in text, name
+
+
+def test_layout_params_name_library_gds_and_ring_inset():
+    print("checking the paths and the ring contact inset in the layout parameters")
+    kit = kits.load("sky130")
+    text = params.write("twin_tia", "sky130", gds="build/gds/other.gds")
+    lines = text.splitlines()
+    assert "set layout_library wood/layout/sky130.tcl" in lines
+    assert os.path.isfile(os.path.join(ROOT, "wood/layout/sky130.tcl"))
+    assert "set gds_path build/gds/other.gds" in lines
+    assert f"set ring_contact_inset {kit.RING_CONTACT_INSET}" in lines
+    assert "set gds_path build/gds/twin_tia.gds" in params.write("twin_tia", "sky130").splitlines()

@@ -1,6 +1,12 @@
 # twin_tia layout, sky130
 
-source build/layout/twin_tia_sky130.params.tcl
+# Read the parameters and the kit library. make layout names the parameter
+# file in WOOD_LAYOUT_PARAMS.
+if {![info exists ::env(WOOD_LAYOUT_PARAMS)]} {
+    error "twin_tia layout: WOOD_LAYOUT_PARAMS must name the parameter file (make layout sets it)"
+}
+source $::env(WOOD_LAYOUT_PARAMS)
+source $layout_library
 
 # Open the top cell
 drc off
@@ -9,32 +15,35 @@ box values 0 0 0 0
 load $cell_name
 select clear
 
-# Set rule values (um)
+# Read the kit rules (um)
+set contact_size [kit_rule contact_size]
+set diff_surround [kit_rule diff_surround]
+set poly_surround [kit_rule poly_surround]
+set poly_endcap [kit_rule gate_extension]
+set space_m1 [kit_rule mmetal_spacing]
+set well_over_tap [kit_rule sub_surround]
+set diff_contact_w [on_grid [expr {$contact_size + 2.0 * $diff_surround}]]
+set tap_w $diff_contact_w
+set poly_contact_half [on_grid [expr {$contact_size / 2.0 + $poly_surround}]]
+set device_rules [dict create \
+    n [generator_rules sky130_fd_pr__nfet_01v8] \
+    p [generator_rules sky130_fd_pr__pfet_01v8]]
+
+# Set the project's own values (um). The kit's ruleset holds none of them.
 set strip_margin 0.03
 set line_w 0.26
 set line_pitch 0.42
 set column_pitch 0.80
-set space_m1 0.14
 set track_w 0.30
 set track_pitch 0.46
 set channel_pitch 0.60
 set via_half 0.13
-set tap_w 0.29
 set ring_m1_w 0.26
 set tap_to_diff 0.34
 set tap_to_poly 0.26
-set poly_endcap 0.13
-set well_over_tap 0.18
 set ndiff_to_well 0.34
 set well_to_ptap 0.34
-set res_space 0.48
-set res_contact_len 2.16
 set pad_bump 0.015
-set gap_line [expr {$space_m1 + $pad_bump + $line_w / 2.0}]
-set ring_pitch [expr {$ring_m1_w / 2.0 + $space_m1 + $via_half}]
-set via_reach [expr {$via_half + 0.03}]
-
-# Set supply and routing choices (um)
 set rail_w 1.30
 set source_track_w 0.50
 set drain_window 0.70
@@ -43,149 +52,12 @@ set bridge_down 1.60
 set cross_drop 0.50
 set riser_clear 0.30
 set strap_len 0.90
-set interleave_below 0.26
 set outer_drain_units {mpl mnl mpd mnd}
 
-# Convert um to internal units (0.005 um on the sky130A grid) and paint
-proc internal {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [internal [expr {min($x0, $x1)}]] [internal [expr {min($y0, $y1)}]] \
-        [internal [expr {max($x0, $x1)}]] [internal [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc vline {layer x y0 y1 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-proc hline {layer y x0 x1 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-# Drop a via1 with its own landing metal, long in y on met1 and long in x on met2
-proc via1 {x y} {
-    global via_half via_reach
-    rect metal1 [expr {$x - $via_half}] [expr {$y - $via_reach}] \
-        [expr {$x + $via_half}] [expr {$y + $via_reach}]
-    rect metal2 [expr {$x - $via_reach}] [expr {$y - $via_half}] \
-        [expr {$x + $via_reach}] [expr {$y + $via_half}]
-    rect via1 [expr {$x - $via_half}] [expr {$y - $via_half}] \
-        [expr {$x + $via_half}] [expr {$y + $via_half}]
-}
-
-# Drop a via2 with its landing metal, long in x on met2
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc snap_down {value} {
-    return [expr {floor($value * 200.0 + 1e-6) / 200.0}]
-}
-
-# Draw a met2 track through a list of via positions
-proc track {y xs {width {}}} {
-    global track_w via_reach
-    if {[llength $xs] == 0} {return}
-    if {$width eq ""} {set width $track_w}
-    set xs [lsort -real $xs]
-    hline metal2 $y [expr {[lindex $xs 0] - $via_reach}] [expr {[lindex $xs end] + $via_reach}] $width
-    foreach x $xs {via1 $x $y}
-}
-
-# Draw a met3 run at height y through via2 stacks at the listed columns
-proc cross {y xs} {
-    if {[llength $xs] < 2} {return}
-    set xs [lsort -real $xs]
-    hline metal3 $y [expr {[lindex $xs 0] - 0.165}] [expr {[lindex $xs end] + 0.165}] 0.30
-    foreach x $xs {via2 $x $y}
-}
-
-# Draw a met1 column between two heights. Each band {upper lower} that lies
-# inside is hopped in met2, with a via1 at both of its heights.
-proc column {x ya yb bands} {
-    global line_w via_reach
-    set top [expr {max($ya, $yb)}]
-    set bottom [expr {min($ya, $yb)}]
-    set cursor $top
-    foreach band [lsort -real -decreasing -index 0 $bands] {
-        lassign $band upper lower
-        if {$upper > $cursor || $lower < $bottom} {continue}
-        vline metal1 $x $upper $cursor $line_w
-        vline metal2 $x [expr {$lower - $via_reach}] [expr {$upper + $via_reach}] $line_w
-        via1 $x $upper
-        via1 $x $lower
-        set cursor $lower
-    }
-    vline metal1 $x $bottom $cursor $line_w
-}
-
-# Draw a met1 column through a list of via heights
-proc drop {x ys bands} {
-    if {[llength $ys] == 0} {return}
-    set all [lsort -real $ys]
-    column $x [lindex $all 0] [lindex $all end] $bands
-    foreach y $ys {via1 $x $y}
-}
-
-# Draw a closed tap ring on the centre lines x0 x1 y0 y1
-proc tap_ring {diff contact x0 y0 x1 y1} {
-    global tap_w ring_m1_w
-    set half [expr {$tap_w / 2.0}]
-    set sides [list [list $x0 $y0 $x1 $y0] [list $x0 $y1 $x1 $y1] \
-        [list $x0 $y0 $x0 $y1] [list $x1 $y0 $x1 $y1]]
-    foreach side $sides {
-        lassign $side xa ya xb yb
-        set horizontal [expr {$ya == $yb}]
-        if {$horizontal} {
-            hline $diff $ya [expr {$xa - $half}] [expr {$xb + $half}] $tap_w
-            hline locali $ya [expr {$xa - 0.085}] [expr {$xb + 0.085}] 0.17
-            hline $contact $ya [expr {$xa + 0.3}] [expr {$xb - 0.3}] 0.17
-            hline mcon $ya [expr {$xa + 0.3}] [expr {$xb - 0.3}] 0.17
-            hline metal1 $ya [expr {$xa - $ring_m1_w / 2.0}] [expr {$xb + $ring_m1_w / 2.0}] $ring_m1_w
-        } else {
-            vline $diff $xa [expr {$ya - $half}] [expr {$yb + $half}] $tap_w
-            vline locali $xa [expr {$ya - 0.085}] [expr {$yb + 0.085}] 0.17
-            vline $contact $xa [expr {$ya + 0.3}] [expr {$yb - 0.3}] 0.17
-            vline mcon $xa [expr {$ya + 0.3}] [expr {$yb - 0.3}] 0.17
-            vline metal1 $xa [expr {$ya - $ring_m1_w / 2.0}] [expr {$yb + $ring_m1_w / 2.0}] $ring_m1_w
-        }
-    }
-}
-
-proc put_label {text layer x y} {
-    set xi [internal $x]
-    set yi [internal $y]
-    box values [expr {$xi - 10}] [expr {$yi - 10}] [expr {$xi + 10}] [expr {$yi + 10}]
-    label $text c $layer
-}
-
-
-# Centre the selected instance on (x, y)
-proc centre_selection {x y flip {upside 0}} {
-    set bbox [select bbox]
-    set dx [expr {[internal $x] - ([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
-    set dy [expr {[internal $y] - ([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
-    if {$dx > 0} {move e ${dx}i} elseif {$dx < 0} {move w [expr {-$dx}]i}
-    if {$dy > 0} {move n ${dy}i} elseif {$dy < 0} {move s [expr {-$dy}]i}
-    if {$flip} {sideways}
-    if {$upside} {upsidedown}
-}
-
-# Stage each new instance apart, because Magic refuses to place a copy on itself
-set stage 0
-proc stage_box {} {
-    global stage
-    incr stage
-    set x [expr {$stage * 40000}]
-    box values $x 0 $x 0
-}
+# Derive the spacings
+set gap_line [expr {$space_m1 + $pad_bump + $line_w / 2.0}]
+set ring_pitch [expr {$ring_m1_w / 2.0 + $space_m1 + $via_half}]
+set via_reach [expr {$via_half + 0.03}]
 
 # Read the device list
 foreach device $mosfets {
@@ -272,8 +144,10 @@ set offset_p [expr {min(4.1, [min_of wf mpa_left mpa_right mpb_left mpb_right] /
 set offset_n [expr {min(1.6, [min_of wf mna_left mna_right mnb_left mnb_right] / 2.0 - 0.35)}]
 
 # A tail cell with gate contacts on both sides feeds its sources through
-# straps at the finger ends, which the pair tracks across it must clear
+# straps at the finger ends, which the pair tracks across it must clear.
+# The generator alternates the contacts below its own min_allc.
 foreach unit {mpt mnt} {
+    set interleave_below [dict get $device_rules [unit_get $unit type] min_allc]
     if {[unit_get $unit nf] > 1 && [unit_get $unit l] < $interleave_below} {
         set limit [expr {[unit_get $unit wf] / 2.0 - 0.1 - $strap_len - $space_m1 - $track_w / 2.0}]
         if {[unit_get $unit type] eq "p"} {
@@ -297,8 +171,8 @@ proc drain_offset {unit} {
 }
 
 # Generate the transistors and measure their finger pitch. The pitch is read
-# back from the cell width (a pfet cell carries 0.18 um of well on each side),
-# and the gate contact offsets are the generators' own gate_to_polycont.
+# back from the cell width (a pfet cell carries sub_surround of well on each
+# side), and the gate contact offsets are the generators' own gate_to_polycont.
 # Gates are asked for on the side facing the other row only, so that the
 # sources can leave the far side in met1. Below the generator's own length
 # limit it alternates the contacts on both sides anyway, which is detected
@@ -321,17 +195,17 @@ proc window {wf offset} {
     return -[expr {min(100, int(ceil(100.0 * $span / $wf)))}]
 }
 dict for {unit record} $units {
+    set rules [dict get $device_rules [dict get $record type]]
     if {[dict get $record type] eq "n"} {
         set generator sky130::sky130_fd_pr__nfet_01v8
         set well_margin 0.0
-        set gate_to_contact 0.275
         set contacts {topc 1 botc 0}
     } else {
         set generator sky130::sky130_fd_pr__pfet_01v8
-        set well_margin 0.36
-        set gate_to_contact 0.32
+        set well_margin [expr {2.0 * [dict get $rules sub_surround]}]
         set contacts {topc 0 botc 1}
     }
+    set gate_to_contact [dict get $rules gate_to_polycont]
     set wf [dict get $record wf]
     set l [dict get $record l]
     set nf [dict get $record nf]
@@ -371,31 +245,40 @@ dict for {unit record} $units {
     }
     set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
     set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
-    set pitch [expr {round(($width - 0.29 - $well_margin) / $nf * 200.0) / 200.0}]
+    set pitch [expr {round(($width - $diff_contact_w - $well_margin) / $nf * 200.0) / 200.0}]
     dict set units $unit inner $inner
     dict set units $unit both $both
     dict set units $unit upside $upside
     dict set units $unit pitch $pitch
     dict set units $unit height $height
     dict set units $unit strip_edge [expr {$nf * $pitch / 2.0 + 0.115}]
-    dict set units $unit pad_half [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
+    dict set units $unit pad_half [expr {max($l - 2.0 * $poly_surround, $contact_size) / 2.0 + 0.06}]
     dict set units $unit pad_y [expr {$wf / 2.0 + $gate_to_contact}]
-    dict set units $unit half_h [expr {$wf / 2.0 + $gate_to_contact + 0.165}]
+    dict set units $unit half_h [expr {$wf / 2.0 + $gate_to_contact + $poly_contact_half}]
     dict set units $unit reach [expr {$wf / 2.0 + $gate_to_contact + 0.185}]
-    dict set units $unit outer [expr {$both ? $wf / 2.0 + $gate_to_contact + 0.165 \
+    dict set units $unit outer [expr {$both ? $wf / 2.0 + $gate_to_contact + $poly_contact_half \
         : $wf / 2.0 + $poly_endcap}]
 }
 
 # Generate the resistor pieces. The generator draws the body 0.16 um shorter
 # than l, and Magic's extraction adds the 0.16 um back, so l goes in unchanged.
+# A contact head runs res_to_endcont past the body to its contact centre,
+# then half the contact and end_surround on. The pieces stand the
+# generators' res_spacing apart.
 puts "twin_tia: generating resistor pieces"
+set res_space 0.0
 foreach piece $pieces {
     set name [dict get $piece name]
     set w [expr {[dict exists $piece w] ? [dict get $piece w] : $resistor_w}]
-    set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set device sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set generator sky130::$device
     if {[info commands ${generator}_draw] eq ""} {
         error "twin_tia layout: no high-resistance poly generator for w = $w"
     }
+    set rules [generator_rules $device]
+    set res_space [expr {max($res_space, [dict get $rules res_spacing])}]
+    dict set piece_head $name [on_grid [expr {[dict get $rules res_to_endcont] \
+        + [dict get $rules end_contact_size] / 2.0 + [dict get $rules end_surround]}]]
     select clear
     stage_box
     magic::gencell $generator $name w $w l [dict get $piece l] \
@@ -765,8 +648,8 @@ foreach entry $placed_dummies {
 }
 
 proc terminal_y {name where} {
-    global piece_h piece_y res_contact_len
-    set reach [expr {[dict get $piece_h $name] / 2.0 - $res_contact_len / 2.0}]
+    global piece_h piece_y piece_head
+    set reach [expr {[dict get $piece_h $name] / 2.0 - [dict get $piece_head $name] / 2.0}]
     set y [dict get $piece_y $name]
     return [expr {$where eq "top" ? $y + $reach : $y - $reach}]
 }
@@ -804,9 +687,9 @@ rect via1 [expr {$rail_left + 0.06}] [expr {$vdd_low + 0.06}] \
 set sub_left [px left sub_ring]
 set sub_right [px right sub_ring]
 hline psd $vss_y $sub_left $sub_right $tap_w
-hline locali $vss_y $sub_left $sub_right 0.17
-hline psc $vss_y [expr {$sub_left + 0.5}] [expr {$sub_right - 0.5}] 0.17
-hline mcon $vss_y [expr {$sub_left + 0.5}] [expr {$sub_right - 0.5}] 0.17
+hline locali $vss_y $sub_left $sub_right $contact_size
+hline psc $vss_y [expr {$sub_left + 0.5}] [expr {$sub_right - 0.5}] $contact_size
+hline mcon $vss_y [expr {$sub_left + 0.5}] [expr {$sub_right - 0.5}] [kit_rule via_size]
 rect metal1 [expr {$sub_left - $ring_m1_w / 2.0}] $vss_low \
     [expr {$sub_right + $ring_m1_w / 2.0}] $vss_high
 
@@ -1064,8 +947,8 @@ foreach port $ports {
 select clear
 
 # Write the GDS and report the size
-file mkdir build/gds
-gds write build/gds/twin_tia.gds
+file mkdir [file dirname $gds_path]
+gds write $gds_path
 
 select top cell
 set bbox [select bbox]

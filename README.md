@@ -11,7 +11,7 @@ You need the tools of this machine: Python 3.11, ngspice, Magic, the sky130A PDK
 | `make run` | installs the package, writes the netlist, draws the layout and runs `signoff run signoff/twin_tia_sky130.toml` |
 | `make test` | installs the package and its test tools, runs pytest, then everything `make run` does, and prints `signoff/pending` |
 
-Both commands install what they need first. Other targets are `make netlist`, `make layout` (writes `build/gds/twin_tia.gds`), `make check-guard` and `make clean`. `python -m wood signoff --kit sky130 --block twin_tia` builds and then runs `signoff run` with its output and exit status untouched.
+Both commands install what they need first. Other targets are `make netlist`, `make layout` (writes `build/gds/twin_tia.gds`), `make check-guard` and `make clean`. `make layout` removes the old GDS before Magic runs, keeps Magic's output in `build/layout/twin_tia_sky130.magic.log`, and fails when that output reports an error or no GDS is written. The layout script reads its parameter file, written by `wood.layout.params`, from the path in `WOOD_LAYOUT_PARAMS`, which `make layout` sets. `python -m wood signoff --kit sky130 --block twin_tia` builds and then runs `signoff run` with its output and exit status untouched.
 
 ## The twin TIA
 
@@ -31,7 +31,8 @@ Each TIA is a CMOS inverter with a feedback string Rf of res_high_po pieces. The
 | `blocks/twin_tia/sizing_sky130.toml` | the sizing point |
 | `blocks/twin_tia/twin_tia_sky130.spice` | the schematic netlist, written by `wood.spice.netlist` |
 | `blocks/twin_tia/benches/` | the ac, noise, cmrr and eye decks |
-| `blocks/twin_tia/layout/twin_tia_sky130.tcl` | the Magic script that draws the cell |
+| `blocks/twin_tia/layout/twin_tia_sky130.tcl` | the Magic script that generates, places and wires the cell |
+| `wood/layout/sky130.tcl` | the kit's Magic drawing library, with the rules read from the kit's ruleset and generators |
 | `signoff/twin_tia_sky130.toml` | the sign-off configuration |
 | `doc/hand_sizing.md` | the hand calculation of the sizing point |
 | `doc/design_review.rst` | the findings of the design review and what covers them |
