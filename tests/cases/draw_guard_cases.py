@@ -6,13 +6,13 @@ import sys
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-sys.path.insert(0, os.path.join(ROOT, "wood", "checks"))
+sys.path.insert(0, ROOT)
 
-from guard_ring import (CONTACT_PITCH, DIFF, LI1, LICON, MET1, NWELL, POLY,  # noqa: E402
-                        POLY_RES, PSDM, TAP)
+from wood.checks.guard_ring import CORNER_LIMIT, CUT_PITCH, STRAIGHT_LIMIT  # noqa: E402
+from wood.kits.sky130 import LAYERS, MET1_TEXT, RING_CONTACT_INSET  # noqa: E402
 
+# The kit adapter lists no nsdm, which only the n+ ring case needs
 NSDM = (93, 44)
-MET1_LABEL = (68, 5)
 CELL = "ring_case"
 
 # Ring centre line and widths (um), as Magic draws the twin_tia ring
@@ -21,10 +21,18 @@ TAP_WIDTH = 0.29
 LI_WIDTH = 0.17
 MET1_WIDTH = 0.26
 IMPLANT_OVER = 0.125
-CUT = 0.17
-CUT_PITCH = 0.34
-CORNER_INSET = 0.3
 MIN_TAP = 0.26
+
+# Licon and mcon squares (um)
+CUT = 0.17
+
+# Sides of the ring: direction, centre line, start and end
+SIDES = {
+    "bottom": ("x", BOTTOM, LEFT, RIGHT),
+    "top": ("x", TOP, LEFT, RIGHT),
+    "left": ("y", LEFT, BOTTOM, TOP),
+    "right": ("y", RIGHT, BOTTOM, TOP),
+}
 
 
 class Case:
@@ -63,144 +71,201 @@ class Case:
         return path
 
 
-# Place licon squares along one side, leaving out the given stretches
-def side_cuts(start, end, skips=()):
-    positions = []
-    position = start + CORNER_INSET
-    while position + CUT <= end - CORNER_INSET + 1e-9:
-        positions.append(round(position, 3))
-        position += CUT_PITCH
-    for skip_from, skip_to in skips:
-        positions = [p for p in positions if p + CUT <= skip_from + 1e-9 or p >= skip_to - 1e-9]
-    return positions
+# List the cut starts along one side, from its start or back from its end
+def side_cuts(side, layer, end_bare=None):
+    _, _, start, end = SIDES[side]
+    pitch = CUT_PITCH[layer]
+    if end_bare is None:
+        first = start + RING_CONTACT_INSET
+        count = int((end - RING_CONTACT_INSET - CUT - first) / pitch + 1e-6) + 1
+        return [round(first + index * pitch, 3) for index in range(count)]
+    last = end - end_bare - CUT
+    count = int((last - start - RING_CONTACT_INSET) / pitch + 1e-6) + 1
+    return [round(last - index * pitch, 3) for index in range(count)][::-1]
 
 
-def contacts(case, skips=None):
-    skips = skips or {}
+# Open one space in the middle of a side to the given length, and keep the
+# rest of the cuts on pitch after it
+def stretch_cuts(side, layer, length):
+    _, _, _, end = SIDES[side]
+    positions = side_cuts(side, layer)
+    middle = len(positions) // 2
+    shift = length - (CUT_PITCH[layer] - CUT)
+    moved = [round(position + shift, 3) for position in positions[middle:]]
+    return positions[:middle] + [p for p in moved if p + CUT <= end - RING_CONTACT_INSET + 1e-6]
+
+
+# Leave out a run of cuts from the middle of a side
+def drop_cuts(side, layer, count):
+    positions = side_cuts(side, layer)
+    middle = len(positions) // 2
+    return positions[:middle] + positions[middle + count:]
+
+
+def place_cuts(case, layer, side, positions):
+    direction, line, _, _ = SIDES[side]
     half = CUT / 2.0
-    for x in side_cuts(LEFT, RIGHT, skips.get("bottom", ())):
-        case.box(LICON, x, BOTTOM - half, x + CUT, BOTTOM + half)
-    for x in side_cuts(LEFT, RIGHT, skips.get("top", ())):
-        case.box(LICON, x, TOP - half, x + CUT, TOP + half)
-    for y in side_cuts(BOTTOM, TOP, skips.get("left", ())):
-        case.box(LICON, LEFT - half, y, LEFT + half, y + CUT)
-    for y in side_cuts(BOTTOM, TOP, skips.get("right", ())):
-        case.box(LICON, RIGHT - half, y, RIGHT + half, y + CUT)
+    for position in positions:
+        if direction == "x":
+            case.box(LAYERS[layer], position, line - half, position + CUT, line + half)
+        else:
+            case.box(LAYERS[layer], line - half, position, line + half, position + CUT)
+
+
+# Place licon and mcon on every side, unless a side's list is given
+def contacts(case, cuts=None):
+    cuts = cuts or {}
+    for layer in ("licon", "mcon"):
+        for side in SIDES:
+            positions = cuts.get((layer, side))
+            if positions is None:
+                positions = side_cuts(side, layer)
+            place_cuts(case, layer, side, positions)
 
 
 # Draw an nfet and a poly resistor inside the ring
 def devices(case, x=4.0, y=4.0):
-    case.box(DIFF, x, y, x + 2.0, y + 1.0)
+    case.box(LAYERS["diff"], x, y, x + 2.0, y + 1.0)
     case.box(NSDM, x - 0.125, y - 0.125, x + 2.125, y + 1.125)
-    case.box(POLY, x + 0.9, y - 0.2, x + 1.05, y + 1.2)
-    case.box(POLY, x + 4.0, y - 1.0, x + 4.35, y + 3.0)
-    case.box(POLY_RES, x + 4.0, y, x + 4.35, y + 2.0)
+    case.box(LAYERS["poly"], x + 0.9, y - 0.2, x + 1.05, y + 1.2)
+    case.box(LAYERS["poly"], x + 4.0, y - 1.0, x + 4.35, y + 3.0)
+    case.box(LAYERS["poly_res"], x + 4.0, y, x + 4.35, y + 2.0)
 
 
-def ring(case, implant=PSDM, skips=None):
-    case.frame(TAP, TAP_WIDTH)
+def ring(case, implant=LAYERS["psdm"], cuts=None, label=True):
+    case.frame(LAYERS["tap"], TAP_WIDTH)
     case.frame(implant, TAP_WIDTH + 2 * IMPLANT_OVER)
-    case.frame(LI1, LI_WIDTH)
-    case.frame(MET1, MET1_WIDTH)
-    contacts(case, skips)
-    case.label(MET1_LABEL, "vss", (LEFT + RIGHT) / 2.0, BOTTOM)
+    case.frame(LAYERS["li1"], LI_WIDTH)
+    case.frame(LAYERS["met1"], MET1_WIDTH)
+    contacts(case, cuts)
+    if label:
+        case.label(MET1_TEXT[0], "vss", (LEFT + RIGHT) / 2.0, BOTTOM)
 
 
-def closed_case():
+def ring_case(cuts=None, label=True):
     case = Case()
-    ring(case)
+    ring(case, cuts=cuts, label=label)
     devices(case)
     return case
 
 
-# Open a stretch of the right side's contacts, centred on the side
-def contact_stretch(length):
-    middle = (BOTTOM + TOP) / 2.0
-    keep_below = side_cuts(BOTTOM, TOP)
-    below = max(p + CUT for p in keep_below if p + CUT <= middle - length / 2.0 + 1e-9)
-    case = Case()
-    ring(case, skips={"right": ((below, below + length + 2 * CUT),)})
-    devices(case)
-    case.box(LICON, RIGHT - CUT / 2.0, below + length, RIGHT + CUT / 2.0, below + length + CUT)
-    return case
+# Bare the top-right corner for the given length, half on each side
+def corner_case(layer, length):
+    return ring_case({(layer, "top"): side_cuts("top", layer, end_bare=length / 2.0),
+                      (layer, "right"): side_cuts("right", layer, end_bare=length / 2.0)})
 
 
 def draw(folder):
     os.makedirs(folder, exist_ok=True)
     paths = {}
 
-    paths["closed"] = closed_case().write(folder, "closed")
+    paths["closed"] = ring_case().write(folder, "closed")
 
-    case = closed_case()
-    case.cut(TAP, LEFT - 0.5, 5.0, LEFT + 0.5, 5.0 + MIN_TAP)
+    # Gaps in the tap
+    case = ring_case()
+    case.cut(LAYERS["tap"], LEFT - 0.5, 5.0, LEFT + 0.5, 5.0 + MIN_TAP)
     paths["tap_gap"] = case.write(folder, "tap_gap")
 
-    case = closed_case()
-    case.cut(TAP, LEFT - 0.5, TOP - 0.5, LEFT + 0.5, TOP + 0.5)
+    case = ring_case()
+    case.cut(LAYERS["tap"], LEFT - 0.5, TOP - 0.5, LEFT + 0.5, TOP + 0.5)
     paths["corner_gap"] = case.write(folder, "corner_gap")
 
-    case = closed_case()
-    case.cut(TAP, LEFT - 0.5, BOTTOM - 0.5, LEFT + 0.5, TOP + 0.5)
+    case = ring_case()
+    case.cut(LAYERS["tap"], LEFT - 0.5, BOTTOM - 0.5, LEFT + 0.5, TOP + 0.5)
     paths["left_side_missing"] = case.write(folder, "left_side_missing")
 
-    paths["contacts_past_pitch"] = contact_stretch(CONTACT_PITCH + 0.01).write(
-        folder, "contacts_past_pitch")
-    paths["contacts_within_pitch"] = contact_stretch(CONTACT_PITCH - 0.01).write(
-        folder, "contacts_within_pitch")
+    # Licon stretches on either side of the two bounds
+    paths["contacts_within_pitch"] = ring_case(
+        {("licon", "right"): stretch_cuts("right", "licon", STRAIGHT_LIMIT["licon"] - 0.01)}
+    ).write(folder, "contacts_within_pitch")
+    paths["contacts_past_pitch"] = ring_case(
+        {("licon", "right"): stretch_cuts("right", "licon", STRAIGHT_LIMIT["licon"] + 0.01)}
+    ).write(folder, "contacts_past_pitch")
+    paths["corner_within_bound"] = corner_case(
+        "licon", CORNER_LIMIT["licon"] - 0.01).write(folder, "corner_within_bound")
+    paths["corner_past_bound"] = corner_case(
+        "licon", CORNER_LIMIT["licon"] + 0.01).write(folder, "corner_past_bound")
 
-    case = Case()
-    ring(case, skips={"top": ((LEFT - 1.0, RIGHT + 1.0),)})
-    devices(case)
-    paths["top_without_contacts"] = case.write(folder, "top_without_contacts")
+    # Missing licon on a straight side
+    for count in (1, 2, 3):
+        name = f"licon_{count}_missing"
+        paths[name] = ring_case(
+            {("licon", "left"): drop_cuts("left", "licon", count)}).write(folder, name)
+    paths["licon_every_other"] = ring_case(
+        {("licon", "bottom"): side_cuts("bottom", "licon")[::2]}).write(folder, "licon_every_other")
 
+    paths["top_without_contacts"] = ring_case({("licon", "top"): []}).write(
+        folder, "top_without_contacts")
+
+    # Mcon on either side of the two bounds, and missing mcon
+    paths["mcon_within_pitch"] = ring_case(
+        {("mcon", "right"): stretch_cuts("right", "mcon", STRAIGHT_LIMIT["mcon"] - 0.01)}
+    ).write(folder, "mcon_within_pitch")
+    paths["mcon_past_pitch"] = ring_case(
+        {("mcon", "right"): stretch_cuts("right", "mcon", STRAIGHT_LIMIT["mcon"] + 0.01)}
+    ).write(folder, "mcon_past_pitch")
+    paths["mcon_corner_within_bound"] = corner_case(
+        "mcon", CORNER_LIMIT["mcon"] - 0.01).write(folder, "mcon_corner_within_bound")
+    paths["mcon_corner_past_bound"] = corner_case(
+        "mcon", CORNER_LIMIT["mcon"] + 0.01).write(folder, "mcon_corner_past_bound")
+    paths["mcon_3_missing"] = ring_case(
+        {("mcon", "right"): drop_cuts("right", "mcon", 3)}).write(folder, "mcon_3_missing")
+    paths["no_mcon"] = ring_case({("mcon", side): [] for side in SIDES}).write(folder, "no_mcon")
+
+    # Rings that are not there, not p+ or miss a device
     case = Case()
     devices(case)
     paths["no_ring"] = case.write(folder, "no_ring")
 
     case = Case()
     ring(case, implant=NSDM)
-    case.box(NWELL, LEFT - 1.0, BOTTOM - 1.0, RIGHT + 1.0, TOP + 1.0)
+    case.box(LAYERS["nwell"], LEFT - 1.0, BOTTOM - 1.0, RIGHT + 1.0, TOP + 1.0)
     devices(case)
     paths["n_ring"] = case.write(folder, "n_ring")
 
-    case = closed_case()
+    case = ring_case()
     devices(case, x=14.0)
     paths["device_outside"] = case.write(folder, "device_outside")
 
-    case = closed_case()
-    case.cut(LI1, 5.0, TOP - 0.5, 5.5, TOP + 0.5)
+    # Conductors over the ring
+    case = ring_case()
+    case.cut(LAYERS["li1"], 5.0, TOP - 0.5, 5.5, TOP + 0.5)
     paths["li1_gap"] = case.write(folder, "li1_gap")
 
-    case = closed_case()
-    case.cut(MET1, 5.0, TOP - 0.5, 5.5, TOP + 0.5)
+    case = ring_case()
+    case.cut(LAYERS["li1"], 5.0, TOP - 0.5, 5.01, TOP + 0.5)
+    paths["li1_short_gap"] = case.write(folder, "li1_short_gap")
+
+    case = ring_case()
+    case.cut(LAYERS["met1"], 5.0, TOP - 0.5, 5.5, TOP + 0.5)
     paths["metal1_gap"] = case.write(folder, "metal1_gap")
 
-    case = Case()
-    case.frame(TAP, TAP_WIDTH)
-    case.frame(PSDM, TAP_WIDTH + 2 * IMPLANT_OVER)
-    case.frame(LI1, LI_WIDTH)
-    case.frame(MET1, MET1_WIDTH)
-    contacts(case)
-    devices(case)
-    paths["no_label"] = case.write(folder, "no_label")
+    paths["no_label"] = ring_case(label=False).write(folder, "no_label")
 
     return paths
 
 
-# Cut a length of tap out of the left side of a built cell's p+ ring
-def cut_left(source, target, length=1.0, below_top=1.5):
+# Read a built cell flat and find its p+ tap
+def built(source):
     layout = db.Layout()
     layout.read(source)
     top = layout.top_cell()
     top.flatten(True)
-    tap = layout.find_layer(*TAP)
-    implant = layout.find_layer(*PSDM)
-    well = layout.find_layer(*NWELL)
+    tap = layout.find_layer(*LAYERS["tap"])
+    implant = layout.find_layer(*LAYERS["psdm"])
+    well = layout.find_layer(*LAYERS["nwell"])
     if tap is None or implant is None:
-        sys.exit(f"{source}: no tap or psdm to cut")
+        sys.exit(f"{source}: no tap or psdm in {top.name}")
     ptap = db.Region(top.shapes(tap)) & db.Region(top.shapes(implant))
     if well is not None:
         ptap -= db.Region(top.shapes(well))
+    return layout, top, ptap.merged()
+
+
+# Cut a length of tap out of the left side of a built cell's p+ ring
+def cut_left(source, target, length=1.0, below_top=1.5):
+    layout, top, ptap = built(source)
+    tap = layout.find_layer(*LAYERS["tap"])
     hull = ptap.bbox().to_dtype(layout.dbu)
     y = round(hull.top - below_top, 3)
     piece = db.DBox(hull.left - 0.1, y - length / 2.0, hull.left + 0.45, y + length / 2.0)
@@ -213,10 +278,51 @@ def cut_left(source, target, length=1.0, below_top=1.5):
     return y
 
 
+# Remove a run of cuts from the left side of a built cell's p+ ring, or every
+# cut over the ring when count is "all"
+def drop_built(layer, count, source, target, below_top=1.5):
+    layout, top, ptap = built(source)
+    index = layout.find_layer(*LAYERS[layer])
+    if index is None:
+        sys.exit(f"{source}: no {layer} in {top.name}")
+    shapes = top.shapes(index)
+    cuts = db.Region(shapes)
+    over = cuts.interacting(ptap)
+
+    if count == "all":
+        shapes.clear()
+        shapes.insert(cuts - over)
+        layout.write(target)
+        print(f"removed all {over.count()} {layer} over the p+ ring of {top.name}: {target}")
+        return
+
+    # Pick the cuts on the left side's centre line, from below_top down
+    dbu = layout.dbu
+    hull = ptap.bbox()
+    line = hull.left + int(round(TAP_WIDTH / 2.0 / dbu))
+    side = sorted((box for box in (polygon.bbox() for polygon in over.each())
+                   if box.center().x == line), key=lambda box: box.bottom)
+    start = hull.top - int(round(below_top / dbu))
+    first = min(range(len(side)), key=lambda number: abs(side[number].center().y - start))
+    count = int(count)
+    gone = side[first:first + count]
+    below, above = side[first - 1], side[first + count]
+    shapes.clear()
+    shapes.insert(cuts - db.Region(gone))
+    layout.write(target)
+    x = line * dbu
+    print(f"dropped {count} {layer} from the left side of {top.name}, bare for "
+          f"{(above.bottom - below.top) * dbu:.3f} um between ({x:.3f}, {below.top * dbu:.3f}) "
+          f"and ({x:.3f}, {above.bottom * dbu:.3f}) um: {target}")
+
+
 if __name__ == "__main__":
     if len(sys.argv) == 4 and sys.argv[1] == "--cut-left":
         cut_left(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) == 6 and sys.argv[1] == "--drop":
+        drop_built(*sys.argv[2:])
     elif len(sys.argv) == 2:
         draw(sys.argv[1])
     else:
-        sys.exit("usage: draw_guard_cases.py FOLDER | --cut-left SOURCE TARGET")
+        sys.exit("usage: draw_guard_cases.py FOLDER | --cut-left SOURCE TARGET"
+                 " | --drop LAYER COUNT|all SOURCE TARGET")

@@ -7,6 +7,18 @@ import os
 import sys
 import tempfile
 
+EXIT_FAULT = 1
+EXIT_INPUT = 2
+
+# Find the wood package from this file, also under klayout -b -r
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+
+try:
+    from wood.kits.sky130 import LAYERS, MET1_TEXT, RING_CONTACT_INSET
+except ImportError as error:
+    print(f"guard_ring: FAIL cannot load the kit adapter: {error}", file=sys.stderr)
+    sys.exit(EXIT_INPUT)
+
 try:
     import klayout.db as db
 except ImportError:
@@ -15,23 +27,21 @@ except ImportError:
     except ImportError:
         db = None
 
-# SKY130 GDS layers (layer, datatype)
-TAP = (65, 44)
-DIFF = (65, 20)
-PSDM = (94, 20)
-NWELL = (64, 20)
-POLY = (66, 20)
-POLY_RES = (66, 13)
-DIFF_RES = (65, 13)
-LICON = (66, 44)
-LI1 = (67, 20)
-MET1 = (68, 20)
-MET1_TEXT = ((68, 5), (68, 16), (68, 20))
+# Cut pitch along a contact strip (um). Magic's squares-grid rules place
+# 0.17 um licon on 0.17 um spaces and 0.17 um mcon on 0.19 um spaces.
+CUT_PITCH = {"licon": 0.34, "mcon": 0.36}
 
-# Longest stretch of the ring's centre line allowed without licon (um). Magic
-# puts licon on a 0.34 um grid, and the layout script starts each ring side's
-# contact strip 0.3 um from the corner, so a drawn corner can reach 1.28 um.
-CONTACT_PITCH = 1.3
+# Longest stretch of a straight side allowed without a cut (um). A drawn side
+# is bare for one space between cuts, and a single missing cut leaves two
+# spaces and a cut (0.51 um for licon), so the bound is one pitch.
+STRAIGHT_LIMIT = dict(CUT_PITCH)
+
+# Longest stretch allowed round a corner or junction (um). Each strip starts
+# RING_CONTACT_INSET from the corner, and its first cut lands less than one
+# pitch further on, so a drawn corner stays under twice inset plus pitch. A
+# tee where the vss strap meets a side is bare over one strap end and one
+# space of the side, which stays under the same bound.
+CORNER_LIMIT = {name: 2 * (RING_CONTACT_INSET + pitch) for name, pitch in CUT_PITCH.items()}
 
 # Kit minimum tap width (um), used when a width cannot be measured
 MIN_TAP = 0.26
@@ -39,9 +49,6 @@ MIN_TAP = 0.26
 # Half thickness of the band about the centre line that contacts are sought on
 # (um). It must stay well under half a licon (0.085 um).
 BAND_HALF = 0.02
-
-EXIT_FAULT = 1
-EXIT_INPUT = 2
 
 
 class Failure(Exception):
@@ -166,15 +173,21 @@ def centre(box):
     return (box.left + box.right) / 2.0, (box.bottom + box.top) / 2.0
 
 
-# Name the part of the ring a box lies on
-def side_of(box, hull, margin):
+# Name the part of the ring a box lies on. The caller gives the direction
+# along the ring (x or y) where it knows it, because the box of a short gap is
+# narrower along the ring than across it.
+def side_of(box, hull, margin, along=None):
     near_y = [name for name, hit in (("top", box.top >= hull.top - margin),
                                      ("bottom", box.bottom <= hull.bottom + margin)) if hit]
     near_x = [name for name, hit in (("left", box.left <= hull.left + margin),
                                      ("right", box.right >= hull.right - margin)) if hit]
-    if box.width() >= 2 * box.height():
+    if along is None and box.width() >= 2 * box.height():
+        along = "x"
+    elif along is None and box.height() >= 2 * box.width():
+        along = "y"
+    if along == "x":
         return f"{near_y[0]} side" if near_y else "inner tap strip"
-    if box.height() >= 2 * box.width():
+    if along == "y":
         return f"{near_x[0]} side" if near_x else "inner tap strip"
     if near_y and near_x:
         return f"{near_y[0]}-{near_x[0]} corner"
@@ -222,18 +235,19 @@ def bridges(region, devices, width):
     return []
 
 
-# Measure a gap along the ring, from the two ends it joins when it is straight
-def gap_length(fill, region):
+# Measure a gap along the ring and find its direction (x or y) from the two
+# ends it joins when it is straight
+def gap_span(fill, region):
     box = fill.bbox()
     if not fill.is_box():
-        return centre_length(fill)
+        return centre_length(fill), None
     ends = (db.Region(fill).sized(1) & region).merged()
     centres = [centre(part.bbox()) for part in ends.each()]
     if len(centres) >= 2:
         spread_x = max(x for x, _ in centres) - min(x for x, _ in centres)
         spread_y = max(y for _, y in centres) - min(y for _, y in centres)
-        return box.width() if spread_x >= spread_y else box.height()
-    return max(box.width(), box.height())
+        return (box.width(), "x") if spread_x >= spread_y else (box.height(), "y")
+    return max(box.width(), box.height()), None
 
 
 def describe_gaps(geometry, what, gaps, region, width):
@@ -242,9 +256,10 @@ def describe_gaps(geometry, what, gaps, region, width):
     gaps = sorted(gaps, key=lambda fill: -fill.area())
     first = gaps[0]
     x, y = centre(first.bbox())
+    length, along = gap_span(first, region)
     text = (f"gap in the {what} at {geometry.point(x, y)} um "
-            f"{on(side_of(first.bbox(), hull, margin))}, "
-            f"{geometry.length(gap_length(first, region))} um long")
+            f"{on(side_of(first.bbox(), hull, margin, along))}, "
+            f"{geometry.length(length)} um long")
     if len(gaps) > 1:
         text += f", and {len(gaps) - 1} more"
     return text
@@ -273,7 +288,8 @@ def loop_or_gap(geometry, region, devices, what):
 
 def check_ring(geometry, devices):
     # Keep tap under psdm and clear of nwell
-    ptap = (geometry.region(TAP) & geometry.region(PSDM)) - geometry.region(NWELL)
+    ptap = ((geometry.region(LAYERS["tap"]) & geometry.region(LAYERS["psdm"]))
+            - geometry.region(LAYERS["nwell"]))
     ptap.merge()
     if ptap.is_empty():
         raise Failure("no p+ substrate ring: no tap under psdm outside nwell")
@@ -293,9 +309,8 @@ def check_ring(geometry, devices):
     raise Failure("the p+ tap forms no loop round the devices")
 
 
-# Walk the ring's centre band and measure every stretch without licon
-def check_contacts(geometry, ring):
-    # Shrink the ring to a thin band on its centre line
+# Shrink the ring to a thin band on its centre line
+def centre_band(geometry, ring):
     region = db.Region(ring)
     width = narrowest(region, geometry.units(2.0))
     if width is None:
@@ -304,35 +319,84 @@ def check_contacts(geometry, ring):
     band = region.sized(-shrink).merged()
     if band.count() != 1 or loops(band) == []:
         raise Failure("cannot find the centre line of the p+ tap ring")
+    return band, width
 
-    contacts = band & geometry.region(LICON)
-    if contacts.is_empty():
-        raise Failure("no licon over the p+ tap ring")
 
-    # Find the longest stretch of band without licon
-    limit = geometry.units(CONTACT_PITCH)
-    hull = region.bbox()
-    longest = 0.0
-    worst = None
-    for piece in (band - contacts).merged().each():
-        length = centre_length(piece)
-        if length > longest:
-            longest, worst = length, piece
-    # Place the stretch by the licon edges that bound it
-    if longest > limit:
-        ends = db.Region(worst).edges() & contacts.edges()
-        points = [centre(edge.bbox()) for edge in ends.merged().each()]
-        box = worst.bbox()
-        if len(points) >= 2:
-            pair = max(((a, b) for a in points for b in points),
-                       key=lambda ab: abs(ab[0][0] - ab[1][0]) + abs(ab[0][1] - ab[1][1]))
-            where = f"between {geometry.point(*pair[0])} and {geometry.point(*pair[1])} um"
+# Place a bare stretch by the cut edges that bound it
+def ends_of(geometry, piece, cuts):
+    ends = db.Region(piece).edges() & cuts.edges()
+    points = sorted(centre(edge.bbox()) for edge in ends.merged().each())
+    if len(points) < 2:
+        return f"round {geometry.point(*centre(piece.bbox()))} um"
+    first, last = max(((a, b) for a in points for b in points if a < b),
+                      key=lambda pair: abs(pair[0][0] - pair[1][0]) + abs(pair[0][1] - pair[1][1]))
+    return f"between {geometry.point(*first)} and {geometry.point(*last)} um"
+
+
+# Tell whether the band runs on in line past the cuts at both ends of a box.
+# A box that ends on a cut across its path, such as the side cut at the end
+# of a strap, belongs to a corner or junction.
+def in_line(box, band, cuts):
+    along_x = box.width() >= box.height()
+    for low in (True, False):
+        if along_x:
+            x = box.left if low else box.right
+            touch = db.Box(x - 1, box.bottom, x + 1, box.top)
         else:
-            where = f"round {geometry.point(*centre(box))} um"
-        raise Failure(f"no licon over {geometry.length(longest)} um of the p+ tap ring's "
-                      f"{side_of(box, hull, 2 * width)} {where}, "
-                      f"limit {CONTACT_PITCH:.3f} um")
-    return contacts.count(), longest
+            y = box.bottom if low else box.top
+            touch = db.Box(box.left, y - 1, box.right, y + 1)
+        stop = cuts.interacting(db.Region(touch)).bbox()
+        if stop.empty():
+            return False
+
+        # Look just past the far edge of that cut
+        if along_x:
+            x = stop.left - 2 if low else stop.right
+            probe = db.Box(x, box.bottom, x + 2, box.top)
+        else:
+            y = stop.bottom - 2 if low else stop.top
+            probe = db.Box(box.left, y, box.right, y + 2)
+        if (band & db.Region(probe)).is_empty():
+            return False
+    return True
+
+
+# Walk the ring's centre band and measure every stretch without a cut. A
+# stretch lies on a side when it is one box in line with the band past both
+# of its cuts, and any other one turns a corner or meets a junction.
+def check_cuts(geometry, ring, name):
+    band, width = centre_band(geometry, ring)
+    cuts = band & geometry.region(LAYERS[name])
+    if cuts.is_empty():
+        raise Failure(f"no {name} over the p+ tap ring")
+
+    # Sort the bare stretches into sides and corners
+    limits = {"side": STRAIGHT_LIMIT[name], "corner": CORNER_LIMIT[name]}
+    longest = {"side": 0.0, "corner": 0.0}
+    over = []
+    for piece in (band - cuts).merged().each():
+        box = piece.bbox()
+        kind = "side" if piece.is_box() and in_line(box, band, cuts) else "corner"
+        length = centre_length(piece)
+        longest[kind] = max(longest[kind], length)
+        if length > geometry.units(limits[kind]):
+            over.append((length, box.left, box.bottom, kind, piece))
+    if not over:
+        return cuts.count(), longest["side"], longest["corner"]
+
+    # Report the longest stretch past its bound
+    over.sort(key=lambda entry: (-entry[0], entry[1], entry[2]))
+    length, _, _, kind, piece = over[0]
+    box = piece.bbox()
+    along = None
+    if kind == "side":
+        along = "x" if box.width() >= box.height() else "y"
+    text = (f"no {name} over {geometry.length(length)} um of the p+ tap ring's "
+            f"{side_of(box, ring.bbox(), 2 * width, along)} {ends_of(geometry, piece, cuts)}, "
+            f"limit {limits[kind]:.3f} um")
+    if len(over) > 1:
+        text += f", and {len(over) - 1} more"
+    raise Failure(text)
 
 
 # Check that a conductor over the ring forms its own loop
@@ -348,7 +412,7 @@ def check_metal(geometry, ring, devices, spec, name):
 
 # Look for the net's label on the metal1 that carries the ring
 def check_net(geometry, loop, net):
-    metal = geometry.region(MET1)
+    metal = geometry.region(LAYERS["met1"])
     carrier = metal.interacting(db.Region(loop))
     for spec in MET1_TEXT:
         for string, position in geometry.texts(spec):
@@ -368,27 +432,35 @@ def run(path, cell_name, net):
     name = geometry.cell.name
 
     # Collect the devices: MOS gates and resistor bodies
-    poly = geometry.region(POLY)
-    diff = geometry.region(DIFF)
-    devices = ((poly & diff) + (poly & geometry.region(POLY_RES))
-               + (diff & geometry.region(DIFF_RES))).merged()
+    poly = geometry.region(LAYERS["poly"])
+    diff = geometry.region(LAYERS["diff"])
+    devices = ((poly & diff) + (poly & geometry.region(LAYERS["poly_res"]))
+               + (diff & geometry.region(LAYERS["diff_res"]))).merged()
     if devices.is_empty():
         raise Failure(f"{name}: no devices (no poly over diff, no resistor body)")
 
     try:
         ring = check_ring(geometry, devices)
-        count, longest = check_contacts(geometry, ring)
-        check_metal(geometry, ring, devices, LI1, "li1")
-        loop = check_metal(geometry, ring, devices, MET1, "metal1")
+        licon = check_cuts(geometry, ring, "licon")
+        check_metal(geometry, ring, devices, LAYERS["li1"], "li1")
+        mcon = check_cuts(geometry, ring, "mcon")
+        loop = check_metal(geometry, ring, devices, LAYERS["met1"], "metal1")
         check_net(geometry, loop, net)
     except Failure as failure:
         raise Failure(f"{name}: {failure}", failure.code)
 
+    # Sum up the ring and its longest bare stretches
     hull = ring.bbox()
+    stretches = []
+    for layer, (_, straight, corner) in (("licon", licon), ("mcon", mcon)):
+        stretches.append(
+            f"without {layer} {geometry.length(straight)} um on a side "
+            f"(limit {STRAIGHT_LIMIT[layer]:.3f} um) and {geometry.length(corner)} um "
+            f"at a corner or junction (limit {CORNER_LIMIT[layer]:.3f} um)")
     return (f"guard_ring: PASS {name}: closed p+ tap ring {geometry.length(hull.width())} x "
             f"{geometry.length(hull.height())} um round {devices.count()} device shapes, "
-            f"{count} licon, longest stretch without licon {geometry.length(longest)} um "
-            f"(limit {CONTACT_PITCH:.3f} um), li1 and metal1 closed, on {net}")
+            f"{licon[0]} licon and {mcon[0]} mcon along it, longest stretch "
+            f"{', '.join(stretches)}, li1 and metal1 closed, on {net}")
 
 
 def arguments():
