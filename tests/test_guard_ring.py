@@ -108,6 +108,14 @@ def test_faulty_ring_fails(cases, case, fragment):
     assert_fails(run_check(cases / f"{case}.gds"), fragment)
 
 
+# The corner bound covers the whole corner, so the first cut of a side can go
+# missing beside it (0.97 um of bare band against the 1.28 um bound)
+@pytest.mark.xfail(strict=True, reason="listed miss: one licon missing next to a corner"
+                   " stays within the corner bound")
+def test_licon_missing_next_to_corner_fails(cases):
+    assert_fails(run_check(cases / "licon_missing_at_corner.gds"), "no licon over")
+
+
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(bytes(range(256)) * 8)

@@ -194,6 +194,10 @@ def draw(folder):
     paths["licon_every_other"] = ring_case(
         {("licon", "bottom"): side_cuts("bottom", "licon")[::2]}).write(folder, "licon_every_other")
 
+    # One licon missing next to a corner
+    paths["licon_missing_at_corner"] = ring_case(
+        {("licon", "top"): side_cuts("top", "licon")[:-1]}).write(folder, "licon_missing_at_corner")
+
     paths["top_without_contacts"] = ring_case({("licon", "top"): []}).write(
         folder, "top_without_contacts")
 
