@@ -1,4 +1,4 @@
-"""Loop bench: Tian's method, string tracer and splice"""
+"""Loop bench: Tian's method, string tracer, splice and a second simulation"""
 
 import math
 import os
@@ -11,12 +11,15 @@ import pytest
 
 from wood import block as blocks
 from wood.benches import loop
-from wood.spice import deck
+from wood.spice import deck, ngspice, parse
 
 ROOT = blocks.root()
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 LOOPS = [("rfl", "tial", "inl"), ("rfd", "tiad", "ind")]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+SCHEMATIC = os.path.join(ROOT, "blocks/twin_tia/twin_tia_sky130.spice")
+FIXTURE = os.path.join(ROOT, "blocks/twin_tia/benches", loop.FIXTURE)
+MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8", re.I)
 
 
 def case(name):
@@ -98,6 +101,30 @@ def test_nan_gain_fails():
         loop.phase_margin(frequency, gain)
 
 
+def test_positive_feedback_fails():
+    print("checking that a loop gain of -100 at low frequency gives no margin")
+    frequency = np.logspace(3, 11, 321)
+    gain = -100 / ((1 + 1j * frequency / 1e6) * (1 + 1j * frequency / 1e8))
+    with pytest.raises(loop.LoopError, match="not positive"):
+        print(f"margin {loop.phase_margin(frequency, gain)}")
+
+
+@pytest.mark.parametrize("label, zeros, poles", [
+    ("a lead past 180 deg", [1e6], [1e10]),
+    ("three poles, below 0 deg", [], [1e6, 1e6, 1e6]),
+])
+def test_margin_out_of_range_fails(label, zeros, poles):
+    print(f"checking that a loop gain with {label} gives no margin")
+    frequency = np.logspace(3, 11, 321)
+    gain = np.full(len(frequency), 0.5 if zeros else 1000, complex)
+    for zero in zeros:
+        gain *= 1 + 1j * frequency / zero
+    for pole in poles:
+        gain /= 1 + 1j * frequency / pole
+    with pytest.raises(loop.LoopError, match="outside 0 to 180 deg"):
+        print(f"margin {loop.phase_margin(frequency, gain)}")
+
+
 def test_missing_run_fails(tmp_path):
     print("checking that a missing injection file gives no loop gain")
     with pytest.raises(loop.LoopError, match="can't read"):
@@ -162,12 +189,21 @@ def test_bench_runs_on_extracted_case(tmp_path):
 ])
 def test_string_not_found_once_fails(name, message, tmp_path):
     print(f"tracing {name}")
-    with pytest.raises(loop.NetlistError, match=message):
+    with pytest.raises(parse.NetlistError, match=message):
         loop.splice(case(name), "twin_tia", LOOPS)
     done = run_bench(os.path.join(CASES, name), tmp_path)
     print(done.stderr)
     assert done.returncode != 0
     assert done.stderr.count("\n") == 1 and message in done.stderr
+    assert "pm_deg" not in done.stdout
+
+
+def test_bench_refuses_positive_feedback(tmp_path):
+    print("running the loop bench on non-inverting amplifiers")
+    done = run_bench(os.path.join(CASES, "loop_positive.spice"), tmp_path)
+    print(done.stdout, done.stderr)
+    assert done.returncode != 0
+    assert done.stderr.count("\n") == 1 and "not positive" in done.stderr
     assert "pm_deg" not in done.stdout
 
 
@@ -211,3 +247,116 @@ def test_worse_loop_in_bench(gml, gmd, worse, tmp_path):
     better = "rfl" if worse == "rfd" else "rfd"
     assert found[f"pm_{worse}_deg"] < found[f"pm_{better}_deg"] - 5
     assert found["pm_deg"] == found[f"pm_{worse}_deg"]
+
+
+# Second simulation: the loop broken open with a replica load
+
+def replica_load(cell, string, fixture):
+    """Return a copy of what the inverter output drives through the string, hung on NAME_a.
+
+    The copy holds the string's pieces, the illuminated or dark diode and the inverter's
+    gates. The copied gates' drains follow NAME_a through an ideal buffer, so that their
+    Miller charge is copied too while their drain current loads nothing.
+    """
+    name = string.name
+
+    def copied(node):
+        net = parse.base(node)
+        if net == string.first:
+            return f"{name}_a"
+        if net == string.last:
+            return f"{name}_copy"
+        return {"vss": "0", "vdd": "vdd"}.get(net, f"{name}_copy_{net}")
+
+    lines = [f"* Copy of the load on {string.drive} through {name}"]
+    for piece in string.pieces:
+        rest = piece.words[1 + len(piece.nodes):]
+        lines.append(" ".join([f"{piece.name}_copy", *map(copied, piece.nodes), *rest]))
+
+    # Copy every gate on the string's input end
+    pieces = {piece.name for piece in string.pieces}
+    for item in cell.elements:
+        nets = [parse.base(node) for node in item.nodes]
+        if item.name in pieces or string.last not in nets:
+            continue
+        assert MOS.fullmatch(item.model) and nets[:2] == [string.first, string.last], \
+            f"{item.name} on {string.last} is not a gate of the inverter, so it has no copy"
+        lines.append(" ".join([f"{item.name}_copy", f"{name}_drain", f"{name}_copy",
+                               *map(copied, item.nodes[2:]), *item.words[5:]]))
+    lines.append(f"e{name}_drain {name}_drain 0 {name}_a 0 1")
+
+    # Copy the diode on the same net from the fixture
+    diodes = [words for words in map(parse.words_of, fixture.splitlines())
+              if len(words) > 2 and words[0].lower().startswith("x") and words[2] == string.last]
+    assert len(diodes) == 1, f"the fixture has {len(diodes)} diodes on {string.last}"
+    words = diodes[0]
+    lines.append(" ".join([f"{words[0]}_copy", words[1], f"{name}_copy", *words[3:]]))
+    return lines
+
+
+def break_deck(header, strings, broken, replica):
+    """Return a deck with one loop broken at the inverter end of its string, the others closed.
+
+    The broken loop is closed for DC through 1e6 H to keep the operating point. For AC
+    the string end NAME_b is driven and the inverter output NAME_a sees the replica.
+    """
+    ports = " ".join(f"{string.name}_a {string.name}_b" for string in strings)
+    name = broken.name
+    lines = [
+        f"* twin_tia open-loop break of {name} with a replica load",
+        "",
+        f'.include "{header}"',
+        '.include "cells.spice"',
+        "",
+        "* Device under test with its supply, load and diodes",
+        f"xdut inl ind out vdd 0 {ports} {loop.probed('twin_tia')}",
+        f'.include "{FIXTURE}"',
+        "",
+        "* Break and injection",
+        f"l{name}_bias {name}_a {name}_bias 1e6",
+        f"c{name}_bias {name}_bias 0 1e6",
+        f"v{name}_inject {name}_b {name}_bias dc 0 ac 1",
+        *[f"v{string.name}_close {string.name}_a {string.name}_b dc 0"
+          for string in strings if string is not broken],
+        "",
+        *replica,
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"ac {loop.SWEEP}",
+        f"wrdata {name}_break.txt v({name}_a) v({name}_b)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def test_margin_agrees_with_open_loop_break(tmp_path):
+    print("running the loop bench on the committed schematic at tt, 27 C")
+    (tmp_path / "tian").mkdir()
+    done = run_bench(SCHEMATIC, tmp_path / "tian")
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    tian = figures(done)
+
+    text = open(SCHEMATIC).read()
+    spliced, strings = loop.splice(text, "twin_tia", LOOPS)
+    cell = parse.read_cell(text, "twin_tia")
+    fixture = open(FIXTURE).read()
+    header = str(tmp_path / "tian" / "header.spice")
+    for string in strings:
+        name = string.name
+        print(f"breaking {name} at {string.drive} with a replica load")
+        folder = tmp_path / f"break_{name}"
+        folder.mkdir()
+        (folder / "cells.spice").write_text(spliced)
+        replica = replica_load(cell, string, fixture)
+        ngspice.run(str(folder), break_deck(header, strings, string, replica), "break")
+        frequency, (back, drive) = loop.read_run(str(folder / f"{name}_break.txt"),
+                                                 [f"v({name}_a)", f"v({name}_b)"])
+        margin, crossing = loop.phase_margin(frequency, -back / drive)
+        print(f"{name}: Tian {tian[f'pm_{name}_deg']:.2f} deg at {tian[f'ugf_{name}_mhz']:.1f} MHz,"
+              f" open-loop break {margin:.2f} deg at {crossing / 1e6:.1f} MHz")
+        assert margin == pytest.approx(tian[f"pm_{name}_deg"], abs=3)

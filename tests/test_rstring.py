@@ -2,7 +2,9 @@
 
 import copy
 import os
+import re
 import subprocess
+import sys
 
 import pytest
 
@@ -67,6 +69,23 @@ def test_open_or_garbled_string_fails(case, tmp_path):
     text = open(os.path.join(CASES, case)).read()
     with pytest.raises(rstring.StringError):
         measure(text, tmp_path)
+
+
+def test_tied_end_names_give_one_value(tmp_path):
+    print("measuring rstring_tie.spice under PYTHONHASHSEED 1 to 8")
+    values = set()
+    for seed in range(1, 9):
+        environment = dict(os.environ, PYTHONHASHSEED=str(seed))
+        done = subprocess.run(
+            [sys.executable, "-m", "wood.benches.rstring", os.path.join(CASES, "rstring_tie.spice"),
+             "--folder", str(tmp_path / f"seed_{seed}")],
+            cwd=ROOT, env=environment, capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        found = re.search(r"^r_tial_inl_ohm = (\S+)$", done.stdout, re.M)
+        assert found, done.stdout
+        print(f"PYTHONHASHSEED={seed}: {found.group(1)} Ohm")
+        values.add(float(found.group(1)))
+    assert len(values) == 1
 
 
 def test_missing_net_fails(tmp_path):

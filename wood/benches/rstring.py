@@ -1,12 +1,10 @@
 """DC resistance of a resistor string inside a cell"""
 
 import argparse
-import os
 import re
 import sys
 
-from wood.benches import loop
-from wood.spice import deck
+from wood.spice import deck, parse
 
 MOS = re.compile(r"(nfet|pfet)_01v8", re.I)
 OPEN_OHMS = 1e9
@@ -19,8 +17,8 @@ class StringError(Exception):
 def resistance(text, cell_name, first, last, header, folder):
     """Return the DC resistance from net first to net last with every MOS device removed."""
     try:
-        cell = loop.read_cell(text, cell_name)
-    except loop.LoopError as error:
+        cell = parse.read_cell(text, cell_name)
+    except parse.NetlistError as error:
         raise StringError(str(error))
 
     # Keep the cell's lines but its MOS devices
@@ -30,12 +28,13 @@ def resistance(text, cell_name, first, last, header, folder):
     body = [line for number, line in enumerate(cell.lines[cell.start:cell.end + 1], cell.start)
             if number not in dropped]
 
-    # Find the nets by base name, preferring the unsuffixed one
+    # Find the nets by base name, preferring the unsuffixed one, then the first by name
     nodes = {node for item in cell.elements if item.line not in dropped for node in item.nodes}
     nodes |= set(cell.ports)
     ends = []
     for net in (first, last):
-        found = sorted((node for node in nodes if loop.base(node) == net.lower()), key=len)
+        found = sorted((node for node in nodes if parse.base(node) == net.lower()),
+                       key=lambda node: (len(node), node))
         if not found:
             raise StringError(f"{cell_name} has no net {net}")
         ends.append(found[0])

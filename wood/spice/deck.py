@@ -2,13 +2,14 @@
 
 import os
 import re
-import subprocess
 import tomllib
 
 from wood import block as blocks
 from wood import kits
+from wood.spice import ngspice
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.I | re.M)
 
 
 class DeckError(Exception):
@@ -37,33 +38,29 @@ def header(kit_name, corner, temp=None):
 
 def run(deck_text, folder, name="run"):
     """Run one deck in batch mode in its own folder and return its figures."""
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck_text)
-    done = subprocess.run(
-        ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f"{name}.out"), "w") as handle:
-        handle.write(done.stdout + done.stderr)
-    if done.returncode:
-        raise DeckError(f"ngspice exited {done.returncode} on {path}")
+    try:
+        output = ngspice.run(folder, deck_text, name)
+    except ngspice.RunError as error:
+        raise DeckError(str(error))
     figures = {}
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             try:
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
+                path = os.path.join(folder, f"{name}.sp")
                 raise DeckError(f"unparsed figure in {path}: {line.strip()}")
     return figures
 
 
 def bench(block, bench_name, cell_text, header_text, folder):
     """Run a committed bench deck on a given cell netlist."""
-    path = os.path.join(blocks.block_dir(block), "benches", f"{bench_name}.sp")
-    with open(path) as handle:
+    benches = os.path.join(blocks.block_dir(block), "benches")
+    with open(os.path.join(benches, f"{bench_name}.sp")) as handle:
         title, body = handle.read().split("\n", 1)
+
+    # Point includes at the deck's own folder, as signoff reads them
+    body = INCLUDE.sub(lambda match: f'.include "{os.path.join(benches, match.group(1))}"', body)
     text = "\n".join([title, header_text, cell_text, body])
     return run(text, folder, bench_name)

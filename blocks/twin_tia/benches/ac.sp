@@ -1,11 +1,8 @@
 * twin_tia ac bench: transimpedance, bandwidth and supply current
 
-* Device under test, diodes and load
+* Device under test with its supply, load and diodes
 xdut inl ind out vdd 0 twin_tia
-vdd vdd 0 {vdd}
-cload out 0 {load_ff*1e-15}
-xdl 0 inl sky130_fd_pr__model__parasitic__diode_pd2nw area={pd_fingers*pd_finger_w*pd_finger_l} perim={2*pd_fingers*(pd_finger_w+pd_finger_l)}
-xdd 0 ind sky130_fd_pr__model__parasitic__diode_pd2nw area={pd_fingers*pd_finger_w*pd_finger_l} perim={2*pd_fingers*(pd_finger_w+pd_finger_l)}
+.include fixture.inc
 
 * Photocurrent drawn from each cathode, light minus dark = 1 A
 il inl 0 dc 0 ac 0.5 0
