@@ -1,11 +1,12 @@
 Design review results
 =====================
 
-The first design review of the plan came before any design work, and a
-second set of cases was raised later from the plan and the specification. This table keeps each
-finding with its failing case, its severity, the fix, and the test or run
-that covers it in this project. A part that is not built yet is marked open,
-and its row in ``signoff/pending`` names it.
+The twin TIA with CSDA on SKY130 follows the architecture, which was
+reviewed once before any design work. A second set of cases was raised later
+from the architecture and the specification, and a third from a review of the
+SKY130 twin TIA itself. Each review table gives the failing case, the fix, and the
+test or sign-off run that covers it in this project. A part that is not built
+yet is marked open, and you can find its row in ``signoff/pending``.
 
 First review
 ------------
@@ -23,7 +24,7 @@ First review
      - With gm Rf near 1 a TIA's gain nulls between two temperatures that both pass (34 dBOhm at ss, 1.62 V, 50 C).
      - serious
      - zt is held at five temperatures at every corner and printed in the expected sense.
-     - The zt row in ``signoff run`` (25 points on the extracted cell), and ``tests/test_ac_sense.py`` (flipped and nulled cells print -60 dBOhm, and the deck's sense equals ``ZT_SENSE`` of the topology). gm Rf >= 3 in the optimiser is open (``wood:size``).
+     - The zt row in ``signoff run`` (25 points on the extracted cell), and ``tests/test_ac_sense.py`` with flipped and nulled cells and the deck's sense against ``ZT_SENSE`` of the topology. gm Rf >= 3 in the optimiser is open (``wood:size``).
    * - 2
      - The seed bandwidth of equation (1) was six times optimistic where ro is not small against Rf.
      - serious
@@ -33,7 +34,7 @@ First review
      - The CSDA limits bandwidth at ss, 1.62 V, -40 C, where its current density is fixed by the self-bias.
      - serious
      - RL between the CSDA drains sets gain and pole by a resistance.
-     - RL is in ``topology.py``. The bw and zt rows in ``signoff run`` show the corner still failing (``twin_tia_sky130:spec:bw*``, ``zt*``).
+     - RL is in ``topology.py``. The bw and zt rows in ``signoff run`` still miss at this corner (``twin_tia_sky130:spec:bw``, ``spec:zt``).
    * - 4
      - The CSDA output was unloaded in the benches.
      - serious
@@ -48,7 +49,7 @@ First review
      - Rf drawn in several pieces but simulated as one reads 50 % low.
      - serious
      - The topology declares each resistor as the drawn string of pieces.
-     - ``topology.py`` and the netlist writer, ``tests/test_netlist.py``, and the resistor-string test of schematic against extracted DC resistance (``tests/test_rstring.py``, 4228 against 4159 Ohm at tt, 1.7 %).
+     - ``topology.py``, the netlist writer and ``tests/test_netlist.py``, and the resistor-string check of schematic against extracted DC resistance in ``tests/test_rstring.py`` (figures in ``doc/twin_tia_sky130_signoff.md``).
    * - 7
      - CMRR scored on 8 samples passes where 30 fresh samples fail.
      - serious
@@ -63,7 +64,7 @@ First review
      - Command benches found devices by exact net names and missed extracted pieces.
      - serious
      - Match base net names, trace strings piece by piece, fail on no match or two.
-     - ``wood/benches/loop.py`` and ``tests/test_loop.py`` on a netlist in the extracted style under ``tests/cases``, and pm printed by ``signoff run`` on the extracted cell at all 25 points (worst 59.1 deg). The dcgain bench is open (``cherry_hooper_*``).
+     - ``wood/benches/loop.py`` and ``tests/test_loop.py`` on a netlist in the extracted style under ``tests/cases``, and pm printed by ``signoff run`` on the extracted cell at all 25 points. The dcgain bench is open (``cherry_hooper_*``).
    * - 10
      - A locked wildcard pending row hid regressions.
      - serious
@@ -73,12 +74,12 @@ First review
      - rf_halved could not fail zt while the CSDA gain keeps 22 dB of margin.
      - serious
      - RL makes the CSDA gain a sizing variable, and the fault stands as a listed miss if the margin stays above 6 dB.
-     - The rf_halved fault in ``signoff run`` (``tests/faults/rf_halved.patch``). It stands as a listed miss (``twin_tia_sky130:faults:rf_halved``) because the zt row already fails at ss_rlow, -40 C without it, so signoff cannot count it as caught.
+     - The rf_halved fault in ``signoff run`` (``tests/faults/rf_halved.patch``), a listed miss (see the checks and faults of the project below).
    * - 12
      - A planted code fault ran the installed console script.
      - moderate
      - Fault tests run as ``python -m pytest`` from the copy root.
-     - Open (``twin_tia_sky130:faults:ss_dropped``, ``minmax_swapped``).
+     - Open (``wood:faults``).
    * - 13
      - No release could be cut while SG13G2 and Cherry-Hooper rows stand.
      - moderate
@@ -98,7 +99,7 @@ First review
      - CI planned at 30 minutes on 8 cores could pass 60 on 2.
      - moderate
      - Budget 20 minutes on 8 cores and 55 on 2.
-     - The CI log prints the time of ``make test``. See also second review case 3.
+     - The CI log prints the time of ``make test``. Second review case S3 gives the measured times.
    * - 17
      - Six names of ddnwpsub read 8 % low.
      - moderate
@@ -118,7 +119,7 @@ First review
      - The supply current at ff is 79 times that at ss cold.
      - moderate
      - idd stays a stretch row.
-     - The idd row in ``signoff run`` (7.5 mA at ff_rlow on the schematic).
+     - The idd row in ``signoff run``.
    * - 21
      - The diode capacitance was taken at 0.9 V, not at the trip point.
      - moderate
@@ -136,8 +137,8 @@ Checks and faults of the project
      - What it covers
      - Status
    * - ``make check-guard``
-     - The p+ substrate ring is one closed loop of tap with licon round every device. No kit rule requires this.
-     - Passes on the built cell, fails on the drawn test cases (``tests/test_guard_ring.py``). Caught the guard_ring_gap fault.
+     - The p+ substrate ring round every device, as the README describes it.
+     - Passes on the built cell and fails on the drawn test cases (``tests/test_guard_ring.py``).
    * - in_out_short
      - A metal wire from inl to out must fail lvs.
      - Caught by lvs (the ports inl and out are shorted).
@@ -145,11 +146,11 @@ Checks and faults of the project
      - A 1 um gap in the ring must fail ``make check-guard``.
      - Caught, with the gap's place in um.
    * - rf_halved
-     - Halved Rf pieces must fail the zt row.
-     - Listed miss: zt already fails at ss, -40 C.
+     - Halved Rf pieces must fail the zt_tt_ff row.
+     - Listed miss. With Rf halved, zt keeps more than 6 dB above 60 dBOhm at tt and ff, so zt_tt_ff still passes. Its figures are in ``signoff/pending``.
    * - dark_rf_open
-     - The dark TIA's Rf removed must fail the cmrr row.
-     - Listed miss: cmrr already fails at ss. With the fault, cmrr is about -6 dB at every point.
+     - The dark TIA's Rf removed must fail the cmrr_tt_ff row.
+     - Caught. With rfd removed, cmrr falls to about -6 dB at every point.
 
 Second review
 -------------
@@ -167,14 +168,66 @@ Second review
      - CMRR under mismatch was held only at tt. On the hand point the nominal CMRR at ss_rhigh, 85 C is 32.1 dB, and 30 fixed-seed samples there reach 29.7 dB on the schematic (``signoff sim ... cmrr --schematic``), while all 150 samples at tt pass. The case holds, at a corner other than ss cold, where the nominal CMRR already fails.
      - held
      - A project row, cmrr_mismatch_corners, runs the 30 samples at every corner at its own temperature. The optimiser and ``wood mc`` must score the same points.
-     - The cmrr_mismatch_corners row in ``signoff run`` (under ``twin_tia_sky130:spec:cmrr*``). The optimiser is open (``wood:size``).
+     - The cmrr_mismatch_corners row in ``signoff run`` (``twin_tia_sky130:spec:cmrr_mismatch_corners``). The optimiser is open (``wood:size``).
    * - S2
      - The piece count of a string is a design variable that ``alterparam`` cannot change.
-     - held (by reasoning; the runner is not built)
+     - held by reasoning, as the runner is not built
      - The optimiser groups each batch by its piece counts and writes a netlist for each group.
      - ``tests/test_rstring.py`` shows that the simulated DC resistance follows a changed count. The runner is open (``wood:size``).
    * - S3
      - The CI budget covered one twin TIA run, but four configurations are planned.
-     - held as a planning case; the measured times are lower than the case assumed
+     - held as a planning case, with measured times lower than the case assumed
      - Budget the sign-off runs together and size the benches to that. The benches use one AC point for cmrr and one transient of three PRBS periods for the eye.
-     - Measured on a clean clone with the SKY130 twin TIA as the only configuration: the whole ``.ci/run`` took 4.2 min on 8 cores and 12.2 min on 2 (``taskset -c 0,1``), of which the sign-off run (faults included) took 3.7 and 11.8 min. That leaves about 43 min on 2 cores, against the 55 min of the plan, for the three configurations not built yet. The CI log prints the time of ``make test``.
+     - With the SKY130 twin TIA as the only configuration, ``.ci/run`` on a clean clone took 4.2 min on 8 cores and 12.2 min on 2 (``taskset -c 0,1``), of which the sign-off run with its faults took 3.7 and 11.8 min. That leaves about 43 min on 2 cores, within the architecture's CI budget of 55 min, for the three configurations not built yet.
+
+Review of the SKY130 twin TIA
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - Sizing values were not checked, so wn = -40, nf = 0 and other bad values were written or crashed the writers.
+     - Every value is checked against the kit, and a bad one stops the writers with one line naming the file, key and value (README, Sizing file).
+     - ``tests/test_sizing.py``
+   * - R2
+     - ``make layout`` passed on a stale GDS after a Tcl error.
+     - The GDS and parameter file are removed before Magic runs, and Magic's output is searched for errors.
+     - ``tests/test_layout_build.py``
+   * - R3
+     - The loop bench ignored the loop's sign, so a positive-feedback loop printed 232.6 deg.
+     - LATER
+     - LATER
+   * - R4
+     - The guard-ring check passed 1 to 3 missing contacts in a row on a straight side.
+     - LATER
+     - LATER
+   * - R5
+     - The guard-ring check never looked at mcon.
+     - LATER
+     - LATER
+   * - R6
+     - The tree test compared the package with a root derived from the package.
+     - Compare with the test file's own tree.
+     - ``tests/test_cli.py`` (``test_tree_check_catches_another_tree`` runs the check against a package from another tree and expects it to fail)
+   * - R7
+     - Two pytest runs in one tree raced on signoff's extraction folder.
+     - Each run extracts into its own folders.
+     - ``tests/test_rstring.py`` (``test_two_runs_in_one_tree_do_not_meet``)
+   * - R8
+     - The resistor-string end node depended on the hash seed.
+     - LATER
+     - LATER
+   * - R9
+     - The eye bench judged only a relative opening, so a 1.5 uV swing gave 70 %, and a bit rate of nan or inf crashed it.
+     - The swing floor and the setting checks of the eye post script (README, Benches).
+     - ``tests/test_eye.py``
+   * - R10
+     - ``tests/test_ac_sense.py`` only asserted that zt was below 60 dBOhm, where the README gives exactly -60 dBOhm.
+     - Assert -60 dBOhm.
+     - ``tests/test_ac_sense.py``

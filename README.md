@@ -1,17 +1,6 @@
 # Wood
 
-Wood sizes an inductorless optical receiver front end that sits behind an on-chip differential n-well photodiode, lays the cell out and hands it to sign-off. The first block is the twin inverter TIA with a complementary self-biased differential amplifier (CSDA) on SKY130, after Hermans and Steyaert, "A High-Speed 850-nm Optical Receiver Front-End in 0.18-um CMOS" (Section III, Fig. 4).
-
-## Set-up and use
-
-You need the tools of this machine: Python 3.11, ngspice, Magic, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
-
-| Command | What it does |
-|---|---|
-| `make run` | installs the package, writes the netlist, draws the layout and runs `signoff run signoff/twin_tia_sky130.toml` |
-| `make test` | installs the package and its test tools, runs pytest, then everything `make run` does, and prints `signoff/pending` |
-
-Both commands install what they need first. Other targets are `make netlist`, `make layout` (writes `build/gds/twin_tia.gds`), `make check-guard` and `make clean`. `make layout` removes the old GDS before Magic runs, keeps Magic's output in `build/layout/twin_tia_sky130.magic.log`, and fails when that output reports an error or no GDS is written. The layout script reads its parameter file, written by `wood.layout.params`, from the path in `WOOD_LAYOUT_PARAMS`, which `make layout` sets. `python -m wood signoff --kit sky130 --block twin_tia` builds and then runs `signoff run` with its output and exit status untouched.
+Wood sizes an inductorless optical receiver front end that sits behind an on-chip differential n-well photodiode, lays the cell out and hands it to sign-off. The first block is the twin inverter TIA with a complementary self-biased differential amplifier (CSDA) on SKY130, after C. Hermans and M. S. J. Steyaert, "A High-Speed 850-nm Optical Receiver Front-End in 0.18-um CMOS" (Section III, Fig. 4).
 
 ## The twin TIA
 
@@ -23,7 +12,22 @@ Both commands install what they need first. Other targets are `make netlist`, `m
 | vdd | supply | 1.8 V |
 | vss | supply | ground and substrate |
 
-Each TIA is a CMOS inverter with a feedback string Rf of res_high_po pieces. The CSDA is the Bazes amplifier with a load string RL between its two drain nodes (vb and out). The transimpedance is positive in the sense of the benches: out rises when photocurrent is drawn from inl into the illuminated diode. The photodiode is not part of the cell. The benches build it from the kit's pd2nw junction with the locked geometry (5 fingers of 3 um by 50 um for each junction).
+Each TIA is a CMOS inverter with a feedback string Rf of res_high_po pieces. The CSDA is the Bazes amplifier with a load string RL between its two drain nodes (vb and out). The transimpedance is positive in the sense of the benches, so out rises when photocurrent is drawn from inl into the illuminated diode. The photodiode is not part of the cell. The benches build it from the kit's pd2nw junction with the locked geometry (5 fingers of 3 um by 50 um for each junction).
+
+## Set-up and use
+
+You need Python 3.11, ngspice, Magic, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make run` | installs the package, writes the netlist, draws the layout and runs `signoff run signoff/twin_tia_sky130.toml` |
+| `make test` | installs the package and its test tools, draws the layout, runs the guard-ring check and pytest, then signs off as `make run` does and prints `signoff/pending` |
+| `make netlist` | writes the schematic netlist |
+| `make layout` | draws `build/gds/twin_tia.gds` with Magic |
+| `make check-guard` | runs the guard-ring check on the built GDS |
+| `make clean` | removes `build/` and `runs/` |
+
+`make test` is the project's test command, and pytest shows the progress lines of each test as it runs. `make layout` removes the old GDS first, keeps Magic's output in `build/layout/twin_tia_sky130.magic.log`, and fails when Magic reports an error or writes no GDS. If you run the layout script by hand, point `WOOD_LAYOUT_PARAMS` at the parameter file that `wood.layout.params` writes. `python -m wood signoff --kit sky130 --block twin_tia` builds and then runs `signoff run` with its output and exit status untouched.
 
 | File | Contents |
 |---|---|
@@ -31,11 +35,27 @@ Each TIA is a CMOS inverter with a feedback string Rf of res_high_po pieces. The
 | `blocks/twin_tia/sizing_sky130.toml` | the sizing point |
 | `blocks/twin_tia/twin_tia_sky130.spice` | the schematic netlist, written by `wood.spice.netlist` |
 | `blocks/twin_tia/benches/` | the ac, noise, cmrr and eye decks |
-| `blocks/twin_tia/layout/twin_tia_sky130.tcl` | the Magic script that generates, places and wires the cell |
-| `wood/layout/sky130.tcl` | the kit's Magic drawing library, with the rules read from the kit's ruleset and generators |
+| `blocks/twin_tia/layout/twin_tia_sky130.tcl` | the Magic script that places and wires the cell |
+| `wood/layout/sky130.tcl` | the kit's Magic drawing library, with rule values read from Magic's sky130 ruleset and device generators |
 | `signoff/twin_tia_sky130.toml` | the sign-off configuration |
 | `doc/hand_sizing.md` | the hand calculation of the sizing point |
-| `doc/design_review.rst` | the findings of the design review and what covers them |
+| `doc/twin_tia_sky130_signoff.md` | the sign-off figures of the extracted cell |
+| `doc/design_review.rst` | the findings of the design reviews and what covers them |
+
+## Sizing file
+
+The netlist and layout writers check every value of the sizing file against the kit before they write anything.
+
+| Value | Allowed |
+|---|---|
+| every value | a finite number above 0 |
+| counts (`nf`, `pieces`) | whole numbers |
+| MOS length (`l`) | 0.15 um or more |
+| finger width (`wn` or `wp` over `nf`) | 0.42 um or more |
+| res_high_po piece width (`piece_w`) | 0.35, 0.69, 1.41, 2.85 or 5.73 um |
+| res_high_po piece length (`piece_l`) | 0.5 um or more |
+
+Any other value stops the writer with one line that names the file, key and value, and nothing is written.
 
 ## Benches
 
@@ -44,10 +64,10 @@ Each TIA is a CMOS inverter with a feedback string Rf of res_high_po pieces. The
 | ac | deck | `zt_dbohm` at 1 MHz in the expected sense, `bw_mhz`, `idd_ma` |
 | noise | deck | `in_rms_na`, from 100 kHz to 400 MHz, with the illuminated diode's source as input |
 | cmrr | deck | `cmrr_db` at 10 MHz, both transimpedances referred to the current at the diodes |
-| loop | command (`python3 -m wood.benches.loop`) | `pm_deg`, the worse of the two TIA loops by Tian's method |
+| loop | command (`python3 -m wood.benches.loop`) | `pm_deg`, the worse of the two TIA loops by Tian's method, and refuses a loop whose low-frequency loop gain is not positive or whose margin lies outside 0 to 180 deg |
 | eye | deck with post script (`python3 -m wood.benches.eye`) | `opening_pct` at 500 Mb/s PRBS7 |
 
-A flipped or nulled transimpedance prints `zt_dbohm = -60`, so it fails the zt row.
+A flipped or nulled transimpedance prints `zt_dbohm = -60`, so it fails the zt row. The eye post script refuses an output swing under a floor 20 dB below the zt row's limit times `eye_fast_ua` (1 mV with 60 dBOhm and 10 uA). It also refuses a bit rate or current that is not a finite number above 0.
 
 ## Guard-ring check
 
@@ -59,13 +79,13 @@ Each fault is a `[[fault]]` in `signoff/twin_tia_sky130.toml` and a patch under 
 
 | Fault | Patch | Rebuilt | Must fail |
 |---|---|---|---|
-| rf_halved | Rf piece length halved in `sizing_sky130.toml` | netlist and layout | spec:zt |
-| dark_rf_open | rfd removed from `topology.py` | netlist and layout | spec:cmrr |
+| rf_halved | Rf piece length halved in `sizing_sky130.toml` | netlist and layout | spec:zt_tt_ff |
+| dark_rf_open | rfd removed from `topology.py` | netlist and layout | spec:cmrr_tt_ff |
 | in_out_short | a metal wire from inl to out in the layout script | GDS | lvs |
 | guard_ring_gap | a gap in the substrate ring in the layout script | GDS | `make check-guard` |
 
-A fault can only be caught while its row passes without it, so rf_halved and dark_rf_open stay listed misses while zt and cmrr fail at ss, -40 C.
+`doc/design_review.rst` gives which faults are caught.
 
 ## Open items
 
-`signoff/pending` lists every row, cell and fault that is not met or not built yet, with the best figure in its reason. A release is cut only when it is empty. CI prints it at the end of every run.
+`signoff/pending` lists every row, cell and fault that is not met or not built yet, with the best figure in its reason. A release is cut only when it is empty. CI runs `make test` and prints `signoff/pending` at the end of every run.

@@ -1,6 +1,6 @@
 # Hand sizing of the SKY130 twin TIA
 
-This note gives the hand calculation behind `blocks/twin_tia/sizing_sky130.toml`, the first working point of the twin TIA with CSDA on SKY130. The optimiser (`wood size`) will later start from the seed of `wood seed`. This point only has to be a real circuit that works at tt, so that the layout, benches and sign-off can be built around it.
+The hand point in `blocks/twin_tia/sizing_sky130.toml` is the first working point of the twin TIA with CSDA on SKY130. It only has to be a real circuit that works at tt, so that the layout, benches and sign-off can be built around it. The optimiser (`wood size`) will later start from the seed of `wood seed` instead.
 
 The operating-point figures below come from ngspice runs of the generated netlist `blocks/twin_tia/twin_tia_sky130.spice` with the explicit SKY130 model includes (`wood.spice.deck.header`) at tt, 1.8 V, 27 C, unless a corner is named.
 
@@ -34,7 +34,7 @@ The width was set by the weak corner, not by tt. At ss, 1.62 V, -40 C the sum Vt
 | gm Rf | 78 |
 | CinT = Cpd + Cgg | 0.29 + 0.107 = 0.40 pF |
 
-The photodiode capacitance of 286 fF is the plan's figure at 0.9 V reverse, and the trip point of 0.845 V raises it by about 1 %. The loaded bandwidth of the TIA is then
+The photodiode capacitance of 286 fF is the architecture's figure at 0.9 V reverse, and the trip point of 0.845 V raises it by about 1 %. The loaded bandwidth of the TIA is then
 
 BW = (1 + A) / (2 pi CinT (Rf + ro)) = 13.2 / (2 pi x 0.40 pF x 4.81 kOhm) = 1.09 GHz,
 
@@ -59,7 +59,7 @@ RL joins vb and out. For a differential signal its midpoint is nearly still, so 
 
 ## Checks at the corners
 
-The schematic was run through the committed benches with `signoff sim signoff/twin_tia_sky130.toml BENCH --schematic`, on the netlist with the diffusion areas of the drawn fingers. The worst values per row are in the table.
+The schematic was run through the committed benches with `signoff sim signoff/twin_tia_sky130.toml BENCH --schematic`, on the netlist with the diffusion areas of the drawn fingers. You can repeat any row this way. The worst values per row are in the table.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
@@ -73,7 +73,16 @@ The schematic was run through the committed benches with `signoff sim signoff/tw
 | idd (stretch) | <= 3 mA | 7.47 mA | ff_rlow, 85 C |
 | eye (stretch) | >= 80 % | -64 % | ss_rlow, -40 C |
 
-Every row holds at tt and at both ff corners over the five temperatures, except idd, a stretch row. At the ss corners zt fails at -40 C, bw fails at 0 C and 27 C, noise fails at 0 C and below, and cmrr fails at 27 C and below (at every temperature at ss_rlow, where it reaches 29.9 dB at 85 C). This is the hazard that the plan names. At ss, 1.62 V, -40 C the CSDA pairs run at 0.79 uA each, with Vgs 0.17 to 0.19 V below threshold, because the tails and both pairs share 1.62 V against Vthn + |Vthp| of about 1.7 V. The CSDA gain then falls to about 0.1, so zt, noise and CMRR all fail there. That corner is left to the optimiser and stays on `signoff/pending`.
+Every row holds at tt and at both ff corners over the five temperatures, except idd, a stretch row. The schematic misses at the ss corners as follows.
+
+| Row | Temperatures that miss at ss |
+|---|---|
+| zt | -40 C |
+| bw | 0 C and 27 C |
+| noise | 0 C and below |
+| cmrr | 27 C and below, and every temperature at ss_rlow (29.9 dB at 85 C) |
+
+The misses come from the weak-inversion hazard that the architecture names. At ss, 1.62 V, -40 C the CSDA pairs run at 0.79 uA each, with Vgs 0.17 to 0.19 V below threshold, because the tails and both pairs share 1.62 V against Vthn + |Vthp| of about 1.7 V. The CSDA gain then falls to about 0.1, so zt, noise and CMRR all fail there. That corner is left to the optimiser and stays on `signoff/pending`.
 
 ## Attempts at ss, 1.62 V, -40 C
 

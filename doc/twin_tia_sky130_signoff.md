@@ -1,17 +1,19 @@
 # Sign-off of the SKY130 twin TIA
 
-This report gives the figures of the hand-sized twin TIA after layout and extraction. They come from `make signoff` (signoff 1.6c) on the tree of commit d6705d5, which ended in `SIGNOFF OPEN`. Every figure was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. The run takes about 3.7 minutes on 8 cores and 11.8 minutes on 2. You can read the same numbers in `build/signoff/twin_tia_sky130/spec/values.csv` after your own run.
+After layout and extraction the hand-sized twin TIA of `doc/hand_sizing.md` meets zt, bw, noise and cmrr at tt and at both ff corners and misses them at the ss corners. The figures in this report come from `make test` (signoff 1.6c) on commit 93f1b3e. Every figure of the extracted cell was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. The layout script has since moved onto the kit library `wood/layout/sky130.tcl`, and the design and the drawn layout are unchanged. After your own run you can read the same figures in `build/signoff/twin_tia_sky130/spec/values.csv`.
 
 ## Checks
 
 | Check | Result |
 |---|---|
-| drc | pass (KLayout deck and Magic full rules) |
+| drc | pass |
 | lvs | pass |
 | pex | pass |
-| spec | open, every failing row on `signoff/pending` |
-| faults | open: in_out_short and guard_ring_gap caught, rf_halved and dark_rf_open listed |
 | lock | pass |
+| spec | open, every failing row on `signoff/pending` |
+| faults | fail, see below |
+
+dark_rf_open, in_out_short and guard_ring_gap were caught. rf_halved, then still judged on spec:zt, was reported open under its pending row (`doc/design_review.rst` gives why it stays a listed miss). The faults check failed because `signoff/pending` still held the row of dark_rf_open after that fault was caught, so the run ended in `SIGNOFF FAIL`. The row was removed in commit c7ccc46.
 
 ## Worst value of each row per corner
 
@@ -25,18 +27,32 @@ Each entry is the worst over the five temperatures (-40, 0, 27, 50 and 85 C) at 
 | cmrr (dB) | >= 30 | 34.3 (85) | 6.3 (-40) | 4.0 (-40) | 33.5 (85) | 32.7 (85) |
 | pm (deg) | >= 50 | 72.0 (-40) | 59.4 (0) | 59.1 (27) | 87.8 (-40) | 86.5 (-40) |
 
+The misses at the ss corners are worst at -40 C, where the CSDA runs in weak inversion with its tails starved. `doc/hand_sizing.md` gives the analysis and three attempts on the schematic.
+
+## Other rows
+
 | Row | Limit | Worst | Where |
 |---|---|---|---|
+| zt_tt_ff | >= 60 dBOhm | 74.0 dBOhm (met) | tt, -40 C |
+| bw_tt_ff | >= 400 MHz | 446.5 MHz (met) | tt, -40 C |
+| noise_tt_ff | <= 250 nA | 88.4 nA (met) | tt, -40 C |
+| cmrr_tt_ff | >= 30 dB | 32.7 dB (met) | ff_rlow, 85 C |
 | cmrr_mismatch | >= 30 dB | 31.9 dB (met) | tt, 85 C, sample 21 of 30 |
 | cmrr_mismatch_corners (project row) | >= 30 dB | 3.3 dB | ss_rlow, sample 16 |
-| area | <= 4000 um2 | 1590 um2 (met) | bounding box |
+| area | <= 4000 um2 | 1590.2 um2 (met) | bounding box |
 | area_model | <= 25 % | not measured | the areamodel bench is not built yet |
 | idd (stretch) | <= 3 mA | 6.55 mA | ff_rlow |
-| area_small (stretch) | <= 2000 um2 | 1590 um2 (met) | bounding box |
+| area_small (stretch) | <= 2000 um2 | 1590.2 um2 (met) | bounding box |
 | eye (stretch) | >= 80 % | -92.6 % | ss_rlow (99.95 % at best, ff_rhigh) |
 
-Every binding row is met at tt and at both ff corners over the five temperatures. The rows zt, bw, noise and cmrr miss at the ss corners, worst at -40 C, where the CSDA runs in weak inversion with its tails starved. `doc/hand_sizing.md` gives the analysis and three attempts on the schematic.
+The four `*_tt_ff` rows hold the limits of zt, bw, noise and cmrr at tt, ff_rhigh and ff_rlow over the five temperatures. The cell meets them, so they are not pending, and the met part of each row cannot slip while the ss corners stay open.
 
 ## Extraction against the schematic
 
-At tt, -40 C the extracted cell reaches 447 MHz against 508 MHz on the schematic, and 1.09 mA against 1.17 mA of supply current. The loss comes from wiring capacitance on the CSDA nodes and from the contact resistance of each finger, which Magic extracts as about 43 Ohm (n) and 54 Ohm (p) a finger. The Rf strings read 1.7 % higher than on the schematic (4228 against 4159 Ohm at tt) (`tests/test_rstring.py`, within the 2 % of the plan).
+| Quantity | Schematic | Extracted cell |
+|---|---|---|
+| bandwidth at tt, -40 C | 508 MHz | 446.5 MHz |
+| supply current at tt, -40 C | 1.17 mA | 1.09 mA |
+| Rf string at tt | 4159 Ohm | 4228 Ohm |
+
+The extracted bandwidth is from the run above and the schematic one from the hand point in `doc/hand_sizing.md`. The supply currents and the string resistances are from the run on commit d6705d5, whose layout script and sizing are those of commit 93f1b3e. The loss comes from wiring capacitance on the CSDA nodes and from the contact resistance of each finger, which Magic extracts as about 43 Ohm (n) and 54 Ohm (p) a finger. The Rf strings read 1.7 % high, within the 2 % that the resistor-string check (`tests/test_rstring.py`) allows.
