@@ -201,16 +201,16 @@ Review of the SKY130 twin TIA
      - ``tests/test_layout_build.py``
    * - R3
      - The loop bench ignored the loop's sign, so a positive-feedback loop printed 232.6 deg.
-     - LATER
-     - LATER
+     - The bench refuses a loop whose loop gain has a real part of 0 or less at the lowest frequency, or a margin outside 0 to 180 deg. The twin TIA's own margin at tt, 27 C is compared with an open-loop run broken at the inverter end of Rf, with a replica of the Rf string, diode and gate load on the inverter output.
+     - ``tests/test_loop.py`` (``test_positive_feedback_fails``, ``test_margin_out_of_range_fails``, ``test_bench_refuses_positive_feedback`` on ``tests/cases/loop_positive.spice``, and ``test_margin_agrees_with_open_loop_break`` within 3 deg)
    * - R4
      - The guard-ring check passed 1 to 3 missing contacts in a row on a straight side.
-     - LATER
-     - LATER
+     - Straight sides are held to one cut pitch (0.34 um for licon) and corners and junctions to twice the contact inset plus a pitch (1.28 um).
+     - ``tests/test_guard_ring.py`` (1, 2 and 3 missing licon and every other licon on drawn sides, 1 to 3 missing in the built cell, and cases just inside and just past both bounds). One licon missing next to a corner still passes, a listed miss (``test_licon_missing_next_to_corner_fails``).
    * - R5
      - The guard-ring check never looked at mcon.
-     - LATER
-     - LATER
+     - The mcon along the ring are checked as the licon are, on their own pitch (0.36 um) and corner bound (1.32 um). A short gap is named by its direction along the ring, so a 0.01 um li1 gap reads as the top side.
+     - ``tests/test_guard_ring.py`` (no mcon, missing mcon on a side and past each bound, all 525 mcon removed from the built cell, and the 0.01 um li1 gap)
    * - R6
      - The tree test compared the package with a root derived from the package.
      - Compare with the test file's own tree.
@@ -221,8 +221,8 @@ Review of the SKY130 twin TIA
      - ``tests/test_rstring.py`` (``test_two_runs_in_one_tree_do_not_meet``)
    * - R8
      - The resistor-string end node depended on the hash seed.
-     - LATER
-     - LATER
+     - The end net with the shortest name is chosen, and names of equal length are ordered by name. The string tracer builds its net groups in name order.
+     - ``tests/test_rstring.py`` (``test_tied_end_names_give_one_value`` on ``tests/cases/rstring_tie.spice`` under PYTHONHASHSEED 1 to 8)
    * - R9
      - The eye bench judged only a relative opening, so a 1.5 uV swing gave 70 %, and a bit rate of nan or inf crashed it.
      - The swing floor and the setting checks of the eye post script (README, Benches).

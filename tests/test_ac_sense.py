@@ -31,6 +31,7 @@ def test_flipped_or_null_fails(case, tmp_path):
 
 
 def test_missing_figure_is_an_error(tmp_path):
+    print("running a deck that prints an empty figure")
     with pytest.raises(deck.DeckError):
         deck.run("* broken deck\nr1 a 0 1\n.control\necho \"zt_dbohm = \"\n.endc\n.end\n",
                  str(tmp_path))
@@ -48,6 +49,7 @@ def test_bandwidth_of_one_pole(tmp_path):
 
 
 def test_deck_sense_follows_topology():
+    print("checking the ac deck's sense against ZT_SENSE of the topology")
     from wood import block as blocks
     topology = blocks.load_topology("twin_tia")
     text = open(os.path.join(blocks.block_dir("twin_tia"), "benches", "ac.sp")).read()

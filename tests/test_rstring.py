@@ -57,6 +57,7 @@ def test_resistance_follows_piece_count(tmp_path, monkeypatch):
 
 
 def test_extracted_style_adds_wire_pieces(tmp_path):
+    print("measuring a string with extracted wire pieces, then without")
     text = open(os.path.join(CASES, "rstring_extracted.spice")).read()
     pieces = measure(text, tmp_path / "pieces")
     plain = text.replace("R0 tial tial__1 5", "R0 tial tial__1 0.001").replace(
@@ -68,6 +69,7 @@ def test_extracted_style_adds_wire_pieces(tmp_path):
 
 @pytest.mark.parametrize("case", ["rstring_open.spice", "rstring_garbled.spice"])
 def test_open_or_garbled_string_fails(case, tmp_path):
+    print(f"measuring the string of {case}")
     text = open(os.path.join(CASES, case)).read()
     with pytest.raises(rstring.StringError):
         measure(text, tmp_path)
@@ -91,12 +93,14 @@ def test_tied_end_names_give_one_value(tmp_path):
 
 
 def test_missing_net_fails(tmp_path):
+    print("measuring a string whose nets are not in the cell")
     text = open(os.path.join(CASES, "rstring_extracted.spice")).read()
     with pytest.raises(rstring.StringError):
         measure(text, tmp_path, "tiad", "ind")
 
 
 def test_missing_netlist_fails():
+    print("measuring a string in a netlist that is not there")
     assert rstring.main([os.path.join(CASES, "no_such_file.spice")]) == 1
 
 

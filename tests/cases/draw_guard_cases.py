@@ -11,8 +11,6 @@ sys.path.insert(0, ROOT)
 from wood.checks.guard_ring import CORNER_LIMIT, CUT_PITCH, STRAIGHT_LIMIT  # noqa: E402
 from wood.kits.sky130 import LAYERS, MET1_TEXT, RING_CONTACT_INSET  # noqa: E402
 
-# The kit adapter lists no nsdm, which only the n+ ring case needs
-NSDM = (93, 44)
 CELL = "ring_case"
 
 # Ring centre line and widths (um), as Magic draws the twin_tia ring
@@ -126,7 +124,7 @@ def contacts(case, cuts=None):
 # Draw an nfet and a poly resistor inside the ring
 def devices(case, x=4.0, y=4.0):
     case.box(LAYERS["diff"], x, y, x + 2.0, y + 1.0)
-    case.box(NSDM, x - 0.125, y - 0.125, x + 2.125, y + 1.125)
+    case.box(LAYERS["nsdm"], x - 0.125, y - 0.125, x + 2.125, y + 1.125)
     case.box(LAYERS["poly"], x + 0.9, y - 0.2, x + 1.05, y + 1.2)
     case.box(LAYERS["poly"], x + 4.0, y - 1.0, x + 4.35, y + 3.0)
     case.box(LAYERS["poly_res"], x + 4.0, y, x + 4.35, y + 2.0)
@@ -222,7 +220,7 @@ def draw(folder):
     paths["no_ring"] = case.write(folder, "no_ring")
 
     case = Case()
-    ring(case, implant=NSDM)
+    ring(case, implant=LAYERS["nsdm"])
     case.box(LAYERS["nwell"], LEFT - 1.0, BOTTOM - 1.0, RIGHT + 1.0, TOP + 1.0)
     devices(case)
     paths["n_ring"] = case.write(folder, "n_ring")

@@ -23,7 +23,7 @@ DIFF_REGION = 0.31
 
 # GDS layers (layer, datatype)
 LAYERS = {
-    "tap": (65, 44), "diff": (65, 20), "psdm": (94, 20), "nwell": (64, 20),
+    "tap": (65, 44), "diff": (65, 20), "psdm": (94, 20), "nsdm": (93, 44), "nwell": (64, 20),
     "poly": (66, 20), "poly_res": (66, 13), "diff_res": (65, 13), "licon": (66, 44),
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
 }

@@ -34,7 +34,7 @@ You need Python 3.11, ngspice, Magic, the sky130A PDK under `$PDK_ROOT`, and `si
 | `blocks/twin_tia/topology.py` | devices, nets, resistor strings and dummies |
 | `blocks/twin_tia/sizing_sky130.toml` | the sizing point |
 | `blocks/twin_tia/twin_tia_sky130.spice` | the schematic netlist, written by `wood.spice.netlist` |
-| `blocks/twin_tia/benches/` | the ac, noise, cmrr and eye decks |
+| `blocks/twin_tia/benches/` | the ac, noise, cmrr and eye decks, with `fixture.inc` (supply, load and photodiode junctions) and `prbs7.inc` |
 | `blocks/twin_tia/layout/twin_tia_sky130.tcl` | the Magic script that places and wires the cell |
 | `wood/layout/sky130.tcl` | the kit's Magic drawing library, with rule values read from Magic's sky130 ruleset and device generators |
 | `signoff/twin_tia_sky130.toml` | the sign-off configuration |
@@ -71,7 +71,14 @@ A flipped or nulled transimpedance prints `zt_dbohm = -60`, so it fails the zt r
 
 ## Guard-ring check
 
-No kit rule requires the substrate ring to be closed, so `make check-guard` runs the project's own KLayout check, `wood/checks/guard_ring.py`, on the built GDS with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the `klayout` module). It passes only when the p+ tap ring (tap and psdm outside n-well) is one closed loop round every MOS gate and resistor body, with no stretch of more than 1.3 um along its centre line without a licon, and with closed li1 and metal1 over it labelled vss. On a gap it prints the place in um, for example `gap in the p+ tap ring at (-14.720, 5.345) um on the left side, 1.000 um long`.
+No kit rule requires the substrate ring to be closed, so `make check-guard` runs the project's own KLayout check, `wood/checks/guard_ring.py`, on the built GDS with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the `klayout` module). It passes only when the p+ tap ring (tap and psdm outside n-well) is one closed loop round every MOS gate and resistor body, with closed li1 and metal1 over it labelled vss, and with licon and mcon along it within these bounds.
+
+| Cut | Longest bare stretch on a side | Longest bare stretch at a corner or junction |
+|---|---|---|
+| licon | 0.34 um (one pitch) | 1.28 um |
+| mcon | 0.36 um (one pitch) | 1.32 um |
+
+On a fault it prints the place in um, for example `gap in the p+ tap ring at (-16.200, -28.470) um on the left side, 1.000 um long`. One missing licon right beside a corner still passes, and its test stands as a listed miss.
 
 ## Planted faults
 
