@@ -48,6 +48,6 @@ def test_tree_check_catches_another_tree(tmp_path):
         [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
          "tests/test_cli.py::test_wood_runs_from_this_tree"],
         cwd=tmp_path, env=environment, capture_output=True, text=True)
-    print(done.stdout.strip().splitlines()[-1])
+    print(f"the tree test in that folder ended with: {done.stdout.strip().splitlines()[-1]}")
     assert done.returncode == 1
     assert "1 failed" in done.stdout

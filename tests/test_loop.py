@@ -125,6 +125,45 @@ def test_margin_out_of_range_fails(label, zeros, poles):
         print(f"margin {loop.phase_margin(frequency, gain)}")
 
 
+def rotating_gain(frequency, knots_level, knots_phase):
+    """Return a loop gain whose level (dB) and phase (deg) are piecewise linear in log f."""
+    log = np.log10(frequency)
+    level = np.interp(log, *zip(*knots_level))
+    phase = np.interp(log, *zip(*knots_phase))
+    return 10 ** (level / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("margin, passes", [(0.5, True), (-0.5, False), (179.5, True),
+                                            (180.5, False)])
+def test_margin_just_inside_and_past_the_range(margin, passes):
+    print(f"checking a loop gain with a margin of {margin} deg at 1 MHz")
+    frequency = np.logspace(3, 11, 321)
+    gain = rotating_gain(frequency, [(3, 60), (6, 0), (11, -100)],
+                         [(3, 0), (5, 0), (5.5, margin - 180), (11, margin - 180)])
+    if passes:
+        found, crossing = loop.phase_margin(frequency, gain)
+        assert found == pytest.approx(margin, abs=1e-6)
+        assert crossing == pytest.approx(1e6, rel=1e-6)
+    else:
+        with pytest.raises(loop.LoopError, match="outside 0 to 180 deg"):
+            loop.phase_margin(frequency, gain)
+
+
+@pytest.mark.parametrize("first, last", [(40, 70), (70, 40)])
+def test_least_margin_over_crossings(first, last):
+    # The level crosses 0 dB down near 3 MHz, up near 32 MHz and down near 246 MHz,
+    # with the phase held flat round each crossing
+    print(f"checking three crossings with margins {first}, 90 and {last} deg")
+    frequency = np.logspace(3, 11, 321)
+    gain = rotating_gain(frequency, [(3, 40), (7, -6), (8, 6), (11, -40)],
+                         [(3, 0), (6, first - 180), (7, first - 180), (7.25, -90), (7.75, -90),
+                          (8, last - 180), (11, last - 180)])
+    found, crossing = loop.phase_margin(frequency, gain)
+    print(f"least margin {found:.3f} deg at {crossing / 1e6:.2f} MHz")
+    assert found == pytest.approx(40, abs=1e-6)
+    assert crossing == pytest.approx(3.01e6 if first == 40 else 2.46e8, rel=0.01)
+
+
 def test_missing_run_fails(tmp_path):
     print("checking that a missing injection file gives no loop gain")
     with pytest.raises(loop.LoopError, match="can't read"):

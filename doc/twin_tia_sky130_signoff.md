@@ -1,6 +1,6 @@
 # Sign-off of the SKY130 twin TIA
 
-After layout and extraction the hand-sized twin TIA of `doc/hand_sizing.md` meets zt, bw, noise and cmrr at tt and at both ff corners and misses them at the ss corners. The figures in this report come from `make test` (signoff 1.6c) on commit 93f1b3e. Every figure of the extracted cell was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. The layout script has since moved onto the kit library `wood/layout/sky130.tcl`, and the design and the drawn layout are unchanged. After your own run you can read the same figures in `build/signoff/twin_tia_sky130/spec/values.csv`.
+After layout and extraction the hand-sized twin TIA of `doc/hand_sizing.md` meets zt, bw, noise and cmrr at tt and at both ff corners and misses them at the ss corners. The figures in this report come from `make test` (signoff 1.6c) on commit febd3b6, which ended in `SIGNOFF OPEN`. Every figure of the extracted cell was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. After your own run you can read the same figures in `build/signoff/twin_tia_sky130/spec/values.csv`.
 
 ## Checks
 
@@ -11,9 +11,9 @@ After layout and extraction the hand-sized twin TIA of `doc/hand_sizing.md` meet
 | pex | pass |
 | lock | pass |
 | spec | open, every failing row on `signoff/pending` |
-| faults | fail, see below |
+| faults | open, 3 of 4 caught |
 
-dark_rf_open, in_out_short and guard_ring_gap were caught. rf_halved, then still judged on spec:zt, was reported open under its pending row (`doc/design_review.rst` gives why it stays a listed miss). The faults check failed because `signoff/pending` still held the row of dark_rf_open after that fault was caught, so the run ended in `SIGNOFF FAIL`. The row was removed in commit c7ccc46.
+dark_rf_open, in_out_short and guard_ring_gap were caught. rf_halved was not, and it stands on `signoff/pending` with its figure (`doc/design_review.rst` gives why it stays a listed miss).
 
 ## Worst value of each row per corner
 
@@ -49,10 +49,10 @@ The four `*_tt_ff` rows hold the limits of zt, bw, noise and cmrr at tt, ff_rhig
 
 ## Extraction against the schematic
 
-| Quantity | Schematic | Extracted cell |
-|---|---|---|
-| bandwidth at tt, -40 C | 508 MHz | 446.5 MHz |
-| supply current at tt, -40 C | 1.17 mA | 1.09 mA |
-| Rf string at tt | 4159 Ohm | 4228 Ohm |
+| Quantity | Schematic | Extracted cell | Run |
+|---|---|---|---|
+| bandwidth at tt, -40 C | 508.4 MHz | 446.5 MHz | `signoff sim signoff/twin_tia_sky130.toml ac --corner tt --at temp=-40`, with and without `--schematic` |
+| supply current at tt, -40 C | 1.17 mA | 1.09 mA | the same runs |
+| Rf string at tt | 4159 Ohm | 4228 Ohm | `tests/test_rstring.py` in the `make test` run above |
 
-The extracted bandwidth is from the run above and the schematic one from the hand point in `doc/hand_sizing.md`. The supply currents and the string resistances are from the run on commit d6705d5, whose layout script and sizing are those of commit 93f1b3e. The loss comes from wiring capacitance on the CSDA nodes and from the contact resistance of each finger, which Magic extracts as about 43 Ohm (n) and 54 Ohm (p) a finger. The Rf strings read 1.7 % high, within the 2 % that the resistor-string check (`tests/test_rstring.py`) allows.
+The loss comes from wiring capacitance on the CSDA nodes and from the contact resistance of each finger, which Magic extracts as about 43 Ohm (n) and 54 Ohm (p) a finger. The Rf strings read 1.7 % high, within the 2 % that the resistor-string check allows.
