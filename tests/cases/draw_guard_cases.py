@@ -172,17 +172,16 @@ def draw(folder):
     case.cut(LAYERS["tap"], LEFT - 0.5, BOTTOM - 0.5, LEFT + 0.5, TOP + 0.5)
     paths["left_side_missing"] = case.write(folder, "left_side_missing")
 
-    # Licon stretches on either side of the two bounds
-    paths["contacts_within_pitch"] = ring_case(
-        {("licon", "right"): stretch_cuts("right", "licon", STRAIGHT_LIMIT["licon"] - 0.01)}
-    ).write(folder, "contacts_within_pitch")
-    paths["contacts_past_pitch"] = ring_case(
-        {("licon", "right"): stretch_cuts("right", "licon", STRAIGHT_LIMIT["licon"] + 0.01)}
-    ).write(folder, "contacts_past_pitch")
-    paths["corner_within_bound"] = corner_case(
-        "licon", CORNER_LIMIT["licon"] - 0.01).write(folder, "corner_within_bound")
-    paths["corner_past_bound"] = corner_case(
-        "licon", CORNER_LIMIT["licon"] + 0.01).write(folder, "corner_past_bound")
+    # Licon and mcon stretches on either side of the two bounds
+    for layer, side_name, corner_name in (("licon", "contacts", "corner"),
+                                          ("mcon", "mcon", "mcon_corner")):
+        for step, word in ((-0.01, "within"), (0.01, "past")):
+            name = f"{side_name}_{word}_pitch"
+            paths[name] = ring_case(
+                {(layer, "right"): stretch_cuts("right", layer, STRAIGHT_LIMIT[layer] + step)}
+            ).write(folder, name)
+            name = f"{corner_name}_{word}_bound"
+            paths[name] = corner_case(layer, CORNER_LIMIT[layer] + step).write(folder, name)
 
     # Missing licon on a straight side
     for count in (1, 2, 3):
@@ -199,17 +198,7 @@ def draw(folder):
     paths["top_without_contacts"] = ring_case({("licon", "top"): []}).write(
         folder, "top_without_contacts")
 
-    # Mcon on either side of the two bounds, and missing mcon
-    paths["mcon_within_pitch"] = ring_case(
-        {("mcon", "right"): stretch_cuts("right", "mcon", STRAIGHT_LIMIT["mcon"] - 0.01)}
-    ).write(folder, "mcon_within_pitch")
-    paths["mcon_past_pitch"] = ring_case(
-        {("mcon", "right"): stretch_cuts("right", "mcon", STRAIGHT_LIMIT["mcon"] + 0.01)}
-    ).write(folder, "mcon_past_pitch")
-    paths["mcon_corner_within_bound"] = corner_case(
-        "mcon", CORNER_LIMIT["mcon"] - 0.01).write(folder, "mcon_corner_within_bound")
-    paths["mcon_corner_past_bound"] = corner_case(
-        "mcon", CORNER_LIMIT["mcon"] + 0.01).write(folder, "mcon_corner_past_bound")
+    # Missing mcon
     paths["mcon_3_missing"] = ring_case(
         {("mcon", "right"): drop_cuts("right", "mcon", 3)}).write(folder, "mcon_3_missing")
     paths["no_mcon"] = ring_case({("mcon", side): [] for side in SIDES}).write(folder, "no_mcon")
