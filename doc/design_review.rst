@@ -178,7 +178,7 @@ Second review
      - The CI budget covered one twin TIA run, but four configurations are planned.
      - held as a planning case, with measured times lower than the case assumed
      - Budget the sign-off runs together and size the benches to that. The benches use one AC point for cmrr and one transient of three PRBS periods for the eye.
-     - With the SKY130 twin TIA as the only configuration, ``.ci/run`` on a clean clone took 4.2 min on 8 cores and 12.2 min on 2 (``taskset -c 0,1``), of which the sign-off run with its faults took 3.7 and 11.8 min. That leaves about 43 min on 2 cores, within the architecture's CI budget of 55 min, for the three configurations not built yet.
+     - With the SKY130 twin TIA as the only configuration, ``.ci/run`` on a clean clone took 5.9 min on 8 cores (commit 336f330, ``make test`` 342 s) and 14.3 min on 2 (``taskset -c 0,1``, commit 4a1b420, ``make test`` 850 s, of which the sign-off spec check took 722 s and its faults 48 s). That leaves about 40 min on 2 cores, within the architecture's CI budget of 55 min, for the three configurations not built yet.
 
 Review of the SKY130 twin TIA
 -----------------------------
