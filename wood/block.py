@@ -92,10 +92,13 @@ def check_sizing(sizing, kit, path):
                     raise BlockError(
                         f"{where}.{key} = {table[key]!r} gives {table[key] / fingers:.4g} um a"
                         f" finger over nf = {fingers}, below the kit's {kit.MOS_MIN_FINGER_W} um")
-        if "piece_w" in table and not any(abs(table["piece_w"] - width) < TOLERANCE
-                                          for width in kit.RESISTOR_WIDTHS):
+        if "piece_w" in table and kit.RESISTOR_WIDTHS and not any(
+                abs(table["piece_w"] - width) < TOLERANCE for width in kit.RESISTOR_WIDTHS):
             raise BlockError(f"{where}.piece_w = {table['piece_w']!r} is not a kit resistor width"
                              f" ({', '.join(map(str, kit.RESISTOR_WIDTHS))} um)")
+        if "piece_w" in table and table["piece_w"] < kit.RESISTOR_MIN_W - TOLERANCE:
+            raise BlockError(f"{where}.piece_w = {table['piece_w']!r} is below the kit's"
+                             f" {kit.RESISTOR_MIN_W} um")
         if "piece_l" in table and table["piece_l"] < kit.RESISTOR_MIN_L - TOLERANCE:
             raise BlockError(f"{where}.piece_l = {table['piece_l']!r} is below the kit's"
                              f" {kit.RESISTOR_MIN_L} um")

@@ -1,5 +1,6 @@
 """Eye opening of the eye bench"""
 
+import argparse
 import math
 import os
 import sys
@@ -15,7 +16,7 @@ WAVEFORM = "eye_out.txt"
 COLUMNS = ["time", "v(out)"]
 PHASES_PER_UI = 64
 SEARCH_UI = 4
-LIMITS = "signoff/twin_tia_sky130.limits.toml"
+LIMITS = "signoff/twin_tia_{kit}.limits.toml"
 
 # A swing this far under the one that the zt row and the fast photocurrent give
 # is no eye but a dead or disconnected output, whatever its relative opening
@@ -101,9 +102,9 @@ def eye(times, values, bits, interval, floor):
     return best
 
 
-def swing_floor(fast_ua, limits=None):
+def swing_floor(fast_ua, limits=None, kit="sky130"):
     """Return the least swing (V) worth judging: the zt row's limit times the fast current."""
-    path = limits or os.path.join(blocks.root(), LIMITS)
+    path = limits or os.path.join(blocks.root(), LIMITS.format(kit=kit))
     try:
         with open(path, "rb") as handle:
             rows = tomllib.load(handle)["spec"]
@@ -133,7 +134,7 @@ def positive(key):
     return number
 
 
-def run():
+def run(kit="sky130"):
     folder = setting("DIR")
     rate, fast_ua = positive("BIT_RATE_MBPS"), positive("EYE_FAST_UA")
     try:
@@ -148,7 +149,7 @@ def run():
 
     interval = 1e-6 / rate
     times, values = read_waveform(os.path.join(folder, WAVEFORM))
-    found = eye(times, values, bits, interval, swing_floor(fast_ua))
+    found = eye(times, values, bits, interval, swing_floor(fast_ua, kit=kit))
     print(f"eye: {len(bits)} bits at {rate:g} Mb/s, last period from"
           f" {found['start'] * 1e9:.1f} ns, best phase {found['delay'] / interval:.2f} UI"
           f" after the bit edge, opening {found['opening'] * 1e3:.2f} mV of"
@@ -156,9 +157,12 @@ def run():
     print(f"opening_pct = {found['opening_pct']:.2f}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wood.benches.eye")
+    parser.add_argument("--kit", default="sky130")
+    args = parser.parse_args(argv)
     try:
-        run()
+        run(args.kit)
     except EyeError as error:
         print(f"eye: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 """Loop gain bench of the TIA feedback loops"""
 
+import argparse
 import math
 import os
 import sys
@@ -22,10 +23,10 @@ class LoopError(Exception):
     pass
 
 
-def splice(text, name, loops):
+def splice(text, name, loops, kit=KIT):
     """Return the netlist with a probe port pair at the inverter end of each string."""
     cell = parse.read_cell(text, name)
-    resistor = kits.load(KIT).RESISTOR
+    resistor = kits.load(kit).RESISTOR
     strings = [trace.string(cell, *loop, resistor) for loop in loops]
     lines = list(cell.lines)
     taken = {node.lower() for item in cell.elements for node in item.nodes}
@@ -192,7 +193,7 @@ def setting(key):
     return value
 
 
-def run():
+def run(kit=KIT):
     folder, header, netlist = setting("DIR"), setting("HEADER"), setting("NETLIST")
     if not os.path.isfile(header):
         raise LoopError(f"no header {header}")
@@ -208,7 +209,7 @@ def run():
     topology = blocks.load_topology(BLOCK)
     loops = [(name, first, last) for name, first, last, group in topology.STRINGS
              if group == "rf"]
-    spliced, strings = splice(text, topology.NAME, loops)
+    spliced, strings = splice(text, topology.NAME, loops, kit)
     for string in strings:
         names = " ".join(piece.name for piece in string.pieces)
         print(f"loop: {string.name} runs from {string.first} to {string.last} through {names},"
@@ -238,9 +239,12 @@ def run():
     print(f"pm_deg = {margin:.2f}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wood.benches.loop")
+    parser.add_argument("--kit", default=KIT)
+    args = parser.parse_args(argv)
     try:
-        run()
+        run(args.kit)
     except (LoopError, parse.NetlistError, blocks.BlockError, kits.KitError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

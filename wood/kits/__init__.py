@@ -7,7 +7,7 @@ class KitError(Exception):
     pass
 
 
-KITS = ("sky130",)
+KITS = ("sky130", "sg13g2")
 
 
 def load(name):

@@ -17,6 +17,7 @@ RESISTOR_MIN_L = 0.50
 
 # Widths of the res_high_po pieces that the kit models and draws (um)
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+RESISTOR_MIN_W = RESISTOR_WIDTHS[0]
 
 # Source and drain diffusion between gates as Magic's generator draws it (um)
 DIFF_REGION = 0.31
@@ -69,3 +70,30 @@ def model_includes(process="tt", res="typical", cap="typical"):
         ".param mismatch_factor=1",
     ]
     return switches + [f".include {os.path.join(base, name)}" for name in names]
+
+
+def fmt(number):
+    return f"{number:.6g}"
+
+
+def diffusion(width, fingers):
+    """Return ad, pd, as, ps of a multi-finger device with sources at both ends."""
+    finger = width / fingers
+    area, perimeter = finger * DIFF_REGION, 2 * (finger + DIFF_REGION)
+    drains = (fingers + 1) // 2 if fingers % 2 else fingers // 2
+    sources = fingers + 1 - drains
+    return drains * area, drains * perimeter, sources * area, sources * perimeter
+
+
+def mos_line(name, kind, nets, w, l, nf):
+    """Return a MOS instance line; sizes in um, w over all fingers."""
+    model = NFET if kind == "n" else PFET
+    drain_area, drain_perimeter, source_area, source_perimeter = diffusion(w, nf)
+    return (f"x{name} {' '.join(nets)} {model} w={fmt(w)} l={fmt(l)} nf={nf}"
+            f" ad={fmt(drain_area)} pd={fmt(drain_perimeter)}"
+            f" as={fmt(source_area)} ps={fmt(source_perimeter)}")
+
+
+def resistor_line(name, a, b, body, w, l):
+    """Return a resistor piece instance line; sizes in um."""
+    return f"x{name} {a} {b} {body} {RESISTOR} w={fmt(w)} l={fmt(l)}"

@@ -24,8 +24,20 @@ def corners(block, kit_name, base=None):
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
-def header(kit_name, corner, temp=None):
-    """Return model includes, temperature and parameters for one corner."""
+def spice_includes(block, kit_name, base=None):
+    """Return the files that a block's sign-off configuration adds to every simulation."""
+    top = base or blocks.root()
+    path = os.path.join(top, "signoff", f"{block}_{kit_name}.toml")
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DeckError(f"can't read the sign-off configuration {path}: {error}")
+    return [os.path.join(top, name) for name in config.get("spice", {}).get("include", [])]
+
+
+def header(kit_name, corner, temp=None, block="twin_tia", base=None):
+    """Return model includes, temperature, parameters and bench includes for one corner."""
     kit = kits.load(kit_name)
     lines = kit.model_includes(
         corner["process"], corner.get("res", "typical"), corner.get("cap", "typical"))
@@ -33,6 +45,7 @@ def header(kit_name, corner, temp=None):
     lines.append(f".param vdd={corner['vdd']}")
     for name, number in corner.get("params", {}).items():
         lines.append(f".param {name}={number}")
+    lines += [f'.include "{path}"' for path in spice_includes(block, kit_name, base)]
     return "\n".join(lines)
 
 

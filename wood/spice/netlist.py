@@ -8,19 +8,6 @@ from wood import block as blocks
 from wood import kits
 
 
-def fmt(number):
-    return f"{number:.6g}"
-
-
-def diffusion(width, fingers, region):
-    """Return ad, pd, as, ps of a multi-finger device with sources at both ends."""
-    finger = width / fingers
-    area, perimeter = finger * region, 2 * (finger + region)
-    drains = (fingers + 1) // 2 if fingers % 2 else fingers // 2
-    sources = fingers + 1 - drains
-    return drains * area, drains * perimeter, sources * area, sources * perimeter
-
-
 def write(block, kit_name, base=None):
     """Return the schematic netlist of a block on a kit as text."""
     kit = kits.load(kit_name)
@@ -35,20 +22,14 @@ def write(block, kit_name, base=None):
 
     # MOS devices
     for device in blocks.mosfets(topology, sizing):
-        model = kit.NFET if device["type"] == "n" else kit.PFET
-        nets = " ".join(device[key] for key in ("drain", "gate", "source", "body"))
-        drain_area, drain_perimeter, source_area, source_perimeter = diffusion(
-            device["w"], device["nf"], kit.DIFF_REGION)
-        lines.append(
-            f"x{device['name']} {nets} {model} w={fmt(device['w'])} "
-            f"l={fmt(device['l'])} nf={device['nf']} ad={fmt(drain_area)} "
-            f"pd={fmt(drain_perimeter)} as={fmt(source_area)} ps={fmt(source_perimeter)}")
+        nets = [device[key] for key in ("drain", "gate", "source", "body")]
+        lines.append(kit.mos_line(device["name"], device["type"], nets,
+                                  device["w"], device["l"], device["nf"]))
 
     # Resistor pieces
     for piece in blocks.string_pieces(topology, sizing, kit.RESISTOR_W):
-        lines.append(
-            f"x{piece['name']} {piece['a']} {piece['b']} {topology.RESISTOR_BODY} "
-            f"{kit.RESISTOR} w={fmt(piece['w'])} l={fmt(piece['l'])}")
+        lines.append(kit.resistor_line(piece["name"], piece["a"], piece["b"],
+                                       topology.RESISTOR_BODY, piece["w"], piece["l"]))
 
     lines += [".ends", ""]
     return "\n".join(lines)
