@@ -34,6 +34,13 @@ def model_dir():
     return os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice", "models")
 
 
+def spiceinit():
+    """Return the start-up lines that load the kit's compiled MOS models, as signoff does."""
+    folder = os.path.join(os.path.dirname(os.path.dirname(model_dir())), "ngspice", "osdi")
+    return [f"osdi {os.path.join(folder, name)}" for name in sorted(os.listdir(folder))
+            if name.endswith(".osdi")]
+
+
 def model_includes(process="tt", res="typical", cap="typical"):
     """Return the kit's corner sections one by one, as signoff's run decks list them."""
     base = model_dir()

@@ -42,6 +42,11 @@ def model_dir():
     return os.path.join(root, "sky130A", "libs.tech", "combined")
 
 
+def spiceinit():
+    """Return the start-up lines that the models need: none on SKY130."""
+    return []
+
+
 def model_includes(process="tt", res="typical", cap="typical"):
     """Return the kit's model files one by one, as signoff's run decks list them."""
     base = model_dir()

@@ -49,10 +49,15 @@ def header(kit_name, corner, temp=None, block="twin_tia", base=None):
     return "\n".join(lines)
 
 
-def run(deck_text, folder, name="run"):
+def spiceinit(kit_name):
+    """Return the start-up lines that a kit's models need."""
+    return kits.load(kit_name).spiceinit()
+
+
+def run(deck_text, folder, name="run", init=()):
     """Run one deck in batch mode in its own folder and return its figures."""
     try:
-        output = ngspice.run(folder, deck_text, name)
+        output = ngspice.run(folder, deck_text, name, init)
     except ngspice.RunError as error:
         raise DeckError(str(error))
     figures = {}
@@ -67,7 +72,7 @@ def run(deck_text, folder, name="run"):
     return figures
 
 
-def bench(block, bench_name, cell_text, header_text, folder):
+def bench(block, bench_name, cell_text, header_text, folder, init=()):
     """Run a committed bench deck on a given cell netlist."""
     benches = os.path.join(blocks.block_dir(block), "benches")
     with open(os.path.join(benches, f"{bench_name}.sp")) as handle:
@@ -76,4 +81,4 @@ def bench(block, bench_name, cell_text, header_text, folder):
     # Point includes at the deck's own folder, as signoff reads them
     body = INCLUDE.sub(lambda match: f'.include "{os.path.join(benches, match.group(1))}"', body)
     text = "\n".join([title, header_text, cell_text, body])
-    return run(text, folder, bench_name)
+    return run(text, folder, bench_name, init)

@@ -16,9 +16,9 @@ class RunError(Exception):
     pass
 
 
-def spiceinit(folder):
+def spiceinit(folder, init=()):
     """Write the start-up file: signoff's own if it has one, always on one thread."""
-    lines = SPICEINIT
+    lines = SPICEINIT + list(init)
     given = os.environ.get("SPICE_USERINIT_DIR")
     if given and os.path.isfile(os.path.join(given, ".spiceinit")):
         with open(os.path.join(given, ".spiceinit")) as handle:
@@ -28,15 +28,16 @@ def spiceinit(folder):
         handle.write("\n".join(lines) + "\n")
 
 
-def run(folder, text, name):
+def run(folder, text, name, init=()):
     """Run a deck as NAME.sp in batch mode in its folder and return what ngspice printed.
 
+    INIT adds start-up lines, such as a kit's compiled models, where signoff gives none.
     The log goes to NAME.log beside it. A non-zero exit or any error line in the log
     raises RunError, since ngspice carries on and exits 0 after many failures.
     """
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
-    spiceinit(folder)
+    spiceinit(folder, init)
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
