@@ -1,0 +1,799 @@
+"""Equation seeds of the twin TIA"""
+
+import math
+import os
+import tomllib
+
+import numpy as np
+
+from wood import block as blocks
+from wood import characterise, kits, photodiode
+from wood.spice import deck, netlist
+
+BOLTZMANN = 1.380649e-23
+NOISE_BAND = (100e3, 400e6)
+
+GUARD_KEYS = {"zt_db", "stage_bw"}
+SPLIT_KEYS = {"csda_gain"}
+SHAPE_KEYS = {"finger_w", "tia_l", "pair_l", "tail_l", "tail_ratio", "rf_piece_w", "rf_pieces",
+              "rl_piece_w", "rl_max_piece_l"}
+
+# Width grid of the written sizing (um)
+GRID = 0.01
+
+
+class SeedError(Exception):
+    pass
+
+
+def load_spec(path, kit_name):
+    """Read a seed spec and return its guard, split and the kit's shape tables."""
+    try:
+        with open(path, "rb") as handle:
+            spec = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SeedError(f"no spec file {path}")
+    except (OSError, UnicodeDecodeError) as error:
+        raise SeedError(f"can't read the spec {path}: {error}")
+    except tomllib.TOMLDecodeError as error:
+        raise SeedError(f"garbled spec {path}: {error}")
+
+    known = {"block", "guard", "split", "shape"}
+    for key in spec:
+        if key not in known:
+            raise SeedError(f"{path}: unknown key '{key}'")
+    tables = {}
+    for name, keys in (("guard", GUARD_KEYS), ("split", SPLIT_KEYS)):
+        tables[name] = table(spec, name, keys, path)
+    shapes = spec.get("shape", {})
+    if not isinstance(shapes, dict) or kit_name not in shapes:
+        raise SeedError(f"{path}: no [shape.{kit_name}] table")
+    tables["shape"] = table(shapes, kit_name, SHAPE_KEYS, path, f"shape.{kit_name}")
+    tables["block"] = spec.get("block")
+    if tables["block"] is not None and not isinstance(tables["block"], str):
+        raise SeedError(f"{path}: block = {tables['block']!r} is not a name")
+    if tables["shape"]["rf_pieces"] != int(tables["shape"]["rf_pieces"]):
+        raise SeedError(f"{path}: shape.{kit_name}.rf_pieces must be a whole number")
+    return tables
+
+
+def table(spec, name, keys, path, shown=None):
+    """Return one table of numbers, each finite and above 0, with exactly the given keys."""
+    shown = shown or name
+    found = spec.get(name)
+    if not isinstance(found, dict):
+        raise SeedError(f"{path}: no [{shown}] table")
+    missing = sorted(keys - set(found))
+    if missing:
+        raise SeedError(f"{path}: [{shown}] has no {', '.join(missing)}")
+    for key, number in found.items():
+        if key not in keys:
+            raise SeedError(f"{path}: [{shown}] has an unknown key '{key}'")
+        if type(number) not in (int, float) or not math.isfinite(number) or number <= 0:
+            raise SeedError(f"{path}: {shown}.{key} = {number!r} must be a finite number above 0")
+    return dict(found)
+
+
+def locked_rows(block, kit_name, base=None):
+    """Return the zt, bw and noise limits and the load of the locked limits."""
+    path = os.path.join(base or blocks.root(), "signoff", f"{block}_{kit_name}.limits.toml")
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+        rows = {row["name"]: row for row in limits["spec"]}
+        corners = {corner["name"]: corner for corner in limits["corner"]}
+        found = {
+            "zt_dbohm": float(rows["zt"]["min"]),
+            "bw_mhz": float(rows["bw"]["min"]),
+            "noise_na": float(rows["noise"]["max"]),
+            "load_ff": float(corners["tt"]["params"]["load_ff"]),
+        }
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SeedError(f"can't read the zt, bw and noise rows from {path}: {error}")
+    return found, corners
+
+
+def interpolate(rows, key, vgs):
+    """Return a figure of a sweep at a gate voltage, linear between the points."""
+    for low, high in zip(rows, rows[1:]):
+        if low["vgs"] <= vgs <= high["vgs"]:
+            share = (vgs - low["vgs"]) / (high["vgs"] - low["vgs"])
+            return low[key] + share * (high[key] - low[key])
+    raise SeedError(f"{vgs:.3f} V lies outside the sweep")
+
+
+def snap(number, step=GRID):
+    return round(round(number / step) * step, 6)
+
+
+def drawn(width, count):
+    """Return a total width of whole fingers, each on the grid."""
+    return round(snap(width / count) * count, 6)
+
+
+def fingers(width, finger):
+    return max(1, math.ceil(width / finger - 1e-9))
+
+
+def loaded_bw(gain, capacitance, rf, ro):
+    """Return the TIA bandwidth (1 + A) / (2 pi CinT (Rf + ro))."""
+    return (1 + gain) / (2 * math.pi * capacitance * (rf + ro))
+
+
+def least_width(target, gain, cpd, cgg, gds, rf):
+    """Return the least width (um) whose loaded bandwidth reaches the target, or None.
+
+    With CinT = Cpd + cgg W and ro = 1/(gds W) the bandwidth condition is
+    cgg Rf W^2 + (Cpd Rf + cgg/gds - K) W + Cpd/gds <= 0, K = (1 + A)/(2 pi target).
+    """
+    budget = (1 + gain) / (2 * math.pi * target)
+    a, b, c = cgg * rf, cpd * rf + cgg / gds - budget, cpd / gds
+    discriminant = b * b - 4 * a * c
+    if discriminant < 0:
+        return None
+    return (-b - math.sqrt(discriminant)) / (2 * a)
+
+
+def best_width(cpd, cgg, gds, rf):
+    """Return the width (um) of the greatest loaded bandwidth, where cgg W Rf = Cpd ro."""
+    return math.sqrt(cpd / (cgg * gds * rf))
+
+
+def band_grid(band=NOISE_BAND, steps=400):
+    low, high = band
+    return [low * (high / low) ** (index / steps) for index in range(steps + 1)]
+
+
+def integrate(frequencies, densities):
+    """Return the trapezoid integral of a density over its frequencies."""
+    return sum(0.5 * (densities[index] + densities[index - 1])
+               * (frequencies[index] - frequencies[index - 1])
+               for index in range(1, len(frequencies)))
+
+
+def spectrum_at(spectrum, frequency):
+    """Return a measured noise density at a frequency, by log-log interpolation."""
+    frequencies, densities = spectrum
+    if not frequencies[0] * 0.999 <= frequency <= frequencies[-1] * 1.001:
+        raise SeedError(f"{frequency:.4g} Hz lies outside the measured noise spectrum")
+    return math.exp(float(np.interp(math.log(frequency), np.log(frequencies),
+                                    np.log(densities))))
+
+
+def equation_two(rf, gm, capacitance, spectrum, temp_c, frequency):
+    """Return the resistor's and the devices' input noise density of one TIA, equation (2).
+
+    The devices' term takes the measured drain noise of both inverter devices in
+    place of gamma 4 kT gm, so it carries their flicker noise as well.
+    """
+    kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
+    omega = 2 * math.pi * frequency
+    resistor = kt4 / rf * (1 + (omega * capacitance / gm) ** 2)
+    devices = (spectrum_at(spectrum, frequency) / (rf * gm) ** 2
+               * (1 + (omega * capacitance * rf) ** 2))
+    return resistor, devices
+
+
+def cascade_bw(first, second):
+    """Return the -3 dB frequency of two real poles in cascade."""
+    a, b = first ** -2, second ** -2
+    # (1 + a f^2)(1 + b f^2) = 2
+    x = (-(a + b) + math.sqrt((a + b) ** 2 + 4 * a * b)) / (2 * a * b)
+    return math.sqrt(x)
+
+
+def admittance(ports, scale, rl, load, frequency):
+    """Return the 2 x 2 admittance at vb and out of a scaled CSDA with RL and the load."""
+    omega = 2 * math.pi * frequency
+    g, c = ports["g"], ports["c"]
+    y = [[scale * complex(g[row][column], omega * c[row][column]) for column in (2, 3)]
+         for row in (0, 1)]
+    if math.isfinite(rl):
+        y[0][0] += 1 / rl
+        y[0][1] -= 1 / rl
+        y[1][0] -= 1 / rl
+        y[1][1] += 1 / rl
+    y[1][1] += 1j * omega * load
+    return y
+
+
+def solve_out(y, drive):
+    """Return the out node voltage of Y V = DRIVE."""
+    determinant = y[0][0] * y[1][1] - y[0][1] * y[1][0]
+    return (y[0][0] * drive[1] - y[1][0] * drive[0]) / determinant
+
+
+def csda_response(ports, scale, rl, load, frequency, weights=(0.5, -0.5)):
+    """Return out per volt of input of a scaled CSDA with RL and the load.
+
+    WEIGHTS are the input voltages at tial and tiad; the default is the
+    differential drive of the ac bench.
+    """
+    omega = 2 * math.pi * frequency
+    g, c = ports["g"], ports["c"]
+    drive = [-scale * sum(weight * complex(g[row][column], omega * c[row][column])
+                          for column, weight in enumerate(weights)) for row in (0, 1)]
+    return solve_out(admittance(ports, scale, rl, load, frequency), drive)
+
+
+def rl_for_gain(ports, scale, load, gain):
+    """Return the RL that gives a CSDA low-frequency gain, by bisection on log RL."""
+    low, high = 1.0, 1e8
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        if abs(csda_response(ports, scale, middle, load, 0)) < gain:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def csda_pole(ports, scale, rl, load):
+    """Return the -3 dB frequency of a CSDA response, by bisection on log f."""
+    level = abs(csda_response(ports, scale, rl, load, 0)) / math.sqrt(2)
+    low, high = 1e5, 1e12
+    if abs(csda_response(ports, scale, rl, load, high)) > level:
+        return high
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        if abs(csda_response(ports, scale, rl, load, middle)) > level:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def csda_noise(ports, scale, rl, load, spectrum, temp_c, frequency):
+    """Return the CSDA's output noise density (V^2/Hz) at a frequency.
+
+    Each pair side's measured drain noise (SPECTRUM, of the drawn side) sits at
+    vb and at out, and RL's own thermal noise between them. The tails' noise is
+    common to both sides and is left out.
+    """
+    kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
+    side = spectrum_at(spectrum, frequency)
+    at_vb = node_response(ports, scale, rl, load, frequency, 0)
+    at_out = node_response(ports, scale, rl, load, frequency, 1)
+    return side * (abs(at_vb) ** 2 + abs(at_out) ** 2) + kt4 / rl * abs(at_vb - at_out) ** 2
+
+
+def node_response(ports, scale, rl, load, frequency, node):
+    """Return the voltage at out per unit current injected into vb (node 0) or out (node 1)."""
+    drive = [1.0 if node == 0 else 0.0, 1.0 if node == 1 else 0.0]
+    return solve_out(admittance(ports, scale, rl, load, frequency), drive)
+
+
+def piece_length(resistance, pieces, measured, shortest):
+    """Return the piece length (um) that gives a string resistance, and the value drawn."""
+    each = resistance / pieces - measured["head"]
+    length = snap(max(each * measured["width"] / measured["sheet"], shortest))
+    drawn = pieces * (measured["head"] + measured["sheet"] * length / measured["width"])
+    return length, drawn
+
+
+class Seed:
+    """The seed point with every term that led to it."""
+
+    def __init__(self, block, kit_name, spec, work, base=None):
+        self.block, self.kit_name, self.work, self.base = block, kit_name, work, base
+        self.kit = kits.load(kit_name)
+        self.guard, self.split, self.shape = spec["guard"], spec["split"], spec["shape"]
+        self.rows, self.corners = locked_rows(block, kit_name, base)
+        self.tt = self.corners["tt"]
+        self.vdd = self.tt["vdd"]
+        self.lines = []
+        self.figures = {}
+
+    def say(self, text):
+        print(f"seed: {text}", flush=True)
+
+    def folder(self, name):
+        return characterise.run_folder(self.work, name)
+
+    # Device sweeps at the corners
+    def sweeps(self):
+        step = self.vdd / 12
+        self.vgs_grid = [round(step * index, 6) for index in range(2, 11)]
+        self.tables = {}
+        for name, temp in (("tt", 27), ("ss_rlow", None), ("ff_rlow", None)):
+            corner = self.corners[name]
+            at = corner["temp"] if temp is None else temp
+            points = [(vgs, corner["vdd"] / 2) for vgs in self.vgs_grid]
+            self.say(f"characterising the TIA devices at {name}, {at} C")
+            for kind in ("n", "p"):
+                self.tables[name, kind] = characterise.device(
+                    self.kit_name, corner, at, kind, 2 * self.shape["finger_w"],
+                    self.shape["tia_l"], 2, points, self.folder(f"sweep_{name}"))
+
+    def inverter(self):
+        """Choose the p to n ratio for a mid-supply trip point, then find the trip point."""
+        middle = self.vdd / 2
+        self.ratio = (interpolate(self.tables["tt", "n"], "id", middle)
+                      / interpolate(self.tables["tt", "p"], "id", middle))
+        self.trip = characterise.trip_point(
+            self.kit_name, self.tt, 27, 2 * self.shape["finger_w"],
+            snap(2 * self.shape["finger_w"] * self.ratio), self.shape["tia_l"], 2,
+            self.folder("trip"))
+        self.say(f"p to n ratio {self.ratio:.3f}, trip point {self.trip:.4f} V at tt, 27 C")
+
+        # Per-um figures at the trip point
+        l, width = self.shape["tia_l"], 2 * self.shape["finger_w"]
+        self.n = characterise.device(self.kit_name, self.tt, 27, "n", width, l, 2,
+                                     [(self.trip, self.trip)], self.folder("trip_n"))[0]
+        self.p = characterise.device(self.kit_name, self.tt, 27, "p", width, l, 2,
+                                     [(self.vdd - self.trip, self.vdd - self.trip)],
+                                     self.folder("trip_p"))[0]
+
+        # Drain noise of both devices per um of n width
+        frequencies, noise_n = characterise.drain_noise(
+            self.kit_name, self.tt, 27, "n", width, l, 2, (self.trip, self.trip),
+            self.folder("noise_trip_n"))
+        _, noise_p = characterise.drain_noise(
+            self.kit_name, self.tt, 27, "p", width, l, 2,
+            (self.vdd - self.trip, self.vdd - self.trip), self.folder("noise_trip_p"))
+        self.tia_spectrum = (frequencies, noise_n + self.ratio * noise_p)
+
+        # Per um of n width, with the p device r times wider
+        self.gm_u = self.n["gm"] + self.ratio * self.p["gm"]
+        self.gds_u = self.n["gds"] + self.ratio * self.p["gds"]
+        self.cgg_u = self.n["cgg"] + self.ratio * self.p["cgg"]
+        self.cdd_u = self.n["cdd"] + self.ratio * self.p["cdd"]
+        self.gain = self.gm_u / self.gds_u
+
+    def diode(self):
+        self.pd = photodiode.capacitance(self.kit_name, self.tt, self.trip, 27, self.block)
+        self.cpd = self.pd.total
+        self.say(f"photodiode {self.cpd * 1e15:.1f} fF at {self.trip:.4f} V reverse")
+
+    def tia(self):
+        """Size Rf for the TIA's share of zt and the least inverter width for its pole.
+
+        The TIA's own transimpedance is (A Rf - ro)/(1 + A), so Rf and the width
+        are found together: the width for the pole at the present Rf, then Rf
+        for the share at that width, until Rf settles.
+        """
+        self.zt_target = 10 ** ((self.rows["zt_dbohm"] + self.guard["zt_db"]) / 20)
+        self.tia_share = self.zt_target / self.split["csda_gain"]
+        self.stage_target = self.rows["bw_mhz"] * 1e6 * self.guard["stage_bw"]
+        rf = self.tia_share
+        for _ in range(50):
+            width = least_width(self.stage_target, self.gain, self.cpd, self.cgg_u,
+                                self.gds_u, rf)
+            if width is None:
+                raise SeedError(
+                    f"no inverter width reaches {self.stage_target / 1e6:.0f} MHz with Rf ="
+                    f" {rf:.0f} Ohm (the best is {best_width(self.cpd, self.cgg_u, self.gds_u, rf):.1f} um)")
+            ro = 1 / (self.gds_u * width)
+            wanted = (self.tia_share * (1 + self.gain) + ro) / self.gain
+            if abs(wanted - rf) < 1e-4 * rf:
+                break
+            rf = wanted
+        else:
+            raise SeedError("Rf and the inverter width did not settle in 50 steps")
+
+        # Draw Rf in pieces and the inverter in whole fingers
+        self.rf_measured = characterise.resistor(self.kit_name, self.tt, 27,
+                                                 self.shape["rf_piece_w"], self.folder("rf"))
+        self.rf_l, self.rf = piece_length(rf, int(self.shape["rf_pieces"]), self.rf_measured,
+                                          self.kit.RESISTOR_MIN_L)
+        self.tia_nf = fingers(width, self.shape["finger_w"])
+        self.tia_wn = drawn(width, self.tia_nf)
+        self.tia_wp = drawn(self.tia_wn * self.ratio, self.tia_nf)
+
+        # Figures at the drawn sizes
+        self.gm = self.gm_u * self.tia_wn
+        self.ro = 1 / (self.gds_u * self.tia_wn)
+        self.cin = self.cpd + self.cgg_u * self.tia_wn
+        self.tia_zt = (self.gain * self.rf - self.ro) / (1 + self.gain)
+        self.bw_loaded = loaded_bw(self.gain, self.cin, self.rf, self.ro)
+        self.bw_eq1 = self.gain / (2 * math.pi * self.cin * self.rf)
+        self.say(f"TIA {self.tia_wn:g}/{self.tia_wp:g} um in {self.tia_nf} fingers,"
+                 f" Rf {self.rf:.0f} Ohm, loaded bandwidth {self.bw_loaded / 1e6:.0f} MHz")
+
+    def csda(self):
+        """Scale a unit CSDA until its gain and output pole meet the split.
+
+        The unit's two-port at vb and out scales with the widths, while RL and the
+        load do not, so the gain and pole of any scale k follow from one run.
+        """
+        unit = 2 * self.shape["finger_w"]
+        ratio, tail = self.ratio, self.shape["tail_ratio"]
+        self.unit = {
+            "pair_n": unit, "pair_p": snap(unit * ratio),
+            "tail_n": snap(unit * tail), "tail_p": snap(unit * tail * ratio),
+        }
+        lengths = {"pair": self.shape["pair_l"], "tail": self.shape["tail_l"]}
+        self.say("characterising a unit CSDA at tt, 27 C")
+        self.ports = characterise.csda_ports(self.kit_name, self.tt, 27, self.unit, lengths,
+                                             self.trip, self.folder("csda"))
+        # Drain noise of a pair side per um of n pair width
+        op, l_pair = self.ports["op"], self.shape["pair_l"]
+        frequencies, noise_n = characterise.drain_noise(
+            self.kit_name, self.tt, 27, "n", unit, l_pair, 2,
+            (self.trip - op["ns"], op["vb"] - op["ns"]), self.folder("noise_pair_n"))
+        _, noise_p = characterise.drain_noise(
+            self.kit_name, self.tt, 27, "p", unit, l_pair, 2,
+            (op["ps"] - self.trip, op["ps"] - op["vb"]), self.folder("noise_pair_p"))
+        self.pair_spectrum = (frequencies, noise_n + ratio * noise_p)
+
+        self.load = self.rows["load_ff"] * 1e-15
+        self.csda_target = self.rows["bw_mhz"] * 1e6 * self.guard["stage_bw"]
+        wanted = self.split["csda_gain"]
+
+        # Gain with RL open is the most any RL can give
+        if abs(csda_response(self.ports, 1.0, math.inf, self.load, 0)) < wanted:
+            raise SeedError(f"the CSDA's gain with RL open is"
+                            f" {abs(csda_response(self.ports, 1.0, math.inf, self.load, 0)):.2f},"
+                            f" below the {wanted:g} of the split")
+
+        # Least scale whose pole reaches the target, with RL set for the gain at each
+        def pole(scale):
+            resistance = rl_for_gain(self.ports, scale, self.load, wanted)
+            return csda_pole(self.ports, scale, resistance, self.load), resistance
+
+        low, high = 1e-3, 1e3
+        if pole(high)[0] < self.csda_target:
+            raise SeedError(f"no CSDA width reaches {self.csda_target / 1e6:.0f} MHz at a gain"
+                            f" of {wanted:g}")
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            if pole(middle)[0] >= self.csda_target:
+                high = middle
+            else:
+                low = middle
+        scale = high
+
+        # Draw the widths, then RL in pieces
+        self.pair_nf = fingers(unit * scale, self.shape["finger_w"])
+        self.pair_wn = drawn(unit * scale, self.pair_nf)
+        self.pair_wp = drawn(self.pair_wn * ratio, self.pair_nf)
+        self.tail_nf = fingers(self.pair_wn * tail, self.shape["finger_w"])
+        self.tail_wn = drawn(self.pair_wn * tail, self.tail_nf)
+        self.tail_wp = drawn(self.tail_wn * ratio, self.tail_nf)
+        self.scale = self.pair_wn / unit
+        self.rl_target = rl_for_gain(self.ports, self.scale, self.load, wanted)
+        self.rl_measured = characterise.resistor(self.kit_name, self.tt, 27,
+                                                 self.shape["rl_piece_w"], self.folder("rl"))
+        self.rl_pieces = 1
+        while True:
+            self.rl_l, self.rl = piece_length(self.rl_target, self.rl_pieces, self.rl_measured,
+                                              self.kit.RESISTOR_MIN_L)
+            if self.rl_l <= self.shape["rl_max_piece_l"]:
+                break
+            self.rl_pieces += 1
+        self.csda_gain = abs(csda_response(self.ports, self.scale, self.rl, self.load, 0))
+        self.csda_pole = csda_pole(self.ports, self.scale, self.rl, self.load)
+        self.say(f"CSDA pair {self.pair_wn:g}/{self.pair_wp:g} um, tail {self.tail_wn:g}/"
+                 f"{self.tail_wp:g} um, RL {self.rl:.0f} Ohm, gain {self.csda_gain:.2f},"
+                 f" pole {self.csda_pole / 1e6:.0f} MHz")
+
+    def sizing(self):
+        shape = self.shape
+        return {
+            "tia": {"wn": self.tia_wn, "wp": self.tia_wp, "l": shape["tia_l"], "nf": self.tia_nf},
+            "csda_pair": {"wn": self.pair_wn, "wp": self.pair_wp, "l": shape["pair_l"],
+                          "nf": self.pair_nf},
+            "csda_tail": {"wn": self.tail_wn, "wp": self.tail_wp, "l": shape["tail_l"],
+                          "nf": self.tail_nf},
+            "rf": {"piece_w": shape["rf_piece_w"], "piece_l": self.rf_l,
+                   "pieces": int(shape["rf_pieces"])},
+            "rl": {"piece_w": shape["rl_piece_w"], "piece_l": self.rl_l,
+                   "pieces": self.rl_pieces},
+        }
+
+    def predict(self):
+        """Predict zt, bandwidth and input noise of the seed at tt, 27 C."""
+        self.zt_predicted = 20 * math.log10(self.tia_zt * self.csda_gain)
+        self.bw_predicted = cascade_bw(self.bw_loaded, self.csda_pole)
+
+        # Gains from each TIA output, since the noise bench drives the light side only
+        args = (self.ports, self.scale, self.rl, self.load)
+        self.gain_light = abs(csda_response(*args, 0, (1, 0)))
+        self.gain_dark = abs(csda_response(*args, 0, (0, 1)))
+
+        # Equation (2) for each TIA, the dark one seen through its own gain, and the CSDA
+        tia = (self.tia_spectrum[0], self.tia_spectrum[1] * self.tia_wn)
+        pair = (self.pair_spectrum[0], self.pair_spectrum[1] * self.pair_wn)
+        grid = band_grid()
+        parts = {"rf": [], "devices": [], "dark": [], "csda": []}
+        for frequency in grid:
+            resistor, devices = equation_two(self.rf, self.gm, self.cin, tia, 27, frequency)
+            light = abs(csda_response(*args, frequency, (1, 0)))
+            dark = abs(csda_response(*args, frequency, (0, 1)))
+            zt = self.tia_zt ** 2 / (1 + (frequency / self.bw_loaded) ** 2)
+            parts["rf"].append(resistor)
+            parts["devices"].append(devices)
+            parts["dark"].append((resistor + devices) * (dark / light) ** 2)
+            parts["csda"].append(csda_noise(*args, pair, 27, frequency) / (light ** 2 * zt))
+        self.noise_parts = {name: math.sqrt(integrate(grid, values))
+                            for name, values in parts.items()}
+        self.noise_eq2 = math.hypot(self.noise_parts["rf"], self.noise_parts["devices"])
+        self.noise = math.sqrt(sum(value ** 2 for value in self.noise_parts.values()))
+
+    def simulate(self):
+        """Run the seed netlist: tails at the weak corner, then the tt cross-checks."""
+        sizing = self.sizing()
+        source = f"seed_{self.kit_name}.toml"
+        self.netlist = netlist.write(self.block, self.kit_name, self.base, sizing, source)
+        init = deck.spiceinit(self.kit_name)
+
+        # Tail drain-source voltages at ss, low supply, -40 C
+        weak = self.corners["ss_rlow"]
+        self.say(f"simulating the seed at ss_rlow, {weak['vdd']} V, -40 C")
+        self.tails = characterise.tail_voltages(
+            self.kit_name, weak, -40, self.netlist, self.folder("tails"))
+
+        # Whole-cell figures at tt, 27 C
+        header = deck.header(self.kit_name, self.tt, 27, self.block, self.base)
+        self.say("simulating the seed with the ac and noise benches at tt, 27 C")
+        try:
+            self.ac = deck.bench(self.block, "ac", self.netlist, header, self.folder("ac"), init)
+            self.noise_sim = deck.bench(self.block, "noise", self.netlist, header,
+                                        self.folder("noise"), init)
+        except deck.DeckError as error:
+            raise SeedError(str(error))
+        for bench, names in ((self.ac, ("zt_dbohm", "bw_mhz")), (self.noise_sim, ("in_rms_na",))):
+            for name in names:
+                if name not in bench:
+                    raise SeedError(f"the seed's bench printed no {name}")
+
+        # The TIA alone, for the bandwidth cross-check
+        self.say("simulating one seed TIA for the bandwidth cross-check")
+        self.tia_sim = characterise.tia_bandwidth(
+            self.kit_name, self.tt, 27, sizing, self.block, self.folder("tia"), self.base)
+
+    def run(self):
+        self.sweeps()
+        self.inverter()
+        self.diode()
+        self.tia()
+        self.csda()
+        self.predict()
+        self.simulate()
+        return self
+
+
+def run(kit_name, spec_path, block="twin_tia", work=None, base=None):
+    """Size the seed and return it with its simulated cross-checks."""
+    kits.load(kit_name)
+    blocks.block_dir(block, base)
+    spec = load_spec(spec_path, kit_name)
+    if spec["block"] not in (None, block):
+        raise SeedError(f"{spec_path} is for block {spec['block']}, not {block}")
+    work = work or os.path.join(base or blocks.root(), "build", "seed", kit_name)
+    return Seed(block, kit_name, spec, work, base).run()
+
+
+# Cross-check tolerances of the seed against ngspice at tt, 27 C
+TOLERANCE = {"tia_bw": 0.30, "noise": 0.30}
+
+
+def deviation(predicted, simulated):
+    return (predicted - simulated) / simulated
+
+
+def checks(seed):
+    """Return the cross-checks as (name, predicted, simulated, unit, tolerance or None)."""
+    return [
+        ("TIA bandwidth, loaded formula", seed.bw_loaded / 1e6, seed.tia_sim["bw_mhz"], "MHz",
+         TOLERANCE["tia_bw"]),
+        ("input noise, equation (2) with the dark TIA and the CSDA", seed.noise * 1e9,
+         seed.noise_sim["in_rms_na"], "nA", TOLERANCE["noise"]),
+        ("zt of the cell", seed.zt_predicted, seed.ac["zt_dbohm"], "dBOhm", None),
+        ("bandwidth of the cell", seed.bw_predicted / 1e6, seed.ac["bw_mhz"], "MHz", None),
+    ]
+
+
+def sizing_text(seed, spec_path):
+    lines = [
+        f"# Twin TIA seed on {seed.kit_name}, generated by wood seed from {spec_path}"
+        f" and signoff/{seed.block}_{seed.kit_name}.limits.toml",
+        "# Widths and lengths in um, w is the total width over nf fingers. Do not edit;"
+        " run wood seed again.",
+    ]
+    for group, table in seed.sizing().items():
+        lines += ["", f"[{group}]"]
+        lines += [f"{key} = {value!r}" for key, value in table.items()]
+    return "\n".join(lines) + "\n"
+
+
+def report_text(seed, spec_path, area_lines):
+    """Return the seed report as markdown, with every term of every equation."""
+    kit, rows = seed.kit_name, seed.rows
+    f = lambda number, digits=4: f"{number:.{digits}g}"
+    lines = [
+        f"<!-- Generated by wood seed --kit {kit} --spec {spec_path}; do not edit. -->",
+        f"# Seed of the twin TIA on {kit}",
+        "",
+        f"This is the seed point that `wood seed` sized for {kit} from the hand equations, with"
+        f" the terms that led to it. The rows come from `signoff/{seed.block}_{kit}.limits.toml`"
+        f" (zt {f(rows['zt_dbohm'])} dBOhm, bw {f(rows['bw_mhz'])} MHz, noise"
+        f" {f(rows['noise_na'])} nA, load {f(rows['load_ff'])} fF) and the seed's own margins"
+        f" from `{spec_path}`. Every figure is at tt, {seed.vdd} V, 27 C unless a corner is named,"
+        f" and comes from the ngspice runs in build/seed/{kit}.",
+        "",
+        "## Devices",
+        "",
+        f"The TIA devices were swept at Vds = VDD/2, L = {seed.shape['tia_l']} um, two fingers of"
+        f" {seed.shape['finger_w']} um. Figures are per um of width.",
+        "",
+    ]
+    for name in ("tt", "ss_rlow", "ff_rlow"):
+        corner = seed.corners[name]
+        temp = 27 if name == "tt" else corner["temp"]
+        lines += [f"### {name}, {corner['vdd']} V, {temp} C", ""]
+        for kind in ("n", "p"):
+            lines += characterise.table_lines(seed.tables[name, kind], kind) + [""]
+
+    # Inverter and photodiode
+    lines += [
+        "## TIA",
+        "",
+        f"The p device is {f(seed.ratio)} times as wide as the n device, the ratio of their"
+        f" currents at VDD/2, and the inverter with its input tied to its output then trips at"
+        f" {f(seed.trip)} V.",
+        "",
+        "| Quantity (per um of n width) | Value |",
+        "|---|---|",
+        f"| gm = gmn + r gmp | {f(seed.gm_u * 1e6)} uS |",
+        f"| gds = gdsn + r gdsp | {f(seed.gds_u * 1e6)} uS |",
+        f"| cgg = cggn + r cggp | {f(seed.cgg_u * 1e15)} fF |",
+        f"| A = gm/gds | {f(seed.gain)} |",
+        "",
+        f"The photodiode capacitance at {f(seed.trip)} V reverse comes from the kit's model"
+        f" cards: {f(seed.cpd * 1e15)} fF.",
+        "",
+    ]
+    lines += photodiode.report_lines(seed.pd) + [""]
+    lines += [
+        f"The transimpedance target is {f(rows['zt_dbohm'])} + {f(seed.guard['zt_db'])} dB ="
+        f" {f(seed.zt_target)} Ohm, of which the TIA carries {f(seed.tia_share)} Ohm and the"
+        f" CSDA a gain of {f(seed.split['csda_gain'])}. Each stage's pole must reach"
+        f" {f(seed.stage_target / 1e6)} MHz ({f(seed.guard['stage_bw'])} x the bw row). The TIA's"
+        f" own transimpedance is (A Rf - ro)/(1 + A), so Rf and the width were solved together.",
+        "",
+        "| Term | Value |",
+        "|---|---|",
+        f"| Rf ({int(seed.shape['rf_pieces'])} pieces of {seed.shape['rf_piece_w']} x"
+        f" {seed.rf_l} um, head {f(seed.rf_measured['head'])} Ohm, sheet"
+        f" {f(seed.rf_measured['sheet'])} Ohm/sq) | {f(seed.rf)} Ohm |",
+        f"| n / p width | {seed.tia_wn} / {seed.tia_wp} um in {seed.tia_nf} fingers |",
+        f"| gm | {f(seed.gm * 1e3)} mS |",
+        f"| ro | {f(seed.ro)} Ohm |",
+        f"| CinT = Cpd + cgg W | {f(seed.cpd * 1e15)} + {f((seed.cin - seed.cpd) * 1e15)} ="
+        f" {f(seed.cin * 1e15)} fF |",
+        f"| TIA transimpedance (A Rf - ro)/(1 + A) | {f(seed.tia_zt)} Ohm |",
+        f"| gm Rf | {f(seed.gm * seed.rf)} |",
+        f"| BW = (1 + A)/(2 pi CinT (Rf + ro)) | {f(seed.bw_loaded / 1e6)} MHz |",
+        f"| equation (1), A/(2 pi CinT Rf), its limit for ro << Rf | {f(seed.bw_eq1 / 1e6)} MHz |",
+        "",
+        "Equation (1) is from Hermans and Steyaert, \"A High-Speed 850-nm Optical Receiver"
+        " Front-End in 0.18-um CMOS\", Section III. It holds only while ro is small against Rf,"
+        f" and here ro/Rf = {f(seed.ro / seed.rf)}.",
+        "",
+    ]
+
+    # CSDA
+    op = seed.ports["op"]
+    lines += [
+        "## CSDA",
+        "",
+        f"A unit CSDA (n pair {seed.unit['pair_n']} um, p pair {seed.unit['pair_p']} um, tails"
+        f" {seed.shape['tail_ratio']} x the pairs at L = {seed.shape['tail_l']} um) with both"
+        f" inputs at the trip point sits at vb = {f(op['vb'])} V, ps = {f(op['ps'])} V,"
+        f" ns = {f(op['ns'])} V. Its two-port at vb and out scales with the widths, so the"
+        f" least scale whose pole into {f(rows['load_ff'])} fF reaches"
+        f" {f(seed.csda_target / 1e6)} MHz was found with RL set for the gain at each scale.",
+        "",
+        "| Term | Value |",
+        "|---|---|",
+        f"| n / p pair | {seed.pair_wn} / {seed.pair_wp} um in {seed.pair_nf} fingers |",
+        f"| n / p tail | {seed.tail_wn} / {seed.tail_wp} um in {seed.tail_nf} fingers |",
+        f"| RL ({seed.rl_pieces} piece of {seed.shape['rl_piece_w']} x {seed.rl_l} um) |"
+        f" {f(seed.rl)} Ohm |",
+        f"| differential gain | {f(seed.csda_gain)} |",
+        f"| gain from tial / from tiad | {f(seed.gain_light)} / {f(seed.gain_dark)} |",
+        f"| output pole | {f(seed.csda_pole / 1e6)} MHz |",
+        "",
+        f"At ss_rlow, {seed.corners['ss_rlow']['vdd']} V, -40 C the seed's tails keep"
+        f" {f(seed.tails['vds_pt'] * 1e3)} mV (p) and {f(seed.tails['vds_nt'] * 1e3)} mV (n)"
+        f" across drain and source, with the TIAs at {f(seed.tails['trip'])} V and vb at"
+        f" {f(seed.tails['vb'])} V.",
+        "",
+        "## Noise",
+        "",
+        "Equation (2) of the same paper, integrated from 100 kHz to 400 MHz, takes the measured"
+        " drain noise of the inverter devices, which includes their flicker noise, in place of"
+        " gamma 4 kT gm. The noise bench drives the illuminated side only, so the dark TIA's noise"
+        " counts with the ratio of the CSDA's two input gains, and the CSDA's own noise is"
+        " referred through the illuminated TIA and the gain from tial.",
+        "",
+        "| Part | Input noise |",
+        "|---|---|",
+        f"| Rf, first term of equation (2) | {f(seed.noise_parts['rf'] * 1e9)} nA |",
+        f"| inverter devices, second term | {f(seed.noise_parts['devices'] * 1e9)} nA |",
+        f"| dark TIA through the CSDA | {f(seed.noise_parts['dark'] * 1e9)} nA |",
+        f"| CSDA pairs and RL | {f(seed.noise_parts['csda'] * 1e9)} nA |",
+        f"| total | {f(seed.noise * 1e9)} nA (row {f(rows['noise_na'])} nA) |",
+        "",
+        "## Area",
+        "",
+    ]
+    lines += area_lines + [""]
+
+    # Cross-checks
+    lines += [
+        "## Cross-checks at tt, 27 C",
+        "",
+        "The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its"
+        " photodiode, and the noise and the cell's figures against the committed ac and noise"
+        " benches run on the seed netlist.",
+        "",
+        "| Figure | Predicted | Simulated | Deviation | Tolerance |",
+        "|---|---|---|---|---|",
+    ]
+    for name, predicted, simulated, unit, tolerance in checks(seed):
+        if unit == "dBOhm":
+            shown = f"{predicted - simulated:+.2f} dB"
+        else:
+            shown = f"{deviation(predicted, simulated) * 100:+.1f} %"
+        limit = "printed only" if tolerance is None else f"{tolerance * 100:.0f} %"
+        lines.append(f"| {name} | {f(predicted)} {unit} | {f(simulated)} {unit} | {shown}"
+                     f" | {limit} |")
+    lines += ["", "## Seed sizing", "", "| Group | n width | p width | L | Fingers |",
+              "|---|---|---|---|---|"]
+    for group, table in seed.sizing().items():
+        if "wn" in table:
+            lines.append(f"| {group} | {table['wn']} um | {table['wp']} um | {table['l']} um"
+                         f" | {table['nf']} |")
+    lines += ["", "| String | Pieces | Piece w | Piece l |", "|---|---|---|---|"]
+    for group, table in seed.sizing().items():
+        if "pieces" in table:
+            lines.append(f"| {group} | {table['pieces']} | {table['piece_w']} um"
+                         f" | {table['piece_l']} um |")
+    return "\n".join(lines) + "\n"
+
+
+def write(seed, spec_path, output):
+    """Write the seed sizing and report; nothing is written if either can't be formed."""
+    from wood import area
+
+    estimate = area.estimate(seed.block, seed.kit_name, seed.sizing(), seed.base)
+    texts = {
+        f"seed_{seed.kit_name}.toml": sizing_text(seed, spec_path),
+        f"seed_{seed.kit_name}.md": report_text(seed, spec_path, area.report_lines(estimate)),
+    }
+    os.makedirs(output, exist_ok=True)
+    written = []
+    for name, text in texts.items():
+        path = os.path.join(output, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        written.append(path)
+    return written
+
+
+def main(argv=None, prog="wood seed"):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--block", default="twin_tia")
+    parser.add_argument("--spec", required=True)
+    parser.add_argument("--output", help="folder of the seed files (default: the block's)")
+    parser.add_argument("--work", help="run folder (default: build/seed/KIT)")
+    args = parser.parse_args(argv)
+    try:
+        seed = run(args.kit, args.spec, args.block, args.work)
+        output = args.output or blocks.block_dir(args.block)
+        written = write(seed, args.spec, output)
+    except (SeedError, kits.KitError, blocks.BlockError, characterise.CharacteriseError,
+            deck.DeckError) + photodiode.ERRORS as error:
+        print(f"wood: {error}", file=sys.stderr)
+        return 2
+    for name, predicted, simulated, unit, tolerance in checks(seed):
+        print(f"seed: {name}: predicted {predicted:.4g} {unit}, simulated {simulated:.4g} {unit}")
+    for path in written:
+        print(f"wrote {os.path.relpath(path)}")
+    return 0
