@@ -312,7 +312,7 @@ ASSIGNMENT = re.compile(r"(?<![\w.])([A-Za-z_][\w.]*)\s*=(?!=)")
 
 
 def assignments(statement):
-    """Split 'a = 1 b = {a*2}' into (name, value, where); a value runs to the next name =."""
+    """Split 'a = 1 b = {a*2}' into (name, value, where), each value running to the next name =."""
     text = statement.text
     levels = depths(text, statement.where())
     found = [match for match in ASSIGNMENT.finditer(text) if levels[match.start()] == 0]
@@ -483,7 +483,7 @@ class Subckt:
         self.locals = {}
 
     def body(self):
-        """Read the header and body once; .param lines join the header defaults, as in ngspice."""
+        """Read the header and body once, adding .param lines to the defaults as ngspice does."""
         if self.items is not None:
             return self.items
 
@@ -594,7 +594,7 @@ class Library:
 
     @classmethod
     def from_text(cls, text, origin):
-        """Read a deck's lines; origin names them in messages and relative paths start here."""
+        """Read a deck's lines, named origin in messages, with relative paths from here."""
         library = cls()
         source = Source(origin, text)
         library.read(source, 0, len(source.lines), os.getcwd(), 0)
