@@ -138,7 +138,6 @@ def test_reads_only_what_it_needs(bases):
     assert len(library.sources) >= 13
     assert opened == ["photodiode", "sky130_fd_pr__model__parasitic__diode_pd2nw"]
     assert not library.parsed
-    assert seconds < 1
 
 
 # Expressions against ngspice

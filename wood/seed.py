@@ -341,7 +341,11 @@ class Seed:
         self.gain = self.gm_u / self.gds_u
 
     def diode(self):
-        self.pd = photodiode.capacitance(self.kit_name, self.tt, self.trip, 27, self.block)
+        try:
+            self.pd = photodiode.capacitance(self.kit_name, "tt", self.trip, 27, self.block,
+                                             self.base)
+        except photodiode.PhotodiodeError as error:
+            raise SeedError(str(error))
         self.cpd = self.pd.total
         self.say(f"photodiode {self.cpd * 1e15:.1f} fF at {self.trip:.4f} V reverse")
 
@@ -644,7 +648,16 @@ def report_text(seed, spec_path, area_lines):
         f" cards: {f(seed.cpd * 1e15)} fF.",
         "",
     ]
-    lines += photodiode.report_lines(seed.pd) + [""]
+    lines += [
+        "| Diode | Model | area | pj | cj | mj | vj | cjsw | mjsw | php | Bottom | Side |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for term in seed.pd.terms:
+        lines.append(
+            f"| {term.path} | {term.model} | {f(term.area)} | {f(term.pj)} | {f(term.cj)}"
+            f" | {f(term.mj)} | {f(term.vj)} | {f(term.cjsw)} | {f(term.mjsw)} | {f(term.php)}"
+            f" | {term.bottom * 1e15:.2f} fF | {term.sidewall * 1e15:.2f} fF |")
+    lines.append("")
     lines += [
         f"The transimpedance target is {f(rows['zt_dbohm'])} + {f(seed.guard['zt_db'])} dB ="
         f" {f(seed.zt_target)} Ohm, of which the TIA carries {f(seed.tia_share)} Ohm and the"
@@ -789,7 +802,7 @@ def main(argv=None, prog="wood seed"):
         output = args.output or blocks.block_dir(args.block)
         written = write(seed, args.spec, output)
     except (SeedError, kits.KitError, blocks.BlockError, characterise.CharacteriseError,
-            deck.DeckError) + photodiode.ERRORS as error:
+            deck.DeckError) as error:
         print(f"wood: {error}", file=sys.stderr)
         return 2
     for name, predicted, simulated, unit, tolerance in checks(seed):

@@ -1,0 +1,41 @@
+# Deliberately bad seed spec: an unknown key
+# Twin TIA seed targets
+#
+# The rows' limits, corners and load come from the locked limits of each kit.
+# This file holds only the seed's own choices: how far inside each limit the
+# seed aims at tt, 27 C, and the device shapes it starts from.
+
+block = "twin_tia"
+colour = "red"
+
+# Margins at tt, 27 C
+[guard]
+zt_db = 10.0        # transimpedance above the zt row
+stage_bw = 2.0      # each stage's pole over the bw row, so two poles in cascade keep 1.29 x
+
+# Split of the transimpedance between Rf and the CSDA
+[split]
+csda_gain = 2.0
+
+# Device shapes (um)
+[shape.sky130]
+finger_w = 5.0
+tia_l = 0.15
+pair_l = 0.15
+tail_l = 0.5
+tail_ratio = 1.6
+rf_piece_w = 2.85
+rf_pieces = 2
+rl_piece_w = 0.35
+rl_max_piece_l = 20.0
+
+[shape.sg13g2]
+finger_w = 2.5
+tia_l = 0.13
+pair_l = 0.13
+tail_l = 0.5
+tail_ratio = 1.6
+rf_piece_w = 1.0
+rf_pieces = 2
+rl_piece_w = 0.5
+rl_max_piece_l = 20.0

@@ -1,0 +1,207 @@
+"""Equation seeds against ngspice, and the seed command's refusals"""
+
+import math
+import os
+import tomllib
+
+import pytest
+
+from wood import block as blocks
+from wood import kits, seed
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = os.path.join(ROOT, "specs", "twin_tia.toml")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+KITS = ("sky130", "sg13g2")
+
+
+@pytest.fixture(scope="module")
+def seeds(tmp_path_factory):
+    """Run the seed once on each kit into a folder of its own."""
+    found = {}
+    for kit in KITS:
+        folder = tmp_path_factory.mktemp(f"seed_{kit}")
+        print(f"running wood seed on {kit} in {folder}")
+        result = seed.run(kit, SPEC, work=str(folder / "work"))
+        written = seed.write(result, "specs/twin_tia.toml", str(folder / "out"))
+        found[kit] = result, written
+    return found
+
+
+# Cross-checks against ngspice at tt, 27 C
+@pytest.mark.parametrize("kit", KITS)
+def test_tia_bandwidth_within_30_percent(seeds, kit):
+    result = seeds[kit][0]
+    predicted, simulated = result.bw_loaded / 1e6, result.tia_sim["bw_mhz"]
+    print(f"{kit}: TIA bandwidth predicted {predicted:.1f} MHz, simulated {simulated:.1f} MHz")
+    assert abs(seed.deviation(predicted, simulated)) <= seed.TOLERANCE["tia_bw"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_noise_within_30_percent(seeds, kit):
+    result = seeds[kit][0]
+    predicted, simulated = result.noise * 1e9, result.noise_sim["in_rms_na"]
+    print(f"{kit}: input noise predicted {predicted:.1f} nA, simulated {simulated:.1f} nA")
+    assert abs(seed.deviation(predicted, simulated)) <= seed.TOLERANCE["noise"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_equation_one_is_the_limit_of_the_loaded_formula(seeds, kit):
+    result = seeds[kit][0]
+    print(f"{kit}: ro/Rf = {result.ro / result.rf:.3f}, loaded {result.bw_loaded / 1e6:.0f} MHz,"
+          f" equation (1) {result.bw_eq1 / 1e6:.0f} MHz")
+    limit = seed.loaded_bw(result.gain, result.cin, result.rf, result.ro * 1e-9)
+    assert limit == pytest.approx(result.bw_eq1 * (1 + result.gain) / result.gain, rel=1e-6)
+    assert result.bw_eq1 > result.bw_loaded
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_seed_sizing_is_drawable_and_matches_the_committed_one(seeds, kit):
+    result, written = seeds[kit]
+    sizing_path = next(path for path in written if path.endswith(".toml"))
+    with open(sizing_path, "rb") as handle:
+        sizing = tomllib.load(handle)
+    print(f"{kit}: checking {sizing_path} against the kit's minima")
+    blocks.check_sizing(sizing, kits.load(kit), sizing_path)
+    assert sizing == result.sizing()
+
+    # The committed seed files must be what the generator writes today
+    for path in written:
+        committed = os.path.join(ROOT, "blocks", "twin_tia", os.path.basename(path))
+        print(f"{kit}: comparing {os.path.relpath(committed, ROOT)} with a fresh run")
+        assert open(committed).read() == open(path).read(), \
+            f"{committed} is stale; run wood seed --kit {kit} --spec specs/twin_tia.toml"
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_tails_are_reported_at_the_weak_corner(seeds, kit):
+    result = seeds[kit][0]
+    print(f"{kit}: tails at ss_rlow, -40 C: p {result.tails['vds_pt'] * 1e3:.1f} mV,"
+          f" n {result.tails['vds_nt'] * 1e3:.1f} mV")
+    assert 0 < result.tails["vds_pt"] < result.corners["ss_rlow"]["vdd"]
+    assert 0 < result.tails["vds_nt"] < result.corners["ss_rlow"]["vdd"]
+
+
+# Hand checks of the seed's formulas
+def test_least_width_meets_the_target_exactly():
+    print("solving the loaded-bandwidth quadratic and checking both sides of its root")
+    gain, cpd, cgg, gds, rf = 10.0, 300e-15, 2e-15, 50e-6, 2000.0
+    target = 700e6
+    width = seed.least_width(target, gain, cpd, cgg, gds, rf)
+    assert seed.loaded_bw(gain, cpd + cgg * width, rf, 1 / (gds * width)) == pytest.approx(target)
+    assert seed.loaded_bw(gain, cpd + cgg * width * 0.99, rf, 1 / (gds * width * 0.99)) < target
+
+
+def test_least_width_refuses_an_unreachable_target():
+    print("asking for more bandwidth than the best width gives")
+    gain, cpd, cgg, gds, rf = 10.0, 300e-15, 2e-15, 50e-6, 2000.0
+    best = seed.best_width(cpd, cgg, gds, rf)
+    peak = seed.loaded_bw(gain, cpd + cgg * best, rf, 1 / (gds * best))
+    assert seed.least_width(peak * 1.01, gain, cpd, cgg, gds, rf) is None
+    assert seed.least_width(peak * 0.99, gain, cpd, cgg, gds, rf) is not None
+
+
+def test_two_equal_poles_give_the_textbook_bandwidth():
+    print("two equal poles in cascade: sqrt(sqrt(2) - 1) of each")
+    assert seed.cascade_bw(1e9, 1e9) == pytest.approx(1e9 * math.sqrt(math.sqrt(2) - 1))
+    assert seed.cascade_bw(1e9, 1e12) == pytest.approx(1e9, rel=1e-5)
+    assert seed.cascade_bw(1e12, 1e9) == pytest.approx(1e9, rel=1e-5)
+
+
+def test_equation_two_resistor_term_is_4kt_over_r():
+    print("integrating equation (2) with a negligible capacitance and quiet devices")
+    spectrum = ([1e5, 1e9], [1e-40, 1e-40])
+    grid = seed.band_grid()
+    densities = [seed.equation_two(1000.0, 1.0, 1e-21, spectrum, 27, frequency)
+                 for frequency in grid]
+    total = math.sqrt(seed.integrate(grid, [sum(pair) for pair in densities]))
+    expected = math.sqrt(4 * seed.BOLTZMANN * 300.15 / 1000.0 * (400e6 - 100e3))
+    print(f"integral {total * 1e9:.3f} nA, hand {expected * 1e9:.3f} nA")
+    assert total == pytest.approx(expected, rel=1e-3)
+
+
+RESISTIVE = {"g": [[0.0, 0.0, 1e-3, 0.0], [0.0, -2e-3, 0.0, 1e-3]], "c": [[0.0] * 4, [0.0] * 4]}
+
+
+def test_csda_response_of_a_resistive_two_port():
+    print("a two-port of 1 mS at vb and at out, 2 mS from tiad into out")
+    assert seed.csda_response(RESISTIVE, 1.0, math.inf, 0.0, 0, (0, 1)) == pytest.approx(2.0)
+    assert seed.csda_response(RESISTIVE, 2.0, math.inf, 0.0, 0, (0, 1)) == pytest.approx(2.0)
+
+    # RL of 1 kOhm: Y = [[2, -1], [-1, 2]] mS, so out = 2 x 2 / (4 - 1) by hand
+    gain = seed.csda_response(RESISTIVE, 1.0, 1000.0, 0.0, 0, (0, 1))
+    print(f"with RL: {gain.real:.4f}, hand {4 / 3:.4f}")
+    assert gain == pytest.approx(4 / 3)
+
+
+def test_rl_for_gain_finds_the_hand_resistance():
+    # Differential drive: |out| = (1 + g) / (1 + 2 g) with g = 1/RL in mS, 0.8 at RL = 3 kOhm
+    resistance = seed.rl_for_gain(RESISTIVE, 1.0, 0.0, 0.8)
+    print(f"RL for a gain of 0.8: {resistance:.2f} Ohm, hand 3000 Ohm")
+    assert resistance == pytest.approx(3000.0, rel=1e-6)
+
+
+def test_piece_length_round_trip():
+    print("a 2 kOhm string of 2 pieces with 100 Ohm heads and 300 Ohm/sq at 1 um")
+    measured = {"head": 100.0, "sheet": 300.0, "width": 1.0}
+    length, drawn = seed.piece_length(2000.0, 2, measured, 0.5)
+    assert length == pytest.approx(3.0)
+    assert drawn == pytest.approx(2000.0)
+    length, drawn = seed.piece_length(100.0, 2, measured, 0.5)
+    assert length == 0.5
+
+
+def test_sweep_and_spectrum_refuse_points_outside():
+    print("reading a sweep and a spectrum just outside their ends")
+    rows = [{"vgs": 0.3, "id": 1.0}, {"vgs": 0.6, "id": 3.0}]
+    assert seed.interpolate(rows, "id", 0.45) == pytest.approx(2.0)
+    with pytest.raises(seed.SeedError):
+        seed.interpolate(rows, "id", 0.61)
+    with pytest.raises(seed.SeedError):
+        seed.interpolate(rows, "id", 0.29)
+    spectrum = ([1e5, 1e9], [1e-20, 1e-24])
+    assert seed.spectrum_at(spectrum, 1e7) == pytest.approx(1e-22)
+    with pytest.raises(seed.SeedError):
+        seed.spectrum_at(spectrum, 2e9)
+
+
+# The command's refusals: one line, exit 2, nothing written
+def refuse(tmp_path, capsys, argv):
+    output = tmp_path / "out"
+    code = seed.main(argv + ["--output", str(output), "--work", str(tmp_path / "work")])
+    message = capsys.readouterr().err.strip()
+    print(f"exit {code}: {message}")
+    assert code == 2
+    assert len(message.splitlines()) == 1 and message.startswith("wood: ")
+    assert not output.exists()
+    return message
+
+
+def test_unknown_kit_is_refused(tmp_path, capsys):
+    assert "nokit" in refuse(tmp_path, capsys, ["--kit", "nokit", "--spec", SPEC])
+
+
+def test_unknown_block_is_refused(tmp_path, capsys):
+    assert "no_such_block" in refuse(tmp_path, capsys, ["--block", "no_such_block",
+                                                         "--spec", SPEC])
+
+
+def test_missing_spec_is_refused(tmp_path, capsys):
+    assert "no spec file" in refuse(tmp_path, capsys, ["--spec", str(tmp_path / "none.toml")])
+
+
+@pytest.mark.parametrize("case, words", [
+    ("seed_spec_garbled.toml", "garbled spec"),
+    ("seed_spec_unknown_key.toml", "unknown key"),
+    ("seed_spec_missing_guard.toml", "no [guard]"),
+    ("seed_spec_missing_key.toml", "has no stage_bw"),
+    ("seed_spec_zero.toml", "finite number above 0"),
+    ("seed_spec_nan.toml", "finite number above 0"),
+    ("seed_spec_string.toml", "finite number above 0"),
+    ("seed_spec_fraction.toml", "whole number"),
+    ("seed_spec_no_kit.toml", "no [shape.sky130]"),
+    ("seed_spec_other_block.toml", "not twin_tia"),
+])
+def test_bad_spec_is_refused(tmp_path, capsys, case, words):
+    message = refuse(tmp_path, capsys, ["--spec", os.path.join(CASES, case)])
+    assert words in message
