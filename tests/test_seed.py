@@ -205,3 +205,11 @@ def test_missing_spec_is_refused(tmp_path, capsys):
 def test_bad_spec_is_refused(tmp_path, capsys, case, words):
     message = refuse(tmp_path, capsys, ["--spec", os.path.join(CASES, case)])
     assert words in message
+
+
+def test_spec_value_just_above_zero_is_taken(tmp_path):
+    print("a margin of 1e-6 dB passes the spec check, where 0 does not")
+    text = open(SPEC).read().replace("zt_db = 10.0", "zt_db = 1e-6")
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    assert seed.load_spec(str(path), "sky130")["guard"]["zt_db"] == 1e-6

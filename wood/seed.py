@@ -13,7 +13,7 @@ from wood.spice import deck, netlist
 BOLTZMANN = 1.380649e-23
 NOISE_BAND = (100e3, 400e6)
 
-GUARD_KEYS = {"zt_db", "stage_bw"}
+GUARD_KEYS = {"zt_db", "stage_bw", "noise"}
 SPLIT_KEYS = {"csda_gain"}
 SHAPE_KEYS = {"finger_w", "tia_l", "pair_l", "tail_l", "tail_ratio", "rf_piece_w", "rf_pieces",
               "rl_piece_w", "rl_max_piece_l"}
@@ -446,6 +446,29 @@ class Seed:
             else:
                 low = middle
         scale = high
+        self.pole_scale = scale
+
+        # Widen further while the predicted noise is above its share of the noise row
+        ceiling = self.rows["noise_na"] * 1e-9 * self.guard["noise"]
+
+        def noise(scale):
+            return self.noise_at(scale, rl_for_gain(self.ports, scale, self.load, wanted))["total"]
+
+        self.noise_reached = noise(scale) <= ceiling
+        if not self.noise_reached:
+            low, high = scale, 1e3
+            if noise(high) > ceiling:
+                self.say(f"no CSDA width brings the noise under {ceiling * 1e9:.0f} nA;"
+                         f" keeping the width of the pole")
+            else:
+                for _ in range(60):
+                    middle = math.sqrt(low * high)
+                    if noise(middle) <= ceiling:
+                        high = middle
+                    else:
+                        low = middle
+                scale = high
+                self.noise_reached = True
 
         # Draw the widths, then RL in pieces
         self.pair_nf = fingers(unit * scale, self.shape["finger_w"])
@@ -494,10 +517,19 @@ class Seed:
         args = (self.ports, self.scale, self.rl, self.load)
         self.gain_light = abs(csda_response(*args, 0, (1, 0)))
         self.gain_dark = abs(csda_response(*args, 0, (0, 1)))
+        self.noise_parts = self.noise_at(self.scale, self.rl)
+        self.noise = self.noise_parts.pop("total")
+        self.noise_eq2 = math.hypot(self.noise_parts["rf"], self.noise_parts["devices"])
 
-        # Equation (2) for each TIA, the dark one seen through its own gain, and the CSDA
+    def noise_at(self, scale, rl):
+        """Return the input noise parts (A rms) of the seed with a CSDA scale and RL.
+
+        Equation (2) for each TIA, the dark one seen through its own CSDA gain, and
+        the CSDA's own noise, all referred to the illuminated input.
+        """
+        args = (self.ports, scale, rl, self.load)
         tia = (self.tia_spectrum[0], self.tia_spectrum[1] * self.tia_wn)
-        pair = (self.pair_spectrum[0], self.pair_spectrum[1] * self.pair_wn)
+        pair = (self.pair_spectrum[0], self.pair_spectrum[1] * scale * self.unit["pair_n"])
         grid = band_grid()
         parts = {"rf": [], "devices": [], "dark": [], "csda": []}
         for frequency in grid:
@@ -509,10 +541,9 @@ class Seed:
             parts["devices"].append(devices)
             parts["dark"].append((resistor + devices) * (dark / light) ** 2)
             parts["csda"].append(csda_noise(*args, pair, 27, frequency) / (light ** 2 * zt))
-        self.noise_parts = {name: math.sqrt(integrate(grid, values))
-                            for name, values in parts.items()}
-        self.noise_eq2 = math.hypot(self.noise_parts["rf"], self.noise_parts["devices"])
-        self.noise = math.sqrt(sum(value ** 2 for value in self.noise_parts.values()))
+        found = {name: math.sqrt(integrate(grid, values)) for name, values in parts.items()}
+        found["total"] = math.sqrt(sum(value ** 2 for value in found.values()))
+        return found
 
     def simulate(self):
         """Run the seed netlist: tails at the weak corner, then the tt cross-checks."""
@@ -696,7 +727,14 @@ def report_text(seed, spec_path, area_lines):
         f" inputs at the trip point sits at vb = {f(op['vb'])} V, ps = {f(op['ps'])} V,"
         f" ns = {f(op['ns'])} V. Its two-port at vb and out scales with the widths, so the"
         f" least scale whose pole into {f(rows['load_ff'])} fF reaches"
-        f" {f(seed.csda_target / 1e6)} MHz was found with RL set for the gain at each scale.",
+        f" {f(seed.csda_target / 1e6)} MHz was found with RL set for the gain at each scale:"
+        f" {f(seed.pole_scale)} x the unit. "
+        + (f"It was then widened to {f(seed.scale)} x, the least scale whose predicted input"
+           f" noise is {f(seed.guard['noise'])} x the noise row or less."
+           if seed.scale > seed.pole_scale * 1.01 else
+           "Its predicted input noise is already within the noise margin."
+           if seed.noise_reached else
+           "No scale brings the predicted input noise within the noise margin."),
         "",
         "| Term | Value |",
         "|---|---|",

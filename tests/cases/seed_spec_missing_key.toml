@@ -10,6 +10,7 @@ block = "twin_tia"
 # Margins at tt, 27 C
 [guard]
 zt_db = 10.0        # transimpedance above the zt row
+noise = 0.8         # share of the noise row that the seed may use
 
 # Split of the transimpedance between Rf and the CSDA
 [split]

@@ -11,6 +11,7 @@ block = "twin_tia"
 [guard]
 zt_db = 10.0        # transimpedance above the zt row
 stage_bw = 2.0      # each stage's pole over the bw row, so two poles in cascade keep 1.29 x
+noise = 0.8         # share of the noise row that the seed may use
 
 # Split of the transimpedance between Rf and the CSDA
 [split]
