@@ -61,3 +61,70 @@ def mos_line(name, kind, nets, w, l, nf):
 def resistor_line(name, a, b, body, w, l):
     """Return a resistor piece instance line; sizes in um."""
     return f"x{name} {a} {b} {body} {RESISTOR} w={fmt(w)}u l={fmt(l)}u"
+
+
+# Area model rules
+
+# MOS devices as the SG13_dev nmos and pmos PCells draw them (um), measured
+# on Activ and GatPoly of instances made in KLayout. The PCells draw no gate
+# contact, so the head comes from the design rules (Cnt.e, Cnt.a, Cnt.d of
+# libs.tech/klayout/tech/drc/docs/main_rules.md). tests/test_area.py makes the
+# instances again and compares.
+AREA_MOS = {
+    # Activ and Cont between two gates (two Cnt.f and Cnt.a)
+    "sd_strip": 0.38,
+    "end_strip": 0.30,
+    # The PCells space the gates at the drawn length
+    "min_pitch_l": 0.0,
+    "gate_head": {"n": 0.37, "p": 0.37},
+    # End cap (Gat.c)
+    "gate_end": 0.18,
+    # Contacts stay on one side, because a 0.30 um pad on every gate at the
+    # shortest pitch still leaves Gat.b (0.18 um) between pads
+    "both_heads_below_l": 0.0,
+}
+
+# rppd pieces as the SG13_dev PCell draws them (um), measured the same way.
+# A head runs from PolyRes to the end of GatPoly, and the implant is the
+# EXTBlock beyond GatPoly (EXT.a sets its narrowest width).
+AREA_RESISTOR = {
+    "head": 0.43,
+    "implant_across": 0.20,
+    "implant_along": 0.18,
+    "implant_min_w": 0.31,
+}
+
+# Floorplan of the SKY130 twin TIA, with SG13G2 design rules in place of the
+# sky130 ones (um). No SG13G2 layout exists yet. The project's own pitches
+# (column and channel tracks, rail width, riser clearance, met2 bridge, row
+# clearances) are kept from blocks/twin_tia/layout/twin_tia_sky130.tcl,
+# because they lie above the SG13G2 metal minimums.
+AREA_FLOORPLAN = {
+    # Tap ring (Cnt.a and two Cnt.c) and pSD beyond it (pSD.c1)
+    "tap_w": 0.30,
+    "tap_implant": 0.03,
+    # Gate riser between units: twice M1.b and half a Via1 with V1.c
+    "riser_gap": 0.57,
+    # Outer riser to the ring: half an M1.a line, M1.b, half a via
+    "ring_to_riser": 0.365,
+    "channel_columns": 3,
+    "column_pitch": 0.80,
+    # TIA unit to its inner ring: half a tap, pSD.c and pSD.d1
+    "tia_inner": 0.36,
+    # TIA unit to its outer ring: riser gap, riser clearance, ring_to_riser
+    "tia_outer": 0.95,
+    # TIA ring to substrate ring: NW.e, NW.f and a tap
+    "ring_to_sub": 0.78,
+    # Poly to a ring: Gat.d and half a tap
+    "ring_clearance": 0.22,
+    # Substrate ring above the vdd rail: rail width and M1.b
+    "rail_top": 1.48,
+    # Met2 bridge over the p ring: bridge, via with its V1.c1 endcap, M1.b
+    "row_bridge": 1.875,
+    "rail_bottom": 1.22,
+    "string_channel": 3.075,
+    "row_bottom": 1.00,
+    # Pieces stand the PCell's own PSmin (Gat.b) apart
+    "res_spacing": 0.18,
+    "res_row_side": 0.94,
+}

@@ -97,3 +97,75 @@ def mos_line(name, kind, nets, w, l, nf):
 def resistor_line(name, a, b, body, w, l):
     """Return a resistor piece instance line; sizes in um."""
     return f"x{name} {a} {b} {body} {RESISTOR} w={fmt(w)} l={fmt(l)}"
+
+
+
+# Area model rules
+
+# MOS devices as Magic's sky130 generators draw them with guard 0 (um),
+# measured on the diff and poly of their GDS output. tests/test_area.py draws
+# them again and compares.
+AREA_MOS = {
+    # Diffusion and contact between two gates (twice gate_to_diffcont)
+    "sd_strip": 0.29,
+    "end_strip": 0.29,
+    # Multi-finger devices are drawn at min_effl at least, each half of it
+    # rounded up to the 0.005 um grid
+    "min_pitch_l": 0.19,
+    # Poly beyond the diffusion under the gate contacts
+    "gate_head": {"n": 0.44, "p": 0.485},
+    "gate_end": 0.13,
+    # Multi-finger gates below min_allc get contacts on both sides
+    "both_heads_below_l": 0.26,
+}
+
+# res_high_po pieces as the generators draw them (um), measured the same way.
+# A head runs from the body's end to the end of the poly, and the implant is
+# the rpm beyond the poly.
+AREA_RESISTOR = {
+    "head": 2.08,
+    "implant_across": 0.20,
+    "implant_along": 0.20,
+    "implant_min_w": 1.27,
+}
+
+# Floorplan of blocks/twin_tia/layout/twin_tia_sky130.tcl (um), from that
+# script's spacings and Magic's sky130 ruleset. Rings are counted on their
+# centre lines. The spacings are taken from the drawn diffusion, while the
+# script places units by their contact strips 0.03 um inside it, so the model
+# runs about 0.06 um wide for each unit.
+AREA_FLOORPLAN = {
+    # Tap ring (contact_size and two diff_surround) and psdm beyond it
+    "tap_w": 0.29,
+    "tap_implant": 0.125,
+    # Gate riser between units (twice gap_line)
+    "riser_gap": 0.57,
+    # Outer riser to the ring (ring_pitch)
+    "ring_to_riser": 0.40,
+    # Drops of out, vb and the TIA output between the rings
+    "channel_columns": 3,
+    "column_pitch": 0.80,
+    # TIA unit to its inner ring (half a tap, tap_to_diff)
+    "tia_inner": 0.485,
+    # TIA unit to its outer ring (gap_line, riser_clear, ring_pitch)
+    "tia_outer": 0.985,
+    # TIA ring to substrate ring (well_over_tap, well_to_ptap, a tap)
+    "ring_to_sub": 0.81,
+    # Poly to a ring (tap_to_poly, half a tap)
+    "ring_clearance": 0.405,
+    # Substrate ring above the vdd rail (rail_w, mmetal_spacing)
+    "rail_top": 1.44,
+    # Gate risers hop the p ring's bottom side in met2, so the n row starts
+    # bridge_down, via_reach and mmetal_spacing below it, less 0.05 um overlap
+    "row_bridge": 1.85,
+    # vss rail under the n row, less half the ring metal
+    "rail_bottom": 1.17,
+    # Four tracks at channel_pitch above the resistor row, with clearances
+    "string_channel": 3.05,
+    "row_bottom": 1.00,
+    # Pieces stand res_spacing apart
+    "res_spacing": 0.48,
+    # Side riser 0.60 um beyond the row, half a line, mmetal_spacing, half the
+    # ring metal
+    "res_row_side": 1.00,
+}
