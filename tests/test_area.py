@@ -469,3 +469,49 @@ def test_bench_refuses_without_a_netlist():
 
 def test_bench_refuses_a_made_up_kit():
     assert_fails(run_bench(SCHEMATIC, "--kit", "nokit"), "unknown kit 'nokit'")
+
+
+def sg13g2_netlist(sizing):
+    topology = blocks.load_topology("twin_tia")
+    lines = [f".subckt twin_tia {' '.join(topology.PORTS)}"]
+    for device in blocks.mosfets(topology, sizing):
+        nets = [device[key] for key in ("drain", "gate", "source", "body")]
+        lines.append(SG13G2.mos_line(device["name"], device["type"], nets, device["w"],
+                                     device["l"], device["nf"]))
+    for piece in blocks.string_pieces(topology, sizing, SG13G2.RESISTOR_W):
+        lines.append(SG13G2.resistor_line(piece["name"], piece["a"], piece["b"], "vss",
+                                          piece["w"], piece["l"]))
+    return "\n".join(lines + [".ends", ""])
+
+
+def test_netlist_counts_on_sg13g2():
+    text = sg13g2_netlist(SG13G2_SIZING)
+    print(text)
+    topology = blocks.load_topology("twin_tia")
+    built = areamodel.netlist_devices(text, "twin_tia", SG13G2)
+    assert built == areamodel.declared_devices(topology, SG13G2_SIZING, SG13G2)
+    assert (built["n_fingers"], built["p_width"], built["pieces"]) == (32, 152.0, 7)
+
+
+def test_netlist_refuses_a_garbled_width():
+    text = ".subckt twin_tia inl ind out vdd vss\n" \
+           "X0 a b vss vss sky130_fd_pr__nfet_01v8 w=5x.1 l=0.15\n.ends\n"
+    print("a width of 5x.1")
+    with pytest.raises(areamodel.BenchError, match="X0 w: '5x.1' is not a number"):
+        areamodel.netlist_devices(text, "twin_tia", SKY130)
+    with pytest.raises(areamodel.BenchError, match="X0 .* has no w"):
+        areamodel.netlist_devices(text.replace(" w=5x.1", ""), "twin_tia", SKY130)
+
+
+@pytest.mark.parametrize("offset, passes", [(5e-7, True), (-5e-7, True), (2e-6, False),
+                                            (-2e-6, False)])
+def test_width_slack(offset, passes):
+    declared = {"n_fingers": 32, "p_fingers": 32, "n_width": 152.0, "p_width": 304.0,
+                "pieces": 7}
+    built = dict(declared, p_width=304.0 + offset)
+    print(f"p width off by {offset:g} um")
+    if passes:
+        areamodel.compare(built, declared, "twin_tia")
+    else:
+        with pytest.raises(areamodel.BenchError, match="um of p width"):
+            areamodel.compare(built, declared, "twin_tia")

@@ -127,18 +127,18 @@ def estimate(block, kit_name, sizing=None, base=None):
         add(strips, f"{kind} end strips, {unit['group']}"
                     f" ({length(mos['end_strip'])} x {length(height)} um)",
             mos["end_strip"] * height)
-        width = nf * pitch + mos["end_strip"]
-        columns[unit["column"]] = max(columns.get(unit["column"], 0.0), width)
+        unit_width = nf * pitch + mos["end_strip"]
+        columns[unit["column"]] = max(columns.get(unit["column"], 0.0), unit_width)
         heights[kind] = max(heights[kind], height)
 
     # Sum the resistor pieces, dummies apart
     pieces = {}
     row_width, row_height, count = 0.0, 0.0, 0
     for piece in blocks.string_pieces(topology, sizing, kit.RESISTOR_W):
-        width, drawn = piece_footprint(piece["w"], piece["l"], resistor)
+        across, along = piece_footprint(piece["w"], piece["l"], resistor)
         kind = "dummy pieces" if piece["dummy"] else "resistor pieces"
-        add(pieces, f"{kind}, {piece['group']} ({length(width)} x {length(drawn)} um)",
-            width * drawn)
+        add(pieces, f"{kind}, {piece['group']} ({length(across)} x {length(along)} um)",
+            across * along)
         row_width += piece["w"]
         row_height = max(row_height, piece["l"] + 2 * resistor["head"])
         count += 1
@@ -146,9 +146,11 @@ def estimate(block, kit_name, sizing=None, base=None):
     devices = sum(term.subtotal for group in (fingers, strips, pieces)
                   for term in group.values())
 
-    # Place the columns across the MOS rows: TIA, channel, CSDA, channel, TIA
-    tia = [width for column, width in columns.items() if column[0] == TIA_GROUP]
-    csda = [width for column, width in columns.items() if column[0] != TIA_GROUP]
+    # Place the columns across the MOS rows: TIA, channel, CSDA, channel, TIA.
+    # Each channel holds channel_columns drops at column_pitch between the CSDA
+    # ring and a TIA ring, and runs from the p ring down to the vss rail.
+    tia = [span for column, span in columns.items() if column[0] == TIA_GROUP]
+    csda = [span for column, span in columns.items() if column[0] != TIA_GROUP]
     csda_span = sum(csda) + len(csda) * plan["riser_gap"] + 2 * plan["ring_to_riser"]
     tia_spans = [width + plan["tia_inner"] + plan["tia_outer"] for width in tia]
     channel_span = 2 * plan["ring_to_riser"] + (plan["channel_columns"] - 1) * plan["column_pitch"]
@@ -185,7 +187,10 @@ def estimate(block, kit_name, sizing=None, base=None):
              1, (core_width - tap) * plan["string_channel"]),
     ]
 
-    # Leave the spacings and row fill to the packing factor
+    # Leave the rest of the box to packing. The factor holds what the floorplan
+    # adds to the devices besides rings and channels (riser gaps, clearances to
+    # the rings, rails, the met2 bridge, and the space beside the narrower of
+    # the MOS and resistor rows), so it follows the sizing.
     parts = devices + sum(term.subtotal for term in rings + channels)
     packing = width * height - parts
     if packing < 0:

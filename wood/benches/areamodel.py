@@ -40,13 +40,14 @@ def number(text, where):
     return value
 
 
-def parameter(item, key, default=None):
+def parameter(item, keys, default=None):
+    """Return the first of the named parameters that an instance line sets (um or a count)."""
     for word in item.words:
         name, _, text = word.partition("=")
-        if name.lower() == key and text:
-            return number(text, f"{item.name} {key}")
+        if name.lower() in keys and text:
+            return number(text, f"{item.name} {name}")
     if default is None:
-        raise BenchError(f"{item.name} ({item.model}) has no {key}")
+        raise BenchError(f"{item.name} ({item.model}) has no {' or '.join(keys)}")
     return default
 
 
@@ -59,11 +60,12 @@ def netlist_devices(text, cell_name, kit):
     for item in cell.elements:
         if item.kind != "x":
             continue
-        copies = parameter(item, "m", 1.0)
+        copies = parameter(item, ("m",), 1.0)
         if item.model in models:
+            # Fingers are nf on sky130 and ng on SG13G2
             kind = models[item.model]
-            found[f"{kind}_fingers"] += copies * parameter(item, "nf", 1.0)
-            found[f"{kind}_width"] += copies * parameter(item, "w")
+            found[f"{kind}_fingers"] += copies * parameter(item, ("nf", "ng"), 1.0)
+            found[f"{kind}_width"] += copies * parameter(item, ("w",))
         elif resistor.fullmatch(item.model):
             found["pieces"] += copies
     return found
