@@ -14,7 +14,11 @@ GDS = build/gds/$(BLOCK).gds
 # Magic output that marks a failed layout script
 MAGIC_ERRORS = error|while executing|invoked from within
 
-.PHONY: install netlist layout check-guard signoff run test pending clean
+# Kits with a sign-off configuration; only SKY130 is drawn so far
+KITS = sky130 sg13g2
+LAYOUT_KITS = sky130
+
+.PHONY: install netlist layout layout-kit check-guard signoff run test pending clean
 
 # Install the package and its test tools
 install: .installed
@@ -30,7 +34,7 @@ netlist:
 # so the old GDS is removed first and the log is searched for errors.
 layout: SHELL = /bin/bash
 layout: .SHELLFLAGS = -o pipefail -c
-layout:
+layout: layout-kit
 	rm -f $(GDS) $(PARAMS) $(LAYOUT_LOG)
 	$(PYTHON) -m wood.layout.params --block $(BLOCK) --kit $(KIT) --gds $(GDS) --output $(PARAMS)
 	mkdir -p $(dir $(GDS))
@@ -42,8 +46,14 @@ layout:
 	fi
 	@test -s $(GDS) || { echo "make layout: Magic wrote no $(GDS)" >&2; exit 1; }
 
+# Refuse a kit that has no layout script yet
+layout-kit:
+	@case " $(LAYOUT_KITS) " in *" $(KIT) "*) ;; \
+	*) echo "make: KIT=$(KIT) has no layout yet, and make layout and make check-guard take KIT=$(LAYOUT_KITS) only" >&2; \
+	   exit 1;; esac
+
 # Check the substrate ring of the built cell
-check-guard:
+check-guard: layout-kit
 	$(PYTHON_EXE) wood/checks/guard_ring.py $(GDS) --cell $(BLOCK)
 
 # Build, then hand over to signoff untouched
@@ -57,12 +67,14 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Build, run the tests, then sign off and print the open items whatever the verdict
+# Build, run the tests, then sign off on every kit and print the open items whatever the verdicts
 test: install
-	$(MAKE) --no-print-directory layout
-	$(MAKE) --no-print-directory check-guard
+	$(MAKE) --no-print-directory layout KIT=sky130
+	$(MAKE) --no-print-directory check-guard KIT=sky130
 	$(PYTHON) -m pytest
-	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	status=0; for kit in $(KITS); do \
+		$(MAKE) --no-print-directory signoff KIT=$$kit || status=1; \
+	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -17,6 +17,10 @@ WRITERS = {
     "params": ["wood.layout.params", "--output"],
 }
 
+# SG13G2 has no layout writer yet, so only the netlist writer reads its sizing
+SG13G2_SIZING = "blocks/twin_tia/sizing_sg13g2.toml"
+SG13G2_WRITERS = {"netlist": ["wood.spice.netlist", "--kit", "sg13g2", "--output"]}
+
 
 @pytest.fixture(scope="module")
 def copy(tmp_path_factory):
@@ -28,28 +32,27 @@ def copy(tmp_path_factory):
     return folder
 
 
-def plant(copy, group, key, text):
+def plant(copy, group, key, text, sizing=SIZING):
     """Write the committed sizing with one value replaced by text."""
-    original = open(os.path.join(ROOT, SIZING)).read()
+    original = open(os.path.join(ROOT, sizing)).read()
     section = re.search(rf"(?ms)^\[{group}\]\n.*?(?=^\[|\Z)", original)
     assert section, group
     changed, count = re.subn(rf"(?m)^{key} = .*$", f"{key} = {text}", section.group(0), 1)
     assert count == 1, (group, key)
-    (copy / SIZING).write_text(original.replace(section.group(0), changed))
+    (copy / sizing).write_text(original.replace(section.group(0), changed))
 
 
-def run_writer(copy, writer, output):
-    module, flag = WRITERS[writer]
-    return subprocess.run([sys.executable, "-m", module, flag, str(output)], cwd=copy,
+def run_writer(copy, command, output):
+    return subprocess.run([sys.executable, "-m", *command, str(output)], cwd=copy,
                           capture_output=True, text=True)
 
 
-def assert_refused(copy, fragments):
-    for writer in WRITERS:
+def assert_refused(copy, fragments, writers=WRITERS):
+    for writer, command in writers.items():
         output = copy / f"out_{writer}.txt"
         if output.exists():
             output.unlink()
-        done = run_writer(copy, writer, output)
+        done = run_writer(copy, command, output)
         print(f"{writer}: exit {done.returncode}: {done.stderr.strip()}")
         lines = done.stderr.strip().splitlines()
         assert done.returncode != 0
@@ -60,10 +63,10 @@ def assert_refused(copy, fragments):
         assert not output.exists(), f"{writer} wrote {output}"
 
 
-def assert_written(copy):
-    for writer in WRITERS:
+def assert_written(copy, writers=WRITERS):
+    for writer, command in writers.items():
         output = copy / f"out_{writer}.txt"
-        done = run_writer(copy, writer, output)
+        done = run_writer(copy, command, output)
         print(f"{writer}: exit {done.returncode} {done.stderr.strip()}")
         assert done.returncode == 0, done.stderr
         assert output.stat().st_size > 0
@@ -129,6 +132,36 @@ def test_committed_sizing_is_written(copy):
     print("writing the committed sizing")
     shutil.copy(os.path.join(ROOT, SIZING), copy / SIZING)
     assert_written(copy)
+
+
+@pytest.mark.parametrize("group, key, inside, outside, fragment", [
+    ("tia", "l", "0.13", "0.129", "below the kit's 0.13 um"),
+    ("tia", "wn", "1.8", "1.79", "below the kit's 0.15 um"),
+    ("csda_pair", "wp", "2.1", "2.09", "below the kit's 0.15 um"),
+    ("rf", "piece_w", "0.5", "0.49", "below the kit's 0.5 um"),
+    ("rf", "piece_l", "0.5", "0.49", "below the kit's 0.5 um"),
+])
+def test_sg13g2_minimum_from_both_sides(copy, group, key, inside, outside, fragment):
+    print(f"writing the SG13G2 netlist with {group}.{key} = {inside}, just inside the kit's limit")
+    plant(copy, group, key, inside, SG13G2_SIZING)
+    assert_written(copy, SG13G2_WRITERS)
+    print(f"writing it with {group}.{key} = {outside}, just past it")
+    plant(copy, group, key, outside, SG13G2_SIZING)
+    assert_refused(copy, [SG13G2_SIZING, f"{group}.{key} = {outside}", fragment], SG13G2_WRITERS)
+
+
+def test_sg13g2_takes_any_rppd_width(copy):
+    print("writing the SG13G2 netlist with rf.piece_w = 1.37, which is no SKY130 width")
+    plant(copy, "rf", "piece_w", "1.37", SG13G2_SIZING)
+    assert_written(copy, SG13G2_WRITERS)
+    written = (copy / "out_netlist.txt").read_text()
+    assert "xrfl0 tial rfl_1 vss rppd w=1.37u " in written
+
+
+def test_sg13g2_committed_sizing_is_written(copy):
+    print("writing the committed SG13G2 sizing")
+    shutil.copy(os.path.join(ROOT, SG13G2_SIZING), copy / SG13G2_SIZING)
+    assert_written(copy, SG13G2_WRITERS)
 
 
 @pytest.mark.parametrize("module", ["wood.spice.netlist", "wood.layout.params",

@@ -4,9 +4,36 @@ import argparse
 import os
 import subprocess
 import sys
+import tomllib
 
 from wood import block as blocks
 from wood import kits
+
+
+def has_layout(config_path, cell, shown=None):
+    """Return False where the configuration gives the cell layout = "", else True."""
+    shown = shown or config_path
+    try:
+        with open(config_path, "rb") as handle:
+            config = tomllib.load(handle)
+    except FileNotFoundError:
+        raise blocks.BlockError(f"no sign-off configuration {shown}")
+    except OSError as error:
+        raise blocks.BlockError(f"can't read {shown}: {error.strerror}")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise blocks.BlockError(f"garbled sign-off configuration {shown}: {error}")
+
+    entries = config.get("cell", [])
+    if not isinstance(entries, list):
+        raise blocks.BlockError(f"{shown}: cell is not a list of [[cell]] tables")
+    named = [entry for entry in entries if isinstance(entry, dict) and entry.get("name") == cell]
+    if len(named) != 1:
+        raise blocks.BlockError(f"{shown} has {len(named)} [[cell]] tables named {cell},"
+                                f" not one")
+    layout = named[0].get("layout")
+    if layout is not None and not isinstance(layout, str):
+        raise blocks.BlockError(f"{shown}: the layout of {cell} is {layout!r}, not a path")
+    return layout != ""
 
 
 def signoff(args):
@@ -15,11 +42,12 @@ def signoff(args):
     blocks.block_dir(args.block)
     root = blocks.root()
     config = os.path.join("signoff", f"{args.block}_{args.kit}.toml")
-    if not os.path.exists(os.path.join(root, config)):
-        raise blocks.BlockError(f"no sign-off configuration {config}")
+    targets = ["netlist"]
+    if has_layout(os.path.join(root, config), args.block, config):
+        targets.append("layout")
 
-    # Build the schematic netlist and the GDS
-    for target in ("netlist", "layout"):
+    # Build the schematic netlist, and the GDS where the cell is drawn
+    for target in targets:
         print(f"wood: make {target}", flush=True)
         done = subprocess.run(
             ["make", "--no-print-directory", target,
@@ -27,6 +55,9 @@ def signoff(args):
         if done.returncode:
             print(f"wood: make {target} failed", file=sys.stderr)
             return done.returncode
+    if "layout" not in targets:
+        print(f'wood: {config} gives {args.block} layout = "", so make layout is skipped',
+              flush=True)
 
     # Hand over to signoff
     sys.stdout.flush()

@@ -1,0 +1,3 @@
+# Test input: a configuration cut off in the middle of a table
+[[cell]
+name = "twin_tia

@@ -1,0 +1,4 @@
+# Test input: a layout that is a number, not a path
+[[cell]]
+name = "twin_tia"
+layout = 0
