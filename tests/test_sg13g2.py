@@ -1,4 +1,4 @@
-"""SG13G2 schematic sign-off: loop string tracing and the signoff command"""
+"""SG13G2 schematic sign-off"""
 
 import os
 import shutil
@@ -74,6 +74,7 @@ def test_committed_configurations():
     ("config_no_cell.toml", "0 [[cell]] tables named twin_tia"),
     ("config_two_cells.toml", "2 [[cell]] tables named twin_tia"),
     ("config_layout_number.toml", "the layout of twin_tia is 0, not a path"),
+    ("config_cell_not_list.toml", "cell is not a list of [[cell]] tables"),
 ])
 def test_bad_configuration_fails(name, message):
     print(f"reading the layout of twin_tia from {name}")
