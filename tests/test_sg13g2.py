@@ -56,6 +56,7 @@ def test_sg13g2_schematic_without_rfd_fails():
 @pytest.mark.parametrize("name, expected", [
     ("config_layout_empty.toml", False),
     ("config_layout_path.toml", True),
+    ("config_layout_unset.toml", True),
 ])
 def test_layout_read_from_configuration(name, expected):
     print(f"reading the layout of twin_tia from {name}")
