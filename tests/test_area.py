@@ -267,8 +267,8 @@ def test_p_row_height_follows_the_taller_unit(tia, pair, tallest):
     assert result.height - base.height == pytest.approx(tallest - 10.0)
 
 
-def test_estimate_refusals():
-    print("refusing a made-up kit, a bad width and an unsplittable pair")
+def test_estimate_refusals(tmp_path):
+    print("refusing a made-up kit, a bad width, an unsplittable pair and a missing sizing file")
     with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
         area.estimate("twin_tia", "nokit", SG13G2_SIZING)
     with pytest.raises(blocks.BlockError, match="piece_w = 2.0 is not a kit resistor width"):
@@ -276,8 +276,12 @@ def test_estimate_refusals():
     with pytest.raises(area.AreaError, match="common-centroid halves"):
         area.estimate("twin_tia", "sky130", changed(committed(), "csda_pair", nf=1, wn=5.0,
                                                     wp=10.0))
+    # A block folder with its topology but no sizing file
+    folder = tmp_path / "blocks" / "twin_tia"
+    folder.mkdir(parents=True)
+    shutil.copy(os.path.join(ROOT, "blocks", "twin_tia", "topology.py"), folder)
     with pytest.raises(blocks.BlockError, match="no sizing file"):
-        area.estimate("twin_tia", "sg13g2")
+        area.estimate("twin_tia", "sg13g2", base=str(tmp_path))
 
 
 def test_report_table():

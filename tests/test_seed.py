@@ -82,6 +82,23 @@ def test_tails_are_reported_at_the_weak_corner(seeds, kit):
     assert 0 < result.tails["vds_nt"] < result.corners["ss_rlow"]["vdd"]
 
 
+def test_command_line_writes_the_same_seed(seeds, tmp_path):
+    print("running python -m wood seed --kit sky130 as a user would")
+    import subprocess
+    import sys
+
+    output = tmp_path / "out"
+    done = subprocess.run(
+        [sys.executable, "-m", "wood", "seed", "--kit", "sky130", "--spec", "specs/twin_tia.toml",
+         "--output", str(output), "--work", str(tmp_path / "work")],
+        cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout[-400:] + done.stderr[-400:])
+    assert done.returncode == 0
+    assert "seed: characterising" in done.stdout
+    for path in seeds["sky130"][1]:
+        assert (output / os.path.basename(path)).read_text() == open(path).read()
+
+
 # Hand checks of the seed's formulas
 def test_least_width_meets_the_target_exactly():
     print("solving the loaded-bandwidth quadratic and checking both sides of its root")

@@ -7,7 +7,7 @@ import sys
 import tomllib
 
 from wood import block as blocks
-from wood import kits
+from wood import kits, seed
 
 
 def has_layout(config_path, cell, shown=None):
@@ -70,7 +70,11 @@ def main(argv=None):
     run = commands.add_parser("signoff", help="build, then run signoff on a block")
     run.add_argument("--block", default="twin_tia")
     run.add_argument("--kit", default="sky130")
+    sizing = commands.add_parser("seed", help="size a block from the hand equations")
+    seed.add_arguments(sizing)
     args = parser.parse_args(argv)
+    if args.command == "seed":
+        return seed.command(args)
     try:
         return signoff(args)
     except (kits.KitError, blocks.BlockError) as error:

@@ -1,7 +1,9 @@
 """Equation seeds of the twin TIA"""
 
+import argparse
 import math
 import os
+import sys
 import tomllib
 
 import numpy as np
@@ -824,17 +826,16 @@ def write(seed, spec_path, output):
     return written
 
 
-def main(argv=None, prog="wood seed"):
-    import argparse
-    import sys
-
-    parser = argparse.ArgumentParser(prog=prog)
+def add_arguments(parser):
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--block", default="twin_tia")
     parser.add_argument("--spec", required=True)
     parser.add_argument("--output", help="folder of the seed files (default: the block's)")
     parser.add_argument("--work", help="run folder (default: build/seed/KIT)")
-    args = parser.parse_args(argv)
+
+
+def command(args):
+    """Size the seed, write its files and print the cross-checks; 2 on a refusal."""
     try:
         seed = run(args.kit, args.spec, args.block, args.work)
         output = args.output or blocks.block_dir(args.block)
@@ -848,3 +849,9 @@ def main(argv=None, prog="wood seed"):
     for path in written:
         print(f"wrote {os.path.relpath(path)}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wood seed")
+    add_arguments(parser)
+    return command(parser.parse_args(argv))

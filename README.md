@@ -1,6 +1,6 @@
 # Wood
 
-Wood sizes an inductorless optical receiver front end that sits behind an on-chip differential n-well photodiode, lays the cell out and hands it to sign-off. The first block is the twin inverter TIA with a complementary self-biased differential amplifier (CSDA) on SKY130, after C. Hermans and M. S. J. Steyaert, "A High-Speed 850-nm Optical Receiver Front-End in 0.18-um CMOS" (Section III, Fig. 4).
+Wood sizes an inductorless optical receiver front end that sits behind an on-chip differential n-well photodiode, lays the cell out and hands it to sign-off. The first block is the twin inverter TIA with a complementary self-biased differential amplifier (CSDA), designed on SKY130 and on SG13G2, after C. Hermans and M. S. J. Steyaert, "A High-Speed 850-nm Optical Receiver Front-End in 0.18-um CMOS" (Section III, Fig. 4).
 
 ## The twin TIA
 
@@ -9,53 +9,117 @@ Wood sizes an inductorless optical receiver front end that sits behind an on-chi
 | inl | input | cathode (n-well) of the illuminated junctions |
 | ind | input | cathode (n-well) of the dark junctions |
 | out | output | CSDA output, single ended, drives 30 fF |
-| vdd | supply | 1.8 V |
+| vdd | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
 | vss | supply | ground and substrate |
 
-Each TIA is a CMOS inverter with a feedback string Rf of res_high_po pieces. The CSDA is the Bazes amplifier with a load string RL between its two drain nodes (vb and out). The transimpedance is positive in the sense of the benches, so out rises when photocurrent is drawn from inl into the illuminated diode. The photodiode is not part of the cell. The benches build it from the kit's pd2nw junction with the locked geometry (5 fingers of 3 um by 50 um for each junction).
+Each TIA is a CMOS inverter with a feedback string Rf of poly resistor pieces (res_high_po on SKY130, rppd on SG13G2). The CSDA is the Bazes amplifier with a load string RL between its two drain nodes (vb and out). The transimpedance is positive in the sense of the benches, so out rises when photocurrent is drawn from inl into the illuminated diode. The photodiode is not part of the cell. The benches build each junction from the locked geometry (5 fingers of 3 um by 50 um) with the `photodiode` subcircuit that the sign-off configuration includes: `benches/photodiode_sky130.inc` uses the pd2nw junction, and `benches/photodiode_sg13g2.inc` uses ddnwpsub. SG13G2 has no plain n-well to substrate diode model, so the n-well to substrate junction of its isolation box (ddnwpsub) is the nearest one that the kit gives.
 
 ## Set-up and use
 
-You need Python 3.11, ngspice, Magic, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+You need Python 3.11, ngspice, Magic, KLayout, the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make run` | installs the package, writes the netlist, draws the layout and runs `signoff run signoff/twin_tia_sky130.toml` |
-| `make test` | installs the package and its test tools, draws the layout, runs the guard-ring check and pytest, then signs off as `make run` does and prints `signoff/pending` |
-| `make netlist` | writes the schematic netlist |
+| `make test` | installs the package and its test tools, draws the layout, runs the guard-ring check and pytest, then signs off both kits and prints `signoff/pending` |
+| `make netlist` | writes the schematic netlist (`KIT=sg13g2` for SG13G2) |
+| `python -m wood seed --kit KIT --spec specs/twin_tia.toml` | writes the seed point and its report (see Seed) |
 | `make layout` | draws `build/gds/twin_tia.gds` with Magic |
 | `make check-guard` | runs the guard-ring check on the built GDS |
 | `make clean` | removes `build/` and `runs/` |
 
-`make test` is the project's test command, and pytest shows the progress lines of each test as it runs. `make layout` removes the old GDS first, keeps Magic's output in `build/layout/twin_tia_sky130.magic.log`, and fails when Magic reports an error or writes no GDS. If you run the layout script by hand, point `WOOD_LAYOUT_PARAMS` at the parameter file that `wood.layout.params` writes. `python -m wood signoff --kit sky130 --block twin_tia` builds and then runs `signoff run` with its output and exit status untouched.
+`make test` is the project's test command, and pytest shows the progress lines of each test as it runs. `make layout` removes the old GDS first, keeps Magic's output in `build/layout/twin_tia_sky130.magic.log`, and fails when Magic reports an error or writes no GDS. If you run the layout script by hand, point `WOOD_LAYOUT_PARAMS` at the parameter file that `wood.layout.params` writes. `python -m wood signoff --kit sky130 --block twin_tia` builds and then runs `signoff run` with its output and exit status untouched. On SG13G2 (`--kit sg13g2`) the cell is not laid out yet, so it writes the netlist only and every row is held on the schematic.
 
 | File | Contents |
 |---|---|
 | `blocks/twin_tia/topology.py` | devices, nets, resistor strings and dummies |
-| `blocks/twin_tia/sizing_sky130.toml` | the sizing point |
-| `blocks/twin_tia/twin_tia_sky130.spice` | the schematic netlist, written by `wood.spice.netlist` |
+| `blocks/twin_tia/sizing_sky130.toml`, `sizing_sg13g2.toml` | the sizing points |
+| `blocks/twin_tia/twin_tia_sky130.spice`, `twin_tia_sg13g2.spice` | the schematic netlists, written by `wood.spice.netlist` |
+| `blocks/twin_tia/seed_sky130.toml`, `seed_sg13g2.toml` and their `.md` reports | the seed points, written by `wood seed` |
+| `specs/twin_tia.toml` | the seed's margins and device shapes |
 | `blocks/twin_tia/benches/` | the ac, noise, cmrr and eye decks, with `fixture.inc` (supply, load and photodiode junctions) and `prbs7.inc` |
 | `blocks/twin_tia/layout/twin_tia_sky130.tcl` | the Magic script that places and wires the cell |
 | `wood/layout/sky130.tcl` | the kit's Magic drawing library, with rule values read from Magic's sky130 ruleset and device generators |
-| `signoff/twin_tia_sky130.toml` | the sign-off configuration |
+| `signoff/twin_tia_sky130.toml`, `twin_tia_sg13g2.toml` | the sign-off configurations |
 | `doc/hand_sizing.md` | the hand calculation of the sizing point |
 | `doc/twin_tia_sky130_signoff.md` | the sign-off figures of the extracted cell |
+| `doc/twin_tia_sg13g2_signoff.md` | the SG13G2 hand point and its figures on the schematic |
 | `doc/design_review.rst` | the findings of the design reviews and what covers them |
 
 ## Sizing file
 
 The netlist and layout writers check every value of the sizing file against the kit before they write anything.
 
-| Value | Allowed |
-|---|---|
-| every value | a finite number above 0 |
-| counts (`nf`, `pieces`) | whole numbers |
-| MOS length (`l`) | 0.15 um or more |
-| finger width (`wn` or `wp` over `nf`) | 0.42 um or more |
-| res_high_po piece width (`piece_w`) | 0.35, 0.69, 1.41, 2.85 or 5.73 um |
-| res_high_po piece length (`piece_l`) | 0.5 um or more |
+| Value | SKY130 | SG13G2 |
+|---|---|---|
+| every value | a finite number above 0 | a finite number above 0 |
+| counts (`nf`, `pieces`) | whole numbers | whole numbers |
+| MOS length (`l`) | 0.15 um or more | 0.13 um or more |
+| finger width (`wn` or `wp` over `nf`) | 0.42 um or more | 0.15 um or more |
+| resistor piece width (`piece_w`) | 0.35, 0.69, 1.41, 2.85 or 5.73 um | 0.5 um or more |
+| resistor piece length (`piece_l`) | 0.5 um or more | 0.5 um or more |
 
 Any other value stops the writer with one line that names the file, key and value, and nothing is written.
+
+## Seed
+
+`python -m wood seed --kit sky130 --spec specs/twin_tia.toml` (or `--kit sg13g2`) sizes the twin TIA and its CSDA from the hand equations and writes the seed point that the optimiser starts from, `blocks/twin_tia/seed_KIT.toml`, with its report `blocks/twin_tia/seed_KIT.md`. Both are generated files, so you run the command again rather than edit them. The rows' limits and the load come from the locked limits, and the spec holds only the seed's margins at tt, 27 C and the device shapes. The seed is sized at tt only. The corners are left to the optimiser.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--kit` | sky130 | sky130 or sg13g2 |
+| `--block` | twin_tia | the block folder under `blocks/` |
+| `--spec` | (required) | the seed spec, `specs/twin_tia.toml` |
+| `--output` | the block's folder | where the seed and its report are written |
+| `--work` | `build/seed/KIT` | the ngspice run folders |
+
+A missing or garbled spec, an unknown kit or block, or a failed simulation stops the command with one line and exit status 2, and nothing is written. The report prints the terms of each step.
+
+1. The TIA devices are swept at Vds = VDD/2 at tt, 27 C, at ss_rlow and at ff_rlow (current density, gm/Id, gm, gds, cgg and fT per um of width).
+2. The p to n width ratio is the ratio of their currents at VDD/2. An inverter with its input tied to its output gives the trip point, and the photodiode capacitance at that reverse bias comes from the kit's model cards.
+3. Rf and the inverter width are solved together, so that the TIA's own transimpedance (A Rf - ro)/(1 + A) carries its share of zt and the loaded bandwidth (1 + A)/(2 pi CinT (Rf + ro)) reaches the stage target. Equation (1) of Hermans and Steyaert (Section III), A/(2 pi CinT Rf), is printed beside it as its limit for ro << Rf.
+4. A unit CSDA is biased with both inputs at the trip point, and its two-port at vb and out is measured. The two-port scales with the widths, so the least scale whose output pole into `load_ff` reaches the stage target is found with RL set for the CSDA gain at each scale. The CSDA is then widened, if needed, until the predicted input noise is within the spec's share of the noise row.
+5. The input noise is equation (2) of the same paper with the inverter devices' measured drain noise (flicker included) in place of gamma 4 kT gm, plus the dark TIA's noise and the CSDA's own noise, both referred to the illuminated input. The noise bench drives that input only, and the CSDA's gain from tial differs from its gain from tiad.
+6. The seed netlist is simulated at ss_rlow, -40 C for the CSDA tails' drain-source voltages, and at tt, 27 C with the committed ac and noise benches and with one TIA on its photodiode.
+
+`tests/test_seed.py` holds the TIA bandwidth and the input noise within 30 % of ngspice on both kits and checks that the committed seed files are what the command writes today. These are the committed seeds' figures.
+
+| Figure at tt, 27 C | SKY130 predicted | SKY130 simulated | SG13G2 predicted | SG13G2 simulated |
+|---|---|---|---|---|
+| TIA bandwidth | 799.7 MHz | 818.7 MHz | 801.3 MHz | 806.7 MHz |
+| input noise | 200.1 nA | 203.7 nA | 200.0 nA | 240.5 nA |
+| zt of the cell | 69.99 dBOhm | 69.64 dBOhm | 70.02 dBOhm | 69.88 dBOhm |
+| bandwidth of the cell | 599.8 MHz | 726.5 MHz | 691.7 MHz | 726.3 MHz |
+| CSDA tails at ss_rlow, -40 C (p, n) | 137.7, 97.6 mV | | 22.5, 20.5 mV | |
+
+The tails of the SG13G2 seed are starved at ss_rlow, -40 C. The hand point in `sizing_sg13g2.toml` avoids that with minimum-length tails (see `doc/twin_tia_sg13g2_signoff.md`).
+
+## Photodiode capacitance
+
+`python -m wood.photodiode --kit sky130 --corner tt --reverse 0.9` prints every diode that the bench's `photodiode` subcircuit reaches in the kit's model cards, and their total. It reads the same model includes and bench file as the benches, holds the anode at 0 V and the cathode at the reverse bias, and follows ngspice's depletion and temperature rules. `--temp` overrides the corner's temperature. Forward bias at or past the knee, and anything else that it does not model, stops it with one line. `tests/test_photodiode.py` holds it within 2 % of an ngspice AC measurement of the same subcircuit on both kits.
+
+| Kit (tt, 27 C) | Diode | area | pj | cj | mj | vj | cjsw | mjsw | php | Bottom | Side |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| SKY130, 0.9 V | pd2nw | 750 | 530 | 9e-17 | 0.4509 | 0.5348 | 5.822e-16 | 0.2433 | 0.5348 | 43.26 fF | 242.70 fF |
+| SG13G2, 0.6 V | doutcapcorner | 1e-10 | 72 | 0 | | | 3.898e-16 | 0.3029 | 0.51 | 0 | 22.18 fF |
+| SG13G2, 0.6 V | doutcaparea | 750 | 530 | 7.013e-17 | 0.3874 | 0.3357 | 4.713e-16 | 0.2843 | 0.6372 | 35.36 fF | 206.85 fF |
+
+The totals are 285.96 fF on SKY130 and 264.39 fF on SG13G2. The other two diodes of ddnwpsub (douter, douteredge0) carry no capacitance.
+
+## Area model
+
+`wood.area` estimates the drawn area of the twin TIA from the kit's own device generators and the floorplan of its layout script, and `wood seed` prints the terms so that you can check each one by hand (`python -m wood.area --kit sky130` prints them alone). The estimate is the floorplan box. Packing is what that box holds beyond the devices, rings and channels. The areamodel bench holds the estimate to the bounding box of the built cell, and the area_model row requires the two to agree within 25 %.
+
+| Term | Count | Each |
+|---|---|---|
+| n or p fingers | fingers | finger pitch (length and one source or drain strip) by finger width plus gate heads |
+| end strips | units (each CSDA pair device is two units) | end strip by finger height |
+| resistor and dummy pieces | pieces | width plus implant, by length plus two heads plus implant |
+| packing | 1 | floorplan box less every other term |
+| substrate ring | 1 | tap and implant band round the box |
+| n-well rings | TIA rings, CSDA ring | centre-line perimeter by tap width |
+| routing channel, TIA to CSDA | 2 | three drops at column pitch between the rings |
+| string channel | 1 | four tracks above the resistor row, across the cell |
 
 ## Benches
 
@@ -66,6 +130,9 @@ Any other value stops the writer with one line that names the file, key and valu
 | cmrr | deck | `cmrr_db` at 10 MHz, both transimpedances referred to the current at the diodes |
 | loop | command (`python3 -m wood.benches.loop`) | `pm_deg`, the worse of the two TIA loops by Tian's method, and refuses a loop whose low-frequency loop gain is not positive or whose margin lies outside 0 to 180 deg |
 | eye | deck with post script (`python3 -m wood.benches.eye`) | `opening_pct` at 500 Mb/s PRBS7 |
+| areamodel | command, no corners (`python3 -m wood.benches.areamodel`) | `model_um2`, `layout_um2` and `error_pct`, after it checks that the built cell holds the devices of the sizing |
+
+The loop bench and the eye post script take `--kit sg13g2` in the SG13G2 configuration.
 
 A flipped or nulled transimpedance prints `zt_dbohm = -60`, so it fails the zt row. The eye post script refuses an output swing under a floor 20 dB below the zt row's limit times `eye_fast_ua` (1 mV with 60 dBOhm and 10 uA). It also refuses a bit rate or current that is not a finite number above 0.
 
@@ -82,7 +149,7 @@ On a fault it prints the place in um, for example `gap in the p+ tap ring at (-1
 
 ## Planted faults
 
-Each fault is a `[[fault]]` in `signoff/twin_tia_sky130.toml` and a patch under `tests/faults/`. Signoff plants it in a copy of the project, rebuilds, and expects the named check to fail.
+Each fault is a `[[fault]]` in `signoff/twin_tia_sky130.toml` and a patch under `tests/faults/`. The SG13G2 configuration plants rf_halved (`rf_halved_sg13g2.patch`) and dark_rf_open on the schematic, and lists in_out_short and guard_ring_gap, which wait for its layout. Signoff plants it in a copy of the project, rebuilds, and expects the named check to fail.
 
 | Fault | Patch | Rebuilt | Must fail |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Sign-off of the SG13G2 twin TIA on the schematic
 
-The SG13G2 twin TIA is the same circuit as the SKY130 cell (two inverter TIAs behind the illuminated and dark junctions, then the CSDA with its load string RL) on sg13_lv_nmos, sg13_lv_pmos and rppd at 1.2 V. Its sizing in `blocks/twin_tia/sizing_sg13g2.toml` is a hand point, which will be replaced by the seed of `wood seed --kit sg13g2`. The cell is not laid out yet, so signoff holds every row to the schematic netlist `blocks/twin_tia/twin_tia_sg13g2.spice` (the ROW/schematic items) and reports the rows themselves as open.
+The SG13G2 twin TIA is the same circuit as the SKY130 cell (two inverter TIAs behind the illuminated and dark junctions, then the CSDA with its load string RL) on sg13_lv_nmos, sg13_lv_pmos and rppd at 1.2 V. Its sizing in `blocks/twin_tia/sizing_sg13g2.toml` is a hand point. The seed of `wood seed --kit sg13g2` (`blocks/twin_tia/seed_sg13g2.toml`) is sized for tt only and is where `wood size` will start. The cell is not laid out yet, so signoff holds every row to the schematic netlist `blocks/twin_tia/twin_tia_sg13g2.spice` (the ROW/schematic items) and reports the rows themselves as open.
 
 On the schematic the hand point meets zt, bw, noise, cmrr and pm at all 25 points (five corners, five temperatures), and cmrr_mismatch in all 150 samples at tt. The figures in this page come from `signoff run signoff/twin_tia_sg13g2.toml -j 3` (signoff 1.6c) on commit 4d6712b, which ended in `SIGNOFF OPEN`. After your own run you can read the same figures in `build/signoff/twin_tia_sg13g2/spec/values.csv`.
 
