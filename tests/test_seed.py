@@ -82,20 +82,21 @@ def test_tails_are_reported_at_the_weak_corner(seeds, kit):
     assert 0 < result.tails["vds_nt"] < result.corners["ss_rlow"]["vdd"]
 
 
-def test_command_line_writes_the_same_seed(seeds, tmp_path):
-    print("running python -m wood seed --kit sky130 as a user would")
+@pytest.mark.parametrize("kit", KITS)
+def test_command_line_writes_the_same_seed(seeds, tmp_path, kit):
+    print(f"running python -m wood seed --kit {kit} as a user would")
     import subprocess
     import sys
 
     output = tmp_path / "out"
     done = subprocess.run(
-        [sys.executable, "-m", "wood", "seed", "--kit", "sky130", "--spec", "specs/twin_tia.toml",
+        [sys.executable, "-m", "wood", "seed", "--kit", kit, "--spec", "specs/twin_tia.toml",
          "--output", str(output), "--work", str(tmp_path / "work")],
         cwd=ROOT, capture_output=True, text=True)
     print(done.stdout[-400:] + done.stderr[-400:])
     assert done.returncode == 0
     assert "seed: characterising" in done.stdout
-    for path in seeds["sky130"][1]:
+    for path in seeds[kit][1]:
         assert (output / os.path.basename(path)).read_text() == open(path).read()
 
 
