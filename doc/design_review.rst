@@ -29,7 +29,7 @@ First review
      - The seed bandwidth of equation (1) was six times optimistic where ro is not small against Rf.
      - serious
      - Seed from (1+A)/(2 pi CinT (Rf+ro)) and print equation (1) beside it.
-     - ``doc/hand_sizing.md`` uses both forms. The seed cross-check is open (``wood:seed``).
+     - ``wood seed`` sizes from the loaded formula and prints equation (1) beside it. ``tests/test_seed.py`` holds the seed TIA's bandwidth within 30 % of ngspice on both kits (SKY130 799.7 against 818.7 MHz, SG13G2 801.3 against 806.7 MHz, in ``blocks/twin_tia/seed_KIT.md``).
    * - 3
      - The CSDA limits bandwidth at ss, 1.62 V, -40 C, where its current density is fixed by the self-bias.
      - serious
@@ -94,7 +94,7 @@ First review
      - Commands took no seed, kit or block.
      - moderate
      - Every command takes ``--kit`` and ``--block``, and bad input exits with one line.
-     - ``wood signoff`` and ``wood.spice.netlist`` (``tests/test_netlist.py`` with ``nokit``). Other commands are open.
+     - ``wood signoff``, ``wood seed`` and ``wood.spice.netlist`` (``tests/test_netlist.py`` and ``tests/test_seed.py`` with ``nokit``, unknown blocks and bad specs). The commands of ``wood size``, ``wood mc``, ``wood layout`` and ``wood views`` are open.
    * - 16
      - CI planned at 30 minutes on 8 cores could pass 60 on 2.
      - moderate
@@ -104,7 +104,7 @@ First review
      - Six names of ddnwpsub read 8 % low.
      - moderate
      - Evaluate the whole subcircuit.
-     - Open (``wood:seed``, SG13G2).
+     - ``wood/photodiode.py`` walks the whole ddnwpsub subcircuit, its corner diode and its ``xd`` expressions included. ``tests/test_photodiode.py`` holds it within 2 % of ngspice AC on both kits (264.39 fF at 0.6 V on SG13G2, 22.18 fF of it in the corner diode).
    * - 18
      - Kept plots grow memory by 22 MB a trial.
      - moderate
@@ -124,7 +124,7 @@ First review
      - The diode capacitance was taken at 0.9 V, not at the trip point.
      - moderate
      - The seed uses the computed trip point.
-     - Open (``wood:seed``). ``doc/hand_sizing.md`` states the trip point.
+     - ``wood seed`` takes the capacitance at the trip point of an inverter with its input tied to its output (0.9006 V on SKY130, 0.6000 V on SG13G2 at tt, 27 C).
 
 Checks and faults of the project
 --------------------------------
@@ -151,6 +151,18 @@ Checks and faults of the project
    * - dark_rf_open
      - The dark TIA's Rf removed must fail the cmrr_tt_ff row.
      - Caught. With rfd removed, cmrr falls to about -6 dB at every point.
+   * - areamodel bench
+     - The area model of ``wood/area.py`` against the bounding box of the built cell (area_model row, 25 %).
+     - Met at 1.457 % on SKY130 (model 1613.4 um2, cell 1590.2 um2). The hand sums of one resistor piece and one transistor are in ``tests/test_area.py``. SG13G2 waits for its layout.
+   * - photodiode capacitance
+     - The model-card capacitance against ngspice AC of the same subcircuit at the same bias, within 2 %.
+     - ``tests/test_photodiode.py`` on both kits at two biases at tt and at two other corners.
+   * - seed cross-checks
+     - The seed TIA's bandwidth and the seed's input noise against ngspice at tt, 27 C, within 30 %.
+     - ``tests/test_seed.py`` on both kits. The figures are in the README and in ``blocks/twin_tia/seed_KIT.md``.
+   * - SG13G2 faults
+     - rf_halved on zt and dark_rf_open on cmrr, on the schematic.
+     - dark_rf_open is caught. rf_halved is a listed miss (68.9 dBOhm with the fault). in_out_short and guard_ring_gap wait for the SG13G2 layout.
 
 Second review
 -------------
