@@ -100,7 +100,7 @@ def test_ddnwpsub_spacing_against_ngspice(spacing, bases, tmp_path):
     diodes = ", ".join(term.path.split(".")[-1] for term in result.terms)
     print(f"ddnwpsub xd = {spacing}: {diodes}, {result.total * 1e15:.3f} fF,"
           f" ngspice {measured * 1e15:.3f} fF")
-    assert result.total == pytest.approx(measured, rel=0.02)
+    assert result.total == pytest.approx(measured, rel=0.02, abs=0)
 
 
 def test_architecture_figures(bases):
@@ -109,9 +109,9 @@ def test_architecture_figures(bases):
     corner = sum(term.total for term in sg13g2.terms if term.model == "doutcapcorner_mod")
     print(f"sky130 {sky130.total * 1e15:.2f} fF at 0.9 V, sg13g2 {sg13g2.total * 1e15:.2f} fF"
           f" at 0.6 V with {corner * 1e15:.2f} fF in the corner diode")
-    assert sky130.total == pytest.approx(286e-15, rel=0.02)
-    assert sg13g2.total == pytest.approx(264e-15, rel=0.02)
-    assert corner == pytest.approx(22e-15, rel=0.02)
+    assert sky130.total == pytest.approx(286e-15, rel=0.02, abs=0)
+    assert sg13g2.total == pytest.approx(264e-15, rel=0.02, abs=0)
+    assert corner == pytest.approx(22e-15, rel=0.02, abs=0)
     assert [term.model for term in sg13g2.terms] == [
         "dsub_mod", "dsubedge0_mod", "doutcapcorner_mod", "doutcaparea_mod"]
 
@@ -180,7 +180,7 @@ def test_small_library_against_ngspice(temp, reverse, tmp_path):
     measured = ac_capacitance(header, "top", reverse, tmp_path)
     print(f"top at {temp} C, {reverse} V reverse: {result.total * 1e15:.4f} fF,"
           f" ngspice {measured * 1e15:.4f} fF")
-    assert result.total == pytest.approx(measured, rel=1e-6)
+    assert result.total == pytest.approx(measured, rel=1e-6, abs=0)
 
 
 def test_small_library_terms():
@@ -194,7 +194,7 @@ def test_small_library_terms():
     assert [(term.path, term.model, term.area, term.pj) for term in result.terms] == [
         ("top.x1.d1", "dbottom", 12, 14), ("top.x2.d2", "dside", 12, 20),
         ("top.x3.d3", "dbottom", 40, 0), ("top.dlarge", "dlevel3", 200, 60)]
-    assert result.terms[0].cj == pytest.approx(1e-15)
+    assert result.terms[0].cj == pytest.approx(1e-15, rel=1e-6, abs=0)
 
 
 def test_lazy_values():
@@ -202,7 +202,7 @@ def test_lazy_values():
                                        "lazy")
     result = photodiode.measure(library, 0.8, 27, "lazy")
     print(f"lazy: {result.total * 1e15:.4f} fF with garbage left unread")
-    assert result.total == pytest.approx(2e-15 / math.sqrt(2))
+    assert result.total == pytest.approx(2e-15 / math.sqrt(2), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [(1, 2), (2, 1)])
@@ -220,7 +220,7 @@ def test_grading_limit(top, grading):
     if grading <= 0.9:
         result = photodiode.measure(library, 0.8, 27, top)
         print(f"mj = {grading}: {result.total * 1e15:.4f} fF")
-        assert result.total == pytest.approx(1e-15 / 2 ** grading)
+        assert result.total == pytest.approx(1e-15 / 2 ** grading, rel=1e-6, abs=0)
         return
     with pytest.raises(photodiode.PhotodiodeError) as error:
         photodiode.measure(library, 0.8, 27, top)

@@ -282,27 +282,41 @@ def drain_noise(kit_name, corner, temp, kind, w, l, nf, point, folder, decades=(
     vdd = corner["vdd"]
     (gate, drain), = bias_points(kind, vdd, [point])
     rail = "0" if kind == "n" else "s"
+    element = kit.mos_line("m1", kind, ["d", "g", rail, rail], w, l, nf)
+    frequency, density = noise_current(kit_name, corner, temp, element, gate, drain, folder,
+                                       f"noise_{kind}", decades)
+    return frequency, density / w
+
+
+def noise_current(kit_name, corner, temp, element, gate, drain, folder, name,
+                  decades=(1e5, 1e9)):
+    """Return the frequencies and the noise current density (A^2/Hz) of an element into node d.
+
+    ELEMENT is any instance between d and the gate node g or a rail (0, or s at vdd).
+    """
     low, high = decades
     sweep = f"dec 10 {low:g} {high:g}"
     text = "\n".join([
-        "* drain noise", deck.header(kit_name, corner, temp), f"vsupply s 0 {vdd}",
+        "* drain noise", deck.header(kit_name, corner, temp), f"vsupply s 0 {corner['vdd']}",
         f"vg g 0 dc {gate:.6f}", f"vbias b 0 dc {drain:.6f}", "rhold b d 1 noisy=0",
-        "iprobe 0 d dc 0 ac 1",
-        kit.mos_line("m1", kind, ["d", "g", rail, rail], w, l, nf),
+        "iprobe 0 d dc 0 ac 1", element,
         ".control", "set wr_singlescale", "set wr_vecnames",
-        f"ac {sweep}", "let zmag = abs(v(d))", "wrdata impedance.txt zmag",
-        f"noise v(d) iprobe {sweep}", "setplot noise1", "wrdata spectrum.txt onoise_spectrum",
+        f"ac {sweep}", "let zmag = abs(v(d))", f"wrdata {name}_impedance.txt zmag",
+        f"noise v(d) iprobe {sweep}", "setplot noise1",
+        f"wrdata {name}_spectrum.txt onoise_spectrum",
         ".endc", ".end", ""])
     try:
-        deck.run(text, folder, f"noise_{kind}", deck.spiceinit(kit_name))
-        impedance = wrdata.read(os.path.join(folder, "impedance.txt"), ["frequency", "zmag"])
-        spectrum = wrdata.read(os.path.join(folder, "spectrum.txt"),
+        deck.run(text, folder, name, deck.spiceinit(kit_name))
+        impedance = wrdata.read(os.path.join(folder, f"{name}_impedance.txt"),
+                                ["frequency", "zmag"])
+        spectrum = wrdata.read(os.path.join(folder, f"{name}_spectrum.txt"),
                                ["frequency", "onoise_spectrum"])
     except (deck.DeckError, wrdata.WrdataError) as error:
         raise CharacteriseError(str(error))
+
     # Bring the impedance onto the noise run's own frequencies
     frequency = spectrum[:, 0]
     if frequency[0] < impedance[0, 0] * 0.99 or frequency[-1] > impedance[-1, 0] * 1.01:
         raise CharacteriseError(f"the noise and impedance runs in {folder} differ in range")
     magnitude = np.interp(np.log(frequency), np.log(impedance[:, 0]), impedance[:, 1])
-    return frequency, (spectrum[:, 1] / magnitude) ** 2 / w
+    return frequency, (spectrum[:, 1] / magnitude) ** 2

@@ -559,6 +559,8 @@ class Seed:
         self.say(f"simulating the seed at ss_rlow, {weak['vdd']} V, -40 C")
         self.tails = characterise.tail_voltages(
             self.kit_name, weak, -40, self.netlist, self.folder("tails"))
+        self.say(f"CSDA tails at ss_rlow, -40 C: {self.tails['vds_pt'] * 1e3:.1f} mV (p),"
+                 f" {self.tails['vds_nt'] * 1e3:.1f} mV (n) across drain and source")
 
         # Whole-cell figures at tt, 27 C
         header = deck.header(self.kit_name, self.tt, 27, self.block, self.base)
