@@ -159,6 +159,14 @@ def test_rl_for_gain_finds_the_hand_resistance():
     assert resistance == pytest.approx(3000.0, rel=1e-6)
 
 
+def test_pair_keeps_two_fingers_for_its_halves():
+    print("a CSDA pair narrower than one finger still gets two, and wider ones round up")
+    assert seed.pair_fingers(3.0, 5.0) == 2
+    assert seed.pair_fingers(10.0, 5.0) == 2
+    assert seed.pair_fingers(10.01, 5.0) == 3
+    assert seed.fingers(3.0, 5.0) == 1
+
+
 def test_piece_length_round_trip():
     print("a 2 kOhm string of 2 pieces with 100 Ohm heads and 300 Ohm/sq at 1 um")
     measured = {"head": 100.0, "sheet": 300.0, "width": 1.0}
@@ -231,3 +239,15 @@ def test_spec_value_just_above_zero_is_taken(tmp_path):
     path = tmp_path / "spec.toml"
     path.write_text(text)
     assert seed.load_spec(str(path), "sky130")["guard"]["zt_db"] == 1e-6
+
+
+def test_unwritable_output_is_refused(tmp_path, capsys):
+    print("writing the seed under a plain file")
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder\n")
+    code = seed.main(["--kit", "sky130", "--spec", SPEC, "--output", str(blocker / "out"),
+                      "--work", str(tmp_path / "work")])
+    message = capsys.readouterr().err.strip()
+    print(f"exit {code}: {message}")
+    assert code == 2
+    assert len(message.splitlines()) == 1 and "can't write the seed" in message

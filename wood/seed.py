@@ -9,7 +9,7 @@ import tomllib
 import numpy as np
 
 from wood import block as blocks
-from wood import characterise, kits, photodiode
+from wood import area, characterise, kits, photodiode
 from wood.spice import deck, netlist
 
 BOLTZMANN = 1.380649e-23
@@ -115,6 +115,11 @@ def drawn(width, count):
 
 def fingers(width, finger):
     return max(1, math.ceil(width / finger - 1e-9))
+
+
+def pair_fingers(width, finger):
+    """Return the finger count of a CSDA pair device, which the layout splits in two halves."""
+    return max(2, fingers(width, finger))
 
 
 def loaded_bw(gain, capacitance, rf, ro):
@@ -473,7 +478,7 @@ class Seed:
                 self.noise_reached = True
 
         # Draw the widths, then RL in pieces
-        self.pair_nf = fingers(unit * scale, self.shape["finger_w"])
+        self.pair_nf = pair_fingers(unit * scale, self.shape["finger_w"])
         self.pair_wn = drawn(unit * scale, self.pair_nf)
         self.pair_wp = drawn(self.pair_wn * ratio, self.pair_nf)
         self.tail_nf = fingers(self.pair_wn * tail, self.shape["finger_w"])
@@ -811,8 +816,6 @@ def report_text(seed, spec_path, area_lines):
 
 def write(seed, spec_path, output):
     """Write the seed sizing and report; nothing is written if either can't be formed."""
-    from wood import area
-
     estimate = area.estimate(seed.block, seed.kit_name, seed.sizing(), seed.base)
     texts = {
         f"seed_{seed.kit_name}.toml": sizing_text(seed, spec_path),
@@ -843,8 +846,12 @@ def command(args):
         output = args.output or blocks.block_dir(args.block)
         written = write(seed, args.spec, output)
     except (SeedError, kits.KitError, blocks.BlockError, characterise.CharacteriseError,
-            deck.DeckError) as error:
+            deck.DeckError, area.AreaError) as error:
         print(f"wood: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"wood: can't write the seed into {error.filename}: {error.strerror}",
+              file=sys.stderr)
         return 2
     for name, predicted, simulated, unit, tolerance in checks(seed):
         print(f"seed: {name}: predicted {predicted:.4g} {unit}, simulated {simulated:.4g} {unit}")
