@@ -1,0 +1,42 @@
+"""Scored trial"""
+
+import math
+from dataclasses import dataclass, field
+
+# Margin given to the engines for a constraint that could not be scored
+UNSCORED = -1e3
+
+
+@dataclass
+class Evaluation:
+    """One trial scored at every point.
+
+    constraints holds each constraint's normalised margin, at or above 0 where the
+    worst figure clears its limit and guard band, and None where a figure was
+    missing at some point (problems then names the point).
+    """
+    values: dict
+    sizing: dict
+    area: float
+    constraints: dict
+    worst: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)
+    problems: list = field(default_factory=list)
+
+    @property
+    def feasible(self):
+        return (not self.problems and math.isfinite(self.area)
+                and all(margin is not None and margin >= 0
+                        for margin in self.constraints.values()))
+
+    def margins(self, names):
+        """Return the margins in the order of names, an unscored one as UNSCORED."""
+        return [UNSCORED if self.constraints.get(name) is None else self.constraints[name]
+                for name in names]
+
+    @property
+    def violation(self):
+        """Return the sum of the shortfalls below 0, an unscored constraint as UNSCORED."""
+        return sum(-margin for margin in self.margins(sorted(self.constraints))
+                   if margin < 0)
