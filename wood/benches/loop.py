@@ -66,8 +66,11 @@ def probes(name):
             f"iprobe_{name} 0 {name}_x dc 0 ac 0"]
 
 
-def injections(names, sweep=SWEEP):
-    """Control section: a voltage and a current injection into each loop in turn."""
+def injections(names, sweep=SWEEP, suffix=""):
+    """Control section: a voltage and a current injection into each loop in turn.
+
+    SUFFIX goes on the names of the files written, one set a trial in a batch.
+    """
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for name in names:
         saved = f"v({name}_x) v({name}_y) i(vprobe_{name})"
@@ -75,11 +78,11 @@ def injections(names, sweep=SWEEP):
             f"* Inject into {name}",
             f"alter vprobe_{name} acmag=1",
             f"ac {sweep}",
-            f"wrdata {name}_voltage.txt {saved}",
+            f"wrdata {name}_voltage{suffix}.txt {saved}",
             f"alter vprobe_{name} acmag=0",
             f"alter iprobe_{name} acmag=1",
             f"ac {sweep}",
-            f"wrdata {name}_current.txt {saved}",
+            f"wrdata {name}_current{suffix}.txt {saved}",
             f"alter iprobe_{name} acmag=0",
         ]
     return lines + [".endc"]
@@ -125,11 +128,12 @@ def read_run(path, names):
     return data[:, 0], columns
 
 
-def measure(folder, name):
+def measure(folder, name, suffix=""):
     """Return frequency and Tian's loop gain T from the two injections into one loop."""
     names = [f"v({name}_x)", f"v({name}_y)", f"i(vprobe_{name})"]
-    frequency, (drive, load, _) = read_run(os.path.join(folder, f"{name}_voltage.txt"), names)
-    other, (_, _, through) = read_run(os.path.join(folder, f"{name}_current.txt"), names)
+    frequency, (drive, load, _) = read_run(
+        os.path.join(folder, f"{name}_voltage{suffix}.txt"), names)
+    other, (_, _, through) = read_run(os.path.join(folder, f"{name}_current{suffix}.txt"), names)
     if len(other) != len(frequency) or not np.allclose(other, frequency):
         raise LoopError(f"the two injections into {name} ran at different frequencies")
     return frequency, loop_gain(drive, load, through)

@@ -15,6 +15,9 @@ MOS_MIN_L = 0.13
 MOS_MIN_FINGER_W = 0.15
 RESISTOR_MIN_L = 0.50
 
+# PSP is one model over all sizes, with no bins
+BIN_EDGES = {"w": (), "l": ()}
+
 # rppd takes any width from its minimum up
 RESISTOR_WIDTHS = None
 RESISTOR_MIN_W = 0.50
@@ -41,14 +44,18 @@ def spiceinit():
             if name.endswith(".osdi")]
 
 
-def model_includes(process="tt", res="typical", cap="typical"):
-    """Return the kit's corner sections one by one, as signoff's run decks list them."""
+def model_includes(process="tt", res="typical", cap="typical", mismatch=False):
+    """Return the kit's corner sections one by one, as signoff's run decks list them.
+
+    MISMATCH takes the sections with the mismatch draw, as in signoff's sample runs.
+    """
     base = model_dir()
+    drawn = "_mismatch" if mismatch else ""
     sections = {
-        "mos": f"mos_{process}",
-        "res": "res_typ" if res == "typical" else f"res_{res}",
-        "cap": "cap_typ" if cap == "typical" else f"cap_{cap}",
-        "hbt": "hbt_typ",
+        "mos": f"mos_{process}{drawn}",
+        "res": ("res_typ" if res == "typical" else f"res_{res}") + drawn,
+        "cap": ("cap_typ" if cap == "typical" else f"cap_{cap}") + drawn,
+        "hbt": f"hbt_typ{drawn}",
         "dio": f"dio_{process}",
     }
     lines = [f".lib {os.path.join(base, name)} {sections[kind]}" for name, kind in CORNER_FILES]
@@ -68,6 +75,23 @@ def mos_line(name, kind, nets, w, l, nf):
 def resistor_line(name, a, b, body, w, l):
     """Return a resistor piece instance line; sizes in um."""
     return f"x{name} {a} {b} {body} {RESISTOR} w={fmt(w)}u l={fmt(l)}u"
+
+
+def mos_param_line(name, kind, nets, w, l, nf):
+    """Return a MOS instance line whose sizes are the named .param values (um)."""
+    model = NFET if kind == "n" else PFET
+    return f"x{name} {' '.join(nets)} {model} w={{{w}*1e-6}} l={{{l}*1e-6}} ng={{{nf}}}"
+
+
+def resistor_param_line(name, a, b, body, w, l):
+    """Return a resistor piece instance line whose sizes are the named .param values (um)."""
+    return f"x{name} {a} {b} {body} {RESISTOR} w={{{w}*1e-6}} l={{{l}*1e-6}}"
+
+
+def gm_vector(path, kind):
+    """Return the ngspice vector of the gm of MOS instance PATH, such as xdut.xmnl."""
+    model = NFET if kind == "n" else PFET
+    return f"@n.{path}.n{model}[gm]"
 
 
 # Area model rules

@@ -15,6 +15,9 @@ MOS_MIN_L = 0.15
 MOS_MIN_FINGER_W = 0.42
 RESISTOR_MIN_L = 0.50
 
+# Edges of the nfet_01v8 and pfet_01v8 model bins (um): finger width, length
+BIN_EDGES = {"w": (0.42, 0.55, 1.0, 3.0, 5.0, 7.0), "l": (0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)}
+
 # Widths of the res_high_po pieces that the kit models and draws (um)
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 RESISTOR_MIN_W = RESISTOR_WIDTHS[0]
@@ -47,8 +50,11 @@ def spiceinit():
     return []
 
 
-def model_includes(process="tt", res="typical", cap="typical"):
-    """Return the kit's model files one by one, as signoff's run decks list them."""
+def model_includes(process="tt", res="typical", cap="typical", mismatch=False):
+    """Return the kit's model files one by one, as signoff's run decks list them.
+
+    MISMATCH turns on the models' own mismatch draw, as in signoff's sample runs.
+    """
     base = model_dir()
     res_file = PARAMETER_FILES[res]
     cap_file = PARAMETER_FILES[cap]
@@ -68,7 +74,7 @@ def model_includes(process="tt", res="typical", cap="typical"):
         f"rescap/res_{res}__cap_{cap}__lin.spice",
     ]
     switches = [
-        ".param MC_MM_SWITCH=0",
+        f".param MC_MM_SWITCH={1 if mismatch else 0}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",
@@ -102,6 +108,29 @@ def mos_line(name, kind, nets, w, l, nf):
 def resistor_line(name, a, b, body, w, l):
     """Return a resistor piece instance line; sizes in um."""
     return f"x{name} {a} {b} {body} {RESISTOR} w={fmt(w)} l={fmt(l)}"
+
+
+def mos_param_line(name, kind, nets, w, l, nf):
+    """Return a MOS instance line whose sizes are the named .param values (um)."""
+    model = NFET if kind == "n" else PFET
+    finger = f"({w}/{nf})"
+    drains = f"floor(({nf}+1)/2)"
+    sources = f"({nf}+1-{drains})"
+    area, perimeter = f"{finger}*{DIFF_REGION}", f"2*({finger}+{DIFF_REGION})"
+    return (f"x{name} {' '.join(nets)} {model} w={{{w}}} l={{{l}}} nf={{{nf}}}"
+            f" ad={{{drains}*{area}}} pd={{{drains}*{perimeter}}}"
+            f" as={{{sources}*{area}}} ps={{{sources}*{perimeter}}}")
+
+
+def resistor_param_line(name, a, b, body, w, l):
+    """Return a resistor piece instance line whose sizes are the named .param values (um)."""
+    return f"x{name} {a} {b} {body} {RESISTOR} w={{{w}}} l={{{l}}}"
+
+
+def gm_vector(path, kind):
+    """Return the ngspice vector of the gm of MOS instance PATH, such as xdut.xmnl."""
+    model = NFET if kind == "n" else PFET
+    return f"@m.{path}.m{model}[gm]"
 
 
 

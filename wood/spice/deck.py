@@ -16,31 +16,50 @@ class DeckError(Exception):
     pass
 
 
+def read_toml(path, what):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DeckError(f"can't read the {what} {path}: {error}")
+
+
+def limits(block, kit_name, base=None):
+    """Return the locked limits of a block on a kit."""
+    path = os.path.join(base or blocks.root(), "signoff", f"{block}_{kit_name}.limits.toml")
+    return read_toml(path, "locked limits")
+
+
+def config(block, kit_name, base=None):
+    """Return the sign-off configuration of a block on a kit."""
+    path = os.path.join(base or blocks.root(), "signoff", f"{block}_{kit_name}.toml")
+    return read_toml(path, "sign-off configuration")
+
+
 def corners(block, kit_name, base=None):
     """Return the locked corners of a block on a kit, by name."""
-    path = os.path.join(base or blocks.root(), "signoff", f"{block}_{kit_name}.limits.toml")
-    with open(path, "rb") as handle:
-        limits = tomllib.load(handle)
-    return {corner["name"]: corner for corner in limits["corner"]}
+    return {corner["name"]: corner for corner in limits(block, kit_name, base)["corner"]}
 
 
 def spice_includes(block, kit_name, base=None):
     """Return the files that a block's sign-off configuration adds to every simulation."""
     top = base or blocks.root()
-    path = os.path.join(top, "signoff", f"{block}_{kit_name}.toml")
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DeckError(f"can't read the sign-off configuration {path}: {error}")
-    return [os.path.join(top, name) for name in config.get("spice", {}).get("include", [])]
+    found = config(block, kit_name, base)
+    return [os.path.join(top, name) for name in found.get("spice", {}).get("include", [])]
 
 
-def header(kit_name, corner, temp=None, block="twin_tia", base=None):
-    """Return model includes, temperature, parameters and bench includes for one corner."""
+def header(kit_name, corner, temp=None, block="twin_tia", base=None, sample=None):
+    """Return model includes, temperature, parameters and bench includes for one corner.
+
+    SAMPLE, a mismatch seed, turns the kit's mismatch on and seeds the draw as
+    signoff's sample runs do.
+    """
     kit = kits.load(kit_name)
     lines = kit.model_includes(
-        corner["process"], corner.get("res", "typical"), corner.get("cap", "typical"))
+        corner["process"], corner.get("res", "typical"), corner.get("cap", "typical"),
+        mismatch=sample is not None)
+    if sample is not None:
+        lines.append(f".option seed={sample}")
     lines.append(f".temp {corner['temp'] if temp is None else temp}")
     lines.append(f".param vdd={corner['vdd']}")
     for name, number in corner.get("params", {}).items():

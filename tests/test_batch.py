@@ -1,0 +1,246 @@
+"""Batch ngspice runner: trials on one loaded circuit, and every way a figure goes missing"""
+
+import os
+
+import pytest
+
+from wood import block as blocks
+from wood.optimise import objective, space
+from wood.spice import batch, deck, netlist
+
+POINT = batch.Point("divider", "tt", "tt", 1.0, 27.0)
+
+# A divider whose output is the trial's ratio of two resistors
+DIVIDER = """* divider
+.param top=1k
+.param bottom=1k
+v1 in 0 1
+r1 in out {top}
+r2 out 0 {bottom}
+"""
+
+
+def divider_job(folder, trials, control, expected=("ratio",)):
+    circuit, lines, defaults = batch.bench_parts(DIVIDER + ".control\n" + "\n".join(control)
+                                                 + "\n.endc\n.end\n")
+    text = "\n".join([circuit, *batch.control_lines(trials, lines, defaults), ".end", ""])
+    return batch.Job(POINT, str(folder), text, trials, expected)
+
+
+def run(folder, trials, control, expected=("ratio",)):
+    print(f"running {len(trials)} trials in {folder}")
+    return batch.run_job(divider_job(folder, trials, control, expected))
+
+
+PRINT_RATIO = ["op", "let ratio = v(out)", 'echo "ratio = $&ratio"']
+
+
+# Trials on one circuit
+def test_each_trial_gets_its_own_values(tmp_path):
+    trials = [{"top": "1k", "bottom": "1k"}, {"top": "3k", "bottom": "1k"},
+              {"top": "1k", "bottom": "3k"}]
+    outcomes = run(tmp_path, trials, PRINT_RATIO)
+    ratios = [outcome.figures["ratio"] for outcome in outcomes]
+    print(f"ratios {ratios}")
+    assert ratios == pytest.approx([0.5, 0.25, 0.75], rel=1e-9, abs=0)
+    assert not any(outcome.problems for outcome in outcomes)
+
+
+def test_bench_parameters_go_back_to_their_defaults(tmp_path):
+    control = ["op", "let ratio = v(out)", 'echo "ratio = $&ratio"', "alterparam bottom=3k",
+               "reset"]
+    outcomes = run(tmp_path, [{"top": "1k"}, {"top": "1k"}], control)
+    print(f"ratios {[outcome.figures['ratio'] for outcome in outcomes]}")
+    assert [outcome.figures["ratio"] for outcome in outcomes] == pytest.approx([0.5, 0.5],
+                                                                               abs=0)
+
+
+# Missing, empty and garbled figures
+def test_a_deck_that_prints_nothing_fails_every_trial(tmp_path):
+    outcomes = run(tmp_path, [{"top": "1k"}, {"top": "2k"}], ["op"])
+    for outcome in outcomes:
+        print(outcome.problems)
+        assert outcome.figures["ratio"] is None
+        assert any("ratio printed 0 times" in problem for problem in outcome.problems)
+
+
+def test_an_empty_figure_fails_the_trial(tmp_path):
+    outcomes = run(tmp_path, [{"top": "1k"}], ["op", 'echo "bw_mhz ="'], ("bw_mhz",))
+    print(outcomes[0].problems)
+    assert outcomes[0].figures["bw_mhz"] is None
+    assert any("divider/tt/27C" in problem and "bw_mhz" in problem
+               for problem in outcomes[0].problems)
+
+
+def test_a_figure_printed_twice_fails_the_trial(tmp_path):
+    outcomes = run(tmp_path, [{"top": "1k"}], PRINT_RATIO + ['echo "ratio = $&ratio"'])
+    print(outcomes[0].problems)
+    assert outcomes[0].figures["ratio"] is None
+    assert any("printed 2 times" in problem for problem in outcomes[0].problems)
+
+
+@pytest.mark.parametrize("place", [0, 1, 2])
+def test_nan_in_any_place_fails_that_trial_only(tmp_path, place):
+    trials = [{"top": "1k", "bottom": "1k", "flag": "0"} for _ in range(3)]
+    trials[place]["flag"] = "1"
+    control = ["op", "if v(flag) > 0.5", 'echo "ratio = nan"', "else", "let ratio = v(out)",
+               'echo "ratio = $&ratio"', "end"]
+    job = divider_job(tmp_path, trials, control)
+    job.deck = job.deck.replace("v1 in 0 1", ".param flag=0\nvflag flag 0 {flag}\nv1 in 0 1")
+    outcomes = batch.run_job(job)
+    for index, outcome in enumerate(outcomes):
+        print(f"trial {index}: {outcome.figures} {outcome.problems}")
+        if index == place:
+            assert outcome.figures["ratio"] is None
+            assert any("'nan'" in problem for problem in outcome.problems)
+        else:
+            assert outcome.figures["ratio"] == pytest.approx(0.5, abs=0)
+            assert not outcome.problems
+
+
+def test_a_logarithm_of_zero_is_not_a_figure(tmp_path):
+    control = ["op", "let zero = v(out)-v(out)", "let ratio = ln(zero)", 'echo "ratio = $&ratio"']
+    outcomes = run(tmp_path, [{"top": "1k"}], control)
+    print(outcomes[0].problems)
+    assert outcomes[0].figures["ratio"] is None
+    assert outcomes[0].problems
+
+
+def test_printed_nan_and_infinity_are_not_figures(tmp_path):
+    control = ["op", 'echo "ratio = nan"', 'echo "gain = inf"']
+    outcomes = run(tmp_path, [{"top": "1k"}], control, ("ratio", "gain"))
+    print(outcomes[0].problems)
+    assert outcomes[0].figures == {"ratio": None, "gain": None}
+    assert len(outcomes[0].problems) == 2
+
+
+def test_a_failed_operating_point_fails_the_trial(tmp_path):
+    control = ["op", "let ratio = v(nowhere)", 'echo "ratio = $&ratio"']
+    outcomes = run(tmp_path, [{"top": "1k"}], control)
+    print(outcomes[0].problems)
+    assert outcomes[0].figures["ratio"] is None
+    assert outcomes[0].problems
+
+
+def test_a_run_that_stops_early_fails_the_trials_left(tmp_path):
+    control = PRINT_RATIO + ["quit 3"]
+    outcomes = run(tmp_path, [{"top": "1k"}, {"top": "2k"}], control)
+    for outcome in outcomes:
+        print(outcome.problems)
+    assert any("stopped before trial 0 ended" in problem for problem in outcomes[0].problems)
+    assert any("stopped before trial 1 ended" in problem for problem in outcomes[1].problems)
+
+
+def test_read_output_refuses_a_marker_out_of_range():
+    text = f"{batch.BEGIN} 4\nratio = 1\n{batch.END} 4\n"
+    with pytest.raises(batch.BatchError):
+        batch.read_output(text, 2, ("ratio",), "divider/tt/27C")
+
+
+def test_a_bench_without_control_is_refused():
+    with pytest.raises(batch.BatchError):
+        batch.bench_parts(DIVIDER + ".end\n")
+
+
+# Mismatch draws on the twin TIA
+@pytest.fixture(scope="module")
+def sky130(tmp_path_factory):
+    return objective.build("sky130", "twin_tia", 3, str(tmp_path_factory.mktemp("objective")))
+
+
+def cmrr_job(target, folder, sample, trials, sizing):
+    point = batch.Point("cmrr", "tt", "tt", 1.8, 27.0, sample=sample)
+    path = os.path.join(folder, "netlist.spice")
+    os.makedirs(folder, exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(netlist.parametric("twin_tia", "sky130", sizing))
+    text = target.deck_text(point, path, dict(netlist.counts(sizing)), trials)
+    return batch.Job(point, folder, text, trials, ("cmrr_db",))
+
+
+def test_one_seed_repeats_and_two_seeds_differ(sky130, tmp_path):
+    sizing = blocks.load_sizing("twin_tia", "sky130")
+    trial = {name: f"{value:.10g}" for name, value in netlist.parameters(sizing).items()}
+    figures = {}
+    for sample in (5, 6):
+        job = cmrr_job(sky130, str(tmp_path / f"sample{sample}"), sample, [trial, trial], sizing)
+        outcomes = batch.run_job(job)
+        figures[sample] = [outcome.figures["cmrr_db"] for outcome in outcomes]
+        print(f"sample {sample}: cmrr {figures[sample]} dB")
+        assert not any(outcome.problems for outcome in outcomes)
+    assert figures[5][0] == figures[5][1]
+    assert figures[6][0] == figures[6][1]
+    assert figures[5][0] != figures[6][0]
+
+
+def test_sample_matches_a_fresh_run_at_its_seed(sky130, tmp_path):
+    """The second trial of a batch draws the mismatch of a fresh run at the same seed."""
+    sizing = blocks.load_sizing("twin_tia", "sky130")
+    other = {group: dict(table) for group, table in sizing.items()}
+    other["csda_tail"]["wn"] = 24.0
+    first = {name: f"{value:.10g}" for name, value in netlist.parameters(other).items()}
+    second = {name: f"{value:.10g}" for name, value in netlist.parameters(sizing).items()}
+    batched = batch.run_job(cmrr_job(sky130, str(tmp_path / "batched"), 9, [first, second],
+                                     sizing))
+    fresh = batch.run_job(cmrr_job(sky130, str(tmp_path / "fresh"), 9, [second], sizing))
+    print(f"batched {batched[1].figures}, fresh {fresh[0].figures}")
+    assert batched[0].figures["cmrr_db"] != batched[1].figures["cmrr_db"]
+    assert batched[1].figures["cmrr_db"] == fresh[0].figures["cmrr_db"]
+
+
+# Second simulation: the batch against one written netlist a run
+def grid_sizing(kit):
+    variables = space.load("twin_tia", kit)
+    start = blocks.load_sizing("twin_tia", kit)
+    return variables, space.sizing_of(variables,
+                                      space.values_of(variables,
+                                                      space.indexes_of(variables, start)))
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_batch_matches_a_written_netlist(kit, tmp_path):
+    """Trial 1 of a batch, reached by alterparam from another point with other finger
+    counts, gives the figures of the ac deck run once on the netlist written with numbers."""
+    variables, sizing = grid_sizing(kit)
+    other = {group: dict(table) for group, table in sizing.items()}
+    other["tia"]["nf"] = sizing["tia"]["nf"] + 1
+    other["csda_tail"]["nf"] = sizing["csda_tail"]["nf"] + 1
+    lengths = next(variable for variable in variables if variable.name == "csda_pair.l")
+    other["csda_pair"]["l"] = lengths.values[1]
+    target = objective.build(kit, "twin_tia", 2, str(tmp_path / "objective"))
+    point = next(point for point in target.points if point.name == "ac/ss_rlow/-40C")
+    path = str(tmp_path / "netlist.spice")
+    with open(path, "w") as handle:
+        handle.write(netlist.parametric("twin_tia", kit, other))
+    trials = [{name: f"{value:.10g}" for name, value in netlist.parameters(each).items()}
+              for each in (other, sizing)]
+    text = target.deck_text(point, path, dict(netlist.counts(sizing)), trials)
+    batched = batch.run_job(batch.Job(point, str(tmp_path / "batch"), text, trials,
+                                      ("zt_dbohm", "bw_mhz", "idd_ma"),
+                                      tuple(target.kit_module.spiceinit())))
+
+    # Run the committed bench once on the netlist with numbers
+    cell = netlist.write("twin_tia", kit, sizing=sizing, source="the grid sizing")
+    corner = deck.corners("twin_tia", kit)["ss_rlow"]
+    fresh = deck.bench("twin_tia", "ac", cell, deck.header(kit, corner, -40),
+                       str(tmp_path / "fresh"), deck.spiceinit(kit))
+    print(f"{kit}: batch {batched[1].figures}, written {fresh}")
+    assert not batched[1].problems
+    for name in ("zt_dbohm", "bw_mhz", "idd_ma"):
+        assert batched[1].figures[name] == pytest.approx(fresh[name], rel=1e-4, abs=0)
+    assert batched[0].figures["idd_ma"] != pytest.approx(fresh["idd_ma"], rel=1e-3, abs=0)
+
+
+def test_no_grid_size_sits_on_a_model_bin_edge():
+    from wood import kits
+    for kit_name in ("sky130", "sg13g2"):
+        kit = kits.load(kit_name)
+        for variable in space.load("twin_tia", kit_name):
+            edges = {"finger_wn": "w", "finger_wp": "w", "l": "l"}.get(variable.key)
+            if not edges:
+                continue
+            for value in variable.values:
+                near = [edge for edge in kit.BIN_EDGES[edges] if abs(edge - value) < 0.005]
+                assert not near, f"{kit_name} {variable.name} = {value} sits on bin edge {near}"
+        print(f"{kit_name}: no size within 5 nm of a bin edge")
+

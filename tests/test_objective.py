@@ -1,0 +1,223 @@
+"""Sizing objective: rows, points, margins, and one batch scored on the twin TIA"""
+
+import math
+import os
+import tomllib
+
+import pytest
+
+import wood
+from wood import block as blocks
+from wood import characterise
+from wood.benches import rstring
+from wood.optimise import objective, space
+from wood.optimise.result import Evaluation
+from wood.spice import deck, netlist
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KITS = ("sky130", "sg13g2")
+
+
+def locked(kit):
+    with open(os.path.join(ROOT, "signoff", f"twin_tia_{kit}.limits.toml"), "rb") as handle:
+        limits = tomllib.load(handle)
+    with open(os.path.join(ROOT, "signoff", f"twin_tia_{kit}.toml"), "rb") as handle:
+        config = tomllib.load(handle)
+    return limits, config
+
+
+def expected_points(row, corners):
+    """Count a row's points from the locked file, independently of the objective."""
+    names = row.get("corners") or (["tt"] if row.get("samples") else list(corners))
+    found = set()
+    for name in names:
+        for temp in row.get("at", {}).get("temp") or [corners[name]["temp"]]:
+            for sample in range(1, row.get("samples", 0) + 1) or [None]:
+                found.add((name, float(temp), sample))
+    return found
+
+
+@pytest.fixture(scope="module", params=KITS)
+def target(request, tmp_path_factory):
+    return objective.build(request.param, "twin_tia", 1,
+                           str(tmp_path_factory.mktemp(f"objective_{request.param}")))
+
+
+# Rows and points against the locked files
+def test_tests_import_the_tree_they_run_from(request):
+    root = str(request.config.rootpath)
+    print(f"wood from {wood.__file__}, tests from {root}")
+    assert os.path.commonpath([os.path.abspath(wood.__file__), root]) == root
+
+
+def test_every_binding_row_is_a_constraint(target):
+    limits, config = locked(target.kit)
+    binding = {row["name"] for row in limits["spec"] + config.get("spec", [])
+               if not row.get("stretch")}
+    scored = set(target.constraint_names)
+    print(f"{target.kit}: constraints {sorted(scored)}")
+    assert binding - scored == {"area_model"}
+    assert scored - binding == {"gm_rf_l", "gm_rf_d", "sense"}
+    assert not any(row["name"] in scored for row in limits["spec"] if row.get("stretch"))
+
+
+def test_every_row_is_scored_at_each_locked_point(target):
+    limits, config = locked(target.kit)
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    rows = {row.name: row for row in target.rows}
+    for entry in limits["spec"] + config.get("spec", []):
+        if entry["name"] not in rows or entry["figure"].endswith("area_um2"):
+            continue
+        expected = expected_points(entry, corners)
+        scored = {(point.corner, point.temp, point.sample) for point in rows[entry["name"]].points}
+        print(f"{target.kit} {entry['name']}: {len(scored)} points")
+        assert scored == expected, (
+            f"the objective leaves out locked points of {entry['name']}:"
+            f" {sorted(expected - scored, key=str)[:4]}")
+
+
+def test_the_slow_corners_are_scored(target):
+    processes = {point.process for point in target.points}
+    print(f"{target.kit}: processes {sorted(processes)}")
+    assert {"tt", "ss", "ff"} <= processes, "the objective leaves out the ss corners"
+    zt = next(row for row in target.rows if row.name == "zt")
+    assert len(zt.points) == 25
+
+
+def test_structural_rows_sit_at_every_corner_and_temperature(target):
+    zt = next(row for row in target.rows if row.name == "zt")
+    plain = {(point.corner, point.temp) for point in zt.points}
+    for name in ("gm_rf_l", "gm_rf_d", "sense"):
+        row = next(row for row in target.rows if row.name == name)
+        assert {(point.corner, point.temp) for point in row.points} == plain
+        assert all(point.sample is None for point in row.points)
+    limit = next(row for row in target.rows if row.name == "gm_rf_l").limit
+    assert limit == 3.0
+
+
+def test_mismatch_points_total(target):
+    samples = [point for point in target.points if point.sample is not None]
+    print(f"{target.kit}: {len(target.points)} points, {len(samples)} of them samples")
+    expected = 270 if target.kit == "sky130" else 150
+    assert len(samples) == expected
+
+
+# Scoring a trial from given figures
+def scored(target, change=None):
+    """Score a trial whose figures all clear their rows, with one figure changed."""
+    good = {"zt_dbohm": 70.0, "bw_mhz": 500.0, "idd_ma": 1.0, "zt_sense_ohm": 3000.0,
+            "in_rms_na": 100.0, "cmrr_db": 40.0, "pm_deg": 60.0, "gm_rf_l": 5.0,
+            "gm_rf_d": 5.0}
+    figures = {point.name: dict(good) for point in target.points}
+    if change:
+        point, name, value = change
+        if value is objective:
+            del figures[point][name]
+        else:
+            figures[point][name] = value
+    evaluation = Evaluation({}, {}, 1500.0, {name: None for name in target.constraint_names},
+                            figures=figures)
+    target.score(evaluation)
+    return evaluation
+
+
+def test_a_trial_clear_of_every_row_is_feasible(target):
+    evaluation = scored(target)
+    print(evaluation.constraints)
+    assert evaluation.feasible
+
+
+@pytest.mark.parametrize("name, bad, good", [
+    ("zt_dbohm", 60.999, 61.0), ("bw_mhz", 419.999, 420.0), ("in_rms_na", 240.001, 240.0),
+    ("cmrr_db", 30.999, 31.0), ("pm_deg", 51.999, 52.0), ("gm_rf_l", 2.999, 3.0),
+    ("zt_sense_ohm", 0.0, 0.002),
+])
+def test_a_figure_just_past_its_guard_band_fails(target, name, bad, good):
+    bench = {"in_rms_na": "noise", "cmrr_db": "cmrr", "pm_deg": "loop",
+             "gm_rf_l": "gmrf"}.get(name, "ac")
+    point = f"{bench}/ss_rlow/-40C"
+    failing = scored(target, (point, name, bad))
+    passing = scored(target, (point, name, good))
+    low = [row for row, margin in failing.constraints.items() if margin < 0]
+    print(f"{name} = {bad} fails {low}; {good} passes")
+    assert not failing.feasible and low
+    assert all(failing.worst[row]["point"] == point for row in low)
+    assert passing.feasible
+
+
+def test_a_missing_figure_makes_the_trial_infeasible_and_names_the_point(target):
+    point = "cmrr/tt/85C/sample30"
+    evaluation = scored(target, (point, "cmrr_db", objective))
+    print(evaluation.problems)
+    assert not evaluation.feasible
+    assert evaluation.constraints["cmrr_mismatch"] is None
+    assert any(point in problem for problem in evaluation.problems)
+
+
+def test_an_area_past_the_row_fails(target):
+    evaluation = Evaluation({}, {}, 3900.001, {name: None for name in target.constraint_names},
+                            figures=scored(target).figures)
+    target.score(evaluation)
+    assert evaluation.constraints["area"] < 0
+    evaluation.area = 3899.999
+    target.score(evaluation)
+    assert evaluation.constraints["area"] > 0
+
+
+# One batch of two trials on the twin TIA, every point simulated
+@pytest.fixture(scope="module")
+def batch_sky130(tmp_path_factory):
+    target = objective.build("sky130", "twin_tia", os.cpu_count() or 2,
+                             str(tmp_path_factory.mktemp("batch_sky130")))
+    start = blocks.load_sizing("twin_tia", "sky130")
+    first = space.values_of(target.variables, space.indexes_of(target.variables, start))
+    second = dict(first, **{"rf.pieces": 3, "tia.nf": 6})
+    print(f"scoring two trials at {len(target.points)} points")
+    return target, target.evaluate([first, second])
+
+
+def test_batch_scores_every_point_of_both_trials(batch_sky130):
+    target, evaluations = batch_sky130
+    for evaluation in evaluations:
+        print(f"area {evaluation.area:.1f} um2, problems {evaluation.problems[:3]}")
+        assert not evaluation.problems
+        assert set(evaluation.figures) == {point.name for point in target.points}
+        assert all(margin is not None for margin in evaluation.constraints.values())
+    assert evaluations[0].area != evaluations[1].area
+
+
+def test_gm_rf_against_a_second_simulation(batch_sky130, tmp_path):
+    """gm from the device bench at the printed trip point, Rf from the string's DC run."""
+    target, evaluations = batch_sky130
+    figures = evaluations[0].figures["gmrf/tt/27C"]
+    sizing = evaluations[0].sizing
+    corner = deck.corners("twin_tia", "sky130")["tt"]
+    trip = figures["trip_l_v"]
+    tia = sizing["tia"]
+    gm = 0.0
+    for kind, width in (("n", tia["wn"]), ("p", tia["wp"])):
+        bias = (trip, trip) if kind == "n" else (corner["vdd"] - trip, corner["vdd"] - trip)
+        rows = characterise.device("sky130", corner, 27, kind, width, tia["l"], tia["nf"],
+                                   [bias], str(tmp_path / kind))
+        gm += rows[0]["gm"] * width
+    cell = netlist.write("twin_tia", "sky130", sizing=sizing, source="the trial")
+    ohms = rstring.resistance(cell, "twin_tia", "tial", "inl", deck.header("sky130", corner),
+                              str(tmp_path / "rstring"))
+    print(f"gm {figures['gm_l_s'] * 1e3:.4f} mS against {gm * 1e3:.4f} mS,"
+          f" Rf {figures['rf_ohm']:.1f} against {ohms:.1f} Ohm,"
+          f" gm.Rf {figures['gm_rf_l']:.3f} against {gm * ohms:.3f}")
+    assert figures["rf_ohm"] == pytest.approx(ohms, rel=1e-3, abs=0)
+    # The op point's gm is the model's intrinsic one, ahead of its source and drain
+    # series resistance, and reads 2.5 % above the device bench's AC gm here
+    assert figures["gm_l_s"] == pytest.approx(gm, rel=0.05, abs=0)
+    assert figures["gm_l_s"] > gm
+    assert figures["gm_rf_l"] == pytest.approx(gm * ohms, rel=0.05, abs=0)
+
+
+def test_sense_figure_is_the_projected_transimpedance(batch_sky130):
+    target, evaluations = batch_sky130
+    for point in ("ac/tt/27C", "ac/ss_rlow/-40C"):
+        figures = evaluations[0].figures[point]
+        print(f"{point}: zt {figures['zt_dbohm']} dBOhm, sense {figures['zt_sense_ohm']} Ohm")
+        assert 20 * math.log10(figures["zt_sense_ohm"]) == pytest.approx(
+            figures["zt_dbohm"], abs=1e-3)
