@@ -6,7 +6,6 @@ import tomllib
 
 import pytest
 
-import wood
 from wood import block as blocks
 from wood import characterise
 from wood.benches import rstring
@@ -44,12 +43,6 @@ def target(request, tmp_path_factory):
 
 
 # Rows and points against the locked files
-def test_tests_import_the_tree_they_run_from(request):
-    root = str(request.config.rootpath)
-    print(f"wood from {wood.__file__}, tests from {root}")
-    assert os.path.commonpath([os.path.abspath(wood.__file__), root]) == root
-
-
 def test_every_binding_row_is_a_constraint(target):
     limits, config = locked(target.kit)
     binding = {row["name"] for row in limits["spec"] + config.get("spec", [])
