@@ -231,9 +231,12 @@ class Objective:
                         f"let trip_{side} = v(xdut.{drain})", f'echo "trip_{side}_v = $&trip_{side}"']
         return lines, control, {}
 
-    def deck_text(self, point, netlist_path, counts, trials):
+    def header(self, point):
         corner = corner_table(self.limits)[point.corner]
-        header = deck.header(self.kit, corner, point.temp, self.block, self.base, point.sample)
+        return deck.header(self.kit, corner, point.temp, self.block, self.base, point.sample)
+
+    def deck_text(self, point, netlist_path, counts, trials):
+        header = self.header(point)
         circuit, control, defaults = self.circuit(point, netlist_path, counts)
         controls = batch.control_lines(trials, control, defaults, point.sample)
         controls = [line.replace("@trial@", str(index)) for index, line in
