@@ -1,0 +1,397 @@
+"""Sizing engines"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from wood.optimise import log as trial_log
+from wood.optimise import space
+from wood.optimise.result import UNSCORED, Evaluation
+
+ENGINES = ("optuna", "pymoo", "scipy")
+SAMPLERS = ("tpe", "nsga2")
+
+# Area given to the engines for a trial whose area is not finite (um2)
+STAND_IN_AREA = 1e30
+
+# Least population of each population method. A smaller batch is raised to it.
+LEAST_POPULATION = {"nsga2": 4, "ga": 4, "de": 5}
+
+
+class EngineError(Exception):
+    pass
+
+
+@dataclass
+class Trial:
+    count: int
+    engine: str
+    method: str
+    number: int
+    generation: int | None
+    evaluation: Evaluation
+
+
+@dataclass
+class Outcome:
+    engine: str
+    method: str
+    seed: int
+    budget: int
+    trials: list = field(default_factory=list)
+    best: Trial | None = None
+    stopped: str | None = None
+
+
+def method_of(engine, sampler):
+    return {"optuna": sampler, "pymoo": "ga", "scipy": "de"}[engine]
+
+
+def population(method, batch):
+    return max(batch, LEAST_POPULATION[method])
+
+
+def engine_margins(evaluation, names):
+    """Return the margins the engines hold at 0 or above, and a last one for a failed trial.
+
+    An unscored or NaN margin becomes UNSCORED, and an infinite one is clipped to
+    the size of UNSCORED, so that every engine sees finite numbers. The last
+    margin is UNSCORED where the trial has problems or no finite area, so that
+    the engines and Evaluation.feasible agree on every trial.
+    """
+    margins = []
+    for margin in evaluation.margins(names):
+        margin = float(margin)
+        if math.isnan(margin):
+            margin = UNSCORED
+        margins.append(min(max(margin, UNSCORED), -UNSCORED))
+    failed = bool(evaluation.problems) or not math.isfinite(evaluation.area)
+    margins.append(UNSCORED if failed else 0.0)
+    return margins
+
+
+def engine_area(evaluation):
+    area = float(evaluation.area)
+    return area if math.isfinite(area) else STAND_IN_AREA
+
+
+def shortfall(evaluation, names):
+    """Return the sum of the engine margins below 0."""
+    return sum(-margin for margin in engine_margins(evaluation, names) if margin < 0)
+
+
+def furthest(evaluation, names):
+    """Return a few words on the constraint furthest from holding."""
+    margins = engine_margins(evaluation, names)
+    index = min(range(len(margins)), key=lambda position: (margins[position], position))
+    if index == len(names):
+        problem = evaluation.problems[0] if evaluation.problems else "no finite area"
+        return f"the trial did not run ({problem})"
+    margin = evaluation.constraints.get(names[index])
+    if margin is None:
+        return f"{names[index]} is unscored"
+    return f"{names[index]} is furthest from holding (margin {float(margin):.3g})"
+
+
+def best(trials, names):
+    """Return the feasible trial of least area, or else the one of least shortfall.
+
+    Ties go to the earlier trial.
+    """
+    feasible = [trial for trial in trials if trial.evaluation.feasible]
+    if feasible:
+        return min(feasible, key=lambda trial: (trial.evaluation.area, trial.count))
+    if trials:
+        return min(trials, key=lambda trial: (shortfall(trial.evaluation, names), trial.count))
+    return None
+
+
+class Tracker:
+    """Hand trials to the objective in batches, log them and report progress."""
+
+    def __init__(self, objective, engine, method, budget, batch, seed, log, progress):
+        self.objective = objective
+        self.names = list(objective.constraint_names)
+        self.engine = engine
+        self.method = method
+        self.budget = budget
+        self.batch = batch
+        self.seed = seed
+        self.log = log
+        self.progress = progress
+        self.trials = []
+        self.feasible = 0
+        self.best = None
+
+    @property
+    def left(self):
+        return self.budget - len(self.trials)
+
+    def evaluate(self, rows, numbers, generation=None):
+        """Score rows of variable indexes, at most one batch an objective call."""
+        if len(rows) > self.left:
+            raise EngineError(f"{self.engine} asked for {len(rows)} trials with"
+                              f" {self.left} left of {self.budget}")
+        evaluations = []
+        for first in range(0, len(rows), self.batch):
+            chunk = rows[first:first + self.batch]
+            values = [space.values_of(self.objective.variables, [int(index) for index in row])
+                      for row in chunk]
+            found = list(self.objective.evaluate(values))
+            if len(found) != len(values):
+                raise EngineError(f"the objective returned {len(found)} evaluations for"
+                                  f" {len(values)} trials")
+            for evaluation, number in zip(found, numbers[first:first + self.batch]):
+                self.add(evaluation, number, generation)
+            evaluations += found
+            self.report()
+        return evaluations
+
+    def add(self, evaluation, number, generation):
+        trial = Trial(len(self.trials) + 1, self.engine, self.method, number, generation,
+                      evaluation)
+        self.trials.append(trial)
+        if evaluation.feasible:
+            self.feasible += 1
+        self.best = best([trial] + ([self.best] if self.best else []), self.names)
+        if self.log:
+            self.log.write(trial_log.record(trial, self.objective, self.seed))
+
+    def report(self):
+        done = f"{self.engine}: {len(self.trials)}/{self.budget} trials"
+        evaluation = self.best.evaluation
+        if evaluation.feasible:
+            self.progress(f"{done}, {self.feasible} feasible, best area {evaluation.area:.1f} um2"
+                          f" (trial {self.best.count})")
+        else:
+            self.progress(f"{done}, none feasible yet, trial {self.best.count} falls least short,"
+                          f" {furthest(evaluation, self.names)}")
+
+
+def initial_rows(variables, start, size, seed):
+    """Return a first population: the start point, then random grid indexes."""
+    generator = np.random.default_rng(seed)
+    upper = np.array([len(variable.values) for variable in variables])
+    rows = generator.integers(0, upper, size=(size, len(variables)))
+    if start is not None:
+        rows[0] = start
+    return rows
+
+
+def grid_rows(points, variables):
+    """Return engine points (one a row) as whole indexes on each variable's grid."""
+    upper = np.array([len(variable.values) - 1 for variable in variables])
+    return np.clip(np.rint(np.asarray(points, dtype=float)), 0, upper).astype(int)
+
+
+def run(engine, objective, trials, seed, batch, start=None, log=None, storage=None, study=None,
+        sampler="tpe", fresh=False, progress=print):
+    """Minimise the area of the objective's trials under its constraints.
+
+    start holds one grid index a variable and is the first trial. log is the
+    path of the trial log. storage and study name the Optuna study, which lives
+    in memory without a storage, and fresh deletes an old study of that name.
+    """
+    if engine not in ENGINES:
+        raise EngineError(f"unknown engine '{engine}' (known: {', '.join(ENGINES)})")
+    if sampler not in SAMPLERS:
+        raise EngineError(f"unknown sampler '{sampler}' (known: {', '.join(SAMPLERS)})")
+    for name, number in (("trials", trials), ("batch", batch)):
+        if type(number) is not int or number < 1:
+            raise EngineError(f"{name} must be a whole number of 1 or more, not {number!r}")
+    if start is not None:
+        space.values_of(objective.variables, list(start))
+
+    method = method_of(engine, sampler)
+    outcome = Outcome(engine, method, seed, trials)
+    handle = trial_log.TrialLog(log) if log else None
+    try:
+        tracker = Tracker(objective, engine, method, trials, batch, seed, handle, progress)
+        if engine == "optuna":
+            run_optuna(tracker, start, seed, storage, study, sampler, fresh)
+        elif engine == "pymoo":
+            run_pymoo(tracker, start, seed)
+        else:
+            outcome.stopped = run_scipy(tracker, start, seed)
+    finally:
+        if handle:
+            handle.close()
+    outcome.trials = tracker.trials
+    outcome.best = best(tracker.trials, tracker.names)
+    if tracker.left and not outcome.stopped:
+        outcome.stopped = "the engine ended"
+    if outcome.stopped:
+        progress(f"{engine}: stopped after {len(tracker.trials)} of {trials} trials,"
+                 f" {outcome.stopped}")
+    return outcome
+
+
+def run_optuna(tracker, start, seed, storage, study_name, sampler_name, fresh):
+    import optuna
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    variables = tracker.objective.variables
+
+    # Build the sampler
+    if sampler_name == "tpe":
+        sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
+    else:
+        sampler = optuna.samplers.NSGAIISampler(
+            seed=seed, population_size=population("nsga2", tracker.batch))
+
+    # Open the study
+    study_name = study_name or f"{tracker.objective.block}_{tracker.objective.kit}_{sampler_name}"
+    if storage and fresh:
+        try:
+            optuna.delete_study(study_name=study_name, storage=storage)
+            tracker.progress(f"optuna: deleted the old study {study_name} to start afresh")
+        except KeyError:
+            pass
+    study = optuna.create_study(storage=storage, sampler=sampler, study_name=study_name,
+                                direction="minimize", load_if_exists=True)
+    if start is not None:
+        study.enqueue_trial({variable.name: int(index)
+                             for variable, index in zip(variables, start)},
+                            skip_if_exists=True)
+
+    # Ask a batch, score it in one call, tell it
+    while tracker.left:
+        asked = [study.ask() for _ in range(min(tracker.batch, tracker.left))]
+        told = 0
+        try:
+            rows = [[trial.suggest_int(variable.name, 0, len(variable.values) - 1)
+                     for variable in variables] for trial in asked]
+            evaluations = tracker.evaluate(rows, [trial.number for trial in asked])
+            for trial, evaluation in zip(asked, evaluations):
+                # Set the constraints on the trial, as constraints_func is deprecated in Optuna 5
+                margins = engine_margins(evaluation, tracker.names)
+                for name, margin in zip(tracker.names + ["scored"], margins):
+                    trial.set_constraint(name, -margin)
+                study.tell(trial, engine_area(evaluation))
+                told += 1
+        except BaseException:
+            # Fail the asked trials, so that a shared study holds none running forever
+            for trial in asked[told:]:
+                study.tell(trial, state=optuna.trial.TrialState.FAIL)
+            raise
+
+
+def run_pymoo(tracker, start, seed):
+    from pymoo.algorithms.soo.nonconvex.ga import GA
+    from pymoo.config import Config
+    from pymoo.core.problem import Problem
+    from pymoo.core.termination import Termination
+    from pymoo.operators.crossover.sbx import SBX
+    from pymoo.operators.mutation.pm import PM
+    from pymoo.operators.repair.rounding import RoundingRepair
+    from pymoo.optimize import minimize
+
+    Config.warnings["not_compiled"] = False
+    variables = tracker.objective.variables
+    count = len(tracker.names) + 1
+    size = population("ga", tracker.batch)
+
+    class Sizing(Problem):
+        def __init__(self):
+            super().__init__(n_var=len(variables), n_obj=1, n_ieq_constr=count, xl=0,
+                             xu=np.array([len(variable.values) - 1 for variable in variables]),
+                             vtype=int, elementwise=False)
+            self.generation = 0
+            self.handed = 0
+
+        def _evaluate(self, points, out, *args, **kwargs):
+            rows = grid_rows(points, variables)
+            self.generation += 1
+
+            # Cut the last generation at the budget and give the rest a stand-in
+            take = min(len(rows), tracker.left)
+            numbers = list(range(self.handed, self.handed + take))
+            evaluations = tracker.evaluate(rows[:take].tolist(), numbers, self.generation)
+            self.handed += len(rows)
+            areas = np.full((len(rows), 1), STAND_IN_AREA)
+            margins = np.full((len(rows), count), UNSCORED)
+            for index, evaluation in enumerate(evaluations):
+                areas[index, 0] = engine_area(evaluation)
+                margins[index] = engine_margins(evaluation, tracker.names)
+            out["F"] = areas
+            out["G"] = -margins
+
+    class Budget(Termination):
+        def _update(self, algorithm):
+            # Bound the generations too, in case mating runs out of new points
+            if tracker.left == 0 or algorithm.n_gen > tracker.budget:
+                return 1.0
+            return 1.0 - tracker.left / tracker.budget
+
+    algorithm = GA(
+        pop_size=size,
+        sampling=initial_rows(variables, start, size, seed).astype(float),
+        crossover=SBX(prob=0.9, eta=15, vtype=float, repair=RoundingRepair()),
+        mutation=PM(eta=20, vtype=float, repair=RoundingRepair()),
+        eliminate_duplicates=True,
+    )
+    minimize(Sizing(), algorithm, Budget(), seed=seed, verbose=False, copy_termination=False)
+
+
+def run_scipy(tracker, start, seed):
+    """Run differential evolution and return why it stopped short of the budget, if it did.
+
+    The callback stops DE after the generation that spent the budget. Points of
+    that generation past the budget are not simulated, and DE gets stand-in
+    margins of UNSCORED for them.
+    """
+    from scipy.optimize import NonlinearConstraint, differential_evolution
+
+    variables = tracker.objective.variables
+    size = population("de", tracker.batch)
+    stand_in = (STAND_IN_AREA, np.full(len(tracker.names) + 1, UNSCORED))
+    cache = {}
+    state = {"generation": 0, "spent": False}
+
+    # Score points once, for the objective and the constraints alike
+    def score(points):
+        rows = grid_rows(np.atleast_2d(np.asarray(points).T), variables)
+        keys = [tuple(int(index) for index in row) for row in rows]
+        new = [key for key in dict.fromkeys(keys) if key not in cache]
+        take = new[:tracker.left]
+        numbers = list(range(len(cache), len(cache) + len(take)))
+        if take:
+            evaluations = tracker.evaluate(take, numbers, state["generation"])
+            for key, evaluation in zip(take, evaluations):
+                cache[key] = (engine_area(evaluation),
+                              np.array(engine_margins(evaluation, tracker.names)))
+        for key in new[len(take):]:
+            cache[key] = stand_in
+            state["spent"] = True
+        return [cache[key] for key in keys]
+
+    def area(points):
+        return np.array([found[0] for found in score(points)])
+
+    def margins(points):
+        found = np.array([found[1] for found in score(points)]).T
+        return found[:, 0] if np.ndim(points) == 1 else found
+
+    def stop(intermediate_result):
+        state["generation"] += 1
+        return state["spent"] or tracker.left == 0
+
+    # Score the first population in one call, so that DE finds it in the cache
+    first = initial_rows(variables, start, size, seed)
+    score(first.T)
+    if tracker.left == 0:
+        return None
+
+    # Evolve until the budget is spent. tol = 0 turns off the convergence test, and
+    # the spread of a population with infeasible members is NaN, hence the errstate.
+    bounds = [(0, len(variable.values) - 1) for variable in variables]
+    with np.errstate(invalid="ignore"):
+        result = differential_evolution(
+            area, bounds, constraints=NonlinearConstraint(margins, 0, np.inf),
+            integrality=np.ones(len(variables), dtype=bool), init=first.astype(float),
+            rng=seed, polish=False, vectorized=True, updating="deferred", tol=0,
+            maxiter=tracker.budget, callback=stop)
+    if tracker.left and not state["spent"]:
+        return f"differential evolution ended ({result.message})"
+    return None
