@@ -7,7 +7,7 @@ import sys
 import tomllib
 
 from wood import block as blocks
-from wood import kits, seed
+from wood import kits, seed, size
 
 
 def has_layout(config_path, cell, shown=None):
@@ -72,9 +72,14 @@ def main(argv=None):
     run.add_argument("--kit", default="sky130")
     sizing = commands.add_parser("seed", help="size a block from the hand equations")
     seed.add_arguments(sizing)
+    search = commands.add_parser("size", help="search the sizing of least area that meets the"
+                                              " specification at every corner")
+    size.add_arguments(search)
     args = parser.parse_args(argv)
     if args.command == "seed":
         return seed.command(args)
+    if args.command == "size":
+        return size.command(args)
     try:
         return signoff(args)
     except (kits.KitError, blocks.BlockError) as error:

@@ -24,6 +24,7 @@ You need Python 3.11, ngspice, Magic, KLayout, the sky130A and ihp-sg13g2 PDKs u
 | `make test` | installs the package and its test tools, draws the layout, runs the guard-ring check and pytest, then signs off both kits and prints `signoff/pending` |
 | `make netlist` | writes the schematic netlist (`KIT=sg13g2` for SG13G2) |
 | `python -m wood seed --kit KIT --spec specs/twin_tia.toml` | writes the seed point and its report (see Seed) |
+| `python -m wood size --kit KIT --engine optuna --trials 200` | searches the sizing of least area that meets the specification at every corner (see Size) |
 | `make layout` | draws `build/gds/twin_tia.gds` with Magic |
 | `make check-guard` | runs the guard-ring check on the built GDS |
 | `make clean` | removes `build/` and `runs/` |
@@ -93,6 +94,45 @@ A missing or garbled spec, an unknown kit or block, or a failed simulation stops
 | CSDA tails at ss_rlow, -40 C (p, n) | 137.7, 97.6 mV | | 22.5, 20.5 mV | |
 
 The tails of the SG13G2 seed are starved at ss_rlow, -40 C. The hand point in `sizing_sg13g2.toml` avoids that with minimum-length tails (see `doc/twin_tia_sg13g2_signoff.md`).
+
+## Size
+
+`python -m wood size --kit sky130 --engine optuna --trials 200 --seed 7` searches the design variables of `blocks/twin_tia/variables.toml` for the sizing of least area at which every constraint holds at every corner. The first trial is the seed point, moved to the nearest grid values. Each batch of trials is simulated together in one call of the objective, and a progress line is printed after each batch with the trials done, the feasible trials and the best area so far. While no trial is feasible, the line names the trial that falls least short and the constraint furthest from holding.
+
+| Engine | Method | Population |
+|---|---|---|
+| `optuna` | TPE (`--sampler tpe`, multivariate) or NSGA-II (`--sampler nsga2`) over the grid index of each variable | NSGA-II: `--batch`, at least 4 |
+| `pymoo` | genetic algorithm with rounded SBX crossover and polynomial mutation | `--batch`, at least 4 |
+| `scipy` | differential evolution with integer variables and a nonlinear constraint, not polished | `--batch`, at least 5 |
+
+The budget is a number of trials, and exactly that many are simulated unless the engine ends earlier, which is then printed. pymoo and SciPy simulate whole generations, so the last one is cut at the budget. SciPy simulates a point that it proposes twice only once.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--kit` | sky130 | sky130 or sg13g2 |
+| `--block` | twin_tia | the block folder under `blocks/` |
+| `--engine` | optuna | optuna, pymoo or scipy |
+| `--sampler` | tpe | the Optuna sampler, tpe or nsga2 |
+| `--trials` | 200 | trials to simulate |
+| `--seed` | 1 | random seed of the engine, printed and written to every log line |
+| `--batch` | 8 | trials simulated together, and the population size (see above) |
+| `--jobs` | the CPU count | parallel ngspice processes |
+| `--start` | `blocks/BLOCK/seed_KIT.toml` | sizing of the first trial |
+| `--output` | `runs/size/KIT` | folder of the trial log, the best sizing and the Optuna study |
+| `--storage` | `sqlite:///OUTPUT/optuna.db` | Optuna storage URL |
+| `--study` | `BLOCK_KIT_SAMPLER` | Optuna study name |
+
+The command writes these files into the output folder.
+
+| File | Contents |
+|---|---|
+| `trials.jsonl` | one JSON line a trial, rewritten at each run |
+| `best_sizing.toml` | the sizing of the feasible trial of least area, or of the trial that falls least short when none is feasible |
+| `optuna.db` | the Optuna study, with the default storage |
+
+Each log line holds the trial count, the engine and its own trial number (and generation for pymoo and SciPy), the seed, the variable values and the sizing, the area, the margin and the worst figure of each constraint, every figure at every point, the points that ran, the problems and whether the trial is feasible. The log has no times, its keys are sorted, and NaN or infinite figures are written as null, so the same seed writes the same log byte for byte. With the default storage the study of the same name is deleted and started afresh, for the same reason. A URL given with `--storage` (any RDB URL that Optuna accepts) joins the study if it exists, so that several machines can share one study. The first line of `best_sizing.toml` names the trial, engine and seed it came from. The command never writes the block's own `sizing_KIT.toml`.
+
+The command exits with 0 when a feasible trial was found and with 1 when none was. An unknown engine, sampler, kit or block, a `--trials`, `--batch` or `--jobs` below 1, or a missing, garbled or incomplete start file stops the command with one line and exit status 2 before anything is written. `tests/test_size.py` runs every engine against an analytic objective in place of ngspice.
 
 ## Photodiode capacitance
 
