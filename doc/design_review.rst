@@ -24,7 +24,7 @@ First review
      - With gm Rf near 1 a TIA's gain nulls between two temperatures that both pass (34 dBOhm at ss, 1.62 V, 50 C).
      - serious
      - zt is held at five temperatures at every corner and printed in the expected sense.
-     - The zt row in ``signoff run`` (25 points on the extracted cell), and ``tests/test_ac_sense.py`` with flipped and nulled cells and the deck's sense against ``ZT_SENSE`` of the topology. gm Rf >= 3 in the optimiser is open (``wood:size``).
+     - The zt row in ``signoff run`` (25 points on the extracted cell), and ``tests/test_ac_sense.py`` with flipped and nulled cells and the deck's sense against ``ZT_SENSE`` of the topology. ``wood size`` holds gm Rf >= 3 in both TIAs and the projected transimpedance above 1 mOhm at all 25 points (gm_rf_l, gm_rf_d and sense in ``wood/optimise/objective.py``), and ``tests/test_objective.py`` compares gm Rf with the device bench and the string's DC run.
    * - 2
      - The seed bandwidth of equation (1) was six times optimistic where ro is not small against Rf.
      - serious
@@ -44,7 +44,7 @@ First review
      - ngspice draws mismatch afresh at every reset.
      - serious
      - ``setseed`` before every reset in the optimiser's runner.
-     - Open (``wood:size``). Signoff draws its own fixed-seed samples.
+     - ``wood/spice/batch.py``. ``tests/test_batch.py`` shows that one seed gives equal cmrr in two trials and two seeds differ, and that a sample reached after another trial draws what a fresh run at that seed draws.
    * - 6
      - Rf drawn in several pieces but simulated as one reads 50 % low.
      - serious
@@ -54,12 +54,12 @@ First review
      - CMRR scored on 8 samples passes where 30 fresh samples fail.
      - serious
      - Score the same 30 samples over five temperatures and gate the layout on ``wood mc``.
-     - The cmrr_mismatch row in ``signoff run``. The optimiser and ``wood mc`` are open (``wood:size``, ``wood:mc``).
+     - The cmrr_mismatch row in ``signoff run``, and ``wood size``, which scores the same 150 samples (``tests/test_objective.py`` counts them against the locked file). ``wood mc`` is open (``wood:mc``).
    * - 8
      - A failed corner vanished in the reducer through NaN ordering.
      - serious
      - Every figure must appear once at every point, or the trial is infeasible.
-     - Open (``wood:size``). The project's own deck runner (``wood.spice.deck``) fails on an empty or unparsed figure.
+     - ``wood/spice/batch.py`` and ``wood/optimise/reduce.py``. ``tests/test_batch.py`` covers a deck that prints nothing, an empty figure, a figure printed twice, NaN in the first, middle and last trial, -INF, a failed operating point and a run that stops early. ``tests/test_reduce.py`` puts NaN, None and both infinities in every place and leaves out each point in turn, for both senses.
    * - 9
      - Command benches found devices by exact net names and missed extracted pieces.
      - serious
@@ -79,7 +79,7 @@ First review
      - A planted code fault ran the installed console script.
      - moderate
      - Fault tests run as ``python -m pytest`` from the copy root.
-     - Open (``wood:faults``).
+     - ss_dropped and minmax_swapped in ``signoff/twin_tia_sky130.toml`` run ``python3 -m pytest`` with ``tests/test_cli.py::test_wood_runs_from_this_tree``.
    * - 13
      - No release could be cut while SG13G2 and Cherry-Hooper rows stand.
      - moderate
@@ -94,7 +94,7 @@ First review
      - Commands took no seed, kit or block.
      - moderate
      - Every command takes ``--kit`` and ``--block``, and bad input exits with one line.
-     - ``wood signoff``, ``wood seed`` and ``wood.spice.netlist`` (``tests/test_netlist.py`` and ``tests/test_seed.py`` with ``nokit``, unknown blocks and bad specs). The commands of ``wood size``, ``wood mc``, ``wood layout`` and ``wood views`` are open.
+     - ``wood signoff``, ``wood seed`` and ``wood.spice.netlist`` (``tests/test_netlist.py`` and ``tests/test_seed.py`` with ``nokit``, unknown blocks and bad specs). ``wood size`` refuses an unknown engine, kit or block and a count below 1 (``tests/test_size.py``), and its seed defaults to 1 and is logged. The commands of ``wood mc``, ``wood layout`` and ``wood views`` are open.
    * - 16
      - CI planned at 30 minutes on 8 cores could pass 60 on 2.
      - moderate
@@ -109,7 +109,7 @@ First review
      - Kept plots grow memory by 22 MB a trial.
      - moderate
      - ``destroy all`` after each trial.
-     - Open (``wood:size``).
+     - ``wood/spice/batch.py`` ends every trial with ``destroy all``.
    * - 19
      - ``.lib`` loading took 7 to 10 s a run.
      - moderate
@@ -160,6 +160,12 @@ Checks and faults of the project
    * - seed cross-checks
      - The seed TIA's bandwidth and the seed's input noise against ngspice at tt, 27 C, within 30 %.
      - ``tests/test_seed.py`` on both kits. The figures are in the README and in ``blocks/twin_tia/seed_KIT.md``.
+   * - ss_dropped
+     - The objective with no ss point must fail its own test.
+     - Caught by ``tests/test_objective.py`` in the patched copy.
+   * - minmax_swapped
+     - The reducer with min and max swapped must fail its own test.
+     - Caught by ``tests/test_reduce.py`` in the patched copy.
    * - SG13G2 faults
      - rf_halved on zt and dark_rf_open on cmrr, on the schematic.
      - dark_rf_open is caught. rf_halved is a listed miss (68.9 dBOhm with the fault). in_out_short and guard_ring_gap wait for the SG13G2 layout.
@@ -180,12 +186,12 @@ Second review
      - CMRR under mismatch was held only at tt. On the hand point the nominal CMRR at ss_rhigh, 85 C is 32.1 dB, and 30 fixed-seed samples there reach 29.7 dB on the schematic (``signoff sim ... cmrr --schematic``), while all 150 samples at tt pass. The case holds, at a corner other than ss cold, where the nominal CMRR already fails.
      - held
      - A project row, cmrr_mismatch_corners, runs the 30 samples at every corner at its own temperature. The optimiser and ``wood mc`` must score the same points.
-     - The cmrr_mismatch_corners row in ``signoff run`` (``twin_tia_sky130:spec:cmrr_mismatch_corners``). The optimiser is open (``wood:size``).
+     - The cmrr_mismatch_corners row in ``signoff run`` (``twin_tia_sky130:spec:cmrr_mismatch_corners``), and ``wood size``, which scores the same 150 samples.
    * - S2
      - The piece count of a string is a design variable that ``alterparam`` cannot change.
-     - held by reasoning, as the runner is not built
+     - held
      - The optimiser groups each batch by its piece counts and writes a netlist for each group.
-     - ``tests/test_rstring.py`` shows that the simulated DC resistance follows a changed count. The runner is open (``wood:size``).
+     - ``wood/optimise/objective.py``. ``tests/test_objective.py`` scores a batch of two trials with 2 and 3 Rf pieces, and ``tests/test_rstring.py`` shows that the simulated DC resistance follows a changed count.
    * - S3
      - The CI budget covered one twin TIA run, but four configurations are planned.
      - held as a planning case, with measured times lower than the case assumed

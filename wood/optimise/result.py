@@ -31,12 +31,22 @@ class Evaluation:
                         for margin in self.constraints.values()))
 
     def margins(self, names):
-        """Return the margins in the order of names, an unscored one as UNSCORED."""
-        return [UNSCORED if self.constraints.get(name) is None else self.constraints[name]
-                for name in names]
+        """Return the margins in the order of names, an unscored or NaN one as UNSCORED."""
+        found = []
+        for name in names:
+            margin = self.constraints.get(name)
+            found.append(UNSCORED if margin is None or math.isnan(margin) else margin)
+        return found
 
     @property
     def violation(self):
-        """Return the sum of the shortfalls below 0, an unscored constraint as UNSCORED."""
-        return sum(-margin for margin in self.margins(sorted(self.constraints))
-                   if margin < 0)
+        """Return the sum of the shortfalls below 0, an unscored constraint as UNSCORED.
+
+        A trial with problems or no area falls short by UNSCORED more, so that it never
+        ranks with a trial that ran cleanly.
+        """
+        shortfall = sum(-margin for margin in self.margins(sorted(self.constraints))
+                        if margin < 0)
+        if self.problems or not math.isfinite(self.area):
+            shortfall -= UNSCORED
+        return shortfall

@@ -132,6 +132,27 @@ The command writes these files into the output folder.
 
 Each log line holds the trial count, the engine and its own trial number (and generation for pymoo and SciPy), the seed, the variable values and the sizing, the area, the margin and the worst figure of each constraint, every figure at every point, the points that ran, the problems and whether the trial is feasible. The log has no times, its keys are sorted, and NaN or infinite figures are written as null, so the same seed writes the same log byte for byte. With the default storage the study of the same name is deleted and started afresh, for the same reason. A URL given with `--storage` (any RDB URL that Optuna accepts) joins the study if it exists, so that several machines can share one study. The first line of `best_sizing.toml` names the trial, engine and seed it came from. The command never writes the block's own `sizing_KIT.toml`.
 
+### Objective and constraints
+
+The objective is the drawn area of `wood/area.py`. Every binding row of `signoff/twin_tia_KIT.limits.toml` and of the configuration's own `[[spec]]` rows is a constraint, scored at the same points as signoff scores it: the five corners at -40, 0, 27, 50 and 85 C (25 points), the 30 mismatch samples at tt over the five temperatures for cmrr_mismatch, and on SKY130 the 30 samples at every corner at its own temperature for cmrr_mismatch_corners. Stretch rows are not scored, and area_model needs the drawn cell. The area row is held by the model's area. Three structural constraints are added at the 25 corner points.
+
+| Constraint | Figure | Limit |
+|---|---|---|
+| gm_rf_l, gm_rf_d | gm of each TIA's two devices at the operating point times the DC resistance of a copy of the Rf string | at least 3 |
+| sense | the real part of the transimpedance at 1 MHz, projected on the expected sense of `topology.py` | above 1 mOhm |
+
+The corner reducer takes the least value of a lower limit and the greatest of an upper limit over the row's points. A constraint holds when that worst value clears the limit by the guard band of `[guard]` in `blocks/twin_tia/variables.toml`, and its margin is the distance past the band divided by the limit. A figure that is missing, empty, NaN or infinite at any point, or printed twice, leaves the constraint unscored and the trial infeasible, and the trial log names the point. The gm of the operating point is the model's intrinsic one and reads 2.5 % above the device's AC gm at tt, 27 C (`tests/test_objective.py`).
+
+### Batch runner
+
+`wood/spice/batch.py` runs one ngspice process for each point and netlist of a batch: a bench at one corner and temperature, or at one mismatch sample. It runs the committed bench decks of the sign-off configuration (ac, noise, cmrr), the loop bench's probes spliced into the netlist, and a gmrf deck of its own, on the schematic with the same load. The netlist carries every size and finger count as a `.param` value, so a process loads the models once and moves from trial to trial with `alterparam` and `reset`. A string's piece count changes the netlist itself, so the trials of a batch are grouped by their piece counts and each group gets a netlist. A sample's process runs `setseed` with the sample's number before every `reset`, which repeats the draw of signoff's run at the same seed, and `destroy all` drops each trial's plots. Each process has its own folder under `OUTPUT/spice/batch_N` and one thread. The figures of a trial reached by `alterparam` equal those of one ngspice run on the netlist written with numbers, on both kits (`tests/test_batch.py`).
+
+SKY130 sizes in `variables.toml` stay off the edges of the model bins. At an edge (a finger width of 1, 3, 5 or 7 um, a length of 0.18, 0.25, 0.5 or 1 um) the bin depends on the last bit of the number, and a size written as a `.param` expression took another bin than the same size written out, which moved vth0 by 33 mV. The hand point of `sizing_sky130.toml` has 5 um fingers, on such an edge.
+
+`python3 bench/batch_speed.py --trials 8` runs the same trials at every point with the batch runner and with one ngspice process a simulation, and prints the trials per core-second of both (see `doc/batch_speed.md`).
+
+### Exit status
+
 The command exits with 0 when a feasible trial was found and with 1 when none was. An unknown engine, sampler, kit or block, a `--trials`, `--batch` or `--jobs` below 1, or a missing, garbled or incomplete start file stops the command with one line and exit status 2 before anything is written. `tests/test_size.py` runs every engine against an analytic objective in place of ngspice.
 
 ## Photodiode capacitance
@@ -197,6 +218,10 @@ Each fault is a `[[fault]]` in `signoff/twin_tia_sky130.toml` and a patch under 
 | dark_rf_open | rfd removed from `topology.py` | netlist and layout | spec:cmrr_tt_ff |
 | in_out_short | a metal wire from inl to out in the layout script | GDS | lvs |
 | guard_ring_gap | a gap in the substrate ring in the layout script | GDS | `make check-guard` |
+| ss_dropped | the objective scores no ss point | none | its own test, `tests/test_objective.py` |
+| minmax_swapped | the reducer takes the best point of each row | none | its own test, `tests/test_reduce.py` |
+
+The two code faults run their tests with `python3 -m pytest` from the root of the patched copy, and `tests/test_cli.py::test_wood_runs_from_this_tree` in the same command shows that the copy's own package is the one tested.
 
 `doc/design_review.rst` gives which faults are caught.
 
