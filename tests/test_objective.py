@@ -214,3 +214,52 @@ def test_sense_figure_is_the_projected_transimpedance(batch_sky130):
         print(f"{point}: zt {figures['zt_dbohm']} dBOhm, sense {figures['zt_sense_ohm']} Ohm")
         assert 20 * math.log10(figures["zt_sense_ohm"]) == pytest.approx(
             figures["zt_dbohm"], abs=1e-3)
+
+
+# Second simulation: the objective against signoff's own schematic run
+FIXTURES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "fixtures")
+
+
+def signoff_values(path):
+    """Read signoff's values.csv as {(row, corner, temp, sample): value}.
+
+    Rows judged at the corner's own temperature alone (idd, eye) are left out.
+    """
+    found = {}
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip() and not line.startswith("#")]
+    for line in lines[1:]:
+        row, where, value, _, netlist_kind = line.split(",")
+        words = where.split()
+        if len(words) < 2:
+            continue
+        corner, temp = words[0], float(words[1].split("=")[1])
+        sample = int(words[3]) if len(words) > 3 else None
+        assert netlist_kind == "schematic"
+        found[(row, corner, temp, sample)] = float(value)
+    return found
+
+
+def test_every_figure_equals_signoffs_schematic_run_on_sg13g2(tmp_path):
+    """The hand point scored by the batch runner gives signoff's figure at every point."""
+    target = objective.build("sg13g2", "twin_tia", os.cpu_count() or 2, str(tmp_path))
+    start = blocks.load_sizing("twin_tia", "sg13g2")
+    values = space.values_of(target.variables, space.indexes_of(target.variables, start))
+    assert space.sizing_of(target.variables, values) == start
+    evaluation = target.evaluate([values])[0]
+    expected = signoff_values(os.path.join(FIXTURES, "signoff_values_sg13g2.csv"))
+    rows = {row.name: row for row in target.rows}
+    compared = 0
+    for (name, corner, temp, sample), value in sorted(expected.items(), key=str):
+        if name not in rows:
+            continue
+        row = rows[name]
+        point = next(point for point in row.points if (point.corner, point.temp, point.sample)
+                     == (corner, temp, sample))
+        found = evaluation.figures[point.name][row.figure]
+        slack = 0.006 if row.figure == "pm_deg" else abs(value) * 1e-5
+        assert found == pytest.approx(value, abs=slack), f"{name} at {point.name}"
+        compared += 1
+    print(f"{compared} figures equal signoff's within its printed digits;"
+          f" worst cmrr_mismatch {evaluation.worst['cmrr_mismatch']}")
+    assert compared == 275

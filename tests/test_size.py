@@ -371,3 +371,19 @@ def test_help_names_the_engines_and_the_default():
     print(done.stdout)
     assert done.returncode == 0
     assert "optuna, pymoo or scipy (default: optuna)" in " ".join(done.stdout.split())
+
+
+def test_an_objective_that_cannot_be_built_ends_in_one_line(tmp_path, capsys):
+    from wood.optimise import objective
+
+    def broken(*arguments):
+        raise objective.ObjectiveError("the limits have no zt row to take the structural"
+                                       " points from")
+
+    print("running wood size with an objective that refuses to build")
+    status = size.main(["--trials", "2", "--output", str(tmp_path / "out")], build=broken)
+    error = capsys.readouterr().err
+    print(f"exit {status}: {error.strip()}")
+    assert status == 2
+    assert error.strip().splitlines() == ["wood: the limits have no zt row to take the"
+                                          " structural points from"]

@@ -140,17 +140,19 @@ def command(args, build=None):
         return 2
 
     # Build the objective and run the engine
+    from wood.optimise import objective
+    from wood.spice import batch
     if build is None:
-        from wood.optimise import objective
         build = objective.build
-    target = build(args.kit, args.block, args.jobs, os.path.join(output, "spice"))
     try:
+        target = build(args.kit, args.block, args.jobs, os.path.join(output, "spice"))
         outcome = engines.run(
             args.engine, target, args.trials, args.seed, args.batch, start=start,
             log=os.path.join(output, "trials.jsonl"), storage=storage, study=args.study,
             sampler=args.sampler, fresh=args.storage is None,
             progress=lambda text: print(text, flush=True))
-    except (engines.EngineError, space.SpaceError) as error:
+    except (engines.EngineError, space.SpaceError, objective.ObjectiveError,
+            batch.BatchError) as error:
         print(f"wood: {error}", file=sys.stderr)
         return 2
 
