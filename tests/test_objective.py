@@ -120,15 +120,17 @@ def test_a_trial_clear_of_every_row_is_feasible(target):
     assert evaluation.feasible
 
 
-@pytest.mark.parametrize("name, bad, good", [
-    ("zt_dbohm", 60.999, 61.0), ("bw_mhz", 419.999, 420.0), ("in_rms_na", 240.001, 240.0),
-    ("cmrr_db", 30.999, 31.0), ("pm_deg", 51.999, 52.0), ("gm_rf_l", 2.999, 3.0),
-    ("zt_sense_ohm", 0.0, 0.002),
+@pytest.mark.parametrize("name, bad, good, where", [
+    ("zt_dbohm", 60.999, 61.0, "ss_rlow/-40C"), ("bw_mhz", 419.999, 420.0, "ss_rlow/-40C"),
+    ("in_rms_na", 240.001, 240.0, "ss_rlow/-40C"), ("cmrr_db", 30.999, 31.0, "ss_rlow/-40C"),
+    ("cmrr_db", 30.999, 31.0, "tt/85C/sample30"), ("pm_deg", 51.999, 52.0, "ss_rlow/-40C"),
+    ("gm_rf_l", 2.999, 3.0, "ff_rhigh/0C"), ("gm_rf_d", 2.999, 3.0, "tt/50C"),
+    ("zt_sense_ohm", 0.0, 0.002, "ss_rhigh/27C"),
 ])
-def test_a_figure_just_past_its_guard_band_fails(target, name, bad, good):
+def test_a_figure_just_past_its_guard_band_fails(target, name, bad, good, where):
     bench = {"in_rms_na": "noise", "cmrr_db": "cmrr", "pm_deg": "loop",
-             "gm_rf_l": "gmrf"}.get(name, "ac")
-    point = f"{bench}/ss_rlow/-40C"
+             "gm_rf_l": "gmrf", "gm_rf_d": "gmrf"}.get(name, "ac")
+    point = f"{bench}/{where}"
     failing = scored(target, (point, name, bad))
     passing = scored(target, (point, name, good))
     low = [row for row, margin in failing.constraints.items() if margin < 0]
