@@ -145,7 +145,7 @@ The corner reducer takes the least value of a lower limit and the greatest of an
 
 ### Batch runner
 
-`wood/spice/batch.py` runs one ngspice process for each point and netlist of a batch: a bench at one corner and temperature, or at one mismatch sample. It runs the committed bench decks of the sign-off configuration (ac, noise, cmrr), the loop bench's probes spliced into the netlist, and a gmrf deck of its own, on the schematic with the same load. The netlist carries every size and finger count as a `.param` value, so a process loads the models once and moves from trial to trial with `alterparam` and `reset`. A string's piece count changes the netlist itself, so the trials of a batch are grouped by their piece counts and each group gets a netlist. A sample's process runs `setseed` with the sample's number before every `reset`, which repeats the draw of signoff's run at the same seed, and `destroy all` drops each trial's plots. Each process has its own folder under `OUTPUT/spice/batch_N` and one thread. The figures of a trial reached by `alterparam` equal those of one ngspice run on the netlist written with numbers, on both kits (`tests/test_batch.py`).
+`wood/spice/batch.py` runs one ngspice process for each point and netlist of a batch: a bench at one corner and temperature, or at one mismatch sample. It runs the committed bench decks of the sign-off configuration (ac, noise, cmrr), the loop bench's probes spliced into the netlist, and a gmrf deck of its own, on the schematic with the same load. The netlist carries every size and finger count as a `.param` value, so a process loads the models once and moves from trial to trial with `alterparam` and `reset`. A string's piece count changes the netlist itself, so the trials of a batch are grouped by their piece counts and each group gets a netlist. A sample's process runs `setseed` with the sample's number before every `reset`, which repeats the draw of signoff's run at the same seed, and `destroy all` drops each trial's plots. Each process has its own folder under `OUTPUT/spice/batch_N` and one thread. The figures of a trial reached by `alterparam` equal those of one ngspice run on the netlist written with numbers, on both kits (`tests/test_batch.py`), and the SG13G2 hand point scored by the objective gives signoff's own figure at all 275 points of its schematic run (`tests/test_objective.py` against `tests/fixtures/signoff_values_sg13g2.csv`).
 
 SKY130 sizes in `variables.toml` stay off the edges of the model bins. At an edge (a finger width of 1, 3, 5 or 7 um, a length of 0.18, 0.25, 0.5 or 1 um) the bin depends on the last bit of the number, and a size written as a `.param` expression took another bin than the same size written out, which moved vth0 by 33 mV. The hand point of `sizing_sky130.toml` has 5 um fingers, on such an edge.
 
@@ -153,7 +153,7 @@ SKY130 sizes in `variables.toml` stay off the edges of the model bins. At an edg
 
 ### Exit status
 
-The command exits with 0 when a feasible trial was found and with 1 when none was. An unknown engine, sampler, kit or block, a `--trials`, `--batch` or `--jobs` below 1, or a missing, garbled or incomplete start file stops the command with one line and exit status 2 before anything is written. `tests/test_size.py` runs every engine against an analytic objective in place of ngspice.
+The command exits with 0 when a feasible trial was found and with 1 when none was. An unknown engine, sampler, kit or block, a `--trials`, `--batch` or `--jobs` below 1, or a missing, garbled or incomplete start file stops the command with one line and exit status 2 before anything is written. A configuration or limits file that the objective cannot read also ends in one line and status 2. `tests/test_size.py` runs every engine against an analytic objective in place of ngspice.
 
 ## Photodiode capacitance
 
