@@ -131,6 +131,24 @@ def test_a_run_that_stops_early_fails_the_trials_left(tmp_path):
     assert any("stopped before trial 1 ended" in problem for problem in outcomes[1].problems)
 
 
+def test_a_parameter_that_alterparam_skips_fails_the_trial(tmp_path):
+    outcomes = run(tmp_path, [{"top": "1k"}, {"nothere": "3"}, {"top": "3k"}], PRINT_RATIO)
+    for outcome in outcomes:
+        print(outcome.figures, outcome.problems)
+    assert not outcomes[0].problems and not outcomes[2].problems
+    assert any("nothere" in problem for problem in outcomes[1].problems)
+
+
+def test_an_error_while_loading_fails_every_trial():
+    text = ("Error: unknown subckt: xdl 0 inl photodiode\n"
+            f"{batch.BEGIN} 0\nratio = 0.5\n{batch.END} 0\n"
+            f"{batch.BEGIN} 1\nratio = 0.5\n{batch.END} 1\n")
+    outcomes = batch.read_output(text, 2, ("ratio",), "divider/tt/27C")
+    for outcome in outcomes:
+        print(outcome.problems)
+        assert any("loading" in problem for problem in outcome.problems)
+
+
 def test_read_output_refuses_a_marker_out_of_range():
     text = f"{batch.BEGIN} 4\nratio = 1\n{batch.END} 4\n"
     with pytest.raises(batch.BatchError):

@@ -93,17 +93,18 @@ def control_lines(trials, bench_control, bench_defaults, sample=None):
     """Return a control section that runs every trial on the loaded circuit.
 
     Each trial sets its parameters and the bench's own, reloads the circuit and runs
-    the bench's control lines between markers. A sample reseeds before every reset,
-    since ngspice draws mismatch afresh at each one. destroy all drops the trial's
-    plots, which would otherwise pile up in memory.
+    the bench's control lines, all between its markers, so that a parameter that
+    alterparam skips fails the trial. A sample reseeds before every reset, since
+    ngspice draws mismatch afresh at each one. destroy all drops the trial's plots,
+    which would otherwise pile up in memory.
     """
     lines = [".control"]
     reseed = [] if sample is None else [f"setseed {sample}"]
     for index, values in enumerate(trials):
-        lines.append(f"* trial {index}")
+        lines += [f"* trial {index}", f"echo \"{BEGIN} {index}\""]
         for name, value in {**bench_defaults, **values}.items():
             lines.append(f"alterparam {name}={value}")
-        lines += reseed + ["reset", f"echo \"{BEGIN} {index}\""]
+        lines += reseed + ["reset"]
         for line in bench_control:
             lines += reseed + [line] if RESET.match(line) else [line]
         lines += [f"echo \"{END} {index}\"", "destroy all"]
@@ -121,6 +122,7 @@ def read_output(text, count, expected, point):
     seen = [set() for _ in range(count)]
     printed = [dict() for _ in range(count)]
     current = None
+    started = False
     for line in text.splitlines():
         mark = MARK.match(line)
         if mark:
@@ -128,7 +130,7 @@ def read_output(text, count, expected, point):
             if index >= count:
                 raise BatchError(f"{point}: trial marker {index} of {count} trials")
             if mark.group(1) == BEGIN:
-                current = index
+                current, started = index, True
                 seen[index].add(BEGIN)
             else:
                 if current != index:
@@ -137,6 +139,10 @@ def read_output(text, count, expected, point):
                 current = None
             continue
         if current is None:
+            # Blame every trial for an error while the circuit first loads
+            if not started and ngspice.FAILED.search(line):
+                for outcome in outcomes:
+                    outcome.problems.append(f"{point}: ngspice, loading: {line.strip()}")
             continue
         if ngspice.FAILED.search(line):
             outcomes[current].problems.append(f"{point}: ngspice: {line.strip()}")
