@@ -48,7 +48,7 @@ def single_jobs(target, points, sizings, folder):
         counts = dict(netlist.counts(sizing))
         for point in points:
             circuit, control, _ = target.circuit(point, path, counts)
-            control = [line.replace("@trial@", "0") for line in control]
+            control = [line.replace(batch.TRIAL, "0") for line in control]
             text = "\n".join([
                 f"* {point.name}, trial {number}, one simulation",
                 target.header(point), *circuit, ".control",

@@ -11,6 +11,7 @@ from wood.spice import ngspice
 
 BEGIN = "wood_trial_begin"
 END = "wood_trial_end"
+TRIAL = "@trial@"
 MARK = re.compile(rf"^\s*({BEGIN}|{END})\s+(\d+)\s*$")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 RESET = re.compile(r"^\s*reset\s*$", re.I)
@@ -96,7 +97,8 @@ def control_lines(trials, bench_control, bench_defaults, sample=None):
     the bench's control lines, all between its markers, so that a parameter that
     alterparam skips fails the trial. A sample reseeds before every reset, since
     ngspice draws mismatch afresh at each one. destroy all drops the trial's plots,
-    which would otherwise pile up in memory.
+    which would otherwise pile up in memory. TRIAL in a bench line becomes the
+    trial's number, for files written a trial.
     """
     lines = [".control"]
     reseed = [] if sample is None else [f"setseed {sample}"]
@@ -106,6 +108,7 @@ def control_lines(trials, bench_control, bench_defaults, sample=None):
             lines.append(f"alterparam {name}={value}")
         lines += reseed + ["reset"]
         for line in bench_control:
+            line = line.replace(TRIAL, str(index))
             lines += reseed + [line] if RESET.match(line) else [line]
         lines += [f"echo \"{END} {index}\"", "destroy all"]
     return lines + [".endc"]
