@@ -46,6 +46,20 @@ def test_noise_within_30_percent(seeds, kit):
 
 
 @pytest.mark.parametrize("kit", KITS)
+def test_equation_two_is_printed_as_the_limit_of_the_exact_referral(seeds, kit):
+    result = seeds[kit][0]
+    factor = seed.referral_factor(result.rf, result.gm)
+    print(f"{kit}: gm Rf = {result.gm * result.rf:.3f}, factor {factor:.3f},"
+          f" exact {result.noise * 1e9:.1f} nA, equation (2) {result.noise_limit * 1e9:.1f} nA")
+    for part in ("rf", "devices", "dark"):
+        ratio = result.noise_parts[part] / result.noise_limit_parts[part]
+        assert ratio == pytest.approx(math.sqrt(factor), rel=1e-9)
+    assert result.noise_parts["csda"] == result.noise_limit_parts["csda"]
+    assert result.noise > result.noise_limit
+    assert result.noise <= result.rows["noise_na"] * 1e-9
+
+
+@pytest.mark.parametrize("kit", KITS)
 def test_equation_one_is_the_limit_of_the_loaded_formula(seeds, kit):
     result = seeds[kit][0]
     print(f"{kit}: ro/Rf = {result.ro / result.rf:.3f}, loaded {result.bw_loaded / 1e6:.0f} MHz,"
@@ -136,6 +150,137 @@ def test_equation_two_resistor_term_is_4kt_over_r():
     expected = math.sqrt(4 * seed.BOLTZMANN * 300.15 / 1000.0 * (400e6 - 100e3))
     print(f"integral {total * 1e9:.3f} nA, hand {expected * 1e9:.3f} nA")
     assert total == pytest.approx(expected, rel=1e-3)
+
+
+# Exact referral of the TIA noise against an ngspice run of its small-signal model
+SMALL_SIGNAL = {"gm": 1.6e-3, "ro": 10.6e3, "rf": 2300.0, "cin": 278e-15, "rn": 1000.0,
+                "gd": 1.55e-3}
+
+
+def small_signal_noise(folder, values):
+    """Run the small-signal TIA deck with VALUES and return its input noise (A^2/Hz)."""
+    from wood.spice import ngspice, wrdata
+
+    lines = open(os.path.join(CASES, "seed_noise_small_signal.spice")).read().splitlines()
+    parameters = ".param " + " ".join(f"{name}={value!r}" for name, value in values.items())
+    text = "\n".join([lines[0], parameters] + lines[1:]) + "\n"
+    ngspice.run(str(folder), text, "small_signal")
+    table = wrdata.read(os.path.join(folder, "seed_noise_spectrum.txt"),
+                        ["frequency", "inoise_spectrum"])
+    return table[:, 0], table[:, 1] ** 2
+
+
+def drain_spectrum(values):
+    """Return the deck's drain noise, gd^2 4kT rn, as a flat spectrum."""
+    density = values["gd"] ** 2 * 4 * seed.BOLTZMANN * 300.15 * values["rn"]
+    return [1e4, 1e10], [density, density]
+
+
+def referred(values, frequency, referral):
+    spectrum = drain_spectrum(values)
+    return sum(referral(values["rf"], values["gm"], values["cin"], spectrum, 27, frequency))
+
+
+def test_exact_referral_matches_ngspice_small_signal_model(tmp_path):
+    values = SMALL_SIGNAL
+    factor = seed.referral_factor(values["rf"], values["gm"])
+    print(f"small-signal TIA at gm Rf = {values['gm'] * values['rf']:.2f},"
+          f" expected factor over equation (2) {factor:.3f}")
+    frequencies, simulated = small_signal_noise(tmp_path, values)
+
+    # Spot frequencies across the band
+    for target in (1e6, 1e8, 4e8, 1e9):
+        index = int(abs(frequencies - target).argmin())
+        frequency, found = frequencies[index], simulated[index]
+        exact = referred(values, frequency, seed.tia_noise)
+        limit = referred(values, frequency, seed.equation_two)
+        print(f"{frequency / 1e6:8.1f} MHz: ngspice {math.sqrt(found) * 1e12:.3f} pA/rtHz,"
+              f" exact {math.sqrt(exact) * 1e12:.3f}, equation (2) {math.sqrt(limit) * 1e12:.3f},"
+              f" ngspice over equation (2) {found / limit:.3f} in power")
+        assert exact == pytest.approx(found, rel=0.02)
+        assert found / limit == pytest.approx(factor, rel=0.02)
+        assert found / limit > 1.5
+
+    # The noise band in rms
+    band = (frequencies >= seed.NOISE_BAND[0] * 0.999) & (frequencies <= seed.NOISE_BAND[1])
+    grid = [float(frequency) for frequency in frequencies[band]]
+    total = math.sqrt(seed.integrate(grid, list(simulated[band])))
+    exact = math.sqrt(seed.integrate(grid, [referred(values, f, seed.tia_noise) for f in grid]))
+    print(f"{grid[0] / 1e6:g} to {grid[-1] / 1e6:g} MHz: ngspice {total * 1e9:.2f} nA,"
+          f" exact {exact * 1e9:.2f} nA")
+    assert exact == pytest.approx(total, rel=0.02)
+
+
+def test_ro_drops_out_of_the_referred_noise(tmp_path):
+    print("running the small-signal TIA with ro of 10.6 kOhm and of 1.06 kOhm")
+    wide = small_signal_noise(tmp_path / "wide", SMALL_SIGNAL)
+    narrow = small_signal_noise(tmp_path / "narrow", dict(SMALL_SIGNAL, ro=1.06e3))
+    for index in (10, 30, 40):
+        ratio = narrow[1][index] / wide[1][index]
+        print(f"{wide[0][index] / 1e6:8.2f} MHz: noise ratio {ratio:.5f}")
+        assert ratio == pytest.approx(1.0, rel=1e-3)
+
+
+def test_exact_referral_is_equation_two_times_the_factor():
+    spectrum = ([1e5, 1e9], [1e-23, 1e-21])
+    for gm_rf in (1.5, 3.7, 4.34, 40.0):
+        rf, gm = 2000.0, gm_rf / 2000.0
+        factor = (gm_rf / (gm_rf - 1)) ** 2
+        print(f"gm Rf = {gm_rf}: factor {factor:.4f}")
+        assert seed.referral_factor(rf, gm) == pytest.approx(factor)
+        for frequency in (1e5, 3e7, 1e9):
+            exact = seed.tia_noise(rf, gm, 300e-15, spectrum, 27, frequency)
+            limit = seed.equation_two(rf, gm, 300e-15, spectrum, 27, frequency)
+            for ours, paper in zip(exact, limit):
+                assert ours == pytest.approx(paper * factor, rel=1e-9)
+
+    # Equation (2) is the limit for gm Rf >> 1
+    assert seed.referral_factor(2000.0, 1e3 / 2000.0) == pytest.approx(1.0, rel=3e-3)
+
+
+def test_referral_refuses_a_tia_without_gain():
+    print("gm Rf at 1, just under it and not a number; just over it is taken")
+    spectrum = ([1e5, 1e9], [1e-23, 1e-23])
+    for gm_rf in (1.0, 1.0 - 1e-9, 0.0, -2.0, math.nan, math.inf):
+        with pytest.raises(seed.SeedError):
+            seed.tia_noise(1000.0, gm_rf / 1000.0, 300e-15, spectrum, 27, 1e6)
+        with pytest.raises(seed.SeedError):
+            seed.referral_factor(1000.0, gm_rf / 1000.0)
+    resistor, devices = seed.tia_noise(1000.0, (1.0 + 1e-6) / 1000.0, 300e-15, spectrum, 27, 1e6)
+    assert math.isfinite(resistor) and math.isfinite(devices) and resistor > 0
+
+
+# Widening the CSDA for noise
+def falling(scale):
+    """A noise that falls from 300 nA at scale 1 towards a floor of 220 nA."""
+    return math.hypot(220e-9, math.sqrt(300e-9 ** 2 - 220e-9 ** 2) / math.sqrt(scale))
+
+
+def test_quiet_scale_meets_the_share_when_it_can():
+    scale, met = seed.quiet_scale(falling, 1.0, (250e-9, 280e-9))
+    print(f"share of 250 nA: scale {scale:.4f}, ceiling {met}")
+    assert met == 0
+    assert falling(scale) <= 250e-9 < falling(scale * 0.999)
+
+
+def test_quiet_scale_falls_back_to_the_row():
+    scale, met = seed.quiet_scale(falling, 1.0, (200e-9, 250e-9))
+    print(f"share of 200 nA under the 220 nA floor, row 250 nA: scale {scale:.4f}, ceiling {met}")
+    assert met == 1
+    assert falling(scale) <= 250e-9 < falling(scale * 0.999)
+
+    # Given the other way round, the first ceiling that can be met is taken
+    scale, met = seed.quiet_scale(falling, 1.0, (250e-9, 200e-9))
+    assert met == 0 and falling(scale) <= 250e-9
+
+
+def test_quiet_scale_keeps_the_start_when_it_is_quiet_or_no_ceiling_is_reached():
+    floor = falling(seed.WIDEST)
+    print(f"floor at the widest scale {floor * 1e9:.4f} nA")
+    assert seed.quiet_scale(falling, 1.0, (300e-9 * 1.000001, 400e-9)) == (1.0, 0)
+    assert seed.quiet_scale(falling, 1.0, (floor * 0.9999, floor * 0.99)) == (1.0, None)
+    scale, met = seed.quiet_scale(falling, 1.0, (floor * 0.9999, floor * 1.0001))
+    assert met == 1 and 1.0 < scale < seed.WIDEST
 
 
 RESISTIVE = {"g": [[0.0, 0.0, 1e-3, 0.0], [0.0, -2e-3, 0.0, 1e-3]], "c": [[0.0] * 4, [0.0] * 4]}

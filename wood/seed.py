@@ -23,6 +23,9 @@ SHAPE_KEYS = {"finger_w", "tia_l", "pair_l", "tail_l", "tail_ratio", "rf_piece_w
 # Width grid of the written sizing (um)
 GRID = 0.01
 
+# Widest CSDA scale over the unit that the noise search tries
+WIDEST = 1e3
+
 
 class SeedError(Exception):
     pass
@@ -181,12 +184,65 @@ def equation_two(rf, gm, capacitance, spectrum, temp_c, frequency):
     return resistor, devices
 
 
+def loop_gain(rf, gm):
+    """Return gm Rf - 1, refusing a TIA whose input noise has no finite referral."""
+    loop = gm * rf - 1
+    if not loop > 0 or not math.isfinite(loop):
+        raise SeedError(f"gm Rf = {gm * rf:.4g} gives the TIA no transimpedance,"
+                        f" so its noise can't be referred to the input")
+    return loop
+
+
+def referral_factor(rf, gm):
+    """Return (gm Rf/(gm Rf - 1))^2, the exact referral over equation (2) in power."""
+    return (gm * rf / loop_gain(rf, gm)) ** 2
+
+
+def tia_noise(rf, gm, capacitance, spectrum, temp_c, frequency):
+    """Return the resistor's and the devices' input noise density of one TIA, referred exactly.
+
+    The output noise is divided by the TIA's own transimpedance, in which Rf feeds
+    current forward against gm, so gm - 1/Rf stands where equation (2) has gm.
+    ro and the output load drop out of both terms. Each term is equation (2)'s
+    times (gm Rf/(gm Rf - 1))^2, and equation (2) is the limit for gm Rf >> 1.
+    """
+    loop = loop_gain(rf, gm)
+    kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
+    wcr = 2 * math.pi * frequency * capacitance * rf
+    resistor = kt4 / rf * ((gm * rf) ** 2 + wcr ** 2) / loop ** 2
+    devices = spectrum_at(spectrum, frequency) * (1 + wcr ** 2) / loop ** 2
+    return resistor, devices
+
+
 def cascade_bw(first, second):
     """Return the -3 dB frequency of two real poles in cascade."""
     a, b = first ** -2, second ** -2
     # (1 + a f^2)(1 + b f^2) = 2
     x = (-(a + b) + math.sqrt((a + b) ** 2 + 4 * a * b)) / (2 * a * b)
     return math.sqrt(x)
+
+
+def quiet_scale(noise, start, ceilings, widest=WIDEST):
+    """Return the least CSDA scale from START whose noise is within a ceiling, and its index.
+
+    The ceilings are tried in order, and the first that any scale up to WIDEST
+    reaches is taken. The noise falls as the scale grows. START and None are
+    returned when no ceiling is reached.
+    """
+    for index, ceiling in enumerate(ceilings):
+        if noise(start) <= ceiling:
+            return start, index
+        if noise(widest) > ceiling:
+            continue
+        low, high = start, widest
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            if noise(middle) <= ceiling:
+                high = middle
+            else:
+                low = middle
+        return high, index
+    return start, None
 
 
 def admittance(ports, scale, rl, load, frequency):
@@ -455,27 +511,21 @@ class Seed:
         scale = high
         self.pole_scale = scale
 
-        # Widen further while the predicted noise is above its share of the noise row
-        ceiling = self.rows["noise_na"] * 1e-9 * self.guard["noise"]
-
+        # Widen for the noise share, or for the row itself when the TIAs alone pass the share
         def noise(scale):
             return self.noise_at(scale, rl_for_gain(self.ports, scale, self.load, wanted))["total"]
 
-        self.noise_reached = noise(scale) <= ceiling
-        if not self.noise_reached:
-            low, high = scale, 1e3
-            if noise(high) > ceiling:
-                self.say(f"no CSDA width brings the noise under {ceiling * 1e9:.0f} nA;"
-                         f" keeping the width of the pole")
-            else:
-                for _ in range(60):
-                    middle = math.sqrt(low * high)
-                    if noise(middle) <= ceiling:
-                        high = middle
-                    else:
-                        low = middle
-                scale = high
-                self.noise_reached = True
+        row = self.rows["noise_na"] * 1e-9
+        self.noise_ceilings = (row * self.guard["noise"], row)
+        self.noise_floor = noise(WIDEST)
+        scale, self.noise_met = quiet_scale(noise, scale, self.noise_ceilings)
+        if self.noise_met is None:
+            self.say(f"no CSDA width brings the noise under the {row * 1e9:.0f} nA row;"
+                     f" keeping the width of the pole")
+        elif self.noise_met == 1:
+            self.say(f"no CSDA width brings the noise under its share of"
+                     f" {self.noise_ceilings[0] * 1e9:.0f} nA (the TIAs alone give"
+                     f" {self.noise_floor * 1e9:.0f} nA); widening for the row instead")
 
         # Draw the widths, then RL in pieces
         self.pair_nf = pair_fingers(unit * scale, self.shape["finger_w"])
@@ -526,13 +576,18 @@ class Seed:
         self.gain_dark = abs(csda_response(*args, 0, (0, 1)))
         self.noise_parts = self.noise_at(self.scale, self.rl)
         self.noise = self.noise_parts.pop("total")
-        self.noise_eq2 = math.hypot(self.noise_parts["rf"], self.noise_parts["devices"])
+        self.referral = referral_factor(self.rf, self.gm)
 
-    def noise_at(self, scale, rl):
+        # Equation (2) in place of the exact referral, printed as its limit
+        self.noise_limit_parts = self.noise_at(self.scale, self.rl, equation_two)
+        self.noise_limit = self.noise_limit_parts.pop("total")
+
+    def noise_at(self, scale, rl, referral=tia_noise):
         """Return the input noise parts (A rms) of the seed with a CSDA scale and RL.
 
-        Equation (2) for each TIA, the dark one seen through its own CSDA gain, and
-        the CSDA's own noise, all referred to the illuminated input.
+        Each TIA's noise comes from REFERRAL (the exact one, or equation (2)), the
+        dark TIA's is seen through its own CSDA gain, and the CSDA's own noise goes
+        through the exact transimpedance, all referred to the illuminated input.
         """
         args = (self.ports, scale, rl, self.load)
         tia = (self.tia_spectrum[0], self.tia_spectrum[1] * self.tia_wn)
@@ -540,7 +595,7 @@ class Seed:
         grid = band_grid()
         parts = {"rf": [], "devices": [], "dark": [], "csda": []}
         for frequency in grid:
-            resistor, devices = equation_two(self.rf, self.gm, self.cin, tia, 27, frequency)
+            resistor, devices = referral(self.rf, self.gm, self.cin, tia, 27, frequency)
             light = abs(csda_response(*args, frequency, (1, 0)))
             dark = abs(csda_response(*args, frequency, (0, 1)))
             zt = self.tia_zt ** 2 / (1 + (frequency / self.bw_loaded) ** 2)
@@ -621,11 +676,34 @@ def checks(seed):
     return [
         ("TIA bandwidth, loaded formula", seed.bw_loaded / 1e6, seed.tia_sim["bw_mhz"], "MHz",
          TOLERANCE["tia_bw"]),
-        ("input noise, equation (2) with the dark TIA and the CSDA", seed.noise * 1e9,
+        ("input noise, exact referral with the dark TIA and the CSDA", seed.noise * 1e9,
          seed.noise_sim["in_rms_na"], "nA", TOLERANCE["noise"]),
+        ("input noise, equation (2) in place of the exact referral", seed.noise_limit * 1e9,
+         seed.noise_sim["in_rms_na"], "nA", None),
         ("zt of the cell", seed.zt_predicted, seed.ac["zt_dbohm"], "dBOhm", None),
         ("bandwidth of the cell", seed.bw_predicted / 1e6, seed.ac["bw_mhz"], "MHz", None),
     ]
+
+
+def widening_text(seed):
+    """Return the sentence of the report that says how far the CSDA was widened for noise."""
+    f = lambda number: f"{number:.4g}"
+    widened = seed.scale > seed.pole_scale * 1.01
+    share = f"{f(seed.guard['noise'])} x the noise row"
+    if seed.noise_met is None:
+        return ("No scale brings the predicted input noise within the noise row, so the width"
+                " of the pole was kept.")
+    if seed.noise_met == 0:
+        if widened:
+            return (f"It was then widened to {f(seed.scale)} x, the least scale whose predicted"
+                    f" input noise is {share} or less.")
+        return f"Its predicted input noise is already within {share}."
+    reason = (f"No scale brings the predicted input noise within {share}, because the TIAs"
+              f" alone give {f(seed.noise_floor * 1e9)} nA")
+    if widened:
+        return (f"{reason}, so it was widened to {f(seed.scale)} x, the least scale whose"
+                f" predicted input noise is within the row itself.")
+    return f"{reason}, and its predicted input noise is already within the row itself."
 
 
 def sizing_text(seed, spec_path):
@@ -737,13 +815,7 @@ def report_text(seed, spec_path, area_lines):
         f" ns = {f(op['ns'])} V. Its two-port at vb and out scales with the widths, so the"
         f" least scale whose pole into {f(rows['load_ff'])} fF reaches"
         f" {f(seed.csda_target / 1e6)} MHz was found with RL set for the gain at each scale:"
-        f" {f(seed.pole_scale)} x the unit. "
-        + (f"It was then widened to {f(seed.scale)} x, the least scale whose predicted input"
-           f" noise is {f(seed.guard['noise'])} x the noise row or less."
-           if seed.scale > seed.pole_scale * 1.01 else
-           "Its predicted input noise is already within the noise margin."
-           if seed.noise_reached else
-           "No scale brings the predicted input noise within the noise margin."),
+        f" {f(seed.pole_scale)} x the unit. " + widening_text(seed),
         "",
         "| Term | Value |",
         "|---|---|",
@@ -762,19 +834,33 @@ def report_text(seed, spec_path, area_lines):
         "",
         "## Noise",
         "",
-        "Equation (2) of the same paper, integrated from 100 kHz to 400 MHz, takes the measured"
-        " drain noise of the inverter devices, which includes their flicker noise, in place of"
-        " gamma 4 kT gm. The noise bench drives the illuminated side only, so the dark TIA's noise"
-        " counts with the ratio of the CSDA's two input gains, and the CSDA's own noise is"
-        " referred through the illuminated TIA and the gain from tial.",
+        "Each TIA's noise is referred to its input through the TIA's own transimpedance. In the"
+        " small-signal model of the inverter (gm, ro, Rf and CinT), Rf feeds current forward"
+        " against gm, so gm - 1/Rf stands where equation (2) of the same paper has gm, while ro"
+        " and the output load drop out. Both terms are then equation (2)'s times"
+        f" (gm Rf/(gm Rf - 1))^2 = {f(seed.referral)} at gm Rf = {f(seed.gm * seed.rf)}, and"
+        " equation (2) is printed beside them as their limit for gm Rf >> 1. Both take the"
+        " measured drain noise of the inverter devices, which includes their flicker noise, in"
+        " place of gamma 4 kT gm, and are integrated from 100 kHz to 400 MHz. The noise bench"
+        " drives the illuminated side only, so the dark TIA's noise counts with the ratio of the"
+        " CSDA's two input gains, and the CSDA's own noise is referred through the illuminated"
+        " TIA and the gain from tial.",
         "",
-        "| Part | Input noise |",
-        "|---|---|",
-        f"| Rf, first term of equation (2) | {f(seed.noise_parts['rf'] * 1e9)} nA |",
-        f"| inverter devices, second term | {f(seed.noise_parts['devices'] * 1e9)} nA |",
-        f"| dark TIA through the CSDA | {f(seed.noise_parts['dark'] * 1e9)} nA |",
-        f"| CSDA pairs and RL | {f(seed.noise_parts['csda'] * 1e9)} nA |",
-        f"| total | {f(seed.noise * 1e9)} nA (row {f(rows['noise_na'])} nA) |",
+        "| Part | Exact referral | Equation (2) |",
+        "|---|---|---|",
+    ]
+    names = (("rf", "Rf"), ("devices", "inverter devices"),
+             ("dark", "dark TIA through the CSDA"), ("csda", "CSDA pairs and RL"))
+    for key, name in names:
+        lines.append(f"| {name} | {f(seed.noise_parts[key] * 1e9)} nA"
+                     f" | {f(seed.noise_limit_parts[key] * 1e9)} nA |")
+    lines += [
+        f"| total | {f(seed.noise * 1e9)} nA | {f(seed.noise_limit * 1e9)} nA |",
+        "",
+        f"The noise row is {f(rows['noise_na'])} nA, and the seed may use"
+        f" {f(seed.noise_ceilings[0] * 1e9)} nA of it. At {f(WIDEST)} x the unit, where the"
+        f" CSDA's own noise is small, the prediction is {f(seed.noise_floor * 1e9)} nA, and no"
+        f" width of the CSDA brings it lower.",
         "",
         "## Area",
         "",

@@ -123,30 +123,32 @@ Equation (1) is from Hermans and Steyaert, "A High-Speed 850-nm Optical Receiver
 
 ## CSDA
 
-A unit CSDA (n pair 5.0 um, p pair 8.4 um, tails 1.6 x the pairs at L = 0.5 um) with both inputs at the trip point sits at vb = 0.4839 V, ps = 1.106 V, ns = 0.07901 V. Its two-port at vb and out scales with the widths, so the least scale whose pole into 30 fF reaches 800 MHz was found with RL set for the gain at each scale: 0.7887 x the unit. It was then widened to 3.108 x, the least scale whose predicted input noise is 0.8 x the noise row or less.
+A unit CSDA (n pair 5.0 um, p pair 8.4 um, tails 1.6 x the pairs at L = 0.5 um) with both inputs at the trip point sits at vb = 0.4839 V, ps = 1.106 V, ns = 0.07901 V. Its two-port at vb and out scales with the widths, so the least scale whose pole into 30 fF reaches 800 MHz was found with RL set for the gain at each scale: 0.7887 x the unit. No scale brings the predicted input noise within 0.8 x the noise row, because the TIAs alone give 220.3 nA, so it was widened to 3.15 x, the least scale whose predicted input noise is within the row itself.
 
 | Term | Value |
 |---|---|
-| n / p pair | 15.54 / 26.11 um in 7 fingers |
-| n / p tail | 24.9 / 41.8 um in 10 fingers |
-| RL (1 piece of 0.5 x 2.94 um) | 1633 Ohm |
-| differential gain | 2.001 |
-| gain from tial / from tiad | 1.365 / 2.637 |
-| output pole | 1810 MHz |
+| n / p pair | 15.75 / 26.46 um in 7 fingers |
+| n / p tail | 25.19 / 42.35 um in 11 fingers |
+| RL (1 piece of 0.5 x 2.9 um) | 1613 Ohm |
+| differential gain | 2.002 |
+| gain from tial / from tiad | 1.366 / 2.638 |
+| output pole | 1821 MHz |
 
-At ss_rlow, 1.08 V, -40 C the seed's tails keep 22.45 mV (p) and 20.51 mV (n) across drain and source, with the TIAs at 0.5381 V and vb at 0.466 V.
+At ss_rlow, 1.08 V, -40 C the seed's tails keep 22.46 mV (p) and 20.78 mV (n) across drain and source, with the TIAs at 0.5381 V and vb at 0.4667 V.
 
 ## Noise
 
-Equation (2) of the same paper, integrated from 100 kHz to 400 MHz, takes the measured drain noise of the inverter devices, which includes their flicker noise, in place of gamma 4 kT gm. The noise bench drives the illuminated side only, so the dark TIA's noise counts with the ratio of the CSDA's two input gains, and the CSDA's own noise is referred through the illuminated TIA and the gain from tial.
+Each TIA's noise is referred to its input through the TIA's own transimpedance. In the small-signal model of the inverter (gm, ro, Rf and CinT), Rf feeds current forward against gm, so gm - 1/Rf stands where equation (2) of the same paper has gm, while ro and the output load drop out. Both terms are then equation (2)'s times (gm Rf/(gm Rf - 1))^2 = 1.879 at gm Rf = 3.697, and equation (2) is printed beside them as their limit for gm Rf >> 1. Both take the measured drain noise of the inverter devices, which includes their flicker noise, in place of gamma 4 kT gm, and are integrated from 100 kHz to 400 MHz. The noise bench drives the illuminated side only, so the dark TIA's noise counts with the ratio of the CSDA's two input gains, and the CSDA's own noise is referred through the illuminated TIA and the gain from tial.
 
-| Part | Input noise |
-|---|---|
-| Rf, first term of equation (2) | 55.37 nA |
-| inverter devices, second term | 45.76 nA |
-| dark TIA through the CSDA | 143.6 nA |
-| CSDA pairs and RL | 119.1 nA |
-| total | 200 nA (row 250 nA) |
+| Part | Exact referral | Equation (2) |
+|---|---|---|
+| Rf | 75.9 nA | 55.37 nA |
+| inverter devices | 62.73 nA | 45.76 nA |
+| dark TIA through the CSDA | 196.8 nA | 143.6 nA |
+| CSDA pairs and RL | 118.3 nA | 118.3 nA |
+| total | 249.8 nA | 199.4 nA |
+
+The noise row is 250 nA, and the seed may use 200 nA of it. At 1000 x the unit, where the CSDA's own noise is small, the prediction is 220.3 nA, and no width of the CSDA brings it lower.
 
 ## Area
 
@@ -154,28 +156,28 @@ Equation (2) of the same paper, integrated from 100 kHz to 400 MHz, takes the me
 |---|---:|---:|---:|
 | n fingers, tia (0.51 x 2.46 um) | 4 | 1.255 | 5.02 |
 | p fingers, tia (0.51 x 3.76 um) | 4 | 1.918 | 7.67 |
-| p fingers, csda_tail (0.88 x 4.73 um) | 10 | 4.162 | 41.62 |
-| p fingers, csda_pair (0.51 x 4.28 um) | 14 | 2.183 | 30.56 |
-| n fingers, csda_pair (0.51 x 2.77 um) | 14 | 1.413 | 19.78 |
-| n fingers, csda_tail (0.88 x 3.04 um) | 10 | 2.675 | 26.75 |
+| p fingers, csda_tail (0.88 x 4.4 um) | 11 | 3.872 | 42.59 |
+| p fingers, csda_pair (0.51 x 4.33 um) | 14 | 2.208 | 30.92 |
+| n fingers, csda_pair (0.51 x 2.8 um) | 14 | 1.428 | 19.99 |
+| n fingers, csda_tail (0.88 x 2.84 um) | 11 | 2.499 | 27.49 |
 | n end strips, tia (0.3 x 2.46 um) | 2 | 0.738 | 1.48 |
 | p end strips, tia (0.3 x 3.76 um) | 2 | 1.128 | 2.26 |
-| p end strips, csda_tail (0.3 x 4.73 um) | 1 | 1.419 | 1.42 |
-| p end strips, csda_pair (0.3 x 4.28 um) | 4 | 1.284 | 5.14 |
-| n end strips, csda_pair (0.3 x 2.77 um) | 4 | 0.831 | 3.32 |
-| n end strips, csda_tail (0.3 x 3.04 um) | 1 | 0.912 | 0.91 |
+| p end strips, csda_tail (0.3 x 4.4 um) | 1 | 1.320 | 1.32 |
+| p end strips, csda_pair (0.3 x 4.33 um) | 4 | 1.299 | 5.20 |
+| n end strips, csda_pair (0.3 x 2.8 um) | 4 | 0.840 | 3.36 |
+| n end strips, csda_tail (0.3 x 2.84 um) | 1 | 0.852 | 0.85 |
 | resistor pieces, rf (1.4 x 5.42 um) | 4 | 7.588 | 30.35 |
-| resistor pieces, rl (0.9 x 4.16 um) | 1 | 3.744 | 3.74 |
+| resistor pieces, rl (0.9 x 4.12 um) | 1 | 3.708 | 3.71 |
 | dummy pieces, rf (1.4 x 5.42 um) | 2 | 7.588 | 15.18 |
-| packing, factor 2.727 over the devices | 1 | 337.171 | 337.17 |
-| substrate ring (0.33 um band) | 1 | 36.102 | 36.10 |
-| n-well ring, tia (2.63 x 5.17 um) | 2 | 4.680 | 9.36 |
-| n-well ring, csda (21.02 x 5.17 um) | 1 | 15.714 | 15.71 |
-| routing channel, TIA to CSDA (2.03 x 11.525 um) | 2 | 23.396 | 46.79 |
-| string channel (32.2 x 3.075 um) | 1 | 99.015 | 99.02 |
-| total | | | 739.4 |
+| packing, factor 2.703 over the devices | 1 | 336.190 | 336.19 |
+| substrate ring (0.33 um band) | 1 | 36.333 | 36.33 |
+| n-well ring, tia (2.63 x 4.84 um) | 2 | 4.482 | 8.96 |
+| n-well ring, csda (21.9 x 4.84 um) | 1 | 16.044 | 16.04 |
+| routing channel, TIA to CSDA (2.03 x 10.995 um) | 2 | 22.320 | 44.64 |
+| string channel (33.08 x 3.075 um) | 1 | 101.721 | 101.72 |
+| total | | | 741.3 |
 
-The floorplan of twin_tia on sg13g2 is 32.860 x 22.500 um, and its packing factor is 2.727 over 195.2 um2 of drawn devices.
+The floorplan of twin_tia on sg13g2 is 33.740 x 21.970 um, and its packing factor is 2.703 over 197.4 um2 of drawn devices.
 
 ## Cross-checks at tt, 27 C
 
@@ -184,19 +186,20 @@ The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its ph
 | Figure | Predicted | Simulated | Deviation | Tolerance |
 |---|---|---|---|---|
 | TIA bandwidth, loaded formula | 801.3 MHz | 806.7 MHz | -0.7 % | 30 % |
-| input noise, equation (2) with the dark TIA and the CSDA | 200 nA | 240.5 nA | -16.8 % | 30 % |
-| zt of the cell | 70.02 dBOhm | 69.88 dBOhm | +0.14 dB | printed only |
-| bandwidth of the cell | 691.7 MHz | 726.3 MHz | -4.8 % | printed only |
+| input noise, exact referral with the dark TIA and the CSDA | 249.8 nA | 239.4 nA | +4.3 % | 30 % |
+| input noise, equation (2) in place of the exact referral | 199.4 nA | 239.4 nA | -16.7 % | printed only |
+| zt of the cell | 70.03 dBOhm | 69.88 dBOhm | +0.14 dB | printed only |
+| bandwidth of the cell | 692.6 MHz | 725.9 MHz | -4.6 % | printed only |
 
 ## Seed sizing
 
 | Group | n width | p width | L | Fingers |
 |---|---|---|---|---|
 | tia | 3.82 um | 6.42 um | 0.13 um | 2 |
-| csda_pair | 15.54 um | 26.11 um | 0.13 um | 7 |
-| csda_tail | 24.9 um | 41.8 um | 0.5 um | 10 |
+| csda_pair | 15.75 um | 26.46 um | 0.13 um | 7 |
+| csda_tail | 25.19 um | 42.35 um | 0.5 um | 11 |
 
 | String | Pieces | Piece w | Piece l |
 |---|---|---|---|
 | rf | 2 | 1.0 um | 4.2 um |
-| rl | 1 | 0.5 um | 2.94 um |
+| rl | 1 | 0.5 um | 2.9 um |

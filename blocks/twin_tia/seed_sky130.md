@@ -120,30 +120,32 @@ Equation (1) is from Hermans and Steyaert, "A High-Speed 850-nm Optical Receiver
 
 ## CSDA
 
-A unit CSDA (n pair 10.0 um, p pair 52.96 um, tails 1.6 x the pairs at L = 0.5 um) with both inputs at the trip point sits at vb = 0.7378 V, ps = 1.613 V, ns = 0.1734 V. Its two-port at vb and out scales with the widths, so the least scale whose pole into 30 fF reaches 800 MHz was found with RL set for the gain at each scale: 0.4049 x the unit. It was then widened to 0.766 x, the least scale whose predicted input noise is 0.8 x the noise row or less.
+A unit CSDA (n pair 10.0 um, p pair 52.96 um, tails 1.6 x the pairs at L = 0.5 um) with both inputs at the trip point sits at vb = 0.7378 V, ps = 1.613 V, ns = 0.1734 V. Its two-port at vb and out scales with the widths, so the least scale whose pole into 30 fF reaches 800 MHz was found with RL set for the gain at each scale: 0.4049 x the unit. It was then widened to 1.236 x, the least scale whose predicted input noise is 0.8 x the noise row or less.
 
 | Term | Value |
 |---|---|
-| n / p pair | 7.66 / 40.56 um in 2 fingers |
-| n / p tail | 12.27 / 64.98 um in 3 fingers |
-| RL (1 piece of 0.35 x 5.13 um) | 6067 Ohm |
-| differential gain | 1.999 |
+| n / p pair | 12.36 / 65.46 um in 3 fingers |
+| n / p tail | 19.76 / 104.64 um in 4 fingers |
+| RL (1 piece of 0.35 x 2.81 um) | 3759 Ohm |
+| differential gain | 1.998 |
 | gain from tial / from tiad | 1.979 / 2.018 |
-| output pole | 1134 MHz |
+| output pole | 1370 MHz |
 
-At ss_rlow, 1.62 V, -40 C the seed's tails keep 137.7 mV (p) and 97.62 mV (n) across drain and source, with the TIAs at 0.7408 V and vb at 0.6187 V.
+At ss_rlow, 1.62 V, -40 C the seed's tails keep 136.9 mV (p) and 97.44 mV (n) across drain and source, with the TIAs at 0.7408 V and vb at 0.6172 V.
 
 ## Noise
 
-Equation (2) of the same paper, integrated from 100 kHz to 400 MHz, takes the measured drain noise of the inverter devices, which includes their flicker noise, in place of gamma 4 kT gm. The noise bench drives the illuminated side only, so the dark TIA's noise counts with the ratio of the CSDA's two input gains, and the CSDA's own noise is referred through the illuminated TIA and the gain from tial.
+Each TIA's noise is referred to its input through the TIA's own transimpedance. In the small-signal model of the inverter (gm, ro, Rf and CinT), Rf feeds current forward against gm, so gm - 1/Rf stands where equation (2) of the same paper has gm, while ro and the output load drop out. Both terms are then equation (2)'s times (gm Rf/(gm Rf - 1))^2 = 1.689 at gm Rf = 4.336, and equation (2) is printed beside them as their limit for gm Rf >> 1. Both take the measured drain noise of the inverter devices, which includes their flicker noise, in place of gamma 4 kT gm, and are integrated from 100 kHz to 400 MHz. The noise bench drives the illuminated side only, so the dark TIA's noise counts with the ratio of the CSDA's two input gains, and the CSDA's own noise is referred through the illuminated TIA and the gain from tial.
 
-| Part | Input noise |
-|---|---|
-| Rf, first term of equation (2) | 55.87 nA |
-| inverter devices, second term | 63.08 nA |
-| dark TIA through the CSDA | 84.22 nA |
-| CSDA pairs and RL | 160.7 nA |
-| total | 200.1 nA (row 250 nA) |
+| Part | Exact referral | Equation (2) |
+|---|---|---|
+| Rf | 72.61 nA | 55.87 nA |
+| inverter devices | 81.99 nA | 63.08 nA |
+| dark TIA through the CSDA | 109.5 nA | 84.22 nA |
+| CSDA pairs and RL | 126.5 nA | 126.5 nA |
+| total | 200 nA | 173.8 nA |
+
+The noise row is 250 nA, and the seed may use 200 nA of it. At 1000 x the unit, where the CSDA's own noise is small, the prediction is 154.9 nA, and no width of the CSDA brings it lower.
 
 ## Area
 
@@ -151,28 +153,32 @@ Equation (2) of the same paper, integrated from 100 kHz to 400 MHz, takes the me
 |---|---:|---:|---:|
 | n fingers, tia (0.44 x 3.27 um) | 2 | 1.439 | 2.88 |
 | p fingers, tia (0.44 x 14.915 um) | 2 | 6.563 | 13.13 |
-| p fingers, csda_tail (0.79 x 22.275 um) | 3 | 17.597 | 52.79 |
-| p fingers, csda_pair (0.44 x 20.895 um) | 4 | 9.194 | 36.78 |
-| n fingers, csda_pair (0.44 x 4.4 um) | 4 | 1.936 | 7.74 |
-| n fingers, csda_tail (0.79 x 4.66 um) | 3 | 3.681 | 11.04 |
+| p fingers, csda_tail (0.79 x 26.775 um) | 4 | 21.152 | 84.61 |
+| p fingers, csda_pair (0.48 x 22.79 um) | 4 | 10.939 | 43.76 |
+| p fingers, csda_pair (0.44 x 22.435 um) | 2 | 9.871 | 19.74 |
+| n fingers, csda_pair (0.48 x 5 um) | 4 | 2.400 | 9.60 |
+| n fingers, csda_pair (0.44 x 4.69 um) | 2 | 2.064 | 4.13 |
+| n fingers, csda_tail (0.79 x 5.51 um) | 4 | 4.353 | 17.41 |
 | n end strips, tia (0.29 x 3.27 um) | 2 | 0.948 | 1.90 |
 | p end strips, tia (0.29 x 14.915 um) | 2 | 4.325 | 8.65 |
-| p end strips, csda_tail (0.29 x 22.275 um) | 1 | 6.460 | 6.46 |
-| p end strips, csda_pair (0.29 x 20.895 um) | 4 | 6.060 | 24.24 |
-| n end strips, csda_pair (0.29 x 4.4 um) | 4 | 1.276 | 5.10 |
-| n end strips, csda_tail (0.29 x 4.66 um) | 1 | 1.351 | 1.35 |
+| p end strips, csda_tail (0.29 x 26.775 um) | 1 | 7.765 | 7.76 |
+| p end strips, csda_pair (0.29 x 22.79 um) | 2 | 6.609 | 13.22 |
+| p end strips, csda_pair (0.29 x 22.435 um) | 2 | 6.506 | 13.01 |
+| n end strips, csda_pair (0.29 x 5 um) | 2 | 1.450 | 2.90 |
+| n end strips, csda_pair (0.29 x 4.69 um) | 2 | 1.360 | 2.72 |
+| n end strips, csda_tail (0.29 x 5.51 um) | 1 | 1.598 | 1.60 |
 | resistor pieces, rf (3.25 x 13.11 um) | 4 | 42.608 | 170.43 |
-| resistor pieces, rl (1.27 x 9.69 um) | 1 | 12.306 | 12.31 |
+| resistor pieces, rl (1.27 x 7.37 um) | 1 | 9.360 | 9.36 |
 | dummy pieces, rf (3.25 x 13.11 um) | 2 | 42.608 | 85.22 |
-| packing, factor 1.897 over the devices | 1 | 394.881 | 394.88 |
-| substrate ring (0.415 um band) | 1 | 59.718 | 59.72 |
-| n-well ring, tia (2.2 x 23.085 um) | 2 | 14.665 | 29.33 |
-| n-well ring, csda (9.23 x 23.085 um) | 1 | 18.743 | 18.74 |
-| routing channel, TIA to CSDA (2.11 x 31.17 um) | 2 | 65.769 | 131.54 |
+| packing, factor 1.799 over the devices | 1 | 409.320 | 409.32 |
+| substrate ring (0.415 um band) | 1 | 64.159 | 64.16 |
+| n-well ring, tia (2.2 x 27.585 um) | 2 | 17.275 | 34.55 |
+| n-well ring, csda (11.06 x 27.585 um) | 1 | 22.414 | 22.41 |
+| routing channel, TIA to CSDA (2.11 x 36.52 um) | 2 | 77.057 | 154.11 |
 | string channel (22.04 x 3.05 um) | 1 | 67.222 | 67.22 |
-| total | | | 1141.4 |
+| total | | | 1263.8 |
 
-The floorplan of twin_tia on sky130 is 22.870 x 49.910 um, and its packing factor is 1.897 over 440.0 um2 of drawn devices.
+The floorplan of twin_tia on sky130 is 22.870 x 55.260 um, and its packing factor is 1.799 over 512.0 um2 of drawn devices.
 
 ## Cross-checks at tt, 27 C
 
@@ -181,19 +187,20 @@ The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its ph
 | Figure | Predicted | Simulated | Deviation | Tolerance |
 |---|---|---|---|---|
 | TIA bandwidth, loaded formula | 799.7 MHz | 818.7 MHz | -2.3 % | 30 % |
-| input noise, equation (2) with the dark TIA and the CSDA | 200.1 nA | 203.7 nA | -1.8 % | 30 % |
-| zt of the cell | 69.99 dBOhm | 69.64 dBOhm | +0.35 dB | printed only |
-| bandwidth of the cell | 599.8 MHz | 726.5 MHz | -17.4 % | printed only |
+| input noise, exact referral with the dark TIA and the CSDA | 200 nA | 187.8 nA | +6.5 % | 30 % |
+| input noise, equation (2) in place of the exact referral | 173.8 nA | 187.8 nA | -7.5 % | printed only |
+| zt of the cell | 69.99 dBOhm | 69.72 dBOhm | +0.27 dB | printed only |
+| bandwidth of the cell | 640.4 MHz | 785.7 MHz | -18.5 % | printed only |
 
 ## Seed sizing
 
 | Group | n width | p width | L | Fingers |
 |---|---|---|---|---|
 | tia | 2.7 um | 14.3 um | 0.15 um | 1 |
-| csda_pair | 7.66 um | 40.56 um | 0.15 um | 2 |
-| csda_tail | 12.27 um | 64.98 um | 0.5 um | 3 |
+| csda_pair | 12.36 um | 65.46 um | 0.15 um | 3 |
+| csda_tail | 19.76 um | 104.64 um | 0.5 um | 4 |
 
 | String | Pieces | Piece w | Piece l |
 |---|---|---|---|
 | rf | 2 | 2.85 um | 8.55 um |
-| rl | 1 | 0.35 um | 5.13 um |
+| rl | 1 | 0.35 um | 2.81 um |
