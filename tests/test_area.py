@@ -163,41 +163,142 @@ def test_sky130_rules_match_the_generators(tmp_path):
     assert implant[14][0] == pytest.approx(resistor["implant_min_w"])
 
 
-def test_sg13g2_rules_match_the_pcells(tmp_path):
-    gds = tmp_path / "pcells.gds"
+@pytest.fixture(scope="module")
+def sg13g2_pcells(tmp_path_factory):
+    """Draw the SG13_dev cases of area_pcells_sg13g2.py once, one top cell a case."""
+    gds = tmp_path_factory.mktemp("pcells") / "pcells.gds"
     command = ["klayout", "-b", "-rd", f"output={gds}", "-r",
                os.path.join(CASES, "area_pcells_sg13g2.py")]
     print("making the SG13G2 cases with KLayout")
-    done = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(command, cwd=gds.parent, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0 and gds.exists(), done.stdout[-2000:] + done.stderr[-2000:]
+    return gds
 
-    def cases(layout):
-        for cell in layout.each_cell():
-            if cell.is_top():
-                yield cell.name, cell
 
-    mos = footprints(gds, cases, [(1, 0), (5, 0)])
-    poly = footprints(gds, cases, [(5, 0)])
-    body = footprints(gds, cases, [(128, 0)])
-    implant = footprints(gds, cases, [(111, 0)])
-    print("measured", mos)
+def top_cells(layout):
+    for cell in layout.each_cell():
+        if cell.is_top():
+            yield cell.name, cell
+
+
+def case_name(kind, finger_w, l, ng):
+    return f"{kind}_wf{finger_w:g}_l{l:g}_ng{ng}".replace(".", "p")
+
+
+def pcell_footprints(gds):
+    """Return the Activ and GatPoly extent of each MOS case (um)."""
+    found = footprints(gds, top_cells, [(1, 0), (5, 0)])
+    print(f"measured {len(found)} cases")
+    return found
+
+
+def test_sg13g2_rules_match_the_pcells(sg13g2_pcells):
+    gds = sg13g2_pcells
+    mos = pcell_footprints(gds)
+    poly = footprints(gds, top_cells, [(5, 0)])
+    body = footprints(gds, top_cells, [(128, 0)])
+    implant = footprints(gds, top_cells, [(111, 0)])
     rules = SG13G2.AREA_MOS
     for kind in ("n", "p"):
-        one, three = mos[f"{kind}_l0p5_ng1"], mos[f"{kind}_l0p5_ng3"]
-        assert (three[0] - one[0]) / 2 == pytest.approx(0.5 + rules["sd_strip"])
-        assert one[0] == pytest.approx(0.5 + rules["sd_strip"] + rules["end_strip"])
-        short = mos[f"{kind}_l0p13_ng2"][0]
-        assert short == pytest.approx(2 * (0.13 + rules["sd_strip"]) + rules["end_strip"])
-        # The PCells draw end caps on both sides and no gate contact
-        assert one[1] == pytest.approx(1.0 + 2 * rules["gate_end"])
-    assert (mos["n_l0p13_ng4"][0] - mos["n_l0p13_ng2"][0]) / 2 == pytest.approx(
-        0.13 + rules["sd_strip"])
+        for l in (0.13, 0.5):
+            one, four = mos[case_name(kind, 1.0, l, 1)], mos[case_name(kind, 1.0, l, 4)]
+            assert (four[0] - one[0]) / 3 == pytest.approx(l + rules["sd_strip"])
+            assert one[0] == pytest.approx(l + rules["sd_strip"] + rules["end_strip"])
+            # The PCells draw end caps on both sides and no gate contact
+            assert one[1] == pytest.approx(1.0 + 2 * rules["gate_end"])
+            assert four[1] == pytest.approx(1.0 + 2 * rules["gate_end"])
 
     resistor = SG13G2.AREA_RESISTOR
     for case, w, l in (("r_w1_l10", 1.0, 10.0), ("r_w0p5_l2", 0.5, 2.0)):
         assert body[case] == pytest.approx((w, l))
         assert poly[case] == pytest.approx((w, l + 2 * resistor["head"]))
         assert implant[case] == pytest.approx(area.piece_footprint(w, l, resistor))
+
+
+# The SG13_dev nmos and pmos leave every gate without a contact, so the drawn
+# SG13G2 cell must add one above each unit, as Magic's sky130 generator does.
+# The model counts that head (Cnt.e, Cnt.a and Cnt.d beyond Activ, 0.37 um) in
+# place of one 0.18 um end cap, so a unit reads 0.19 um taller than the PCell.
+GATE_CONTACT = {kind: SG13G2.AREA_MOS["gate_head"][kind] - SG13G2.AREA_MOS["gate_end"]
+                for kind in ("n", "p")}
+
+SG13G2_UNITS = [(kind, finger_w, l, ng) for kind in ("n", "p") for ng in (1, 2, 4)
+                for finger_w in (1.0, 2.5) for l in (0.13, 0.5)]
+
+
+def compare_unit(mos, kind, finger_w, l, ng):
+    rules = SG13G2.AREA_MOS
+    drawn_w, drawn_h = mos[case_name(kind, finger_w, l, ng)]
+    width, height = area.unit_footprint(kind, finger_w, l, ng, rules)
+    pitch = area.finger_pitch(l, ng, rules)
+    print(f"{case_name(kind, finger_w, l, ng)}: model {width:.3f} x {height:.3f} ="
+          f" {width * height:.4f} um2, PCell {drawn_w:.3f} x {drawn_h:.3f} ="
+          f" {drawn_w * drawn_h:.4f} um2")
+    assert (drawn_w - rules["end_strip"]) / ng == pytest.approx(pitch)
+    assert width == pytest.approx(drawn_w)
+    assert drawn_h == pytest.approx(finger_w + 2 * rules["gate_end"])
+    assert height == pytest.approx(drawn_h + GATE_CONTACT[kind])
+    assert width * height == pytest.approx(drawn_w * drawn_h + width * GATE_CONTACT[kind])
+
+
+def test_sg13g2_units_against_the_pcells(sg13g2_pcells):
+    mos = pcell_footprints(sg13g2_pcells)
+    missing = [case_name(*unit) for unit in SG13G2_UNITS if case_name(*unit) not in mos]
+    assert not missing, f"KLayout drew no {missing}"
+    for unit in SG13G2_UNITS:
+        compare_unit(mos, *unit)
+
+
+def test_two_finger_nmos_by_hand(sg13g2_pcells):
+    # sg13_lv_nmos, w = 5 um, l = 0.15 um, ng = 2: two 0.53 um fingers and a
+    # 0.30 um end strip, 2.5 um of Activ with its end caps, and the gate contact
+    mos = pcell_footprints(sg13g2_pcells)
+    drawn_w, drawn_h = mos["n_wf2p5_l0p15_ng2"]
+    width, height = area.unit_footprint("n", 2.5, 0.15, 2, SG13G2.AREA_MOS)
+    print(f"model {width * height:.4f} um2, PCell {drawn_w * drawn_h:.4f} um2")
+    assert (drawn_w, drawn_h) == pytest.approx((1.36, 2.86))
+    assert (width, height) == pytest.approx((1.36, 2.86 + 0.19))
+    assert drawn_w * drawn_h == pytest.approx(3.8896)
+    assert width * height == pytest.approx(4.148)
+
+
+@pytest.mark.parametrize("finger_w", [
+    0.3,
+    pytest.param(0.29, marks=pytest.mark.xfail(strict=True, reason=(
+        "below a 0.30 um finger the PCells set each gate Cnt.c + Gat.d (0.14 um) from its"
+        " contacts in place of Cnt.f (0.11 um), and the kit's area rules have no such step"))),
+])
+def test_sg13g2_narrow_fingers_against_the_pcells(sg13g2_pcells, finger_w):
+    mos = pcell_footprints(sg13g2_pcells)
+    for kind in ("n", "p"):
+        compare_unit(mos, kind, finger_w, 0.13, 2)
+
+
+def test_sg13g2_comparison_refuses_an_empty_or_missing_case(tmp_path):
+    print("an empty case cell and a case that was never drawn")
+    layout = db.Layout()
+    layout.create_cell(case_name("n", 1.0, 0.13, 1))
+    path = tmp_path / "empty_case.gds"
+    layout.write(str(path))
+    mos = pcell_footprints(path)
+    with pytest.raises(AssertionError):
+        compare_unit(mos, "n", 1.0, 0.13, 1)
+    with pytest.raises(KeyError):
+        compare_unit(mos, "n", 1.0, 0.5, 1)
+
+
+def test_sg13g2_rppd_piece_against_the_pcell(sg13g2_pcells):
+    # Everything the rppd PCell draws lies inside the model's piece: body,
+    # GatPoly heads with their contacts, and EXTBlock round them
+    layout = db.Layout()
+    layout.read(str(sg13g2_pcells))
+    box = layout.cell("r_w1_l10").dbbox()
+    resistor = SG13G2.AREA_RESISTOR
+    across, along = area.piece_footprint(1.0, 10.0, resistor)
+    print(f"rppd 1 x 10 um: model {across:.3f} x {along:.3f} um, PCell {box.width():.3f} x"
+          f" {box.height():.3f} um")
+    assert (box.width(), box.height()) == pytest.approx((across, along))
+    assert (across, along) == pytest.approx((1.0 + 2 * 0.20, 10.0 + 2 * 0.43 + 2 * 0.18))
 
 
 # Estimates
@@ -265,6 +366,22 @@ def test_p_row_height_follows_the_taller_unit(tia, pair, tallest):
     base = area.estimate("twin_tia", "sky130")
     print(f"p fingers {tia} and {pair} um: height {result.height:.3f} um")
     assert result.height - base.height == pytest.approx(tallest - 10.0)
+
+
+@pytest.mark.parametrize("n_finger, p_finger", [(14.0, 10.0), (5.0, 14.0)])
+def test_rows_keep_their_own_heights(n_finger, p_finger):
+    # The p ring holds the p row alone, and the n row sits below it, so a tall
+    # n unit must not stretch the p ring
+    sizing = changed(committed(), "tia", wn=n_finger * 8, wp=p_finger * 8)
+    result = area.estimate("twin_tia", "sky130", sizing)
+    n_height = n_finger + 2 * 0.44
+    p_height = p_finger + 2 * 0.485
+    ring = p_height + 2 * 0.405
+    print(f"n fingers {n_finger} um, p fingers {p_finger} um: height {result.height:.3f} um")
+    assert result.height == pytest.approx(48.275 + (p_height - 10.97) + (n_height - 5.88))
+    assert term(result, "n-well ring, tia").name.endswith(f" x {area.length(ring)} um)")
+    assert term(result, "routing channel, TIA to CSDA").name.endswith(
+        f" x {area.length(ring + 1.85 + n_height + 0.405 + 1.17)} um)")
 
 
 def test_estimate_refusals(tmp_path):

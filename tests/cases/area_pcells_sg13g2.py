@@ -10,14 +10,24 @@ sys.path.append(os.path.join(base, "python", "pycell4klayout-api", "source", "py
 import pya
 import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
 
-CASES = [
-    ("n_l0p5_ng1", "nmos", {"w": "1u", "l": "0.5u", "ng": 1}),
-    ("n_l0p5_ng3", "nmos", {"w": "3u", "l": "0.5u", "ng": 3}),
-    ("n_l0p13_ng2", "nmos", {"w": "2u", "l": "0.13u", "ng": 2}),
-    ("n_l0p13_ng4", "nmos", {"w": "4u", "l": "0.13u", "ng": 4}),
-    ("p_l0p5_ng1", "pmos", {"w": "1u", "l": "0.5u", "ng": 1}),
-    ("p_l0p5_ng3", "pmos", {"w": "3u", "l": "0.5u", "ng": 3}),
-    ("p_l0p13_ng2", "pmos", {"w": "2u", "l": "0.13u", "ng": 2}),
+
+def number(value):
+    return f"{value:g}".replace(".", "p")
+
+
+def mos_case(kind, finger_w, l, ng):
+    name = f"{kind}_wf{number(finger_w)}_l{number(l)}_ng{ng}"
+    device = "nmos" if kind == "n" else "pmos"
+    return name, device, {"w": f"{finger_w * ng:g}u", "l": f"{l:g}u", "ng": ng}
+
+
+# Build the MOS grid, a two-finger nmos at 0.15 um and the narrow-finger step
+CASES = [mos_case(kind, finger_w, l, ng)
+         for kind in ("n", "p") for ng in (1, 2, 4) for finger_w in (1.0, 2.5)
+         for l in (0.13, 0.5)]
+CASES += [mos_case("n", 2.5, 0.15, 2)]
+CASES += [mos_case(kind, finger_w, 0.13, 2) for kind in ("n", "p") for finger_w in (0.3, 0.29)]
+CASES += [
     ("r_w1_l10", "rppd", {"w": "1u", "l": "10u"}),
     ("r_w0p5_l2", "rppd", {"w": "0.5u", "l": "2u"}),
 ]
