@@ -12,6 +12,9 @@ from wood import kits
 FINGER_KEYS = {"finger_wn": "wn", "finger_wp": "wp"}
 COUNT_KEYS = {"nf", "pieces"}
 
+# A row named X_tt_ff is row X at the tt and ff corners only
+PART_SUFFIX = "_tt_ff"
+
 # Digits kept on a grid value, so that 0.15 + 7 * 0.05 reads 0.5
 DIGITS = 6
 
@@ -33,8 +36,8 @@ class Variable:
 
     def nearest(self, number):
         """Return the index of the value closest to number (the lower one on a tie)."""
-        return min(range(len(self.values)), key=lambda index: (abs(self.values[index] - number),
-                                                               index))
+        return min(range(len(self.values)),
+                   key=lambda index: (abs(self.values[index] - number), index))
 
 
 def grid_values(where, entry):
@@ -92,9 +95,22 @@ def read(block, base=None):
         raise SpaceError(f"garbled variables file {shown}: {error}")
 
 
+def required(topology):
+    """Return the sizing keys that each group of a topology needs, by group."""
+    needed = {}
+    for _name, kind, *_nets, group in topology.MOSFETS:
+        needed.setdefault(group, set()).update(("wn" if kind == "n" else "wp", "l", "nf"))
+    for _name, _first, _last, group in topology.STRINGS:
+        needed.setdefault(group, set()).update(("piece_w", "piece_l", "pieces"))
+    for _name, group, _count in getattr(topology, "DUMMIES", []):
+        needed.setdefault(group, set()).update(("piece_w", "piece_l"))
+    return needed
+
+
 def load(block, kit_name, base=None):
     """Return the design variables of a block on a kit, group by group."""
     kits.load(kit_name)
+    needed = required(blocks.load_topology(block, base))
     table = read(block, base).get(kit_name)
     if not isinstance(table, dict) or not table:
         raise SpaceError(f"variables.toml of {block} has no [{kit_name}.*] variables")
@@ -102,15 +118,35 @@ def load(block, kit_name, base=None):
     for group, entries in table.items():
         if not isinstance(entries, dict):
             raise SpaceError(f"{kit_name}.{group} is not a table of variables")
+        if group not in needed:
+            raise SpaceError(f"{kit_name}.{group} is not a group of {block}"
+                             f" (its groups: {', '.join(sorted(needed))})")
+        taken = {}
         for key, entry in entries.items():
             where = f"{kit_name}.{group}.{key}"
             sizing_key = FINGER_KEYS.get(key, key)
             if sizing_key not in blocks.COUNTS | blocks.SIZES:
                 raise SpaceError(f"{where} is not a sizing key")
+            if sizing_key not in needed[group]:
+                raise SpaceError(f"{where} is not a key of {group} in {block}"
+                                 f" (its keys: {', '.join(sorted(needed[group]))})")
+            if sizing_key in taken:
+                raise SpaceError(f"{where} gives {group}.{sizing_key} again after"
+                                 f" {taken[sizing_key]}")
+            taken[sizing_key] = key
             values = grid_values(where, entry)
             if key in COUNT_KEYS and any(type(value) is not int for value in values):
                 raise SpaceError(f"{where} must take whole numbers")
             variables.append(Variable(group, key, values))
+
+    # Refuse a space that leaves a group or key of the block out
+    for group in sorted(needed):
+        if group not in table:
+            raise SpaceError(f"variables.toml of {block} has no [{kit_name}.{group}] variables")
+        given_keys = {FINGER_KEYS.get(key, key) for key in table[group]}
+        for key in sorted(needed[group] - given_keys):
+            shown = f"finger_{key} (or {key})" if f"finger_{key}" in FINGER_KEYS else key
+            raise SpaceError(f"variables.toml of {block} has no {kit_name}.{group}.{shown}")
     return variables
 
 
@@ -123,6 +159,17 @@ def guards(block, base=None):
         if type(number) not in (int, float) or not math.isfinite(number) or number < 0:
             raise SpaceError(f"guard.{name} = {number!r} is not a band of 0 or more")
     return dict(table)
+
+
+def band(guards, row):
+    """Return the guard band of a row, a tt and ff part taking its whole row's band."""
+    if row in guards:
+        return guards[row]
+    whole = row.removesuffix(PART_SUFFIX)
+    if whole != row and whole in guards:
+        return guards[whole]
+    also = f", nor has {whole}," if whole != row else ""
+    raise SpaceError(f"row {row} has no guard band{also} in [guard] of variables.toml")
 
 
 def sizing_of(variables, values):
@@ -156,20 +203,28 @@ def values_of(variables, indexes):
     return values
 
 
+def given(variable, sizing):
+    """Return the number that a sizing gives for one variable."""
+    table = sizing.get(variable.group)
+    if not isinstance(table, dict):
+        raise SpaceError(f"the sizing has no [{variable.group}] group")
+    if variable.key in FINGER_KEYS:
+        width = FINGER_KEYS[variable.key]
+        for key in (width, "nf"):
+            if key not in table:
+                raise SpaceError(f"the sizing has no {variable.group}.{key}")
+        total = table[width]
+        if type(table["nf"]) is not int or table["nf"] < 1:
+            raise SpaceError(f"the sizing has {variable.group}.nf = {table['nf']!r},"
+                             f" not a whole number of 1 or more")
+        number = total / table["nf"]
+    elif variable.key in table:
+        number = table[variable.key]
+    else:
+        raise SpaceError(f"the sizing has no {variable.name}")
+    return number
+
+
 def indexes_of(variables, sizing):
     """Return the grid indexes nearest to a sizing, as a start point for the engines."""
-    indexes = []
-    for variable in variables:
-        table = sizing.get(variable.group, {})
-        if variable.key in FINGER_KEYS:
-            total = table.get(FINGER_KEYS[variable.key])
-            if total is None or "nf" not in table:
-                raise SpaceError(f"the sizing has no {variable.group}."
-                                 f"{FINGER_KEYS[variable.key]} and nf")
-            number = total / table["nf"]
-        elif variable.key in table:
-            number = table[variable.key]
-        else:
-            raise SpaceError(f"the sizing has no {variable.name}")
-        indexes.append(variable.nearest(number))
-    return indexes
+    return [variable.nearest(given(variable, sizing)) for variable in variables]
