@@ -636,3 +636,24 @@ def test_width_slack(offset, passes):
     else:
         with pytest.raises(areamodel.BenchError, match="um of p width"):
             areamodel.compare(built, declared, "twin_tia")
+
+
+def test_height_mutation_fails_its_test(tmp_path):
+    # Copy the tree, plant the deliberate test bug and run the height test there
+    for name in ("wood", "blocks", "signoff", "specs"):
+        shutil.copytree(os.path.join(ROOT, name), tmp_path / name,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(CASES, tmp_path / "tests" / "cases")
+    shutil.copy(os.path.abspath(__file__), tmp_path / "tests")
+    shutil.copy(os.path.join(ROOT, "pyproject.toml"), tmp_path)
+    patch = os.path.join(ROOT, "tests", "faults", "mutation_area_heights.patch")
+    done = subprocess.run(["patch", "-p1", "--forward", "-d", str(tmp_path), "-i", patch],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           "tests/test_area.py", "-k", "test_rows_keep_their_own_heights"],
+                          cwd=tmp_path, capture_output=True, text=True)
+    last = done.stdout.strip().splitlines()[-1]
+    print(f"mutation_area_heights.patch: {last}")
+    assert done.returncode == 1 and "1 failed, 1 passed" in last
