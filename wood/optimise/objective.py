@@ -23,8 +23,14 @@ DECK_BENCHES = {
 OWN_BENCHES = {"loop": ("pm_deg",),
                "gmrf": ("gm_rf_l", "gm_rf_d", "rf_ohm", "gm_l_s", "gm_d_s", "trip_l_v", "trip_d_v")}
 
+# Figures above 0 by nature. One that reads 0 or below was not measured (a noise
+# node that ngspice lacks integrates to exactly 0), so the trial must not score it.
+POSITIVE = ("in_rms_na", "bw_mhz", "idd_ma", "pm_deg", "rf_ohm",
+            "gm_rf_l", "gm_rf_d", "gm_l_s", "gm_d_s")
+
 # The ac bench's projection on the expected sense at 1 MHz, printed after its own lines
-SENSE_LINES = ['echo "zt_sense_ohm = $&zre"']
+# and only where the bench printed zt
+SENSE_LINES = ["if zt_found > 0", 'echo "zt_sense_ohm = $&zre"', "end"]
 
 # Rows that hold a drawn figure rather than a simulated one
 AREA_FIGURE = "area_um2"
@@ -84,7 +90,8 @@ def rows_of(limits, config, guards):
     """Return the binding rows of the locked limits and the configuration, and the points.
 
     Stretch rows are left out. The structural rows gm_rf_l, gm_rf_d and sense are held
-    at the corner and temperature points of the zt row.
+    at the corner and temperature points of the zt row. A scored row with no guard band
+    is refused.
     """
     corners = corner_table(limits)
     rows = []
@@ -96,7 +103,7 @@ def rows_of(limits, config, guards):
         bench, figure = entry["figure"].split(".", 1)
         points = () if figure == AREA_FIGURE else row_points(entry, corners)
         rows.append(Row(entry["name"], bench, figure, sense, limit, points,
-                        guards.get(entry["name"], 0.0), max(abs(limit), 1.0)))
+                        space.band(guards, entry["name"]), max(abs(limit), 1.0)))
 
     # Add the structural rows at the zt row's points
     zt = next((row for row in rows if row.name == "zt"), None)
@@ -106,9 +113,9 @@ def rows_of(limits, config, guards):
     gm_points = tuple(dataclasses.replace(point, bench="gmrf") for point in plain)
     for side in ("l", "d"):
         rows.append(Row(f"gm_rf_{side}", "gmrf", f"gm_rf_{side}", "min", GM_RF_MIN,
-                        gm_points, guards.get("gm_rf", 0.0), GM_RF_MIN))
+                        gm_points, space.band(guards, "gm_rf"), GM_RF_MIN))
     rows.append(Row("sense", "ac", "zt_sense_ohm", "min", SENSE_MIN, plain,
-                    guards.get("sense", 0.0), SCALES["sense"]))
+                    space.band(guards, "sense"), SCALES["sense"]))
     return rows
 
 
@@ -316,6 +323,7 @@ class Objective:
 
     def score(self, evaluation):
         """Reduce every row over its points and set the trial's margins."""
+        refuse_non_positive(evaluation)
         for row in self.rows:
             if row.figure == AREA_FIGURE:
                 value = evaluation.area if math.isfinite(evaluation.area) else None
@@ -334,6 +342,16 @@ class Objective:
                                           "limit": row.limit, "sense": row.sense}
             if worst.problems and not evaluation.problems:
                 evaluation.problems += [f"{row.name}: {problem}" for problem in worst.problems]
+
+
+def refuse_non_positive(evaluation):
+    """Take out every figure of POSITIVE that reads 0 or below, and name it in the problems."""
+    for point, figures in evaluation.figures.items():
+        for name in POSITIVE:
+            value = (figures or {}).get(name)
+            if value is not None and value <= 0:
+                figures[name] = None
+                evaluation.problems.append(f"{point}: {name} reads {value:g}, which is not above 0")
 
 
 def safe(name):

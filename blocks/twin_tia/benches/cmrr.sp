@@ -19,15 +19,38 @@ gd ind 0 pole 0 1
 .control
 ac lin 1 10Meg 10Meg
 let zdm = abs(v(out))
-set zdm = "$&zdm"
+
+* Carry the differential response across the reset as a variable, 0 when none was measured
+set zdm = 0
+if zdm > 0
+  set zdm = "$&zdm"
+end
 
 alterparam common=1
 reset
 ac lin 1 10Meg 10Meg
 
 * Refer to the common current that reaches each diode, v(pole) in A
-let zcm = abs(v(out))/abs(v(pole))
-let cmrrdb = 20*log10($zdm/zcm)
-echo "cmrr_db = $&cmrrdb"
+let zpole = abs(v(pole))
+let zcm_found = 0
+if zpole > 0
+  let zcm = abs(v(out))/zpole
+  if zcm > 0
+    let zcm_found = 1
+  end
+end
+
+* Print the ratio only when out responds in both runs. ngspice goes on past a node
+* that it lacks and takes every test on the vector it could not make as false.
+if $zdm > 0
+  if zcm_found > 0
+    let cmrrdb = 20*log10($zdm/zcm)
+    echo "cmrr_db = $&cmrrdb"
+  else
+    echo "cmrr_db not printed: out has no common-mode response, or no such node"
+  end
+else
+  echo "cmrr_db not printed: out has no differential response, or no such node"
+end
 .endc
 .end
