@@ -1,6 +1,8 @@
 """Batch ngspice runner: trials on one loaded circuit, and every way a figure goes missing"""
 
 import os
+import threading
+import time
 
 import pytest
 
@@ -158,6 +160,181 @@ def test_read_output_refuses_a_marker_out_of_range():
 def test_a_bench_without_control_is_refused():
     with pytest.raises(batch.BatchError):
         batch.bench_parts(DIVIDER + ".end\n")
+
+
+# Iteration limits
+def test_every_deck_runs_with_the_iteration_limits(tmp_path):
+    outcomes = run(tmp_path, [{"top": "1k"}, {"top": "3k"}], PRINT_RATIO + ["option"])
+    with open(tmp_path / "batch.sp") as handle:
+        lines = handle.read().splitlines()
+    with open(tmp_path / "batch.log") as handle:
+        log = handle.read()
+    shown = [line for line in log.splitlines() if line.startswith(("itl", "gminsteps",
+                                                                   "srcsteps"))]
+    print(f"deck line 2: {lines[1]}; ngspice shows {shown}")
+    assert lines[0] == "* divider" and lines[1] == batch.ITERATION_LIMITS
+    assert not any(outcome.problems for outcome in outcomes)
+    assert shown == ["itl1 (DC iterations) = 100", "itl2 (DC transfer curve iterations) = 50",
+                     "itl4 (transient iterations) = 10", "gminsteps = 1", "srcsteps = 1"] * 2
+
+
+# Stall guard
+STALL_DECK = os.path.join(os.path.dirname(__file__), "cases", "batch_stall.spice")
+
+
+def stall_job(folder, stalls):
+    """A job of the stall deck, one trial a flag, stall=1 looping in its control section."""
+    with open(STALL_DECK) as handle:
+        circuit, control, defaults = batch.bench_parts(handle.read())
+    trials = [{"stall": "1" if flag else "0"} for flag in stalls]
+    text = "\n".join([circuit, *batch.control_lines(trials, control, defaults), ".end", ""])
+    return batch.Job(POINT, str(folder), text, trials, ("ratio",))
+
+
+def ngspice_in(folder, command_name="ngspice"):
+    """Return the pids of processes of a command whose working folder lies under FOLDER."""
+    found = []
+    for name in os.listdir("/proc"):
+        if not name.isdigit():
+            continue
+        try:
+            with open(f"/proc/{name}/comm") as handle:
+                command = handle.read().strip()
+            where = os.readlink(f"/proc/{name}/cwd")
+        except OSError:
+            continue
+        if command == command_name and where.startswith(str(folder)):
+            found.append(int(name))
+    return found
+
+
+@pytest.mark.parametrize("place", [0, 1, 2])
+def test_only_the_stalled_trial_of_three_fails(tmp_path, monkeypatch, place):
+    monkeypatch.setattr(batch, "STALL_GUARD_S", 3.0)
+    print(f"running 3 trials, trial {place} loops, guard 3 s")
+    start = time.monotonic()
+    outcomes = batch.run_job(stall_job(tmp_path, [index == place for index in range(3)]))
+    for index, outcome in enumerate(outcomes):
+        print(f"trial {index}: {outcome.figures} {outcome.problems}")
+    print(f"took {time.monotonic() - start:.1f} s")
+    for index, outcome in enumerate(outcomes):
+        if index == place:
+            assert outcome.figures["ratio"] is None
+            assert "stopped by the stall guard after 3 s" in outcome.problems[0]
+        else:
+            assert outcome.figures["ratio"] == pytest.approx(0.5, abs=0)
+            assert not outcome.problems
+
+    # Trials that ended before the stall are kept, the stalled one and those after it ran
+    # again alone
+    for index in range(3):
+        assert (tmp_path / f"trial_{index}.log").exists() == (index >= place)
+    assert ngspice_in(tmp_path) == []
+
+
+def test_a_finished_trial_without_its_figures_runs_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "STALL_GUARD_S", 3.0)
+    job = stall_job(tmp_path, [False, True])
+    job.expected = ("ratio", "gain")
+    outcomes = batch.run_job(job)
+    for index, outcome in enumerate(outcomes):
+        print(f"trial {index}: {outcome.figures} {outcome.problems}")
+    assert (tmp_path / "trial_0.log").exists()
+    assert outcomes[0].figures["ratio"] == pytest.approx(0.5, abs=0)
+    assert any("gain printed 0 times" in problem for problem in outcomes[0].problems)
+    assert not any("stall guard" in problem for problem in outcomes[0].problems)
+    assert "stall guard" in outcomes[1].problems[0]
+
+
+def test_a_job_of_one_trial_that_stalls_fails_with_the_reason(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "STALL_GUARD_S", 2.0)
+    outcomes = batch.run_job(stall_job(tmp_path, [True]))
+    print(outcomes[0].problems)
+    assert outcomes[0].figures["ratio"] is None
+    assert outcomes[0].problems[0].startswith("divider/tt/27C: stopped by the stall guard"
+                                              " after 2 s")
+    assert not (tmp_path / "trial_0.log").exists()
+    assert ngspice_in(tmp_path) == []
+
+
+def test_the_guard_stops_the_children_of_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "STALL_GUARD_S", 2.0)
+    start = time.monotonic()
+    outcomes = run(tmp_path, [{"top": "1k"}], ["shell sleep 60"] + PRINT_RATIO)
+    seconds = time.monotonic() - start
+    print(f"returned after {seconds:.1f} s: {outcomes[0].problems}")
+
+    # A sleep left running would hold the output pipe open for its 60 s
+    assert seconds < 20
+    assert "stall guard" in outcomes[0].problems[0]
+    assert ngspice_in(tmp_path) == [] and ngspice_in(tmp_path, "sleep") == []
+
+
+def test_a_process_that_ends_is_untouched_by_the_guard(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "STALL_GUARD_S", 5.0)
+    outcomes = batch.run_job(stall_job(tmp_path, [False, False, False]))
+    print([outcome.figures for outcome in outcomes])
+    assert [outcome.figures["ratio"] for outcome in outcomes] == pytest.approx([0.5] * 3,
+                                                                               abs=0)
+    assert not any(outcome.problems for outcome in outcomes)
+    assert sorted(os.listdir(tmp_path)) == [".spiceinit", "batch.log", "batch.sp"]
+
+
+def test_single_trial_keeps_the_trial_number():
+    job = stall_job("/nowhere", [False, True, False])
+    text = batch.single_trial(job.deck, 1)
+    print(text)
+    assert f'echo "{batch.BEGIN} 1"' in text and f'echo "{batch.END} 1"' in text
+    assert "trial 0" not in text and "trial 2" not in text
+    assert text.splitlines()[-2:] == [".endc", ".end"]
+    assert batch.single_trial(job.deck, 3) is None
+    assert batch.single_trial(job.deck.replace("* trial 1", "* trial 7"), 0) is None
+    assert batch.single_trial(job.deck.replace(".endc", ".end c"), 0) is None
+
+
+# Stopping the runner
+def test_terminate_all_stops_every_process_and_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "STALL_GUARD_S", 300.0)
+    jobs = [stall_job(tmp_path / f"job{number}", [True, False]) for number in range(4)]
+    ended = {}
+
+    def go():
+        start = time.monotonic()
+        try:
+            batch.run(jobs, 2)
+        except BaseException as error:
+            ended["error"] = error
+        ended["seconds"] = time.monotonic() - start
+
+    worker = threading.Thread(target=go)
+    worker.start()
+    try:
+        deadline = time.monotonic() + 30
+        while len(ngspice_in(tmp_path)) < 2 and time.monotonic() < deadline:
+            time.sleep(0.05)
+        print(f"ngspice running: {ngspice_in(tmp_path)}")
+        assert len(ngspice_in(tmp_path)) == 2
+        start = time.monotonic()
+        stopped = batch.terminate_all()
+        worker.join(10)
+        seconds = time.monotonic() - start
+        print(f"stopped {stopped}, run ended {seconds:.2f} s after terminate_all with"
+              f" {ended.get('error')!r}")
+        assert not worker.is_alive() and seconds < 5
+        assert isinstance(ended["error"], batch.BatchStopped)
+        assert stopped == 2
+        assert ngspice_in(tmp_path) == []
+        assert not (tmp_path / "job2" / "batch.log").exists()
+        assert not (tmp_path / "job3" / "batch.log").exists()
+
+        # Refuse a new run until the runner resumes
+        with pytest.raises(batch.BatchStopped):
+            batch.run(jobs[:1], 1)
+    finally:
+        batch.resume()
+    outcomes = batch.run([stall_job(tmp_path / "after", [False])], 1)
+    print(f"after resume: {outcomes[0][0].figures}")
+    assert outcomes[0][0].figures["ratio"] == pytest.approx(0.5, abs=0)
 
 
 # Mismatch draws on the twin TIA
