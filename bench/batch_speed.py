@@ -9,6 +9,7 @@ import sys
 import time
 
 from wood import block as blocks
+from wood import size
 from wood.optimise import objective, space
 from wood.spice import batch, netlist
 
@@ -65,7 +66,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="bench/batch_speed.py")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--trials", type=int, default=8)
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=size.usable_cores())
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--folder", default="runs/batch_speed")
     args = parser.parse_args(argv)

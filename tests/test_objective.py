@@ -7,7 +7,7 @@ import tomllib
 import pytest
 
 from wood import block as blocks
-from wood import characterise
+from wood import characterise, size
 from wood.benches import rstring
 from wood.optimise import objective, space
 from wood.optimise.result import Evaluation
@@ -162,7 +162,7 @@ def test_an_area_past_the_row_fails(target):
 # One batch of two trials on the twin TIA, every point simulated
 @pytest.fixture(scope="module")
 def batch_sky130(tmp_path_factory):
-    target = objective.build("sky130", "twin_tia", os.cpu_count() or 2,
+    target = objective.build("sky130", "twin_tia", size.usable_cores(),
                              str(tmp_path_factory.mktemp("batch_sky130")))
     start = blocks.load_sizing("twin_tia", "sky130")
     first = space.values_of(target.variables, space.indexes_of(target.variables, start))
@@ -244,7 +244,7 @@ def signoff_values(path):
 
 def test_every_figure_equals_signoffs_schematic_run_on_sg13g2(tmp_path):
     """The hand point scored by the batch runner gives signoff's figure at every point."""
-    target = objective.build("sg13g2", "twin_tia", os.cpu_count() or 2, str(tmp_path))
+    target = objective.build("sg13g2", "twin_tia", size.usable_cores(), str(tmp_path))
     start = blocks.load_sizing("twin_tia", "sg13g2")
     values = space.values_of(target.variables, space.indexes_of(target.variables, start))
     assert space.sizing_of(target.variables, values) == start

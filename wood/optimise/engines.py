@@ -1,6 +1,9 @@
 """Sizing engines"""
 
+import contextlib
 import math
+import signal
+import threading
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -21,6 +24,86 @@ LEAST_POPULATION = {"nsga2": 4, "ga": 4, "de": 5}
 
 class EngineError(Exception):
     pass
+
+
+class Interrupted(BaseException):
+    """SIGINT or SIGTERM stopped the run; done is the count of trials logged by then."""
+
+    def __init__(self, number):
+        super().__init__(signal.Signals(number).name)
+        self.number = number
+        self.done = 0
+
+    @property
+    def status(self):
+        return 128 + self.number
+
+
+class Signals:
+    """Turn SIGINT and SIGTERM into Interrupted where the run can stop cleanly.
+
+    While the objective runs, a signal raises at once, after stop() (which ends
+    the ngspice processes of the real objective). Anywhere else it waits for the
+    tracker's next check, so that no log line or Optuna tell is cut in half. A
+    second signal while one waits raises at once, wherever the run is. A signal
+    that the parent ignores stays ignored, and outside the main thread nothing is
+    caught.
+    """
+
+    def __init__(self, stop=None):
+        self.stop = stop
+        self.open = False
+        self.pending = None
+        self.previous = {}
+
+    def __enter__(self):
+        if threading.current_thread() is not threading.main_thread():
+            return self
+        for number in (signal.SIGINT, signal.SIGTERM):
+            if signal.getsignal(number) is not signal.SIG_IGN:
+                self.previous[number] = signal.signal(number, self.handle)
+        return self
+
+    def __exit__(self, *exception):
+        for number, handler in self.previous.items():
+            signal.signal(number, handler)
+
+    def handle(self, number, frame):
+        again = self.pending is not None
+        if not again:
+            self.pending = number
+        if self.open or again:
+            self.interrupt()
+
+    def interrupt(self):
+        self.open = False
+        if self.stop:
+            self.stop()
+        raise Interrupted(self.pending)
+
+    def check(self):
+        if self.pending is not None:
+            self.interrupt()
+
+    @contextlib.contextmanager
+    def running(self):
+        """Let a signal raise at once inside the block."""
+        self.check()
+        self.open = True
+        try:
+            yield
+        finally:
+            self.open = False
+
+
+class NoSignals:
+    """Signals as the engines see them outside the size command: none at all."""
+
+    def check(self):
+        pass
+
+    def running(self):
+        return contextlib.nullcontext()
 
 
 @dataclass
@@ -108,9 +191,15 @@ def best(trials, names):
 
 
 class Tracker:
-    """Hand trials to the objective in batches, log them and report progress."""
+    """Hand trials to the objective in batches, log them and report progress.
 
-    def __init__(self, objective, engine, method, budget, batch, seed, log, progress):
+    replay holds the log of an interrupted run as (line, entry) pairs. Its trials
+    are answered from the log, and each must come out as the same line, so that a
+    resumed run writes the log of an uninterrupted one.
+    """
+
+    def __init__(self, objective, engine, method, budget, batch, seed, log, progress,
+                 replay=(), signals=None):
         self.objective = objective
         self.names = list(objective.constraint_names)
         self.engine = engine
@@ -120,6 +209,8 @@ class Tracker:
         self.seed = seed
         self.log = log
         self.progress = progress
+        self.replay = list(replay)
+        self.signals = signals or NoSignals()
         self.trials = []
         self.feasible = 0
         self.best = None
@@ -135,17 +226,39 @@ class Tracker:
                               f" {self.left} left of {self.budget}")
         evaluations = []
         for first in range(0, len(rows), self.batch):
+            self.signals.check()
             chunk = rows[first:first + self.batch]
             values = [space.values_of(self.objective.variables, [int(index) for index in row])
                       for row in chunk]
-            found = list(self.objective.evaluate(values))
-            if len(found) != len(values):
-                raise EngineError(f"the objective returned {len(found)} evaluations for"
-                                  f" {len(values)} trials")
+
+            # Answer logged trials from the log and simulate the rest
+            done = len(self.trials)
+            logged = self.replay[done:done + len(values)]
+            found = [trial_log.evaluation(entry, value)
+                     for (_, entry), value in zip(logged, values)]
+            fresh = values[len(logged):]
+            if fresh:
+                with self.signals.running():
+                    scored = list(self.objective.evaluate(fresh))
+                if len(scored) != len(fresh):
+                    raise EngineError(f"the objective returned {len(scored)} evaluations for"
+                                      f" {len(fresh)} trials")
+                found += scored
+
+            # Log the batch in one write
+            texts = []
             for evaluation, number in zip(found, numbers[first:first + self.batch]):
-                self.add(evaluation, number, generation)
+                trial = self.add(evaluation, number, generation)
+                texts.append(trial_log.line(trial_log.record(trial, self.objective, self.seed)))
+            for offset, (text, _) in enumerate(logged):
+                if texts[offset] != text:
+                    raise EngineError(f"trial {done + offset + 1} of the log is not what"
+                                      f" {self.engine} asks again with the same seed, so the"
+                                      f" run can't be resumed")
+            if self.log and len(texts) > len(logged):
+                self.log.write_lines(texts[len(logged):])
             evaluations += found
-            self.report()
+            self.report(" (from the log)" if not fresh else "")
         return evaluations
 
     def add(self, evaluation, number, generation):
@@ -155,18 +268,17 @@ class Tracker:
         if evaluation.feasible:
             self.feasible += 1
         self.best = best([trial] + ([self.best] if self.best else []), self.names)
-        if self.log:
-            self.log.write(trial_log.record(trial, self.objective, self.seed))
+        return trial
 
-    def report(self):
+    def report(self, note=""):
         done = f"{self.engine}: {len(self.trials)}/{self.budget} trials"
         evaluation = self.best.evaluation
         if evaluation.feasible:
             self.progress(f"{done}, {self.feasible} feasible, best area {evaluation.area:.1f} um2"
-                          f" (trial {self.best.count})")
+                          f" (trial {self.best.count}){note}")
         else:
             self.progress(f"{done}, none feasible yet, trial {self.best.count} falls least short,"
-                          f" {furthest(evaluation, self.names)}")
+                          f" {furthest(evaluation, self.names)}{note}")
 
 
 def initial_rows(variables, start, size, seed):
@@ -186,12 +298,15 @@ def grid_rows(points, variables):
 
 
 def run(engine, objective, trials, seed, batch, start=None, log=None, storage=None, study=None,
-        sampler="tpe", fresh=False, progress=print):
+        sampler="tpe", fresh=False, progress=print, replay=(), signals=None):
     """Minimise the area of the objective's trials under its constraints.
 
     start holds one grid index a variable and is the first trial. log is the
-    path of the trial log. storage and study name the Optuna study, which lives
-    in memory without a storage, and fresh deletes an old study of that name.
+    path of the trial log. storage and study name the Optuna study (a URL or an
+    opened storage), which lives in memory without a storage, and fresh deletes
+    an old study of that name. replay holds the lines of an interrupted run's log
+    (see Tracker), and the log is then extended rather than rewritten. signals is
+    the size command's Signals.
     """
     if engine not in ENGINES:
         raise EngineError(f"unknown engine '{engine}' (known: {', '.join(ENGINES)})")
@@ -202,21 +317,37 @@ def run(engine, objective, trials, seed, batch, start=None, log=None, storage=No
             raise EngineError(f"{name} must be a whole number of 1 or more, not {number!r}")
     if start is not None:
         space.values_of(objective.variables, list(start))
+    if len(replay) > trials:
+        raise EngineError(f"the log holds {len(replay)} trials, more than the {trials} asked")
 
+    # Raise a batch below the least population, so that a generation is one batch
     method = method_of(engine, sampler)
+    least = LEAST_POPULATION.get(method)
+    if least and batch < least:
+        progress(f"{engine}: --batch {batch} is below the least population of {method},"
+                 f" population and batch raised to {least}")
+        batch = least
+
     outcome = Outcome(engine, method, seed, trials)
-    handle = trial_log.TrialLog(log) if log else None
+    handle = trial_log.TrialLog(log, append=bool(replay)) if log else None
+    tracker = Tracker(objective, engine, method, trials, batch, seed, handle, progress,
+                      replay, signals)
     try:
-        tracker = Tracker(objective, engine, method, trials, batch, seed, handle, progress)
         if engine == "optuna":
             run_optuna(tracker, start, seed, storage, study, sampler, fresh)
         elif engine == "pymoo":
             run_pymoo(tracker, start, seed)
         else:
             outcome.stopped = run_scipy(tracker, start, seed)
+    except Interrupted as stop:
+        stop.done = len(tracker.trials)
+        raise
     finally:
         if handle:
             handle.close()
+    if len(tracker.trials) < len(tracker.replay):
+        raise EngineError(f"{engine} ended after {len(tracker.trials)} trials, short of the"
+                          f" {len(tracker.replay)} in the log, so the run can't be resumed")
     outcome.trials = tracker.trials
     outcome.best = best(tracker.trials, tracker.names)
     if tracker.left and not outcome.stopped:

@@ -6,6 +6,12 @@ import os
 
 import numpy as np
 
+from wood.optimise.result import Evaluation
+
+
+class LogError(Exception):
+    pass
+
 
 def plain(value):
     """Return value as JSON types, with NaN and infinity as None."""
@@ -27,17 +33,20 @@ def line(record):
 
 
 class TrialLog:
-    """One JSON line a trial, rewritten from the start at each run."""
+    """One JSON line a trial, rewritten from the start at each run or extended on a resume."""
 
-    def __init__(self, path):
+    def __init__(self, path, append=False):
         self.path = path
         folder = os.path.dirname(path)
         if folder:
             os.makedirs(folder, exist_ok=True)
-        self.handle = open(path, "w")
+        self.handle = open(path, "a" if append else "w")
 
     def write(self, record):
-        self.handle.write(line(record))
+        self.write_lines([line(record)])
+
+    def write_lines(self, texts):
+        self.handle.write("".join(texts))
         self.handle.flush()
 
     def close(self):
@@ -78,3 +87,39 @@ def read(path):
     """Return the entries of a trial log, in order."""
     with open(path) as handle:
         return [json.loads(text) for text in handle]
+
+
+def entries(path, shown=None):
+    """Return (line, entry) pairs of a log to resume, refusing a cut or garbled line."""
+    shown = shown or path
+    try:
+        with open(path, "rb") as handle:
+            parts = handle.read().decode().split("\n")
+    except FileNotFoundError:
+        raise LogError(f"no trial log {shown}")
+    except (OSError, UnicodeDecodeError) as error:
+        raise LogError(f"can't read the trial log {shown}: {error}")
+    if parts[-1]:
+        raise LogError(f"line {len(parts)} of {shown} is cut short")
+    found = []
+    for number, part in enumerate(parts[:-1], 1):
+        text = part + "\n"
+        try:
+            entry = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise LogError(f"line {number} of {shown} is garbled: {error}")
+        if not isinstance(entry, dict) or entry.get("trial") != number:
+            raise LogError(f"line {number} of {shown} is not trial {number}")
+        found.append((text, entry))
+    return found
+
+
+def evaluation(entry, values):
+    """Return the Evaluation that a log entry records, with the values the engine asks."""
+    area = entry.get("area")
+    try:
+        return Evaluation(dict(values), entry["sizing"], math.nan if area is None else area,
+                          dict(entry["margins"]), entry["worst"], entry["figures"],
+                          entry["points"], list(entry["problems"]))
+    except (KeyError, TypeError) as error:
+        raise LogError(f"trial {entry.get('trial')} of the log lacks {error}")
