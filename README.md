@@ -12,7 +12,7 @@ Wood sizes an inductorless optical receiver front end that sits behind an on-chi
 | vdd | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
 | vss | supply | ground and substrate |
 
-Each TIA is a CMOS inverter with a feedback string Rf of poly resistor pieces (res_high_po on SKY130, rppd on SG13G2). The CSDA is the Bazes amplifier with a load string RL between its two drain nodes (vb and out). The transimpedance is positive in the sense of the benches, so out rises when photocurrent is drawn from inl into the illuminated diode. The photodiode is not part of the cell. The benches build each junction from the locked geometry (5 fingers of 3 um by 50 um) with the `photodiode` subcircuit that the sign-off configuration includes: `benches/photodiode_sky130.inc` uses the pd2nw junction, and `benches/photodiode_sg13g2.inc` uses ddnwpsub. SG13G2 has no plain n-well to substrate diode model, so the n-well to substrate junction of its isolation box (ddnwpsub) is the nearest one that the kit gives.
+Each TIA is a CMOS inverter with a feedback string Rf of poly resistor pieces (res_high_po on SKY130, rppd on SG13G2). The CSDA is the Bazes amplifier with a load string RL between its two drain nodes (vb and out). The transimpedance is positive in the sense of the benches, so out rises when photocurrent is drawn from inl into the illuminated diode. The photodiode is not part of the cell. The benches build each junction from the locked geometry (5 fingers of 3 um by 50 um) with the `photodiode` subcircuit that the sign-off configuration includes: `benches/photodiode_sky130.inc` uses the kit's card `sky130_fd_pr__model__parasitic__diode_pd2nw`, and `benches/photodiode_sg13g2.inc` uses ddnwpsub. Despite its name, that SKY130 card is not the p+ to n-well diode of a p device (`sky130_fd_pr__diode_pd2nw_05v5`). It holds the n-well junction: its sidewall and grading parameters are those of the kit's p-substrate to n-well card (`sky130_fd_pr__model__parasitic__diode_ps2nw`), and its area capacitance is 9e-5 F/m2 against that card's 9.155e-5 F/m2. (The comment above the card in `libs.tech/combined/continuous/models_diodes.spice` calls it the n-well to isolated p-well diode.) SG13G2 has no plain n-well to substrate diode model, so the n-well to substrate junction of its isolation box (ddnwpsub) is the nearest one that the kit gives.
 
 ## Set-up and use
 
@@ -79,25 +79,26 @@ A missing or garbled spec, an unknown kit or block, or a failed simulation stops
 1. The TIA devices are swept at Vds = VDD/2 at tt, 27 C, at ss_rlow and at ff_rlow (current density, gm/Id, gm, gds, cgg and fT per um of width).
 2. The p to n width ratio is the ratio of their currents at VDD/2. An inverter with its input tied to its output gives the trip point, and the photodiode capacitance at that reverse bias comes from the kit's model cards.
 3. Rf and the inverter width are solved together, so that the TIA's own transimpedance (A Rf - ro)/(1 + A) carries its share of zt and the loaded bandwidth (1 + A)/(2 pi CinT (Rf + ro)) reaches the stage target. Equation (1) of Hermans and Steyaert (Section III), A/(2 pi CinT Rf), is printed beside it as its limit for ro << Rf.
-4. A unit CSDA is biased with both inputs at the trip point, and its two-port at vb and out is measured. The two-port scales with the widths, so the least scale whose output pole into `load_ff` reaches the stage target is found with RL set for the CSDA gain at each scale. The CSDA is then widened, if needed, until the predicted input noise is within the spec's share of the noise row.
-5. The input noise is equation (2) of the same paper with the inverter devices' measured drain noise (flicker included) in place of gamma 4 kT gm, plus the dark TIA's noise and the CSDA's own noise, both referred to the illuminated input. The noise bench drives that input only, and the CSDA's gain from tial differs from its gain from tiad.
+4. A unit CSDA is biased with both inputs at the trip point, and its two-port at vb and out is measured. The two-port scales with the widths, so the least scale whose output pole into `load_ff` reaches the stage target is found with RL set for the CSDA gain at each scale. The CSDA is then widened, if needed, until the predicted input noise is within the spec's share of the noise row. When the two TIAs alone already exceed that share, it is widened until the noise is within the row itself, and the report says so.
+5. The noise of each TIA is referred to its input through the TIA's own transimpedance. Rf feeds current forward against gm, so both terms of equation (2) of the same paper are multiplied by (gm Rf/(gm Rf - 1))^2, while ro and the output load drop out. The inverter devices' measured drain noise (flicker included) stands in place of gamma 4 kT gm. Equation (2) is printed beside the result as its limit for gm Rf >> 1. At the seeds' gm Rf of 4.34 (SKY130) and 3.70 (SG13G2) the factor is 1.69 and 1.88 in power. The dark TIA's noise and the CSDA's own noise are added, both referred to the illuminated input. The noise bench drives that input only, and the CSDA's gain from tial differs from its gain from tiad.
 6. The seed netlist is simulated at ss_rlow, -40 C for the CSDA tails' drain-source voltages, and at tt, 27 C with the committed ac and noise benches and with one TIA on its photodiode.
 
-`tests/test_seed.py` holds the TIA bandwidth and the input noise within 30 % of ngspice on both kits and checks that the committed seed files are what the command writes today. These are the committed seeds' figures.
+`tests/test_seed.py` holds the TIA bandwidth and the input noise within 30 % of ngspice on both kits and checks that the committed seed files are what the command writes today. It also runs a small-signal model of one TIA in ngspice (`tests/cases/seed_noise_small_signal.spice`, with gm, ro, Rf, CinT and noise sources of known density). At gm Rf = 3.68 its input noise matches the exact referral within 2 % from 1 MHz to 1 GHz and lies 1.885 times above equation (2) in power. These are the committed seeds' figures (`blocks/twin_tia/seed_KIT.md`).
 
 | Figure at tt, 27 C | SKY130 predicted | SKY130 simulated | SG13G2 predicted | SG13G2 simulated |
 |---|---|---|---|---|
 | TIA bandwidth | 799.7 MHz | 818.7 MHz | 801.3 MHz | 806.7 MHz |
-| input noise | 200.1 nA | 203.7 nA | 200.0 nA | 240.5 nA |
-| zt of the cell | 69.99 dBOhm | 69.64 dBOhm | 70.02 dBOhm | 69.88 dBOhm |
-| bandwidth of the cell | 599.8 MHz | 726.5 MHz | 691.7 MHz | 726.3 MHz |
-| CSDA tails at ss_rlow, -40 C (p, n) | 137.7, 97.6 mV | | 22.5, 20.5 mV | |
+| input noise | 200.0 nA | 187.8 nA | 249.8 nA | 239.4 nA |
+| input noise with equation (2) in place of the exact referral | 173.8 nA | 187.8 nA | 199.4 nA | 239.4 nA |
+| zt of the cell | 69.99 dBOhm | 69.72 dBOhm | 70.03 dBOhm | 69.88 dBOhm |
+| bandwidth of the cell | 640.4 MHz | 785.7 MHz | 692.6 MHz | 725.9 MHz |
+| CSDA tails at ss_rlow, -40 C (p, n) | 136.9, 97.4 mV | | 22.5, 20.8 mV | |
 
-The tails of the SG13G2 seed are starved at ss_rlow, -40 C. The hand point in `sizing_sg13g2.toml` avoids that with minimum-length tails (see `doc/twin_tia_sg13g2_signoff.md`).
+On SG13G2 the two TIAs alone give 220 nA, above the seed's share of 200 nA, so its CSDA is widened until the noise is within the 250 nA row. The tails of the SG13G2 seed are starved at ss_rlow, -40 C. The hand point in `sizing_sg13g2.toml` avoids that with minimum-length tails (see `doc/twin_tia_sg13g2_signoff.md`).
 
 ## Size
 
-`python -m wood size --kit sky130 --engine optuna --trials 200 --seed 7` searches the design variables of `blocks/twin_tia/variables.toml` for the sizing of least area at which every constraint holds at every corner. The first trial is the seed point, moved to the nearest grid values. Each batch of trials is simulated together in one call of the objective, and a progress line is printed after each batch with the trials done, the feasible trials and the best area so far. While no trial is feasible, the line names the trial that falls least short and the constraint furthest from holding.
+`python -m wood size --kit sky130 --engine optuna --trials 200 --seed 7` searches the design variables of `blocks/twin_tia/variables.toml` for the sizing of least area at which every constraint holds at every corner. The first trial is the seed point, moved to the nearest grid values, and each move is printed. Each batch of trials is simulated together in one call of the objective, and a progress line is printed after each batch with the trials done, the feasible trials and the best area so far. While no trial is feasible, the line names the trial that falls least short and the constraint furthest from holding.
 
 | Engine | Method | Population |
 |---|---|---|
@@ -105,7 +106,9 @@ The tails of the SG13G2 seed are starved at ss_rlow, -40 C. The hand point in `s
 | `pymoo` | genetic algorithm with rounded SBX crossover and polynomial mutation | `--batch`, at least 4 |
 | `scipy` | differential evolution with integer variables and a nonlinear constraint, not polished | `--batch`, at least 5 |
 
-The budget is a number of trials, and exactly that many are simulated unless the engine ends earlier, which is then printed. pymoo and SciPy simulate whole generations, so the last one is cut at the budget. SciPy simulates a point that it proposes twice only once.
+`variables.toml` must give a variable for every key that each sizing group of `topology.py` needs: `wn` or `finger_wn` and `wp` or `finger_wp` for the device types in the group, `l` and `nf` for every MOS group, and `piece_w`, `piece_l` and `pieces` for every resistor string. A missing group or key, a group or key that the block does not have, a width given twice, a max below its min, or a grid or bound that is not a finite number above 0 stops the command with one line (`tests/test_space.py`).
+
+The budget is a number of trials, and exactly that many are simulated unless the engine ends earlier, which is then printed. pymoo and SciPy simulate whole generations, so the last one is cut at the budget. SciPy simulates a point that it proposes twice only once. A `--batch` below an engine's least population raises the population and the batch together, so that a generation is one batch, and a line says so.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -116,21 +119,27 @@ The budget is a number of trials, and exactly that many are simulated unless the
 | `--trials` | 200 | trials to simulate |
 | `--seed` | 1 | random seed of the engine, printed and written to every log line |
 | `--batch` | 8 | trials simulated together, and the population size (see above) |
-| `--jobs` | the CPU count | parallel ngspice processes |
+| `--jobs` | the cores this process may run on | parallel ngspice processes |
 | `--start` | `blocks/BLOCK/seed_KIT.toml` | sizing of the first trial |
-| `--output` | `runs/size/KIT` | folder of the trial log, the best sizing and the Optuna study |
+| `--output` | `runs/size/BLOCK_KIT_ENGINE_METHOD_seedSEED` | run folder of the log, the header, the best sizing and the Optuna study |
 | `--storage` | `sqlite:///OUTPUT/optuna.db` | Optuna storage URL |
 | `--study` | `BLOCK_KIT_SAMPLER` | Optuna study name |
+| `--resume` | off | goes on with the unfinished run in the run folder (see below) |
 
-The command writes these files into the output folder.
+Each run has its own folder, named by block, kit, engine, method (the Optuna sampler, `ga` for pymoo, `de` for SciPy) and seed, so that runs of two blocks or two engines never share a log. `--output` names a folder to use as given. The command writes these files into it.
 
 | File | Contents |
 |---|---|
-| `trials.jsonl` | one JSON line a trial, rewritten at each run |
-| `best_sizing.toml` | the sizing of the feasible trial of least area, or of the trial that falls least short when none is feasible |
+| `run.toml` | the run header: block, kit, engine, method, seed, total trials, batch, own or shared study, the start file, whether the run finished, and SHA-256 hashes of the start file, `variables.toml`, the locked limits and the configuration's rows |
+| `trials.jsonl` | one JSON line a trial, rewritten at each run that does not resume |
+| `best_sizing.toml` | the sizing of the feasible trial of least area, or of the trial that falls least short when none is feasible. It is removed when a run starts and written when the run finishes. |
 | `optuna.db` | the Optuna study, with the default storage |
 
-Each log line holds the trial count, the engine and its own trial number (and generation for pymoo and SciPy), the seed, the variable values and the sizing, the area, the margin and the worst figure of each constraint, every figure at every point, the points that ran, the problems and whether the trial is feasible. The log has no times, its keys are sorted, and NaN or infinite figures are written as null, so the same seed writes the same log byte for byte. With the default storage the study of the same name is deleted and started afresh, for the same reason. A URL given with `--storage` (any RDB URL that Optuna accepts) joins the study if it exists, so that several machines can share one study. The first line of `best_sizing.toml` names the trial, engine and seed it came from. The command never writes the block's own `sizing_KIT.toml`.
+Each log line holds the trial count, the engine and its own trial number (and generation for pymoo and SciPy), the seed, the variable values and the sizing, the area, the margin and the worst figure of each constraint, every figure at every point, the points that ran, the problems and whether the trial is feasible. The log has no times, its keys are sorted, and NaN or infinite figures are written as null, so the same seed writes the same log byte for byte. With the default storage the study of the same name is deleted and started afresh, for the same reason, and a resume rebuilds it by replay. A URL given with `--storage` (any RDB URL that Optuna accepts) joins the study if it exists, so that several machines can share one study. The first line of `best_sizing.toml` names the trial, the log, the engine and the seed it came from. The command never writes the block's own `sizing_KIT.toml`.
+
+### Interrupting and resuming
+
+SIGINT or SIGTERM stops a run at the next batch boundary, or at once while ngspice runs, and the ngspice processes are then ended. The asked Optuna trials are marked failed, the log keeps every finished batch, one line gives the trials done, and the exit status is 130 (SIGINT) or 143 (SIGTERM). Run the same command with `--resume` to go on. The engines keep their random state and populations in memory, so a resumed run replays the engine from trial 1 with the same seed, answers each logged trial from the log and simulates only the new ones. The resumed log is byte for byte the log of an uninterrupted run (`tests/test_resume.py`). A resume is refused when the run finished, when the log is cut or garbled, when a logged trial does not come out the same, or when block, kit, engine, method, seed, trials, batch or any hash in `run.toml` differs. A run on a shared `--storage` study cannot be resumed, because a replay cannot repeat proposals that depended on other machines' trials.
 
 ### Objective and constraints
 
@@ -141,7 +150,7 @@ The objective is the drawn area of `wood/area.py`. Every binding row of `signoff
 | gm_rf_l, gm_rf_d | gm of each TIA's two devices at the operating point times the DC resistance of a copy of the Rf string | at least 3 |
 | sense | the real part of the transimpedance at 1 MHz, projected on the expected sense of `topology.py` | above 1 mOhm |
 
-The corner reducer takes the least value of a lower limit and the greatest of an upper limit over the row's points. A constraint holds when that worst value clears the limit by the guard band of `[guard]` in `blocks/twin_tia/variables.toml`, and its margin is the distance past the band divided by the limit. A figure that is missing, empty, NaN or infinite at any point, or printed twice, leaves the constraint unscored and the trial infeasible, and the trial log names the point. The gm of the operating point is the model's intrinsic one and reads 2.5 % above the device's AC gm at tt, 27 C (`tests/test_objective.py`).
+The corner reducer takes the least value of a lower limit and the greatest of an upper limit over the row's points. A constraint holds when that worst value clears the limit by the row's guard band in `[guard]` of `blocks/twin_tia/variables.toml`, and its margin is the distance past the band divided by the limit. The band is in the row's unit and never moves the limit. A row named `X_tt_ff` is the tt and ff part of row X and takes the band of X unless it has a key of its own. Every scored row must have a band, so a misspelt key stops the command with one line that names the row it leaves bare. A key that names no row of a kit is allowed (`cmrr_mismatch_corners` is a row of the SKY130 configuration only). A figure that is missing, empty, NaN or infinite at any point, or printed twice, leaves the constraint unscored and the trial infeasible, and the trial log names the point. The gm of the operating point is the model's intrinsic one and reads 2.5 % above the device's AC gm at tt, 27 C (`tests/test_objective.py`).
 
 ### Batch runner
 
@@ -149,11 +158,13 @@ The corner reducer takes the least value of a lower limit and the greatest of an
 
 SKY130 sizes in `variables.toml` stay off the edges of the model bins. At an edge (a finger width of 1, 3, 5 or 7 um, a length of 0.18, 0.25, 0.5 or 1 um) the bin depends on the last bit of the number, and a size written as a `.param` expression took another bin than the same size written out, which moved vth0 by 33 mV. The hand point of `sizing_sky130.toml` has 5 um fingers, on such an edge.
 
+Every deck of the batch runner carries `.option itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1`. These are ngspice's own defaults written out, so each operating point, gmin or source step and time point is bounded by its iteration count and no figure moves. ngspice cannot bound a loop in a control section, so every process also runs under a stall guard of 300 s (`STALL_GUARD_S` in `wood/spice/batch.py`), about 100 times the slowest process of a batch of 8 trials (2.75 s on SKY130, 2.94 s on SG13G2). The guard decides no figure. When it stops a process, ngspice and its children are killed, a trial that ended with every figure keeps them, and every other trial runs again in a process of its own, so only a trial that stalls alone fails, with the problem `stopped by the stall guard after 300 s`. `batch.terminate_all()` stops every ngspice process that the runner started, and `run()` then raises `BatchStopped` without starting another job (`tests/test_batch.py`).
+
 `python3 bench/batch_speed.py --trials 8` runs the same trials at every point with the batch runner and with one ngspice process a simulation, and prints the trials per core-second of both (see `doc/batch_speed.md`).
 
 ### Exit status
 
-The command exits with 0 when a feasible trial was found and with 1 when none was. An unknown engine, sampler, kit or block, a `--trials`, `--batch` or `--jobs` below 1, or a missing, garbled or incomplete start file stops the command with one line and exit status 2 before anything is written. A configuration or limits file that the objective cannot read also ends in one line and status 2. `tests/test_size.py` runs every engine against an analytic objective in place of ngspice.
+The command exits with 0 when a feasible trial was found, with 1 when none was, and with 130 or 143 when a signal stopped it. An unknown engine, sampler, kit or block, a `--trials`, `--batch` or `--jobs` below 1, a `--seed` outside 0 to 4294967295, a `--storage` that cannot be opened, `--storage` or `--study` with pymoo or SciPy, a refused resume, a search space or guard band that is refused, or a missing, garbled or incomplete start file stops the command with one line and exit status 2 before anything is written. A configuration or limits file that the objective cannot read also ends in one line and status 2. `tests/test_size.py` and `tests/test_resume.py` run every engine against an analytic objective in place of ngspice.
 
 ## Photodiode capacitance
 
@@ -161,7 +172,7 @@ The command exits with 0 when a feasible trial was found and with 1 when none wa
 
 | Kit (tt, 27 C) | Diode | area | pj | cj | mj | vj | cjsw | mjsw | php | Bottom | Side |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| SKY130, 0.9 V | pd2nw | 750 | 530 | 9e-17 | 0.4509 | 0.5348 | 5.822e-16 | 0.2433 | 0.5348 | 43.26 fF | 242.70 fF |
+| SKY130, 0.9 V | parasitic__diode_pd2nw (n-well junction) | 750 | 530 | 9e-17 | 0.4509 | 0.5348 | 5.822e-16 | 0.2433 | 0.5348 | 43.26 fF | 242.70 fF |
 | SG13G2, 0.6 V | doutcapcorner | 1e-10 | 72 | 0 | | | 3.898e-16 | 0.3029 | 0.51 | 0 | 22.18 fF |
 | SG13G2, 0.6 V | doutcaparea | 750 | 530 | 7.013e-17 | 0.3874 | 0.3357 | 4.713e-16 | 0.2843 | 0.6372 | 35.36 fF | 206.85 fF |
 
@@ -182,6 +193,8 @@ The totals are 285.96 fF on SKY130 and 264.39 fF on SG13G2. The other two diodes
 | routing channel, TIA to CSDA | 2 | three drops at column pitch between the rings |
 | string channel | 1 | four tracks above the resistor row, across the cell |
 
+On SG13G2 the device terms come from the SG13_dev PCells, and `tests/test_area.py` draws nmos, pmos and rppd cases in KLayout and compares them with the model. Unit widths and rppd pieces agree exactly. Each MOS unit is 0.19 um taller than the PCell draws it, because the PCell leaves the gates without a contact and the model counts the 0.37 um head (Cnt.e, Cnt.a and Cnt.d) that the layout must add in place of one 0.18 um end cap. A 2-finger sg13_lv_nmos of 5 um by 0.15 um therefore reads 4.148 um2 in the model and 3.890 um2 as the PCell draws it. Fingers narrower than 0.30 um are drawn 0.06 um wider a finger than the model counts, a listed miss of the test (the search space starts at 0.5 um). No SG13G2 layout exists yet, so the SG13G2 floorplan keeps the pitches of the SKY130 layout script.
+
 ## Benches
 
 | Bench | Kind | Prints |
@@ -195,7 +208,7 @@ The totals are 285.96 fF on SKY130 and 264.39 fF on SG13G2. The other two diodes
 
 The loop bench and the eye post script take `--kit sg13g2` in the SG13G2 configuration.
 
-A flipped or nulled transimpedance prints `zt_dbohm = -60`, so it fails the zt row. The eye post script refuses an output swing under a floor 20 dB below the zt row's limit times `eye_fast_ua` (1 mV with 60 dBOhm and 10 uA). It also refuses a bit rate or current that is not a finite number above 0.
+A flipped or nulled transimpedance prints `zt_dbohm = -60`, so it fails the zt row. A deck prints no figure that it did not measure. In its place it prints a line such as `in_rms_na not printed: the output noise is not above 0`, so signoff reports the row as not measured and the objective reports the figure as missing. The noise deck needs this because ngspice makes a noise output node that the circuit lacks, without an error, and integrates exactly 0 noise there. The ac deck refuses idd when the supply current is not above 0, zt and bw when out has no response at 1 MHz, and bw alone when the response never falls 3 dB below its 1 MHz level by 20 GHz. The cmrr deck refuses the ratio when either response is zero or missing. The objective also treats a figure that is positive by nature (in_rms_na, bw_mhz, idd_ma, pm_deg, rf_ohm and the gm figures of the gmrf deck) as missing when it reads 0 or below, and the trial log names the point, figure and value. `tests/test_bench_guard.py` plants a misspelt output node in each deck and a supply off the cell, and runs `wood size` and `signoff sim` on a copy with `noise v(nowhere)`. The eye post script refuses an output swing under a floor 20 dB below the zt row's limit times `eye_fast_ua` (1 mV with 60 dBOhm and 10 uA). It also refuses a bit rate or current that is not a finite number above 0.
 
 ## Guard-ring check
 
