@@ -249,3 +249,77 @@ Review of the SKY130 twin TIA
      - ``tests/test_ac_sense.py`` only asserted that zt was below 60 dBOhm, where the README gives exactly -60 dBOhm.
      - Assert -60 dBOhm.
      - ``tests/test_ac_sense.py``
+
+Review of the sizing tool
+-------------------------
+
+A third review ran ``.ci/run`` on a clean clone of 5cb41ef, ran the README's sizing
+command on SG13G2, probed ``wood seed`` and ``wood size`` with bad input,
+interruptions and planted mutations, and held the seed's equations against the paper
+and the kits' model cards. Its two findings on the plan that concern run identity,
+23 and 24, are listed with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - The noise deck with its output node misspelt (``noise v(nowhere)``) printed ``in_rms_na = 0`` with no error, so the trial was feasible and signoff would have passed the row.
+     - Each deck prints a figure only where it measured one, and a ``not printed`` line in its place otherwise: zero output noise (ngspice makes the missing node and integrates exactly 0 there), no response at 1 MHz, a failed bw measure, zero common or differential response, idd not above 0. The objective drops a positive figure (in_rms_na, bw_mhz, idd_ma, pm_deg, rf_ohm, the gmrf gm figures) that reads 0 or below and names it.
+     - ``tests/test_bench_guard.py``: every deck with its output misspelt and held at 0 V, the supply moved off the cell, a failed bw measure, the objective just past 0 both ways, and on a copy with ``noise v(nowhere)`` both ``wood size`` (in_rms_na in the trial's problems) and ``signoff sim ... noise`` (no figure, exit 1). The decks' figures are unchanged on both kits (``signoff sim`` before and after, byte-identical).
+   * - T2
+     - A bad ``--storage`` or ``--seed -1`` emptied the last run's log, left its ``best_sizing.toml`` and ended in a traceback with exit 1.
+     - Every option and input is checked, and the objective built, before any write. Each run has its own folder named by block, kit, engine, method and seed, with a header ``run.toml``. ``best_sizing.toml`` is removed at the start and written at the end, and names its log.
+     - ``tests/test_resume.py`` (``test_a_bad_option_keeps_the_last_run``: eight bad options, the folder's bytes unchanged; the run folder name and the header)
+   * - T3
+     - A ``variables.toml`` without a group ran the whole budget with every trial not drawn, and a misspelt ``[guard]`` key gave a band of 0 without a word, so the ``*_tt_ff`` rows ran with no band.
+     - The variables are checked against the groups and keys that ``topology.py`` needs, and every scored row must have a band. ``X_tt_ff`` takes the band of X.
+     - ``tests/test_space.py`` with the ``tests/cases/variables_*.toml`` inputs, and a ``wood size`` run on a copy that stops with one line and writes nothing
+   * - T4
+     - SIGTERM left asked Optuna trials running in the storage, and SIGINT ended in a 37-line traceback.
+     - Both signals fail the asked trials, stop ngspice (``batch.terminate_all``), keep the log to the last finished batch, print one line and exit 130 or 143.
+     - ``tests/test_resume.py`` (real signals to a ``wood size`` child on each engine, no trial left running), ``tests/test_batch.py`` (a stop from another thread)
+   * - T5
+     - A run could not be resumed, and joining a shared study with the same seed simulated the earlier points again.
+     - ``--resume`` replays the engine from trial 1 with the same seed and answers logged trials from the log.
+     - ``tests/test_resume.py`` (a run of 8 stopped after 4 and resumed writes the log of an uninterrupted run, on every engine; a resume after an edit of ``variables.toml`` and other differences is refused)
+   * - T6
+     - A deck that loops forever stalled the whole run.
+     - ngspice's iteration limits are written into every batch deck at their default values, and each process runs under a stall guard of 300 s. The unfinished trials of a stopped process run again one by one, so only the stalled trial fails.
+     - ``tests/test_batch.py`` (``tests/cases/batch_stall.spice`` with trial 0, 1 or 2 of 3 looping, a lone stalled trial, a stalled child process). 670 batch logs of 8 trials on both kits were byte-identical before and after.
+   * - T7
+     - Five mutations passed every test of their file: the top grid value dropped, a finger width read as the total, the upper value taken on a tie, an unscored margin read as 0, and the TIA ring sized by the taller row.
+     - Tests with grid ends written out, the seed's first trial from its own file, an exact tie, an unscored constraint in both orders, and unequal n and p heights in both orders.
+     - ``tests/test_space.py`` and ``tests/test_area.py`` apply each mutation, as a patch under ``tests/faults/mutation_*.patch``, to a copy and expect its tests to fail.
+   * - T8
+     - The seed's input noise used equation (2), which holds for gm Rf >> 1, at gm Rf = 4.34 and 3.70, so its TIA noise was 23 and 27 % low in rms.
+     - The TIA noise is referred through the exact transimpedance, (gm Rf/(gm Rf - 1))^2 times equation (2) in power, with equation (2) printed beside it.
+     - ``tests/test_seed.py``: a small-signal TIA in ngspice (``tests/cases/seed_noise_small_signal.spice``) matches the exact referral within 2 % and lies 1.885 times above equation (2) in power; the seeds' noise is within 30 % of the noise bench (SKY130 200.0 against 187.8 nA, SG13G2 249.8 against 239.4 nA).
+   * - T9
+     - ``--jobs`` and the tests took ``os.cpu_count()``, which reads 8 under ``taskset -c 0,1``.
+     - The default is the cores the process may run on (``os.sched_getaffinity``).
+     - ``tests/test_resume.py`` (``test_jobs_default_to_the_cores_this_process_may_run_on``)
+   * - T10
+     - A batch below an engine's population and a start point off the grid were changed without a word.
+     - Both are printed.
+     - ``tests/test_resume.py`` (``test_a_batch_below_the_population_is_raised_and_said``, ``test_each_move_of_the_start_point_is_printed``)
+   * - T11
+     - The SG13G2 area model counted a gate-contact head that the SG13_dev PCell does not draw (4.148 against 3.89 um2 for a 2-finger nmos).
+     - The head is kept, because the PCell leaves every gate without a contact and the cell must add one. The difference is named in the test that compares model and PCell.
+     - ``tests/test_area.py`` (24 units drawn with the PCells in KLayout, and the rppd piece). Fingers below 0.30 um are drawn wider than the model counts, a listed miss (``test_sg13g2_narrow_fingers_against_the_pcells[0.29]``).
+   * - T12
+     - The sign-off report read "area_model not measured", and the README called the SKY130 photodiode card by a name that usually means the p+ to n-well diode.
+     - The report gives the area model's error, and the README says which junction the card holds.
+     - ``doc/twin_tia_sky130_signoff.md``, README
+   * - 23
+     - A resumed run could not repeat an uninterrupted one, because the samplers keep their state in memory.
+     - Resume replays the engine from trial 1 with the same seed, and the header stores the total budget.
+     - As T5.
+   * - 24
+     - Runs were named by kit, engine, sampler and seed only, so two blocks shared a run, and a resume after an edit of the search space read old indexes as new sizes.
+     - The run folder carries the block, and the header holds the totals, the start file and the hashes of the search space, limits and rows. A resume refuses any difference.
+     - As T2 and T5.

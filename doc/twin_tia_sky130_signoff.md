@@ -40,7 +40,7 @@ The misses at the ss corners are worst at -40 C, where the CSDA runs in weak inv
 | cmrr_mismatch | >= 30 dB | 31.9 dB (met) | tt, 85 C, sample 21 of 30 |
 | cmrr_mismatch_corners (project row) | >= 30 dB | 3.3 dB | ss_rlow, sample 16 |
 | area | <= 4000 um2 | 1590.2 um2 (met) | bounding box |
-| area_model | <= 25 % | not measured | the areamodel bench is not built yet |
+| area_model | <= 25 % | 1.457 % (met) | model 1613.4 um2 against the 1590.2 um2 bounding box (`make test` on commit 259de1b) |
 | idd (stretch) | <= 3 mA | 6.55 mA | ff_rlow |
 | area_small (stretch) | <= 2000 um2 | 1590.2 um2 (met) | bounding box |
 | eye (stretch) | >= 80 % | -92.6 % | ss_rlow (99.95 % at best, ff_rhigh) |
