@@ -158,17 +158,13 @@ def file_digest(path, what, root):
 
 
 def rows_digest(block, kit_name, root):
-    path = os.path.join(root, "signoff", f"{block}_{kit_name}.toml")
-    shown = os.path.relpath(path, root)
+    """Return the hash of the configuration's own [[spec]] rows."""
+    from wood.spice import deck
+
     try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SizeError(f"no sign-off configuration {shown}")
-    except OSError as error:
-        raise SizeError(f"can't read {shown}: {error.strerror}")
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizeError(f"garbled sign-off configuration {shown}: {error}")
+        config = deck.config(block, kit_name, root)
+    except deck.DeckError as error:
+        raise SizeError(str(error))
     rows = json.dumps(config.get("spec", []), sort_keys=True, default=str)
     return digest(rows.encode())
 
