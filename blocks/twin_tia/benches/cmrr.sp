@@ -5,12 +5,11 @@ xdut inl ind out vdd 0 twin_tia
 .include fixture.inc
 
 * Differential drive: light minus dark = 1 A at the diodes
-.param common=0
-il inl 0 dc 0 ac {0.5*(1-common)} 0
-id ind 0 dc 0 ac {0.5*(1-common)} 180
+il inl 0 dc 0 ac 0.5 0
+id ind 0 dc 0 ac 0.5 180
 
-* Common drive: 1 A through the diffusion pole, copied onto both diodes
-isource 0 pole dc 0 ac {common}
+* Common drive: 1 A through the diffusion pole, copied onto both diodes, off in the first run
+isource 0 pole dc 0 ac 0
 rpole pole 0 1
 cpole pole 0 {1/(2*3.14159265358979*cm_pole_mhz*1e6)}
 gl inl 0 pole 0 1
@@ -20,14 +19,18 @@ gd ind 0 pole 0 1
 ac lin 1 10Meg 10Meg
 let zdm = abs(v(out))
 
-* Carry the differential response across the reset as a variable, 0 when none was measured
+* Keep the differential response as a variable, 0 when none was measured. The
+* second ac makes a new plot, where the first plot's vectors are out of reach.
 set zdm = 0
 if zdm > 0
   set zdm = "$&zdm"
 end
 
-alterparam common=1
-reset
+* Swap the drives on the loaded circuit. alter changes the AC magnitudes in
+* place, so the kit's binned devices are not expanded again by a reset.
+alter il acmag=0
+alter id acmag=0
+alter isource acmag=1
 ac lin 1 10Meg 10Meg
 
 * Refer to the common current that reaches each diode, v(pole) in A
