@@ -39,13 +39,17 @@ def trial_values(target, count, seed):
 
 
 def single_jobs(target, points, sizings, folder):
-    """Return one job a trial and point: a netlist with the trial's values and the bench once."""
+    """Return one job a trial and point: the trial's netlist written with numbers, the bench once.
+
+    The netlist has numbers, as signoff's has, because a SKY130 device line with a
+    brace draws other mismatch samples.
+    """
     jobs = []
     for number, sizing in enumerate(sizings):
         path = os.path.join(folder, f"netlist_{number}.spice")
         with open(path, "w") as handle:
-            handle.write(netlist.parametric(target.block, target.kit, sizing, target.base,
-                                            f"trial {number}"))
+            handle.write(netlist.write(target.block, target.kit, target.base, sizing,
+                                       f"trial {number}"))
         counts = dict(netlist.counts(sizing))
         for point in points:
             circuit, control, _ = target.circuit(point, path, counts)
@@ -60,6 +64,50 @@ def single_jobs(target, points, sizings, folder):
             jobs.append(batch.Job(point, where, text, [{}], expected,
                                   tuple(target.kit_module.spiceinit()), post))
     return jobs
+
+
+def load_jobs(target, points, sizing, folder):
+    """Return one job a point that loads the models and the circuit and runs no analysis."""
+    path = os.path.join(folder, "netlist.spice")
+    with open(path, "w") as handle:
+        handle.write(netlist.parametric(target.block, target.kit, sizing, target.base, "load"))
+    counts = dict(netlist.counts(sizing))
+    jobs = []
+    for point in points:
+        circuit, _, _ = target.circuit(point, path, counts)
+        text = "\n".join([f"* {point.name}, models and circuit only", target.header(point),
+                          *circuit, ".control", f'echo "{batch.BEGIN} 0"',
+                          f'echo "{batch.END} 0"', ".endc", ".end", ""])
+        where = os.path.join(folder, objective.safe(point.name))
+        jobs.append(batch.Job(point, where, text, [{}], (),
+                              tuple(target.kit_module.spiceinit())))
+    return jobs
+
+
+def timed(run):
+    """Run a callable and return its result, the children's core-seconds and the wall time."""
+    before, start = core_seconds(), time.monotonic()
+    result = run()
+    return result, core_seconds() - before, time.monotonic() - start
+
+
+def compare(reference, evaluations, names=None):
+    """Return the count of figures compared, and the relative differences of those that differ."""
+    compared, differences, missing = 0, [], 0
+    for first, second in zip(reference, evaluations):
+        for point, figures in first.figures.items():
+            if names is not None and point not in names:
+                continue
+            other = second.figures.get(point) or {}
+            for name, value in (figures or {}).items():
+                found = other.get(name)
+                if value is None or found is None:
+                    missing += 1
+                    continue
+                compared += 1
+                if value != found:
+                    differences.append(abs(value - found) / max(abs(value), 1e-30))
+    return compared, differences, missing
 
 
 def main(argv=None):
@@ -80,47 +128,69 @@ def main(argv=None):
     print(f"batch_speed: {args.trials} trials at {len(points)} points on {args.kit},"
           f" {args.jobs} processes at a time", flush=True)
 
-    # Score the trials with the batch runner
-    before, start = core_seconds(), time.monotonic()
-    evaluations = target.evaluate(trials)
-    batched_cpu, batched_wall = core_seconds() - before, time.monotonic() - start
-    print(f"batch_speed: batch runner {batched_cpu:.1f} core-s, {batched_wall:.1f} s", flush=True)
+    # Score the trials with the batch runner, every sample run
+    full, full_cpu, full_wall = timed(lambda: target.evaluate(trials, screen=False))
+    print(f"batch_speed: batch runner, full trials, {full_cpu:.1f} core-s, {full_wall:.1f} s",
+          flush=True)
+
+    # Score them again with screening on
+    screened, screened_cpu, screened_wall = timed(lambda: target.evaluate(trials, screen=True))
+    count = sum(1 for evaluation in screened if evaluation.screened)
+    print(f"batch_speed: batch runner with screening, {count} of {args.trials} trials screened,"
+          f" {screened_cpu:.1f} core-s, {screened_wall:.1f} s", flush=True)
 
     # Score the same trials with one process a simulation
     folder = os.path.join(args.folder, "single")
     os.makedirs(folder)
-    jobs = single_jobs(target, points, [evaluation.sizing for evaluation in evaluations], folder)
-    before, start = core_seconds(), time.monotonic()
-    results = batch.run(jobs, args.jobs)
-    single_cpu, single_wall = core_seconds() - before, time.monotonic() - start
+    jobs = single_jobs(target, points, [evaluation.sizing for evaluation in full], folder)
+    results, single_cpu, single_wall = timed(lambda: batch.run(jobs, args.jobs))
     print(f"batch_speed: one process a simulation {single_cpu:.1f} core-s,"
           f" {single_wall:.1f} s", flush=True)
 
-    # Compare the figures of the two runs
-    differences, problems = [], 0
+    # Load the models and circuit once a point with no analysis, for the analyses' own time
+    folder = os.path.join(args.folder, "load")
+    os.makedirs(folder)
+    loads = load_jobs(target, points, full[0].sizing, folder)
+    _, load_cpu, _ = timed(lambda: batch.run(loads, args.jobs))
+    analyses_cpu = single_cpu - load_cpu * args.trials
+    print(f"batch_speed: models and circuit alone {load_cpu:.1f} core-s at {len(points)}"
+          f" points, so the analyses take about {analyses_cpu:.1f} core-s", flush=True)
+
+    # Gather the single runs' figures a trial
+    singles = [type(full[0])({}, {}, 0.0, {}) for _ in full]
+    problems = 0
     for job, outcomes in zip(jobs, results):
         number = int(os.path.basename(os.path.dirname(job.folder)).split("_")[1])
         problems += len(outcomes[0].problems)
-        batched = evaluations[number].figures[job.point.name]
-        for name, value in outcomes[0].figures.items():
-            other = batched.get(name)
-            if value is None or other is None:
-                problems += 1
-            elif value != other:
-                differences.append(abs(value - other) / max(abs(other), 1e-30))
-    worst = max(differences, default=0.0)
+        singles[number].figures[job.point.name] = outcomes[0].figures
+    problems += sum(len(evaluation.problems) for evaluation in full)
 
-    # Report trials per core-second
-    batched_rate, single_rate = args.trials / batched_cpu, args.trials / single_cpu
-    print(f"| runner | core-s | wall s | trials per core-s |")
-    print(f"|---|---|---|---|")
-    print(f"| batch (alterparam and reset) | {batched_cpu:.1f} | {batched_wall:.1f}"
-          f" | {batched_rate:.4f} |")
+    # Compare the figures: full batch against single runs, screened against full where run
+    compared, differences, missing = compare(singles, full)
+    nominal = {point.name for point in points if point.sample is None}
+    screened_compared, screened_differences, _ = compare(full, screened, nominal)
+    problems += missing
+
+    # Report trials per core-second and every ratio
+    rates = {"full": args.trials / full_cpu, "screened": args.trials / screened_cpu,
+             "single": args.trials / single_cpu, "analyses": args.trials / analyses_cpu}
+    print("| runner | core-s | wall s | trials per core-s | ratio to one process a simulation |")
+    print("|---|---|---|---|---|")
+    print(f"| batch runner, full trials | {full_cpu:.1f} | {full_wall:.1f} | {rates['full']:.4f}"
+          f" | {rates['full'] / rates['single']:.2f} |")
+    print(f"| batch runner with screening ({count} of {args.trials} screened) | {screened_cpu:.1f}"
+          f" | {screened_wall:.1f} | {rates['screened']:.4f}"
+          f" | {rates['screened'] / rates['single']:.2f} |")
     print(f"| one process a simulation | {single_cpu:.1f} | {single_wall:.1f}"
-          f" | {single_rate:.4f} |")
-    print(f"batch_speed: ratio {batched_rate / single_rate:.2f}, figures differing in"
-          f" {len(differences)} places (largest {worst:.2e} relative), {problems} problems")
-    return 1 if problems else 0
+          f" | {rates['single']:.4f} | 1.00 |")
+    print(f"| analyses alone (limit) | {analyses_cpu:.1f} | | {rates['analyses']:.4f}"
+          f" | {rates['analyses'] / rates['single']:.2f} |")
+    worst = max(differences, default=0.0)
+    print(f"batch_speed: full trials against one process a simulation, {compared} figures,"
+          f" {len(differences)} differ (largest {worst:.2e} relative); screened against full"
+          f" trials at the nominal points, {screened_compared} figures,"
+          f" {len(screened_differences)} differ; {problems} problems")
+    return 1 if problems or differences or screened_differences else 0
 
 
 if __name__ == "__main__":

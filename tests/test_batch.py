@@ -292,6 +292,84 @@ def test_single_trial_keeps_the_trial_number():
     assert batch.single_trial(job.deck.replace(".endc", ".end c"), 0) is None
 
 
+# Samples sharing one process
+SAMPLE_STALL_DECK = os.path.join(os.path.dirname(__file__), "cases", "batch_sample_stall.spice")
+
+
+def sample_job(folder, samples, trials, stall_unit=None):
+    """A job of the drawn divider at each sample, the unit STALL_UNIT looping forever."""
+    with open(SAMPLE_STALL_DECK) as handle:
+        circuit, control, defaults = batch.bench_parts(handle.read())
+    if stall_unit is not None:
+        trials = [dict(trial, stall_unit=str(stall_unit)) for trial in trials]
+    text = "\n".join([circuit, *batch.control_lines(trials, control, defaults, samples), ".end",
+                      ""])
+    return batch.Job(POINT, str(folder), text, trials, ("ratio",), samples=tuple(samples))
+
+
+def test_a_sample_job_returns_a_unit_for_each_sample_and_trial(tmp_path):
+    job = sample_job(tmp_path, (5, 6), [{"top": "1k"}, {"top": "3k"}])
+    outcomes = batch.run_job(job)
+    names = [job.unit(unit)[0].name for unit in range(job.units)]
+    ratios = [outcome.figures["ratio"] for outcome in outcomes]
+    print(f"units {names}: ratios {ratios}")
+    assert names == ["divider/tt/27C/sample5"] * 2 + ["divider/tt/27C/sample6"] * 2
+    assert [job.unit(unit)[1] for unit in range(job.units)] == [0, 1, 0, 1]
+    assert not any(outcome.problems for outcome in outcomes)
+
+    # One draw a sample, the same for both trials of it
+    assert ratios[0] != ratios[2]
+    for first, second in ((ratios[0], ratios[1]), (ratios[2], ratios[3])):
+        bottom = first / (1 - first) * 1e3
+        assert second == pytest.approx(bottom / (bottom + 3e3), rel=1e-5, abs=0)
+
+
+def test_one_seed_repeats_and_another_differs_in_one_process(tmp_path):
+    job = sample_job(tmp_path, (5, 6, 5), [{"top": "1k"}])
+    outcomes = batch.run_job(job)
+    ratios = [outcome.figures["ratio"] for outcome in outcomes]
+    print(f"samples 5, 6, 5 in one process: ratios {ratios}")
+    assert ratios[0] == ratios[2] != ratios[1]
+
+
+def test_a_seed_option_would_undo_setseed(tmp_path):
+    """The draw ngspice makes when the deck also sets the seed option: every sample alike."""
+    job = sample_job(tmp_path, (5, 6), [{"top": "1k"}])
+    title, body = job.deck.split("\n", 1)
+    job.deck = f"{title}\n.option seed=5\n{body}"
+    ratios = [outcome.figures["ratio"] for outcome in batch.run_job(job)]
+    print(f"with .option seed=5, samples 5 and 6 give {ratios}")
+    assert ratios[0] == ratios[1]
+
+
+@pytest.mark.parametrize("stall_unit", [0, 3, 5])
+def test_only_the_stalled_sample_of_a_trial_fails(tmp_path, monkeypatch, stall_unit):
+    monkeypatch.setattr(batch, "STALL_GUARD_S", 3.0)
+    samples, trials = (1, 2, 3), [{"top": "1k"}, {"top": "2k"}]
+    clean = [outcome.figures["ratio"]
+             for outcome in batch.run_job(sample_job(tmp_path / "clean", samples, trials))]
+    job = sample_job(tmp_path / "stall", samples, trials, stall_unit)
+    print(f"running 3 samples of 2 trials, unit {stall_unit} loops, guard 3 s")
+    outcomes = batch.run_job(job)
+    for unit, outcome in enumerate(outcomes):
+        print(f"unit {unit} ({job.unit(unit)[0].name}, trial {job.unit(unit)[1]}):"
+              f" {outcome.figures} {outcome.problems}")
+    point, trial = job.unit(stall_unit)
+    for unit, outcome in enumerate(outcomes):
+        if unit == stall_unit:
+            assert outcome.figures["ratio"] is None
+            assert outcome.problems[0].startswith(f"{point.name}: stopped by the stall guard"
+                                                  f" after 3 s")
+        else:
+            assert outcome.figures["ratio"] == clean[unit]
+            assert not outcome.problems
+
+    # Units that ended before the stall are kept, the rest ran again alone with their seed
+    for unit in range(job.units):
+        assert (tmp_path / "stall" / f"trial_{unit}.log").exists() == (unit >= stall_unit)
+    assert ngspice_in(tmp_path) == []
+
+
 # Stopping the runner
 def test_terminate_all_stops_every_process_and_the_run(tmp_path, monkeypatch):
     monkeypatch.setattr(batch, "STALL_GUARD_S", 300.0)
@@ -381,6 +459,57 @@ def test_sample_matches_a_fresh_run_at_its_seed(sky130, tmp_path):
     print(f"batched {batched[1].figures}, fresh {fresh[0].figures}")
     assert batched[0].figures["cmrr_db"] != batched[1].figures["cmrr_db"]
     assert batched[1].figures["cmrr_db"] == fresh[0].figures["cmrr_db"]
+
+
+def shared_job(target, folder, bench, samples, trials, sizing):
+    """A job of one bench at tt, 27 C with every sample in one process, as the objective runs it."""
+    point = batch.Point(bench, "tt", "tt", 1.8, 27.0)
+    path = os.path.join(folder, "netlist.spice")
+    os.makedirs(folder, exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(netlist.parametric("twin_tia", "sky130", sizing))
+    text = target.deck_text(point, path, dict(netlist.counts(sizing)), trials, samples)
+    return batch.Job(point, folder, text, trials, target.expected(bench), samples=samples)
+
+
+def test_one_seed_twice_gives_equal_rf_and_two_seeds_differ_in_one_process(sky130, tmp_path):
+    sizing = blocks.load_sizing("twin_tia", "sky130")
+    trial = {name: f"{value:.10g}" for name, value in netlist.parameters(sizing).items()}
+    job = shared_job(sky130, str(tmp_path), "gmrf", (5, 6, 5), [trial, trial], sizing)
+    assert ".option seed" not in job.deck and "MC_MM_SWITCH=1" in job.deck
+    outcomes = batch.run_job(job)
+    rf = [outcome.figures["rf_ohm"] for outcome in outcomes]
+    print(f"samples 5, 6, 5 of two equal trials in one process: Rf {rf} Ohm")
+    assert not any(outcome.problems for outcome in outcomes)
+    assert rf[0] == rf[1] == rf[4] == rf[5]
+    assert rf[2] == rf[3] != rf[0]
+
+
+def test_a_shared_process_draws_the_samples_of_a_process_each(sky130, tmp_path):
+    """Each sample of a shared process gives the figure of a process of its own that is
+    seeded as signoff seeds it, by the seed option and no setseed, on the same netlist."""
+    sizing = blocks.load_sizing("twin_tia", "sky130")
+    trial = {name: f"{value:.10g}" for name, value in netlist.parameters(sizing).items()}
+    samples = (3, 9, 30)
+    job = shared_job(sky130, str(tmp_path / "shared"), "cmrr", samples, [trial], sizing)
+    shared = [outcome.figures["cmrr_db"] for outcome in batch.run_job(job)]
+    own = []
+    for sample in samples:
+        point = batch.Point("cmrr", "tt", "tt", 1.8, 27.0, sample=sample)
+        circuit, control, _ = sky130.circuit(point, os.path.join(tmp_path, "shared",
+                                                                 "netlist.spice"),
+                                             dict(netlist.counts(sizing)))
+        header = sky130.header(point)
+        assert f".option seed={sample}" in header
+        text = "\n".join([f"* {point.name}, one process", header, *circuit, ".control",
+                          f'echo "{batch.BEGIN} 0"', *control, f'echo "{batch.END} 0"',
+                          ".endc", ".end", ""])
+        folder = str(tmp_path / f"own{sample}")
+        own.append(batch.run_job(batch.Job(point, folder, text, [{}], ("cmrr_db",)))[0]
+                   .figures["cmrr_db"])
+    print(f"samples {samples}: shared {shared} dB, own process {own} dB")
+    assert shared == own
+    assert len(set(shared)) == len(samples)
 
 
 # Second simulation: the batch against one written netlist a run

@@ -167,8 +167,8 @@ def batch_sky130(tmp_path_factory):
     start = blocks.load_sizing("twin_tia", "sky130")
     first = space.values_of(target.variables, space.indexes_of(target.variables, start))
     second = dict(first, **{"rf.pieces": 3, "tia.nf": 6})
-    print(f"scoring two trials at {len(target.points)} points")
-    return target, target.evaluate([first, second])
+    print(f"scoring two trials at {len(target.points)} points, screening off")
+    return target, target.evaluate([first, second], screen=False)
 
 
 def test_batch_scores_every_point_of_both_trials(batch_sky130):
@@ -265,3 +265,36 @@ def test_every_figure_equals_signoffs_schematic_run_on_sg13g2(tmp_path):
     print(f"{compared} figures equal signoff's within its printed digits;"
           f" worst cmrr_mismatch {evaluation.worst['cmrr_mismatch']}")
     assert compared == 275
+
+
+def test_cmrr_samples_equal_signoffs_sim_on_sky130(tmp_path):
+    """The tt samples the objective runs, 30 to a process, give signoff sim's figures."""
+    target = objective.build("sky130", "twin_tia", min(size.usable_cores(), 4),
+                             str(tmp_path / "objective"))
+    with open(os.path.join(ROOT, "tests", "cases", "batch_sky130_grid_sizing.toml"),
+              "rb") as handle:
+        sizing = tomllib.load(handle)
+    expected = {}
+    with open(os.path.join(FIXTURES, "signoff_cmrr_samples_sky130.csv")) as handle:
+        for line in handle:
+            if line.startswith("#"):
+                continue
+            row, where, value, unit, kind = line.strip().split(",")
+            if row == "cmrr_mismatch":
+                assert (unit, kind) == ("dB", "schematic")
+                corner, temp, _, sample = where.split()
+                expected[f"cmrr/{corner}/{float(temp.split('=')[1]):g}C/sample{sample}"] = (
+                    float(value))
+    assert len(expected) == 150
+
+    # Run every sample of the trial as a batch does
+    evaluation = Evaluation({}, sizing, 1500.0, {}, figures={})
+    os.makedirs(tmp_path / "batch")
+    target.run_samples(str(tmp_path / "batch"), [evaluation], [0])
+    found = {name: figures["cmrr_db"] for name, figures in evaluation.figures.items()}
+    assert not evaluation.problems
+    assert len(found) == 270 and set(expected) <= set(found)
+    worst = min(expected, key=lambda name: found[name])
+    print(f"150 tt samples: worst {found[worst]} dB at {worst}, signoff {expected[worst]} dB")
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, abs=abs(value) * 1e-5), name

@@ -224,6 +224,76 @@ def test_best_counts_an_unscored_trial_as_short():
     assert engines.best(trials, ["zt", "bw"]).count == 2
 
 
+def screened_trial(count, area, margins, cause="bw"):
+    found = trial(count, area, margins)
+    found.evaluation.screened = cause
+    return found
+
+
+@pytest.mark.parametrize("order", ["screened first", "measured first"])
+def test_best_never_takes_a_screened_trial_while_a_measured_one_exists(order):
+    print(f"a screened trial less short and smaller than a measured one, {order}")
+    trials = [screened_trial(1, 100.0, (-0.05, 0.2)), trial(2, 900.0, (-0.4, -0.3))]
+    if order == "measured first":
+        trials = [trials[1], trials[0]]
+    names = ["zt", "bw"]
+    assert engines.shortfall(trials[0].evaluation, names) != engines.shortfall(
+        trials[1].evaluation, names)
+    chosen = engines.best(trials, names)
+    assert chosen.count == 2 and not chosen.evaluation.screened
+
+
+def test_a_screened_trial_is_never_feasible_even_with_clean_margins():
+    print("a screened trial whose every margin, stand-ins included, is at or above 0")
+    trials = [screened_trial(1, 100.0, (0.1, 0.2)), trial(2, 900.0, (-0.4, 0.3))]
+    assert not trials[0].evaluation.feasible
+    assert engines.best(trials, ["zt", "bw"]).count == 2
+
+
+@pytest.mark.parametrize("shortfalls", [(0.5, 0.2), (0.2, 0.5)])
+def test_best_takes_the_least_short_screened_trial_when_every_trial_was_screened(shortfalls):
+    print(f"only screened trials, shortfalls {shortfalls}")
+    trials = [screened_trial(1, 100.0, (-shortfalls[0], 0.1)),
+              screened_trial(2, 900.0, (0.3, -shortfalls[1]))]
+    chosen = engines.best(trials, ["zt", "bw"])
+    assert chosen.count == (1 if shortfalls[0] < shortfalls[1] else 2)
+
+
+def test_a_feasible_trial_ranks_above_screened_and_measured_ones():
+    trials = [screened_trial(1, 100.0, (-0.01, 0.1)), trial(2, 90.0, (-0.01, 0.1)),
+              trial(3, 950.0, (0.0, 0.1))]
+    ranks = [engines.rank(each, ["zt", "bw"]) for each in trials]
+    print(f"rank keys {ranks}")
+    assert sorted(range(3), key=lambda index: ranks[index]) == [2, 1, 0]
+
+
+class ScreeningObjective(FakeObjective):
+    """The analytic objective with no feasible trial, screening every trial of an even TIA
+    finger count and giving it a bw stand-in that falls only a little short."""
+
+    def score(self, values):
+        evaluation = super().score(values)
+        if values["tia.nf"] % 2 == 0 and not evaluation.problems:
+            evaluation.screened = "bw"
+            evaluation.constraints["bw"] = -1e-6
+        return evaluation
+
+
+@pytest.mark.parametrize("engine, sampler", RUNS, ids=NAMES)
+def test_no_engine_ends_on_a_screened_trial_while_a_measured_one_exists(tmp_path, engine,
+                                                                         sampler):
+    objective = ScreeningObjective(bw_scale=1e9)
+    outcome, *_, lines = run_engine(engine, sampler, tmp_path, trials=24, objective=objective)
+    screened = [each for each in outcome.trials if each.evaluation.screened]
+    measured = [each for each in outcome.trials if not each.evaluation.screened]
+    print(f"{len(screened)} screened, {len(measured)} measured, best trial"
+          f" {outcome.best.count}")
+    assert screened and measured
+    assert not outcome.best.evaluation.screened
+    assert lines[-1].startswith(f"{engine}: 24/24 trials, none feasible yet,"
+                                f" {len(screened)} screened, trial {outcome.best.count}")
+
+
 def test_progress_names_the_constraint_furthest_from_holding(tmp_path):
     print("running pymoo against an objective whose bw can never hold")
     outcome, objective, *_ , lines = run_engine("pymoo", "tpe", tmp_path, trials=16,

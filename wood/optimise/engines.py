@@ -167,7 +167,12 @@ def shortfall(evaluation, names):
 def furthest(evaluation, names):
     """Return a few words on the constraint furthest from holding."""
     margins = engine_margins(evaluation, names)
-    index = min(range(len(margins)), key=lambda position: (margins[position], position))
+
+    # Name the row that screened a trial ahead of the stand-ins that copy its margin
+    stand_ins = {name for name, worst in evaluation.worst.items()
+                 if isinstance(worst, dict) and worst.get("screened_by")}
+    index = min(range(len(margins)), key=lambda position: (
+        margins[position], position < len(names) and names[position] in stand_ins, position))
     if index == len(names):
         problem = evaluation.problems[0] if evaluation.problems else "no finite area"
         return f"the trial did not run ({problem})"
@@ -177,17 +182,29 @@ def furthest(evaluation, names):
     return f"{names[index]} is furthest from holding (margin {float(margin):.3g})"
 
 
+def rank(trial, names):
+    """Return the sort key of a trial, least first.
+
+    Feasible trials come first by area. The others follow by shortfall, every fully
+    run trial ahead of every screened one, because a screened trial's mismatch rows
+    hold stand-ins and its hardest row may never have been simulated. Ties go to
+    the earlier trial.
+    """
+    evaluation = trial.evaluation
+    if evaluation.feasible:
+        return (0, evaluation.area, trial.count)
+    screened = 2 if evaluation.screened else 1
+    return (screened, shortfall(evaluation, names), trial.count)
+
+
 def best(trials, names):
     """Return the feasible trial of least area, or else the one of least shortfall.
 
-    Ties go to the earlier trial.
+    A screened trial is returned only when every trial was screened (see rank).
     """
-    feasible = [trial for trial in trials if trial.evaluation.feasible]
-    if feasible:
-        return min(feasible, key=lambda trial: (trial.evaluation.area, trial.count))
-    if trials:
-        return min(trials, key=lambda trial: (shortfall(trial.evaluation, names), trial.count))
-    return None
+    if not trials:
+        return None
+    return min(trials, key=lambda trial: rank(trial, names))
 
 
 class Tracker:
@@ -213,6 +230,7 @@ class Tracker:
         self.signals = signals or NoSignals()
         self.trials = []
         self.feasible = 0
+        self.screened = 0
         self.best = None
 
     @property
@@ -267,18 +285,21 @@ class Tracker:
         self.trials.append(trial)
         if evaluation.feasible:
             self.feasible += 1
+        if evaluation.screened:
+            self.screened += 1
         self.best = best([trial] + ([self.best] if self.best else []), self.names)
         return trial
 
     def report(self, note=""):
         done = f"{self.engine}: {len(self.trials)}/{self.budget} trials"
+        screened = f"{self.screened} screened"
         evaluation = self.best.evaluation
         if evaluation.feasible:
-            self.progress(f"{done}, {self.feasible} feasible, best area {evaluation.area:.1f} um2"
-                          f" (trial {self.best.count}){note}")
+            self.progress(f"{done}, {self.feasible} feasible, {screened}, best area"
+                          f" {evaluation.area:.1f} um2 (trial {self.best.count}){note}")
         else:
-            self.progress(f"{done}, none feasible yet, trial {self.best.count} falls least short,"
-                          f" {furthest(evaluation, self.names)}{note}")
+            self.progress(f"{done}, none feasible yet, {screened}, trial {self.best.count}"
+                          f" falls least short, {furthest(evaluation, self.names)}{note}")
 
 
 def initial_rows(variables, start, size, seed):

@@ -118,8 +118,17 @@ def evaluation(entry, values):
     """Return the Evaluation that a log entry records, with the values the engine asks."""
     area = entry.get("area")
     try:
-        return Evaluation(dict(values), entry["sizing"], math.nan if area is None else area,
-                          dict(entry["margins"]), entry["worst"], entry["figures"],
-                          entry["points"], list(entry["problems"]))
-    except (KeyError, TypeError) as error:
+        found = Evaluation(dict(values), entry["sizing"], math.nan if area is None else area,
+                           dict(entry["margins"]), entry["worst"], entry["figures"],
+                           entry["points"], list(entry["problems"]))
+        causes = {worst.get("screened_by") for worst in found.worst.values()
+                  if isinstance(worst, dict)} - {None}
+    except (KeyError, TypeError, AttributeError) as error:
         raise LogError(f"trial {entry.get('trial')} of the log lacks {error}")
+
+    # Take the screening back from the mismatch rows that were not run
+    if len(causes) > 1:
+        raise LogError(f"trial {entry.get('trial')} of the log names two screening rows,"
+                       f" {', '.join(sorted(causes))}")
+    found.screened = causes.pop() if causes else None
+    return found

@@ -13,7 +13,9 @@ class Evaluation:
 
     constraints holds each constraint's normalised margin, at or above 0 where the
     worst figure clears its limit and guard band, and None where a figure was
-    missing at some point (problems then names the point).
+    missing at some point (problems then names the point). screened names the
+    nominal row that kept the trial's mismatch samples from running, and the
+    mismatch rows then hold stand-in margins.
     """
     values: dict
     sizing: dict
@@ -23,10 +25,11 @@ class Evaluation:
     figures: dict = field(default_factory=dict)
     points: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
+    screened: str | None = None
 
     @property
     def feasible(self):
-        return (not self.problems and math.isfinite(self.area)
+        return (not self.problems and not self.screened and math.isfinite(self.area)
                 and all(margin is not None and margin >= 0
                         for margin in self.constraints.values()))
 

@@ -150,26 +150,37 @@ def load(block, kit_name, base=None):
     return variables
 
 
-def guards(block, base=None):
-    """Return the guard band of each row, in the row's unit."""
-    table = read(block, base).get("guard")
+def bands(block, table_name, base=None):
+    """Return the bands of one table of a block's variables file, by row, in the row's unit."""
+    table = read(block, base).get(table_name)
     if not isinstance(table, dict):
-        raise SpaceError(f"variables.toml of {block} has no [guard] table")
+        raise SpaceError(f"variables.toml of {block} has no [{table_name}] table")
     for name, number in table.items():
         if type(number) not in (int, float) or not math.isfinite(number) or number < 0:
-            raise SpaceError(f"guard.{name} = {number!r} is not a band of 0 or more")
+            raise SpaceError(f"{table_name}.{name} = {number!r} is not a band of 0 or more")
     return dict(table)
 
 
-def band(guards, row):
-    """Return the guard band of a row, a tt and ff part taking its whole row's band."""
-    if row in guards:
-        return guards[row]
+def guards(block, base=None):
+    """Return the guard band of each row, in the row's unit."""
+    return bands(block, "guard", base)
+
+
+def screens(block, base=None):
+    """Return the screening band of each nominal row, in the row's unit."""
+    return bands(block, "screen", base)
+
+
+def band(table, row, table_name="guard"):
+    """Return the band of a row, a tt and ff part taking its whole row's band."""
+    if row in table:
+        return table[row]
     whole = row.removesuffix(PART_SUFFIX)
-    if whole != row and whole in guards:
-        return guards[whole]
+    if whole != row and whole in table:
+        return table[whole]
     also = f", nor has {whole}," if whole != row else ""
-    raise SpaceError(f"row {row} has no guard band{also} in [guard] of variables.toml")
+    kind = {"guard": "guard band", "screen": "screening band"}[table_name]
+    raise SpaceError(f"row {row} has no {kind}{also} in [{table_name}] of variables.toml")
 
 
 def sizing_of(variables, values):

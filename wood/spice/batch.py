@@ -1,5 +1,6 @@
 """Batch ngspice runner"""
 
+import dataclasses
 import math
 import os
 import re
@@ -30,8 +31,9 @@ ITERATION_LIMITS = ".option itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1"
 
 # Stall guard of one ngspice process (s). With 8 trials at every point of the objective,
 # the slowest process took 2.75 s on SKY130 (cmrr) and 2.94 s on SG13G2 (loop), 2 at a
-# time on a loaded 8-core machine, so the guard is about 100 times a normal process. It
-# stops a process that stalls and decides no figure, so tests may lower it.
+# time on a loaded 8-core machine, and a process of one trial's 30 mismatch samples took
+# up to 3.7 s on SKY130, 4 at a time, so the guard is about 100 times a normal process.
+# It stops a process that stalls and decides no figure, so tests may lower it.
 STALL_GUARD_S = 300.0
 
 # Wait between SIGTERM and SIGKILL when the runner is stopped (s)
@@ -71,7 +73,12 @@ class Point:
 
 @dataclass
 class Job:
-    """One ngspice process: a point, one netlist and the trials that run on it."""
+    """One ngspice process: a point, one netlist and the trials that run on it.
+
+    A job of mismatch samples runs every trial at its first sample, then at the
+    next, and so on. Each of these runs is a unit, numbered in that order, and
+    the job returns an Outcome a unit.
+    """
     point: Point
     folder: str
     deck: str
@@ -79,6 +86,21 @@ class Job:
     expected: tuple
     init: tuple = ()
     post: object = None
+    samples: tuple = (None,)
+
+    @property
+    def units(self):
+        return len(self.samples) * len(self.trials)
+
+    def unit(self, number):
+        """Return the point and the trial index of one unit."""
+        sample, trial = divmod(number, len(self.trials))
+        sample = self.samples[sample]
+        point = self.point if sample is None else dataclasses.replace(self.point, sample=sample)
+        return point, trial
+
+    def names(self):
+        return [self.unit(number)[0].name for number in range(self.units)]
 
 
 @dataclass
@@ -113,37 +135,45 @@ def bench_parts(text):
     return circuit, control, defaults
 
 
-def control_lines(trials, bench_control, bench_defaults, sample=None):
+def control_lines(trials, bench_control, bench_defaults, samples=(None,)):
     """Return a control section that runs every trial on the loaded circuit.
 
     Each trial sets its parameters and the bench's own, reloads the circuit and runs
     the bench's control lines, all between its markers, so that a parameter that
-    alterparam skips fails the trial. A sample reseeds before every reset, since
-    ngspice draws mismatch afresh at each one. destroy all drops the trial's plots,
-    which would otherwise pile up in memory. TRIAL in a bench line becomes the
-    trial's number, for files written a trial.
+    alterparam skips fails the trial. With mismatch SAMPLES every trial runs at each
+    sample in turn (see Job). A sample reseeds before every reset, since ngspice
+    draws mismatch afresh at each one. destroy all drops the trial's plots, which
+    would otherwise pile up in memory. TRIAL in a bench line becomes the unit's
+    number, for files written a trial.
     """
     lines = [".control"]
-    reseed = [] if sample is None else [f"setseed {sample}"]
-    for index, values in enumerate(trials):
-        lines += [f"* trial {index}", f"echo \"{BEGIN} {index}\""]
-        for name, value in {**bench_defaults, **values}.items():
-            lines.append(f"alterparam {name}={value}")
-        lines += reseed + ["reset"]
-        for line in bench_control:
-            line = line.replace(TRIAL, str(index))
-            lines += reseed + [line] if RESET.match(line) else [line]
-        lines += [f"echo \"{END} {index}\"", "destroy all"]
+    unit = 0
+    for sample in samples:
+        reseed = [] if sample is None else [f"setseed {sample}"]
+        for values in trials:
+            lines += [f"* trial {unit}", f"echo \"{BEGIN} {unit}\""]
+            for name, value in {**bench_defaults, **values}.items():
+                lines.append(f"alterparam {name}={value}")
+            lines += reseed + ["reset"]
+            for line in bench_control:
+                line = line.replace(TRIAL, str(unit))
+                lines += reseed + [line] if RESET.match(line) else [line]
+            lines += [f"echo \"{END} {unit}\"", "destroy all"]
+            unit += 1
     return lines + [".endc"]
 
 
-def read_output(text, count, expected, point):
+def read_output(text, count, expected, point, numbers=None):
     """Return an Outcome a trial from what one process printed.
 
     Every expected figure must be printed once with a finite number, and no error
     may show between a trial's markers. A trial that never ends takes the blame of
-    the process.
+    the process. POINT names the point in each problem, or is a list with the
+    point of each unit, and NUMBERS gives each unit's trial where it is not the
+    unit's own number.
     """
+    names = [point] * count if isinstance(point, str) else list(point)
+    numbers = list(range(count)) if numbers is None else list(numbers)
     outcomes = [Outcome() for _ in range(count)]
     seen = [set() for _ in range(count)]
     printed = [dict() for _ in range(count)]
@@ -154,43 +184,45 @@ def read_output(text, count, expected, point):
         if mark:
             index = int(mark.group(2))
             if index >= count:
-                raise BatchError(f"{point}: trial marker {index} of {count} trials")
+                raise BatchError(f"{names[0]}: trial marker {index} of {count} trials")
             if mark.group(1) == BEGIN:
                 current, started = index, True
                 seen[index].add(BEGIN)
             else:
                 if current != index:
-                    raise BatchError(f"{point}: trial {index} ended out of order")
+                    raise BatchError(f"{names[index]}: trial {index} ended out of order")
                 seen[index].add(END)
                 current = None
             continue
         if current is None:
             # Blame every trial for an error while the circuit first loads
             if not started and ngspice.FAILED.search(line):
-                for outcome in outcomes:
-                    outcome.problems.append(f"{point}: ngspice, loading: {line.strip()}")
+                for name, outcome in zip(names, outcomes):
+                    outcome.problems.append(f"{name}: ngspice, loading: {line.strip()}")
             continue
         if ngspice.FAILED.search(line):
-            outcomes[current].problems.append(f"{point}: ngspice: {line.strip()}")
+            outcomes[current].problems.append(f"{names[current]}: ngspice: {line.strip()}")
             continue
         match = FIGURE.match(line)
         if match and match.group(1) in expected:
             printed[current].setdefault(match.group(1), []).append(match.group(2))
 
     for index, outcome in enumerate(outcomes):
+        where = names[index]
         if END not in seen[index]:
-            outcome.problems.append(f"{point}: the run stopped before trial {index} ended")
+            outcome.problems.append(f"{where}: the run stopped before trial"
+                                    f" {numbers[index]} ended")
         for name in expected:
             values = printed[index].get(name, [])
             if len(values) != 1:
                 outcome.figures[name] = None
                 if END in seen[index]:
-                    outcome.problems.append(f"{point}: {name} printed {len(values)} times")
+                    outcome.problems.append(f"{where}: {name} printed {len(values)} times")
                 continue
             value = number(values[0])
             outcome.figures[name] = value
             if value is None:
-                outcome.problems.append(f"{point}: {name} = {values[0]!r} is not a finite number")
+                outcome.problems.append(f"{where}: {name} = {values[0]!r} is not a finite number")
     return outcomes
 
 
@@ -328,28 +360,31 @@ def simulate(job, name, text):
 
 
 def attempt(job, name, text):
-    """Run a deck of the job's and return an Outcome for each of the job's trials.
+    """Run a deck of the job's and return an Outcome for each of the job's units.
 
-    Return also what ngspice printed and the guard's reason if it stopped the process.
+    Return also what ngspice printed and, if the guard stopped the process, its
+    reason for each unit.
     """
     output, code, stalled = simulate(job, name, text)
-    outcomes = read_output(output, len(job.trials), job.expected, job.point.name)
+    names = job.names()
+    numbers = [job.unit(number)[1] for number in range(job.units)]
+    outcomes = read_output(output, job.units, job.expected, names, numbers)
     log = os.path.join(job.folder, f"{name}.log")
     if stalled:
-        return outcomes, output, (f"{job.point.name}: stopped by the stall guard after"
-                                  f" {STALL_GUARD_S:g} s (see {log})")
+        return outcomes, output, [f"{where}: stopped by the stall guard after"
+                                  f" {STALL_GUARD_S:g} s (see {log})" for where in names]
     if code:
-        for outcome in outcomes:
-            outcome.problems.append(f"{job.point.name}: ngspice exited {code} (see {log})")
+        for where, outcome in zip(names, outcomes):
+            outcome.problems.append(f"{where}: ngspice exited {code} (see {log})")
     return outcomes, output, None
 
 
 def run_job(job):
-    """Run one process and return an Outcome for each of its trials.
+    """Run one process and return an Outcome for each of its units.
 
-    When the stall guard stops a process of several trials, every trial that did not end
-    with all its figures runs again, one process each, so that only a trial that stalls
-    on its own fails with the guard's reason.
+    When the stall guard stops a process of several units, every unit that did not
+    end with all its figures runs again, one process each, so that only a trial or
+    sample that stalls on its own fails with the guard's reason.
     """
     if STOPPED.is_set():
         raise BatchStopped(f"{job.point.name}: the batch runner was stopped")
@@ -357,21 +392,21 @@ def run_job(job):
     ngspice.spiceinit(job.folder, job.init)
     outcomes, output, stall = attempt(job, "batch", bounded(job.deck))
 
-    # Keep the complete trials of a stalled process and run the others alone
+    # Keep the complete units of a stalled process and run the others alone
     if stall:
         finished = finished_trials(output)
         for index, outcome in enumerate(outcomes):
             complete = all(value is not None for value in outcome.figures.values())
             if index in finished and complete:
                 continue
-            text = single_trial(job.deck, index) if len(job.trials) > 1 else None
+            text = single_trial(job.deck, index) if job.units > 1 else None
             if text is None:
-                outcome.problems.insert(0, stall)
+                outcome.problems.insert(0, stall[index])
                 continue
             again, _, again_stall = attempt(job, f"trial_{index}", bounded(text))
             outcomes[index] = again[index]
             if again_stall:
-                outcomes[index].problems.insert(0, again_stall)
+                outcomes[index].problems.insert(0, again_stall[index])
 
     if job.post:
         job.post(job, outcomes)

@@ -48,16 +48,21 @@ def spice_includes(block, kit_name, base=None):
     return [os.path.join(top, name) for name in found.get("spice", {}).get("include", [])]
 
 
-def header(kit_name, corner, temp=None, block="twin_tia", base=None, sample=None):
+def header(kit_name, corner, temp=None, block="twin_tia", base=None, sample=None,
+           mismatch=False):
     """Return model includes, temperature, parameters and bench includes for one corner.
 
     SAMPLE, a mismatch seed, turns the kit's mismatch on and seeds the draw as
-    signoff's sample runs do.
+    signoff's sample runs do. MISMATCH turns it on with no seed line, for a process
+    of several samples that seeds each one with setseed.
     """
     kit = kits.load(kit_name)
     lines = kit.model_includes(
         corner["process"], corner.get("res", "typical"), corner.get("cap", "typical"),
-        mismatch=sample is not None)
+        mismatch=mismatch or sample is not None)
+
+    # Every reset applies the seed option again, which would undo a later setseed, so a
+    # process of several samples must go without it
     if sample is not None:
         lines.append(f".option seed={sample}")
     lines.append(f".temp {corner['temp'] if temp is None else temp}")
