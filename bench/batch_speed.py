@@ -8,10 +8,13 @@ import shutil
 import sys
 import time
 
-from wood import block as blocks
-from wood import size
-from wood.optimise import objective, space
-from wood.spice import batch, netlist
+# Import the package of this tree, not an installed copy from another tree
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from wood import block as blocks  # noqa: E402
+from wood import size  # noqa: E402
+from wood.optimise import objective, space  # noqa: E402
+from wood.spice import batch, netlist  # noqa: E402
 
 SEED = 3
 
