@@ -124,6 +124,7 @@ def main(argv=None):
     if args.trials < 1 or args.jobs < 1:
         print("batch_speed: --trials and --jobs must be 1 or more", file=sys.stderr)
         return 2
+    args.folder = os.path.abspath(args.folder)
     shutil.rmtree(args.folder, ignore_errors=True)
     target = objective.build(args.kit, "twin_tia", args.jobs, os.path.join(args.folder, "batch"))
     trials = trial_values(target, args.trials, args.seed)

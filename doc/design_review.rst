@@ -256,8 +256,9 @@ Review of the sizing tool
 A third review ran ``.ci/run`` on a clean clone of 5cb41ef, ran the README's sizing
 command on SG13G2, probed ``wood seed`` and ``wood size`` with bad input,
 interruptions and planted mutations, and held the seed's equations against the paper
-and the kits' model cards. Its two findings on the plan that concern run identity,
-23 and 24, are listed with it.
+and the kits' model cards. Its findings on the plan about screened trials and run
+identity, 22 to 24, are listed with it, and N1 was found while the mismatch samples
+were moved into shared processes.
 
 .. list-table::
    :header-rows: 1
@@ -323,3 +324,11 @@ and the kits' model cards. Its two findings on the plan that concern run identit
      - Runs were named by kit, engine, sampler and seed only, so two blocks shared a run, and a resume after an edit of the search space read old indexes as new sizes.
      - The run folder carries the block, and the header holds the totals, the start file and the hashes of the search space, limits and rows. A resume refuses any difference.
      - As T2 and T5.
+   * - 22
+     - A screened trial could rank above a measured one. Trial 136 of the 200-trial SG13G2 run, measured, falls short by 0.124 in all, and a trial screened out for a nominal bw of 375 MHz would fall short by only 0.113 with the nominal cmrr margin as its mismatch stand-in.
+     - Each mismatch row of a screened trial takes the lesser of the nominal cmrr margin and the margin of the row that screened it. A screened trial is never feasible, and every fully run trial ranks ahead of every screened one, so a screened trial is the best sizing only when every trial was screened.
+     - ``tests/test_screen.py`` (the review case gives a shortfall of 0.225 against the measured 0.124, where the nominal stand-in alone gave 0.1125; equal nominal margins with sample cmrr of 0, 20 and 45 dB; every row just inside and just outside its band in both senses; a feasible trial is never screened), ``tests/test_size.py`` (no engine ends on a screened trial)
+   * - N1
+     - On SKY130 the batch runner's mismatch samples never matched signoff's: a size written as a ``.param`` expression on a device line draws other samples (one ``w={40.4}`` moved sample 4 at tt from 38.97 to 37.42 dB), so none of the 150 tt samples of the parametric netlist equalled ``signoff sim ... cmrr --schematic --samples 30``. SG13G2 was not affected.
+     - The samples of a trial run on its netlist written with numbers, 30 samples a process, each with ``setseed`` before every ``reset`` and no ``.option seed``.
+     - ``tests/test_objective.py`` (all 150 tt samples against ``tests/fixtures/signoff_cmrr_samples_sky130.csv``, and the SG13G2 test at 275 points unchanged), ``tests/test_batch.py`` (one seed twice gives equal Rf, two seeds differ, in one process)

@@ -98,7 +98,7 @@ On SG13G2 the two TIAs alone give 220 nA, above the seed's share of 200 nA, so i
 
 ## Size
 
-`python -m wood size --kit sky130 --engine optuna --trials 200 --seed 7` searches the design variables of `blocks/twin_tia/variables.toml` for the sizing of least area at which every constraint holds at every corner. The first trial is the seed point, moved to the nearest grid values, and each move is printed. Each batch of trials is simulated together in one call of the objective, and a progress line is printed after each batch with the trials done, the feasible trials and the best area so far. While no trial is feasible, the line names the trial that falls least short and the constraint furthest from holding.
+`python -m wood size --kit sky130 --engine optuna --trials 200 --seed 7` searches the design variables of `blocks/twin_tia/variables.toml` for the sizing of least area at which every constraint holds at every corner. The first trial is the seed point, moved to the nearest grid values, and each move is printed. Each batch of trials is simulated together in one call of the objective, and a progress line is printed after each batch with the trials done, the feasible trials, the screened trials (see Screening) and the best area so far. While no trial is feasible, the line names the trial that falls least short and the constraint furthest from holding.
 
 | Engine | Method | Population |
 |---|---|---|
@@ -132,7 +132,7 @@ Each run has its own folder, named by block, kit, engine, method (the Optuna sam
 |---|---|
 | `run.toml` | the run header: block, kit, engine, method, seed, total trials, batch, own or shared study, the start file, whether the run finished, and SHA-256 hashes of the start file, `variables.toml`, the locked limits and the configuration's rows |
 | `trials.jsonl` | one JSON line a trial, rewritten at each run that does not resume |
-| `best_sizing.toml` | the sizing of the feasible trial of least area, or of the trial that falls least short when none is feasible. It is removed when a run starts and written when the run finishes. |
+| `best_sizing.toml` | the sizing of the feasible trial of least area or, when none is feasible, of the fully run trial that falls least short (a screened trial only when every trial was screened). It is removed when a run starts and written when the run finishes. |
 | `optuna.db` | the Optuna study, with the default storage |
 
 Each log line holds the trial count, the engine and its own trial number (and generation for pymoo and SciPy), the seed, the variable values and the sizing, the area, the margin and the worst figure of each constraint, every figure at every point, the points that ran, the problems and whether the trial is feasible. The log has no times, its keys are sorted, and NaN or infinite figures are written as null, so the same seed writes the same log byte for byte. With the default storage the study of the same name is deleted and started afresh, for the same reason, and a resume rebuilds it by replay. A URL given with `--storage` (any RDB URL that Optuna accepts) joins the study if it exists, so that several machines can share one study. The first line of `best_sizing.toml` names the trial, the log, the engine and the seed it came from. The command never writes the block's own `sizing_KIT.toml`.
@@ -152,13 +152,28 @@ The objective is the drawn area of `wood/area.py`. Every binding row of `signoff
 
 The corner reducer takes the least value of a lower limit and the greatest of an upper limit over the row's points. A constraint holds when that worst value clears the limit by the row's guard band in `[guard]` of `blocks/twin_tia/variables.toml`, and its margin is the distance past the band divided by the limit. The band is in the row's unit and never moves the limit. A row named `X_tt_ff` is the tt and ff part of row X and takes the band of X unless it has a key of its own. Every scored row must have a band, so a misspelt key stops the command with one line that names the row it leaves bare. A key that names no row of a kit is allowed (`cmrr_mismatch_corners` is a row of the SKY130 configuration only). A figure that is missing, empty, NaN or infinite at any point, or printed twice, leaves the constraint unscored and the trial infeasible, and the trial log names the point. The gm of the operating point is the model's intrinsic one and reads 2.5 % above the device's AC gm at tt, 27 C (`tests/test_objective.py`).
 
+### Screening
+
+A batch runs the 125 nominal points of its trials first. A trial then runs its mismatch samples only when every nominal row (zt, bw, noise, cmrr, pm, gm_rf_l, gm_rf_d, sense, and on SKY130 the `*_tt_ff` rows) misses its limit by no more than its band in `[screen]` of `blocks/twin_tia/variables.toml`. A trial outside a band is screened out. It is infeasible already, so its samples could not change that.
+
+| Row | Screening band |
+|---|---|
+| zt, cmrr | 3 dB |
+| bw | 80 MHz |
+| noise | 50 nA |
+| pm | 10 deg |
+| gm_rf_l, gm_rf_d | 0.6 |
+| sense | 0 |
+
+A band is in the row's unit, is measured from the limit on the failing side and never moves a limit. A row named `X_tt_ff` takes the band of X unless it has a key of its own, and a nominal row without a band, or a band that is negative or not a number, stops the command with one line. Each mismatch row of a screened trial takes as its margin the lesser of the nominal cmrr margin and the margin of the row that screened the trial, so the engines never see a screened trial closer to feasible than its nominal rows allow. Its log line marks each mismatch row `"note": "not run, screened"` with `"screened_by"`, and its `points` hold the nominal points only. A screened trial is never feasible and is never the best sizing while a fully run trial exists (`tests/test_screen.py`). On SKY130 the zt, bw, noise and cmrr rows miss far at the ss corners, so most SKY130 trials are screened until the slow corners are closed.
+
 ### Batch runner
 
-`wood/spice/batch.py` runs one ngspice process for each point and netlist of a batch: a bench at one corner and temperature, or at one mismatch sample. It runs the committed bench decks of the sign-off configuration (ac, noise, cmrr), the loop bench's probes spliced into the netlist, and a gmrf deck of its own, on the schematic with the same load. The netlist carries every size and finger count as a `.param` value, so a process loads the models once and moves from trial to trial with `alterparam` and `reset`. A string's piece count changes the netlist itself, so the trials of a batch are grouped by their piece counts and each group gets a netlist. A sample's process runs `setseed` with the sample's number before every `reset`, which repeats the draw of signoff's run at the same seed, and `destroy all` drops each trial's plots. Each process has its own folder under `OUTPUT/spice/batch_N` and one thread. The figures of a trial reached by `alterparam` equal those of one ngspice run on the netlist written with numbers, on both kits (`tests/test_batch.py`), and the SG13G2 hand point scored by the objective gives signoff's own figure at all 275 points of its schematic run (`tests/test_objective.py` against `tests/fixtures/signoff_values_sg13g2.csv`).
+`wood/spice/batch.py` runs one ngspice process for each point and netlist of a batch: a bench at one corner and temperature, or at one mismatch sample. It runs the committed bench decks of the sign-off configuration (ac, noise, cmrr), the loop bench's probes spliced into the netlist, and a gmrf deck of its own, on the schematic with the same load. The netlist carries every size and finger count as a `.param` value, so a process loads the models once and moves from trial to trial with `alterparam` and `reset`. A string's piece count changes the netlist itself, so the trials of a batch are grouped by their piece counts and each group gets a netlist. The 30 samples of one trial at one bench, corner and temperature share one process, on the trial's netlist written with numbers, because on SKY130 a size written as a `.param` expression on a device line draws other samples than signoff's. Each sample runs `setseed` with its number before every `reset`, and the deck has no `.option seed`, because ngspice applies that option again at each `reset` and would undo the `setseed`. The 150 tt samples on SKY130 equal `signoff sim signoff/twin_tia_sky130.toml cmrr --schematic --corner tt --samples 30` (`tests/fixtures/signoff_cmrr_samples_sky130.csv`). `destroy all` drops each trial's plots. Each process has its own folder under `OUTPUT/spice/batch_N` and one thread. The figures of a trial reached by `alterparam` equal those of one ngspice run on the netlist written with numbers, on both kits (`tests/test_batch.py`), and the SG13G2 hand point scored by the objective gives signoff's own figure at all 275 points of its schematic run (`tests/test_objective.py` against `tests/fixtures/signoff_values_sg13g2.csv`).
 
 SKY130 sizes in `variables.toml` stay off the edges of the model bins. At an edge (a finger width of 1, 3, 5 or 7 um, a length of 0.18, 0.25, 0.5 or 1 um) the bin depends on the last bit of the number, and a size written as a `.param` expression took another bin than the same size written out, which moved vth0 by 33 mV. The hand point of `sizing_sky130.toml` has 5 um fingers, on such an edge.
 
-Every deck of the batch runner carries `.option itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1`. These are ngspice's own defaults written out, so each operating point, gmin or source step and time point is bounded by its iteration count and no figure moves. ngspice cannot bound a loop in a control section, so every process also runs under a stall guard of 300 s (`STALL_GUARD_S` in `wood/spice/batch.py`), about 100 times the slowest process of a batch of 8 trials (2.75 s on SKY130, 2.94 s on SG13G2). The guard decides no figure. When it stops a process, ngspice and its children are killed, a trial that ended with every figure keeps them, and every other trial runs again in a process of its own, so only a trial that stalls alone fails, with the problem `stopped by the stall guard after 300 s`. `batch.terminate_all()` stops every ngspice process that the runner started, and `run()` then raises `BatchStopped` without starting another job (`tests/test_batch.py`).
+Every deck of the batch runner carries `.option itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1`. These are ngspice's own defaults written out, so each operating point, gmin or source step and time point is bounded by its iteration count and no figure moves. ngspice cannot bound a loop in a control section, so every process also runs under a stall guard of 300 s (`STALL_GUARD_S` in `wood/spice/batch.py`), about 100 times the slowest process measured (a batch of 8 trials at one point took at most 2.94 s, and one trial's 30 mismatch samples at most 3.7 s). The guard decides no figure. When it stops a process, ngspice and its children are killed, a trial that ended with every figure keeps them, and every other trial or sample runs again in a process of its own, so only a trial that stalls alone fails, with the problem `stopped by the stall guard after 300 s`. `batch.terminate_all()` stops every ngspice process that the runner started, and `run()` then raises `BatchStopped` without starting another job (`tests/test_batch.py`).
 
 `python3 bench/batch_speed.py --trials 8` runs the same trials at every point with the batch runner and with one ngspice process a simulation, and prints the trials per core-second of both (see `doc/batch_speed.md`).
 
@@ -208,7 +223,7 @@ On SG13G2 the device terms come from the SG13_dev PCells, and `tests/test_area.p
 
 The loop bench and the eye post script take `--kit sg13g2` in the SG13G2 configuration.
 
-A flipped or nulled transimpedance prints `zt_dbohm = -60`, so it fails the zt row. A deck prints no figure that it did not measure. In its place it prints a line such as `in_rms_na not printed: the output noise is not above 0`, so signoff reports the row as not measured and the objective reports the figure as missing. The noise deck needs this because ngspice makes a noise output node that the circuit lacks, without an error, and integrates exactly 0 noise there. The ac deck refuses idd when the supply current is not above 0, zt and bw when out has no response at 1 MHz, and bw alone when the response never falls 3 dB below its 1 MHz level by 20 GHz. The cmrr deck refuses the ratio when either response is zero or missing. The objective also treats a figure that is positive by nature (in_rms_na, bw_mhz, idd_ma, pm_deg, rf_ohm and the gm figures of the gmrf deck) as missing when it reads 0 or below, and the trial log names the point, figure and value. `tests/test_bench_guard.py` plants a misspelt output node in each deck and a supply off the cell, and runs `wood size` and `signoff sim` on a copy with `noise v(nowhere)`. The eye post script refuses an output swing under a floor 20 dB below the zt row's limit times `eye_fast_ua` (1 mV with 60 dBOhm and 10 uA). It also refuses a bit rate or current that is not a finite number above 0.
+A flipped or nulled transimpedance prints `zt_dbohm = -60`, so it fails the zt row. A deck prints no figure that it did not measure. In its place it prints a line such as `in_rms_na not printed: the output noise is not above 0`, so signoff reports the row as not measured and the objective reports the figure as missing. The noise deck needs this because ngspice makes a noise output node that the circuit lacks, without an error, and integrates exactly 0 noise there. The ac deck refuses idd when the supply current is not above 0, zt and bw when out has no response at 1 MHz, and bw alone when the response never falls 3 dB below its 1 MHz level by 20 GHz. The cmrr deck refuses the ratio when either response is zero or missing. The objective also treats a figure that is positive by nature (in_rms_na, bw_mhz, idd_ma, pm_deg, rf_ohm and the gm figures of the gmrf deck) as missing when it reads 0 or below, and the trial log names the point, figure and value. The cmrr deck loads the circuit once and runs its ac analysis at 10 MHz twice, first with the differential drive (il and id, 0.5 A each in opposite phase) and then with the common drive through the diffusion pole (isource, 1 A). It swaps the drives with `alter` on the AC magnitudes of the three sources, which takes effect without a `reset`, so a cmrr point costs one reset, and the next trial's `reset` restores the written magnitudes. `signoff sim ... cmrr --samples 30` prints the same `cmrr_db` as the earlier deck (which used `alterparam` and a second `reset`) at all 325 runs of the SKY130 schematic, all 175 of the SG13G2 schematic, and all 325 of the extracted SKY130 cell when both decks run on the same extracted netlist (`tests/test_cmrr_deck.py`). `tests/test_bench_guard.py` plants a misspelt output node in each deck and a supply off the cell, and runs `wood size` and `signoff sim` on a copy with `noise v(nowhere)`. The eye post script refuses an output swing under a floor 20 dB below the zt row's limit times `eye_fast_ua` (1 mV with 60 dBOhm and 10 uA). It also refuses a bit rate or current that is not a finite number above 0.
 
 ## Guard-ring check
 
