@@ -95,9 +95,13 @@ def timed(run):
 
 
 def compare(reference, evaluations, names=None):
-    """Return the count of figures compared, and the relative differences of those that differ."""
-    compared, differences, missing = 0, [], 0
-    for first, second in zip(reference, evaluations):
+    """Return the count of figures compared, the differences and the figures missing on a side.
+
+    A difference is (relative size, trial, point, figure), and a missing figure is
+    (trial, point, figure).
+    """
+    compared, differences, missing = 0, [], []
+    for number, (first, second) in enumerate(zip(reference, evaluations)):
         for point, figures in first.figures.items():
             if names is not None and point not in names:
                 continue
@@ -105,11 +109,12 @@ def compare(reference, evaluations, names=None):
             for name, value in (figures or {}).items():
                 found = other.get(name)
                 if value is None or found is None:
-                    missing += 1
+                    missing.append((number, point, name))
                     continue
                 compared += 1
                 if value != found:
-                    differences.append(abs(value - found) / max(abs(value), 1e-30))
+                    differences.append((abs(value - found) / max(abs(value), 1e-30),
+                                        number, point, name))
     return compared, differences, missing
 
 
@@ -162,18 +167,20 @@ def main(argv=None):
 
     # Gather the single runs' figures a trial
     singles = [type(full[0])({}, {}, 0.0, {}) for _ in full]
-    problems = 0
+    problems = []
     for job, outcomes in zip(jobs, results):
         number = int(os.path.basename(os.path.dirname(job.folder)).split("_")[1])
-        problems += len(outcomes[0].problems)
+        problems += outcomes[0].problems
         singles[number].figures[job.point.name] = outcomes[0].figures
-    problems += sum(len(evaluation.problems) for evaluation in full)
+    for evaluation in full:
+        problems += evaluation.problems
 
     # Compare the figures: full batch against single runs, screened against full where run
     compared, differences, missing = compare(singles, full)
     nominal = {point.name for point in points if point.sample is None}
     screened_compared, screened_differences, _ = compare(full, screened, nominal)
-    problems += missing
+    problems += [f"trial {number} {point}: {name} missing on one side"
+                 for number, point, name in missing]
 
     # Report trials per core-second and every ratio
     rates = {"full": args.trials / full_cpu, "screened": args.trials / screened_cpu,
@@ -189,11 +196,17 @@ def main(argv=None):
           f" | {rates['single']:.4f} | 1.00 |")
     print(f"| analyses alone (limit) | {analyses_cpu:.1f} | | {rates['analyses']:.4f}"
           f" | {rates['analyses'] / rates['single']:.2f} |")
-    worst = max(differences, default=0.0)
+    worst = max(differences, default=(0.0,))[0]
     print(f"batch_speed: full trials against one process a simulation, {compared} figures,"
           f" {len(differences)} differ (largest {worst:.2e} relative); screened against full"
           f" trials at the nominal points, {screened_compared} figures,"
-          f" {len(screened_differences)} differ; {problems} problems")
+          f" {len(screened_differences)} differ; {len(problems)} problems")
+
+    # Show the largest differences and the first problems
+    for size_, number, point, name in sorted(differences, reverse=True)[:5]:
+        print(f"batch_speed: differs, trial {number} {point} {name}, {size_:.2e} relative")
+    for text in problems[:5]:
+        print(f"batch_speed: problem, {text}")
     return 1 if problems or differences or screened_differences else 0
 
 
