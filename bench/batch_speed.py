@@ -3,6 +3,7 @@
 import argparse
 import os
 import random
+import re
 import resource
 import shutil
 import sys
@@ -42,25 +43,33 @@ def trial_values(target, count, seed):
 
 
 def single_jobs(target, points, sizings, folder):
-    """Return one job a trial and point: the trial's netlist written with numbers, the bench once.
+    """Return one job a trial and point: the trial's netlist and the bench once.
 
-    The netlist has numbers, as signoff's has, because a SKY130 device line with a
-    brace draws other mismatch samples.
+    A nominal point runs the parametric netlist with the trial's values, as the batch
+    runner does. A sample point runs the netlist written with numbers, as signoff's
+    is, because a SKY130 device line with a brace draws other mismatch samples. Each
+    process prints ngspice's own analysis time at its end.
     """
     jobs = []
     for number, sizing in enumerate(sizings):
-        path = os.path.join(folder, f"netlist_{number}.spice")
-        with open(path, "w") as handle:
-            handle.write(netlist.write(target.block, target.kit, target.base, sizing,
-                                       f"trial {number}"))
+        paths = {}
+        for kind, text in (("parametric", netlist.parametric(target.block, target.kit, sizing,
+                                                             target.base, f"trial {number}")),
+                           ("numbers", netlist.write(target.block, target.kit, target.base,
+                                                     sizing, f"trial {number}"))):
+            paths[kind] = os.path.join(folder, f"netlist_{number}_{kind}.spice")
+            with open(paths[kind], "w") as handle:
+                handle.write(text)
         counts = dict(netlist.counts(sizing))
         for point in points:
+            path = paths["numbers" if point.sample is not None else "parametric"]
             circuit, control, _ = target.circuit(point, path, counts)
             control = [line.replace(batch.TRIAL, "0") for line in control]
             text = "\n".join([
                 f"* {point.name}, trial {number}, one simulation",
                 target.header(point), *circuit, ".control",
-                f'echo "{batch.BEGIN} 0"', *control, f'echo "{batch.END} 0"', ".endc", ".end", ""])
+                f'echo "{batch.BEGIN} 0"', *control, "rusage time", f'echo "{batch.END} 0"',
+                ".endc", ".end", ""])
             where = os.path.join(folder, f"single_{number}", objective.safe(point.name))
             post = target.loop_post if point.bench == "loop" else None
             expected = () if point.bench == "loop" else target.expected(point.bench)
@@ -69,22 +78,20 @@ def single_jobs(target, points, sizings, folder):
     return jobs
 
 
-def load_jobs(target, points, sizing, folder):
-    """Return one job a point that loads the models and the circuit and runs no analysis."""
-    path = os.path.join(folder, "netlist.spice")
-    with open(path, "w") as handle:
-        handle.write(netlist.parametric(target.block, target.kit, sizing, target.base, "load"))
-    counts = dict(netlist.counts(sizing))
-    jobs = []
-    for point in points:
-        circuit, _, _ = target.circuit(point, path, counts)
-        text = "\n".join([f"* {point.name}, models and circuit only", target.header(point),
-                          *circuit, ".control", f'echo "{batch.BEGIN} 0"',
-                          f'echo "{batch.END} 0"', ".endc", ".end", ""])
-        where = os.path.join(folder, objective.safe(point.name))
-        jobs.append(batch.Job(point, where, text, [{}], (),
-                              tuple(target.kit_module.spiceinit())))
-    return jobs
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
+
+
+def analysis_seconds(jobs):
+    """Return the analysis time that ngspice printed in every job's log, summed, and the jobs that lack it."""
+    total, lacking = 0.0, []
+    for job in jobs:
+        with open(os.path.join(job.folder, "batch.log")) as handle:
+            found = ANALYSIS_TIME.findall(handle.read())
+        if len(found) != 1:
+            lacking.append(job.point.name)
+            continue
+        total += float(found[0])
+    return total, lacking
 
 
 def timed(run):
@@ -156,14 +163,10 @@ def main(argv=None):
     print(f"batch_speed: one process a simulation {single_cpu:.1f} core-s,"
           f" {single_wall:.1f} s", flush=True)
 
-    # Load the models and circuit once a point with no analysis, for the analyses' own time
-    folder = os.path.join(args.folder, "load")
-    os.makedirs(folder)
-    loads = load_jobs(target, points, full[0].sizing, folder)
-    _, load_cpu, _ = timed(lambda: batch.run(loads, args.jobs))
-    analyses_cpu = single_cpu - load_cpu * args.trials
-    print(f"batch_speed: models and circuit alone {load_cpu:.1f} core-s at {len(points)}"
-          f" points, so the analyses take about {analyses_cpu:.1f} core-s", flush=True)
+    # Sum the analyses' own time that every single process printed
+    analyses_cpu, lacking = analysis_seconds(jobs)
+    print(f"batch_speed: the analyses of the single runs took {analyses_cpu:.1f} s by ngspice's"
+          f" own count", flush=True)
 
     # Gather the single runs' figures a trial
     singles = [type(full[0])({}, {}, 0.0, {}) for _ in full]
@@ -174,6 +177,7 @@ def main(argv=None):
         singles[number].figures[job.point.name] = outcomes[0].figures
     for evaluation in full:
         problems += evaluation.problems
+    problems += [f"{name}: no analysis time in the log" for name in lacking]
 
     # Compare the figures: full batch against single runs, screened against full where run
     compared, differences, missing = compare(singles, full)
