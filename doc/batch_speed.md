@@ -2,7 +2,7 @@
 
 `wood size` scores a batch of trials with as few ngspice processes as it can (README, Batch runner). A nominal point runs every trial of the batch in one process, moving from trial to trial with `alterparam` and one `reset`. The 30 mismatch samples of one trial at one bench, corner and temperature share one process on the trial's netlist written with numbers, with `setseed` before each `reset`. A trial whose nominal rows miss their limits by more than the screening bands runs no samples at all (README, Screening).
 
-`bench/batch_speed.py` measures what that saves. It scores the same trials at the same 395 SKY130 points four ways in one run: with the batch runner and every sample run, with the batch runner and screening on, and with one ngspice process for each trial at each point. The single runs take the parametric netlist with the trial's values at a nominal point and the netlist written with numbers at a sample, as signoff does. Each single process prints ngspice's own analysis time, and their sum is the limit that no runner can beat, since every runner must run the analyses. Core-seconds are the user and system time of the ngspice processes. The bench also compares every figure of the batch runner with the single runs, and the nominal figures of the screened run with the full one.
+`bench/batch_speed.py` measures what that saves. It scores the same trials at the same 395 SKY130 points three ways in one run: with the batch runner and every sample run, with the batch runner and screening on, and with one ngspice process for each trial at each point. The single runs take the parametric netlist with the trial's values at a nominal point and the netlist written with numbers at a sample, as signoff does. Each single process prints ngspice's own analysis time, and their sum is the limit that no runner can beat, since every runner must run the analyses. Core-seconds are the user and system time of the ngspice processes. The bench also compares every figure of the batch runner with the single runs, and the nominal figures of the screened run with the full one.
 
 You can run it with:
 
