@@ -113,14 +113,13 @@ def start_sizing(path, kit, shown):
 
 def start_point(variables, sizing):
     """Return the grid indexes of the start sizing, and a line for each value moved."""
-    indexes, moves = [], []
-    for variable in variables:
+    indexes = space.indexes_of(variables, sizing)
+    moves = []
+    for variable, index in zip(variables, indexes):
         number = space.given(variable, sizing)
-        index = variable.nearest(number)
         if not math.isclose(number, variable.values[index], rel_tol=1e-9):
             moves.append(f"size: start {variable.name} {number:.6g} moved to the grid value"
                          f" {variable.values[index]:.6g}")
-        indexes.append(index)
     return indexes, moves
 
 
