@@ -151,15 +151,23 @@ def figures_of(text, folder, name, kit_name, expected):
     return figures
 
 
+def kind_length(length, kind):
+    """Return the length of one device type from a number or an n and p table."""
+    return length[kind] if isinstance(length, dict) else length
+
+
 def trip_point(kit_name, corner, temp, wn, wp, l, nf, folder):
-    """Return the trip point of an inverter with its input tied to its output."""
+    """Return the trip point of an inverter with its input tied to its output.
+
+    l is one length or a table of the n and p lengths.
+    """
     kit = kits.load(kit_name)
     text = "\n".join([
         "* inverter trip point",
         deck.header(kit_name, corner, temp),
         "vdd vdd 0 {vdd}",
-        kit.mos_line("mn", "n", ["x", "x", "0", "0"], wn, l, nf),
-        kit.mos_line("mp", "p", ["x", "x", "vdd", "vdd"], wp, l, nf),
+        kit.mos_line("mn", "n", ["x", "x", "0", "0"], wn, kind_length(l, "n"), nf),
+        kit.mos_line("mp", "p", ["x", "x", "vdd", "vdd"], wp, kind_length(l, "p"), nf),
         ".control", "op", "let trip = v(x)", 'echo "trip = $&trip"', ".endc", ".end", ""])
     return figures_of(text, folder, "trip", kit_name, ["trip"])["trip"]
 
@@ -180,8 +188,22 @@ def csda_lines(kit, widths, lengths, suffix, nf=2):
     for name, kind, nets, width, group in CSDA_DEVICES:
         renamed = [net if net in ("0", "vdd") else f"{net}{suffix}" for net in nets]
         lines.append(kit.mos_line(f"{name}{suffix}", kind, renamed, widths[width],
-                                  lengths[group], nf))
+                                  kind_length(lengths[group], kind), nf))
     return lines
+
+
+def csda_op(kit_name, corner, temp, widths, lengths, level, folder):
+    """Return the node voltages and supply current of a CSDA with both inputs at LEVEL."""
+    kit = kits.load(kit_name)
+    lines = ["* CSDA operating point", deck.header(kit_name, corner, temp), "vdd vdd 0 {vdd}",
+             f"vl tial0 0 {level:.6f}", f"vd tiad0 0 {level:.6f}", "rload vb0 out0 10k"]
+    lines += csda_lines(kit, widths, lengths, "0")
+    names = ["vb", "ps", "ns", "out"]
+    lines += [".control", "op"]
+    for name in names:
+        lines += [f"let {name}_v = v({name}0)", f'echo "{name} = $&{name}_v"']
+    lines += ["let idd = abs(i(vdd))", 'echo "idd = $&idd"', ".endc", ".end", ""]
+    return figures_of("\n".join(lines), folder, "csda_op", kit_name, names + ["idd"])
 
 
 def csda_ports(kit_name, corner, temp, widths, lengths, level, folder):
@@ -196,15 +218,7 @@ def csda_ports(kit_name, corner, temp, widths, lengths, level, folder):
     """
     kit = kits.load(kit_name)
     header = deck.header(kit_name, corner, temp)
-    lines = ["* CSDA operating point", header, "vdd vdd 0 {vdd}",
-             f"vl tial0 0 {level:.6f}", f"vd tiad0 0 {level:.6f}", "rload vb0 out0 10k"]
-    lines += csda_lines(kit, widths, lengths, "0")
-    names = ["vb", "ps", "ns", "out"]
-    lines += [".control", "op"]
-    for name in names:
-        lines += [f"let {name}_v = v({name}0)", f'echo "{name} = $&{name}_v"']
-    lines += ["let idd = abs(i(vdd))", 'echo "idd = $&idd"', ".endc", ".end", ""]
-    op = figures_of("\n".join(lines), folder, "csda_op", kit_name, names + ["idd"])
+    op = csda_op(kit_name, corner, temp, widths, lengths, level, folder)
 
     # Four driven copies: tial, tiad, vb, out
     omega = 2 * math.pi * FREQUENCY

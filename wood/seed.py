@@ -15,10 +15,14 @@ from wood.spice import deck, netlist
 BOLTZMANN = 1.380649e-23
 NOISE_BAND = (100e3, 400e6)
 
-GUARD_KEYS = {"zt_db", "stage_bw", "noise"}
+GUARD_KEYS = {"zt_db", "stage_bw", "noise", "tail_headroom", "gm_rf_weak"}
 SPLIT_KEYS = {"csda_gain"}
-SHAPE_KEYS = {"finger_w", "tia_l", "pair_l", "tail_l", "tail_ratio", "rf_piece_w", "rf_pieces",
-              "rl_piece_w", "rl_max_piece_l"}
+SHAPE_KEYS = {"finger_w", "rf_piece_w", "rf_pieces", "rl_piece_w", "rl_max_piece_l"}
+LIST_KEYS = {"lengths", "tail_ratios"}
+
+# Corner and temperature at which the stack is tightest
+WEAK_CORNER = "ss_rlow"
+WEAK_TEMP = -40
 
 # Width grid of the written sizing (um)
 GRID = 0.01
@@ -53,7 +57,16 @@ def load_spec(path, kit_name):
     shapes = spec.get("shape", {})
     if not isinstance(shapes, dict) or kit_name not in shapes:
         raise SeedError(f"{path}: no [shape.{kit_name}] table")
-    tables["shape"] = table(shapes, kit_name, SHAPE_KEYS, path, f"shape.{kit_name}")
+    shape = dict(shapes[kit_name]) if isinstance(shapes[kit_name], dict) else {}
+    lists = {key: shape.pop(key, None) for key in LIST_KEYS}
+    tables["shape"] = table({kit_name: shape}, kit_name, SHAPE_KEYS, path, f"shape.{kit_name}")
+    for key, values in lists.items():
+        if (not isinstance(values, list) or not values
+                or any(type(value) not in (int, float) or not math.isfinite(value) or value <= 0
+                       for value in values)):
+            raise SeedError(f"{path}: shape.{kit_name}.{key} must be a list of finite numbers"
+                            f" above 0, not {values!r}")
+        tables["shape"][key] = sorted(float(value) for value in values)
     tables["block"] = spec.get("block")
     if tables["block"] is not None and not isinstance(tables["block"], str):
         raise SeedError(f"{path}: block = {tables['block']!r} is not a name")
@@ -353,6 +366,29 @@ class Seed:
     def folder(self, name):
         return characterise.run_folder(self.work, name)
 
+    # Lengths at the weak corner
+    def lengths(self):
+        """Give each device type the length that drives most current at the weak corner.
+
+        Gate and drain sit at half the weak corner's supply, where the inverters and
+        the CSDA pairs are biased. The TIAs and the pairs take these lengths.
+        """
+        weak = self.corners[WEAK_CORNER]
+        bias = weak["vdd"] / 2
+        width = 2 * self.shape["finger_w"]
+        self.say(f"choosing the n and p lengths at {WEAK_CORNER}, {WEAK_TEMP} C")
+        self.drive = {}
+        self.l = {}
+        for kind in ("n", "p"):
+            for length in self.shape["lengths"]:
+                row = characterise.device(
+                    self.kit_name, weak, WEAK_TEMP, kind, width, length, 2, [(bias, bias)],
+                    self.folder(f"length_{kind}_{length:g}"))[0]
+                self.drive[kind, length] = row["id"]
+            self.l[kind] = max(self.shape["lengths"],
+                               key=lambda length: (self.drive[kind, length], -length))
+        self.say(f"lengths {self.l['n']:g} um (n) and {self.l['p']:g} um (p)")
+
     # Device sweeps at the corners
     def sweeps(self):
         step = self.vdd / 12
@@ -366,7 +402,7 @@ class Seed:
             for kind in ("n", "p"):
                 self.tables[name, kind] = characterise.device(
                     self.kit_name, corner, at, kind, 2 * self.shape["finger_w"],
-                    self.shape["tia_l"], 2, points, self.folder(f"sweep_{name}"))
+                    self.l[kind], 2, points, self.folder(f"sweep_{name}"))
 
     def inverter(self):
         """Choose the p to n ratio for a mid-supply trip point, then find the trip point."""
@@ -375,24 +411,23 @@ class Seed:
                       / interpolate(self.tables["tt", "p"], "id", middle))
         self.trip = characterise.trip_point(
             self.kit_name, self.tt, 27, 2 * self.shape["finger_w"],
-            snap(2 * self.shape["finger_w"] * self.ratio), self.shape["tia_l"], 2,
-            self.folder("trip"))
+            snap(2 * self.shape["finger_w"] * self.ratio), self.l, 2, self.folder("trip"))
         self.say(f"p to n ratio {self.ratio:.3f}, trip point {self.trip:.4f} V at tt, 27 C")
 
         # Per-um figures at the trip point
-        l, width = self.shape["tia_l"], 2 * self.shape["finger_w"]
-        self.n = characterise.device(self.kit_name, self.tt, 27, "n", width, l, 2,
+        width = 2 * self.shape["finger_w"]
+        self.n = characterise.device(self.kit_name, self.tt, 27, "n", width, self.l["n"], 2,
                                      [(self.trip, self.trip)], self.folder("trip_n"))[0]
-        self.p = characterise.device(self.kit_name, self.tt, 27, "p", width, l, 2,
+        self.p = characterise.device(self.kit_name, self.tt, 27, "p", width, self.l["p"], 2,
                                      [(self.vdd - self.trip, self.vdd - self.trip)],
                                      self.folder("trip_p"))[0]
 
         # Drain noise of both devices per um of n width
         frequencies, noise_n = characterise.drain_noise(
-            self.kit_name, self.tt, 27, "n", width, l, 2, (self.trip, self.trip),
+            self.kit_name, self.tt, 27, "n", width, self.l["n"], 2, (self.trip, self.trip),
             self.folder("noise_trip_n"))
         _, noise_p = characterise.drain_noise(
-            self.kit_name, self.tt, 27, "p", width, l, 2,
+            self.kit_name, self.tt, 27, "p", width, self.l["p"], 2,
             (self.vdd - self.trip, self.vdd - self.trip), self.folder("noise_trip_p"))
         self.tia_spectrum = (frequencies, noise_n + self.ratio * noise_p)
 
@@ -402,6 +437,20 @@ class Seed:
         self.cgg_u = self.n["cgg"] + self.ratio * self.p["cgg"]
         self.cdd_u = self.n["cdd"] + self.ratio * self.p["cdd"]
         self.gain = self.gm_u / self.gds_u
+
+        # The same inverter at the weak corner, for its gm Rf there
+        weak = self.corners[WEAK_CORNER]
+        self.weak_trip = characterise.trip_point(
+            self.kit_name, weak, WEAK_TEMP, width, snap(width * self.ratio), self.l, 2,
+            self.folder("trip_weak"))
+        n = characterise.device(self.kit_name, weak, WEAK_TEMP, "n", width, self.l["n"], 2,
+                                [(self.weak_trip, self.weak_trip)], self.folder("weak_n"))[0]
+        low = weak["vdd"] - self.weak_trip
+        p = characterise.device(self.kit_name, weak, WEAK_TEMP, "p", width, self.l["p"], 2,
+                                [(low, low)], self.folder("weak_p"))[0]
+        self.gm_u_weak = n["gm"] + self.ratio * p["gm"]
+        self.say(f"trip point {self.weak_trip:.4f} V at {WEAK_CORNER}, {WEAK_TEMP} C, gm"
+                 f" {self.gm_u_weak * 1e6:.1f} uS per um of n width there")
 
     def diode(self):
         try:
@@ -422,6 +471,14 @@ class Seed:
         self.zt_target = 10 ** ((self.rows["zt_dbohm"] + self.guard["zt_db"]) / 20)
         self.tia_share = self.zt_target / self.split["csda_gain"]
         self.stage_target = self.rows["bw_mhz"] * 1e6 * self.guard["stage_bw"]
+        # Rf at the weak corner, whose resistor corner differs from tt's
+        weak = self.corners[WEAK_CORNER]
+        self.rf_measured = characterise.resistor(self.kit_name, self.tt, 27,
+                                                 self.shape["rf_piece_w"], self.folder("rf"))
+        self.rf_weak_measured = characterise.resistor(
+            self.kit_name, weak, WEAK_TEMP, self.shape["rf_piece_w"], self.folder("rf_weak"))
+        self.rf_weak_ratio = self.rf_weak_measured["sheet"] / self.rf_measured["sheet"]
+
         rf = self.tia_share
         for _ in range(50):
             width = least_width(self.stage_target, self.gain, self.cpd, self.cgg_u,
@@ -430,6 +487,10 @@ class Seed:
                 raise SeedError(
                     f"no inverter width reaches {self.stage_target / 1e6:.0f} MHz with Rf ="
                     f" {rf:.0f} Ohm (the best is {best_width(self.cpd, self.cgg_u, self.gds_u, rf):.1f} um)")
+            self.width_bw = width
+            self.width_weak = self.guard["gm_rf_weak"] / (self.gm_u_weak * rf
+                                                           * self.rf_weak_ratio)
+            width = max(width, self.width_weak)
             ro = 1 / (self.gds_u * width)
             wanted = (self.tia_share * (1 + self.gain) + ro) / self.gain
             if abs(wanted - rf) < 1e-4 * rf:
@@ -439,8 +500,6 @@ class Seed:
             raise SeedError("Rf and the inverter width did not settle in 50 steps")
 
         # Draw Rf in pieces and the inverter in whole fingers
-        self.rf_measured = characterise.resistor(self.kit_name, self.tt, 27,
-                                                 self.shape["rf_piece_w"], self.folder("rf"))
         self.rf_l, self.rf = piece_length(rf, int(self.shape["rf_pieces"]), self.rf_measured,
                                           self.kit.RESISTOR_MIN_L)
         self.tia_nf = fingers(width, self.shape["finger_w"])
@@ -454,8 +513,52 @@ class Seed:
         self.tia_zt = (self.gain * self.rf - self.ro) / (1 + self.gain)
         self.bw_loaded = loaded_bw(self.gain, self.cin, self.rf, self.ro)
         self.bw_eq1 = self.gain / (2 * math.pi * self.cin * self.rf)
+        weak = self.rf_weak_measured
+        self.rf_weak = int(self.shape["rf_pieces"]) * (
+            weak["head"] + weak["sheet"] * self.rf_l / self.shape["rf_piece_w"])
+        self.gm_rf_weak = self.gm_u_weak * self.tia_wn * self.rf_weak
         self.say(f"TIA {self.tia_wn:g}/{self.tia_wp:g} um in {self.tia_nf} fingers,"
                  f" Rf {self.rf:.0f} Ohm, loaded bandwidth {self.bw_loaded / 1e6:.0f} MHz")
+
+    def unit_widths(self, tail):
+        unit = 2 * self.shape["finger_w"]
+        return {"pair_n": unit, "pair_p": snap(unit * self.ratio),
+                "tail_n": snap(unit * tail), "tail_p": snap(unit * tail * self.ratio)}
+
+    def stack(self):
+        """Size the tails for their headroom at the weak corner (the stack budget).
+
+        The four devices of each CSDA half share the weak corner's supply. The pairs
+        take the weak-corner lengths, their inputs sit at the TIA's trip point there,
+        and each tail length and tail-to-pair width ratio is tried. Of those that
+        leave both tails the headroom of the guard, the one that carries the most
+        current is taken; if none does, the one with the most headroom.
+        """
+        weak = self.corners[WEAK_CORNER]
+        self.say(f"sizing the CSDA tails for {self.guard['tail_headroom'] * 1e3:.0f} mV of"
+                 f" headroom at {WEAK_CORNER}, {WEAK_TEMP} C")
+        self.stack_rows = []
+        for length in self.shape["lengths"]:
+            for tail in self.shape["tail_ratios"]:
+                lengths = {"pair": self.l, "tail": length}
+                op = characterise.csda_op(
+                    self.kit_name, weak, WEAK_TEMP, self.unit_widths(tail), lengths,
+                    self.weak_trip, self.folder(f"stack_{length:g}_{tail:g}"))
+                self.stack_rows.append({
+                    "tail_l": length, "tail_ratio": tail, "vds_p": weak["vdd"] - op["ps"],
+                    "vds_n": op["ns"], "idd": op["idd"]})
+        met = [row for row in self.stack_rows
+               if min(row["vds_p"], row["vds_n"]) >= self.guard["tail_headroom"]]
+        if met:
+            chosen = max(met, key=lambda row: (row["idd"], -row["tail_l"], row["tail_ratio"]))
+        else:
+            chosen = max(self.stack_rows, key=lambda row: min(row["vds_p"], row["vds_n"]))
+            self.say("no tail keeps the headroom; taking the one with the most")
+        self.stack_met = bool(met)
+        self.tail_l, self.tail_ratio = chosen["tail_l"], chosen["tail_ratio"]
+        self.stack_chosen = chosen
+        self.say(f"tails {self.tail_ratio:g} x the pairs at L = {self.tail_l:g} um keep"
+                 f" {chosen['vds_p'] * 1e3:.0f} mV (p) and {chosen['vds_n'] * 1e3:.0f} mV (n)")
 
     def csda(self):
         """Scale a unit CSDA until its gain and output pole meet the split.
@@ -464,22 +567,19 @@ class Seed:
         load do not, so the gain and pole of any scale k follow from one run.
         """
         unit = 2 * self.shape["finger_w"]
-        ratio, tail = self.ratio, self.shape["tail_ratio"]
-        self.unit = {
-            "pair_n": unit, "pair_p": snap(unit * ratio),
-            "tail_n": snap(unit * tail), "tail_p": snap(unit * tail * ratio),
-        }
-        lengths = {"pair": self.shape["pair_l"], "tail": self.shape["tail_l"]}
+        ratio, tail = self.ratio, self.tail_ratio
+        self.unit = self.unit_widths(tail)
+        lengths = {"pair": self.l, "tail": self.tail_l}
         self.say("characterising a unit CSDA at tt, 27 C")
         self.ports = characterise.csda_ports(self.kit_name, self.tt, 27, self.unit, lengths,
                                              self.trip, self.folder("csda"))
         # Drain noise of a pair side per um of n pair width
-        op, l_pair = self.ports["op"], self.shape["pair_l"]
+        op = self.ports["op"]
         frequencies, noise_n = characterise.drain_noise(
-            self.kit_name, self.tt, 27, "n", unit, l_pair, 2,
+            self.kit_name, self.tt, 27, "n", unit, self.l["n"], 2,
             (self.trip - op["ns"], op["vb"] - op["ns"]), self.folder("noise_pair_n"))
         _, noise_p = characterise.drain_noise(
-            self.kit_name, self.tt, 27, "p", unit, l_pair, 2,
+            self.kit_name, self.tt, 27, "p", unit, self.l["p"], 2,
             (op["ps"] - self.trip, op["ps"] - op["vb"]), self.folder("noise_pair_p"))
         self.pair_spectrum = (frequencies, noise_n + ratio * noise_p)
 
@@ -554,11 +654,12 @@ class Seed:
     def sizing(self):
         shape = self.shape
         return {
-            "tia": {"wn": self.tia_wn, "wp": self.tia_wp, "l": shape["tia_l"], "nf": self.tia_nf},
-            "csda_pair": {"wn": self.pair_wn, "wp": self.pair_wp, "l": shape["pair_l"],
-                          "nf": self.pair_nf},
-            "csda_tail": {"wn": self.tail_wn, "wp": self.tail_wp, "l": shape["tail_l"],
-                          "nf": self.tail_nf},
+            "tia": {"wn": self.tia_wn, "wp": self.tia_wp, "ln": self.l["n"], "lp": self.l["p"],
+                    "nf": self.tia_nf},
+            "csda_pair": {"wn": self.pair_wn, "wp": self.pair_wp, "ln": self.l["n"],
+                          "lp": self.l["p"], "nf": self.pair_nf},
+            "csda_tail": {"wn": self.tail_wn, "wp": self.tail_wp, "ln": self.tail_l,
+                          "lp": self.tail_l, "nf": self.tail_nf},
             "rf": {"piece_w": shape["rf_piece_w"], "piece_l": self.rf_l,
                    "pieces": int(shape["rf_pieces"])},
             "rl": {"piece_w": shape["rl_piece_w"], "piece_l": self.rl_l,
@@ -642,10 +743,12 @@ class Seed:
             self.kit_name, self.tt, 27, sizing, self.block, self.folder("tia"), self.base)
 
     def run(self):
+        self.lengths()
         self.sweeps()
         self.inverter()
         self.diode()
         self.tia()
+        self.stack()
         self.csda()
         self.predict()
         self.simulate()
@@ -734,10 +837,26 @@ def report_text(seed, spec_path, area_lines):
         f" from `{spec_path}`. Every figure is at tt, {seed.vdd} V, 27 C unless a corner is named,"
         f" and comes from the ngspice runs in build/seed/{kit}.",
         "",
+        "## Lengths at the weak corner",
+        "",
+        f"The slow corner at low supply and {WEAK_TEMP} C ({WEAK_CORNER},"
+        f" {seed.corners[WEAK_CORNER]['vdd']} V) starves the stacks first, so each device type"
+        f" takes the length that drives the most current there with gate and drain at half the"
+        f" supply. The TIAs and the CSDA pairs use {seed.l['n']} um (n) and {seed.l['p']} um (p).",
+        "",
+        "| L | n drain current | p drain current |",
+        "|---|---|---|",
+    ]
+    for length in seed.shape["lengths"]:
+        lines.append(f"| {length:g} um | {f(seed.drive['n', length] * 1e6)} uA/um"
+                     f" | {f(seed.drive['p', length] * 1e6)} uA/um |")
+    lines += [
+        "",
         "## Devices",
         "",
-        f"The TIA devices were swept at Vds = VDD/2, L = {seed.shape['tia_l']} um, two fingers of"
-        f" {seed.shape['finger_w']} um. Figures are per um of width.",
+        f"The TIA devices were swept at Vds = VDD/2 with L = {seed.l['n']} um (n) and"
+        f" {seed.l['p']} um (p), two fingers of {seed.shape['finger_w']} um. Figures are per um"
+        f" of width.",
         "",
     ]
     for name in ("tt", "ss_rlow", "ff_rlow"):
@@ -783,6 +902,13 @@ def report_text(seed, spec_path, area_lines):
         f" {f(seed.stage_target / 1e6)} MHz ({f(seed.guard['stage_bw'])} x the bw row). The TIA's"
         f" own transimpedance is (A Rf - ro)/(1 + A), so Rf and the width were solved together.",
         "",
+        f"At {WEAK_CORNER}, {WEAK_TEMP} C the same inverter trips at {f(seed.weak_trip)} V with"
+        f" gm = {f(seed.gm_u_weak * 1e6)} uS per um of n width, and Rf is"
+        f" {f(seed.rf_weak_ratio)} x its tt value by sheet resistance. gm Rf must reach"
+        f" {f(seed.guard['gm_rf_weak'])} there (the structural floor of 3 plus the seed's"
+        f" margin), which needs {f(seed.width_weak)} um of n width against {f(seed.width_bw)} um"
+        f" for the pole at tt. The wider of the two is drawn.",
+        "",
         "| Term | Value |",
         "|---|---|",
         f"| Rf ({int(seed.shape['rf_pieces'])} pieces of {seed.shape['rf_piece_w']} x"
@@ -795,6 +921,8 @@ def report_text(seed, spec_path, area_lines):
         f" {f(seed.cin * 1e15)} fF |",
         f"| TIA transimpedance (A Rf - ro)/(1 + A) | {f(seed.tia_zt)} Ohm |",
         f"| gm Rf | {f(seed.gm * seed.rf)} |",
+        f"| gm Rf at {WEAK_CORNER}, {WEAK_TEMP} C (Rf {f(seed.rf_weak)} Ohm) |"
+        f" {f(seed.gm_rf_weak)} |",
         f"| BW = (1 + A)/(2 pi CinT (Rf + ro)) | {f(seed.bw_loaded / 1e6)} MHz |",
         f"| equation (1), A/(2 pi CinT Rf), its limit for ro << Rf | {f(seed.bw_eq1 / 1e6)} MHz |",
         "",
@@ -806,11 +934,35 @@ def report_text(seed, spec_path, area_lines):
 
     # CSDA
     op = seed.ports["op"]
+    chosen = seed.stack_chosen
+    headroom = seed.guard["tail_headroom"] * 1e3
     lines += [
+        "## Stack budget",
+        "",
+        f"Each CSDA half stacks a tail, a pair device, a pair device and a tail across"
+        f" {seed.corners[WEAK_CORNER]['vdd']} V at {WEAK_CORNER}, {WEAK_TEMP} C. A unit CSDA with"
+        f" its pairs at the weak-corner lengths and both inputs at the TIA's trip point there"
+        f" ({f(seed.weak_trip)} V) was run for each tail length and tail-to-pair width ratio. Of"
+        f" those whose tails both keep {f(headroom)} mV across drain and source, the one that"
+        f" carries the most current was taken: tails {chosen['tail_ratio']:g} x the pairs at"
+        f" L = {chosen['tail_l']:g} um, keeping {f(chosen['vds_p'] * 1e3)} mV (p) and"
+        f" {f(chosen['vds_n'] * 1e3)} mV (n)."
+        + ("" if seed.stack_met else f" No tail keeps {f(headroom)} mV, so the one with the"
+           f" most headroom was taken."),
+        "",
+        "| Tail L | Tail ratio | p tail Vds | n tail Vds | Unit current |",
+        "|---|---|---|---|---|",
+    ]
+    for row in seed.stack_rows:
+        lines.append(f"| {row['tail_l']:g} um | {row['tail_ratio']:g} |"
+                     f" {f(row['vds_p'] * 1e3)} mV | {f(row['vds_n'] * 1e3)} mV |"
+                     f" {f(row['idd'] * 1e6)} uA |")
+    lines += [
+        "",
         "## CSDA",
         "",
         f"A unit CSDA (n pair {seed.unit['pair_n']} um, p pair {seed.unit['pair_p']} um, tails"
-        f" {seed.shape['tail_ratio']} x the pairs at L = {seed.shape['tail_l']} um) with both"
+        f" {seed.tail_ratio:g} x the pairs at L = {seed.tail_l:g} um) with both"
         f" inputs at the trip point sits at vb = {f(op['vb'])} V, ps = {f(op['ps'])} V,"
         f" ns = {f(op['ns'])} V. Its two-port at vb and out scales with the widths, so the"
         f" least scale whose pole into {f(rows['load_ff'])} fF reaches"
@@ -886,12 +1038,13 @@ def report_text(seed, spec_path, area_lines):
         limit = "printed only" if tolerance is None else f"{tolerance * 100:.0f} %"
         lines.append(f"| {name} | {f(predicted)} {unit} | {f(simulated)} {unit} | {shown}"
                      f" | {limit} |")
-    lines += ["", "## Seed sizing", "", "| Group | n width | p width | L | Fingers |",
-              "|---|---|---|---|---|"]
+    lines += ["", "## Seed sizing", "",
+              "| Group | n width | p width | n length | p length | Fingers |",
+              "|---|---|---|---|---|---|"]
     for group, table in seed.sizing().items():
         if "wn" in table:
-            lines.append(f"| {group} | {table['wn']} um | {table['wp']} um | {table['l']} um"
-                         f" | {table['nf']} |")
+            lines.append(f"| {group} | {table['wn']} um | {table['wp']} um | {table['ln']} um"
+                         f" | {table['lp']} um | {table['nf']} |")
     lines += ["", "| String | Pieces | Piece w | Piece l |", "|---|---|---|---|"]
     for group, table in seed.sizing().items():
         if "pieces" in table:
