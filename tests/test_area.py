@@ -28,9 +28,9 @@ SG13G2 = kits.load("sg13g2")
 
 # An SG13G2 point in the twin TIA's groups (um)
 SG13G2_SIZING = {
-    "tia": {"wn": 20.0, "wp": 40.0, "l": 0.13, "nf": 8},
-    "csda_pair": {"wn": 10.0, "wp": 20.0, "l": 0.13, "nf": 4},
-    "csda_tail": {"wn": 16.0, "wp": 32.0, "l": 0.5, "nf": 8},
+    "tia": {"wn": 20.0, "wp": 40.0, "ln": 0.13, "lp": 0.13, "nf": 8},
+    "csda_pair": {"wn": 10.0, "wp": 20.0, "ln": 0.13, "lp": 0.13, "nf": 4},
+    "csda_tail": {"wn": 16.0, "wp": 32.0, "ln": 0.5, "lp": 0.5, "nf": 8},
     "rf": {"piece_w": 1.0, "piece_l": 20.0, "pieces": 2},
     "rl": {"piece_w": 0.5, "piece_l": 4.0, "pieces": 1},
 }
@@ -384,6 +384,32 @@ def test_rows_keep_their_own_heights(n_finger, p_finger):
         f" x {area.length(ring + 1.85 + n_height + 0.405 + 1.17)} um)")
 
 
+@pytest.mark.parametrize("grown, kept", [("lp", "ln"), ("ln", "lp")])
+def test_one_length_widens_its_own_type(grown, kept):
+    # Both tails share one column, so the longer of the two sets its width:
+    # 8 fingers of 0.79 um grow to 0.99 um
+    base = area.estimate("twin_tia", "sky130")
+    result = area.estimate("twin_tia", "sky130", changed(committed(), "csda_tail", **{grown: 0.7}))
+    grown_kind, kept_kind = grown[1], kept[1]
+    print(f"csda_tail {grown} 0.5 to 0.7 um: {base.total:.1f} to {result.total:.1f} um2")
+    assert result.total > base.total
+    assert result.width - base.width == pytest.approx(8 * 0.2)
+    assert result.height == pytest.approx(base.height)
+    assert term(result, f"{grown_kind} fingers, csda_tail").name.startswith(
+        f"{grown_kind} fingers, csda_tail (0.99 x")
+    assert term(result, f"{kept_kind} fingers, csda_tail").name == term(
+        base, f"{kept_kind} fingers, csda_tail").name
+
+
+def test_sg13g2_area_grows_with_lp_alone():
+    base = area.estimate("twin_tia", "sg13g2", SG13G2_SIZING)
+    result = area.estimate("twin_tia", "sg13g2", changed(SG13G2_SIZING, "tia", lp=0.3))
+    print(f"SG13G2 tia lp 0.13 to 0.3 um: {base.total:.1f} to {result.total:.1f} um2")
+    assert result.total > base.total
+    assert term(result, "n fingers, tia").each == pytest.approx(term(base, "n fingers, tia").each)
+    assert term(result, "p fingers, tia").each > term(base, "p fingers, tia").each
+
+
 def test_estimate_refusals(tmp_path):
     print("refusing a made-up kit, a bad width, an unsplittable pair and a missing sizing file")
     with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
@@ -628,7 +654,7 @@ def test_netlist_refuses_a_garbled_width():
                                             (-2e-6, False)])
 def test_width_slack(offset, passes):
     declared = {"n_fingers": 32, "p_fingers": 32, "n_width": 152.0, "p_width": 304.0,
-                "pieces": 7}
+                "n_gate": 30.0, "p_gate": 60.0, "pieces": 7}
     built = dict(declared, p_width=304.0 + offset)
     print(f"p width off by {offset:g} um")
     if passes:
@@ -657,3 +683,51 @@ def test_height_mutation_fails_its_test(tmp_path):
     last = done.stdout.strip().splitlines()[-1]
     print(f"mutation_area_heights.patch: {last}")
     assert done.returncode == 1 and "1 failed, 1 passed" in last
+
+
+@pytest.mark.parametrize("key, word", [("n_gate", "um2 of n gate area"),
+                                       ("p_gate", "um2 of p gate area")])
+@pytest.mark.parametrize("offset, passes", [(5e-7, True), (-5e-7, True), (2e-6, False),
+                                            (-2e-6, False)])
+def test_gate_area_slack(key, word, offset, passes):
+    declared = {"n_fingers": 32, "p_fingers": 32, "n_width": 152.0, "p_width": 304.0,
+                "n_gate": 30.0, "p_gate": 60.0, "pieces": 7}
+    built = dict(declared, **{key: declared[key] + offset})
+    print(f"{key} off by {offset:g} um2")
+    if passes:
+        areamodel.compare(built, declared, "twin_tia")
+    else:
+        with pytest.raises(areamodel.BenchError, match=word):
+            areamodel.compare(built, declared, "twin_tia")
+
+
+@pytest.mark.parametrize("ln, lp, fragment", [
+    (0.13, 0.2, "holds 18.6 um2 of n gate area, and the sizing declares 15.8"),
+    (0.2, 0.13, "holds 15.8 um2 of n gate area, and the sizing declares 18.6"),
+])
+def test_bench_refuses_swapped_lengths(ln, lp, fragment):
+    # A netlist drawn with the n and p lengths of the tia swapped holds the
+    # same widths and fingers, and only the gate areas tell them apart. By
+    # hand, n gate area is 2 x 20 um x ln of the tia, 2 x 10 um x 0.13 um of
+    # the pair and 16 um x 0.5 um of the tail: 15.8 um2 at ln = 0.13 um and
+    # 18.6 um2 at ln = 0.2 um.
+    topology = blocks.load_topology("twin_tia")
+    sizing = changed(SG13G2_SIZING, "tia", ln=ln, lp=lp)
+    swapped = changed(SG13G2_SIZING, "tia", ln=lp, lp=ln)
+    text = sg13g2_netlist(swapped)
+    built = areamodel.netlist_devices(text, "twin_tia", SG13G2)
+    print(f"tia drawn with ln {lp} and lp {ln}, declared ln {ln} and lp {lp}")
+    assert built == areamodel.declared_devices(topology, swapped, SG13G2)
+    with pytest.raises(areamodel.BenchError) as caught:
+        areamodel.compare(built, areamodel.declared_devices(topology, sizing, SG13G2),
+                          "twin_tia")
+    print(caught.value)
+    assert fragment in str(caught.value)
+
+
+def test_netlist_refuses_a_device_without_a_length():
+    text = ".subckt twin_tia inl ind out vdd vss\n" \
+           "X0 a b vss vss sky130_fd_pr__nfet_01v8 w=5 nf=2\n.ends\n"
+    print("an nfet with no l")
+    with pytest.raises(areamodel.BenchError, match="X0 .* has no l"):
+        areamodel.netlist_devices(text, "twin_tia", SKY130)

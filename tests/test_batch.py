@@ -529,8 +529,9 @@ def test_batch_matches_a_written_netlist(kit, tmp_path):
     other = {group: dict(table) for group, table in sizing.items()}
     other["tia"]["nf"] = sizing["tia"]["nf"] + 1
     other["csda_tail"]["nf"] = sizing["csda_tail"]["nf"] + 1
-    lengths = next(variable for variable in variables if variable.name == "csda_pair.l")
-    other["csda_pair"]["l"] = lengths.values[1]
+    lengths = next(variable for variable in variables if variable.name == "csda_pair.ln")
+    other["csda_pair"]["ln"] = lengths.values[1]
+    other["csda_pair"]["lp"] = lengths.values[2]
     target = objective.build(kit, "twin_tia", 2, str(tmp_path / "objective"))
     point = next(point for point in target.points if point.name == "ac/ss_rlow/-40C")
     path = str(tmp_path / "netlist.spice")
@@ -560,7 +561,7 @@ def test_no_grid_size_sits_on_a_model_bin_edge():
     for kit_name in ("sky130", "sg13g2"):
         kit = kits.load(kit_name)
         for variable in space.load("twin_tia", kit_name):
-            edges = {"finger_wn": "w", "finger_wp": "w", "l": "l"}.get(variable.key)
+            edges = {"finger_wn": "w", "finger_wp": "w", "ln": "l", "lp": "l"}.get(variable.key)
             if not edges:
                 continue
             for value in variable.values:

@@ -3,6 +3,7 @@
 import os
 import re
 import shutil
+import tomllib
 
 import pytest
 
@@ -160,7 +161,7 @@ def test_sg13g2_mos_lines_in_um_with_ng():
         assert match.group(3) == ("sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos")
         width = sizing[group]["wn" if kind == "n" else "wp"]
         assert float(match.group(4)) == pytest.approx(width)
-        assert float(match.group(5)) == pytest.approx(sizing[group]["l"])
+        assert float(match.group(5)) == pytest.approx(sizing[group]["ln" if kind == "n" else "lp"])
         assert int(match.group(6)) == sizing[group]["nf"]
 
 
@@ -188,3 +189,79 @@ def test_sg13g2_cell_holds_only_kit_devices():
     for line in body:
         assert SG13G2_LINE.match(line) or RPPD_LINE.match(line), line
         assert "sky130" not in line, line
+
+
+SPLIT_SIZING = os.path.join(ROOT, "tests", "cases", "sizing_sky130_split_lengths.toml")
+SKY130_MOS = re.compile(r"^x(\w+) (\S+ \S+ \S+ \S+) (sky130_fd_pr__[np]fet_01v8) w=(\S+) l=(\S+)"
+                        r" nf=(\d+)")
+SKY130_PARAM_MOS = re.compile(r"^x(\w+) .* w=\{(\w+)\} l=\{(\w+)\} nf=\{(\w+)\}")
+SG13G2_PARAM_MOS = re.compile(r"^x(\w+) .* w=\{(\w+)\*1e-6\} l=\{(\w+)\*1e-6\} ng=\{(\w+)\}")
+
+
+def split_sizing():
+    with open(SPLIT_SIZING, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def length_key(kind):
+    return "ln" if kind == "n" else "lp"
+
+
+def test_split_lengths_reach_each_device_type():
+    print("writing tests/cases/sizing_sky130_split_lengths.toml and reading each MOS length")
+    topology = blocks.load_topology("twin_tia")
+    sizing = split_sizing()
+    text = netlist.write("twin_tia", "sky130", sizing=sizing, source="the split sizing")
+    lines = {match.group(1): match for match in map(SKY130_MOS.match, text.splitlines())
+             if match}
+    assert len(lines) == len(topology.MOSFETS)
+    for name, kind, *_nets, group in topology.MOSFETS:
+        assert float(lines[name].group(5)) == sizing[group][length_key(kind)], name
+    for group in ("tia", "csda_pair", "csda_tail"):
+        assert sizing[group]["ln"] != sizing[group]["lp"]
+
+
+def test_split_lengths_in_the_layout_params(tmp_path):
+    print("writing the layout parameters of the split sizing and reading each device's l")
+    block = tmp_path / "blocks" / "twin_tia"
+    block.mkdir(parents=True)
+    shutil.copy(os.path.join(ROOT, "blocks/twin_tia/topology.py"), block)
+    shutil.copy(SPLIT_SIZING, block / "sizing_sky130.toml")
+    text = params.write("twin_tia", "sky130", base=str(tmp_path))
+    lengths = dict(re.findall(r"^lappend mosfets \[dict create name (\w+) .* l (\S+) nf \d+\]$",
+                              text, re.M))
+    print(lengths)
+    assert {name: float(value) for name, value in lengths.items()} == {
+        "mnl": 0.2, "mpl": 0.15, "mnd": 0.2, "mpd": 0.15, "mpt": 0.45, "mpa": 0.15,
+        "mpb": 0.15, "mna": 0.3, "mnb": 0.3, "mnt": 0.55}
+
+
+@pytest.mark.parametrize("kit, pattern", [("sky130", SKY130_PARAM_MOS),
+                                          ("sg13g2", SG13G2_PARAM_MOS)])
+def test_parametric_netlist_has_one_length_parameter_a_group_and_type(kit, pattern):
+    topology = blocks.load_topology("twin_tia")
+    sizing = blocks.load_sizing("twin_tia", kit)
+    sizing["tia"]["ln"], sizing["tia"]["lp"] = 0.2, 0.3
+    sizing["csda_pair"]["ln"], sizing["csda_pair"]["lp"] = 0.35, 0.2
+    print(f"{kit}: tia ln 0.2 below lp 0.3, csda_pair ln 0.35 above lp 0.2")
+    text = netlist.parametric("twin_tia", kit, sizing, source="the split sizing")
+    values = dict(re.findall(r"^\.param (\w+)=(\S+)$", text, re.M))
+    assert float(values["tia_ln"]) == 0.2 and float(values["tia_lp"]) == 0.3
+    assert float(values["csda_pair_ln"]) == 0.35 and float(values["csda_pair_lp"]) == 0.2
+    assert "tia_l" not in values and "csda_pair_l" not in values
+    lines = {match.group(1): match for match in map(pattern.match, text.splitlines()) if match}
+    assert len(lines) == len(topology.MOSFETS)
+    for name, kind, *_nets, group in topology.MOSFETS:
+        width = "wn" if kind == "n" else "wp"
+        assert lines[name].group(2, 3, 4) == (f"{group}_{width}",
+                                              f"{group}_{length_key(kind)}", f"{group}_nf")
+
+
+@pytest.mark.parametrize("ln, lp", [(0.2, 0.3), (0.3, 0.2)])
+def test_sg13g2_split_lengths_in_um(ln, lp):
+    print(f"SG13G2 csda_tail with ln {ln} and lp {lp}")
+    sizing = blocks.load_sizing("twin_tia", "sg13g2")
+    sizing["csda_tail"]["ln"], sizing["csda_tail"]["lp"] = ln, lp
+    text = netlist.write("twin_tia", "sg13g2", sizing=sizing, source="the split sizing")
+    tails = dict(re.findall(r"^x(mnt|mpt) .* l=(\S+)u ng=", text, re.M))
+    assert (float(tails["mnt"]), float(tails["mpt"])) == (ln, lp)

@@ -192,7 +192,7 @@ def test_gm_rf_against_a_second_simulation(batch_sky130, tmp_path):
     gm = 0.0
     for kind, width in (("n", tia["wn"]), ("p", tia["wp"])):
         bias = (trip, trip) if kind == "n" else (corner["vdd"] - trip, corner["vdd"] - trip)
-        rows = characterise.device("sky130", corner, 27, kind, width, tia["l"], tia["nf"],
+        rows = characterise.device("sky130", corner, 27, kind, width, tia["l" + kind], tia["nf"],
                                    [bias], str(tmp_path / kind))
         gm += rows[0]["gm"] * width
     cell = netlist.write("twin_tia", "sky130", sizing=sizing, source="the trial")

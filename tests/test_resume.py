@@ -480,7 +480,8 @@ def test_tpe_keeps_a_small_batch():
 
 @pytest.mark.parametrize("start, moves", [
     (OFF_GRID, ["size: start tia.finger_wn 2.7 moved to the grid value 2.8",
-                "size: start csda_tail.l 0.5 moved to the grid value 0.45",
+                "size: start csda_tail.ln 0.5 moved to the grid value 0.45",
+                "size: start csda_tail.lp 0.5 moved to the grid value 0.45",
                 "size: start rf.piece_l 8.55 moved to the grid value 8.5"]),
     (ON_GRID, []),
 ], ids=["off-grid", "on-grid"])

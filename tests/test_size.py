@@ -45,12 +45,13 @@ class FakeObjective:
 
     def score(self, values):
         sizing = space.sizing_of(self.variables, values)
-        area = sum(4 * (table.get("wn", 0) + table.get("wp", 0)) * table.get("l", 0)
+        area = sum(4 * (table.get("wn", 0) * table.get("ln", 0)
+                        + table.get("wp", 0) * table.get("lp", 0))
                    + 3 * table.get("piece_w", 0) * table.get("piece_l", 0)
                    * table.get("pieces", 0) for table in sizing.values())
         squares = sizing["rf"]["piece_l"] * sizing["rf"]["pieces"] / sizing["rf"]["piece_w"]
         width = sizing["tia"]["wn"] + sizing["tia"]["wp"]
-        pair = sizing["csda_pair"]["wn"] / sizing["csda_pair"]["l"]
+        pair = sizing["csda_pair"]["wn"] / sizing["csda_pair"]["ln"]
 
         # Two points, the cold one a little worse
         figures = {}
@@ -171,7 +172,7 @@ def test_log_lines_hold_every_field(tmp_path):
 
 def test_log_writes_an_unscored_trial():
     print("writing a trial with a missing margin, NaN area and a problem")
-    evaluation = Evaluation({"tia.l": 0.15}, {"tia": {"l": 0.15}}, math.nan,
+    evaluation = Evaluation({"tia.ln": 0.15}, {"tia": {"ln": 0.15}}, math.nan,
                             {"zt": 0.5, "bw": None}, {"zt": math.nan}, {}, {},
                             ["tt: ngspice stopped"])
     trial = engines.Trial(1, "pymoo", "ga", 0, 1, evaluation)
@@ -417,13 +418,16 @@ def wood_size(*options):
     (["--start", "MISSING"], "no start file"),
     (["--start", "GARBLED"], "garbled start file"),
     (["--start", "INCOMPLETE"], "has no"),
+    (["--start", "ONE_LENGTH"], "tia.l = 0.15 is one length for both device types, give tia.ln"
+                                " and tia.lp"),
 ], ids=["engine", "sampler", "zero-trials", "negative-trials", "batch", "jobs", "kit", "block",
-        "missing-start", "garbled-start", "incomplete-start"])
+        "missing-start", "garbled-start", "incomplete-start", "one-length-start"])
 def test_refusals_exit_with_one_line_and_write_nothing(tmp_path, options, fragment):
     files = {"MISSING": tmp_path / "missing.toml", "GARBLED": tmp_path / "garbled.toml",
-             "INCOMPLETE": tmp_path / "incomplete.toml"}
+             "INCOMPLETE": tmp_path / "incomplete.toml", "ONE_LENGTH": tmp_path / "one.toml"}
     files["GARBLED"].write_text("[tia\nwn = 2.7\n")
-    files["INCOMPLETE"].write_text("[tia]\nwn = 2.7\nwp = 14.3\nl = 0.15\nnf = 1\n")
+    files["INCOMPLETE"].write_text("[tia]\nwn = 2.7\nwp = 14.3\nln = 0.15\nlp = 0.15\nnf = 1\n")
+    files["ONE_LENGTH"].write_text("[tia]\nwn = 2.7\nwp = 14.3\nl = 0.15\nnf = 1\n")
     options = [str(files.get(option, option)) for option in options]
     output = tmp_path / "out"
     print(f"running wood size {' '.join(options)}")

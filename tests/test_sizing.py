@@ -11,6 +11,7 @@ import pytest
 from wood import block as blocks
 
 ROOT = blocks.root()
+CASES = os.path.join(ROOT, "tests", "cases")
 SIZING = "blocks/twin_tia/sizing_sky130.toml"
 WRITERS = {
     "netlist": ["wood.spice.netlist", "--output"],
@@ -75,7 +76,8 @@ def assert_written(copy, writers=WRITERS):
 @pytest.mark.parametrize("group, key, text, fragment", [
     ("tia", "wn", "-40", "tia.wn = -40"),
     ("tia", "wn", "0", "tia.wn = 0"),
-    ("tia", "l", "0", "tia.l = 0"),
+    ("tia", "ln", "0", "tia.ln = 0"),
+    ("csda_tail", "lp", "0", "csda_tail.lp = 0"),
     ("rf", "piece_l", "-17", "rf.piece_l = -17"),
     ("rf", "piece_w", "0", "rf.piece_w = 0"),
     ("tia", "wn", "nan", "tia.wn = nan"),
@@ -94,7 +96,8 @@ def test_bad_value_is_refused(copy, group, key, text, fragment):
 
 
 @pytest.mark.parametrize("group, key, inside, outside, fragment", [
-    ("tia", "l", "0.15", "0.149", "below the kit's 0.15 um"),
+    ("tia", "ln", "0.15", "0.149", "below the kit's 0.15 um"),
+    ("csda_pair", "lp", "0.15", "0.149", "below the kit's 0.15 um"),
     ("tia", "wn", "3.36", "3.35", "below the kit's 0.42 um"),
     ("rf", "piece_l", "0.5", "0.49", "below the kit's 0.5 um"),
     ("rf", "piece_w", "1.41", "1.4", "is not a kit resistor width"),
@@ -122,6 +125,25 @@ def test_unknown_key_is_refused(copy):
     assert_refused(copy, [SIZING, "tia.wm = 4.0", "not a sizing key"])
 
 
+@pytest.mark.parametrize("case, sizing, writers, fragment", [
+    ("sizing_sky130_one_length.toml", SIZING, WRITERS, "tia.l = 0.15"),
+    ("sizing_sg13g2_one_length.toml", SG13G2_SIZING, SG13G2_WRITERS, "tia.l = 0.2"),
+])
+def test_one_length_for_both_types_is_refused(copy, case, sizing, writers, fragment):
+    print(f"writing {case}, which gives each MOS group one l")
+    shutil.copy(os.path.join(CASES, case), copy / sizing)
+    assert_refused(copy, [sizing, fragment, "one length for both device types",
+                          "give tia.ln and tia.lp"], writers)
+    shutil.copy(os.path.join(ROOT, sizing), copy / sizing)
+
+
+def test_length_in_a_resistor_group_is_no_sizing_key(copy):
+    print("planting rf.l = 17.0 beside rf.piece_l")
+    original = open(os.path.join(ROOT, SIZING)).read()
+    (copy / SIZING).write_text(original.replace("[rf]\n", "[rf]\nl = 17.0\n", 1))
+    assert_refused(copy, [SIZING, "rf.l = 17.0", "not a sizing key"])
+
+
 def test_binary_file_is_refused(copy):
     print("planting a binary sizing file")
     (copy / SIZING).write_bytes(bytes(range(256)) * 4)
@@ -135,7 +157,8 @@ def test_committed_sizing_is_written(copy):
 
 
 @pytest.mark.parametrize("group, key, inside, outside, fragment", [
-    ("tia", "l", "0.13", "0.129", "below the kit's 0.13 um"),
+    ("tia", "lp", "0.13", "0.129", "below the kit's 0.13 um"),
+    ("csda_tail", "ln", "0.13", "0.129", "below the kit's 0.13 um"),
     ("tia", "wn", "1.8", "1.79", "below the kit's 0.15 um"),
     ("csda_pair", "wp", "2.1", "2.09", "below the kit's 0.15 um"),
     ("rf", "piece_w", "0.5", "0.49", "below the kit's 0.5 um"),

@@ -66,12 +66,12 @@ def test_a_range_ends_on_its_min_and_max(tmp_path):
     print(f"{len(found)} variables of variables_complete.toml")
     fingers = (1.05, 1.3, 1.55, 1.8)
     expected = {
-        "tia.finger_wn": fingers, "tia.finger_wp": fingers, "tia.l": (0.15, 0.2),
-        "tia.nf": (1, 2, 3, 4),
+        "tia.finger_wn": fingers, "tia.finger_wp": fingers, "tia.ln": (0.15, 0.2),
+        "tia.lp": (0.15, 0.2), "tia.nf": (1, 2, 3, 4),
         "csda_pair.finger_wn": fingers, "csda_pair.finger_wp": fingers,
-        "csda_pair.l": (0.15, 0.2), "csda_pair.nf": (2, 4),
+        "csda_pair.ln": (0.15, 0.2), "csda_pair.lp": (0.15, 0.2), "csda_pair.nf": (2, 4),
         "csda_tail.finger_wn": fingers, "csda_tail.finger_wp": fingers,
-        "csda_tail.l": (0.15, 0.2), "csda_tail.nf": (1, 2, 3, 4),
+        "csda_tail.ln": (0.15, 0.2), "csda_tail.lp": (0.15, 0.2), "csda_tail.nf": (1, 2, 3, 4),
         "rf.piece_w": (0.35, 2.85), "rf.piece_l": (1.0, 1.25, 1.5, 1.75, 2.0),
         "rf.pieces": (1, 2, 3),
         "rl.piece_w": (0.35, 2.85), "rl.piece_l": (1.0, 1.25, 1.5, 1.75, 2.0),
@@ -142,15 +142,30 @@ def test_the_block_needs_its_own_groups_and_keys():
     needed = space.required(blocks.load_topology("twin_tia"))
     print(needed)
     assert needed == {
-        "tia": {"wn", "wp", "l", "nf"}, "csda_pair": {"wn", "wp", "l", "nf"},
-        "csda_tail": {"wn", "wp", "l", "nf"},
+        "tia": {"wn", "wp", "ln", "lp", "nf"}, "csda_pair": {"wn", "wp", "ln", "lp", "nf"},
+        "csda_tail": {"wn", "wp", "ln", "lp", "nf"},
         "rf": {"piece_w", "piece_l", "pieces"}, "rl": {"piece_w", "piece_l", "pieces"},
     }
 
 
+def test_the_committed_space_takes_separate_n_and_p_lengths():
+    with open(os.path.join(CASES, "sizing_sky130_split_lengths.toml"), "rb") as handle:
+        split = tomllib.load(handle)
+    variables = space.load("twin_tia", "sky130")
+    values = space.values_of(variables, space.indexes_of(variables, split))
+    sizing = space.sizing_of(variables, values)
+    found = {group: (sizing[group]["ln"], sizing[group]["lp"])
+             for group in ("tia", "csda_pair", "csda_tail")}
+    print(f"lengths of the split sizing on the grid: {found}")
+    assert found == {"tia": (0.2, 0.15), "csda_pair": (0.3, 0.15), "csda_tail": (0.55, 0.45)}
+
+
 @pytest.mark.parametrize("case, message", [
     ("no_group", "variables.toml of twin_tia has no [sky130.rl] variables"),
-    ("no_length", "variables.toml of twin_tia has no sky130.tia.l"),
+    ("no_length", "variables.toml of twin_tia has no sky130.tia.ln"),
+    ("no_lp", "variables.toml of twin_tia has no sky130.csda_tail.lp"),
+    ("one_length", "sky130.csda_pair.l is one length for both device types, give"
+                   " sky130.csda_pair.ln and sky130.csda_pair.lp in its place"),
     ("no_finger", "variables.toml of twin_tia has no sky130.csda_tail.finger_wp (or wp)"),
     ("no_piece_width", "variables.toml of twin_tia has no sky130.rf.piece_w"),
     ("misspelt_group", "sky130.csda_tial is not a group of twin_tia"),
@@ -283,7 +298,7 @@ def test_the_first_trial_is_the_seed_on_the_grid(kit):
 
 def test_a_finger_width_is_the_total_over_the_fingers():
     variable = space.Variable("csda_pair", "finger_wn", (1.0, 1.25, 1.5, 2.5, 5.0))
-    sizing = {"csda_pair": {"wn": 5.0, "wp": 7.5, "l": 0.15, "nf": 4}}
+    sizing = {"csda_pair": {"wn": 5.0, "wp": 7.5, "ln": 0.15, "lp": 0.15, "nf": 4}}
     print(f"wn 5.0 over 4 fingers gives {space.given(variable, sizing)}")
     assert space.given(variable, sizing) == 1.25
     assert space.indexes_of([variable], sizing) == [1]
@@ -294,7 +309,7 @@ def test_a_finger_width_is_the_total_over_the_fingers():
     (1.125, 0), (1.375, 1), (1.1, 0), (1.15, 1), (1.4, 2), (1.35, 1), (0.5, 0), (9.0, 2),
 ])
 def test_nearest_takes_the_lower_value_on_an_exact_tie(number, expected):
-    variable = space.Variable("tia", "l", (1.0, 1.25, 1.5))
+    variable = space.Variable("tia", "ln", (1.0, 1.25, 1.5))
     found = variable.nearest(number)
     print(f"{number} -> index {found} ({variable.values[found]})")
     assert found == expected
@@ -302,15 +317,15 @@ def test_nearest_takes_the_lower_value_on_an_exact_tie(number, expected):
 
 def test_a_start_exactly_between_two_finger_widths_takes_the_lower():
     variable = space.Variable("tia", "finger_wp", (1.0, 1.25, 1.5))
-    sizing = {"tia": {"wn": 2.0, "wp": 2.25, "l": 0.15, "nf": 2}}
+    sizing = {"tia": {"wn": 2.0, "wp": 2.25, "ln": 0.15, "lp": 0.15, "nf": 2}}
     found = space.indexes_of([variable], sizing)
     print(f"wp 2.25 over 2 fingers is 1.125, index {found}")
     assert found == [0]
 
 
 @pytest.mark.parametrize("sizing, message", [
-    ({"tia": {"wp": 2.25, "l": 0.15}}, "the sizing has no tia.nf"),
-    ({"tia": {"nf": 2, "l": 0.15}}, "the sizing has no tia.wp"),
+    ({"tia": {"wp": 2.25, "lp": 0.15}}, "the sizing has no tia.nf"),
+    ({"tia": {"nf": 2, "lp": 0.15}}, "the sizing has no tia.wp"),
     ({"tia": {"wp": 2.25, "nf": 0}}, "the sizing has tia.nf = 0"),
     ({"tia": {"wp": 2.25, "nf": 1.5}}, "the sizing has tia.nf = 1.5"),
     ({"rf": {"piece_l": 2.0}}, "the sizing has no [tia] group"),
@@ -325,9 +340,10 @@ def test_a_start_without_the_variable_is_refused(sizing, message):
 
 def test_a_start_without_a_plain_key_is_refused():
     with pytest.raises(space.SpaceError) as caught:
-        space.given(space.Variable("tia", "l", (0.15,)), {"tia": {"wp": 1.0, "nf": 1}})
+        space.given(space.Variable("tia", "lp", (0.15,)),
+                    {"tia": {"wp": 1.0, "ln": 0.15, "nf": 1}})
     print(caught.value)
-    assert str(caught.value) == "the sizing has no tia.l"
+    assert str(caught.value) == "the sizing has no tia.lp"
 
 
 # Unscored constraints

@@ -16,7 +16,12 @@ BLOCKS = ("twin_tia",)
 
 # Sizing keys: counts are whole numbers, sizes are lengths in um
 COUNTS = {"nf", "pieces"}
-SIZES = {"wn", "wp", "l", "piece_w", "piece_l"}
+SIZES = {"wn", "wp", "ln", "lp", "piece_w", "piece_l"}
+
+# Width and length keys of each device type
+WIDTH_KEYS = {"n": "wn", "p": "wp"}
+LENGTH_KEYS = {"n": "ln", "p": "lp"}
+RESISTOR_KEYS = {"piece_w", "piece_l", "pieces"}
 
 # Slack for sizes written in decimal (um)
 TOLERANCE = 1e-9
@@ -72,6 +77,9 @@ def check_sizing(sizing, kit, path):
             raise BlockError(f"{path}: {group} = {shown_value(table)} is not a table of sizes")
         for key, number in table.items():
             where = f"{path}: {group}.{key} = {shown_value(number)}"
+            if key == "l" and not RESISTOR_KEYS & set(table):
+                raise BlockError(f"{where} is one length for both device types, give"
+                                 f" {group}.ln and {group}.lp (n and p lengths) in its place")
             if key not in COUNTS and key not in SIZES:
                 raise BlockError(f"{where} is not a sizing key"
                                  f" (known: {', '.join(sorted(COUNTS | SIZES))})")
@@ -83,8 +91,10 @@ def check_sizing(sizing, kit, path):
 
         # Hold each size to the kit's own minimum
         where = f"{path}: {group}"
-        if "l" in table and table["l"] < kit.MOS_MIN_L - TOLERANCE:
-            raise BlockError(f"{where}.l = {table['l']!r} is below the kit's {kit.MOS_MIN_L} um")
+        for key in ("ln", "lp"):
+            if key in table and table[key] < kit.MOS_MIN_L - TOLERANCE:
+                raise BlockError(f"{where}.{key} = {table[key]!r} is below the kit's"
+                                 f" {kit.MOS_MIN_L} um")
         for key in ("wn", "wp"):
             if key in table:
                 fingers = table.get("nf", 1)
@@ -114,11 +124,11 @@ def value(sizing, group, key):
 def mosfets(topology, sizing):
     """Yield each MOS device with its nets and drawn size."""
     for name, kind, drain, gate, source, body, group in topology.MOSFETS:
-        width = value(sizing, group, "wn" if kind == "n" else "wp")
+        width = value(sizing, group, WIDTH_KEYS[kind])
         yield {
             "name": name, "type": kind, "group": group,
             "drain": drain, "gate": gate, "source": source, "body": body,
-            "w": float(width), "l": float(value(sizing, group, "l")),
+            "w": float(width), "l": float(value(sizing, group, LENGTH_KEYS[kind])),
             "nf": int(value(sizing, group, "nf")),
         }
 

@@ -259,8 +259,8 @@ def tia_bandwidth(kit_name, corner, temp, sizing, block, folder, base=None):
     nets = ["out"] + [f"r{index}" for index in range(1, count)] + ["in"]
     lines = ["* one TIA on its photodiode", deck.header(kit_name, corner, temp, block, base),
              "vdd vdd 0 {vdd}", "xpd 0 in photodiode", "iin in 0 dc 0 ac 1",
-             kit.mos_line("mn", "n", ["out", "in", "0", "0"], tia["wn"], tia["l"], tia["nf"]),
-             kit.mos_line("mp", "p", ["out", "in", "vdd", "vdd"], tia["wp"], tia["l"], tia["nf"])]
+             kit.mos_line("mn", "n", ["out", "in", "0", "0"], tia["wn"], tia["ln"], tia["nf"]),
+             kit.mos_line("mp", "p", ["out", "in", "vdd", "vdd"], tia["wp"], tia["lp"], tia["nf"])]
     lines += [kit.resistor_line(f"rf{index}", nets[index], nets[index + 1], "0",
                                 rf["piece_w"], rf["piece_l"]) for index in range(count)]
     lines += [".control", "ac dec 40 100k 100G",

@@ -554,11 +554,12 @@ class Seed:
     def sizing(self):
         shape = self.shape
         return {
-            "tia": {"wn": self.tia_wn, "wp": self.tia_wp, "l": shape["tia_l"], "nf": self.tia_nf},
-            "csda_pair": {"wn": self.pair_wn, "wp": self.pair_wp, "l": shape["pair_l"],
-                          "nf": self.pair_nf},
-            "csda_tail": {"wn": self.tail_wn, "wp": self.tail_wp, "l": shape["tail_l"],
-                          "nf": self.tail_nf},
+            "tia": {"wn": self.tia_wn, "wp": self.tia_wp, "ln": shape["tia_l"],
+                    "lp": shape["tia_l"], "nf": self.tia_nf},
+            "csda_pair": {"wn": self.pair_wn, "wp": self.pair_wp, "ln": shape["pair_l"],
+                          "lp": shape["pair_l"], "nf": self.pair_nf},
+            "csda_tail": {"wn": self.tail_wn, "wp": self.tail_wp, "ln": shape["tail_l"],
+                          "lp": shape["tail_l"], "nf": self.tail_nf},
             "rf": {"piece_w": shape["rf_piece_w"], "piece_l": self.rf_l,
                    "pieces": int(shape["rf_pieces"])},
             "rl": {"piece_w": shape["rl_piece_w"], "piece_l": self.rl_l,
@@ -886,12 +887,13 @@ def report_text(seed, spec_path, area_lines):
         limit = "printed only" if tolerance is None else f"{tolerance * 100:.0f} %"
         lines.append(f"| {name} | {f(predicted)} {unit} | {f(simulated)} {unit} | {shown}"
                      f" | {limit} |")
-    lines += ["", "## Seed sizing", "", "| Group | n width | p width | L | Fingers |",
-              "|---|---|---|---|---|"]
+    lines += ["", "## Seed sizing", "",
+              "| Group | n width | p width | n length | p length | Fingers |",
+              "|---|---|---|---|---|---|"]
     for group, table in seed.sizing().items():
         if "wn" in table:
-            lines.append(f"| {group} | {table['wn']} um | {table['wp']} um | {table['l']} um"
-                         f" | {table['nf']} |")
+            lines.append(f"| {group} | {table['wn']} um | {table['wp']} um | {table['ln']} um"
+                         f" | {table['lp']} um | {table['nf']} |")
     lines += ["", "| String | Pieces | Piece w | Piece l |", "|---|---|---|---|"]
     for group, table in seed.sizing().items():
         if "pieces" in table:

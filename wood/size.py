@@ -19,7 +19,7 @@ DEFAULT_SEED = 1
 SEED_RANGE = (0, 2**32 - 1)
 
 # Key order of a written sizing table, as in the committed sizing files
-KEY_ORDER = ("wn", "wp", "l", "nf", "piece_w", "piece_l", "pieces")
+KEY_ORDER = ("wn", "wp", "ln", "lp", "nf", "piece_w", "piece_l", "pieces")
 
 # Files of a run folder
 LOG = "trials.jsonl"

@@ -48,19 +48,22 @@ sense = 0.0
 [sky130.tia]
 finger_wn = { min = 1.05, max = 9.8, grid = 0.25 }
 finger_wp = { min = 1.05, max = 19.8, grid = 0.25 }
-l = { values = [0.15, 0.2, 0.3, 0.35, 0.4, 0.45] }
+ln = { values = [0.15, 0.2, 0.3, 0.35, 0.4, 0.45] }
+lp = { values = [0.15, 0.2, 0.3, 0.35, 0.4, 0.45] }
 nf = { min = 1, max = 16 }
 
 [sky130.csda_pair]
 finger_wn = { min = 1.05, max = 9.8, grid = 0.25 }
 finger_wp = { min = 1.05, max = 23.8, grid = 0.25 }
-l = { values = [0.15, 0.2, 0.3, 0.35, 0.4, 0.45] }
+ln = { values = [0.15, 0.2, 0.3, 0.35, 0.4, 0.45] }
+lp = { values = [0.15, 0.2, 0.3, 0.35, 0.4, 0.45] }
 nf = { min = 2, max = 12, grid = 2 }
 
 [sky130.csda_tail]
 finger_wn = { min = 1.05, max = 9.8, grid = 0.25 }
 finger_wp = { min = 1.05, max = 23.8, grid = 0.25 }
-l = { values = [0.15, 0.2, 0.3, 0.35, 0.4, 0.45, 0.55, 0.6, 0.7, 0.8, 0.9] }
+ln = { values = [0.15, 0.2, 0.3, 0.35, 0.4, 0.45, 0.55, 0.6, 0.7, 0.8, 0.9] }
+lp = { values = [0.15, 0.2, 0.3, 0.35, 0.4, 0.45, 0.55, 0.6, 0.7, 0.8, 0.9] }
 nf = { min = 1, max = 16 }
 
 [sky130.rf]
@@ -76,19 +79,22 @@ pieces = { min = 1, max = 2 }
 [sg13g2.tia]
 finger_wn = { min = 0.5, max = 10.0, grid = 0.25 }
 finger_wp = { min = 0.5, max = 10.0, grid = 0.25 }
-l = { min = 0.13, max = 0.5, grid = 0.01 }
+ln = { min = 0.13, max = 0.5, grid = 0.01 }
+lp = { min = 0.13, max = 0.5, grid = 0.01 }
 nf = { min = 1, max = 16 }
 
 [sg13g2.csda_pair]
 finger_wn = { min = 0.5, max = 10.0, grid = 0.25 }
 finger_wp = { min = 0.5, max = 15.0, grid = 0.25 }
-l = { min = 0.13, max = 0.5, grid = 0.01 }
+ln = { min = 0.13, max = 0.5, grid = 0.01 }
+lp = { min = 0.13, max = 0.5, grid = 0.01 }
 nf = { min = 2, max = 16, grid = 2 }
 
 [sg13g2.csda_tail]
 finger_wn = { min = 0.5, max = 10.0, grid = 0.25 }
 finger_wp = { min = 0.5, max = 15.0, grid = 0.25 }
-l = { min = 0.13, max = 1.0, grid = 0.01 }
+ln = { min = 0.13, max = 1.0, grid = 0.01 }
+lp = { min = 0.13, max = 1.0, grid = 0.01 }
 nf = { min = 1, max = 16 }
 
 [sg13g2.rf]

@@ -3,19 +3,22 @@
 [tia]
 wn = 2.8
 wp = 14.3
-l = 0.15
+ln = 0.15
+lp = 0.15
 nf = 1
 
 [csda_pair]
 wn = 7.6
 wp = 40.6
-l = 0.15
+ln = 0.15
+lp = 0.15
 nf = 2
 
 [csda_tail]
 wn = 12.15
 wp = 64.65
-l = 0.45
+ln = 0.45
+lp = 0.45
 nf = 3
 
 [rf]

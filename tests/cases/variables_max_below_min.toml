@@ -15,19 +15,22 @@ sense = 0.0
 [sky130.tia]
 finger_wn = { min = 1.05, max = 1.8, grid = 0.25 }
 finger_wp = { min = 1.05, max = 1.8, grid = 0.25 }
-l = { values = [0.15, 0.2] }
+ln = { values = [0.15, 0.2] }
+lp = { values = [0.15, 0.2] }
 nf = { min = 1, max = 4 }
 
 [sky130.csda_pair]
 finger_wn = { min = 1.05, max = 1.8, grid = 0.25 }
 finger_wp = { min = 1.05, max = 1.8, grid = 0.25 }
-l = { values = [0.15, 0.2] }
+ln = { values = [0.15, 0.2] }
+lp = { values = [0.15, 0.2] }
 nf = { min = 2, max = 4, grid = 2 }
 
 [sky130.csda_tail]
 finger_wn = { min = 1.05, max = 1.8, grid = 0.25 }
 finger_wp = { min = 1.05, max = 1.8, grid = 0.25 }
-l = { values = [0.15, 0.2] }
+ln = { values = [0.15, 0.2] }
+lp = { values = [0.15, 0.2] }
 nf = { min = 1, max = 4 }
 
 [sky130.rf]

@@ -51,12 +51,18 @@ def parameter(item, keys, default=None):
     return default
 
 
+def empty_count():
+    return {"n_fingers": 0, "p_fingers": 0, "n_width": 0.0, "p_width": 0.0,
+            "n_gate": 0.0, "p_gate": 0.0, "pieces": 0}
+
+
 def netlist_devices(text, cell_name, kit):
-    """Return the fingers and width of each MOS type and the resistor piece count of a cell."""
+    """Return the fingers, width and gate area of each MOS type and the resistor piece
+    count of a cell."""
     cell = parse.read_cell(text, cell_name)
     models = {kit.NFET.lower(): "n", kit.PFET.lower(): "p"}
     resistor = trace.piece_model(kit.RESISTOR)
-    found = {"n_fingers": 0, "p_fingers": 0, "n_width": 0.0, "p_width": 0.0, "pieces": 0}
+    found = empty_count()
     for item in cell.elements:
         if item.kind != "x":
             continue
@@ -64,8 +70,10 @@ def netlist_devices(text, cell_name, kit):
         if item.model in models:
             # Fingers are nf on sky130 and ng on SG13G2
             kind = models[item.model]
+            width = parameter(item, ("w",))
             found[f"{kind}_fingers"] += copies * parameter(item, ("nf", "ng"), 1.0)
-            found[f"{kind}_width"] += copies * parameter(item, ("w",))
+            found[f"{kind}_width"] += copies * width
+            found[f"{kind}_gate"] += copies * width * parameter(item, ("l",))
         elif resistor.fullmatch(item.model):
             found["pieces"] += copies
     return found
@@ -73,10 +81,11 @@ def netlist_devices(text, cell_name, kit):
 
 def declared_devices(topology, sizing, kit):
     """Return what the sizing declares, in the form of netlist_devices."""
-    found = {"n_fingers": 0, "p_fingers": 0, "n_width": 0.0, "p_width": 0.0, "pieces": 0}
+    found = empty_count()
     for device in blocks.mosfets(topology, sizing):
         found[f"{device['type']}_fingers"] += device["nf"]
         found[f"{device['type']}_width"] += device["w"]
+        found[f"{device['type']}_gate"] += device["w"] * device["l"]
     found["pieces"] = sum(1 for _ in blocks.string_pieces(topology, sizing, kit.RESISTOR_W))
     return found
 
@@ -84,7 +93,8 @@ def declared_devices(topology, sizing, kit):
 def compare(built, declared, cell_name):
     """Raise BenchError on the first figure where the netlist and the sizing disagree."""
     words = {"n_fingers": "n fingers", "p_fingers": "p fingers", "n_width": "um of n width",
-             "p_width": "um of p width", "pieces": "resistor pieces"}
+             "p_width": "um of p width", "n_gate": "um2 of n gate area",
+             "p_gate": "um2 of p gate area", "pieces": "resistor pieces"}
     for key, word in words.items():
         if abs(built[key] - declared[key]) > TOLERANCE:
             raise BenchError(f"the netlist's {cell_name} holds {built[key]:g} {word}, and the"

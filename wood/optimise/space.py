@@ -99,7 +99,8 @@ def required(topology):
     """Return the sizing keys that each group of a topology needs, by group."""
     needed = {}
     for _name, kind, *_nets, group in topology.MOSFETS:
-        needed.setdefault(group, set()).update(("wn" if kind == "n" else "wp", "l", "nf"))
+        needed.setdefault(group, set()).update(
+            (blocks.WIDTH_KEYS[kind], blocks.LENGTH_KEYS[kind], "nf"))
     for _name, _first, _last, group in topology.STRINGS:
         needed.setdefault(group, set()).update(("piece_w", "piece_l", "pieces"))
     for _name, group, _count in getattr(topology, "DUMMIES", []):
@@ -125,6 +126,9 @@ def load(block, kit_name, base=None):
         for key, entry in entries.items():
             where = f"{kit_name}.{group}.{key}"
             sizing_key = FINGER_KEYS.get(key, key)
+            if key == "l" and group in needed and "nf" in needed[group]:
+                raise SpaceError(f"{where} is one length for both device types, give"
+                                 f" {kit_name}.{group}.ln and {kit_name}.{group}.lp in its place")
             if sizing_key not in blocks.COUNTS | blocks.SIZES:
                 raise SpaceError(f"{where} is not a sizing key")
             if sizing_key not in needed[group]:

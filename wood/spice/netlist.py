@@ -84,10 +84,10 @@ def parametric(block, kit_name, sizing, base=None, source=None):
     for device in blocks.mosfets(topology, sizing):
         group = device["group"]
         nets = [device[key] for key in ("drain", "gate", "source", "body")]
-        width = "wn" if device["type"] == "n" else "wp"
+        width, length = blocks.WIDTH_KEYS[device["type"]], blocks.LENGTH_KEYS[device["type"]]
         lines.append(kit.mos_param_line(
             device["name"], device["type"], nets, parameter(group, width),
-            parameter(group, "l"), parameter(group, "nf")))
+            parameter(group, length), parameter(group, "nf")))
 
     # Resistor pieces, the width on the kit's default where the group gives none
     for piece in blocks.string_pieces(topology, sizing, kit.RESISTOR_W):

@@ -193,11 +193,11 @@ The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its ph
 
 ## Seed sizing
 
-| Group | n width | p width | L | Fingers |
-|---|---|---|---|---|
-| tia | 3.82 um | 6.42 um | 0.13 um | 2 |
-| csda_pair | 15.75 um | 26.46 um | 0.13 um | 7 |
-| csda_tail | 25.19 um | 42.35 um | 0.5 um | 11 |
+| Group | n width | p width | n length | p length | Fingers |
+|---|---|---|---|---|---|
+| tia | 3.82 um | 6.42 um | 0.13 um | 0.13 um | 2 |
+| csda_pair | 15.75 um | 26.46 um | 0.13 um | 0.13 um | 7 |
+| csda_tail | 25.19 um | 42.35 um | 0.5 um | 0.5 um | 11 |
 
 | String | Pieces | Piece w | Piece l |
 |---|---|---|---|

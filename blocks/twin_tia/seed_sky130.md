@@ -194,11 +194,11 @@ The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its ph
 
 ## Seed sizing
 
-| Group | n width | p width | L | Fingers |
-|---|---|---|---|---|
-| tia | 2.7 um | 14.3 um | 0.15 um | 1 |
-| csda_pair | 12.36 um | 65.46 um | 0.15 um | 3 |
-| csda_tail | 19.76 um | 104.64 um | 0.5 um | 4 |
+| Group | n width | p width | n length | p length | Fingers |
+|---|---|---|---|---|---|
+| tia | 2.7 um | 14.3 um | 0.15 um | 0.15 um | 1 |
+| csda_pair | 12.36 um | 65.46 um | 0.15 um | 0.15 um | 3 |
+| csda_tail | 19.76 um | 104.64 um | 0.5 um | 0.5 um | 4 |
 
 | String | Pieces | Piece w | Piece l |
 |---|---|---|---|
