@@ -1,0 +1,29 @@
+# copied from blocks/twin_tia/sizing_sky130.toml at 9908223, the sizing of tests/cases/matching_signoff_sky130_hand.csv
+
+[tia]
+wn = 40.0
+wp = 80.0
+l = 0.15
+nf = 8
+
+[csda_pair]
+wn = 20.0
+wp = 40.0
+l = 0.15
+nf = 4
+
+[csda_tail]
+wn = 32.0
+wp = 64.0
+l = 0.5
+nf = 8
+
+[rf]
+piece_w = 2.85
+piece_l = 17.0
+pieces = 2
+
+[rl]
+piece_w = 0.35
+piece_l = 6.0
+pieces = 1
