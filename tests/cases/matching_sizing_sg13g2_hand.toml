@@ -3,19 +3,22 @@
 [tia]
 wn = 60.0
 wp = 60.0
-l = 0.2
+ln = 0.2
+lp = 0.2
 nf = 12
 
 [csda_pair]
 wn = 70.0
 wp = 105.0
-l = 0.4
+ln = 0.4
+lp = 0.4
 nf = 14
 
 [csda_tail]
 wn = 24.0
 wp = 36.0
-l = 0.13
+ln = 0.13
+lp = 0.13
 nf = 4
 
 [rf]

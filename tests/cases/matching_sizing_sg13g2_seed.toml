@@ -3,19 +3,22 @@
 [tia]
 wn = 3.82
 wp = 6.42
-l = 0.13
+ln = 0.13
+lp = 0.13
 nf = 2
 
 [csda_pair]
 wn = 15.75
 wp = 26.46
-l = 0.13
+ln = 0.13
+lp = 0.13
 nf = 7
 
 [csda_tail]
 wn = 25.19
 wp = 42.35
-l = 0.5
+ln = 0.5
+lp = 0.5
 nf = 11
 
 [rf]

@@ -3,19 +3,22 @@
 [tia]
 wn = 40.0
 wp = 80.0
-l = 0.15
+ln = 0.15
+lp = 0.15
 nf = 8
 
 [csda_pair]
 wn = 20.0
 wp = 40.0
-l = 0.15
+ln = 0.15
+lp = 0.15
 nf = 4
 
 [csda_tail]
 wn = 32.0
 wp = 64.0
-l = 0.5
+ln = 0.5
+lp = 0.5
 nf = 8
 
 [rf]
