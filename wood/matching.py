@@ -695,6 +695,13 @@ def allocate(kit_name, sizing, target_db, model_=None, folder=None, block="twin_
     return result
 
 
+def reachable(model_, sizing, grids, groups=GROWN):
+    """Return the predicted worst of 30 with every grown group at its largest size."""
+    caps = {group: area * (largest_factor(sizing, group, grids) ** 2 if group in groups else 1.0)
+            for group, area in model_.group_areas.items()}
+    return worst_of(cmrr_draws(model_, scales_for(model_, caps)))
+
+
 def allocate_once(kit_name, sizing, target_db, model_, block="twin_tia", base=None,
                   groups=GROWN, steps=60):
     """Return one round of allocation on a linear model whose sensitivities are held."""
@@ -724,7 +731,7 @@ def allocate_once(kit_name, sizing, target_db, model_, block="twin_tia", base=No
                                 f" {before.nominal:.2f} dB with no mismatch")
         least = sum(weights[group] ** 2 / caps[group] for group in weights)
         largest = {**areas, **caps}
-        reached = worst_of(cmrr_draws(model_, scales_for(model_, largest)))
+        reached = reachable(model_, sizing, grids, groups)
         if reached < target_db:
             raise MatchingError(f"the target {target_db:g} dB is out of reach on the grids:"
                                 f" every group at its largest size gives {reached:.2f} dB")

@@ -9,13 +9,14 @@ import tomllib
 import numpy as np
 
 from wood import block as blocks
-from wood import area, characterise, kits, photodiode
+from wood import area, characterise, kits, matching, photodiode
 from wood.spice import deck, netlist
 
 BOLTZMANN = 1.380649e-23
 NOISE_BAND = (100e3, 400e6)
 
-GUARD_KEYS = {"zt_db", "stage_bw", "noise", "tail_headroom", "gm_rf_weak"}
+GUARD_KEYS = {"zt_db", "stage_bw", "noise", "tail_headroom", "gm_rf_weak", "cmrr_db",
+              "cmrr_mismatch_db"}
 SPLIT_KEYS = {"csda_gain"}
 SHAPE_KEYS = {"finger_w", "rf_piece_w", "rf_pieces", "rl_piece_w", "rl_max_piece_l"}
 LIST_KEYS = {"lengths", "tail_ratios"}
@@ -104,6 +105,8 @@ def locked_rows(block, kit_name, base=None):
             "zt_dbohm": float(rows["zt"]["min"]),
             "bw_mhz": float(rows["bw"]["min"]),
             "noise_na": float(rows["noise"]["max"]),
+            "cmrr_db": float(rows["cmrr"]["min"]),
+            "cmrr_mismatch_db": float(rows["cmrr_mismatch"]["min"]),
             "load_ff": float(corners["tt"]["params"]["load_ff"]),
         }
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
@@ -290,6 +293,15 @@ def csda_response(ports, scale, rl, load, frequency, weights=(0.5, -0.5)):
     drive = [-scale * sum(weight * complex(g[row][column], omega * c[row][column])
                           for column, weight in enumerate(weights)) for row in (0, 1)]
     return solve_out(admittance(ports, scale, rl, load, frequency), drive)
+
+
+def common_gain(ports, frequency=10e6):
+    """Return the CSDA's out per volt of common-mode input at the cmrr bench's frequency.
+
+    vb and out follow each other under a common-mode input, so RL and the scale
+    drop out, and RL is left open.
+    """
+    return abs(csda_response(ports, 1.0, math.inf, 0.0, frequency, (1.0, 1.0)))
 
 
 def rl_for_gain(ports, scale, load, gain):
@@ -525,14 +537,31 @@ class Seed:
         return {"pair_n": unit, "pair_p": snap(unit * self.ratio),
                 "tail_n": snap(unit * tail), "tail_p": snap(unit * tail * self.ratio)}
 
+    def csda_pole_target(self):
+        """Set the CSDA's pole so the two stages in cascade keep what two equal poles at
+        the stage target would."""
+        stage = self.rows["bw_mhz"] * 1e6 * self.guard["stage_bw"]
+        self.cascade_target = cascade_bw(stage, stage)
+        if self.bw_loaded <= self.cascade_target:
+            raise SeedError(f"the TIA's pole of {self.bw_loaded / 1e6:.0f} MHz leaves no room"
+                            f" for the CSDA under {self.cascade_target / 1e6:.0f} MHz")
+        low, high = self.cascade_target, 1e13
+        for _ in range(100):
+            middle = math.sqrt(low * high)
+            if cascade_bw(self.bw_loaded, middle) >= self.cascade_target:
+                high = middle
+            else:
+                low = middle
+        self.csda_target = high
+
     def stack(self):
         """Size the tails for their headroom at the weak corner (the stack budget).
 
-        The four devices of each CSDA half share the weak corner's supply. The pairs
-        take the weak-corner lengths, their inputs sit at the TIA's trip point there,
-        and each tail length and tail-to-pair width ratio is tried. Of those that
-        leave both tails the headroom of the guard, the one that carries the most
-        current is taken; if none does, the one with the most headroom.
+        Each CSDA half stacks a tail, two pair devices and a tail across the weak
+        corner's supply. With the pairs at the weak-corner lengths and both inputs at
+        the TIA's trip point there, every tail length and tail-to-pair width ratio is
+        run. Of those that leave both tails the headroom of the guard, the CSDA of least
+        drawn gate area that meets the gain and pole at tt is taken (see csda_unit).
         """
         weak = self.corners[WEAK_CORNER]
         self.say(f"sizing the CSDA tails for {self.guard['tail_headroom'] * 1e3:.0f} mV of"
@@ -540,25 +569,79 @@ class Seed:
         self.stack_rows = []
         for length in self.shape["lengths"]:
             for tail in self.shape["tail_ratios"]:
-                lengths = {"pair": self.l, "tail": length}
                 op = characterise.csda_op(
-                    self.kit_name, weak, WEAK_TEMP, self.unit_widths(tail), lengths,
-                    self.weak_trip, self.folder(f"stack_{length:g}_{tail:g}"))
-                self.stack_rows.append({
-                    "tail_l": length, "tail_ratio": tail, "vds_p": weak["vdd"] - op["ps"],
-                    "vds_n": op["ns"], "idd": op["idd"]})
-        met = [row for row in self.stack_rows
-               if min(row["vds_p"], row["vds_n"]) >= self.guard["tail_headroom"]]
-        if met:
-            chosen = max(met, key=lambda row: (row["idd"], -row["tail_l"], row["tail_ratio"]))
-        else:
-            chosen = max(self.stack_rows, key=lambda row: min(row["vds_p"], row["vds_n"]))
-            self.say("no tail keeps the headroom; taking the one with the most")
-        self.stack_met = bool(met)
-        self.tail_l, self.tail_ratio = chosen["tail_l"], chosen["tail_ratio"]
+                    self.kit_name, weak, WEAK_TEMP, self.unit_widths(tail),
+                    {"pair": self.l, "tail": length}, self.weak_trip,
+                    self.folder(f"stack_{length:g}_{tail:g}"))
+                row = {"tail_l": length, "tail_ratio": tail, "vds_p": weak["vdd"] - op["ps"],
+                       "vds_n": op["ns"], "idd": op["idd"], "cost": None}
+                if min(row["vds_p"], row["vds_n"]) >= self.guard["tail_headroom"]:
+                    self.csda_unit(row)
+                self.stack_rows.append(row)
+        met = [row for row in self.stack_rows if row["cost"] is not None]
+        if not met:
+            raise SeedError(f"no tail keeps {self.guard['tail_headroom'] * 1e3:.0f} mV at"
+                            f" {WEAK_CORNER}, {WEAK_TEMP} C with a CSDA that meets its gain"
+                            f" and pole")
+        chosen = min(met, key=lambda row: (row["cost"], row["tail_l"], row["tail_ratio"]))
         self.stack_chosen = chosen
+        self.tail_l, self.tail_ratio = chosen["tail_l"], chosen["tail_ratio"]
+        self.unit, self.ports = chosen["unit"], chosen["ports"]
+        self.cm_tt, self.csda_wanted = chosen["cm"], chosen["gain"]
         self.say(f"tails {self.tail_ratio:g} x the pairs at L = {self.tail_l:g} um keep"
-                 f" {chosen['vds_p'] * 1e3:.0f} mV (p) and {chosen['vds_n'] * 1e3:.0f} mV (n)")
+                 f" {chosen['vds_p'] * 1e3:.0f} mV (p) and {chosen['vds_n'] * 1e3:.0f} mV (n);"
+                 f" common-mode gain {self.cm_tt:.3f} at tt, so the CSDA's gain is"
+                 f" {self.csda_wanted:.2f}")
+
+        # Drain noise of a pair side per um of n pair width
+        unit = 2 * self.shape["finger_w"]
+        op = self.ports["op"]
+        frequencies, noise_n = characterise.drain_noise(
+            self.kit_name, self.tt, 27, "n", unit, self.l["n"], 2,
+            (self.trip - op["ns"], op["vb"] - op["ns"]), self.folder("noise_pair_n"))
+        _, noise_p = characterise.drain_noise(
+            self.kit_name, self.tt, 27, "p", unit, self.l["p"], 2,
+            (op["ps"] - self.trip, op["ps"] - op["vb"]), self.folder("noise_pair_p"))
+        self.pair_spectrum = (frequencies, noise_n + self.ratio * noise_p)
+
+    def csda_unit(self, row):
+        """Find the gain and least scale of one stack candidate at tt.
+
+        Both TIA outputs move together under a common-mode input, and vb and out then
+        follow each other, so the cell's cmrr is the CSDA's differential over its
+        common-mode gain, which depends on neither RL nor the scale. The CSDA's gain is
+        raised above the split's where the cmrr row (plus the seed's margin) needs it,
+        and Rf keeps the split's share, so zt rises with it. The candidate's cost is the
+        gate area of the least scale whose pole then reaches the target.
+        """
+        unit = self.unit_widths(row["tail_ratio"])
+        lengths = {"pair": self.l, "tail": row["tail_l"]}
+        ports = characterise.csda_ports(
+            self.kit_name, self.tt, 27, unit, lengths, self.trip,
+            self.folder(f"csda_{row['tail_l']:g}_{row['tail_ratio']:g}"))
+        rejection = 10 ** ((self.rows["cmrr_db"] + self.guard["cmrr_db"]) / 20)
+        cm = common_gain(ports)
+        gain = max(self.split["csda_gain"], rejection * cm)
+        row.update(unit=unit, ports=ports, cm=cm, gain=gain)
+        load = self.rows["load_ff"] * 1e-15
+        if abs(csda_response(ports, 1.0, math.inf, load, 0)) < gain:
+            return
+
+        def pole(scale):
+            return csda_pole(ports, scale, rl_for_gain(ports, scale, load, gain), load)
+
+        low, high = 1e-3, 1e3
+        if pole(high) < self.csda_target:
+            return
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            if pole(middle) >= self.csda_target:
+                high = middle
+            else:
+                low = middle
+        area = sum(unit[name] * (self.l[name[-1]] if name.startswith("pair") else row["tail_l"])
+                   for name in unit)
+        row["scale"], row["cost"] = high, high * area
 
     def csda(self):
         """Scale a unit CSDA until its gain and output pole meet the split.
@@ -568,24 +651,9 @@ class Seed:
         """
         unit = 2 * self.shape["finger_w"]
         ratio, tail = self.ratio, self.tail_ratio
-        self.unit = self.unit_widths(tail)
-        lengths = {"pair": self.l, "tail": self.tail_l}
-        self.say("characterising a unit CSDA at tt, 27 C")
-        self.ports = characterise.csda_ports(self.kit_name, self.tt, 27, self.unit, lengths,
-                                             self.trip, self.folder("csda"))
-        # Drain noise of a pair side per um of n pair width
-        op = self.ports["op"]
-        frequencies, noise_n = characterise.drain_noise(
-            self.kit_name, self.tt, 27, "n", unit, self.l["n"], 2,
-            (self.trip - op["ns"], op["vb"] - op["ns"]), self.folder("noise_pair_n"))
-        _, noise_p = characterise.drain_noise(
-            self.kit_name, self.tt, 27, "p", unit, self.l["p"], 2,
-            (op["ps"] - self.trip, op["ps"] - op["vb"]), self.folder("noise_pair_p"))
-        self.pair_spectrum = (frequencies, noise_n + ratio * noise_p)
 
         self.load = self.rows["load_ff"] * 1e-15
-        self.csda_target = self.rows["bw_mhz"] * 1e6 * self.guard["stage_bw"]
-        wanted = self.split["csda_gain"]
+        wanted = self.csda_wanted
 
         # Gain with RL open is the most any RL can give
         if abs(csda_response(self.ports, 1.0, math.inf, self.load, 0)) < wanted:
@@ -651,7 +719,50 @@ class Seed:
                  f"{self.tail_wp:g} um, RL {self.rl:.0f} Ohm, gain {self.csda_gain:.2f},"
                  f" pole {self.csda_pole / 1e6:.0f} MHz")
 
+    def match(self):
+        """Give the TIAs, the CSDA pair and Rf the area that holds cmrr under mismatch.
+
+        The target is the cmrr_mismatch row plus the seed's margin for the predicted
+        worst of 30 samples at tt, 27 C. Where the nominal cmrr itself falls short of
+        that, no area can reach it, so the matching step holds the loss to mismatch to
+        the same margin below the nominal instead, and says so.
+        """
+        self.allocation = None
+        sizing = self.equations_sizing()
+        folder = self.folder("matching")
+        self.say("predicting cmrr under mismatch from Pelgrom's law")
+        try:
+            linear = matching.model(self.kit_name, sizing, os.path.join(folder, "round_0"),
+                                    block=self.block, base=self.base)
+            self.matching_before = matching.predict(linear)
+            margin = self.guard["cmrr_mismatch_db"]
+            self.match_target = self.rows["cmrr_mismatch_db"] + margin
+            self.match_held = self.matching_before.nominal > self.match_target
+            if not self.match_held:
+                self.match_target = self.matching_before.nominal - margin
+            grids = matching.grid_variables(self.kit_name, self.block, self.base)
+            self.match_reach = matching.reachable(linear, sizing, grids)
+            self.match_capped = self.match_reach < self.match_target
+            if self.match_capped:
+                self.match_target = self.match_reach - margin / 2
+            self.say(f"cmrr at tt, 27 C: nominal {self.matching_before.nominal:.2f} dB, worst"
+                     f" of 30 predicted {self.matching_before.worst:.2f} dB, target"
+                     f" {self.match_target:.2f} dB")
+            self.allocation = matching.allocate(
+                self.kit_name, sizing, self.match_target, model_=linear, folder=folder,
+                block=self.block, base=self.base)
+        except matching.MatchingError as error:
+            raise SeedError(f"matching step: {error}")
+        self.say(f"after the matching step the predicted worst of 30 is"
+                 f" {self.allocation.after.worst:.2f} dB")
+
     def sizing(self):
+        """Return the seed: the equations' sizing after the matching step."""
+        if getattr(self, "allocation", None) is not None:
+            return self.allocation.sizing
+        return self.equations_sizing()
+
+    def equations_sizing(self):
         shape = self.shape
         return {
             "tia": {"wn": self.tia_wn, "wp": self.tia_wp, "ln": self.l["n"], "lp": self.l["p"],
@@ -709,8 +820,8 @@ class Seed:
         return found
 
     def simulate(self):
-        """Run the seed netlist: tails at the weak corner, then the tt cross-checks."""
-        sizing = self.sizing()
+        """Run the equations' netlist: tails at the weak corner, then the tt cross-checks."""
+        sizing = self.equations_sizing()
         source = f"seed_{self.kit_name}.toml"
         self.netlist = netlist.write(self.block, self.kit_name, self.base, sizing, source)
         init = deck.spiceinit(self.kit_name)
@@ -748,9 +859,11 @@ class Seed:
         self.inverter()
         self.diode()
         self.tia()
+        self.csda_pole_target()
         self.stack()
         self.csda()
         self.predict()
+        self.match()
         self.simulate()
         return self
 
@@ -939,24 +1052,35 @@ def report_text(seed, spec_path, area_lines):
     lines += [
         "## Stack budget",
         "",
-        f"Each CSDA half stacks a tail, a pair device, a pair device and a tail across"
+        f"Each CSDA half stacks a tail, two pair devices and a tail across"
         f" {seed.corners[WEAK_CORNER]['vdd']} V at {WEAK_CORNER}, {WEAK_TEMP} C. A unit CSDA with"
         f" its pairs at the weak-corner lengths and both inputs at the TIA's trip point there"
-        f" ({f(seed.weak_trip)} V) was run for each tail length and tail-to-pair width ratio. Of"
-        f" those whose tails both keep {f(headroom)} mV across drain and source, the one that"
-        f" carries the most current was taken: tails {chosen['tail_ratio']:g} x the pairs at"
-        f" L = {chosen['tail_l']:g} um, keeping {f(chosen['vds_p'] * 1e3)} mV (p) and"
-        f" {f(chosen['vds_n'] * 1e3)} mV (n)."
-        + ("" if seed.stack_met else f" No tail keeps {f(headroom)} mV, so the one with the"
-           f" most headroom was taken."),
+        f" ({f(seed.weak_trip)} V) was run for each tail length and tail-to-pair width ratio, and"
+        f" those whose tails both keep {f(headroom)} mV across drain and source were run again at"
+        f" tt. Both TIA outputs move together under a common-mode input, and vb and out then"
+        f" follow each other, so the cell's cmrr is the CSDA's differential gain over its"
+        f" common-mode gain, which depends on neither RL nor the scale. Each candidate's gain is"
+        f" therefore the larger of the split's {f(seed.split['csda_gain'])} and the common-mode"
+        f" gain times the cmrr row plus {f(seed.guard['cmrr_db'])} dB, and its cost is the gate"
+        f" area of the least scale whose pole then reaches {f(seed.csda_target / 1e6)} MHz (the"
+        f" pole that keeps the two stages in cascade at {f(seed.cascade_target / 1e6)} MHz with"
+        f" the TIA's {f(seed.bw_loaded / 1e6)} MHz). The cheapest was taken: tails"
+        f" {chosen['tail_ratio']:g} x the pairs at L = {chosen['tail_l']:g} um, keeping"
+        f" {f(chosen['vds_p'] * 1e3)} mV (p) and {f(chosen['vds_n'] * 1e3)} mV (n), with a"
+        f" common-mode gain of {f(chosen['cm'])} and a CSDA gain of {f(chosen['gain'])}. Rf keeps"
+        f" the split's share, so zt rises above its target with the gain.",
         "",
-        "| Tail L | Tail ratio | p tail Vds | n tail Vds | Unit current |",
-        "|---|---|---|---|---|",
+        "| Tail L | Tail ratio | p tail Vds | n tail Vds | Unit current | Common-mode gain"
+        " | CSDA gain | Scale | Gate area |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for row in seed.stack_rows:
+        shown = lambda key, scale=1.0, unit="": (f"{f(row[key] * scale)}{unit}"
+                                                  if row.get(key) is not None else "-")
         lines.append(f"| {row['tail_l']:g} um | {row['tail_ratio']:g} |"
                      f" {f(row['vds_p'] * 1e3)} mV | {f(row['vds_n'] * 1e3)} mV |"
-                     f" {f(row['idd'] * 1e6)} uA |")
+                     f" {f(row['idd'] * 1e6)} uA | {shown('cm')} | {shown('gain')} |"
+                     f" {shown('scale')} | {shown('cost', 1.0, ' um2')} |")
     lines += [
         "",
         "## CSDA",
@@ -1013,6 +1137,30 @@ def report_text(seed, spec_path, area_lines):
         f" {f(seed.noise_ceilings[0] * 1e9)} nA of it. At {f(WIDEST)} x the unit, where the"
         f" CSDA's own noise is small, the prediction is {f(seed.noise_floor * 1e9)} nA, and no"
         f" width of the CSDA brings it lower.",
+        "",
+        "## Matching",
+        "",
+        "The CSDA pair, the TIA inverters and the Rf strings set cmrr under mismatch. Each"
+        " device's gate offset and each string's dR/R has the sigma of Pelgrom's law with the"
+        f" kit's coefficients (`blocks/{seed.block}/matching_{kit}.toml`, see doc/matching.md),"
+        " and the cmrr bench's sensitivity to each was simulated on the equations' sizing. The"
+        " least total area that brings the predicted worst of 30 samples to the target was then"
+        " spread over the groups by Lagrange's rule, growing width and length together."
+        + (f" The target is the cmrr_mismatch row plus {f(seed.guard['cmrr_mismatch_db'])} dB."
+           if seed.match_held else
+           f" The nominal cmrr ({f(seed.matching_before.nominal)} dB) falls short of the"
+           f" cmrr_mismatch row plus {f(seed.guard['cmrr_mismatch_db'])} dB, where no area"
+           f" helps, so the target holds the loss to mismatch to that margin below the nominal"
+           f" and the search must raise the nominal itself.")
+        + (f" Even with every group at the largest size of its grid the predicted worst of 30"
+           f" is {f(seed.match_reach)} dB, so the target is half the margin below that."
+           if seed.match_capped else ""),
+        "",
+    ]
+    lines += matching.allocation_lines(seed.allocation, seed.match_target)
+    lines += [
+        "",
+        "The cross-checks below are run on the equations' sizing, before the matching step.",
         "",
         "## Area",
         "",

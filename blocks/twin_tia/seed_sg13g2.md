@@ -3,181 +3,277 @@
 
 This is the seed point that `wood seed` sized for sg13g2 from the hand equations, with the terms that led to it. The rows come from `signoff/twin_tia_sg13g2.limits.toml` (zt 60 dBOhm, bw 400 MHz, noise 250 nA, load 30 fF) and the seed's own margins from `specs/twin_tia.toml`. Every figure is at tt, 1.2 V, 27 C unless a corner is named, and comes from the ngspice runs in build/seed/sg13g2.
 
+## Lengths at the weak corner
+
+The slow corner at low supply and -40 C (ss_rlow, 1.08 V) starves the stacks first, so each device type takes the length that drives the most current there with gate and drain at half the supply. The TIAs and the CSDA pairs use 0.5 um (n) and 0.2 um (p).
+
+| L | n drain current | p drain current |
+|---|---|---|
+| 0.13 um | 2.257 uA/um | 1.078 uA/um |
+| 0.2 um | 7.093 uA/um | 1.626 uA/um |
+| 0.3 um | 11.27 uA/um | 1.614 uA/um |
+| 0.4 um | 12.5 uA/um | 1.458 uA/um |
+| 0.5 um | 12.54 uA/um | 1.301 uA/um |
+
 ## Devices
 
-The TIA devices were swept at Vds = VDD/2, L = 0.13 um, two fingers of 2.5 um. Figures are per um of width.
+The TIA devices were swept at Vds = VDD/2 with L = 0.5 um (n) and 0.2 um (p), two fingers of 2.5 um. Figures are per um of width.
 
 ### tt, 1.2 V, 27 C
 
 | Vgs (n) | Id/W | gm/Id | gm/W | gds/W | cgg/W | fT |
 |---|---|---|---|---|---|---|
-| 0.200 V | 0.00498 uA/um | 27.7 /V | 0.138 uS/um | 0.00633 uS/um | 1.08 fF/um | 0.0204 GHz |
-| 0.300 V | 0.0796 uA/um | 27.5 /V | 2.19 uS/um | 0.104 uS/um | 1.09 fF/um | 0.319 GHz |
-| 0.400 V | 1.07 uA/um | 23.1 /V | 24.7 uS/um | 1.33 uS/um | 1.15 fF/um | 3.43 GHz |
-| 0.500 V | 6.71 uA/um | 14.3 /V | 95.9 uS/um | 5.84 uS/um | 1.3 fF/um | 11.8 GHz |
-| 0.600 V | 22.1 uA/um | 9.99 /V | 221 uS/um | 12.3 uS/um | 1.41 fF/um | 24.9 GHz |
-| 0.700 V | 52 uA/um | 7.3 /V | 380 uS/um | 21.1 uS/um | 1.48 fF/um | 40.8 GHz |
-| 0.800 V | 97.9 uA/um | 5.46 /V | 534 uS/um | 33 uS/um | 1.54 fF/um | 55.3 GHz |
-| 0.900 V | 158 uA/um | 4.16 /V | 657 uS/um | 49.4 uS/um | 1.59 fF/um | 65.9 GHz |
-| 1.000 V | 228 uA/um | 3.24 /V | 738 uS/um | 72.3 uS/um | 1.63 fF/um | 72.2 GHz |
+| 0.200 V | 0.102 uA/um | 29.5 /V | 3.02 uS/um | 0.0927 uS/um | 1.77 fF/um | 0.271 GHz |
+| 0.300 V | 1.28 uA/um | 19.8 /V | 25.5 uS/um | 0.938 uS/um | 2.76 fF/um | 1.47 GHz |
+| 0.400 V | 6 uA/um | 12 /V | 72.1 uS/um | 2.75 uS/um | 3.77 fF/um | 3.05 GHz |
+| 0.500 V | 16.1 uA/um | 8.16 /V | 132 uS/um | 5.09 uS/um | 4.22 fF/um | 4.96 GHz |
+| 0.600 V | 32.4 uA/um | 5.97 /V | 193 uS/um | 8.09 uS/um | 4.48 fF/um | 6.87 GHz |
+| 0.700 V | 54.6 uA/um | 4.58 /V | 250 uS/um | 12.1 uS/um | 4.68 fF/um | 8.51 GHz |
+| 0.800 V | 82.2 uA/um | 3.62 /V | 298 uS/um | 18.3 uS/um | 4.87 fF/um | 9.73 GHz |
+| 0.900 V | 114 uA/um | 2.92 /V | 332 uS/um | 28.7 uS/um | 5.06 fF/um | 10.4 GHz |
+| 1.000 V | 148 uA/um | 2.37 /V | 351 uS/um | 46.4 uS/um | 5.26 fF/um | 10.6 GHz |
 
 | Vgs (p) | Id/W | gm/Id | gm/W | gds/W | cgg/W | fT |
 |---|---|---|---|---|---|---|
-| 0.200 V | 0.00411 uA/um | 26.5 /V | 0.109 uS/um | 0.00407 uS/um | 0.958 fF/um | 0.0181 GHz |
-| 0.300 V | 0.0583 uA/um | 26.4 /V | 1.54 uS/um | 0.0586 uS/um | 0.985 fF/um | 0.248 GHz |
-| 0.400 V | 0.711 uA/um | 22.3 /V | 15.9 uS/um | 0.687 uS/um | 1.1 fF/um | 2.31 GHz |
-| 0.500 V | 4.28 uA/um | 13.9 /V | 59.7 uS/um | 3.17 uS/um | 1.22 fF/um | 7.76 GHz |
-| 0.600 V | 13.2 uA/um | 9.06 /V | 119 uS/um | 7.37 uS/um | 1.29 fF/um | 14.7 GHz |
-| 0.700 V | 28.2 uA/um | 6.45 /V | 182 uS/um | 13.1 uS/um | 1.33 fF/um | 21.7 GHz |
-| 0.800 V | 49.4 uA/um | 4.84 /V | 239 uS/um | 21.1 uS/um | 1.37 fF/um | 27.9 GHz |
-| 0.900 V | 75.6 uA/um | 3.74 /V | 283 uS/um | 33.4 uS/um | 1.39 fF/um | 32.3 GHz |
-| 1.000 V | 105 uA/um | 2.94 /V | 310 uS/um | 51.9 uS/um | 1.42 fF/um | 34.8 GHz |
+| 0.200 V | 0.00259 uA/um | 28.5 /V | 0.074 uS/um | 0.000823 uS/um | 1.14 fF/um | 0.0104 GHz |
+| 0.300 V | 0.0447 uA/um | 28.1 /V | 1.26 uS/um | 0.015 uS/um | 1.2 fF/um | 0.167 GHz |
+| 0.400 V | 0.583 uA/um | 21.6 /V | 12.6 uS/um | 0.216 uS/um | 1.51 fF/um | 1.32 GHz |
+| 0.500 V | 3.15 uA/um | 12.9 /V | 40.7 uS/um | 1.01 uS/um | 1.8 fF/um | 3.61 GHz |
+| 0.600 V | 8.97 uA/um | 8.5 /V | 76.3 uS/um | 2.4 uS/um | 1.93 fF/um | 6.3 GHz |
+| 0.700 V | 18.5 uA/um | 6.14 /V | 113 uS/um | 4.45 uS/um | 2 fF/um | 9 GHz |
+| 0.800 V | 31.5 uA/um | 4.67 /V | 147 uS/um | 7.79 uS/um | 2.06 fF/um | 11.4 GHz |
+| 0.900 V | 47.7 uA/um | 3.66 /V | 174 uS/um | 13.7 uS/um | 2.12 fF/um | 13.1 GHz |
+| 1.000 V | 66.1 uA/um | 2.91 /V | 193 uS/um | 23.7 uS/um | 2.17 fF/um | 14.1 GHz |
 
 ### ss_rlow, 1.08 V, -40 C
 
 | Vgs (n) | Id/W | gm/Id | gm/W | gds/W | cgg/W | fT |
 |---|---|---|---|---|---|---|
-| 0.200 V | 1.13e-05 uA/um | 38.1 /V | 0.000429 uS/um | 1.64e-05 uS/um | 1.06 fF/um | 6.44e-05 GHz |
-| 0.300 V | 0.000514 uA/um | 38.3 /V | 0.0197 uS/um | 0.000773 uS/um | 1.07 fF/um | 0.00293 GHz |
-| 0.400 V | 0.0237 uA/um | 38.1 /V | 0.905 uS/um | 0.0366 uS/um | 1.08 fF/um | 0.134 GHz |
-| 0.500 V | 0.812 uA/um | 29.2 /V | 23.7 uS/um | 1.13 uS/um | 1.16 fF/um | 3.26 GHz |
-| 0.600 V | 6.92 uA/um | 15.8 /V | 110 uS/um | 5.47 uS/um | 1.35 fF/um | 12.9 GHz |
-| 0.700 V | 24.8 uA/um | 10.3 /V | 256 uS/um | 12.3 uS/um | 1.44 fF/um | 28.3 GHz |
-| 0.800 V | 59 uA/um | 7.23 /V | 427 uS/um | 21.9 uS/um | 1.51 fF/um | 45.1 GHz |
-| 0.900 V | 110 uA/um | 5.28 /V | 579 uS/um | 34.8 uS/um | 1.56 fF/um | 59 GHz |
-| 1.000 V | 173 uA/um | 3.97 /V | 688 uS/um | 52.6 uS/um | 1.61 fF/um | 68.2 GHz |
+| 0.200 V | 0.000998 uA/um | 40.4 /V | 0.0403 uS/um | 0.00105 uS/um | 1.6 fF/um | 0.00402 GHz |
+| 0.300 V | 0.0553 uA/um | 39.1 /V | 2.16 uS/um | 0.0596 uS/um | 1.69 fF/um | 0.203 GHz |
+| 0.400 V | 1.41 uA/um | 23.4 /V | 33.1 uS/um | 1.15 uS/um | 2.96 fF/um | 1.78 GHz |
+| 0.500 V | 7.89 uA/um | 12.7 /V | 101 uS/um | 3.73 uS/um | 3.95 fF/um | 4.05 GHz |
+| 0.600 V | 22 uA/um | 8.27 /V | 182 uS/um | 7.12 uS/um | 4.35 fF/um | 6.66 GHz |
+| 0.700 V | 44.1 uA/um | 5.88 /V | 259 uS/um | 11.3 uS/um | 4.62 fF/um | 8.94 GHz |
+| 0.800 V | 73.3 uA/um | 4.4 /V | 322 uS/um | 16.6 uS/um | 4.84 fF/um | 10.6 GHz |
+| 0.900 V | 108 uA/um | 3.4 /V | 367 uS/um | 24.1 uS/um | 5.05 fF/um | 11.6 GHz |
+| 1.000 V | 146 uA/um | 2.69 /V | 393 uS/um | 36.4 uS/um | 5.23 fF/um | 12 GHz |
 
 | Vgs (p) | Id/W | gm/Id | gm/W | gds/W | cgg/W | fT |
 |---|---|---|---|---|---|---|
-| 0.200 V | 8.85e-06 uA/um | 35.1 /V | 0.00031 uS/um | 1.15e-05 uS/um | 0.943 fF/um | 5.24e-05 GHz |
-| 0.300 V | 0.000301 uA/um | 35.4 /V | 0.0106 uS/um | 0.000393 uS/um | 0.954 fF/um | 0.00178 GHz |
-| 0.400 V | 0.0105 uA/um | 35.6 /V | 0.373 uS/um | 0.0139 uS/um | 0.969 fF/um | 0.0614 GHz |
-| 0.500 V | 0.341 uA/um | 31.9 /V | 10.9 uS/um | 0.459 uS/um | 1.07 fF/um | 1.62 GHz |
-| 0.600 V | 3.72 uA/um | 16.7 /V | 62.1 uS/um | 3.48 uS/um | 1.23 fF/um | 8.07 GHz |
-| 0.700 V | 13.2 uA/um | 9.76 /V | 129 uS/um | 8.72 uS/um | 1.29 fF/um | 15.9 GHz |
-| 0.800 V | 29.6 uA/um | 6.65 /V | 197 uS/um | 15.8 uS/um | 1.33 fF/um | 23.6 GHz |
-| 0.900 V | 52.3 uA/um | 4.86 /V | 254 uS/um | 26.3 uS/um | 1.36 fF/um | 29.7 GHz |
-| 1.000 V | 79.8 uA/um | 3.67 /V | 293 uS/um | 43 uS/um | 1.38 fF/um | 33.7 GHz |
+| 0.200 V | 1.28e-05 uA/um | 37.5 /V | 0.000479 uS/um | 5.25e-06 uS/um | 1.11 fF/um | 6.86e-05 GHz |
+| 0.300 V | 0.000554 uA/um | 37.8 /V | 0.0209 uS/um | 0.000228 uS/um | 1.12 fF/um | 0.00298 GHz |
+| 0.400 V | 0.0244 uA/um | 37.6 /V | 0.918 uS/um | 0.0107 uS/um | 1.17 fF/um | 0.125 GHz |
+| 0.500 V | 0.676 uA/um | 25.3 /V | 17.1 uS/um | 0.337 uS/um | 1.58 fF/um | 1.73 GHz |
+| 0.600 V | 4.16 uA/um | 13 /V | 54.1 uS/um | 1.61 uS/um | 1.85 fF/um | 4.66 GHz |
+| 0.700 V | 11.7 uA/um | 8.27 /V | 96.5 uS/um | 3.64 uS/um | 1.95 fF/um | 7.88 GHz |
+| 0.800 V | 23.4 uA/um | 5.88 /V | 138 uS/um | 6.77 uS/um | 2.01 fF/um | 10.9 GHz |
+| 0.900 V | 39 uA/um | 4.42 /V | 172 uS/um | 12.4 uS/um | 2.07 fF/um | 13.2 GHz |
+| 1.000 V | 57.5 uA/um | 3.42 /V | 197 uS/um | 22.3 uS/um | 2.13 fF/um | 14.7 GHz |
 
 ### ff_rlow, 1.32 V, 85 C
 
 | Vgs (n) | Id/W | gm/Id | gm/W | gds/W | cgg/W | fT |
 |---|---|---|---|---|---|---|
-| 0.200 V | 0.141 uA/um | 22.9 /V | 3.24 uS/um | 0.156 uS/um | 1.11 fF/um | 0.467 GHz |
-| 0.300 V | 1.26 uA/um | 20 /V | 25.1 uS/um | 1.35 uS/um | 1.15 fF/um | 3.48 GHz |
-| 0.400 V | 6.65 uA/um | 13.4 /V | 89.1 uS/um | 5.56 uS/um | 1.28 fF/um | 11.1 GHz |
-| 0.500 V | 20.5 uA/um | 9.55 /V | 196 uS/um | 11.6 uS/um | 1.39 fF/um | 22.4 GHz |
-| 0.600 V | 47 uA/um | 7.18 /V | 337 uS/um | 19.5 uS/um | 1.47 fF/um | 36.5 GHz |
-| 0.700 V | 88.1 uA/um | 5.48 /V | 483 uS/um | 30.3 uS/um | 1.53 fF/um | 50.2 GHz |
-| 0.800 V | 143 uA/um | 4.25 /V | 606 uS/um | 45.6 uS/um | 1.58 fF/um | 61.1 GHz |
-| 0.900 V | 208 uA/um | 3.34 /V | 695 uS/um | 67.4 uS/um | 1.62 fF/um | 68.2 GHz |
-| 1.000 V | 280 uA/um | 2.66 /V | 747 uS/um | 97.8 uS/um | 1.66 fF/um | 71.7 GHz |
+| 0.200 V | 1.12 uA/um | 17.7 /V | 19.8 uS/um | 0.727 uS/um | 2.66 fF/um | 1.19 GHz |
+| 0.300 V | 4.65 uA/um | 11.4 /V | 53.1 uS/um | 2.04 uS/um | 3.63 fF/um | 2.32 GHz |
+| 0.400 V | 12.1 uA/um | 8 /V | 96.7 uS/um | 3.7 uS/um | 4.15 fF/um | 3.71 GHz |
+| 0.500 V | 24.1 uA/um | 5.97 /V | 144 uS/um | 5.78 uS/um | 4.44 fF/um | 5.16 GHz |
+| 0.600 V | 40.9 uA/um | 4.66 /V | 190 uS/um | 8.55 uS/um | 4.64 fF/um | 6.52 GHz |
+| 0.700 V | 62 uA/um | 3.74 /V | 232 uS/um | 12.6 uS/um | 4.82 fF/um | 7.66 GHz |
+| 0.800 V | 87 uA/um | 3.06 /V | 266 uS/um | 19.4 uS/um | 4.99 fF/um | 8.48 GHz |
+| 0.900 V | 115 uA/um | 2.52 /V | 290 uS/um | 30.9 uS/um | 5.18 fF/um | 8.91 GHz |
+| 1.000 V | 145 uA/um | 2.09 /V | 302 uS/um | 49.7 uS/um | 5.38 fF/um | 8.94 GHz |
 
 | Vgs (p) | Id/W | gm/Id | gm/W | gds/W | cgg/W | fT |
 |---|---|---|---|---|---|---|
-| 0.200 V | 0.155 uA/um | 21.1 /V | 3.27 uS/um | 0.127 uS/um | 1 fF/um | 0.519 GHz |
-| 0.300 V | 1.12 uA/um | 17.7 /V | 19.8 uS/um | 0.863 uS/um | 1.11 fF/um | 2.83 GHz |
-| 0.400 V | 4.96 uA/um | 12.2 /V | 60.6 uS/um | 3.09 uS/um | 1.23 fF/um | 7.87 GHz |
-| 0.500 V | 13.8 uA/um | 8.55 /V | 118 uS/um | 6.82 uS/um | 1.29 fF/um | 14.5 GHz |
-| 0.600 V | 28.8 uA/um | 6.33 /V | 182 uS/um | 11.9 uS/um | 1.34 fF/um | 21.6 GHz |
-| 0.700 V | 50.1 uA/um | 4.88 /V | 245 uS/um | 18.7 uS/um | 1.37 fF/um | 28.4 GHz |
-| 0.800 V | 77.4 uA/um | 3.86 /V | 298 uS/um | 28.6 uS/um | 1.4 fF/um | 33.9 GHz |
-| 0.900 V | 109 uA/um | 3.09 /V | 338 uS/um | 43.4 uS/um | 1.43 fF/um | 37.7 GHz |
-| 1.000 V | 145 uA/um | 2.51 /V | 363 uS/um | 64.6 uS/um | 1.45 fF/um | 39.8 GHz |
+| 0.200 V | 0.0715 uA/um | 22.8 /V | 1.63 uS/um | 0.0198 uS/um | 1.23 fF/um | 0.212 GHz |
+| 0.300 V | 0.595 uA/um | 18.7 /V | 11.1 uS/um | 0.177 uS/um | 1.49 fF/um | 1.18 GHz |
+| 0.400 V | 2.78 uA/um | 12.4 /V | 34.5 uS/um | 0.758 uS/um | 1.77 fF/um | 3.11 GHz |
+| 0.500 V | 7.77 uA/um | 8.53 /V | 66.4 uS/um | 1.82 uS/um | 1.92 fF/um | 5.51 GHz |
+| 0.600 V | 16.2 uA/um | 6.28 /V | 101 uS/um | 3.37 uS/um | 2 fF/um | 8.06 GHz |
+| 0.700 V | 28 uA/um | 4.84 /V | 136 uS/um | 5.69 uS/um | 2.07 fF/um | 10.5 GHz |
+| 0.800 V | 43.1 uA/um | 3.84 /V | 166 uS/um | 9.53 uS/um | 2.12 fF/um | 12.4 GHz |
+| 0.900 V | 60.9 uA/um | 3.1 /V | 189 uS/um | 16.1 uS/um | 2.17 fF/um | 13.8 GHz |
+| 1.000 V | 80.6 uA/um | 2.53 /V | 204 uS/um | 26.4 uS/um | 2.22 fF/um | 14.6 GHz |
 
 ## TIA
 
-The p device is 1.68 times as wide as the n device, the ratio of their currents at VDD/2, and the inverter with its input tied to its output then trips at 0.6 V.
+The p device is 3.611 times as wide as the n device, the ratio of their currents at VDD/2, and the inverter with its input tied to its output then trips at 0.5979 V.
 
 | Quantity (per um of n width) | Value |
 |---|---|
-| gm = gmn + r gmp | 421.1 uS |
-| gds = gdsn + r gdsp | 24.64 uS |
-| cgg = cggn + r cggp | 3.582 fF |
-| A = gm/gds | 17.09 |
+| gm = gmn + r gmp | 470.5 uS |
+| gds = gdsn + r gdsp | 16.81 uS |
+| cgg = cggn + r cggp | 11.45 fF |
+| A = gm/gds | 27.99 |
 
-The photodiode capacitance at 0.6 V reverse comes from the kit's model cards: 264.4 fF.
+The photodiode capacitance at 0.5979 V reverse comes from the kit's model cards: 264.5 fF.
 
 | Diode | Model | area | pj | cj | mj | vj | cjsw | mjsw | php | Bottom | Side |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | photodiode.xjunction.douter | dsub_mod | 750 | 0 | 0 | 0.5 | 1 | 0 | 0.33 | 1 | 0.00 fF | 0.00 fF |
 | photodiode.xjunction.douteredge0 | dsubedge0_mod | 530 | 530 | 0 | 0.5 | 1 | 0 | 0.33 | 1 | 0.00 fF | 0.00 fF |
-| photodiode.xjunction.doutcapcorner | doutcapcorner_mod | 1e-10 | 72 | 0 | 0.5 | 1 | 3.898e-16 | 0.3029 | 0.51 | 0.00 fF | 22.18 fF |
-| photodiode.xjunction.doutcaparea | doutcaparea_mod | 750 | 530 | 7.013e-17 | 0.3874 | 0.3357 | 4.713e-16 | 0.2843 | 0.6372 | 35.36 fF | 206.85 fF |
+| photodiode.xjunction.doutcapcorner | doutcapcorner_mod | 1e-10 | 72 | 0 | 0.5 | 1 | 3.898e-16 | 0.3029 | 0.51 | 0.00 fF | 22.19 fF |
+| photodiode.xjunction.doutcaparea | doutcaparea_mod | 750 | 530 | 7.013e-17 | 0.3874 | 0.3357 | 4.713e-16 | 0.2843 | 0.6372 | 35.39 fF | 206.95 fF |
 
 The transimpedance target is 60 + 10 dB = 3162 Ohm, of which the TIA carries 1581 Ohm and the CSDA a gain of 2. Each stage's pole must reach 800 MHz (2 x the bw row). The TIA's own transimpedance is (A Rf - ro)/(1 + A), so Rf and the width were solved together.
 
+At ss_rlow, -40 C the same inverter trips at 0.5136 V with gm = 258.6 uS per um of n width, and Rf is 0.8914 x its tt value by sheet resistance. gm Rf must reach 4 there (the structural floor of 3 plus the seed's margin), which needs 9.297 um of n width against 3.483 um for the pole at tt. The wider of the two is drawn.
+
 | Term | Value |
 |---|---|
-| Rf (2 pieces of 1.0 x 4.2 um, head 70.07 Ohm, sheet 256.9 Ohm/sq) | 2298 Ohm |
-| n / p width | 3.82 / 6.42 um in 2 fingers |
-| gm | 1.609 mS |
-| ro | 1.062e+04 Ohm |
-| CinT = Cpd + cgg W | 264.4 + 13.68 = 278.1 fF |
-| TIA transimpedance (A Rf - ro)/(1 + A) | 1584 Ohm |
-| gm Rf | 3.697 |
-| BW = (1 + A)/(2 pi CinT (Rf + ro)) | 801.3 MHz |
-| equation (1), A/(2 pi CinT Rf), its limit for ro << Rf | 4256 MHz |
+| Rf (2 pieces of 1.0 x 3.36 um, head 70.07 Ohm, sheet 256.9 Ohm/sq) | 1867 Ohm |
+| n / p width | 9.28 / 33.52 um in 4 fingers |
+| gm | 4.366 mS |
+| ro | 6411 Ohm |
+| CinT = Cpd + cgg W | 264.5 + 106.2 = 370.8 fF |
+| TIA transimpedance (A Rf - ro)/(1 + A) | 1581 Ohm |
+| gm Rf | 8.15 |
+| gm Rf at ss_rlow, -40 C (Rf 1688 Ohm) | 4.051 |
+| BW = (1 + A)/(2 pi CinT (Rf + ro)) | 1503 MHz |
+| equation (1), A/(2 pi CinT Rf), its limit for ro << Rf | 6437 MHz |
 
-Equation (1) is from Hermans and Steyaert, "A High-Speed 850-nm Optical Receiver Front-End in 0.18-um CMOS", Section III. It holds only while ro is small against Rf, and here ro/Rf = 4.622.
+Equation (1) is from Hermans and Steyaert, "A High-Speed 850-nm Optical Receiver Front-End in 0.18-um CMOS", Section III. It holds only while ro is small against Rf, and here ro/Rf = 3.435.
+
+## Stack budget
+
+Each CSDA half stacks a tail, two pair devices and a tail across 1.08 V at ss_rlow, -40 C. A unit CSDA with its pairs at the weak-corner lengths and both inputs at the TIA's trip point there (0.5136 V) was run for each tail length and tail-to-pair width ratio, and those whose tails both keep 50 mV across drain and source were run again at tt. Both TIA outputs move together under a common-mode input, and vb and out then follow each other, so the cell's cmrr is the CSDA's differential gain over its common-mode gain, which depends on neither RL nor the scale. Each candidate's gain is therefore the larger of the split's 2 and the common-mode gain times the cmrr row plus 3 dB, and its cost is the gate area of the least scale whose pole then reaches 579.3 MHz (the pole that keeps the two stages in cascade at 514.9 MHz with the TIA's 1503 MHz). The cheapest was taken: tails 0.4 x the pairs at L = 0.13 um, keeping 115.7 mV (p) and 149.6 mV (n), with a common-mode gain of 0.1675 and a CSDA gain of 7.481. Rf keeps the split's share, so zt rises above its target with the gain.
+
+| Tail L | Tail ratio | p tail Vds | n tail Vds | Unit current | Common-mode gain | CSDA gain | Scale | Gate area |
+|---|---|---|---|---|---|---|---|---|
+| 0.13 um | 0.2 | 134.5 mV | 169.6 mV | 1.146 uA | 0.1188 | 5.307 | 4.575 | 30.7 um2 |
+| 0.13 um | 0.3 | 123.5 mV | 158 mV | 1.862 uA | 0.142 | 6.344 | 3.285 | 23.03 um2 |
+| 0.13 um | 0.4 | 115.7 mV | 149.6 mV | 2.614 uA | 0.1675 | 7.481 | 2.968 | 21.7 um2 |
+| 0.13 um | 0.6 | 104.6 mV | 137.1 mV | 4.192 uA | 0.2255 | 10.07 | 3.12 | 24.68 um2 |
+| 0.13 um | 0.8 | 96.41 mV | 127.6 mV | 5.85 uA | 0.2935 | 13.11 | 3.874 | 32.97 um2 |
+| 0.13 um | 1 | 89.87 mV | 119.7 mV | 7.567 uA | 0.3713 | 16.59 | 5.434 | 49.5 um2 |
+| 0.13 um | 1.6 | 76.4 mV | 102.8 mV | 12.47 uA | 0.6356 | 28.39 | - | - |
+| 0.2 um | 0.2 | 108.8 mV | 141.5 mV | 3.525 uA | 0.1693 | 7.563 | 9.426 | 66.3 um2 |
+| 0.2 um | 0.3 | 98.23 mV | 129.4 mV | 5.458 uA | 0.2146 | 9.587 | 7.578 | 56.8 um2 |
+| 0.2 um | 0.4 | 90.51 mV | 120.1 mV | 7.41 uA | 0.2621 | 11.71 | 7.902 | 62.87 um2 |
+| 0.2 um | 0.6 | 79.18 mV | 106.1 mV | 11.32 uA | 0.364 | 16.26 | 12.36 | 109.7 um2 |
+| 0.2 um | 0.8 | 70.76 mV | 95.3 mV | 15.19 uA | 0.4752 | 21.23 | 45.87 | 449.6 um2 |
+| 0.2 um | 1 | 64.04 mV | 86.52 mV | 18.96 uA | 0.5947 | 26.56 | - | - |
+| 0.2 um | 1.6 | 50.17 mV | 67.93 mV | 28.85 uA | 0.9769 | 43.64 | - | - |
+| 0.3 um | 0.2 | 100 mV | 130.7 mV | 5.12 uA | 0.206 | 9.203 | 63.8 | 478.1 um2 |
+| 0.3 um | 0.3 | 89.66 mV | 118.3 mV | 7.722 uA | 0.265 | 11.84 | 34.33 | 281.1 um2 |
+| 0.3 um | 0.4 | 82.11 mV | 108.9 mV | 10.27 uA | 0.325 | 14.52 | 52 | 461.6 um2 |
+| 0.3 um | 0.6 | 71.09 mV | 94.81 mV | 15.16 uA | 0.4494 | 20.07 | - | - |
+| 0.3 um | 0.8 | 63.03 mV | 84.23 mV | 19.75 uA | 0.5803 | 25.92 | - | - |
+| 0.3 um | 1 | 56.74 mV | 75.83 mV | 24 uA | 0.7171 | 32.03 | - | - |
+| 0.3 um | 1.6 | 44 mV | 58.49 mV | 34.56 uA | - | - | - | - |
+| 0.4 um | 0.2 | 98.46 mV | 128.4 mV | 5.481 uA | 0.2188 | 9.775 | - | - |
+| 0.4 um | 0.3 | 88.35 mV | 116.2 mV | 8.168 uA | 0.2816 | 12.58 | - | - |
+| 0.4 um | 0.4 | 80.99 mV | 106.9 mV | 10.76 uA | 0.3444 | 15.38 | - | - |
+| 0.4 um | 0.6 | 70.29 mV | 93.15 mV | 15.67 uA | 0.4728 | 21.12 | - | - |
+| 0.4 um | 0.8 | 62.53 mV | 82.9 mV | 20.2 uA | 0.6063 | 27.08 | - | - |
+| 0.4 um | 1 | 56.48 mV | 74.79 mV | 24.34 uA | 0.7443 | 33.24 | - | - |
+| 0.4 um | 1.6 | 44.21 mV | 58.05 mV | 34.57 uA | - | - | - | - |
+| 0.5 um | 0.2 | 98.9 mV | 128.6 mV | 5.404 uA | 0.2239 | 10 | - | - |
+| 0.5 um | 0.3 | 88.99 mV | 116.6 mV | 8.003 uA | 0.2873 | 12.83 | - | - |
+| 0.5 um | 0.4 | 81.78 mV | 107.5 mV | 10.5 uA | 0.3502 | 15.64 | - | - |
+| 0.5 um | 0.6 | 71.33 mV | 94.07 mV | 15.19 uA | 0.4777 | 21.34 | - | - |
+| 0.5 um | 0.8 | 63.75 mV | 84.06 mV | 19.51 uA | 0.6092 | 27.21 | - | - |
+| 0.5 um | 1 | 57.85 mV | 76.14 mV | 23.46 uA | 0.7442 | 33.24 | - | - |
+| 0.5 um | 1.6 | 45.76 mV | 59.66 mV | 33.29 uA | - | - | - | - |
 
 ## CSDA
 
-A unit CSDA (n pair 5.0 um, p pair 8.4 um, tails 1.6 x the pairs at L = 0.5 um) with both inputs at the trip point sits at vb = 0.4839 V, ps = 1.106 V, ns = 0.07901 V. Its two-port at vb and out scales with the widths, so the least scale whose pole into 30 fF reaches 800 MHz was found with RL set for the gain at each scale: 0.7887 x the unit. No scale brings the predicted input noise within 0.8 x the noise row, because the TIAs alone give 220.3 nA, so it was widened to 3.15 x, the least scale whose predicted input noise is within the row itself.
+A unit CSDA (n pair 5.0 um, p pair 18.06 um, tails 0.4 x the pairs at L = 0.13 um) with both inputs at the trip point sits at vb = 0.641 V, ps = 1.06 V, ns = 0.1974 V. Its two-port at vb and out scales with the widths, so the least scale whose pole into 30 fF reaches 579.3 MHz was found with RL set for the gain at each scale: 2.968 x the unit. Its predicted input noise is already within 0.8 x the noise row.
 
 | Term | Value |
 |---|---|
-| n / p pair | 15.75 / 26.46 um in 7 fingers |
-| n / p tail | 25.19 / 42.35 um in 11 fingers |
-| RL (1 piece of 0.5 x 2.9 um) | 1613 Ohm |
-| differential gain | 2.002 |
-| gain from tial / from tiad | 1.366 / 2.638 |
-| output pole | 1821 MHz |
+| n / p pair | 14.82 / 53.52 um in 6 fingers |
+| n / p tail | 5.94 / 21.45 um in 3 fingers |
+| RL (2 piece of 0.5 x 10.29 um) | 1.073e+04 Ohm |
+| differential gain | 7.48 |
+| gain from tial / from tiad | 7.397 / 7.563 |
+| output pole | 578.9 MHz |
 
-At ss_rlow, 1.08 V, -40 C the seed's tails keep 22.46 mV (p) and 20.78 mV (n) across drain and source, with the TIAs at 0.5381 V and vb at 0.4667 V.
+At ss_rlow, 1.08 V, -40 C the seed's tails keep 111.8 mV (p) and 145.9 mV (n) across drain and source, with the TIAs at 0.5142 V and vb at 0.5527 V.
 
 ## Noise
 
-Each TIA's noise is referred to its input through the TIA's own transimpedance. In the small-signal model of the inverter (gm, ro, Rf and CinT), Rf feeds current forward against gm, so gm - 1/Rf stands where equation (2) of the same paper has gm, while ro and the output load drop out. Both terms are then equation (2)'s times (gm Rf/(gm Rf - 1))^2 = 1.879 at gm Rf = 3.697, and equation (2) is printed beside them as their limit for gm Rf >> 1. Both take the measured drain noise of the inverter devices, which includes their flicker noise, in place of gamma 4 kT gm, and are integrated from 100 kHz to 400 MHz. The noise bench drives the illuminated side only, so the dark TIA's noise counts with the ratio of the CSDA's two input gains, and the CSDA's own noise is referred through the illuminated TIA and the gain from tial.
+Each TIA's noise is referred to its input through the TIA's own transimpedance. In the small-signal model of the inverter (gm, ro, Rf and CinT), Rf feeds current forward against gm, so gm - 1/Rf stands where equation (2) of the same paper has gm, while ro and the output load drop out. Both terms are then equation (2)'s times (gm Rf/(gm Rf - 1))^2 = 1.299 at gm Rf = 8.15, and equation (2) is printed beside them as their limit for gm Rf >> 1. Both take the measured drain noise of the inverter devices, which includes their flicker noise, in place of gamma 4 kT gm, and are integrated from 100 kHz to 400 MHz. The noise bench drives the illuminated side only, so the dark TIA's noise counts with the ratio of the CSDA's two input gains, and the CSDA's own noise is referred through the illuminated TIA and the gain from tial.
 
 | Part | Exact referral | Equation (2) |
 |---|---|---|
-| Rf | 75.9 nA | 55.37 nA |
-| inverter devices | 62.73 nA | 45.76 nA |
-| dark TIA through the CSDA | 196.8 nA | 143.6 nA |
-| CSDA pairs and RL | 118.3 nA | 118.3 nA |
-| total | 249.8 nA | 199.4 nA |
+| Rf | 68.44 nA | 60.04 nA |
+| inverter devices | 38.98 nA | 34.2 nA |
+| dark TIA through the CSDA | 80.66 nA | 70.77 nA |
+| CSDA pairs and RL | 69.27 nA | 69.27 nA |
+| total | 132.3 nA | 120.8 nA |
 
-The noise row is 250 nA, and the seed may use 200 nA of it. At 1000 x the unit, where the CSDA's own noise is small, the prediction is 220.3 nA, and no width of the CSDA brings it lower.
+The noise row is 250 nA, and the seed may use 200 nA of it. At 1000 x the unit, where the CSDA's own noise is small, the prediction is 112.8 nA, and no width of the CSDA brings it lower.
+
+## Matching
+
+The CSDA pair, the TIA inverters and the Rf strings set cmrr under mismatch. Each device's gate offset and each string's dR/R has the sigma of Pelgrom's law with the kit's coefficients (`blocks/twin_tia/matching_sg13g2.toml`, see doc/matching.md), and the cmrr bench's sensitivity to each was simulated on the equations' sizing. The least total area that brings the predicted worst of 30 samples to the target was then spread over the groups by Lagrange's rule, growing width and length together. The target is the cmrr_mismatch row plus 1 dB. Even with every group at the largest size of its grid the predicted worst of 30 is 30.92 dB, so the target is half the margin below that.
+
+Mismatch terms of cmrr at tt, 27 C, before the matching step:
+
+| Term | Group | Kind | Sigma | abs(dZcm/dx) | Share |
+|---|---|---|---|---|---|
+| mnl | tia | gate offset | 1.8 mV | 4.24 Ohm/mV | 0.3 % |
+| mpl | tia | gate offset | 0.948 mV | 1.313 Ohm/mV | 0.0 % |
+| mnd | tia | gate offset | 1.8 mV | 3.753 Ohm/mV | 0.2 % |
+| mpd | tia | gate offset | 0.948 mV | 2.166 Ohm/mV | 0.0 % |
+| mpt | csda_tail | gate offset | 1.47 mV | 1.811 Ohm/mV | 0.0 % |
+| mpa | csda_pair | gate offset | 0.75 mV | 2.051 Ohm/mV | 0.0 % |
+| mpb | csda_pair | gate offset | 0.75 mV | 0.09354 Ohm/mV | 0.0 % |
+| mna | csda_pair | gate offset | 1.43 mV | 0.9492 Ohm/mV | 0.0 % |
+| mnb | csda_pair | gate offset | 1.43 mV | 1.571 Ohm/mV | 0.0 % |
+| mnt | csda_tail | gate offset | 4.42 mV | 1.79 Ohm/mV | 0.3 % |
+| rfl | rf | dR/R | 0.735 % | 137.5 Ohm/% | 48.4 % |
+| rfd | rf | dR/R | 0.735 % | 140.7 Ohm/% | 50.7 % |
+| rl | rl | dR/R | 0.594 % | 0.03391 Ohm/% | 0.0 % |
+
+Group areas for a predicted worst of 30 of 30.4227 dB:
+
+| Group | Area before | Lagrange area | Area on the grid |
+|---|---|---|---|
+| csda_pair | 36.23 um2 | 36.23 um2 | 36.23 um2 |
+| csda_tail | 3.56 um2 | 3.56 um2 | 3.56 um2 |
+| rf | 20.16 um2 | 266.96 um2 | 281.25 um2 |
+| rl | 10.29 um2 | 10.29 um2 | 10.29 um2 |
+| tia | 22.69 um2 | 22.69 um2 | 22.69 um2 |
+
+| cmrr at tt, 27 C | Nominal | Mean | Sigma | Worst of 30 |
+|---|---|---|---|---|
+| before | 32.68 dB | 34.09 dB | 6.068 dB | 26.54 dB |
+| after, simulated again (rounds: 1) | 32.68 dB | 32.77 dB | 1.294 dB | 30.45 dB |
+
+The cross-checks below are run on the equations' sizing, before the matching step.
 
 ## Area
 
 | Term | Count | Each (um2) | Subtotal (um2) |
 |---|---:|---:|---:|
-| n fingers, tia (0.51 x 2.46 um) | 4 | 1.255 | 5.02 |
-| p fingers, tia (0.51 x 3.76 um) | 4 | 1.918 | 7.67 |
-| p fingers, csda_tail (0.88 x 4.4 um) | 11 | 3.872 | 42.59 |
-| p fingers, csda_pair (0.51 x 4.33 um) | 14 | 2.208 | 30.92 |
-| n fingers, csda_pair (0.51 x 2.8 um) | 14 | 1.428 | 19.99 |
-| n fingers, csda_tail (0.88 x 2.84 um) | 11 | 2.499 | 27.49 |
-| n end strips, tia (0.3 x 2.46 um) | 2 | 0.738 | 1.48 |
-| p end strips, tia (0.3 x 3.76 um) | 2 | 1.128 | 2.26 |
-| p end strips, csda_tail (0.3 x 4.4 um) | 1 | 1.320 | 1.32 |
-| p end strips, csda_pair (0.3 x 4.33 um) | 4 | 1.299 | 5.20 |
-| n end strips, csda_pair (0.3 x 2.8 um) | 4 | 0.840 | 3.36 |
-| n end strips, csda_tail (0.3 x 2.84 um) | 1 | 0.852 | 0.85 |
-| resistor pieces, rf (1.4 x 5.42 um) | 4 | 7.588 | 30.35 |
-| resistor pieces, rl (0.9 x 4.12 um) | 1 | 3.708 | 3.71 |
-| dummy pieces, rf (1.4 x 5.42 um) | 2 | 7.588 | 15.18 |
-| packing, factor 2.703 over the devices | 1 | 336.190 | 336.19 |
-| substrate ring (0.33 um band) | 1 | 36.333 | 36.33 |
-| n-well ring, tia (2.63 x 4.84 um) | 2 | 4.482 | 8.96 |
-| n-well ring, csda (21.9 x 4.84 um) | 1 | 16.044 | 16.04 |
-| routing channel, TIA to CSDA (2.03 x 10.995 um) | 2 | 22.320 | 44.64 |
-| string channel (33.08 x 3.075 um) | 1 | 101.721 | 101.72 |
-| total | | | 741.3 |
+| n fingers, tia (0.88 x 2.87 um) | 8 | 2.526 | 20.20 |
+| p fingers, tia (0.58 x 8.93 um) | 8 | 5.179 | 41.44 |
+| p fingers, csda_tail (0.51 x 7.7 um) | 3 | 3.927 | 11.78 |
+| p fingers, csda_pair (0.58 x 9.47 um) | 12 | 5.493 | 65.91 |
+| n fingers, csda_pair (0.88 x 3.02 um) | 12 | 2.658 | 31.89 |
+| n fingers, csda_tail (0.51 x 2.53 um) | 3 | 1.290 | 3.87 |
+| n end strips, tia (0.3 x 2.87 um) | 2 | 0.861 | 1.72 |
+| p end strips, tia (0.3 x 8.93 um) | 2 | 2.679 | 5.36 |
+| p end strips, csda_tail (0.3 x 7.7 um) | 1 | 2.310 | 2.31 |
+| p end strips, csda_pair (0.3 x 9.47 um) | 4 | 2.841 | 11.36 |
+| n end strips, csda_pair (0.3 x 3.02 um) | 4 | 0.906 | 3.62 |
+| n end strips, csda_tail (0.3 x 2.53 um) | 1 | 0.759 | 0.76 |
+| resistor pieces, rf (4.15 x 13.72 um) | 4 | 56.938 | 227.75 |
+| resistor pieces, rl (0.9 x 11.51 um) | 2 | 10.359 | 20.72 |
+| dummy pieces, rf (4.15 x 13.72 um) | 2 | 56.938 | 113.88 |
+| packing, factor 1.706 over the devices | 1 | 397.202 | 397.20 |
+| substrate ring (0.33 um band) | 1 | 45.454 | 45.45 |
+| n-well ring, tia (5.13 x 9.91 um) | 2 | 9.024 | 18.05 |
+| n-well ring, csda (17.17 x 9.91 um) | 1 | 16.248 | 16.25 |
+| routing channel, TIA to CSDA (2.03 x 16.245 um) | 2 | 32.977 | 65.95 |
+| string channel (33.35 x 3.075 um) | 1 | 102.551 | 102.55 |
+| total | | | 1208.0 |
 
-The floorplan of twin_tia on sg13g2 is 33.740 x 21.970 um, and its packing factor is 2.703 over 197.4 um2 of drawn devices.
+The floorplan of twin_tia on sg13g2 is 34.010 x 35.520 um, and its packing factor is 1.706 over 562.6 um2 of drawn devices.
 
 ## Cross-checks at tt, 27 C
 
@@ -185,21 +281,21 @@ The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its ph
 
 | Figure | Predicted | Simulated | Deviation | Tolerance |
 |---|---|---|---|---|
-| TIA bandwidth, loaded formula | 801.3 MHz | 806.7 MHz | -0.7 % | 30 % |
-| input noise, exact referral with the dark TIA and the CSDA | 249.8 nA | 239.4 nA | +4.3 % | 30 % |
-| input noise, equation (2) in place of the exact referral | 199.4 nA | 239.4 nA | -16.7 % | printed only |
-| zt of the cell | 70.03 dBOhm | 69.88 dBOhm | +0.14 dB | printed only |
-| bandwidth of the cell | 692.6 MHz | 725.9 MHz | -4.6 % | printed only |
+| TIA bandwidth, loaded formula | 1503 MHz | 1515 MHz | -0.7 % | 30 % |
+| input noise, exact referral with the dark TIA and the CSDA | 132.3 nA | 126.3 nA | +4.7 % | 30 % |
+| input noise, equation (2) in place of the exact referral | 120.8 nA | 126.3 nA | -4.4 % | printed only |
+| zt of the cell | 81.46 dBOhm | 81.7 dBOhm | -0.25 dB | printed only |
+| bandwidth of the cell | 514.6 MHz | 545 MHz | -5.6 % | printed only |
 
 ## Seed sizing
 
 | Group | n width | p width | n length | p length | Fingers |
 |---|---|---|---|---|---|
-| tia | 3.82 um | 6.42 um | 0.13 um | 0.13 um | 2 |
-| csda_pair | 15.75 um | 26.46 um | 0.13 um | 0.13 um | 7 |
-| csda_tail | 25.19 um | 42.35 um | 0.5 um | 0.5 um | 11 |
+| tia | 9.28 um | 33.52 um | 0.5 um | 0.2 um | 4 |
+| csda_pair | 14.82 um | 53.52 um | 0.5 um | 0.2 um | 6 |
+| csda_tail | 5.94 um | 21.45 um | 0.13 um | 0.13 um | 3 |
 
 | String | Pieces | Piece w | Piece l |
 |---|---|---|---|
-| rf | 2 | 1.0 um | 4.2 um |
-| rl | 1 | 0.5 um | 2.9 um |
+| rf | 2 | 3.75 um | 12.5 um |
+| rl | 2 | 0.5 um | 10.29 um |

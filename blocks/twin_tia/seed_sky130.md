@@ -3,9 +3,21 @@
 
 This is the seed point that `wood seed` sized for sky130 from the hand equations, with the terms that led to it. The rows come from `signoff/twin_tia_sky130.limits.toml` (zt 60 dBOhm, bw 400 MHz, noise 250 nA, load 30 fF) and the seed's own margins from `specs/twin_tia.toml`. Every figure is at tt, 1.8 V, 27 C unless a corner is named, and comes from the ngspice runs in build/seed/sky130.
 
+## Lengths at the weak corner
+
+The slow corner at low supply and -40 C (ss_rlow, 1.62 V) starves the stacks first, so each device type takes the length that drives the most current there with gate and drain at half the supply. The TIAs and the CSDA pairs use 0.15 um (n) and 0.15 um (p).
+
+| L | n drain current | p drain current |
+|---|---|---|
+| 0.15 um | 7.634 uA/um | 0.07651 uA/um |
+| 0.2 um | 7.458 uA/um | 0.01157 uA/um |
+| 0.3 um | 7.108 uA/um | 0.001612 uA/um |
+| 0.4 um | 6.737 uA/um | 0.0005866 uA/um |
+| 0.45 um | 6.32 uA/um | 0.0004228 uA/um |
+
 ## Devices
 
-The TIA devices were swept at Vds = VDD/2, L = 0.15 um, two fingers of 5.0 um. Figures are per um of width.
+The TIA devices were swept at Vds = VDD/2 with L = 0.15 um (n) and 0.15 um (p), two fingers of 5.0 um. Figures are per um of width.
 
 ### tt, 1.8 V, 27 C
 
@@ -104,81 +116,161 @@ The photodiode capacitance at 0.9006 V reverse comes from the kit's model cards:
 
 The transimpedance target is 60 + 10 dB = 3162 Ohm, of which the TIA carries 1581 Ohm and the CSDA a gain of 2. Each stage's pole must reach 800 MHz (2 x the bw row). The TIA's own transimpedance is (A Rf - ro)/(1 + A), so Rf and the width were solved together.
 
+At ss_rlow, -40 C the same inverter trips at 0.7389 V with gm = 74.89 uS per um of n width, and Rf is 0.8248 x its tt value by sheet resistance. gm Rf must reach 4 there (the structural floor of 3 plus the seed's margin), which needs 36.86 um of n width against 2.484 um for the pole at tt. The wider of the two is drawn.
+
 | Term | Value |
 |---|---|
-| Rf (2 pieces of 2.85 x 8.55 um, head 143.2 Ohm, sheet 324.6 Ohm/sq) | 2234 Ohm |
-| n / p width | 2.7 / 14.3 um in 1 fingers |
-| gm | 1.941 mS |
-| ro | 5902 Ohm |
-| CinT = Cpd + cgg W | 285.9 + 18.71 = 304.6 fF |
-| TIA transimpedance (A Rf - ro)/(1 + A) | 1581 Ohm |
-| gm Rf | 4.336 |
-| BW = (1 + A)/(2 pi CinT (Rf + ro)) | 799.7 MHz |
-| equation (1), A/(2 pi CinT Rf), its limit for ro << Rf | 2678 MHz |
+| Rf (2 pieces of 2.85 x 6.45 um, head 143.2 Ohm, sheet 324.6 Ohm/sq) | 1756 Ohm |
+| n / p width | 36.88 / 195.36 um in 8 fingers |
+| gm | 26.51 mS |
+| ro | 432.1 Ohm |
+| CinT = Cpd + cgg W | 285.9 + 255.6 = 541.5 fF |
+| TIA transimpedance (A Rf - ro)/(1 + A) | 1580 Ohm |
+| gm Rf | 46.54 |
+| gm Rf at ss_rlow, -40 C (Rf 1459 Ohm) | 4.03 |
+| BW = (1 + A)/(2 pi CinT (Rf + ro)) | 1673 MHz |
+| equation (1), A/(2 pi CinT Rf), its limit for ro << Rf | 1917 MHz |
 
-Equation (1) is from Hermans and Steyaert, "A High-Speed 850-nm Optical Receiver Front-End in 0.18-um CMOS", Section III. It holds only while ro is small against Rf, and here ro/Rf = 2.642.
+Equation (1) is from Hermans and Steyaert, "A High-Speed 850-nm Optical Receiver Front-End in 0.18-um CMOS", Section III. It holds only while ro is small against Rf, and here ro/Rf = 0.2461.
+
+## Stack budget
+
+Each CSDA half stacks a tail, two pair devices and a tail across 1.62 V at ss_rlow, -40 C. A unit CSDA with its pairs at the weak-corner lengths and both inputs at the TIA's trip point there (0.7389 V) was run for each tail length and tail-to-pair width ratio, and those whose tails both keep 50 mV across drain and source were run again at tt. Both TIA outputs move together under a common-mode input, and vb and out then follow each other, so the cell's cmrr is the CSDA's differential gain over its common-mode gain, which depends on neither RL nor the scale. Each candidate's gain is therefore the larger of the split's 2 and the common-mode gain times the cmrr row plus 3 dB, and its cost is the gate area of the least scale whose pole then reaches 566.2 MHz (the pole that keeps the two stages in cascade at 514.9 MHz with the TIA's 1673 MHz). The cheapest was taken: tails 0.2 x the pairs at L = 0.3 um, keeping 199.1 mV (p) and 137.6 mV (n), with a common-mode gain of 0.03245 and a CSDA gain of 2. Rf keeps the split's share, so zt rises above its target with the gain.
+
+| Tail L | Tail ratio | p tail Vds | n tail Vds | Unit current | Common-mode gain | CSDA gain | Scale | Gate area |
+|---|---|---|---|---|---|---|---|---|
+| 0.15 um | 0.2 | 144.8 mV | 109.8 mV | 0.9076 uA | 0.1296 | 5.787 | 2.056 | 23.3 um2 |
+| 0.15 um | 0.3 | 125.8 mV | 96.44 mV | 1.467 uA | 0.1628 | 7.274 | 1.442 | 17.71 um2 |
+| 0.15 um | 0.4 | 113.7 mV | 88.01 mV | 1.983 uA | 0.1936 | 8.648 | 1.235 | 16.33 um2 |
+| 0.15 um | 0.6 | 97.78 mV | 76.82 mV | 2.941 uA | 0.2576 | 11.5 | - | - |
+| 0.15 um | 0.8 | 85.99 mV | 68.25 mV | 3.952 uA | 0.3309 | 14.78 | - | - |
+| 0.15 um | 1 | 77.82 mV | 62.29 mV | 4.844 uA | 0.3994 | 17.84 | - | - |
+| 0.15 um | 1.6 | 57.7 mV | 46.61 mV | 8.118 uA | - | - | - | - |
+| 0.2 um | 0.2 | 172.9 mV | 125.1 mV | 0.489 uA | 0.0554 | 2.475 | 0.3493 | 4.179 um2 |
+| 0.2 um | 0.3 | 153.7 mV | 112.1 mV | 0.7892 uA | 0.05955 | 2.66 | 0.6847 | 9.054 um2 |
+| 0.2 um | 0.4 | 141.3 mV | 103.8 mV | 1.072 uA | 0.06855 | 3.062 | 0.572 | 8.282 um2 |
+| 0.2 um | 0.6 | 124.8 mV | 92.62 mV | 1.61 uA | 0.08681 | 3.877 | 0.4748 | 8.072 um2 |
+| 0.2 um | 0.8 | 113.1 mV | 84.62 mV | 2.145 uA | 0.1153 | 5.149 | 0.4724 | 9.221 um2 |
+| 0.2 um | 1 | 104.5 mV | 78.66 mV | 2.65 uA | 0.1429 | 6.382 | 0.4824 | 10.63 um2 |
+| 0.2 um | 1.6 | 85.76 mV | 65.32 mV | 4.214 uA | 0.2273 | 10.15 | 0.5491 | 16.25 um2 |
+| 0.3 um | 0.2 | 199.1 mV | 137.6 mV | 0.2826 uA | 0.03245 | 2 | 0.04576 | 0.605 um2 |
+| 0.3 um | 0.3 | 181.6 mV | 126.3 mV | 0.4349 uA | 0.03386 | 2 | 0.8318 | 12.57 um2 |
+| 0.3 um | 0.4 | 170 mV | 118.8 mV | 0.5773 uA | 0.0363 | 2 | 0.6131 | 10.42 um2 |
+| 0.3 um | 0.6 | 153.9 mV | 108.2 mV | 0.8571 uA | 0.0416 | 2 | 0.4042 | 8.398 um2 |
+| 0.3 um | 0.8 | 141.6 mV | 100 mV | 1.159 uA | 0.05075 | 2.267 | 0.3312 | 8.132 um2 |
+| 0.3 um | 1 | 132.2 mV | 93.76 mV | 1.458 uA | 0.05996 | 2.678 | 0.3056 | 8.659 um2 |
+| 0.3 um | 1.6 | 113.2 mV | 80.87 mV | 2.319 uA | 0.08915 | 3.982 | 0.2825 | 11.21 um2 |
+| 0.4 um | 0.2 | 213.4 mV | 144.9 mV | 0.207 uA | 0.02759 | 2 | 1.628 | 23.57 um2 |
+| 0.4 um | 0.3 | 197.7 mV | 134.8 mV | 0.3054 uA | 0.02706 | 2 | 1.109 | 18.85 um2 |
+| 0.4 um | 0.4 | 186.3 mV | 127.5 mV | 0.4038 uA | 0.02789 | 2 | 0.8278 | 16.16 um2 |
+| 0.4 um | 0.6 | 170.2 mV | 117.1 mV | 0.5976 uA | 0.03057 | 2 | 0.5451 | 13.38 um2 |
+| 0.4 um | 0.8 | 156.9 mV | 108.4 mV | 0.8282 uA | 0.0356 | 2 | 0.3963 | 11.73 um2 |
+| 0.4 um | 1 | 147 mV | 101.7 mV | 1.058 uA | 0.04074 | 2 | 0.313 | 10.84 um2 |
+| 0.4 um | 1.6 | 127.5 mV | 88.73 mV | 1.701 uA | 0.05713 | 2.552 | 0.2441 | 12.14 um2 |
+| 0.45 um | 0.2 | 219.1 mV | 148 mV | 0.182 uA | 0.02633 | 2 | 1.804 | 27.25 um2 |
+| 0.45 um | 0.3 | 203.6 mV | 138.1 mV | 0.2669 uA | 0.0252 | 2 | 1.263 | 22.67 um2 |
+| 0.45 um | 0.4 | 192.1 mV | 130.7 mV | 0.3538 uA | 0.02559 | 2 | 0.9493 | 19.72 um2 |
+| 0.45 um | 0.6 | 175.9 mV | 120.4 mV | 0.5252 uA | 0.0276 | 2 | 0.6246 | 16.52 um2 |
+| 0.45 um | 0.8 | 162.5 mV | 111.5 mV | 0.7308 uA | 0.03153 | 2 | 0.4526 | 14.53 um2 |
+| 0.45 um | 1 | 152.4 mV | 104.8 mV | 0.9358 uA | 0.03565 | 2 | 0.3564 | 13.46 um2 |
+| 0.45 um | 1.6 | 132.7 mV | 91.78 mV | 1.512 uA | 0.04928 | 2.201 | 0.2432 | 13.32 um2 |
 
 ## CSDA
 
-A unit CSDA (n pair 10.0 um, p pair 52.96 um, tails 1.6 x the pairs at L = 0.5 um) with both inputs at the trip point sits at vb = 0.7378 V, ps = 1.613 V, ns = 0.1734 V. Its two-port at vb and out scales with the widths, so the least scale whose pole into 30 fF reaches 800 MHz was found with RL set for the gain at each scale: 0.4049 x the unit. It was then widened to 1.236 x, the least scale whose predicted input noise is 0.8 x the noise row or less.
+A unit CSDA (n pair 10.0 um, p pair 52.96 um, tails 0.2 x the pairs at L = 0.3 um) with both inputs at the trip point sits at vb = 0.7887 V, ps = 1.544 V, ns = 0.2405 V. Its two-port at vb and out scales with the widths, so the least scale whose pole into 30 fF reaches 566.2 MHz was found with RL set for the gain at each scale: 0.04576 x the unit. It was then widened to 2.315 x, the least scale whose predicted input noise is 0.8 x the noise row or less.
 
 | Term | Value |
 |---|---|
-| n / p pair | 12.36 / 65.46 um in 3 fingers |
-| n / p tail | 19.76 / 104.64 um in 4 fingers |
-| RL (1 piece of 0.35 x 2.81 um) | 3759 Ohm |
-| differential gain | 1.998 |
-| gain from tial / from tiad | 1.979 / 2.018 |
-| output pole | 1370 MHz |
+| n / p pair | 23.15 / 122.6 um in 5 fingers |
+| n / p tail | 4.63 / 24.52 um in 1 fingers |
+| RL (1 piece of 0.35 x 7.52 um) | 8445 Ohm |
+| differential gain | 2.001 |
+| gain from tial / from tiad | 1.986 / 2.016 |
+| output pole | 1e+06 MHz |
 
-At ss_rlow, 1.62 V, -40 C the seed's tails keep 136.9 mV (p) and 97.44 mV (n) across drain and source, with the TIAs at 0.7408 V and vb at 0.6172 V.
+At ss_rlow, 1.62 V, -40 C the seed's tails keep 198.1 mV (p) and 136 mV (n) across drain and source, with the TIAs at 0.7381 V and vb at 0.6493 V.
 
 ## Noise
 
-Each TIA's noise is referred to its input through the TIA's own transimpedance. In the small-signal model of the inverter (gm, ro, Rf and CinT), Rf feeds current forward against gm, so gm - 1/Rf stands where equation (2) of the same paper has gm, while ro and the output load drop out. Both terms are then equation (2)'s times (gm Rf/(gm Rf - 1))^2 = 1.689 at gm Rf = 4.336, and equation (2) is printed beside them as their limit for gm Rf >> 1. Both take the measured drain noise of the inverter devices, which includes their flicker noise, in place of gamma 4 kT gm, and are integrated from 100 kHz to 400 MHz. The noise bench drives the illuminated side only, so the dark TIA's noise counts with the ratio of the CSDA's two input gains, and the CSDA's own noise is referred through the illuminated TIA and the gain from tial.
+Each TIA's noise is referred to its input through the TIA's own transimpedance. In the small-signal model of the inverter (gm, ro, Rf and CinT), Rf feeds current forward against gm, so gm - 1/Rf stands where equation (2) of the same paper has gm, while ro and the output load drop out. Both terms are then equation (2)'s times (gm Rf/(gm Rf - 1))^2 = 1.044 at gm Rf = 46.54, and equation (2) is printed beside them as their limit for gm Rf >> 1. Both take the measured drain noise of the inverter devices, which includes their flicker noise, in place of gamma 4 kT gm, and are integrated from 100 kHz to 400 MHz. The noise bench drives the illuminated side only, so the dark TIA's noise counts with the ratio of the CSDA's two input gains, and the CSDA's own noise is referred through the illuminated TIA and the gain from tial.
 
 | Part | Exact referral | Equation (2) |
 |---|---|---|
-| Rf | 72.61 nA | 55.87 nA |
-| inverter devices | 81.99 nA | 63.08 nA |
-| dark TIA through the CSDA | 109.5 nA | 84.22 nA |
-| CSDA pairs and RL | 126.5 nA | 126.5 nA |
-| total | 200 nA | 173.8 nA |
+| Rf | 62.82 nA | 61.47 nA |
+| inverter devices | 25.56 nA | 25.01 nA |
+| dark TIA through the CSDA | 65.03 nA | 63.63 nA |
+| CSDA pairs and RL | 176.6 nA | 176.6 nA |
+| total | 200 nA | 199.1 nA |
 
-The noise row is 250 nA, and the seed may use 200 nA of it. At 1000 x the unit, where the CSDA's own noise is small, the prediction is 154.9 nA, and no width of the CSDA brings it lower.
+The noise row is 250 nA, and the seed may use 200 nA of it. At 1000 x the unit, where the CSDA's own noise is small, the prediction is 94.34 nA, and no width of the CSDA brings it lower.
+
+## Matching
+
+The CSDA pair, the TIA inverters and the Rf strings set cmrr under mismatch. Each device's gate offset and each string's dR/R has the sigma of Pelgrom's law with the kit's coefficients (`blocks/twin_tia/matching_sky130.toml`, see doc/matching.md), and the cmrr bench's sensitivity to each was simulated on the equations' sizing. The least total area that brings the predicted worst of 30 samples to the target was then spread over the groups by Lagrange's rule, growing width and length together. The target is the cmrr_mismatch row plus 1 dB.
+
+Mismatch terms of cmrr at tt, 27 C, before the matching step:
+
+| Term | Group | Kind | Sigma | abs(dZcm/dx) | Share |
+|---|---|---|---|---|---|
+| mnl | tia | gate offset | 2.55 mV | 0.07917 Ohm/mV | 0.0 % |
+| mpl | tia | gate offset | 0.925 mV | 0.09264 Ohm/mV | 0.0 % |
+| mnd | tia | gate offset | 2.55 mV | 0.05251 Ohm/mV | 0.0 % |
+| mpd | tia | gate offset | 0.925 mV | 0.0551 Ohm/mV | 0.0 % |
+| mpt | csda_tail | gate offset | 1.85 mV | 0.2208 Ohm/mV | 0.0 % |
+| mpa | csda_pair | gate offset | 1.17 mV | 0.1589 Ohm/mV | 0.0 % |
+| mpb | csda_pair | gate offset | 1.17 mV | 0.125 Ohm/mV | 0.0 % |
+| mna | csda_pair | gate offset | 3.22 mV | 0.2395 Ohm/mV | 0.1 % |
+| mnb | csda_pair | gate offset | 3.22 mV | 0.0686 Ohm/mV | 0.0 % |
+| mnt | csda_tail | gate offset | 5.09 mV | 0.2233 Ohm/mV | 0.3 % |
+| rfl | rf | dR/R | 0.425 % | 33.82 Ohm/% | 49.0 % |
+| rfd | rf | dR/R | 0.425 % | 34.32 Ohm/% | 50.5 % |
+| rl | rl | dR/R | 1.59 % | 0.00929 Ohm/% | 0.0 % |
+
+Group areas for a predicted worst of 30 of 31 dB:
+
+| Group | Area before | Lagrange area | Area on the grid |
+|---|---|---|---|
+| csda_pair | 43.72 um2 | 43.72 um2 | 43.72 um2 |
+| csda_tail | 8.74 um2 | 8.74 um2 | 8.74 um2 |
+| rf | 110.29 um2 | 110.29 um2 | 110.29 um2 |
+| rl | 2.63 um2 | 2.63 um2 | 2.63 um2 |
+| tia | 69.67 um2 | 69.67 um2 | 69.67 um2 |
+
+| cmrr at tt, 27 C | Nominal | Mean | Sigma | Worst of 30 |
+|---|---|---|---|---|
+| before | 36.57 dB | 37.28 dB | 4.049 dB | 31.33 dB |
+| after | 36.57 dB | 37.28 dB | 4.049 dB | 31.33 dB |
+
+The cross-checks below are run on the equations' sizing, before the matching step.
 
 ## Area
 
 | Term | Count | Each (um2) | Subtotal (um2) |
 |---|---:|---:|---:|
-| n fingers, tia (0.44 x 3.27 um) | 2 | 1.439 | 2.88 |
-| p fingers, tia (0.44 x 14.915 um) | 2 | 6.563 | 13.13 |
-| p fingers, csda_tail (0.79 x 26.775 um) | 4 | 21.152 | 84.61 |
-| p fingers, csda_pair (0.48 x 22.79 um) | 4 | 10.939 | 43.76 |
-| p fingers, csda_pair (0.44 x 22.435 um) | 2 | 9.871 | 19.74 |
-| n fingers, csda_pair (0.48 x 5 um) | 4 | 2.400 | 9.60 |
-| n fingers, csda_pair (0.44 x 4.69 um) | 2 | 2.064 | 4.13 |
-| n fingers, csda_tail (0.79 x 5.51 um) | 4 | 4.353 | 17.41 |
-| n end strips, tia (0.29 x 3.27 um) | 2 | 0.948 | 1.90 |
-| p end strips, tia (0.29 x 14.915 um) | 2 | 4.325 | 8.65 |
-| p end strips, csda_tail (0.29 x 26.775 um) | 1 | 7.765 | 7.76 |
-| p end strips, csda_pair (0.29 x 22.79 um) | 2 | 6.609 | 13.22 |
-| p end strips, csda_pair (0.29 x 22.435 um) | 2 | 6.506 | 13.01 |
-| n end strips, csda_pair (0.29 x 5 um) | 2 | 1.450 | 2.90 |
-| n end strips, csda_pair (0.29 x 4.69 um) | 2 | 1.360 | 2.72 |
-| n end strips, csda_tail (0.29 x 5.51 um) | 1 | 1.598 | 1.60 |
-| resistor pieces, rf (3.25 x 13.11 um) | 4 | 42.608 | 170.43 |
-| resistor pieces, rl (1.27 x 7.37 um) | 1 | 9.360 | 9.36 |
-| dummy pieces, rf (3.25 x 13.11 um) | 2 | 42.608 | 85.22 |
-| packing, factor 1.799 over the devices | 1 | 409.320 | 409.32 |
-| substrate ring (0.415 um band) | 1 | 64.159 | 64.16 |
-| n-well ring, tia (2.2 x 27.585 um) | 2 | 17.275 | 34.55 |
-| n-well ring, csda (11.06 x 27.585 um) | 1 | 22.414 | 22.41 |
-| routing channel, TIA to CSDA (2.11 x 36.52 um) | 2 | 77.057 | 154.11 |
-| string channel (22.04 x 3.05 um) | 1 | 67.222 | 67.22 |
-| total | | | 1263.8 |
+| n fingers, tia (0.48 x 5.49 um) | 16 | 2.635 | 42.16 |
+| p fingers, tia (0.48 x 25.39 um) | 16 | 12.187 | 195.00 |
+| p fingers, csda_tail (0.59 x 25.135 um) | 1 | 14.830 | 14.83 |
+| p fingers, csda_pair (0.48 x 25.49 um) | 10 | 12.235 | 122.35 |
+| n fingers, csda_pair (0.48 x 5.51 um) | 10 | 2.645 | 26.45 |
+| n fingers, csda_tail (0.59 x 5.2 um) | 1 | 3.068 | 3.07 |
+| n end strips, tia (0.29 x 5.49 um) | 2 | 1.592 | 3.18 |
+| p end strips, tia (0.29 x 25.39 um) | 2 | 7.363 | 14.73 |
+| p end strips, csda_tail (0.29 x 25.135 um) | 1 | 7.289 | 7.29 |
+| p end strips, csda_pair (0.29 x 25.49 um) | 4 | 7.392 | 29.57 |
+| n end strips, csda_pair (0.29 x 5.51 um) | 4 | 1.598 | 6.39 |
+| n end strips, csda_tail (0.29 x 5.2 um) | 1 | 1.508 | 1.51 |
+| resistor pieces, rf (3.25 x 11.01 um) | 4 | 35.782 | 143.13 |
+| resistor pieces, rl (1.27 x 12.08 um) | 1 | 15.342 | 15.34 |
+| dummy pieces, rf (3.25 x 11.01 um) | 2 | 35.782 | 71.56 |
+| packing, factor 1.662 over the devices | 1 | 461.394 | 461.39 |
+| substrate ring (0.415 um band) | 1 | 67.035 | 67.03 |
+| n-well ring, tia (5.6 x 26.3 um) | 2 | 18.502 | 37.00 |
+| n-well ring, csda (10.49 x 26.3 um) | 1 | 21.338 | 21.34 |
+| routing channel, TIA to CSDA (2.11 x 35.235 um) | 2 | 74.346 | 148.69 |
+| string channel (27.82 x 3.05 um) | 1 | 84.851 | 84.85 |
+| total | | | 1516.9 |
 
-The floorplan of twin_tia on sky130 is 22.870 x 55.260 um, and its packing factor is 1.799 over 512.0 um2 of drawn devices.
+The floorplan of twin_tia on sky130 is 28.650 x 52.945 um, and its packing factor is 1.662 over 696.6 um2 of drawn devices.
 
 ## Cross-checks at tt, 27 C
 
@@ -186,21 +278,21 @@ The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its ph
 
 | Figure | Predicted | Simulated | Deviation | Tolerance |
 |---|---|---|---|---|
-| TIA bandwidth, loaded formula | 799.7 MHz | 818.7 MHz | -2.3 % | 30 % |
-| input noise, exact referral with the dark TIA and the CSDA | 200 nA | 187.8 nA | +6.5 % | 30 % |
-| input noise, equation (2) in place of the exact referral | 173.8 nA | 187.8 nA | -7.5 % | printed only |
-| zt of the cell | 69.99 dBOhm | 69.72 dBOhm | +0.27 dB | printed only |
-| bandwidth of the cell | 640.4 MHz | 785.7 MHz | -18.5 % | printed only |
+| TIA bandwidth, loaded formula | 1673 MHz | 1653 MHz | +1.2 % | 30 % |
+| input noise, exact referral with the dark TIA and the CSDA | 200 nA | 155.4 nA | +28.7 % | 30 % |
+| input noise, equation (2) in place of the exact referral | 199.1 nA | 155.4 nA | +28.1 % | printed only |
+| zt of the cell | 70 dBOhm | 70.46 dBOhm | -0.46 dB | printed only |
+| bandwidth of the cell | 1673 MHz | 498.7 MHz | +235.4 % | printed only |
 
 ## Seed sizing
 
 | Group | n width | p width | n length | p length | Fingers |
 |---|---|---|---|---|---|
-| tia | 2.7 um | 14.3 um | 0.15 um | 0.15 um | 1 |
-| csda_pair | 12.36 um | 65.46 um | 0.15 um | 0.15 um | 3 |
-| csda_tail | 19.76 um | 104.64 um | 0.5 um | 0.5 um | 4 |
+| tia | 36.88 um | 195.36 um | 0.15 um | 0.15 um | 8 |
+| csda_pair | 23.15 um | 122.6 um | 0.15 um | 0.15 um | 5 |
+| csda_tail | 4.63 um | 24.52 um | 0.3 um | 0.3 um | 1 |
 
 | String | Pieces | Piece w | Piece l |
 |---|---|---|---|
-| rf | 2 | 2.85 um | 8.55 um |
-| rl | 1 | 0.35 um | 2.81 um |
+| rf | 2 | 2.85 um | 6.45 um |
+| rl | 1 | 0.35 um | 7.52 um |
