@@ -1,5 +1,6 @@
 """Sizing engines, trial log and the size command, against an analytic objective"""
 
+import hashlib
 import json
 import math
 import os
@@ -16,10 +17,11 @@ from wood.optimise.result import Evaluation
 
 ROOT = blocks.root()
 SEED_FILE = os.path.join(ROOT, "blocks", "twin_tia", "seed_sky130.toml")
+HAND_FILE = os.path.join(ROOT, "blocks", "twin_tia", "sizing_sky130.toml")
 RUNS = [("optuna", "tpe"), ("optuna", "nsga2"), ("pymoo", "tpe"), ("scipy", "tpe")]
 NAMES = [f"{engine}-{sampler}" if engine == "optuna" else engine for engine, sampler in RUNS]
-FIELDS = {"trial", "engine", "method", "engine_trial", "generation", "seed", "kit", "block",
-          "values", "sizing", "area", "margins", "worst", "figures", "points", "problems",
+FIELDS = {"trial", "engine", "method", "engine_trial", "generation", "phase", "seed", "kit",
+          "block", "values", "sizing", "area", "margins", "worst", "figures", "points", "problems",
           "feasible"}
 POINTS = {
     "tt": {"process": "tt", "supply": 1.8, "temperature": 27, "resistor": "nominal",
@@ -42,6 +44,9 @@ class FakeObjective:
     def evaluate(self, batch):
         self.calls.append(len(batch))
         return [self.score(values) for values in batch]
+
+    def area(self, values):
+        return self.score(values).area
 
     def score(self, values):
         sizing = space.sizing_of(self.variables, values)
@@ -139,6 +144,78 @@ def test_same_seed_writes_the_same_log(tmp_path, engine, sampler):
         texts[name] = read_bytes(folder / "trials.jsonl")
     assert texts["first"] == texts["again"]
     assert texts["first"] != texts["other"]
+
+
+def test_random_sampler_repeats_with_its_seed_only(tmp_path):
+    texts = {}
+    for name, seed in (("first", 7), ("again", 7), ("other", 8)):
+        print(f"running optuna random with seed {seed}")
+        run_engine("optuna", "random", str(tmp_path / name), trials=16, seed=seed)
+        texts[name] = read_bytes(tmp_path / name / "trials.jsonl")
+    entries = [json.loads(text) for text in texts["first"].decode().splitlines()]
+    assert {entry["method"] for entry in entries} == {"random"}
+    assert texts["first"] == texts["again"]
+    assert texts["first"] != texts["other"]
+
+
+def starts_of(objective, *paths):
+    starts = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            starts.append(space.indexes_of(objective.variables, tomllib.load(handle)))
+    return starts
+
+
+# Several starts
+@pytest.mark.parametrize("engine, sampler", RUNS + [("optuna", "random")],
+                         ids=NAMES + ["optuna-random"])
+@pytest.mark.parametrize("order", ["seed first", "hand point first"])
+def test_every_start_is_a_first_trial_in_order(tmp_path, engine, sampler, order):
+    objective = FakeObjective()
+    paths = [SEED_FILE, HAND_FILE] if order == "seed first" else [HAND_FILE, SEED_FILE]
+    starts = starts_of(objective, *paths)
+    assert starts[0] != starts[1]
+    lines = []
+    outcome = engines.run(engine, objective, 20, 7, 8, starts=starts, sampler=sampler,
+                          log=str(tmp_path / "trials.jsonl"), progress=lines.append, refine=6)
+    print("\n".join(lines))
+    entries = log.read(tmp_path / "trials.jsonl")
+    print(f"phases {[entry['phase'] for entry in entries]}")
+    assert [entry["values"] for entry in entries[:2]] == [
+        space.values_of(objective.variables, start) for start in starts]
+    assert [trial.phase for trial in outcome.trials[:2]] == ["start", "start"]
+    assert [entry["phase"] for entry in entries[2:]] == ["search"] * 12 + ["refine"] * 6
+    assert lines[0].startswith(f"{engine}, start and search: 8/20 trials")
+
+
+def test_a_start_on_the_grid_point_of_another_runs_once(tmp_path):
+    objective = FakeObjective()
+    starts = starts_of(objective, SEED_FILE, HAND_FILE, SEED_FILE)
+    lines = []
+    outcome = engines.run("pymoo", objective, 8, 7, 8, starts=starts, progress=lines.append)
+    print("\n".join(lines))
+    assert lines[0] == "pymoo: start 3 is on the grid point of an earlier start, so it is run once"
+    assert [trial.phase for trial in outcome.trials] == ["start"] * 2 + ["search"] * 6
+
+
+def test_two_start_files_are_named_and_hashed_in_the_header(tmp_path, capsys):
+    code, _ = size_command(tmp_path, "--start", SEED_FILE, HAND_FILE)
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 0
+    with open(tmp_path / "out" / "run.toml", "rb") as handle:
+        header = tomllib.load(handle)
+    assert header["start"] == [SEED_FILE, HAND_FILE]
+    assert header["sha256"]["start"] == [
+        hashlib.sha256(read_bytes(path)).hexdigest() for path in (SEED_FILE, HAND_FILE)]
+    entries = log.read(tmp_path / "out" / "trials.jsonl")
+    objective = FakeObjective()
+    assert [entry["values"] for entry in entries[:2]] == [
+        space.values_of(objective.variables, start)
+        for start in starts_of(objective, SEED_FILE, HAND_FILE)]
+    assert [entry["phase"] for entry in entries[:3]] == ["start", "start", "search"]
+    heading = next(text for text in output.splitlines() if text.startswith("size: twin_tia"))
+    assert f"start {SEED_FILE}, {HAND_FILE}," in heading
 
 
 def test_log_lines_hold_every_field(tmp_path):
@@ -290,7 +367,7 @@ def test_no_engine_ends_on_a_screened_trial_while_a_measured_one_exists(tmp_path
           f" {outcome.best.count}")
     assert screened and measured
     assert not outcome.best.evaluation.screened
-    assert lines[-1].startswith(f"{engine}: 24/24 trials, none feasible yet,"
+    assert lines[-1].startswith(f"{engine}, search: 24/24 trials, none feasible yet,"
                                 f" {len(screened)} screened, trial {outcome.best.count}")
 
 
@@ -301,7 +378,7 @@ def test_progress_names_the_constraint_furthest_from_holding(tmp_path):
     assert not any(trial.evaluation.feasible for trial in outcome.trials)
     assert all("none feasible yet" in text for text in lines)
     assert "bw is furthest from holding (margin -1)" in lines[-1]
-    assert lines[-1].startswith("pymoo: 16/16 trials, none feasible yet")
+    assert lines[-1].startswith("pymoo, search: 16/16 trials, none feasible yet")
 
 
 def test_furthest_names_an_unscored_constraint_and_a_failed_run():
@@ -329,6 +406,7 @@ def size_command(tmp_path, *options, objective=None):
 def test_default_storage_is_a_fresh_sqlite_study_in_the_output(tmp_path, capsys):
     import optuna
 
+    # The study holds the search's 8 trials, and the refinement's 4 stay out of it
     code, built = size_command(tmp_path, "--jobs", "2")
     assert code == 0
     assert built == [("sky130", "twin_tia", 2, str(tmp_path / "out" / "spice"))]
@@ -336,7 +414,7 @@ def test_default_storage_is_a_fresh_sqlite_study_in_the_output(tmp_path, capsys)
     assert database.is_file()
     study = optuna.load_study(study_name="twin_tia_sky130_tpe",
                               storage=f"sqlite:///{database}")
-    assert len(study.trials) == 12
+    assert len(study.trials) == 8
     first = read_bytes(tmp_path / "out" / "trials.jsonl")
 
     # A second run deletes the old study, so the log comes out the same
@@ -347,7 +425,7 @@ def test_default_storage_is_a_fresh_sqlite_study_in_the_output(tmp_path, capsys)
     assert read_bytes(tmp_path / "out" / "trials.jsonl") == first
     study = optuna.load_study(study_name="twin_tia_sky130_tpe",
                               storage=f"sqlite:///{database}")
-    assert len(study.trials) == 12
+    assert len(study.trials) == 8
 
 
 def test_given_storage_joins_a_shared_study(tmp_path):
@@ -362,10 +440,10 @@ def test_given_storage_joins_a_shared_study(tmp_path):
     assert not (tmp_path / "out" / "optuna.db").exists()
     study = optuna.load_study(study_name="shared", storage=url)
     print(f"the shared study holds {len(study.trials)} trials after two runs")
-    assert len(study.trials) == 24
+    assert len(study.trials) == 16
     entries = log.read(tmp_path / "out" / "trials.jsonl")
     assert len(entries) == 12
-    assert entries[0]["engine_trial"] >= 12
+    assert entries[0]["engine_trial"] >= 8
 
 
 @pytest.mark.parametrize("engine", engines.ENGINES)
@@ -417,11 +495,15 @@ def wood_size(*options):
     (["--start", "MISSING"], "no start file"),
     (["--start", "GARBLED"], "garbled start file"),
     (["--start", "INCOMPLETE"], "has no"),
+    (["--start", "GOOD", "MISSING"], "no start file"),
+    (["--refine", "-1"], "--refine must be from 0 to --trials (200), not -1"),
+    (["--trials", "12", "--refine", "13"], "--refine must be from 0 to --trials (12), not 13"),
 ], ids=["engine", "sampler", "zero-trials", "negative-trials", "batch", "jobs", "kit", "block",
-        "missing-start", "garbled-start", "incomplete-start"])
+        "missing-start", "garbled-start", "incomplete-start", "second-start-missing",
+        "refine-negative", "refine-above-trials"])
 def test_refusals_exit_with_one_line_and_write_nothing(tmp_path, options, fragment):
     files = {"MISSING": tmp_path / "missing.toml", "GARBLED": tmp_path / "garbled.toml",
-             "INCOMPLETE": tmp_path / "incomplete.toml"}
+             "INCOMPLETE": tmp_path / "incomplete.toml", "GOOD": SEED_FILE}
     files["GARBLED"].write_text("[tia\nwn = 2.7\n")
     files["INCOMPLETE"].write_text("[tia]\nwn = 2.7\nwp = 14.3\nl = 0.15\nnf = 1\n")
     options = [str(files.get(option, option)) for option in options]

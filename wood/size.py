@@ -15,6 +15,9 @@ from wood.optimise import log as trial_log
 
 DEFAULT_SEED = 1
 
+# Share of the trials kept for the refinement when --refine is not given, as a fraction
+REFINE_SHARE = (2, 5)
+
 # Seeds that every engine accepts (numpy's legacy seeding stops at 2**32 - 1)
 SEED_RANGE = (0, 2**32 - 1)
 
@@ -27,8 +30,8 @@ HEADER = "run.toml"
 BEST = "best_sizing.toml"
 
 # Header keys that a resume must match, and how a refusal names them
-MATCHED = ("block", "kit", "engine", "method", "seed", "trials", "batch", "study")
-HASHED = {"start": "the start file", "variables": "variables.toml",
+MATCHED = ("block", "kit", "engine", "method", "seed", "trials", "refine", "batch", "study")
+HASHED = {"start": "the start files", "variables": "variables.toml",
           "limits": "the locked limits", "rows": "the configuration's rows"}
 
 
@@ -50,19 +53,24 @@ def add_arguments(parser):
     parser.add_argument("--engine", default="optuna",
                         help="optuna, pymoo or scipy (default: optuna)")
     parser.add_argument("--sampler", default="tpe",
-                        help="Optuna sampler, tpe or nsga2 (default: tpe)")
+                        help="Optuna sampler, tpe, nsga2 or random (default: tpe)")
     parser.add_argument("--trials", type=int, default=200,
                         help="trials to simulate (default: 200)")
+    parser.add_argument("--refine", type=int,
+                        help="trials kept for the refinement around the best trial, 0 for none"
+                             " (default: 40 %% of --trials, rounded down)")
     parser.add_argument("--seed", type=int, default=DEFAULT_SEED,
-                        help=f"random seed of the engine (default: {DEFAULT_SEED})")
+                        help=f"random seed of the engine and the refinement"
+                             f" (default: {DEFAULT_SEED})")
     parser.add_argument("--batch", type=int, default=8,
                         help="trials simulated together, and the population of NSGA-II,"
                              " pymoo and SciPy (default: 8)")
     parser.add_argument("--jobs", type=int, default=usable_cores(),
                         help="parallel ngspice processes (default: the cores this process"
                              " may run on)")
-    parser.add_argument("--start", help="sizing of the first trial"
-                                        " (default: blocks/BLOCK/seed_KIT.toml)")
+    parser.add_argument("--start", nargs="+", metavar="FILE",
+                        help="sizings of the first trials, in order"
+                             " (default: blocks/BLOCK/seed_KIT.toml)")
     parser.add_argument("--output", help="run folder of the log and the best sizing"
                                          " (default: runs/size/BLOCK_KIT_ENGINE_METHOD_seedSEED)")
     parser.add_argument("--storage", help="Optuna RDB URL of a shared study"
@@ -82,6 +90,10 @@ def check(args):
     for name in ("trials", "batch", "jobs"):
         if getattr(args, name) < 1:
             raise SizeError(f"--{name} must be 1 or more, not {getattr(args, name)}")
+    if args.refine is None:
+        args.refine = args.trials * REFINE_SHARE[0] // REFINE_SHARE[1]
+    if not 0 <= args.refine <= args.trials:
+        raise SizeError(f"--refine must be from 0 to --trials ({args.trials}), not {args.refine}")
     if not SEED_RANGE[0] <= args.seed <= SEED_RANGE[1]:
         raise SizeError(f"--seed must be from {SEED_RANGE[0]} to {SEED_RANGE[1]},"
                         f" not {args.seed}")
@@ -111,7 +123,7 @@ def start_sizing(path, kit, shown):
     return sizing
 
 
-def start_point(variables, sizing):
+def start_point(variables, sizing, where=""):
     """Return the grid indexes of the start sizing, and a line for each value moved."""
     indexes = space.indexes_of(variables, sizing)
     moves = []
@@ -119,8 +131,23 @@ def start_point(variables, sizing):
         number = space.given(variable, sizing)
         if not math.isclose(number, variable.values[index], rel_tol=1e-9):
             moves.append(f"size: start {variable.name} {number:.6g} moved to the grid value"
-                         f" {variable.values[index]:.6g}")
+                         f" {variable.values[index]:.6g}{where}")
     return indexes, moves
+
+
+def start_points(paths, shown, kit, variables):
+    """Return the grid indexes of every start file, in order, and the lines of their moves."""
+    starts, moves = [], []
+    for path, name in zip(paths, shown):
+        sizing = start_sizing(path, kit, name)
+        where = f" in {name}" if len(paths) > 1 else ""
+        try:
+            indexes, moved = start_point(variables, sizing, where)
+        except space.SpaceError as error:
+            raise SizeError(f"start file {name}: {error}")
+        starts.append(indexes)
+        moves += moved
+    return starts, moves
 
 
 def open_storage(url):
@@ -168,8 +195,8 @@ def rows_digest(block, kit_name, root):
     return digest(rows.encode())
 
 
-def run_header(args, root, start_path, shown_start):
-    """Return what identifies a run: its options, start file and the hashes of its inputs."""
+def run_header(args, root, start_paths, shown_starts):
+    """Return what identifies a run: its options, start files and the hashes of its inputs."""
     signoff = os.path.join(root, "signoff")
     return {
         "block": args.block,
@@ -178,12 +205,13 @@ def run_header(args, root, start_path, shown_start):
         "method": engines.method_of(args.engine, args.sampler),
         "seed": args.seed,
         "trials": args.trials,
+        "refine": args.refine,
         "batch": args.batch,
         "study": "shared" if args.storage else "own",
-        "start": shown_start,
+        "start": list(shown_starts),
         "finished": False,
         "sha256": {
-            "start": file_digest(start_path, "start file", root),
+            "start": [file_digest(path, "start file", root) for path in start_paths],
             "variables": file_digest(space.path(args.block), "variables file", root),
             "limits": file_digest(os.path.join(signoff, f"{args.block}_{args.kit}.limits.toml"),
                                   "locked limits", root),
@@ -197,6 +225,8 @@ def toml_value(value):
         return "true" if value else "false"
     if isinstance(value, int):
         return str(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
     return json.dumps(value)
 
 
@@ -205,8 +235,10 @@ def header_text(header):
              " against these.", ""]
     lines += [f"{key} = {toml_value(value)}" for key, value in header.items()
               if not isinstance(value, dict)]
-    lines += ["", "[sha256]"]
-    lines += [f"{key} = {toml_value(value)}" for key, value in header["sha256"].items()]
+    for name, table in header.items():
+        if isinstance(table, dict):
+            lines += ["", f"[{name}]"]
+            lines += [f"{key} = {toml_value(value)}" for key, value in table.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -300,9 +332,32 @@ def summary(outcome, path):
     shown = shown_path(path)
     if trial.evaluation.feasible:
         return (f"size: best of {len(outcome.trials)} trials is trial {trial.count},"
-                f" area {trial.evaluation.area:.1f} um2, written to {shown}")
-    return (f"size: none of {len(outcome.trials)} trials is feasible, trial {trial.count} falls"
-            f" least short, written to {shown}")
+                f" {trial.phase} phase, area {trial.evaluation.area:.1f} um2, written to {shown}")
+    return (f"size: none of {len(outcome.trials)} trials is feasible, trial {trial.count}"
+            f" ({trial.phase} phase) falls least short, written to {shown}")
+
+
+def results(outcome):
+    """Return the run's first feasible trial, best trial and trials by phase, for run.toml."""
+    first = next((trial for trial in outcome.trials if trial.evaluation.feasible), None)
+    found = {"first_feasible": first.count if first else "none"}
+    if first:
+        found["first_feasible_phase"] = first.phase
+    found["best"] = outcome.best.count
+    found["best_phase"] = outcome.best.phase
+    found["phases"] = {phase: sum(trial.phase == phase for trial in outcome.trials)
+                       for phase in engines.PHASES}
+    return found
+
+
+def result_lines(found):
+    if found["first_feasible"] == "none":
+        first = "size: no trial is feasible"
+    else:
+        first = (f"size: first feasible trial {found['first_feasible']},"
+                 f" {found['first_feasible_phase']} phase")
+    counts = ", ".join(f"{phase} {count}" for phase, count in found["phases"].items())
+    return [first, f"size: trials by phase, {counts}"]
 
 
 def default_output(args, root):
@@ -342,13 +397,12 @@ def sized(args, build, signals, state):
         with signals.running():
             kit = check(args)
             root = blocks.root()
-            start_path = args.start or os.path.join(blocks.block_dir(args.block),
-                                                    f"seed_{args.kit}.toml")
-            shown = args.start or os.path.relpath(start_path, root)
-            sizing = start_sizing(start_path, kit, shown)
+            start_paths = args.start or [os.path.join(blocks.block_dir(args.block),
+                                                      f"seed_{args.kit}.toml")]
+            shown = args.start or [os.path.relpath(start_paths[0], root)]
             variables = space.load(args.block, args.kit)
-            start, moves = start_point(variables, sizing)
-            header = run_header(args, root, start_path, shown)
+            starts, moves = start_points(start_paths, shown, kit, variables)
+            header = run_header(args, root, start_paths, shown)
             output = args.output or default_output(args, root)
             shown_output = shown_path(output)
             replay = resumed(output, header, shown_output) if args.resume else []
@@ -360,8 +414,9 @@ def sized(args, build, signals, state):
         return 2
 
     print(f"size: {args.block} on {args.kit}, {args.engine} {header['method']}, {args.trials}"
-          f" trials in batches of {args.batch}, seed {args.seed}, {args.jobs} jobs,"
-          f" start {shown}, run folder {shown_output}", flush=True)
+          f" trials ({args.refine} of them refinement) in batches of {args.batch}, seed"
+          f" {args.seed}, {args.jobs} jobs, start {', '.join(shown)}, run folder {shown_output}",
+          flush=True)
     for text in moves:
         print(text, flush=True)
     if args.resume:
@@ -388,24 +443,28 @@ def sized(args, build, signals, state):
         storage = f"sqlite:///{os.path.abspath(os.path.join(output, 'optuna.db'))}"
     try:
         outcome = engines.run(
-            args.engine, target, args.trials, args.seed, args.batch, start=start,
-            log=log_path, storage=storage, study=args.study, sampler=args.sampler,
-            fresh=args.storage is None, progress=lambda text: print(text, flush=True),
+            args.engine, target, args.trials, args.seed, args.batch, starts=starts,
+            refine=args.refine, log=log_path, storage=storage, study=args.study,
+            sampler=args.sampler, fresh=args.storage is None, progress=lambda text: print(text, flush=True),
             replay=replay, signals=signals)
     except (engines.EngineError, space.SpaceError, objective.ObjectiveError,
             batch.BatchError, trial_log.LogError) as error:
         print(f"wood: {error}", file=sys.stderr)
         return 2
 
-    # Write the best trial's sizing, then mark the run finished
+    # Write the best trial's sizing, then mark the run finished with its results
     path = os.path.join(output, BEST)
+    found = results(outcome)
     try:
         write_file(path, sizing_text(outcome, args.block, args.kit, target.constraint_names,
                                      target.variables))
-        write_file(os.path.join(output, HEADER), header_text({**header, "finished": True}))
+        write_file(os.path.join(output, HEADER),
+                   header_text({**header, "finished": True, **found}))
     except OSError as error:
         print(f"wood: can't write {path}: {error.strerror}", file=sys.stderr)
         return 2
+    for text in result_lines(found):
+        print(text)
     print(summary(outcome, path))
     return 0 if outcome.best.evaluation.feasible else 1
 

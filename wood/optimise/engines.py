@@ -13,7 +13,8 @@ from wood.optimise import space
 from wood.optimise.result import UNSCORED, Evaluation
 
 ENGINES = ("optuna", "pymoo", "scipy")
-SAMPLERS = ("tpe", "nsga2")
+SAMPLERS = ("tpe", "nsga2", "random")
+PHASES = ("start", "search", "refine")
 
 # Area given to the engines for a trial whose area is not finite (um2)
 STAND_IN_AREA = 1e30
@@ -114,6 +115,8 @@ class Trial:
     number: int
     generation: int | None
     evaluation: Evaluation
+    phase: str = "search"
+    row: tuple = ()
 
 
 @dataclass
@@ -212,11 +215,13 @@ class Tracker:
 
     replay holds the log of an interrupted run as (line, entry) pairs. Its trials
     are answered from the log, and each must come out as the same line, so that a
-    resumed run writes the log of an uninterrupted one.
+    resumed run writes the log of an uninterrupted one. The first trials that ask
+    the start rows, in order, are logged in the start phase, and the others in
+    the tracker's phase. stop_at is where the current phase ends.
     """
 
     def __init__(self, objective, engine, method, budget, batch, seed, log, progress,
-                 replay=(), signals=None):
+                 replay=(), signals=None, starts=()):
         self.objective = objective
         self.names = list(objective.constraint_names)
         self.engine = engine
@@ -228,6 +233,9 @@ class Tracker:
         self.progress = progress
         self.replay = list(replay)
         self.signals = signals or NoSignals()
+        self.starts = [tuple(int(index) for index in row) for row in starts]
+        self.phase = "search"
+        self.stop_at = budget
         self.trials = []
         self.feasible = 0
         self.screened = 0
@@ -235,7 +243,7 @@ class Tracker:
 
     @property
     def left(self):
-        return self.budget - len(self.trials)
+        return self.stop_at - len(self.trials)
 
     def evaluate(self, rows, numbers, generation=None):
         """Score rows of variable indexes, at most one batch an objective call."""
@@ -264,10 +272,12 @@ class Tracker:
                 found += scored
 
             # Log the batch in one write
-            texts = []
-            for evaluation, number in zip(found, numbers[first:first + self.batch]):
-                trial = self.add(evaluation, number, generation)
+            texts, phases = [], []
+            for evaluation, number, row in zip(found, numbers[first:first + self.batch], chunk):
+                trial = self.add(evaluation, number, generation, row)
                 texts.append(trial_log.line(trial_log.record(trial, self.objective, self.seed)))
+                if trial.phase not in phases:
+                    phases.append(trial.phase)
             for offset, (text, _) in enumerate(logged):
                 if texts[offset] != text:
                     raise EngineError(f"trial {done + offset + 1} of the log is not what"
@@ -276,12 +286,19 @@ class Tracker:
             if self.log and len(texts) > len(logged):
                 self.log.write_lines(texts[len(logged):])
             evaluations += found
-            self.report(" (from the log)" if not fresh else "")
+            self.report(phases, " (from the log)" if not fresh else "")
         return evaluations
 
-    def add(self, evaluation, number, generation):
+    def phase_of(self, row):
+        done = len(self.trials)
+        if self.phase == "search" and done < len(self.starts) and row == self.starts[done]:
+            return "start"
+        return self.phase
+
+    def add(self, evaluation, number, generation, row=()):
+        row = tuple(int(index) for index in row)
         trial = Trial(len(self.trials) + 1, self.engine, self.method, number, generation,
-                      evaluation)
+                      evaluation, self.phase_of(row), row)
         self.trials.append(trial)
         if evaluation.feasible:
             self.feasible += 1
@@ -290,8 +307,9 @@ class Tracker:
         self.best = best([trial] + ([self.best] if self.best else []), self.names)
         return trial
 
-    def report(self, note=""):
-        done = f"{self.engine}: {len(self.trials)}/{self.budget} trials"
+    def report(self, phases=(), note=""):
+        named = " and ".join(phases or [self.phase])
+        done = f"{self.engine}, {named}: {len(self.trials)}/{self.budget} trials"
         screened = f"{self.screened} screened"
         evaluation = self.best.evaluation
         if evaluation.feasible:
@@ -302,13 +320,13 @@ class Tracker:
                           f" falls least short, {furthest(evaluation, self.names)}{note}")
 
 
-def initial_rows(variables, start, size, seed):
-    """Return a first population: the start point, then random grid indexes."""
+def initial_rows(variables, starts, size, seed):
+    """Return a first population: the start points in order, then random grid indexes."""
     generator = np.random.default_rng(seed)
     upper = np.array([len(variable.values) for variable in variables])
     rows = generator.integers(0, upper, size=(size, len(variables)))
-    if start is not None:
-        rows[0] = start
+    for index, start in enumerate(starts[:size]):
+        rows[index] = start
     return rows
 
 
@@ -319,16 +337,21 @@ def grid_rows(points, variables):
 
 
 def run(engine, objective, trials, seed, batch, start=None, log=None, storage=None, study=None,
-        sampler="tpe", fresh=False, progress=print, replay=(), signals=None):
+        sampler="tpe", fresh=False, progress=print, replay=(), signals=None, starts=None,
+        refine=0):
     """Minimise the area of the objective's trials under its constraints.
 
-    start holds one grid index a variable and is the first trial. log is the
-    path of the trial log. storage and study name the Optuna study (a URL or an
-    opened storage), which lives in memory without a storage, and fresh deletes
-    an old study of that name. replay holds the lines of an interrupted run's log
-    (see Tracker), and the log is then extended rather than rewritten. signals is
-    the size command's Signals.
+    starts holds the start points, each one grid index a variable, and they are
+    the first trials in order (start is the same for one point). The engine gets
+    trials less refine, and the refinement around the best trial gets the rest.
+    log is the path of the trial log. storage and study name the Optuna study (a
+    URL or an opened storage), which lives in memory without a storage, and fresh
+    deletes an old study of that name. replay holds the lines of an interrupted
+    run's log (see Tracker), and the log is then extended rather than rewritten.
+    signals is the size command's Signals.
     """
+    from wood.optimise import refine as refinement
+
     if engine not in ENGINES:
         raise EngineError(f"unknown engine '{engine}' (known: {', '.join(ENGINES)})")
     if sampler not in SAMPLERS:
@@ -336,30 +359,61 @@ def run(engine, objective, trials, seed, batch, start=None, log=None, storage=No
     for name, number in (("trials", trials), ("batch", batch)):
         if type(number) is not int or number < 1:
             raise EngineError(f"{name} must be a whole number of 1 or more, not {number!r}")
-    if start is not None:
-        space.values_of(objective.variables, list(start))
+    if type(refine) is not int or not 0 <= refine <= trials:
+        raise EngineError(f"refine must be a whole number from 0 to the {trials} trials,"
+                          f" not {refine!r}")
+    if starts is None:
+        starts = [] if start is None else [start]
+    rows = []
+    for number, row in enumerate(starts, 1):
+        space.values_of(objective.variables, [int(index) for index in row])
+        row = [int(index) for index in row]
+        if row in rows:
+            progress(f"{engine}: start {number} is on the grid point of an earlier start,"
+                     f" so it is run once")
+            continue
+        rows.append(row)
+    starts = rows
     if len(replay) > trials:
         raise EngineError(f"the log holds {len(replay)} trials, more than the {trials} asked")
 
-    # Raise a batch below the least population, so that a generation is one batch
+    # Raise a batch below the least population, or below the start count, so that a
+    # generation is one batch
     method = method_of(engine, sampler)
     least = LEAST_POPULATION.get(method)
     if least and batch < least:
         progress(f"{engine}: --batch {batch} is below the least population of {method},"
                  f" population and batch raised to {least}")
         batch = least
+    if least and batch < len(starts):
+        progress(f"{engine}: {len(starts)} start points, population and batch raised to"
+                 f" {len(starts)}")
+        batch = len(starts)
 
     outcome = Outcome(engine, method, seed, trials)
     handle = trial_log.TrialLog(log, append=bool(replay)) if log else None
     tracker = Tracker(objective, engine, method, trials, batch, seed, handle, progress,
-                      replay, signals)
+                      replay, signals, starts)
+    tracker.stop_at = trials - refine
     try:
-        if engine == "optuna":
-            run_optuna(tracker, start, seed, storage, study, sampler, fresh)
-        elif engine == "pymoo":
-            run_pymoo(tracker, start, seed)
-        else:
-            outcome.stopped = run_scipy(tracker, start, seed)
+        if tracker.left:
+            if engine == "optuna":
+                run_optuna(tracker, starts, seed, storage, study, sampler, fresh)
+            elif engine == "pymoo":
+                run_pymoo(tracker, starts, seed)
+            else:
+                outcome.stopped = run_scipy(tracker, starts, seed)
+        if tracker.left and not outcome.stopped:
+            outcome.stopped = "the engine ended"
+
+        # Hand what the engine left to the refinement
+        if refine:
+            if tracker.left:
+                progress(f"{engine}: the search ended after {len(tracker.trials)} trials,"
+                         f" {outcome.stopped}, so the refinement takes the"
+                         f" {trials - len(tracker.trials)} left")
+            tracker.stop_at = trials
+            outcome.stopped = refinement.run(tracker, starts, seed)
     except Interrupted as stop:
         stop.done = len(tracker.trials)
         raise
@@ -371,15 +425,13 @@ def run(engine, objective, trials, seed, batch, start=None, log=None, storage=No
                           f" {len(tracker.replay)} in the log, so the run can't be resumed")
     outcome.trials = tracker.trials
     outcome.best = best(tracker.trials, tracker.names)
-    if tracker.left and not outcome.stopped:
-        outcome.stopped = "the engine ended"
     if outcome.stopped:
         progress(f"{engine}: stopped after {len(tracker.trials)} of {trials} trials,"
                  f" {outcome.stopped}")
     return outcome
 
 
-def run_optuna(tracker, start, seed, storage, study_name, sampler_name, fresh):
+def run_optuna(tracker, starts, seed, storage, study_name, sampler_name, fresh):
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -388,6 +440,8 @@ def run_optuna(tracker, start, seed, storage, study_name, sampler_name, fresh):
     # Build the sampler
     if sampler_name == "tpe":
         sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
+    elif sampler_name == "random":
+        sampler = optuna.samplers.RandomSampler(seed=seed)
     else:
         sampler = optuna.samplers.NSGAIISampler(
             seed=seed, population_size=population("nsga2", tracker.batch))
@@ -402,7 +456,7 @@ def run_optuna(tracker, start, seed, storage, study_name, sampler_name, fresh):
             pass
     study = optuna.create_study(storage=storage, sampler=sampler, study_name=study_name,
                                 direction="minimize", load_if_exists=True)
-    if start is not None:
+    for start in starts:
         study.enqueue_trial({variable.name: int(index)
                              for variable, index in zip(variables, start)},
                             skip_if_exists=True)
@@ -429,7 +483,7 @@ def run_optuna(tracker, start, seed, storage, study_name, sampler_name, fresh):
             raise
 
 
-def run_pymoo(tracker, start, seed):
+def run_pymoo(tracker, starts, seed):
     from pymoo.algorithms.soo.nonconvex.ga import GA
     from pymoo.config import Config
     from pymoo.core.problem import Problem
@@ -472,13 +526,13 @@ def run_pymoo(tracker, start, seed):
     class Budget(Termination):
         def _update(self, algorithm):
             # Bound the generations too, in case mating runs out of new points
-            if tracker.left == 0 or algorithm.n_gen > tracker.budget:
+            if tracker.left == 0 or algorithm.n_gen > tracker.stop_at:
                 return 1.0
-            return 1.0 - tracker.left / tracker.budget
+            return 1.0 - tracker.left / tracker.stop_at
 
     algorithm = GA(
         pop_size=size,
-        sampling=initial_rows(variables, start, size, seed).astype(float),
+        sampling=initial_rows(variables, starts, size, seed).astype(float),
         crossover=SBX(prob=0.9, eta=15, vtype=float, repair=RoundingRepair()),
         mutation=PM(eta=20, vtype=float, repair=RoundingRepair()),
         eliminate_duplicates=True,
@@ -486,7 +540,7 @@ def run_pymoo(tracker, start, seed):
     minimize(Sizing(), algorithm, Budget(), seed=seed, verbose=False, copy_termination=False)
 
 
-def run_scipy(tracker, start, seed):
+def run_scipy(tracker, starts, seed):
     """Run differential evolution and return why it stopped short of the budget, if it did.
 
     The callback stops DE after the generation that spent the budget. Points of
@@ -530,7 +584,7 @@ def run_scipy(tracker, start, seed):
         return state["spent"] or tracker.left == 0
 
     # Score the first population in one call, so that DE finds it in the cache
-    first = initial_rows(variables, start, size, seed)
+    first = initial_rows(variables, starts, size, seed)
     score(first.T)
     if tracker.left == 0:
         return None

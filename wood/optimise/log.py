@@ -68,6 +68,7 @@ def record(trial, objective, seed):
         "method": trial.method,
         "engine_trial": trial.number,
         "generation": trial.generation,
+        "phase": trial.phase,
         "seed": seed,
         "kit": getattr(objective, "kit", None),
         "block": getattr(objective, "block", None),

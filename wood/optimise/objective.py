@@ -355,6 +355,15 @@ class Objective:
             self.score(evaluation)
         return evaluations
 
+    def area(self, values):
+        """Return the area model's estimate of one trial, infinite where it can't be drawn."""
+        sizing = space.sizing_of(self.variables, values)
+        try:
+            blocks.check_sizing(sizing, self.kit_module, "the trial's sizing")
+            return areas.estimate(self.block, self.kit, sizing, self.base).total
+        except (blocks.BlockError, areas.AreaError):
+            return math.inf
+
     def run_samples(self, folder, evaluations, indexes):
         """Run the mismatch samples of the trials INDEXES and file their figures.
 

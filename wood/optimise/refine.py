@@ -1,0 +1,241 @@
+"""Local refinement around the best trial"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from wood.optimise import engines, space
+
+# Single-variable moves, in units of each variable's own step
+SIZES = (1, 2, 4)
+
+# Multi-variable moves: variables moved together, and grid points each
+WIDTHS = (2, 3)
+JUMPS = (1, 2)
+
+# Draws allowed for each multi-variable move wanted, so that a neighbourhood that is
+# scored already ends the round rather than the run
+DRAWS = 50
+
+
+@dataclass
+class Move:
+    row: tuple
+    delta: tuple
+    variable: int | None = None
+
+
+def run(tracker, starts, seed):
+    """Refine until the tracker's budget is spent, and return why it stopped short, if it did.
+
+    A run whose engine got no trials scores its start points here first.
+    """
+    if not tracker.trials:
+        tracker.phase = "search"
+        take = [list(row) for row in starts[:tracker.left]]
+        if not take:
+            return "the refinement has no trial to start from"
+        tracker.evaluate(take, list(range(len(take))))
+    tracker.phase = "refine"
+    return Refinement(tracker, seed).run()
+
+
+class Refinement:
+    """Pattern search on grid indexes around the best trial of the run so far."""
+
+    def __init__(self, tracker, seed):
+        self.tracker = tracker
+        self.variables = tracker.objective.variables
+        self.upper = [len(variable.values) - 1 for variable in self.variables]
+        self.steps = [1] * len(self.variables)
+        self.generator = np.random.default_rng(seed)
+        self.centre = None
+        self.queue = []
+        self.follow = []
+        self.sweeping = False
+        self.batches = 0
+        self.proposed = 0
+
+    def run(self):
+        tracker = self.tracker
+        while tracker.left:
+            if tracker.best is not self.centre:
+                self.move_to(tracker.best)
+            moves = self.next_batch(min(tracker.batch, tracker.left))
+            if not moves:
+                return f"the refinement found no new point near trial {self.centre.count}"
+
+            # Score the batch and learn from the moves that rank before the centre
+            self.batches += 1
+            numbers = list(range(self.proposed, self.proposed + len(moves)))
+            self.proposed += len(moves)
+            before = engines.rank(self.centre, tracker.names)
+            evaluated = len(tracker.trials)
+            tracker.evaluate([list(move.row) for move in moves], numbers, self.batches)
+            self.learn(before, moves, tracker.trials[evaluated:])
+        return None
+
+    # Centre and queue
+
+    def move_to(self, centre):
+        self.centre = centre
+        self.queue = self.follow + self.single_moves()
+        self.follow = []
+        self.sweeping = True
+
+    def scored(self):
+        return {trial.row for trial in self.tracker.trials}
+
+    def next_batch(self, size):
+        """Take up to size moves to points not scored yet, refilling the queue as it empties.
+
+        A batch stops short where a sweep of single steps runs out, so that its last
+        moves report back before the sweep is judged.
+        """
+        scored = self.scored()
+        chosen, rows = [], set()
+        empty = 0
+        while len(chosen) < size:
+            if not self.queue:
+                if chosen:
+                    break
+                if empty == 2:
+                    return []
+                empty += 1
+
+                # Halve the steps after a sweep without success and try multi-variable moves
+                if self.sweeping:
+                    self.steps = [max(1, step // 2) for step in self.steps]
+                    self.queue = self.multi_moves(size, scored)
+                    self.sweeping = False
+                else:
+                    self.queue = self.single_moves()
+                    self.sweeping = True
+                continue
+            move = self.queue.pop(0)
+            if move.row in scored or move.row in rows:
+                continue
+            chosen.append(move)
+            rows.add(move.row)
+            empty = 0
+        return chosen
+
+    def learn(self, before, moves, trials):
+        """Double the step of each improving single move, and queue the follow-up moves."""
+        names = self.tracker.names
+        improving = sorted((engines.rank(trial, names), index)
+                           for index, trial in enumerate(trials)
+                           if engines.rank(trial, names) < before)
+        better = [moves[index] for _, index in improving]
+        for move in better:
+            if move.variable is not None:
+                self.steps[move.variable] = min(2 * self.steps[move.variable],
+                                                max(1, self.upper[move.variable]))
+        if len(better) < 2:
+            return
+
+        # Combine the best two and three moves, and repeat the best one
+        centre = self.centre.row
+        deltas = [move.delta for move in better[:3]]
+        combined = [[sum(parts) for parts in zip(*deltas[:count])]
+                    for count in range(2, len(deltas) + 1)]
+        combined.append([2 * step for step in deltas[0]])
+        self.follow = [Move(row, tuple(delta)) for delta in combined
+                       for row in [self.clipped(centre, delta)] if row != centre]
+
+    # Moves
+
+    def clipped(self, centre, delta):
+        return tuple(min(max(index + step, 0), upper)
+                     for index, step, upper in zip(centre, delta, self.upper))
+
+    def single_moves(self):
+        """Return steps of one variable, 1, 2 and 4 times its step each way, in trying order."""
+        centre = self.centre.row
+        moves, rows = [], {centre}
+        for variable, step in enumerate(self.steps):
+            for size in SIZES:
+                for sign in (1, -1):
+                    delta = [0] * len(centre)
+                    delta[variable] = sign * size * step
+                    row = self.clipped(centre, delta)
+                    if row not in rows:
+                        rows.add(row)
+                        moves.append(Move(row, tuple(delta), variable))
+        if self.centre.evaluation.feasible:
+            return self.by_area(moves)
+        return self.by_history(moves)
+
+    def multi_moves(self, size, scored):
+        """Return up to two batches of moves of two or three variables at once."""
+        centre = self.centre.row
+        count = len(centre)
+        moves, rows = [], set()
+        widths = [width for width in WIDTHS if width <= count]
+        if not widths:
+            return []
+        wanted = 2 * size
+        for _ in range(wanted * DRAWS):
+            if len(moves) == wanted:
+                break
+            width = int(self.generator.choice(widths))
+            chosen = self.generator.choice(count, size=width, replace=False)
+            signs = self.generator.choice((-1, 1), size=width)
+            jumps = self.generator.choice(JUMPS, size=width)
+            delta = [0] * count
+            for variable, sign, jump in zip(chosen, signs, jumps):
+                delta[int(variable)] = int(sign * jump)
+            row = self.clipped(centre, delta)
+            if row == centre or row in scored or row in rows:
+                continue
+            rows.add(row)
+            moves.append(Move(row, tuple(delta)))
+        if self.centre.evaluation.feasible:
+            return self.by_area(moves)
+        return moves
+
+    def by_area(self, moves):
+        """Order moves by the area the model gives them, least first."""
+        objective = self.tracker.objective
+        if not hasattr(objective, "area"):
+            raise engines.EngineError("the objective has no area model to order the"
+                                      " refinement's moves by")
+        areas = [float(objective.area(space.values_of(self.variables, list(move.row))))
+                 for move in moves]
+        order = sorted(range(len(moves)), key=lambda index: areas[index])
+        return [moves[index] for index in order]
+
+    def by_history(self, moves):
+        """Order moves along which the run has cut its shortfall first, the rest shuffled."""
+        gains = self.gains()
+        ahead = [move for move in moves if self.gain(gains, move) > 0]
+        ahead.sort(key=lambda move: -self.gain(gains, move))
+        rest = [move for move in moves if self.gain(gains, move) <= 0]
+        order = self.generator.permutation(len(rest))
+        return ahead + [rest[int(index)] for index in order]
+
+    def gains(self):
+        """Count by variable and sign the moves that cut the least shortfall of the run.
+
+        Each trial that falls less short than every trial before it counts the
+        variables in which it differs from the last such trial.
+        """
+        names = self.tracker.names
+        found = {}
+        previous, least = None, None
+        for trial in self.tracker.trials:
+            shortfall = engines.shortfall(trial.evaluation, names)
+            if least is not None and shortfall >= least:
+                continue
+            if previous is not None:
+                for variable, (old, new) in enumerate(zip(previous.row, trial.row)):
+                    if old != new:
+                        key = (variable, 1 if new > old else -1)
+                        found[key] = found.get(key, 0) + 1
+            previous, least = trial, shortfall
+        return found
+
+    @staticmethod
+    def gain(gains, move):
+        step = move.delta[move.variable]
+        return gains.get((move.variable, 1 if step > 0 else -1), 0)
