@@ -55,16 +55,18 @@ The netlist and layout writers check every value of the sizing file against the 
 |---|---|---|
 | every value | a finite number above 0 | a finite number above 0 |
 | counts (`nf`, `pieces`) | whole numbers | whole numbers |
-| MOS length (`l`) | 0.15 um or more | 0.13 um or more |
+| MOS lengths (`ln` of the n devices, `lp` of the p devices) | 0.15 um or more | 0.13 um or more |
 | finger width (`wn` or `wp` over `nf`) | 0.42 um or more | 0.15 um or more |
 | resistor piece width (`piece_w`) | 0.35, 0.69, 1.41, 2.85 or 5.73 um | 0.5 um or more |
 | resistor piece length (`piece_l`) | 0.5 um or more | 0.5 um or more |
 
 Any other value stops the writer with one line that names the file, key and value, and nothing is written.
 
+Each MOS group (`tia`, `csda_pair`, `csda_tail`) gives the lengths of its n and p devices apart, as `ln` and `lp`, because the slow corner needs both levers (the nfet's threshold falls with length on both kits, while the pfet's rises on SKY130 and falls more slowly on SG13G2). A sizing file that still gives one `l` in a MOS group is refused with a line that names the file and the group and asks for `ln` and `lp`, so an old file is never read as one of them.
+
 ## Seed
 
-`python -m wood seed --kit sky130 --spec specs/twin_tia.toml` (or `--kit sg13g2`) sizes the twin TIA and its CSDA from the hand equations and writes the seed point that the optimiser starts from, `blocks/twin_tia/seed_KIT.toml`, with its report `blocks/twin_tia/seed_KIT.md`. Both are generated files, so you run the command again rather than edit them. The rows' limits and the load come from the locked limits, and the spec holds only the seed's margins at tt, 27 C and the device shapes. The seed is sized at tt only. The corners are left to the optimiser.
+`python -m wood seed --kit sky130 --spec specs/twin_tia.toml` (or `--kit sg13g2`) sizes the twin TIA and its CSDA from the hand equations and writes the seed point that the optimiser starts from, `blocks/twin_tia/seed_KIT.toml`, with its report `blocks/twin_tia/seed_KIT.md`. Both are generated files, so you run the command again rather than edit them. The rows' limits and the load come from the locked limits, and the spec holds only the seed's margins and the device shapes. The seed is sized from tt equations and then takes the two steps that the slow, cold corner (ss_rlow, -40 C) and mismatch ask for: the stack budget of the CSDA and the matching of the devices that set cmrr. The remaining corners are left to the optimiser.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -76,12 +78,15 @@ Any other value stops the writer with one line that names the file, key and valu
 
 A missing or garbled spec, an unknown kit or block, or a failed simulation stops the command with one line and exit status 2, and nothing is written. The report prints the terms of each step.
 
-1. The TIA devices are swept at Vds = VDD/2 at tt, 27 C, at ss_rlow and at ff_rlow (current density, gm/Id, gm, gds, cgg and fT per um of width).
-2. The p to n width ratio is the ratio of their currents at VDD/2. An inverter with its input tied to its output gives the trip point, and the photodiode capacitance at that reverse bias comes from the kit's model cards.
-3. Rf and the inverter width are solved together, so that the TIA's own transimpedance (A Rf - ro)/(1 + A) carries its share of zt and the loaded bandwidth (1 + A)/(2 pi CinT (Rf + ro)) reaches the stage target. Equation (1) of Hermans and Steyaert (Section III), A/(2 pi CinT Rf), is printed beside it as its limit for ro << Rf.
-4. A unit CSDA is biased with both inputs at the trip point, and its two-port at vb and out is measured. The two-port scales with the widths, so the least scale whose output pole into `load_ff` reaches the stage target is found with RL set for the CSDA gain at each scale. The CSDA is then widened, if needed, until the predicted input noise is within the spec's share of the noise row. When the two TIAs alone already exceed that share, it is widened until the noise is within the row itself, and the report says so.
-5. The noise of each TIA is referred to its input through the TIA's own transimpedance. Rf feeds current forward against gm, so both terms of equation (2) of the same paper are multiplied by (gm Rf/(gm Rf - 1))^2, while ro and the output load drop out. The inverter devices' measured drain noise (flicker included) stands in place of gamma 4 kT gm. Equation (2) is printed beside the result as its limit for gm Rf >> 1. At the seeds' gm Rf of 4.34 (SKY130) and 3.70 (SG13G2) the factor is 1.69 and 1.88 in power. The dark TIA's noise and the CSDA's own noise are added, both referred to the illuminated input. The noise bench drives that input only, and the CSDA's gain from tial differs from its gain from tiad.
-6. The seed netlist is simulated at ss_rlow, -40 C for the CSDA tails' drain-source voltages, and at tt, 27 C with the committed ac and noise benches and with one TIA on its photodiode.
+1. Each device type takes, from the spec's list of lengths, the length that drives the most current at ss_rlow, -40 C with gate and drain at half that corner's supply. The TIAs and the CSDA pairs use these n and p lengths.
+2. The TIA devices are swept at Vds = VDD/2 at tt, 27 C, at ss_rlow and at ff_rlow (current density, gm/Id, gm, gds, cgg and fT per um of width).
+3. The p to n width ratio is the ratio of their currents at VDD/2. An inverter with its input tied to its output gives the trip point at tt and at ss_rlow, -40 C, and the photodiode capacitance at the tt reverse bias comes from the kit's model cards.
+4. Rf and the inverter width are solved together, so that the TIA's own transimpedance (A Rf - ro)/(1 + A) carries its share of zt and the loaded bandwidth (1 + A)/(2 pi CinT (Rf + ro)) reaches the stage target. Equation (1) of Hermans and Steyaert (Section III), A/(2 pi CinT Rf), is printed beside it as its limit for ro << Rf. The inverter is then widened where gm Rf at ss_rlow, -40 C (gm at that corner's trip point, Rf at its resistor corner) falls below the spec's `gm_rf_weak`.
+5. The stack budget. A unit CSDA with its pairs at the step 1 lengths and both inputs at the weak-corner trip point is run at ss_rlow, -40 C for every tail length and tail-to-pair width ratio of the spec. Those whose tails both keep the spec's `tail_headroom` across drain and source are run again at tt. Under a common-mode input both TIA outputs move together, and vb and out follow each other, so the cell's cmrr is the CSDA's differential gain over its common-mode gain, and the common-mode gain depends on neither RL nor the scale. Each candidate's gain is the larger of the split's and the common-mode gain times the cmrr row plus the spec's `cmrr_db`. The candidate whose least scale for that gain and the output pole has the least gate area is taken. Rf keeps the split's share, so zt rises above its target with the gain.
+6. The chosen CSDA is scaled: the least scale whose output pole into `load_ff` keeps the two stages in cascade where two equal poles at the stage target would put them, with RL set for the gain at each scale. It is then widened, if needed, until the predicted input noise is within the spec's share of the noise row, or within the row itself when the TIAs alone exceed the share.
+7. The noise of each TIA is referred to its input through the TIA's own transimpedance. Rf feeds current forward against gm, so both terms of equation (2) of the same paper are multiplied by (gm Rf/(gm Rf - 1))^2, while ro and the output load drop out. The inverter devices' measured drain noise (flicker included) stands in place of gamma 4 kT gm. Equation (2) is printed beside the result as its limit for gm Rf >> 1. The dark TIA's noise and the CSDA's own noise are added, both referred to the illuminated input. The noise bench drives that input only, and the CSDA's gain from tial differs from its gain from tiad.
+8. The matching step (see Matching). The cmrr bench's sensitivity to every gate offset and every Rf string's dR/R is simulated on the sizing of steps 1 to 7, and the TIAs, the CSDA pair and the Rf strings get the least total area that brings the predicted worst of 30 samples at tt, 27 C to the cmrr_mismatch row plus the spec's `cmrr_mismatch_db`. Where the nominal cmrr or the grids leave that out of reach, the report says so and names the target it took instead.
+9. The equations' sizing (before step 8) is simulated at ss_rlow, -40 C for the CSDA tails' drain-source voltages, and at tt, 27 C with the committed ac and noise benches and with one TIA on its photodiode.
 
 `tests/test_seed.py` holds the TIA bandwidth and the input noise within 30 % of ngspice on both kits and checks that the committed seed files are what the command writes today. It also runs a small-signal model of one TIA in ngspice (`tests/cases/seed_noise_small_signal.spice`, with gm, ro, Rf, CinT and noise sources of known density). At gm Rf = 3.68 its input noise matches the exact referral within 2 % from 1 MHz to 1 GHz and lies 1.885 times above equation (2) in power. These are the committed seeds' figures (`blocks/twin_tia/seed_KIT.md`).
 
@@ -96,31 +101,48 @@ A missing or garbled spec, an unknown kit or block, or a failed simulation stops
 
 On SG13G2 the two TIAs alone give 220 nA, above the seed's share of 200 nA, so its CSDA is widened until the noise is within the 250 nA row. The tails of the SG13G2 seed are starved at ss_rlow, -40 C. The hand point in `sizing_sg13g2.toml` avoids that with minimum-length tails (see `doc/twin_tia_sg13g2_signoff.md`).
 
+## Matching
+
+`python3 -m wood.matching predict --kit sg13g2` predicts the mean, sigma and expected worst of 30 samples of cmrr at tt, 27 C under mismatch, and prints each term with its sigma, its sensitivity and its share of the variance. Each device's and each Rf string's sigma comes from Pelgrom's law with the coefficients in `blocks/twin_tia/matching_KIT.toml`, and the cmrr bench's sensitivity to it is simulated. `python3 -m wood.matching characterise --kit KIT` simulates the kit's device and resistor pairs and writes that file again. `python3 -m wood.matching allocate --kit KIT --target 31` grows the TIAs, the CSDA pair and the Rf strings by the least total area that brings the predicted worst of 30 to the target, and `--output` writes the new sizing. The seed's step 8 calls the same allocation. A missing or garbled matching file, an unknown kit or a target out of reach stops the command with one line and exit status 2. See `doc/matching.md`.
+
+| Kit | A_VT n | A_VT p | A_R |
+|---|---|---|---|
+| SKY130 | 8.478 mV um | 7.084 mV um | 3.648 % um |
+| SG13G2 | 5.499 mV um | 3.470 mV um | 2.693 % um |
+
+`tests/test_matching.py` checks the Pelgrom sigma of one W and L against a hand calculation, and holds the predicted mean and sigma within 30 % of 30 samples of `signoff sim ... cmrr --schematic` on both hand points and the earlier SG13G2 seed (`tests/cases/matching_signoff_*.csv`).
+
 ## Size
 
-`python -m wood size --kit sky130 --engine optuna --trials 200 --seed 7` searches the design variables of `blocks/twin_tia/variables.toml` for the sizing of least area at which every constraint holds at every corner. The first trial is the seed point, moved to the nearest grid values, and each move is printed. Each batch of trials is simulated together in one call of the objective, and a progress line is printed after each batch with the trials done, the feasible trials, the screened trials (see Screening) and the best area so far. While no trial is feasible, the line names the trial that falls least short and the constraint furthest from holding.
+`python -m wood size --kit sky130 --engine optuna --trials 200 --seed 7` searches the design variables of `blocks/twin_tia/variables.toml` for the sizing of least area at which every constraint holds at every corner. The first trial is the seed point (or each start file in turn), moved to the nearest grid values, and each move is printed. Each batch of trials is simulated together in one call of the objective, and a progress line is printed after each batch with the trials done, the feasible trials, the screened trials (see Screening) and the best area so far. While no trial is feasible, the line names the trial that falls least short and the constraint furthest from holding.
 
 | Engine | Method | Population |
 |---|---|---|
 | `optuna` | TPE (`--sampler tpe`, multivariate) or NSGA-II (`--sampler nsga2`) over the grid index of each variable | NSGA-II: `--batch`, at least 4 |
+| `optuna` | random sampling (`--sampler random`) over the same grid, the baseline that every engine must beat | none |
 | `pymoo` | genetic algorithm with rounded SBX crossover and polynomial mutation | `--batch`, at least 4 |
 | `scipy` | differential evolution with integer variables and a nonlinear constraint, not polished | `--batch`, at least 5 |
 
-`variables.toml` must give a variable for every key that each sizing group of `topology.py` needs: `wn` or `finger_wn` and `wp` or `finger_wp` for the device types in the group, `l` and `nf` for every MOS group, and `piece_w`, `piece_l` and `pieces` for every resistor string. A missing group or key, a group or key that the block does not have, a width given twice, a max below its min, or a grid or bound that is not a finite number above 0 stops the command with one line (`tests/test_space.py`).
+`variables.toml` must give a variable for every key that each sizing group of `topology.py` needs: `wn` or `finger_wn` and `wp` or `finger_wp` for the device types in the group, `ln`, `lp` and `nf` for every MOS group, and `piece_w`, `piece_l` and `pieces` for every resistor string. A missing group or key, a group or key that the block does not have, a width given twice, a max below its min, or a grid or bound that is not a finite number above 0 stops the command with one line (`tests/test_space.py`).
 
 The budget is a number of trials, and exactly that many are simulated unless the engine ends earlier, which is then printed. pymoo and SciPy simulate whole generations, so the last one is cut at the budget. SciPy simulates a point that it proposes twice only once. A `--batch` below an engine's least population raises the population and the batch together, so that a generation is one batch, and a line says so.
+
+Every run ends with a local refinement around the best trial. The engine gets `--trials` less `--refine`, and the refinement gets the rest, along with any trials that the engine leaves when it ends early. The centre is the best trial of the run so far: the feasible trial of least area or, while none is feasible, the fully run trial that falls least short, with ties going to the smaller area and then to the earlier trial. The refinement tries steps of one variable of 1, 2 and 4 times that variable's own step, combined moves after a batch with two or more gains, and moves of two or three variables at once after a sweep without a gain. Around a feasible centre it tries the moves of least area first, and around an infeasible one the directions that cut the shortfall earlier in the run. A point that the run has already scored is never simulated again. When no new point is left within its reach, the refinement stops before the budget, and a line says so (`tests/test_refine.py`).
+
+Every line of `trials.jsonl` names its phase: `start` for the start sizings, `search` for the engine's trials and `refine` for the refinement's. The progress lines name the phases of each batch. At the end the command prints the first feasible trial and its phase (or that no trial is feasible) and the trials of each phase, and `run.toml` records them with the best trial and its phase. Optuna enqueues the start files in order, and pymoo and SciPy take them as the first rows of the first population. `--engine optuna --sampler random` with the same `--trials` and `--seed` is the floor that every engine must beat, by finding its first feasible trial earlier or by reaching less area.
 
 | Option | Default | Meaning |
 |---|---|---|
 | `--kit` | sky130 | sky130 or sg13g2 |
 | `--block` | twin_tia | the block folder under `blocks/` |
 | `--engine` | optuna | optuna, pymoo or scipy |
-| `--sampler` | tpe | the Optuna sampler, tpe or nsga2 |
+| `--sampler` | tpe | the Optuna sampler, tpe, nsga2 or random |
 | `--trials` | 200 | trials to simulate |
-| `--seed` | 1 | random seed of the engine, printed and written to every log line |
+| `--seed` | 1 | random seed of the engine and the refinement, printed and written to every log line |
+| `--refine` | 40 % of `--trials`, rounded down | trials kept for the refinement around the best trial, 0 for none |
 | `--batch` | 8 | trials simulated together, and the population size (see above) |
 | `--jobs` | the cores this process may run on | parallel ngspice processes |
-| `--start` | `blocks/BLOCK/seed_KIT.toml` | sizing of the first trial |
+| `--start` | `blocks/BLOCK/seed_KIT.toml` | one or more sizing files, each a first trial, in the given order |
 | `--output` | `runs/size/BLOCK_KIT_ENGINE_METHOD_seedSEED` | run folder of the log, the header, the best sizing and the Optuna study |
 | `--storage` | `sqlite:///OUTPUT/optuna.db` | Optuna storage URL |
 | `--study` | `BLOCK_KIT_SAMPLER` | Optuna study name |
@@ -130,7 +152,7 @@ Each run has its own folder, named by block, kit, engine, method (the Optuna sam
 
 | File | Contents |
 |---|---|
-| `run.toml` | the run header: block, kit, engine, method, seed, total trials, batch, own or shared study, the start file, whether the run finished, and SHA-256 hashes of the start file, `variables.toml`, the locked limits and the configuration's rows |
+| `run.toml` | the run header: block, kit, engine, method, seed, total trials, refinement trials, batch, own or shared study, the start files, whether the run finished, SHA-256 hashes of every start file, `variables.toml`, the locked limits and the configuration's rows, and once the run finishes, its first feasible trial and best trial with their phases and the trials of each phase |
 | `trials.jsonl` | one JSON line a trial, rewritten at each run that does not resume |
 | `best_sizing.toml` | the sizing of the feasible trial of least area or, when none is feasible, of the fully run trial that falls least short (a screened trial only when every trial was screened). It is removed when a run starts and written when the run finishes. |
 | `optuna.db` | the Optuna study, with the default storage |
@@ -139,7 +161,7 @@ Each log line holds the trial count, the engine and its own trial number (and ge
 
 ### Interrupting and resuming
 
-SIGINT or SIGTERM stops a run at the next batch boundary, or at once while ngspice runs, and the ngspice processes are then ended. The asked Optuna trials are marked failed, the log keeps every finished batch, one line gives the trials done, and the exit status is 130 (SIGINT) or 143 (SIGTERM). Run the same command with `--resume` to go on. The engines keep their random state and populations in memory, so a resumed run replays the engine from trial 1 with the same seed, answers each logged trial from the log and simulates only the new ones. The resumed log is byte for byte the log of an uninterrupted run (`tests/test_resume.py`). A resume is refused when the run finished, when the log is cut or garbled, when a logged trial does not come out the same, or when block, kit, engine, method, seed, trials, batch or any hash in `run.toml` differs. A run on a shared `--storage` study cannot be resumed, because a replay cannot repeat proposals that depended on other machines' trials.
+SIGINT or SIGTERM stops a run at the next batch boundary, or at once while ngspice runs, and the ngspice processes are then ended. The asked Optuna trials are marked failed, the log keeps every finished batch, one line gives the trials done, and the exit status is 130 (SIGINT) or 143 (SIGTERM). Run the same command with `--resume` to go on. The engines keep their random state and populations in memory, so a resumed run replays the engine from trial 1 with the same seed, answers each logged trial from the log and simulates only the new ones. The resumed log is byte for byte the log of an uninterrupted run (`tests/test_resume.py`). A resume is refused when the run finished, when the log is cut or garbled, when a logged trial does not come out the same, or when block, kit, engine, method, seed, trials, refine, batch or any hash in `run.toml` differs, and a run with other start files is refused. A run on a shared `--storage` study cannot be resumed, because a replay cannot repeat proposals that depended on other machines' trials.
 
 ### Objective and constraints
 
@@ -179,7 +201,7 @@ Every deck of the batch runner carries `.option itl1=100 itl2=50 itl4=10 gminste
 
 ### Exit status
 
-The command exits with 0 when a feasible trial was found, with 1 when none was, and with 130 or 143 when a signal stopped it. An unknown engine, sampler, kit or block, a `--trials`, `--batch` or `--jobs` below 1, a `--seed` outside 0 to 4294967295, a `--storage` that cannot be opened, `--storage` or `--study` with pymoo or SciPy, a refused resume, a search space or guard band that is refused, or a missing, garbled or incomplete start file stops the command with one line and exit status 2 before anything is written. A configuration or limits file that the objective cannot read also ends in one line and status 2. `tests/test_size.py` and `tests/test_resume.py` run every engine against an analytic objective in place of ngspice.
+The command exits with 0 when a feasible trial was found, with 1 when none was, and with 130 or 143 when a signal stopped it. An unknown engine, sampler, kit or block, a `--trials`, `--batch` or `--jobs` below 1, a `--refine` below 0 or above `--trials`, a `--seed` outside 0 to 4294967295, a `--storage` that cannot be opened, `--storage` or `--study` with pymoo or SciPy, a refused resume, a search space or guard band that is refused, or a missing, garbled or incomplete start file stops the command with one line and exit status 2 before anything is written. A configuration or limits file that the objective cannot read also ends in one line and status 2. `tests/test_size.py` and `tests/test_resume.py` run every engine against an analytic objective in place of ngspice.
 
 ## Photodiode capacitance
 

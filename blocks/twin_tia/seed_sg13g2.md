@@ -138,7 +138,7 @@ Equation (1) is from Hermans and Steyaert, "A High-Speed 850-nm Optical Receiver
 
 ## Stack budget
 
-Each CSDA half stacks a tail, two pair devices and a tail across 1.08 V at ss_rlow, -40 C. A unit CSDA with its pairs at the weak-corner lengths and both inputs at the TIA's trip point there (0.5136 V) was run for each tail length and tail-to-pair width ratio, and those whose tails both keep 50 mV across drain and source were run again at tt. Both TIA outputs move together under a common-mode input, and vb and out then follow each other, so the cell's cmrr is the CSDA's differential gain over its common-mode gain, which depends on neither RL nor the scale. Each candidate's gain is therefore the larger of the split's 2 and the common-mode gain times the cmrr row plus 3 dB, and its cost is the gate area of the least scale whose pole then reaches 579.3 MHz (the pole that keeps the two stages in cascade at 514.9 MHz with the TIA's 1503 MHz). The cheapest was taken: tails 0.4 x the pairs at L = 0.13 um, keeping 115.7 mV (p) and 149.6 mV (n), with a common-mode gain of 0.1675 and a CSDA gain of 7.481. Rf keeps the split's share, so zt rises above its target with the gain.
+Each CSDA half stacks a tail, two pair devices and a tail across 1.08 V at ss_rlow, -40 C. A unit CSDA with its pairs at the weak-corner lengths and both inputs at the TIA's trip point there (0.5136 V) was run for each tail length and tail-to-pair width ratio, and those whose tails both keep 100 mV across drain and source were run again at tt. Both TIA outputs move together under a common-mode input, and vb and out then follow each other, so the cell's cmrr is the CSDA's differential gain over its common-mode gain, which depends on neither RL nor the scale. Each candidate's gain is therefore the larger of the split's 2 and the common-mode gain times the cmrr row plus 3 dB, and its cost is the gate area of the least scale whose pole then reaches 579.3 MHz (the pole that keeps the two stages in cascade at 514.9 MHz with the TIA's 1503 MHz). The cheapest was taken: tails 0.4 x the pairs at L = 0.13 um, keeping 115.7 mV (p) and 149.6 mV (n), with a common-mode gain of 0.1675 and a CSDA gain of 7.481. Rf keeps the split's share, so zt rises above its target with the gain.
 
 | Tail L | Tail ratio | p tail Vds | n tail Vds | Unit current | Common-mode gain | CSDA gain | Scale | Gate area |
 |---|---|---|---|---|---|---|---|---|
@@ -146,36 +146,36 @@ Each CSDA half stacks a tail, two pair devices and a tail across 1.08 V at ss_rl
 | 0.13 um | 0.3 | 123.5 mV | 158 mV | 1.862 uA | 0.142 | 6.344 | 3.285 | 23.03 um2 |
 | 0.13 um | 0.4 | 115.7 mV | 149.6 mV | 2.614 uA | 0.1675 | 7.481 | 2.968 | 21.7 um2 |
 | 0.13 um | 0.6 | 104.6 mV | 137.1 mV | 4.192 uA | 0.2255 | 10.07 | 3.12 | 24.68 um2 |
-| 0.13 um | 0.8 | 96.41 mV | 127.6 mV | 5.85 uA | 0.2935 | 13.11 | 3.874 | 32.97 um2 |
-| 0.13 um | 1 | 89.87 mV | 119.7 mV | 7.567 uA | 0.3713 | 16.59 | 5.434 | 49.5 um2 |
-| 0.13 um | 1.6 | 76.4 mV | 102.8 mV | 12.47 uA | 0.6356 | 28.39 | - | - |
+| 0.13 um | 0.8 | 96.41 mV | 127.6 mV | 5.85 uA | - | - | - | - |
+| 0.13 um | 1 | 89.87 mV | 119.7 mV | 7.567 uA | - | - | - | - |
+| 0.13 um | 1.6 | 76.4 mV | 102.8 mV | 12.47 uA | - | - | - | - |
 | 0.2 um | 0.2 | 108.8 mV | 141.5 mV | 3.525 uA | 0.1693 | 7.563 | 9.426 | 66.3 um2 |
-| 0.2 um | 0.3 | 98.23 mV | 129.4 mV | 5.458 uA | 0.2146 | 9.587 | 7.578 | 56.8 um2 |
-| 0.2 um | 0.4 | 90.51 mV | 120.1 mV | 7.41 uA | 0.2621 | 11.71 | 7.902 | 62.87 um2 |
-| 0.2 um | 0.6 | 79.18 mV | 106.1 mV | 11.32 uA | 0.364 | 16.26 | 12.36 | 109.7 um2 |
-| 0.2 um | 0.8 | 70.76 mV | 95.3 mV | 15.19 uA | 0.4752 | 21.23 | 45.87 | 449.6 um2 |
-| 0.2 um | 1 | 64.04 mV | 86.52 mV | 18.96 uA | 0.5947 | 26.56 | - | - |
-| 0.2 um | 1.6 | 50.17 mV | 67.93 mV | 28.85 uA | 0.9769 | 43.64 | - | - |
+| 0.2 um | 0.3 | 98.23 mV | 129.4 mV | 5.458 uA | - | - | - | - |
+| 0.2 um | 0.4 | 90.51 mV | 120.1 mV | 7.41 uA | - | - | - | - |
+| 0.2 um | 0.6 | 79.18 mV | 106.1 mV | 11.32 uA | - | - | - | - |
+| 0.2 um | 0.8 | 70.76 mV | 95.3 mV | 15.19 uA | - | - | - | - |
+| 0.2 um | 1 | 64.04 mV | 86.52 mV | 18.96 uA | - | - | - | - |
+| 0.2 um | 1.6 | 50.17 mV | 67.93 mV | 28.85 uA | - | - | - | - |
 | 0.3 um | 0.2 | 100 mV | 130.7 mV | 5.12 uA | 0.206 | 9.203 | 63.8 | 478.1 um2 |
-| 0.3 um | 0.3 | 89.66 mV | 118.3 mV | 7.722 uA | 0.265 | 11.84 | 34.33 | 281.1 um2 |
-| 0.3 um | 0.4 | 82.11 mV | 108.9 mV | 10.27 uA | 0.325 | 14.52 | 52 | 461.6 um2 |
-| 0.3 um | 0.6 | 71.09 mV | 94.81 mV | 15.16 uA | 0.4494 | 20.07 | - | - |
-| 0.3 um | 0.8 | 63.03 mV | 84.23 mV | 19.75 uA | 0.5803 | 25.92 | - | - |
-| 0.3 um | 1 | 56.74 mV | 75.83 mV | 24 uA | 0.7171 | 32.03 | - | - |
+| 0.3 um | 0.3 | 89.66 mV | 118.3 mV | 7.722 uA | - | - | - | - |
+| 0.3 um | 0.4 | 82.11 mV | 108.9 mV | 10.27 uA | - | - | - | - |
+| 0.3 um | 0.6 | 71.09 mV | 94.81 mV | 15.16 uA | - | - | - | - |
+| 0.3 um | 0.8 | 63.03 mV | 84.23 mV | 19.75 uA | - | - | - | - |
+| 0.3 um | 1 | 56.74 mV | 75.83 mV | 24 uA | - | - | - | - |
 | 0.3 um | 1.6 | 44 mV | 58.49 mV | 34.56 uA | - | - | - | - |
-| 0.4 um | 0.2 | 98.46 mV | 128.4 mV | 5.481 uA | 0.2188 | 9.775 | - | - |
-| 0.4 um | 0.3 | 88.35 mV | 116.2 mV | 8.168 uA | 0.2816 | 12.58 | - | - |
-| 0.4 um | 0.4 | 80.99 mV | 106.9 mV | 10.76 uA | 0.3444 | 15.38 | - | - |
-| 0.4 um | 0.6 | 70.29 mV | 93.15 mV | 15.67 uA | 0.4728 | 21.12 | - | - |
-| 0.4 um | 0.8 | 62.53 mV | 82.9 mV | 20.2 uA | 0.6063 | 27.08 | - | - |
-| 0.4 um | 1 | 56.48 mV | 74.79 mV | 24.34 uA | 0.7443 | 33.24 | - | - |
+| 0.4 um | 0.2 | 98.46 mV | 128.4 mV | 5.481 uA | - | - | - | - |
+| 0.4 um | 0.3 | 88.35 mV | 116.2 mV | 8.168 uA | - | - | - | - |
+| 0.4 um | 0.4 | 80.99 mV | 106.9 mV | 10.76 uA | - | - | - | - |
+| 0.4 um | 0.6 | 70.29 mV | 93.15 mV | 15.67 uA | - | - | - | - |
+| 0.4 um | 0.8 | 62.53 mV | 82.9 mV | 20.2 uA | - | - | - | - |
+| 0.4 um | 1 | 56.48 mV | 74.79 mV | 24.34 uA | - | - | - | - |
 | 0.4 um | 1.6 | 44.21 mV | 58.05 mV | 34.57 uA | - | - | - | - |
-| 0.5 um | 0.2 | 98.9 mV | 128.6 mV | 5.404 uA | 0.2239 | 10 | - | - |
-| 0.5 um | 0.3 | 88.99 mV | 116.6 mV | 8.003 uA | 0.2873 | 12.83 | - | - |
-| 0.5 um | 0.4 | 81.78 mV | 107.5 mV | 10.5 uA | 0.3502 | 15.64 | - | - |
-| 0.5 um | 0.6 | 71.33 mV | 94.07 mV | 15.19 uA | 0.4777 | 21.34 | - | - |
-| 0.5 um | 0.8 | 63.75 mV | 84.06 mV | 19.51 uA | 0.6092 | 27.21 | - | - |
-| 0.5 um | 1 | 57.85 mV | 76.14 mV | 23.46 uA | 0.7442 | 33.24 | - | - |
+| 0.5 um | 0.2 | 98.9 mV | 128.6 mV | 5.404 uA | - | - | - | - |
+| 0.5 um | 0.3 | 88.99 mV | 116.6 mV | 8.003 uA | - | - | - | - |
+| 0.5 um | 0.4 | 81.78 mV | 107.5 mV | 10.5 uA | - | - | - | - |
+| 0.5 um | 0.6 | 71.33 mV | 94.07 mV | 15.19 uA | - | - | - | - |
+| 0.5 um | 0.8 | 63.75 mV | 84.06 mV | 19.51 uA | - | - | - | - |
+| 0.5 um | 1 | 57.85 mV | 76.14 mV | 23.46 uA | - | - | - | - |
 | 0.5 um | 1.6 | 45.76 mV | 59.66 mV | 33.29 uA | - | - | - | - |
 
 ## CSDA
@@ -209,7 +209,7 @@ The noise row is 250 nA, and the seed may use 200 nA of it. At 1000 x the unit, 
 
 ## Matching
 
-The CSDA pair, the TIA inverters and the Rf strings set cmrr under mismatch. Each device's gate offset and each string's dR/R has the sigma of Pelgrom's law with the kit's coefficients (`blocks/twin_tia/matching_sg13g2.toml`, see doc/matching.md), and the cmrr bench's sensitivity to each was simulated on the equations' sizing. The least total area that brings the predicted worst of 30 samples to the target was then spread over the groups by Lagrange's rule, growing width and length together. The target is the cmrr_mismatch row plus 1 dB. Even with every group at the largest size of its grid the predicted worst of 30 is 30.92 dB, so the target is half the margin below that.
+The CSDA pair, the TIA inverters and the Rf strings set cmrr under mismatch. Each device's gate offset and each string's dR/R has the sigma of Pelgrom's law with the kit's coefficients (`blocks/twin_tia/matching_sg13g2.toml`, see doc/matching.md), and the cmrr bench's sensitivity to each was simulated on the equations' sizing. The least total area that brings the predicted worst of 30 samples to the target was then spread over the groups by Lagrange's rule, growing width and length together. The target is the cmrr_mismatch row plus 1.5 dB. Even with every group at the largest size of its grid the predicted worst of 30 is 30.92 dB, so the target is half the margin below that.
 
 Mismatch terms of cmrr at tt, 27 C, before the matching step:
 
@@ -229,20 +229,20 @@ Mismatch terms of cmrr at tt, 27 C, before the matching step:
 | rfd | rf | dR/R | 0.735 % | 140.7 Ohm/% | 50.7 % |
 | rl | rl | dR/R | 0.594 % | 0.03391 Ohm/% | 0.0 % |
 
-Group areas for a predicted worst of 30 of 30.4227 dB:
+Group areas for a predicted worst of 30 of 30.1727 dB:
 
 | Group | Area before | Lagrange area | Area on the grid |
 |---|---|---|---|
 | csda_pair | 36.23 um2 | 36.23 um2 | 36.23 um2 |
 | csda_tail | 3.56 um2 | 3.56 um2 | 3.56 um2 |
-| rf | 20.16 um2 | 266.96 um2 | 281.25 um2 |
+| rf | 20.16 um2 | 205.53 um2 | 214.50 um2 |
 | rl | 10.29 um2 | 10.29 um2 | 10.29 um2 |
 | tia | 22.69 um2 | 22.69 um2 | 22.69 um2 |
 
 | cmrr at tt, 27 C | Nominal | Mean | Sigma | Worst of 30 |
 |---|---|---|---|---|
 | before | 32.68 dB | 34.09 dB | 6.068 dB | 26.54 dB |
-| after, simulated again (rounds: 1) | 32.68 dB | 32.77 dB | 1.294 dB | 30.45 dB |
+| after, simulated again (rounds: 1) | 32.68 dB | 32.80 dB | 1.471 dB | 30.20 dB |
 
 The cross-checks below are run on the equations' sizing, before the matching step.
 
@@ -262,18 +262,18 @@ The cross-checks below are run on the equations' sizing, before the matching ste
 | p end strips, csda_pair (0.3 x 9.47 um) | 4 | 2.841 | 11.36 |
 | n end strips, csda_pair (0.3 x 3.02 um) | 4 | 0.906 | 3.62 |
 | n end strips, csda_tail (0.3 x 2.53 um) | 1 | 0.759 | 0.76 |
-| resistor pieces, rf (4.15 x 13.72 um) | 4 | 56.938 | 227.75 |
+| resistor pieces, rf (3.65 x 12.22 um) | 4 | 44.603 | 178.41 |
 | resistor pieces, rl (0.9 x 11.51 um) | 2 | 10.359 | 20.72 |
-| dummy pieces, rf (4.15 x 13.72 um) | 2 | 56.938 | 113.88 |
-| packing, factor 1.706 over the devices | 1 | 397.202 | 397.20 |
-| substrate ring (0.33 um band) | 1 | 45.454 | 45.45 |
+| dummy pieces, rf (3.65 x 12.22 um) | 2 | 44.603 | 89.21 |
+| packing, factor 1.862 over the devices | 1 | 421.187 | 421.19 |
+| substrate ring (0.33 um band) | 1 | 44.464 | 44.46 |
 | n-well ring, tia (5.13 x 9.91 um) | 2 | 9.024 | 18.05 |
 | n-well ring, csda (17.17 x 9.91 um) | 1 | 16.248 | 16.25 |
 | routing channel, TIA to CSDA (2.03 x 16.245 um) | 2 | 32.977 | 65.95 |
 | string channel (33.35 x 3.075 um) | 1 | 102.551 | 102.55 |
-| total | | | 1208.0 |
+| total | | | 1157.0 |
 
-The floorplan of twin_tia on sg13g2 is 34.010 x 35.520 um, and its packing factor is 1.706 over 562.6 um2 of drawn devices.
+The floorplan of twin_tia on sg13g2 is 34.010 x 34.020 um, and its packing factor is 1.862 over 488.6 um2 of drawn devices.
 
 ## Cross-checks at tt, 27 C
 
@@ -297,5 +297,5 @@ The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its ph
 
 | String | Pieces | Piece w | Piece l |
 |---|---|---|---|
-| rf | 2 | 3.75 um | 12.5 um |
+| rf | 2 | 3.25 um | 11.0 um |
 | rl | 2 | 0.5 um | 10.29 um |

@@ -135,45 +135,45 @@ Equation (1) is from Hermans and Steyaert, "A High-Speed 850-nm Optical Receiver
 
 ## Stack budget
 
-Each CSDA half stacks a tail, two pair devices and a tail across 1.62 V at ss_rlow, -40 C. A unit CSDA with its pairs at the weak-corner lengths and both inputs at the TIA's trip point there (0.7389 V) was run for each tail length and tail-to-pair width ratio, and those whose tails both keep 50 mV across drain and source were run again at tt. Both TIA outputs move together under a common-mode input, and vb and out then follow each other, so the cell's cmrr is the CSDA's differential gain over its common-mode gain, which depends on neither RL nor the scale. Each candidate's gain is therefore the larger of the split's 2 and the common-mode gain times the cmrr row plus 3 dB, and its cost is the gate area of the least scale whose pole then reaches 566.2 MHz (the pole that keeps the two stages in cascade at 514.9 MHz with the TIA's 1673 MHz). The cheapest was taken: tails 0.2 x the pairs at L = 0.3 um, keeping 199.1 mV (p) and 137.6 mV (n), with a common-mode gain of 0.03245 and a CSDA gain of 2. Rf keeps the split's share, so zt rises above its target with the gain.
+Each CSDA half stacks a tail, two pair devices and a tail across 1.62 V at ss_rlow, -40 C. A unit CSDA with its pairs at the weak-corner lengths and both inputs at the TIA's trip point there (0.7389 V) was run for each tail length and tail-to-pair width ratio, and those whose tails both keep 100 mV across drain and source were run again at tt. Both TIA outputs move together under a common-mode input, and vb and out then follow each other, so the cell's cmrr is the CSDA's differential gain over its common-mode gain, which depends on neither RL nor the scale. Each candidate's gain is therefore the larger of the split's 2 and the common-mode gain times the cmrr row plus 3 dB, and its cost is the gate area of the least scale whose pole then reaches 566.2 MHz (the pole that keeps the two stages in cascade at 514.9 MHz with the TIA's 1673 MHz). The cheapest was taken: tails 0.2 x the pairs at L = 0.3 um, keeping 199.1 mV (p) and 137.6 mV (n), with a common-mode gain of 0.03245 and a CSDA gain of 2. Rf keeps the split's share, so zt rises above its target with the gain.
 
 | Tail L | Tail ratio | p tail Vds | n tail Vds | Unit current | Common-mode gain | CSDA gain | Scale | Gate area |
 |---|---|---|---|---|---|---|---|---|
 | 0.15 um | 0.2 | 144.8 mV | 109.8 mV | 0.9076 uA | 0.1296 | 5.787 | 2.056 | 23.3 um2 |
-| 0.15 um | 0.3 | 125.8 mV | 96.44 mV | 1.467 uA | 0.1628 | 7.274 | 1.442 | 17.71 um2 |
-| 0.15 um | 0.4 | 113.7 mV | 88.01 mV | 1.983 uA | 0.1936 | 8.648 | 1.235 | 16.33 um2 |
-| 0.15 um | 0.6 | 97.78 mV | 76.82 mV | 2.941 uA | 0.2576 | 11.5 | - | - |
-| 0.15 um | 0.8 | 85.99 mV | 68.25 mV | 3.952 uA | 0.3309 | 14.78 | - | - |
-| 0.15 um | 1 | 77.82 mV | 62.29 mV | 4.844 uA | 0.3994 | 17.84 | - | - |
+| 0.15 um | 0.3 | 125.8 mV | 96.44 mV | 1.467 uA | - | - | - | - |
+| 0.15 um | 0.4 | 113.7 mV | 88.01 mV | 1.983 uA | - | - | - | - |
+| 0.15 um | 0.6 | 97.78 mV | 76.82 mV | 2.941 uA | - | - | - | - |
+| 0.15 um | 0.8 | 85.99 mV | 68.25 mV | 3.952 uA | - | - | - | - |
+| 0.15 um | 1 | 77.82 mV | 62.29 mV | 4.844 uA | - | - | - | - |
 | 0.15 um | 1.6 | 57.7 mV | 46.61 mV | 8.118 uA | - | - | - | - |
 | 0.2 um | 0.2 | 172.9 mV | 125.1 mV | 0.489 uA | 0.0554 | 2.475 | 0.3493 | 4.179 um2 |
 | 0.2 um | 0.3 | 153.7 mV | 112.1 mV | 0.7892 uA | 0.05955 | 2.66 | 0.6847 | 9.054 um2 |
 | 0.2 um | 0.4 | 141.3 mV | 103.8 mV | 1.072 uA | 0.06855 | 3.062 | 0.572 | 8.282 um2 |
-| 0.2 um | 0.6 | 124.8 mV | 92.62 mV | 1.61 uA | 0.08681 | 3.877 | 0.4748 | 8.072 um2 |
-| 0.2 um | 0.8 | 113.1 mV | 84.62 mV | 2.145 uA | 0.1153 | 5.149 | 0.4724 | 9.221 um2 |
-| 0.2 um | 1 | 104.5 mV | 78.66 mV | 2.65 uA | 0.1429 | 6.382 | 0.4824 | 10.63 um2 |
-| 0.2 um | 1.6 | 85.76 mV | 65.32 mV | 4.214 uA | 0.2273 | 10.15 | 0.5491 | 16.25 um2 |
+| 0.2 um | 0.6 | 124.8 mV | 92.62 mV | 1.61 uA | - | - | - | - |
+| 0.2 um | 0.8 | 113.1 mV | 84.62 mV | 2.145 uA | - | - | - | - |
+| 0.2 um | 1 | 104.5 mV | 78.66 mV | 2.65 uA | - | - | - | - |
+| 0.2 um | 1.6 | 85.76 mV | 65.32 mV | 4.214 uA | - | - | - | - |
 | 0.3 um | 0.2 | 199.1 mV | 137.6 mV | 0.2826 uA | 0.03245 | 2 | 0.04576 | 0.605 um2 |
 | 0.3 um | 0.3 | 181.6 mV | 126.3 mV | 0.4349 uA | 0.03386 | 2 | 0.8318 | 12.57 um2 |
 | 0.3 um | 0.4 | 170 mV | 118.8 mV | 0.5773 uA | 0.0363 | 2 | 0.6131 | 10.42 um2 |
 | 0.3 um | 0.6 | 153.9 mV | 108.2 mV | 0.8571 uA | 0.0416 | 2 | 0.4042 | 8.398 um2 |
 | 0.3 um | 0.8 | 141.6 mV | 100 mV | 1.159 uA | 0.05075 | 2.267 | 0.3312 | 8.132 um2 |
-| 0.3 um | 1 | 132.2 mV | 93.76 mV | 1.458 uA | 0.05996 | 2.678 | 0.3056 | 8.659 um2 |
-| 0.3 um | 1.6 | 113.2 mV | 80.87 mV | 2.319 uA | 0.08915 | 3.982 | 0.2825 | 11.21 um2 |
+| 0.3 um | 1 | 132.2 mV | 93.76 mV | 1.458 uA | - | - | - | - |
+| 0.3 um | 1.6 | 113.2 mV | 80.87 mV | 2.319 uA | - | - | - | - |
 | 0.4 um | 0.2 | 213.4 mV | 144.9 mV | 0.207 uA | 0.02759 | 2 | 1.628 | 23.57 um2 |
 | 0.4 um | 0.3 | 197.7 mV | 134.8 mV | 0.3054 uA | 0.02706 | 2 | 1.109 | 18.85 um2 |
 | 0.4 um | 0.4 | 186.3 mV | 127.5 mV | 0.4038 uA | 0.02789 | 2 | 0.8278 | 16.16 um2 |
 | 0.4 um | 0.6 | 170.2 mV | 117.1 mV | 0.5976 uA | 0.03057 | 2 | 0.5451 | 13.38 um2 |
 | 0.4 um | 0.8 | 156.9 mV | 108.4 mV | 0.8282 uA | 0.0356 | 2 | 0.3963 | 11.73 um2 |
 | 0.4 um | 1 | 147 mV | 101.7 mV | 1.058 uA | 0.04074 | 2 | 0.313 | 10.84 um2 |
-| 0.4 um | 1.6 | 127.5 mV | 88.73 mV | 1.701 uA | 0.05713 | 2.552 | 0.2441 | 12.14 um2 |
+| 0.4 um | 1.6 | 127.5 mV | 88.73 mV | 1.701 uA | - | - | - | - |
 | 0.45 um | 0.2 | 219.1 mV | 148 mV | 0.182 uA | 0.02633 | 2 | 1.804 | 27.25 um2 |
 | 0.45 um | 0.3 | 203.6 mV | 138.1 mV | 0.2669 uA | 0.0252 | 2 | 1.263 | 22.67 um2 |
 | 0.45 um | 0.4 | 192.1 mV | 130.7 mV | 0.3538 uA | 0.02559 | 2 | 0.9493 | 19.72 um2 |
 | 0.45 um | 0.6 | 175.9 mV | 120.4 mV | 0.5252 uA | 0.0276 | 2 | 0.6246 | 16.52 um2 |
 | 0.45 um | 0.8 | 162.5 mV | 111.5 mV | 0.7308 uA | 0.03153 | 2 | 0.4526 | 14.53 um2 |
 | 0.45 um | 1 | 152.4 mV | 104.8 mV | 0.9358 uA | 0.03565 | 2 | 0.3564 | 13.46 um2 |
-| 0.45 um | 1.6 | 132.7 mV | 91.78 mV | 1.512 uA | 0.04928 | 2.201 | 0.2432 | 13.32 um2 |
+| 0.45 um | 1.6 | 132.7 mV | 91.78 mV | 1.512 uA | - | - | - | - |
 
 ## CSDA
 
@@ -206,7 +206,7 @@ The noise row is 250 nA, and the seed may use 200 nA of it. At 1000 x the unit, 
 
 ## Matching
 
-The CSDA pair, the TIA inverters and the Rf strings set cmrr under mismatch. Each device's gate offset and each string's dR/R has the sigma of Pelgrom's law with the kit's coefficients (`blocks/twin_tia/matching_sky130.toml`, see doc/matching.md), and the cmrr bench's sensitivity to each was simulated on the equations' sizing. The least total area that brings the predicted worst of 30 samples to the target was then spread over the groups by Lagrange's rule, growing width and length together. The target is the cmrr_mismatch row plus 1 dB.
+The CSDA pair, the TIA inverters and the Rf strings set cmrr under mismatch. Each device's gate offset and each string's dR/R has the sigma of Pelgrom's law with the kit's coefficients (`blocks/twin_tia/matching_sky130.toml`, see doc/matching.md), and the cmrr bench's sensitivity to each was simulated on the equations' sizing. The least total area that brings the predicted worst of 30 samples to the target was then spread over the groups by Lagrange's rule, growing width and length together. The target is the cmrr_mismatch row plus 1.5 dB.
 
 Mismatch terms of cmrr at tt, 27 C, before the matching step:
 
@@ -226,20 +226,20 @@ Mismatch terms of cmrr at tt, 27 C, before the matching step:
 | rfd | rf | dR/R | 0.425 % | 34.32 Ohm/% | 50.5 % |
 | rl | rl | dR/R | 1.59 % | 0.00929 Ohm/% | 0.0 % |
 
-Group areas for a predicted worst of 30 of 31 dB:
+Group areas for a predicted worst of 30 of 31.5 dB:
 
 | Group | Area before | Lagrange area | Area on the grid |
 |---|---|---|---|
 | csda_pair | 43.72 um2 | 43.72 um2 | 43.72 um2 |
 | csda_tail | 8.74 um2 | 8.74 um2 | 8.74 um2 |
-| rf | 110.29 um2 | 110.29 um2 | 110.29 um2 |
+| rf | 110.29 um2 | 120.15 um2 | 446.94 um2 |
 | rl | 2.63 um2 | 2.63 um2 | 2.63 um2 |
 | tia | 69.67 um2 | 69.67 um2 | 69.67 um2 |
 
 | cmrr at tt, 27 C | Nominal | Mean | Sigma | Worst of 30 |
 |---|---|---|---|---|
 | before | 36.57 dB | 37.28 dB | 4.049 dB | 31.33 dB |
-| after | 36.57 dB | 37.28 dB | 4.049 dB | 31.33 dB |
+| after, simulated again (rounds: 1) | 36.57 dB | 36.73 dB | 1.849 dB | 33.56 dB |
 
 The cross-checks below are run on the equations' sizing, before the matching step.
 
@@ -259,18 +259,18 @@ The cross-checks below are run on the equations' sizing, before the matching ste
 | p end strips, csda_pair (0.29 x 25.49 um) | 4 | 7.392 | 29.57 |
 | n end strips, csda_pair (0.29 x 5.51 um) | 4 | 1.598 | 6.39 |
 | n end strips, csda_tail (0.29 x 5.2 um) | 1 | 1.508 | 1.51 |
-| resistor pieces, rf (3.25 x 11.01 um) | 4 | 35.782 | 143.13 |
+| resistor pieces, rf (6.13 x 17.56 um) | 4 | 107.643 | 430.57 |
 | resistor pieces, rl (1.27 x 12.08 um) | 1 | 15.342 | 15.34 |
-| dummy pieces, rf (3.25 x 11.01 um) | 2 | 35.782 | 71.56 |
-| packing, factor 1.662 over the devices | 1 | 461.394 | 461.39 |
-| substrate ring (0.415 um band) | 1 | 67.035 | 67.03 |
+| dummy pieces, rf (6.13 x 17.56 um) | 2 | 107.643 | 215.29 |
+| packing, factor 1.718 over the devices | 1 | 809.954 | 809.95 |
+| substrate ring (0.415 um band) | 1 | 81.128 | 81.13 |
 | n-well ring, tia (5.6 x 26.3 um) | 2 | 18.502 | 37.00 |
 | n-well ring, csda (10.49 x 26.3 um) | 1 | 21.338 | 21.34 |
 | routing channel, TIA to CSDA (2.11 x 35.235 um) | 2 | 74.346 | 148.69 |
-| string channel (27.82 x 3.05 um) | 1 | 84.851 | 84.85 |
-| total | | | 1516.9 |
+| string channel (39.32 x 3.05 um) | 1 | 119.926 | 119.93 |
+| total | | | 2345.8 |
 
-The floorplan of twin_tia on sky130 is 28.650 x 52.945 um, and its packing factor is 1.662 over 696.6 um2 of drawn devices.
+The floorplan of twin_tia on sky130 is 40.150 x 58.425 um, and its packing factor is 1.718 over 1127.7 um2 of drawn devices.
 
 ## Cross-checks at tt, 27 C
 
@@ -294,5 +294,5 @@ The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its ph
 
 | String | Pieces | Piece w | Piece l |
 |---|---|---|---|
-| rf | 2 | 2.85 um | 6.45 um |
+| rf | 2 | 5.73 um | 13.0 um |
 | rl | 1 | 0.35 um | 7.52 um |
