@@ -396,3 +396,72 @@ def test_unwritable_output_is_refused(tmp_path, capsys):
     print(f"exit {code}: {message}")
     assert code == 2
     assert len(message.splitlines()) == 1 and "can't write the seed" in message
+
+
+# Corner steps: lengths, stack budget and common-mode gain
+@pytest.mark.parametrize("order", [(0.2, 0.4), (0.4, 0.2)])
+def test_weak_length_takes_the_strongest_and_the_shorter_on_a_tie(order):
+    print(f"lengths in the order {order}")
+    drive = {("n", 0.2): 5e-6, ("n", 0.4): 7e-6, ("p", 0.2): 3e-6, ("p", 0.4): 3e-6}
+    assert seed.weak_length(drive, "n", list(order)) == 0.4
+    assert seed.weak_length(drive, "p", list(order)) == 0.2
+
+
+@pytest.mark.parametrize("vds_p, vds_n, kept", [
+    (0.1, 0.1, True), (0.0999, 0.2, False), (0.2, 0.0999, False), (0.1001, 0.1001, True)])
+def test_tail_headroom_just_past_the_guard(vds_p, vds_n, kept):
+    print(f"tails at {vds_p * 1e3:.1f} mV (p) and {vds_n * 1e3:.1f} mV (n) against 100 mV")
+    assert seed.keeps_headroom({"vds_p": vds_p, "vds_n": vds_n}, 0.1) is kept
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_stack_choice_takes_the_least_area_and_skips_the_uncosted(reverse):
+    rows = [{"tail_l": 0.13, "tail_ratio": 0.4, "cost": 120.0},
+            {"tail_l": 0.2, "tail_ratio": 0.3, "cost": 80.0},
+            {"tail_l": 0.3, "tail_ratio": 0.2, "cost": None}]
+    rows = rows[::-1] if reverse else rows
+    print(f"candidates in {'reversed' if reverse else 'given'} order")
+    assert seed.stack_choice(rows)["cost"] == 80.0
+    assert seed.stack_choice([dict(row, cost=None) for row in rows]) is None
+
+
+def test_stack_choice_breaks_a_tie_by_the_shorter_tail():
+    rows = [{"tail_l": 0.3, "tail_ratio": 0.2, "cost": 80.0},
+            {"tail_l": 0.2, "tail_ratio": 0.4, "cost": 80.0}]
+    assert seed.stack_choice(rows)["tail_l"] == 0.2
+    assert seed.stack_choice(rows[::-1])["tail_l"] == 0.2
+
+
+def test_common_gain_of_a_resistive_two_port():
+    # A common-mode volt on both inputs drives 0 into vb and 2 mS into out's 1 mS, so 2 by hand
+    gain = seed.common_gain(RESISTIVE)
+    print(f"common-mode gain {gain:.4f}, hand 2")
+    assert gain == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("lengths = []", "lengths must be a list"),
+    ("lengths = 0.15", "lengths must be a list"),
+    ("lengths = [0.15, -0.2]", "lengths must be a list"),
+    ("lengths = [0.15, nan]", "lengths must be a list"),
+    ("tail_ratios = [0.4, \"1\"]", "tail_ratios must be a list"),
+])
+def test_bad_length_lists_are_refused(tmp_path, text, words):
+    key = text.split(" =")[0]
+    lines = [line for line in open(SPEC).read().splitlines()
+             if not line.startswith(f"{key} = ")]
+    spec = "\n".join(lines).replace("[shape.sky130]", f"[shape.sky130]\n{text}")
+    path = tmp_path / "spec.toml"
+    path.write_text(spec + "\n")
+    print(f"spec with {text}")
+    with pytest.raises(seed.SeedError, match=words):
+        seed.load_spec(str(path), "sky130")
+
+
+def test_a_missing_length_list_is_refused(tmp_path):
+    lines = [line for line in open(SPEC).read().splitlines()
+             if not line.startswith("tail_ratios = ")]
+    path = tmp_path / "spec.toml"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(seed.SeedError, match="tail_ratios must be a list"):
+        seed.load_spec(str(path), "sky130")

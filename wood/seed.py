@@ -295,6 +295,24 @@ def csda_response(ports, scale, rl, load, frequency, weights=(0.5, -0.5)):
     return solve_out(admittance(ports, scale, rl, load, frequency), drive)
 
 
+def weak_length(drive, kind, lengths):
+    """Return the length of a device type that drives the most current, the shorter on a tie."""
+    return max(lengths, key=lambda length: (drive[kind, length], -length))
+
+
+def keeps_headroom(row, headroom):
+    """Return whether both tails of a stack candidate keep the headroom."""
+    return min(row["vds_p"], row["vds_n"]) >= headroom
+
+
+def stack_choice(rows):
+    """Return the costed candidate of least gate area (ties: shorter tail, narrower), or None."""
+    costed = [row for row in rows if row.get("cost") is not None]
+    if not costed:
+        return None
+    return min(costed, key=lambda row: (row["cost"], row["tail_l"], row["tail_ratio"]))
+
+
 def common_gain(ports, frequency=10e6):
     """Return the CSDA's out per volt of common-mode input at the cmrr bench's frequency.
 
@@ -397,8 +415,7 @@ class Seed:
                     self.kit_name, weak, WEAK_TEMP, kind, width, length, 2, [(bias, bias)],
                     self.folder(f"length_{kind}_{length:g}"))[0]
                 self.drive[kind, length] = row["id"]
-            self.l[kind] = max(self.shape["lengths"],
-                               key=lambda length: (self.drive[kind, length], -length))
+            self.l[kind] = weak_length(self.drive, kind, self.shape["lengths"])
         self.say(f"lengths {self.l['n']:g} um (n) and {self.l['p']:g} um (p)")
 
     # Device sweeps at the corners
@@ -575,15 +592,14 @@ class Seed:
                     self.folder(f"stack_{length:g}_{tail:g}"))
                 row = {"tail_l": length, "tail_ratio": tail, "vds_p": weak["vdd"] - op["ps"],
                        "vds_n": op["ns"], "idd": op["idd"], "cost": None}
-                if min(row["vds_p"], row["vds_n"]) >= self.guard["tail_headroom"]:
+                if keeps_headroom(row, self.guard["tail_headroom"]):
                     self.csda_unit(row)
                 self.stack_rows.append(row)
-        met = [row for row in self.stack_rows if row["cost"] is not None]
-        if not met:
+        chosen = stack_choice(self.stack_rows)
+        if chosen is None:
             raise SeedError(f"no tail keeps {self.guard['tail_headroom'] * 1e3:.0f} mV at"
                             f" {WEAK_CORNER}, {WEAK_TEMP} C with a CSDA that meets its gain"
                             f" and pole")
-        chosen = min(met, key=lambda row: (row["cost"], row["tail_l"], row["tail_ratio"]))
         self.stack_chosen = chosen
         self.tail_l, self.tail_ratio = chosen["tail_l"], chosen["tail_ratio"]
         self.unit, self.ports = chosen["unit"], chosen["ports"]

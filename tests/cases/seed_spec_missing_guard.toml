@@ -15,10 +15,8 @@ csda_gain = 2.0
 # Device shapes (um)
 [shape.sky130]
 finger_w = 5.0
-tia_l = 0.15
-pair_l = 0.15
-tail_l = 0.5
-tail_ratio = 1.6
+lengths = [0.15, 0.2, 0.3, 0.4, 0.45]
+tail_ratios = [0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.6]
 rf_piece_w = 2.85
 rf_pieces = 2
 rl_piece_w = 0.35
@@ -26,10 +24,8 @@ rl_max_piece_l = 20.0
 
 [shape.sg13g2]
 finger_w = 2.5
-tia_l = 0.13
-pair_l = 0.13
-tail_l = 0.5
-tail_ratio = 1.6
+lengths = [0.13, 0.2, 0.3, 0.4, 0.5]
+tail_ratios = [0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.6]
 rf_piece_w = 1.0
 rf_pieces = 2
 rl_piece_w = 0.5

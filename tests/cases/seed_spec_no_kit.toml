@@ -12,6 +12,10 @@ block = "twin_tia"
 zt_db = 10.0        # transimpedance above the zt row
 stage_bw = 2.0      # each stage's pole over the bw row, so two poles in cascade keep 1.29 x
 noise = 0.8         # share of the noise row that the seed may use
+tail_headroom = 0.1
+gm_rf_weak = 4.0
+cmrr_db = 3.0
+cmrr_mismatch_db = 1.5
 
 # Split of the transimpedance between Rf and the CSDA
 [split]
@@ -20,10 +24,8 @@ csda_gain = 2.0
 # Device shapes (um)
 [shape.nokit]
 finger_w = 5.0
-tia_l = 0.15
-pair_l = 0.15
-tail_l = 0.5
-tail_ratio = 1.6
+lengths = [0.15, 0.2, 0.3, 0.4, 0.45]
+tail_ratios = [0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.6]
 rf_piece_w = 2.85
 rf_pieces = 2
 rl_piece_w = 0.35
@@ -31,10 +33,8 @@ rl_max_piece_l = 20.0
 
 [shape.sg13g2]
 finger_w = 2.5
-tia_l = 0.13
-pair_l = 0.13
-tail_l = 0.5
-tail_ratio = 1.6
+lengths = [0.13, 0.2, 0.3, 0.4, 0.5]
+tail_ratios = [0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.6]
 rf_piece_w = 1.0
 rf_pieces = 2
 rl_piece_w = 0.5
