@@ -8,7 +8,7 @@ import pytest
 from test_size import FakeObjective
 from wood import block as blocks
 from wood import size
-from wood.optimise import engines, log, space
+from wood.optimise import engines, log, refine, space
 from wood.optimise.result import Evaluation
 
 GRID = tuple(range(21))
@@ -312,3 +312,64 @@ def test_the_objective_area_is_the_area_model_alone(tmp_path):
     assert built.area({**values, first: -1.0}) == float("inf")
     with pytest.raises(space.SpaceError, match=f"no value for {first}"):
         built.area({name: value for name, value in values.items() if name != first})
+
+
+# Linearised moves
+def test_a_linearised_move_reaches_the_diagonal_within_two_batches_of_the_probe():
+    # The probe of three single steps gives both margins' slopes, and the solved move
+    # raises a and b together, where single steps alone first succeeded at trial 40
+    objective = Diagonal()
+    outcome, _ = refined(objective, [[3, 3, 0]], 40)
+    first = next((trial for trial in outcome.trials if trial.evaluation.feasible), None)
+    print(f"first feasible trial {first.count if first else None} at"
+          f" {first.row if first else None}")
+    assert first is not None and first.count <= 12
+    assert first.row[0] == first.row[1] and first.row[0] + first.row[1] >= 20
+
+
+def trial_at(count, row, margins, worst=None, area=10.0):
+    evaluation = Evaluation({}, {}, area, dict(margins), worst or {})
+    return engines.Trial(count, "optuna", "tpe", count, None, evaluation, "search", tuple(row))
+
+
+class Tracker:
+    def __init__(self, trials):
+        self.objective = Diagonal()
+        self.names = self.objective.constraint_names
+        self.trials = trials
+
+
+@pytest.mark.parametrize("margin, worst, expected", [
+    (-0.25, {}, -0.25),
+    (None, {}, None),
+    (float("nan"), {}, None),
+    (-0.25, {"pair": {"screened_by": "sum", "note": "not run, screened"}}, None),
+])
+def test_measured_takes_simulated_margins_only(margin, worst, expected):
+    evaluation = Evaluation({}, {}, 1.0, {"pair": margin}, worst)
+    print(f"margin {margin} with worst {worst}")
+    assert refine.measured(evaluation, "pair") == expected
+
+
+@pytest.mark.parametrize("order", ["centre first", "neighbour first"])
+def test_slopes_come_from_the_nearest_neighbour_and_skip_stand_ins(order):
+    centre = trial_at(1, (5, 5, 5), {"pair": -0.2, "sum": -0.1})
+    near = trial_at(2, (7, 5, 5), {"pair": -0.1, "sum": 0.1})
+    far = trial_at(3, (1, 5, 5), {"pair": -0.9, "sum": -0.9})
+    stand_in = trial_at(4, (5, 6, 5), {"pair": -0.5, "sum": 0.0},
+                        {"pair": {"screened_by": "sum"}})
+    trials = [centre, near, far, stand_in] if order == "centre first" else [
+        stand_in, far, near, centre]
+    refinement = refine.Refinement(Tracker(trials), 3)
+    refinement.centre = centre
+    slopes = refinement.margin_slopes()
+    print(f"{order}: slopes by constraint and variable {slopes.tolist()}")
+
+    # a: from the neighbour 2 points up, never the one 4 points down
+    assert slopes[0][0] == pytest.approx(0.05) and slopes[1][0] == pytest.approx(0.1)
+
+    # b: the stand-in gives pair no slope, sum its own
+    assert slopes[0][1] == 0.0 and slopes[1][1] == pytest.approx(0.1)
+
+    # c: no neighbour
+    assert slopes[0][2] == 0.0 and slopes[1][2] == 0.0

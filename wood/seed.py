@@ -15,15 +15,17 @@ from wood.spice import deck, netlist
 BOLTZMANN = 1.380649e-23
 NOISE_BAND = (100e3, 400e6)
 
-GUARD_KEYS = {"zt_db", "stage_bw", "noise", "tail_headroom", "gm_rf_weak", "cmrr_db",
-              "cmrr_mismatch_db"}
+GUARD_KEYS = {"zt_db", "stage_bw", "noise", "tail_headroom", "gm_rf_weak", "bw_weak",
+              "cmrr_db", "cmrr_mismatch_db"}
 SPLIT_KEYS = {"csda_gain"}
 SHAPE_KEYS = {"finger_w", "rf_piece_w", "rf_pieces", "rl_piece_w", "rl_max_piece_l"}
 LIST_KEYS = {"lengths", "tail_ratios"}
 
-# Corner and temperature at which the stack is tightest
+# Corner and temperature at which the stack is tightest, and the slow corner whose
+# high resistors cost the most bandwidth
 WEAK_CORNER = "ss_rlow"
 WEAK_TEMP = -40
+SLOW_CORNER = "ss_rhigh"
 
 # Width grid of the written sizing (um)
 GRID = 0.01
@@ -478,6 +480,8 @@ class Seed:
         p = characterise.device(self.kit_name, weak, WEAK_TEMP, "p", width, self.l["p"], 2,
                                 [(low, low)], self.folder("weak_p"))[0]
         self.gm_u_weak = n["gm"] + self.ratio * p["gm"]
+        self.gds_u_weak = n["gds"] + self.ratio * p["gds"]
+        self.cgg_u_weak = n["cgg"] + self.ratio * p["cgg"]
         self.say(f"trip point {self.weak_trip:.4f} V at {WEAK_CORNER}, {WEAK_TEMP} C, gm"
                  f" {self.gm_u_weak * 1e6:.1f} uS per um of n width there")
 
@@ -546,6 +550,15 @@ class Seed:
         self.rf_weak = int(self.shape["rf_pieces"]) * (
             weak["head"] + weak["sheet"] * self.rf_l / self.shape["rf_piece_w"])
         self.gm_rf_weak = self.gm_u_weak * self.tia_wn * self.rf_weak
+
+        # TIA pole at the slow corner, where the devices are the weak corner's and Rf is high
+        slow = characterise.resistor(self.kit_name, self.corners[SLOW_CORNER], WEAK_TEMP,
+                                     self.shape["rf_piece_w"], self.folder("rf_slow"))
+        self.rf_slow = int(self.shape["rf_pieces"]) * (
+            slow["head"] + slow["sheet"] * self.rf_l / self.shape["rf_piece_w"])
+        self.bw_slow = loaded_bw(self.gm_u_weak / self.gds_u_weak,
+                                 self.cpd + self.cgg_u_weak * self.tia_wn, self.rf_slow,
+                                 1 / (self.gds_u_weak * self.tia_wn))
         self.say(f"TIA {self.tia_wn:g}/{self.tia_wp:g} um in {self.tia_nf} fingers,"
                  f" Rf {self.rf:.0f} Ohm, loaded bandwidth {self.bw_loaded / 1e6:.0f} MHz")
 
@@ -571,6 +584,28 @@ class Seed:
                 low = middle
         self.csda_target = high
 
+        # The same at the slow corner, against its own target
+        self.cascade_slow = self.rows["bw_mhz"] * 1e6 * self.guard["bw_weak"]
+        if self.bw_slow <= self.cascade_slow:
+            raise SeedError(f"the TIA's pole of {self.bw_slow / 1e6:.0f} MHz at {SLOW_CORNER},"
+                            f" {WEAK_TEMP} C leaves no room for the CSDA under"
+                            f" {self.cascade_slow / 1e6:.0f} MHz")
+        low, high = self.cascade_slow, 1e13
+        for _ in range(100):
+            middle = math.sqrt(low * high)
+            if cascade_bw(self.bw_slow, middle) >= self.cascade_slow:
+                high = middle
+            else:
+                low = middle
+        self.csda_target_slow = high
+
+    def csda_poles_met(self, ports, ports_slow, scale, gain):
+        """Return whether a scaled CSDA with RL for GAIN at tt reaches both pole targets."""
+        load = self.rows["load_ff"] * 1e-15
+        resistance = rl_for_gain(ports, scale, load, gain)
+        return (csda_pole(ports, scale, resistance, load) >= self.csda_target
+                and csda_pole(ports_slow, scale, resistance, load) >= self.csda_target_slow)
+
     def stack(self):
         """Size the tails for their headroom at the weak corner (the stack budget).
 
@@ -586,12 +621,14 @@ class Seed:
         self.stack_rows = []
         for length in self.shape["lengths"]:
             for tail in self.shape["tail_ratios"]:
-                op = characterise.csda_op(
+                ports_weak = characterise.csda_ports(
                     self.kit_name, weak, WEAK_TEMP, self.unit_widths(tail),
                     {"pair": self.l, "tail": length}, self.weak_trip,
                     self.folder(f"stack_{length:g}_{tail:g}"))
+                op = ports_weak["op"]
                 row = {"tail_l": length, "tail_ratio": tail, "vds_p": weak["vdd"] - op["ps"],
-                       "vds_n": op["ns"], "idd": op["idd"], "cost": None}
+                       "vds_n": op["ns"], "idd": op["idd"], "cost": None,
+                       "ports_weak": ports_weak}
                 if keeps_headroom(row, self.guard["tail_headroom"]):
                     self.csda_unit(row)
                 self.stack_rows.append(row)
@@ -603,6 +640,7 @@ class Seed:
         self.stack_chosen = chosen
         self.tail_l, self.tail_ratio = chosen["tail_l"], chosen["tail_ratio"]
         self.unit, self.ports = chosen["unit"], chosen["ports"]
+        self.ports_slow = chosen["ports_weak"]
         self.cm_tt, self.csda_wanted = chosen["cm"], chosen["gain"]
         self.say(f"tails {self.tail_ratio:g} x the pairs at L = {self.tail_l:g} um keep"
                  f" {chosen['vds_p'] * 1e3:.0f} mV (p) and {chosen['vds_n'] * 1e3:.0f} mV (n);"
@@ -643,15 +681,12 @@ class Seed:
         if abs(csda_response(ports, 1.0, math.inf, load, 0)) < gain:
             return
 
-        def pole(scale):
-            return csda_pole(ports, scale, rl_for_gain(ports, scale, load, gain), load)
-
         low, high = 1e-3, 1e3
-        if pole(high) < self.csda_target:
+        if not self.csda_poles_met(ports, row["ports_weak"], high, gain):
             return
         for _ in range(60):
             middle = math.sqrt(low * high)
-            if pole(middle) >= self.csda_target:
+            if self.csda_poles_met(ports, row["ports_weak"], middle, gain):
                 high = middle
             else:
                 low = middle
@@ -677,18 +712,15 @@ class Seed:
                             f" {abs(csda_response(self.ports, 1.0, math.inf, self.load, 0)):.2f},"
                             f" below the {wanted:g} of the split")
 
-        # Least scale whose pole reaches the target, with RL set for the gain at each
-        def pole(scale):
-            resistance = rl_for_gain(self.ports, scale, self.load, wanted)
-            return csda_pole(self.ports, scale, resistance, self.load), resistance
-
+        # Least scale whose poles reach both targets, with RL set for the gain at each
         low, high = 1e-3, 1e3
-        if pole(high)[0] < self.csda_target:
-            raise SeedError(f"no CSDA width reaches {self.csda_target / 1e6:.0f} MHz at a gain"
+        if not self.csda_poles_met(self.ports, self.ports_slow, high, wanted):
+            raise SeedError(f"no CSDA width reaches {self.csda_target / 1e6:.0f} MHz at tt and"
+                            f" {self.csda_target_slow / 1e6:.0f} MHz at {SLOW_CORNER} at a gain"
                             f" of {wanted:g}")
         for _ in range(60):
             middle = math.sqrt(low * high)
-            if pole(middle)[0] >= self.csda_target:
+            if self.csda_poles_met(self.ports, self.ports_slow, middle, wanted):
                 high = middle
             else:
                 low = middle
@@ -731,6 +763,7 @@ class Seed:
             self.rl_pieces += 1
         self.csda_gain = abs(csda_response(self.ports, self.scale, self.rl, self.load, 0))
         self.csda_pole = csda_pole(self.ports, self.scale, self.rl, self.load)
+        self.csda_pole_slow = csda_pole(self.ports_slow, self.scale, self.rl, self.load)
         self.say(f"CSDA pair {self.pair_wn:g}/{self.pair_wp:g} um, tail {self.tail_wn:g}/"
                  f"{self.tail_wp:g} um, RL {self.rl:.0f} Ohm, gain {self.csda_gain:.2f},"
                  f" pole {self.csda_pole / 1e6:.0f} MHz")

@@ -13,6 +13,7 @@ zt_db = 10.0        # transimpedance above the zt row
 noise = 0.8         # share of the noise row that the seed may use
 tail_headroom = 0.1
 gm_rf_weak = 4.0
+bw_weak = 1.25
 cmrr_db = 3.0
 cmrr_mismatch_db = 1.5
 

@@ -14,6 +14,7 @@ stage_bw = 2.0      # each stage's pole over the bw row, so two poles in cascade
 noise = 0.8         # share of the noise row that the seed may use
 tail_headroom = 0.1
 gm_rf_weak = 4.0
+bw_weak = 1.25
 cmrr_db = 3.0
 cmrr_mismatch_db = 1.5
 

@@ -1,8 +1,10 @@
 """Local refinement around the best trial"""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import linprog
 
 from wood.optimise import engines, space
 
@@ -17,12 +19,45 @@ JUMPS = (1, 2)
 # scored already ends the round rather than the run
 DRAWS = 50
 
+# Linearised moves: the largest move of a variable in units of its own step, the margin
+# each constraint is aimed at, the weight of area against shortfall while the centre is
+# infeasible, and the fractions of the solved move that are tried
+REACH = 4
+AIM = 0.005
+AREA_WEIGHT = 1e-6
+FRACTIONS = (1.0, 0.5, 1.5, 0.75, 2.0, 0.25, 3.0, 1.25)
+
 
 @dataclass
 class Move:
     row: tuple
     delta: tuple
     variable: int | None = None
+    linear: bool = False
+
+
+def centre_key(trial, names):
+    """Return the refinement's sort key of a trial, least first.
+
+    Feasible trials come first by area, the rest by shortfall, screened or not: a
+    screened trial's mismatch rows carry the margin of the row that screened it, so its
+    shortfall is no smaller than a full run would give. Ties go to the earlier trial.
+    """
+    evaluation = trial.evaluation
+    if evaluation.feasible:
+        return (0, evaluation.area, trial.count)
+    return (1, engines.shortfall(evaluation, names), trial.count)
+
+
+def measured(evaluation, name):
+    """Return the margin of a constraint where it was simulated, or None for a stand-in."""
+    margin = evaluation.constraints.get(name)
+    worst = evaluation.worst.get(name) if isinstance(evaluation.worst, dict) else None
+    if margin is None or not math.isfinite(margin):
+        return None
+    if isinstance(worst, dict) and worst.get("screened_by"):
+        return None
+    return float(margin)
 
 
 def run(tracker, starts, seed):
@@ -55,12 +90,19 @@ class Refinement:
         self.sweeping = False
         self.batches = 0
         self.proposed = 0
+        self.slopes = None
+        self.linear_tried = set()
+
+    def best(self):
+        names = self.tracker.names
+        return min(self.tracker.trials, key=lambda trial: centre_key(trial, names))
 
     def run(self):
         tracker = self.tracker
         while tracker.left:
-            if tracker.best is not self.centre:
-                self.move_to(tracker.best)
+            best = self.best()
+            if best is not self.centre:
+                self.move_to(best)
             moves = self.next_batch(min(tracker.batch, tracker.left))
             if not moves:
                 return f"the refinement found no new point near trial {self.centre.count}"
@@ -69,7 +111,7 @@ class Refinement:
             self.batches += 1
             numbers = list(range(self.proposed, self.proposed + len(moves)))
             self.proposed += len(moves)
-            before = engines.rank(self.centre, tracker.names)
+            before = centre_key(self.centre, tracker.names)
             evaluated = len(tracker.trials)
             tracker.evaluate([list(move.row) for move in moves], numbers, self.batches)
             self.learn(before, moves, tracker.trials[evaluated:])
@@ -79,7 +121,7 @@ class Refinement:
 
     def move_to(self, centre):
         self.centre = centre
-        self.queue = self.follow + self.single_moves()
+        self.queue = self.follow + self.linear_moves() + self.single_moves()
         self.follow = []
         self.sweeping = True
 
@@ -95,6 +137,10 @@ class Refinement:
         scored = self.scored()
         chosen, rows = [], set()
         empty = 0
+
+        # Solve a linearised move once the centre's neighbours give every slope
+        if self.centre.row not in self.linear_tried and self.probed():
+            self.queue = self.linear_moves() + self.queue
         while len(chosen) < size:
             if not self.queue:
                 if chosen:
@@ -123,9 +169,9 @@ class Refinement:
     def learn(self, before, moves, trials):
         """Double the step of each improving single move, and queue the follow-up moves."""
         names = self.tracker.names
-        improving = sorted((engines.rank(trial, names), index)
+        improving = sorted((centre_key(trial, names), index)
                            for index, trial in enumerate(trials)
-                           if engines.rank(trial, names) < before)
+                           if centre_key(trial, names) < before)
         better = [moves[index] for _, index in improving]
         for move in better:
             if move.variable is not None:
@@ -142,6 +188,118 @@ class Refinement:
         combined.append([2 * step for step in deltas[0]])
         self.follow = [Move(row, tuple(delta)) for delta in combined
                        for row in [self.clipped(centre, delta)] if row != centre]
+
+    # Linearised moves
+
+    def neighbours(self):
+        """Return, for each variable, the scored trials one variable away from the centre."""
+        centre = self.centre.row
+        found = {}
+        for trial in self.tracker.trials:
+            moved = [index for index, (old, new) in enumerate(zip(centre, trial.row))
+                     if old != new]
+            if len(moved) == 1:
+                found.setdefault(moved[0], []).append(trial)
+        return found
+
+    def probed(self):
+        """Return whether every variable that can move has a scored neighbour."""
+        found = self.neighbours()
+        return all(variable in found for variable, upper in enumerate(self.upper) if upper > 0)
+
+    def margin_slopes(self):
+        """Return each measured constraint's margin per grid point of each variable.
+
+        Each slope comes from the nearest scored neighbour along the variable, or from
+        the nearest on both sides where they are equally far. A constraint that is a
+        stand-in at the centre or at the neighbour gets no slope from it.
+        """
+        names = self.tracker.names
+        centre = self.centre
+        slopes = np.zeros((len(names), len(self.variables)))
+        for variable, trials in self.neighbours().items():
+            distance = min(abs(trial.row[variable] - centre.row[variable]) for trial in trials)
+            nearest = [trial for trial in trials
+                       if abs(trial.row[variable] - centre.row[variable]) == distance]
+            for index, name in enumerate(names):
+                here = measured(centre.evaluation, name)
+                found = []
+                for trial in nearest:
+                    there = measured(trial.evaluation, name)
+                    if here is not None and there is not None:
+                        found.append((there - here)
+                                     / (trial.row[variable] - centre.row[variable]))
+                if found:
+                    slopes[index, variable] = sum(found) / len(found)
+        return slopes
+
+    def area_slopes(self):
+        """Return the area model's change per grid point of each variable at the centre."""
+        objective = self.tracker.objective
+        if not hasattr(objective, "area"):
+            return np.zeros(len(self.variables))
+        centre = list(self.centre.row)
+        here = float(objective.area(space.values_of(self.variables, centre)))
+        slopes = []
+        for variable, upper in enumerate(self.upper):
+            delta = [0] * len(centre)
+            delta[variable] = 1 if centre[variable] < upper else -1
+            row = list(self.clipped(centre, delta))
+            if row == centre:
+                slopes.append(0.0)
+                continue
+            there = float(objective.area(space.values_of(self.variables, row)))
+            slope = (there - here) / delta[variable]
+            slopes.append(slope if math.isfinite(slope) else 0.0)
+        return np.array(slopes)
+
+    def linear_moves(self):
+        """Return moves along the least-area step that a linear model says clears every margin.
+
+        The slopes of the centre's neighbours make the margins linear in the grid
+        indexes. While the centre is infeasible the step minimises the summed shortfall
+        below a small aim (area only breaks ties); around a feasible centre it minimises
+        the area with every margin held at the aim. Each variable moves at most REACH
+        of its own steps. Several fractions of the step are tried, rounded to the grid.
+        """
+        if not self.probed():
+            return []
+        self.linear_tried.add(self.centre.row)
+        names = self.tracker.names
+        margins = [measured(self.centre.evaluation, name) for name in names]
+        rows = [index for index, margin in enumerate(margins) if margin is not None]
+        if not rows:
+            return []
+        slopes = self.margin_slopes()[rows]
+        wanted = np.array([AIM - margins[index] for index in rows])
+        area = self.area_slopes()
+        count = len(self.variables)
+        centre = self.centre.row
+        bounds = [(max(-REACH * step, -index), min(REACH * step, upper - index))
+                  for step, index, upper in zip(self.steps, centre, self.upper)]
+
+        # Minimise the area, or the shortfall with the area as a tie-break
+        if self.centre.evaluation.feasible:
+            solved = linprog(area, A_ub=-slopes, b_ub=-wanted, bounds=bounds, method="highs")
+        else:
+            cost = np.concatenate([AREA_WEIGHT * area / max(1.0, float(np.abs(area).max())),
+                                   np.ones(len(rows))])
+            bounds += [(0, None)] * len(rows)
+            matrix = np.hstack([-slopes, -np.eye(len(rows))])
+            solved = linprog(cost, A_ub=matrix, b_ub=-wanted, bounds=bounds, method="highs")
+        if not solved.success:
+            return []
+        step = np.asarray(solved.x[:count])
+
+        # Try fractions of the step, rounded to whole grid points
+        moves, seen = [], {centre}
+        for fraction in FRACTIONS:
+            delta = tuple(int(value) for value in np.rint(fraction * step))
+            row = self.clipped(centre, delta)
+            if row not in seen:
+                seen.add(row)
+                moves.append(Move(row, delta, None, True))
+        return moves
 
     # Moves
 

@@ -83,7 +83,7 @@ A missing or garbled spec, an unknown kit or block, or a failed simulation stops
 3. The p to n width ratio is the ratio of their currents at VDD/2. An inverter with its input tied to its output gives the trip point at tt and at ss_rlow, -40 C, and the photodiode capacitance at the tt reverse bias comes from the kit's model cards.
 4. Rf and the inverter width are solved together, so that the TIA's own transimpedance (A Rf - ro)/(1 + A) carries its share of zt and the loaded bandwidth (1 + A)/(2 pi CinT (Rf + ro)) reaches the stage target. Equation (1) of Hermans and Steyaert (Section III), A/(2 pi CinT Rf), is printed beside it as its limit for ro << Rf. The inverter is then widened where gm Rf at ss_rlow, -40 C (gm at that corner's trip point, Rf at its resistor corner) falls below the spec's `gm_rf_weak`.
 5. The stack budget. A unit CSDA with its pairs at the step 1 lengths and both inputs at the weak-corner trip point is run at ss_rlow, -40 C for every tail length and tail-to-pair width ratio of the spec. Those whose tails both keep the spec's `tail_headroom` across drain and source are run again at tt. Under a common-mode input both TIA outputs move together, and vb and out follow each other, so the cell's cmrr is the CSDA's differential gain over its common-mode gain, and the common-mode gain depends on neither RL nor the scale. Each candidate's gain is the larger of the split's and the common-mode gain times the cmrr row plus the spec's `cmrr_db`. The candidate whose least scale for that gain and the output pole has the least gate area is taken. Rf keeps the split's share, so zt rises above its target with the gain.
-6. The chosen CSDA is scaled: the least scale whose output pole into `load_ff` keeps the two stages in cascade where two equal poles at the stage target would put them, with RL set for the gain at each scale. It is then widened, if needed, until the predicted input noise is within the spec's share of the noise row, or within the row itself when the TIAs alone exceed the share.
+6. The chosen CSDA is scaled: the least scale whose output pole into `load_ff` keeps the two stages in cascade where two equal poles at the stage target would put them at tt, and at `bw_weak` times the bw row at ss_rhigh, -40 C (the weak-corner devices with the high resistors, the TIA's pole there from the same loaded formula), with RL set for the tt gain at each scale. It is then widened, if needed, until the predicted input noise is within the spec's share of the noise row, or within the row itself when the TIAs alone exceed the share.
 7. The noise of each TIA is referred to its input through the TIA's own transimpedance. Rf feeds current forward against gm, so both terms of equation (2) of the same paper are multiplied by (gm Rf/(gm Rf - 1))^2, while ro and the output load drop out. The inverter devices' measured drain noise (flicker included) stands in place of gamma 4 kT gm. Equation (2) is printed beside the result as its limit for gm Rf >> 1. The dark TIA's noise and the CSDA's own noise are added, both referred to the illuminated input. The noise bench drives that input only, and the CSDA's gain from tial differs from its gain from tiad.
 8. The matching step (see Matching). The cmrr bench's sensitivity to every gate offset and every Rf string's dR/R is simulated on the sizing of steps 1 to 7, and the TIAs, the CSDA pair and the Rf strings get the least total area that brings the predicted worst of 30 samples at tt, 27 C to the cmrr_mismatch row plus the spec's `cmrr_mismatch_db`. Where the nominal cmrr or the grids leave that out of reach, the report says so and names the target it took instead.
 9. The equations' sizing (before step 8) is simulated at ss_rlow, -40 C for the CSDA tails' drain-source voltages, and at tt, 27 C with the committed ac and noise benches and with one TIA on its photodiode.
@@ -92,14 +92,14 @@ A missing or garbled spec, an unknown kit or block, or a failed simulation stops
 
 | Figure at tt, 27 C | SKY130 predicted | SKY130 simulated | SG13G2 predicted | SG13G2 simulated |
 |---|---|---|---|---|
-| TIA bandwidth | 799.7 MHz | 818.7 MHz | 801.3 MHz | 806.7 MHz |
-| input noise | 200.0 nA | 187.8 nA | 249.8 nA | 239.4 nA |
-| input noise with equation (2) in place of the exact referral | 173.8 nA | 187.8 nA | 199.4 nA | 239.4 nA |
-| zt of the cell | 69.99 dBOhm | 69.72 dBOhm | 70.03 dBOhm | 69.88 dBOhm |
-| bandwidth of the cell | 640.4 MHz | 785.7 MHz | 692.6 MHz | 725.9 MHz |
-| CSDA tails at ss_rlow, -40 C (p, n) | 136.9, 97.4 mV | | 22.5, 20.8 mV | |
+| TIA bandwidth | 1673 MHz | 1653 MHz | 1503 MHz | 1515 MHz |
+| input noise | 200.0 nA | 155.4 nA | 131.3 nA | 124.5 nA |
+| input noise with equation (2) in place of the exact referral | 199.1 nA | 155.4 nA | 119.6 nA | 124.5 nA |
+| zt of the cell | 70.00 dBOhm | 70.46 dBOhm | 80.02 dBOhm | 80.42 dBOhm |
+| bandwidth of the cell | 1673 MHz | 498.7 MHz | 555.2 MHz | 553.5 MHz |
+| CSDA tails at ss_rlow, -40 C (p, n) | 198.1, 136.0 mV | | 118.2, 151.6 mV | |
 
-On SG13G2 the two TIAs alone give 220 nA, above the seed's share of 200 nA, so its CSDA is widened until the noise is within the 250 nA row. The tails of the SG13G2 seed are starved at ss_rlow, -40 C. The hand point in `sizing_sg13g2.toml` avoids that with minimum-length tails (see `doc/twin_tia_sg13g2_signoff.md`).
+On both kits the inverter width is set by gm Rf at ss_rlow, -40 C rather than by the pole at tt, so the TIA's own bandwidth lies far above its target. The SG13G2 CSDA takes a gain of 6.34 for the cmrr row, and its zt rises to 80.0 dBOhm. The predicted cell bandwidth leaves out the CSDA pairs' input capacitance on the TIA outputs, so it is printed only. On SKY130, where the CSDA is widened for noise, that load sets the cell's bandwidth, and the predicted CSDA pole runs into the 1 THz bound of its search, so the prediction is 3.4 times too high.
 
 ## Matching
 

@@ -138,25 +138,25 @@ Equation (1) is from Hermans and Steyaert, "A High-Speed 850-nm Optical Receiver
 
 ## Stack budget
 
-Each CSDA half stacks a tail, two pair devices and a tail across 1.08 V at ss_rlow, -40 C. A unit CSDA with its pairs at the weak-corner lengths and both inputs at the TIA's trip point there (0.5136 V) was run for each tail length and tail-to-pair width ratio, and those whose tails both keep 100 mV across drain and source were run again at tt. Both TIA outputs move together under a common-mode input, and vb and out then follow each other, so the cell's cmrr is the CSDA's differential gain over its common-mode gain, which depends on neither RL nor the scale. Each candidate's gain is therefore the larger of the split's 2 and the common-mode gain times the cmrr row plus 3 dB, and its cost is the gate area of the least scale whose pole then reaches 579.3 MHz (the pole that keeps the two stages in cascade at 514.9 MHz with the TIA's 1503 MHz). The cheapest was taken: tails 0.4 x the pairs at L = 0.13 um, keeping 115.7 mV (p) and 149.6 mV (n), with a common-mode gain of 0.1675 and a CSDA gain of 7.481. Rf keeps the split's share, so zt rises above its target with the gain.
+Each CSDA half stacks a tail, two pair devices and a tail across 1.08 V at ss_rlow, -40 C. A unit CSDA with its pairs at the weak-corner lengths and both inputs at the TIA's trip point there (0.5136 V) was run for each tail length and tail-to-pair width ratio, and those whose tails both keep 100 mV across drain and source were run again at tt. Both TIA outputs move together under a common-mode input, and vb and out then follow each other, so the cell's cmrr is the CSDA's differential gain over its common-mode gain, which depends on neither RL nor the scale. Each candidate's gain is therefore the larger of the split's 2 and the common-mode gain times the cmrr row plus 3 dB, and its cost is the gate area of the least scale whose pole then reaches 579.3 MHz (the pole that keeps the two stages in cascade at 514.9 MHz with the TIA's 1503 MHz). The cheapest was taken: tails 0.3 x the pairs at L = 0.13 um, keeping 123.5 mV (p) and 158 mV (n), with a common-mode gain of 0.142 and a CSDA gain of 6.344. Rf keeps the split's share, so zt rises above its target with the gain.
 
 | Tail L | Tail ratio | p tail Vds | n tail Vds | Unit current | Common-mode gain | CSDA gain | Scale | Gate area |
 |---|---|---|---|---|---|---|---|---|
 | 0.13 um | 0.2 | 134.5 mV | 169.6 mV | 1.146 uA | 0.1188 | 5.307 | 4.575 | 30.7 um2 |
-| 0.13 um | 0.3 | 123.5 mV | 158 mV | 1.862 uA | 0.142 | 6.344 | 3.285 | 23.03 um2 |
-| 0.13 um | 0.4 | 115.7 mV | 149.6 mV | 2.614 uA | 0.1675 | 7.481 | 2.968 | 21.7 um2 |
-| 0.13 um | 0.6 | 104.6 mV | 137.1 mV | 4.192 uA | 0.2255 | 10.07 | 3.12 | 24.68 um2 |
+| 0.13 um | 0.3 | 123.5 mV | 158 mV | 1.862 uA | 0.142 | 6.344 | 4.056 | 28.44 um2 |
+| 0.13 um | 0.4 | 115.7 mV | 149.6 mV | 2.614 uA | 0.1675 | 7.481 | 4.442 | 32.47 um2 |
+| 0.13 um | 0.6 | 104.6 mV | 137.1 mV | 4.192 uA | 0.2255 | 10.07 | 6.893 | 54.52 um2 |
 | 0.13 um | 0.8 | 96.41 mV | 127.6 mV | 5.85 uA | - | - | - | - |
 | 0.13 um | 1 | 89.87 mV | 119.7 mV | 7.567 uA | - | - | - | - |
 | 0.13 um | 1.6 | 76.4 mV | 102.8 mV | 12.47 uA | - | - | - | - |
-| 0.2 um | 0.2 | 108.8 mV | 141.5 mV | 3.525 uA | 0.1693 | 7.563 | 9.426 | 66.3 um2 |
+| 0.2 um | 0.2 | 108.8 mV | 141.5 mV | 3.525 uA | 0.1693 | 7.563 | - | - |
 | 0.2 um | 0.3 | 98.23 mV | 129.4 mV | 5.458 uA | - | - | - | - |
 | 0.2 um | 0.4 | 90.51 mV | 120.1 mV | 7.41 uA | - | - | - | - |
 | 0.2 um | 0.6 | 79.18 mV | 106.1 mV | 11.32 uA | - | - | - | - |
 | 0.2 um | 0.8 | 70.76 mV | 95.3 mV | 15.19 uA | - | - | - | - |
 | 0.2 um | 1 | 64.04 mV | 86.52 mV | 18.96 uA | - | - | - | - |
 | 0.2 um | 1.6 | 50.17 mV | 67.93 mV | 28.85 uA | - | - | - | - |
-| 0.3 um | 0.2 | 100 mV | 130.7 mV | 5.12 uA | 0.206 | 9.203 | 63.8 | 478.1 um2 |
+| 0.3 um | 0.2 | 100 mV | 130.7 mV | 5.12 uA | 0.206 | 9.203 | - | - |
 | 0.3 um | 0.3 | 89.66 mV | 118.3 mV | 7.722 uA | - | - | - | - |
 | 0.3 um | 0.4 | 82.11 mV | 108.9 mV | 10.27 uA | - | - | - | - |
 | 0.3 um | 0.6 | 71.09 mV | 94.81 mV | 15.16 uA | - | - | - | - |
@@ -180,18 +180,18 @@ Each CSDA half stacks a tail, two pair devices and a tail across 1.08 V at ss_rl
 
 ## CSDA
 
-A unit CSDA (n pair 5.0 um, p pair 18.06 um, tails 0.4 x the pairs at L = 0.13 um) with both inputs at the trip point sits at vb = 0.641 V, ps = 1.06 V, ns = 0.1974 V. Its two-port at vb and out scales with the widths, so the least scale whose pole into 30 fF reaches 579.3 MHz was found with RL set for the gain at each scale: 2.968 x the unit. Its predicted input noise is already within 0.8 x the noise row.
+A unit CSDA (n pair 5.0 um, p pair 18.06 um, tails 0.3 x the pairs at L = 0.13 um) with both inputs at the trip point sits at vb = 0.6442 V, ps = 1.048 V, ns = 0.2147 V. Its two-port at vb and out scales with the widths, so the least scale whose pole into 30 fF reaches 579.3 MHz was found with RL set for the gain at each scale: 4.056 x the unit. Its predicted input noise is already within 0.8 x the noise row.
 
 | Term | Value |
 |---|---|
-| n / p pair | 14.82 / 53.52 um in 6 fingers |
-| n / p tail | 5.94 / 21.45 um in 3 fingers |
-| RL (2 piece of 0.5 x 10.29 um) | 1.073e+04 Ohm |
-| differential gain | 7.48 |
-| gain from tial / from tiad | 7.397 / 7.563 |
-| output pole | 578.9 MHz |
+| n / p pair | 20.25 / 73.17 um in 9 fingers |
+| n / p tail | 6.06 / 21.87 um in 3 fingers |
+| RL (1 piece of 0.5 x 14.91 um) | 7712 Ohm |
+| differential gain | 6.343 |
+| gain from tial / from tiad | 6.272 / 6.413 |
+| output pole | 636.8 MHz |
 
-At ss_rlow, 1.08 V, -40 C the seed's tails keep 111.8 mV (p) and 145.9 mV (n) across drain and source, with the TIAs at 0.5142 V and vb at 0.5527 V.
+At ss_rlow, 1.08 V, -40 C the seed's tails keep 118.2 mV (p) and 151.6 mV (n) across drain and source, with the TIAs at 0.5142 V and vb at 0.5526 V.
 
 ## Noise
 
@@ -201,48 +201,48 @@ Each TIA's noise is referred to its input through the TIA's own transimpedance. 
 |---|---|---|
 | Rf | 68.44 nA | 60.04 nA |
 | inverter devices | 38.98 nA | 34.2 nA |
-| dark TIA through the CSDA | 80.66 nA | 70.77 nA |
-| CSDA pairs and RL | 69.27 nA | 69.27 nA |
-| total | 132.3 nA | 120.8 nA |
+| dark TIA through the CSDA | 80.72 nA | 70.82 nA |
+| CSDA pairs and RL | 67.21 nA | 67.21 nA |
+| total | 131.3 nA | 119.6 nA |
 
-The noise row is 250 nA, and the seed may use 200 nA of it. At 1000 x the unit, where the CSDA's own noise is small, the prediction is 112.8 nA, and no width of the CSDA brings it lower.
+The noise row is 250 nA, and the seed may use 200 nA of it. At 1000 x the unit, where the CSDA's own noise is small, the prediction is 112.9 nA, and no width of the CSDA brings it lower.
 
 ## Matching
 
-The CSDA pair, the TIA inverters and the Rf strings set cmrr under mismatch. Each device's gate offset and each string's dR/R has the sigma of Pelgrom's law with the kit's coefficients (`blocks/twin_tia/matching_sg13g2.toml`, see doc/matching.md), and the cmrr bench's sensitivity to each was simulated on the equations' sizing. The least total area that brings the predicted worst of 30 samples to the target was then spread over the groups by Lagrange's rule, growing width and length together. The target is the cmrr_mismatch row plus 1.5 dB. Even with every group at the largest size of its grid the predicted worst of 30 is 30.92 dB, so the target is half the margin below that.
+The CSDA pair, the TIA inverters and the Rf strings set cmrr under mismatch. Each device's gate offset and each string's dR/R has the sigma of Pelgrom's law with the kit's coefficients (`blocks/twin_tia/matching_sg13g2.toml`, see doc/matching.md), and the cmrr bench's sensitivity to each was simulated on the equations' sizing. The least total area that brings the predicted worst of 30 samples to the target was then spread over the groups by Lagrange's rule, growing width and length together. The target is the cmrr_mismatch row plus 1.5 dB. Even with every group at the largest size of its grid the predicted worst of 30 is 30.93 dB, so the target is half the margin below that.
 
 Mismatch terms of cmrr at tt, 27 C, before the matching step:
 
 | Term | Group | Kind | Sigma | abs(dZcm/dx) | Share |
 |---|---|---|---|---|---|
-| mnl | tia | gate offset | 1.8 mV | 4.24 Ohm/mV | 0.3 % |
-| mpl | tia | gate offset | 0.948 mV | 1.313 Ohm/mV | 0.0 % |
-| mnd | tia | gate offset | 1.8 mV | 3.753 Ohm/mV | 0.2 % |
-| mpd | tia | gate offset | 0.948 mV | 2.166 Ohm/mV | 0.0 % |
-| mpt | csda_tail | gate offset | 1.47 mV | 1.811 Ohm/mV | 0.0 % |
-| mpa | csda_pair | gate offset | 0.75 mV | 2.051 Ohm/mV | 0.0 % |
-| mpb | csda_pair | gate offset | 0.75 mV | 0.09354 Ohm/mV | 0.0 % |
-| mna | csda_pair | gate offset | 1.43 mV | 0.9492 Ohm/mV | 0.0 % |
-| mnb | csda_pair | gate offset | 1.43 mV | 1.571 Ohm/mV | 0.0 % |
-| mnt | csda_tail | gate offset | 4.42 mV | 1.79 Ohm/mV | 0.3 % |
-| rfl | rf | dR/R | 0.735 % | 137.5 Ohm/% | 48.4 % |
-| rfd | rf | dR/R | 0.735 % | 140.7 Ohm/% | 50.7 % |
-| rl | rl | dR/R | 0.594 % | 0.03391 Ohm/% | 0.0 % |
+| mnl | tia | gate offset | 1.8 mV | 3.587 Ohm/mV | 0.3 % |
+| mpl | tia | gate offset | 0.948 mV | 1.229 Ohm/mV | 0.0 % |
+| mnd | tia | gate offset | 1.8 mV | 3.204 Ohm/mV | 0.2 % |
+| mpd | tia | gate offset | 0.948 mV | 1.913 Ohm/mV | 0.0 % |
+| mpt | csda_tail | gate offset | 1.46 mV | 1.4 Ohm/mV | 0.0 % |
+| mpa | csda_pair | gate offset | 0.641 mV | 1.631 Ohm/mV | 0.0 % |
+| mpb | csda_pair | gate offset | 0.641 mV | 0.1109 Ohm/mV | 0.0 % |
+| mna | csda_pair | gate offset | 1.22 mV | 0.7868 Ohm/mV | 0.0 % |
+| mnb | csda_pair | gate offset | 1.22 mV | 1.255 Ohm/mV | 0.0 % |
+| mnt | csda_tail | gate offset | 4.38 mV | 1.385 Ohm/mV | 0.2 % |
+| rfl | rf | dR/R | 0.735 % | 118.6 Ohm/% | 48.4 % |
+| rfd | rf | dR/R | 0.735 % | 121.4 Ohm/% | 50.8 % |
+| rl | rl | dR/R | 0.698 % | 0.02699 Ohm/% | 0.0 % |
 
-Group areas for a predicted worst of 30 of 30.1727 dB:
+Group areas for a predicted worst of 30 of 30.179 dB:
 
 | Group | Area before | Lagrange area | Area on the grid |
 |---|---|---|---|
-| csda_pair | 36.23 um2 | 36.23 um2 | 36.23 um2 |
-| csda_tail | 3.56 um2 | 3.56 um2 | 3.56 um2 |
-| rf | 20.16 um2 | 205.53 um2 | 214.50 um2 |
-| rl | 10.29 um2 | 10.29 um2 | 10.29 um2 |
+| csda_pair | 49.52 um2 | 49.52 um2 | 49.52 um2 |
+| csda_tail | 3.63 um2 | 3.63 um2 | 3.63 um2 |
+| rf | 20.16 um2 | 206.41 um2 | 214.50 um2 |
+| rl | 7.46 um2 | 7.46 um2 | 7.46 um2 |
 | tia | 22.69 um2 | 22.69 um2 | 22.69 um2 |
 
 | cmrr at tt, 27 C | Nominal | Mean | Sigma | Worst of 30 |
 |---|---|---|---|---|
-| before | 32.68 dB | 34.09 dB | 6.068 dB | 26.54 dB |
-| after, simulated again (rounds: 1) | 32.68 dB | 32.80 dB | 1.471 dB | 30.20 dB |
+| before | 32.67 dB | 34.09 dB | 6.129 dB | 26.53 dB |
+| after, simulated again (rounds: 1) | 32.67 dB | 32.79 dB | 1.462 dB | 30.20 dB |
 
 The cross-checks below are run on the equations' sizing, before the matching step.
 
@@ -252,28 +252,28 @@ The cross-checks below are run on the equations' sizing, before the matching ste
 |---|---:|---:|---:|
 | n fingers, tia (0.88 x 2.87 um) | 8 | 2.526 | 20.20 |
 | p fingers, tia (0.58 x 8.93 um) | 8 | 5.179 | 41.44 |
-| p fingers, csda_tail (0.51 x 7.7 um) | 3 | 3.927 | 11.78 |
-| p fingers, csda_pair (0.58 x 9.47 um) | 12 | 5.493 | 65.91 |
-| n fingers, csda_pair (0.88 x 3.02 um) | 12 | 2.658 | 31.89 |
-| n fingers, csda_tail (0.51 x 2.53 um) | 3 | 1.290 | 3.87 |
+| p fingers, csda_tail (0.51 x 7.84 um) | 3 | 3.998 | 12.00 |
+| p fingers, csda_pair (0.58 x 8.68 um) | 18 | 5.034 | 90.62 |
+| n fingers, csda_pair (0.88 x 2.8 um) | 18 | 2.464 | 44.35 |
+| n fingers, csda_tail (0.51 x 2.57 um) | 3 | 1.311 | 3.93 |
 | n end strips, tia (0.3 x 2.87 um) | 2 | 0.861 | 1.72 |
 | p end strips, tia (0.3 x 8.93 um) | 2 | 2.679 | 5.36 |
-| p end strips, csda_tail (0.3 x 7.7 um) | 1 | 2.310 | 2.31 |
-| p end strips, csda_pair (0.3 x 9.47 um) | 4 | 2.841 | 11.36 |
-| n end strips, csda_pair (0.3 x 3.02 um) | 4 | 0.906 | 3.62 |
-| n end strips, csda_tail (0.3 x 2.53 um) | 1 | 0.759 | 0.76 |
+| p end strips, csda_tail (0.3 x 7.84 um) | 1 | 2.352 | 2.35 |
+| p end strips, csda_pair (0.3 x 8.68 um) | 4 | 2.604 | 10.42 |
+| n end strips, csda_pair (0.3 x 2.8 um) | 4 | 0.840 | 3.36 |
+| n end strips, csda_tail (0.3 x 2.57 um) | 1 | 0.771 | 0.77 |
 | resistor pieces, rf (3.65 x 12.22 um) | 4 | 44.603 | 178.41 |
-| resistor pieces, rl (0.9 x 11.51 um) | 2 | 10.359 | 20.72 |
+| resistor pieces, rl (0.9 x 16.13 um) | 1 | 14.517 | 14.52 |
 | dummy pieces, rf (3.65 x 12.22 um) | 2 | 44.603 | 89.21 |
-| packing, factor 1.862 over the devices | 1 | 421.187 | 421.19 |
-| substrate ring (0.33 um band) | 1 | 44.464 | 44.46 |
-| n-well ring, tia (5.13 x 9.91 um) | 2 | 9.024 | 18.05 |
-| n-well ring, csda (17.17 x 9.91 um) | 1 | 16.248 | 16.25 |
-| routing channel, TIA to CSDA (2.03 x 16.245 um) | 2 | 32.977 | 65.95 |
-| string channel (33.35 x 3.075 um) | 1 | 102.551 | 102.55 |
-| total | | | 1157.0 |
+| packing, factor 2.303 over the devices | 1 | 676.000 | 676.00 |
+| substrate ring (0.33 um band) | 1 | 50.074 | 50.07 |
+| n-well ring, tia (5.13 x 9.37 um) | 2 | 8.700 | 17.40 |
+| n-well ring, csda (22.45 x 9.37 um) | 1 | 19.092 | 19.09 |
+| routing channel, TIA to CSDA (2.03 x 15.555 um) | 2 | 31.577 | 63.15 |
+| string channel (38.63 x 3.075 um) | 1 | 118.787 | 118.79 |
+| total | | | 1463.2 |
 
-The floorplan of twin_tia on sg13g2 is 34.010 x 34.020 um, and its packing factor is 1.862 over 488.6 um2 of drawn devices.
+The floorplan of twin_tia on sg13g2 is 39.290 x 37.240 um, and its packing factor is 2.303 over 518.7 um2 of drawn devices.
 
 ## Cross-checks at tt, 27 C
 
@@ -282,20 +282,20 @@ The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its ph
 | Figure | Predicted | Simulated | Deviation | Tolerance |
 |---|---|---|---|---|
 | TIA bandwidth, loaded formula | 1503 MHz | 1515 MHz | -0.7 % | 30 % |
-| input noise, exact referral with the dark TIA and the CSDA | 132.3 nA | 126.3 nA | +4.7 % | 30 % |
-| input noise, equation (2) in place of the exact referral | 120.8 nA | 126.3 nA | -4.4 % | printed only |
-| zt of the cell | 81.46 dBOhm | 81.7 dBOhm | -0.25 dB | printed only |
-| bandwidth of the cell | 514.6 MHz | 545 MHz | -5.6 % | printed only |
+| input noise, exact referral with the dark TIA and the CSDA | 131.3 nA | 124.5 nA | +5.4 % | 30 % |
+| input noise, equation (2) in place of the exact referral | 119.6 nA | 124.5 nA | -4.0 % | printed only |
+| zt of the cell | 80.02 dBOhm | 80.42 dBOhm | -0.39 dB | printed only |
+| bandwidth of the cell | 555.2 MHz | 553.5 MHz | +0.3 % | printed only |
 
 ## Seed sizing
 
 | Group | n width | p width | n length | p length | Fingers |
 |---|---|---|---|---|---|
 | tia | 9.28 um | 33.52 um | 0.5 um | 0.2 um | 4 |
-| csda_pair | 14.82 um | 53.52 um | 0.5 um | 0.2 um | 6 |
-| csda_tail | 5.94 um | 21.45 um | 0.13 um | 0.13 um | 3 |
+| csda_pair | 20.25 um | 73.17 um | 0.5 um | 0.2 um | 9 |
+| csda_tail | 6.06 um | 21.87 um | 0.13 um | 0.13 um | 3 |
 
 | String | Pieces | Piece w | Piece l |
 |---|---|---|---|
 | rf | 2 | 3.25 um | 11.0 um |
-| rl | 2 | 0.5 um | 10.29 um |
+| rl | 1 | 0.5 um | 14.91 um |
