@@ -332,3 +332,27 @@ were moved into shared processes.
      - On SKY130 the batch runner's mismatch samples never matched signoff's: a size written as a ``.param`` expression on a device line draws other samples (one ``w={40.4}`` moved sample 4 at tt from 38.97 to 37.42 dB), so none of the 150 tt samples of the parametric netlist equalled ``signoff sim ... cmrr --schematic --samples 30``. SG13G2 was not affected.
      - The samples of a trial run on its netlist written with numbers, 30 samples a process, each with ``setseed`` before every ``reset`` and no ``.option seed``.
      - ``tests/test_objective.py`` (all 150 tt samples against ``tests/fixtures/signoff_cmrr_samples_sky130.csv``, and the SG13G2 test at 275 points unchanged), ``tests/test_batch.py`` (one seed twice gives equal Rf, two seeds differ, in one process)
+
+Review of the sizing steps
+--------------------------
+
+The plan's review of the sizing steps raised two findings, 25 and 26, against the
+sizing-quality work. Both are built, and the runs that measured them are named in each
+row. The sizing runs themselves are recorded in ``doc/sizing_quality.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 25
+     - The guard bands of the mismatch rows were 1 dB, sized to nothing measured, while the extracted cell draws its mismatch afresh. On the committed SKY130 cell, ``signoff run signoff/twin_tia_sky130.toml --only spec --seed 11`` put the worst of 30 samples at tt, 0 C 1.20 dB below the objective's schematic draw, and the worst of cmrr_mismatch_corners at ff_rhigh, -40 C 2.10 dB below it. Extraction cost up to 14.0 % of the bandwidth (tt, 85 C), where the bw band was 20 MHz (5 %).
+     - The bands of cmrr_mismatch, cmrr_mismatch_corners and bw are now 1.5 dB, 2.5 dB and 70 MHz, the largest drop over both kits and both new seeds rounded up to 0.5 dB, and the bw loss applied to a schematic figure (400/(1 - 0.140) - 400 = 65.1 MHz, rounded up to 10 MHz). No band was lowered. A point is checked with two new seeds before it is committed.
+     - ``doc/guard_bands.md`` (signoff runs at the default seed and seeds 11 and 12 on both kits, commit 9908223), ``bench/guard_spread.py`` and ``tests/test_guard_spread.py``
+   * - 26
+     - Each MOS group had one length for its n and p devices. At ss_rlow, -40 C the SG13G2 nfet drives most current per um at 0.5 um and the pfet at 0.2 um (gate and drain at 0.54 V), and the SKY130 pfet's threshold rises with length while the nfet's falls, so one length cannot serve both, and a study without that lever could call the slow corners out of reach.
+     - ``ln`` and ``lp`` in every MOS group of the sizing files, ``variables.toml``, the netlist writers and the area model. A sizing file with one ``l`` in a MOS group is refused with one line. The seed picks each type's length at the weak corner (README, Seed, step 1).
+     - ``tests/test_netlist.py``, ``tests/test_sizing.py``, ``tests/test_space.py``, ``tests/test_area.py`` (distinct lengths reach each device type, one ``l`` is refused, the area grows with ``lp`` alone). The committed SKY130 netlist, GDS (``strmcmp``) and area figure are unchanged, and ``tests/cases/sizing_sky130_split_lengths.toml`` (tia 0.2/0.15, csda_pair 0.3/0.15, csda_tail 0.55/0.45 um) passes DRC and LVS with an area model error of 1.4 %.

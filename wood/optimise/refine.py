@@ -257,20 +257,26 @@ class Refinement:
         """Return moves along the least-area step that a linear model says clears every margin.
 
         The slopes of the centre's neighbours make the margins linear in the grid
-        indexes. While the centre is infeasible the step minimises the summed shortfall
+        indexes. A new centre whose neighbours are not scored yet takes the slopes of
+        the last centre that had them, so that a successful move is followed at once. While the centre is infeasible the step minimises the summed shortfall
         below a small aim (area only breaks ties); around a feasible centre it minimises
         the area with every margin held at the aim. Each variable moves at most REACH
         of its own steps. Several fractions of the step are tried, rounded to the grid.
         """
-        if not self.probed():
+        probed = self.probed()
+        if not probed and self.slopes is None:
             return []
-        self.linear_tried.add(self.centre.row)
+        if self.centre.row in self.linear_tried:
+            return []
+        if probed:
+            self.linear_tried.add(self.centre.row)
+            self.slopes = self.margin_slopes()
         names = self.tracker.names
         margins = [measured(self.centre.evaluation, name) for name in names]
         rows = [index for index, margin in enumerate(margins) if margin is not None]
         if not rows:
             return []
-        slopes = self.margin_slopes()[rows]
+        slopes = self.slopes[rows]
         wanted = np.array([AIM - margins[index] for index in rows])
         area = self.area_slopes()
         count = len(self.variables)

@@ -127,7 +127,7 @@ On both kits the inverter width is set by gm Rf at ss_rlow, -40 C rather than by
 
 The budget is a number of trials, and exactly that many are simulated unless the engine ends earlier, which is then printed. pymoo and SciPy simulate whole generations, so the last one is cut at the budget. SciPy simulates a point that it proposes twice only once. A `--batch` below an engine's least population raises the population and the batch together, so that a generation is one batch, and a line says so.
 
-Every run ends with a local refinement around the best trial. The engine gets `--trials` less `--refine`, and the refinement gets the rest, along with any trials that the engine leaves when it ends early. The centre is the best trial of the run so far: the feasible trial of least area or, while none is feasible, the fully run trial that falls least short, with ties going to the smaller area and then to the earlier trial. The refinement tries steps of one variable of 1, 2 and 4 times that variable's own step, combined moves after a batch with two or more gains, and moves of two or three variables at once after a sweep without a gain. Around a feasible centre it tries the moves of least area first, and around an infeasible one the directions that cut the shortfall earlier in the run. A point that the run has already scored is never simulated again. When no new point is left within its reach, the refinement stops before the budget, and a line says so (`tests/test_refine.py`).
+Every run ends with a local refinement around the best trial. The engine gets `--trials` less `--refine`, and the refinement gets the rest, along with any trials that the engine leaves when it ends early. The centre is the best trial of the run so far: the feasible trial of least area or, while none is feasible, the trial that falls least short, screened or not (a screened trial's mismatch rows carry the margin of the row that screened it), with ties going to the earlier trial. Once every variable has a scored neighbour of the centre, the margins are taken as linear in the grid indexes, with slopes from the nearest neighbours and none from a stand-in margin, and a linear program gives the move of at most 4 steps a variable that minimises the summed shortfall (infeasible centre) or the area with every margin held (feasible centre). Eight fractions of that move, rounded to the grid, form the next batch. The refinement also tries steps of one variable of 1, 2 and 4 times that variable's own step, combined moves after a batch with two or more gains, and moves of two or three variables at once after a sweep without a gain. Around a feasible centre it tries the moves of least area first, and around an infeasible one the directions that cut the shortfall earlier in the run. A point that the run has already scored is never simulated again. When no new point is left within its reach, the refinement stops before the budget, and a line says so (`tests/test_refine.py`).
 
 Every line of `trials.jsonl` names its phase: `start` for the start sizings, `search` for the engine's trials and `refine` for the refinement's. The progress lines name the phases of each batch. At the end the command prints the first feasible trial and its phase (or that no trial is feasible) and the trials of each phase, and `run.toml` records them with the best trial and its phase. Optuna enqueues the start files in order, and pymoo and SciPy take them as the first rows of the first population. `--engine optuna --sampler random` with the same `--trials` and `--seed` is the floor that every engine must beat, by finding its first feasible trial earlier or by reaching less area.
 
