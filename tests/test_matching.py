@@ -210,7 +210,7 @@ def signoff_samples(name):
 
 
 @pytest.mark.parametrize("name,kit", [("sky130_hand", "sky130"), ("sg13g2_hand", "sg13g2"),
-                                      ("sg13g2_seed", "sg13g2")])
+                                      ("sg13g2_seed", "sg13g2"), ("sg13g2_corner_seed", "sg13g2")])
 def test_prediction_within_30_percent_of_signoff(tmp_path, name, kit):
     values = signoff_samples(name)
     sizing = read_case_sizing(f"matching_sizing_{name}.toml")

@@ -46,6 +46,9 @@ You need Python 3.11, ngspice, Magic, KLayout, the sky130A and ihp-sg13g2 PDKs u
 | `doc/twin_tia_sky130_signoff.md` | the sign-off figures of the extracted cell |
 | `doc/twin_tia_sg13g2_signoff.md` | the SG13G2 hand point and its figures on the schematic |
 | `doc/design_review.rst` | the findings of the design reviews and what covers them |
+| `doc/guard_bands.md` | the spread of the mismatch rows under fresh draws, the bandwidth lost to extraction, and the guard bands they support |
+| `doc/matching.md` | the kits' Pelgrom coefficients and the predicted cmrr spread against signoff's samples |
+| `doc/sizing_quality.md` | the SG13G2 sizing runs of every engine and the random baseline |
 
 ## Sizing file
 
@@ -165,14 +168,16 @@ SIGINT or SIGTERM stops a run at the next batch boundary, or at once while ngspi
 
 ### Objective and constraints
 
-The objective is the drawn area of `wood/area.py`. Every binding row of `signoff/twin_tia_KIT.limits.toml` and of the configuration's own `[[spec]]` rows is a constraint, scored at the same points as signoff scores it: the five corners at -40, 0, 27, 50 and 85 C (25 points), the 30 mismatch samples at tt over the five temperatures for cmrr_mismatch, and on SKY130 the 30 samples at every corner at its own temperature for cmrr_mismatch_corners. Stretch rows are not scored, and area_model needs the drawn cell. The area row is held by the model's area. Three structural constraints are added at the 25 corner points.
+The objective is the drawn area of `wood/area.py`. Every binding row of `signoff/twin_tia_KIT.limits.toml` and of the configuration's own `[[spec]]` rows is a constraint, scored at the same points as signoff scores it: the five corners at -40, 0, 27, 50 and 85 C (25 points), the 30 mismatch samples at tt over the five temperatures for cmrr_mismatch, and the 30 samples at every corner at its own temperature for the project row cmrr_mismatch_corners, which both configurations have. Stretch rows are not scored, and area_model needs the drawn cell. The area row is held by the model's area. Three structural constraints are added at the 25 corner points.
 
 | Constraint | Figure | Limit |
 |---|---|---|
 | gm_rf_l, gm_rf_d | gm of each TIA's two devices at the operating point times the DC resistance of a copy of the Rf string | at least 3 |
 | sense | the real part of the transimpedance at 1 MHz, projected on the expected sense of `topology.py` | above 1 mOhm |
 
-The corner reducer takes the least value of a lower limit and the greatest of an upper limit over the row's points. A constraint holds when that worst value clears the limit by the row's guard band in `[guard]` of `blocks/twin_tia/variables.toml`, and its margin is the distance past the band divided by the limit. The band is in the row's unit and never moves the limit. A row named `X_tt_ff` is the tt and ff part of row X and takes the band of X unless it has a key of its own. Every scored row must have a band, so a misspelt key stops the command with one line that names the row it leaves bare. A key that names no row of a kit is allowed (`cmrr_mismatch_corners` is a row of the SKY130 configuration only). A figure that is missing, empty, NaN or infinite at any point, or printed twice, leaves the constraint unscored and the trial infeasible, and the trial log names the point. The gm of the operating point is the model's intrinsic one and reads 2.5 % above the device's AC gm at tt, 27 C (`tests/test_objective.py`).
+The corner reducer takes the least value of a lower limit and the greatest of an upper limit over the row's points. A constraint holds when that worst value clears the limit by the row's guard band in `[guard]` of `blocks/twin_tia/variables.toml`, and its margin is the distance past the band divided by the limit. The band is in the row's unit and never moves the limit. A row named `X_tt_ff` is the tt and ff part of row X and takes the band of X unless it has a key of its own. Every scored row must have a band, so a misspelt key stops the command with one line that names the row it leaves bare. A key that names no row of a kit is allowed. A figure that is missing, empty, NaN or infinite at any point, or printed twice, leaves the constraint unscored and the trial infeasible, and the trial log names the point. The gm of the operating point is the model's intrinsic one and reads 2.5 % above the device's AC gm at tt, 27 C (`tests/test_objective.py`).
+
+The guard bands of cmrr_mismatch (1.5 dB), cmrr_mismatch_corners (2.5 dB) and bw (70 MHz) cover what the objective cannot see: the extracted cell draws its mismatch afresh, and extraction costs bandwidth. `python3 bench/guard_spread.py --run KIT:LABEL=FOLDER ...` reads copies of signoff's `report.json` and `spec/values.csv` and prints the worst sample of each set under each draw, the drop from the objective's schematic draw, and the bw loss at each point. The label `schematic` names the objective's draw. A missing or garbled report, a missing row or a set with too few samples stops it with one line and exit status 2. `doc/guard_bands.md` gives the measurement at commit 9908223 and how each band follows from it.
 
 ### Screening
 

@@ -40,8 +40,9 @@ These are the predictions against `signoff sim signoff/twin_tia_KIT.toml cmrr --
 | SKY130 hand point | 37.99 dB | 38.38 dB | 38.80 dB | -1.1 % | 2.859 dB | 2.578 dB | +10.9 % | 33.90 dB | 34.12 dB |
 | SG13G2 hand point | 35.07 dB | 35.13 dB | 34.96 dB | +0.5 % | 1.108 dB | 1.006 dB | +10.2 % | 33.10 dB | 32.58 dB |
 | SG13G2 seed | 4.11 dB | 4.12 dB | 4.18 dB | -1.6 % | 0.346 dB | 0.396 dB | -12.8 % | 3.43 dB | 3.56 dB |
+| SG13G2 corner-aware seed | 32.67 dB | 32.79 dB | 32.54 dB | +0.8 % | 1.462 dB | 1.387 dB | +5.4 % | 30.20 dB | 29.65 dB |
 
-The nominal figure equals signoff's cmrr row within 0.01 dB in all three cases. On both hand points the Rf strings carry 95 % to 98 % of the mismatch power. On the SG13G2 seed the TIA inverters carry 49 %, the Rf strings 28 % and the CSDA pair 21 %. The seed's cmrr is low with no mismatch at all, because its CSDA tails are starved. `tests/test_matching.py` repeats the three predictions against signoff's samples, which are kept in `tests/cases/matching_signoff_*.csv` with the sizings in `tests/cases/matching_sizing_*.toml`.
+The SG13G2 seed is the seed of 9908223, before the corner steps, and the corner-aware seed is the one `wood seed` writes today (signoff run on 4920cb2, after its matching step grew the Rf pieces to 3.25 um). The nominal figure equals signoff's cmrr row within 0.01 dB in every case. On both hand points the Rf strings carry 95 % to 98 % of the mismatch power. On the SG13G2 seed the TIA inverters carry 49 %, the Rf strings 28 % and the CSDA pair 21 %. The seed's cmrr is low with no mismatch at all, because its CSDA tails are starved. `tests/test_matching.py` repeats the four predictions against signoff's samples, which are kept in `tests/cases/matching_signoff_*.csv` with the sizings in `tests/cases/matching_sizing_*.toml`.
 
 ## Allocation
 
@@ -58,4 +59,4 @@ Each round holds the sensitivities of the sizing it starts from. The grown sizin
 | SG13G2 seed | 31 dB | refused: cmrr is 4.11 dB with no mismatch |
 | SG13G2 hand point | 33.3 dB | Rf pieces 4.75 um by 23.75 um (rf group from 480 to 676.9 um2), simulated again: worst of 30 33.37 dB, mean 35.11 dB, sigma 0.936 dB |
 
-`signoff sim` of that last sizing gave a mean of 34.98 dB, a sigma of 0.854 dB and a least sample of 32.89 dB. The least of one set of 30 scatters round the expected worst, so allow for a few tenths of a dB when you compare one set against it. On the SG13G2 hand point the grids stop the allocation at a predicted 33.46 dB, where the Rf pieces reach their 5 um limit. The seed needs its stack budget fixed before the matching step can help.
+`signoff sim` of that last sizing gave a mean of 34.98 dB, a sigma of 0.854 dB and a least sample of 32.89 dB. The least of one set of 30 scatters round the expected worst, so allow for a few tenths of a dB when you compare one set against it. On the SG13G2 hand point the grids stop the allocation at a predicted 33.46 dB, where the Rf pieces reach their 5 um limit. The seed's matching step (README, Seed, step 8) uses the same allocation.
