@@ -27,6 +27,12 @@ def shortfall(entry):
     return total
 
 
+def screened(entry):
+    """Return whether a trial's mismatch rows are stand-ins, as wood size marks them."""
+    return any(isinstance(worst, dict) and worst.get("screened_by")
+               for worst in entry.get("worst", {}).values())
+
+
 def read_run(folder):
     """Return the header and the trials of a finished run folder."""
     header_path = os.path.join(folder, "run.toml")
@@ -59,13 +65,18 @@ def read_run(folder):
 
 
 def summary(header, trials, seconds=None):
-    """Return the figures of one run: first feasible trial, best trial, their phases."""
+    """Return the figures of one run: first feasible trial, best trial, their phases.
+
+    With no feasible trial the best is the fully run trial that falls least short, as
+    wood size picks it, and a screened one only when every trial was screened.
+    """
     feasible = [entry for entry in trials if entry.get("feasible")]
     first = min(feasible, key=lambda entry: entry["trial"]) if feasible else None
     if feasible:
         best = min(feasible, key=lambda entry: (entry["area"], entry["trial"]))
     else:
-        best = min(trials, key=lambda entry: (shortfall(entry), entry["trial"]))
+        measured = [entry for entry in trials if not screened(entry)] or trials
+        best = min(measured, key=lambda entry: (shortfall(entry), entry["trial"]))
     short = {name: margin for name, margin in best["margins"].items()
              if margin is None or margin < 0}
     return {

@@ -59,6 +59,18 @@ def test_feasible_trials_pick_the_first_and_the_least_area(tmp_path, reverse):
     assert found["feasible"] == 2
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_screened_trial_is_the_best_only_when_all_were_screened(tmp_path, reverse):
+    screened = entry(1, "search", 500.0, {"bw": 0.1, "cmrr": -0.05})
+    screened["worst"] = {"cmrr": {"screened_by": "cmrr"}}
+    measured = entry(2, "refine", 900.0, {"bw": -0.2, "cmrr": 0.0})
+    entries = [measured, screened] if reverse else [screened, measured]
+    header, trials = sizing_runs.read_run(write_run(tmp_path / "run", entries))
+    assert sizing_runs.summary(header, trials)["best"] == "2 (refine)"
+    header, trials = sizing_runs.read_run(write_run(tmp_path / "alone", [screened]))
+    assert sizing_runs.summary(header, trials)["best"] == "1 (search)"
+
+
 def test_a_margin_just_below_zero_counts_as_short(tmp_path):
     found = sizing_runs.shortfall(entry(1, "start", 1.0, {"bw": -1e-9, "zt": 0.0}))
     assert found == pytest.approx(1e-9) and found > 0

@@ -134,6 +134,8 @@ Every run ends with a local refinement around the best trial. The engine gets `-
 
 Every line of `trials.jsonl` names its phase: `start` for the start sizings, `search` for the engine's trials and `refine` for the refinement's. The progress lines name the phases of each batch. At the end the command prints the first feasible trial and its phase (or that no trial is feasible) and the trials of each phase, and `run.toml` records them with the best trial and its phase. Optuna enqueues the start files in order, and pymoo and SciPy take them as the first rows of the first population. `--engine optuna --sampler random` with the same `--trials` and `--seed` is the floor that every engine must beat, by finding its first feasible trial earlier or by reaching less area.
 
+On SG13G2 with the guard bands of `doc/guard_bands.md`, no engine, the random baseline included, found a feasible sizing in 200 trials from the seed, and neither did a 200-trial refinement from the hand point. Bandwidth at ss_rhigh, -40 C and cmrr under mismatch at ss_rlow, -40 C pull against each other there. `doc/sizing_quality.md` gives each run's best trial and the figures that hold it short.
+
 | Option | Default | Meaning |
 |---|---|---|
 | `--kit` | sky130 | sky130 or sg13g2 |

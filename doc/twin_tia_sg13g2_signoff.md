@@ -1,6 +1,6 @@
 # Sign-off of the SG13G2 twin TIA on the schematic
 
-The SG13G2 twin TIA is the same circuit as the SKY130 cell (two inverter TIAs behind the illuminated and dark junctions, then the CSDA with its load string RL) on sg13_lv_nmos, sg13_lv_pmos and rppd at 1.2 V. Its sizing in `blocks/twin_tia/sizing_sg13g2.toml` is a hand point. The seed of `wood seed --kit sg13g2` (`blocks/twin_tia/seed_sg13g2.toml`) is sized for tt only and is where `wood size` will start. The cell is not laid out yet, so signoff holds every row to the schematic netlist `blocks/twin_tia/twin_tia_sg13g2.spice` (the ROW/schematic items) and reports the rows themselves as open.
+The SG13G2 twin TIA is the same circuit as the SKY130 cell (two inverter TIAs behind the illuminated and dark junctions, then the CSDA with its load string RL) on sg13_lv_nmos, sg13_lv_pmos and rppd at 1.2 V. Its sizing in `blocks/twin_tia/sizing_sg13g2.toml` is a hand point. The seed of `wood seed --kit sg13g2` (`blocks/twin_tia/seed_sg13g2.toml`) is where `wood size` starts, and `doc/sizing_quality.md` gives what the sizing runs from it reached. The cell is not laid out yet, so signoff holds every row to the schematic netlist `blocks/twin_tia/twin_tia_sg13g2.spice` (the ROW/schematic items) and reports the rows themselves as open.
 
 On the schematic the hand point meets zt, bw, noise, cmrr and pm at all 25 points (five corners, five temperatures), and cmrr_mismatch in all 150 samples at tt. The figures in this page come from `signoff run signoff/twin_tia_sg13g2.toml -j 3` (signoff 1.6c) on commit 4d6712b, which ended in `SIGNOFF OPEN`. After your own run you can read the same figures in `build/signoff/twin_tia_sg13g2/spec/values.csv`.
 
@@ -81,13 +81,14 @@ Each entry is the worst over the five temperatures (-40, 0, 27, 50 and 85 C) on 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | cmrr_mismatch | >= 30 dB | 31.0 dB (met) | tt, 85 C, sample 6 of 30 |
+| cmrr_mismatch_corners (project row, added later) | >= 30 dB | 29.2 dB (missed, 5 of 150 samples under 30 dB) | ss_rlow, -40 C, sample 6 of 30 (signoff run on commit 4920cb2) |
 | area | <= 4000 um2 | not measured | no layout |
 | area_model | <= 25 % | not measured | the areamodel bench is not built yet |
 | idd (stretch) | <= 3 mA | 6.01 mA | ff_rlow |
 | area_small (stretch) | <= 2000 um2 | not measured | no layout |
 | eye (stretch) | >= 80 % | 98.8 % (met) | ff_rhigh |
 
-The margins are thin at three points: cmrr by 0.7 dB at ff_rlow, 85 C, bw by 18 MHz at ss_rhigh, 50 C, and pm by 2.1 deg at ss_rlow, -40 C. Wiring capacitance took 12 % of the bandwidth of the SKY130 cell after extraction, so expect bw at ss_rhigh to need another look once the SG13G2 cell is laid out.
+The project row cmrr_mismatch_corners, which SKY130 already had, holds the cmrr row under mismatch at every corner. The hand point misses it at ss_rlow, -40 C, so it stands on `signoff/pending`. The margins are thin at three points: cmrr by 0.7 dB at ff_rlow, 85 C, bw by 18 MHz at ss_rhigh, 50 C, and pm by 2.1 deg at ss_rlow, -40 C. Wiring capacitance took 12 % of the bandwidth of the SKY130 cell after extraction, so expect bw at ss_rhigh to need another look once the SG13G2 cell is laid out.
 
 ## Planted faults
 
