@@ -688,9 +688,13 @@ def allocate(kit_name, sizing, target_db, model_=None, folder=None, block="twin_
             break
         sizing = result.sizing
         try:
-            result = allocate_once(kit_name, sizing, target_db, checked, block, base, groups)
+            grown = allocate_once(kit_name, sizing, target_db, checked, block, base, groups)
         except MatchingError as error:
-            raise MatchingError(f"round {number + 1}, on the grown sizing simulated again: {error}")
+            # Keep the last round's sizing, simulated again, when the next cannot reach further
+            result.notes.append(f"round {number + 1} stopped, on the grown sizing simulated"
+                                f" again: {error}")
+            break
+        result = grown
     result.before, result.areas, result.model = first.before, first.areas, first.model
     return result
 

@@ -209,7 +209,7 @@ The noise row is 250 nA, and the seed may use 200 nA of it. At 1000 x the unit, 
 
 ## Matching
 
-The CSDA pair, the TIA inverters and the Rf strings set cmrr under mismatch. Each device's gate offset and each string's dR/R has the sigma of Pelgrom's law with the kit's coefficients (`blocks/twin_tia/matching_sg13g2.toml`, see doc/matching.md), and the cmrr bench's sensitivity to each was simulated on the equations' sizing. The least total area that brings the predicted worst of 30 samples to the target was then spread over the groups by Lagrange's rule, growing width and length together. The target is the cmrr_mismatch row plus 1.5 dB. Even with every group at the largest size of its grid the predicted worst of 30 is 30.93 dB, so the target is half the margin below that.
+The CSDA pair, the TIA inverters and the Rf strings set cmrr under mismatch. Each device's gate offset and each string's dR/R has the sigma of Pelgrom's law with the kit's coefficients (`blocks/twin_tia/matching_sg13g2.toml`, see doc/matching.md), and the cmrr bench's sensitivity to each was simulated on the equations' sizing. The least total area that brings the predicted worst of 30 samples to the target was then spread over the groups by Lagrange's rule, growing width and length together. The target is the cmrr_mismatch row plus 1.5 dB.
 
 Mismatch terms of cmrr at tt, 27 C, before the matching step:
 
@@ -229,20 +229,22 @@ Mismatch terms of cmrr at tt, 27 C, before the matching step:
 | rfd | rf | dR/R | 0.735 % | 121.4 Ohm/% | 50.8 % |
 | rl | rl | dR/R | 0.698 % | 0.02699 Ohm/% | 0.0 % |
 
-Group areas for a predicted worst of 30 of 30.179 dB:
+Group areas for a predicted worst of 30 of 31.5 dB:
 
 | Group | Area before | Lagrange area | Area on the grid |
 |---|---|---|---|
 | csda_pair | 49.52 um2 | 49.52 um2 | 49.52 um2 |
 | csda_tail | 3.63 um2 | 3.63 um2 | 3.63 um2 |
-| rf | 20.16 um2 | 206.41 um2 | 214.50 um2 |
+| rf | 20.16 um2 | 2022.86 um2 | 1800.00 um2 |
 | rl | 7.46 um2 | 7.46 um2 | 7.46 um2 |
 | tia | 22.69 um2 | 22.69 um2 | 22.69 um2 |
 
 | cmrr at tt, 27 C | Nominal | Mean | Sigma | Worst of 30 |
 |---|---|---|---|---|
 | before | 32.67 dB | 34.09 dB | 6.129 dB | 26.53 dB |
-| after, simulated again (rounds: 1) | 32.67 dB | 32.79 dB | 1.462 dB | 30.20 dB |
+| after, simulated again (rounds: 2) | 32.67 dB | 32.70 dB | 0.640 dB | 31.48 dB |
+
+Note: round 3 stopped, on the grown sizing simulated again: the target 31.5 dB is out of reach on the grids: every group at its largest size gives 31.48 dB.
 
 The cross-checks below are run on the equations' sizing, before the matching step.
 
@@ -262,18 +264,18 @@ The cross-checks below are run on the equations' sizing, before the matching ste
 | p end strips, csda_pair (0.3 x 8.68 um) | 4 | 2.604 | 10.42 |
 | n end strips, csda_pair (0.3 x 2.8 um) | 4 | 0.840 | 3.36 |
 | n end strips, csda_tail (0.3 x 2.57 um) | 1 | 0.771 | 0.77 |
-| resistor pieces, rf (3.65 x 12.22 um) | 4 | 44.603 | 178.41 |
+| resistor pieces, rf (10.4 x 31.22 um) | 4 | 324.688 | 1298.75 |
 | resistor pieces, rl (0.9 x 16.13 um) | 1 | 14.517 | 14.52 |
-| dummy pieces, rf (3.65 x 12.22 um) | 2 | 44.603 | 89.21 |
-| packing, factor 2.303 over the devices | 1 | 676.000 | 676.00 |
-| substrate ring (0.33 um band) | 1 | 50.074 | 50.07 |
+| dummy pieces, rf (10.4 x 31.22 um) | 2 | 324.688 | 649.38 |
+| packing, factor 1.350 over the devices | 1 | 770.452 | 770.45 |
+| substrate ring (0.33 um band) | 1 | 76.223 | 76.22 |
 | n-well ring, tia (5.13 x 9.37 um) | 2 | 8.700 | 17.40 |
 | n-well ring, csda (22.45 x 9.37 um) | 1 | 19.092 | 19.09 |
 | routing channel, TIA to CSDA (2.03 x 15.555 um) | 2 | 31.577 | 63.15 |
-| string channel (38.63 x 3.075 um) | 1 | 118.787 | 118.79 |
-| total | | | 1463.2 |
+| string channel (63.16 x 3.075 um) | 1 | 194.217 | 194.22 |
+| total | | | 3339.7 |
 
-The floorplan of twin_tia on sg13g2 is 39.290 x 37.240 um, and its packing factor is 2.303 over 518.7 um2 of drawn devices.
+The floorplan of twin_tia on sg13g2 is 63.820 x 52.330 um, and its packing factor is 1.350 over 2199.2 um2 of drawn devices.
 
 ## Cross-checks at tt, 27 C
 
@@ -297,5 +299,5 @@ The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its ph
 
 | String | Pieces | Piece w | Piece l |
 |---|---|---|---|
-| rf | 2 | 3.25 um | 11.0 um |
+| rf | 2 | 10.0 um | 30.0 um |
 | rl | 1 | 0.5 um | 14.91 um |
