@@ -169,13 +169,29 @@ def test_the_smaller_area_is_the_centre_in_either_order(order):
     assert all(neighbours(small, row) for row in first)
 
 
-def test_a_feasible_centre_tries_the_least_area_first():
+def test_a_feasible_centre_probes_each_variable_then_tries_the_least_area():
+    # One step down of each of a, b and c (area 30 each) gives every slope, then the
+    # rest go by area, least first (27, four steps down)
     objective = Flat()
     outcome, _ = refined(objective, [[10, 10, 10]], 5)
+    rows = [trial.row for trial in outcome.trials[1:]]
     areas = [trial.evaluation.area for trial in outcome.trials[1:]]
-    print(f"areas of the first batch {areas}")
-    assert areas == sorted(areas)
-    assert areas[0] == 27.0
+    print(f"first batch {rows}, areas {areas}")
+    assert sorted(rows[:3]) == [(9, 10, 10), (10, 9, 10), (10, 10, 9)]
+    assert areas == [30.0, 30.0, 30.0, 27.0]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_probe_first_takes_the_shortest_step_of_each_variable(reverse):
+    moves = [refine.Move((0,), (4, 0), 0), refine.Move((1,), (-1, 0), 0),
+             refine.Move((2,), (1, 0), 0), refine.Move((3,), (0, 2), 1),
+             refine.Move((4,), (1, 1), None)]
+    moves = moves[::-1] if reverse else moves
+    ordered = refine.probe_first(moves)
+    print([move.delta for move in ordered])
+    assert [move.variable for move in ordered[:2]] == ([1, 0] if reverse else [0, 1])
+    assert abs(ordered[[move.variable for move in ordered].index(0)].delta[0]) == 1
+    assert ordered[2:] == [move for move in moves if move not in ordered[:2]]
 
 
 def test_an_infeasible_centre_tries_the_moves_that_cut_the_shortfall_first():

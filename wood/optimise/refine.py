@@ -36,6 +36,26 @@ class Move:
     linear: bool = False
 
 
+def probe_first(moves):
+    """Put one single step of each variable ahead of the rest, keeping the order otherwise.
+
+    The first step that each variable gets, the shortest of its direction, gives the
+    linearised move a slope along every variable in as few trials as there are
+    variables.
+    """
+    first, rest, seen = [], [], set()
+    for move in moves:
+        size = abs(move.delta[move.variable]) if move.variable is not None else None
+        if move.variable is not None and move.variable not in seen and size == min(
+                abs(other.delta[move.variable]) for other in moves
+                if other.variable == move.variable):
+            seen.add(move.variable)
+            first.append(move)
+        else:
+            rest.append(move)
+    return first + rest
+
+
 def centre_key(trial, names):
     """Return the refinement's sort key of a trial, least first.
 
@@ -326,9 +346,8 @@ class Refinement:
                     if row not in rows:
                         rows.add(row)
                         moves.append(Move(row, tuple(delta), variable))
-        if self.centre.evaluation.feasible:
-            return self.by_area(moves)
-        return self.by_history(moves)
+        ordered = self.by_area(moves) if self.centre.evaluation.feasible else self.by_history(moves)
+        return probe_first(ordered)
 
     def multi_moves(self, size, scored):
         """Return up to two batches of moves of two or three variables at once."""
