@@ -42,7 +42,7 @@ These are the predictions against `signoff sim signoff/twin_tia_KIT.toml cmrr --
 | SG13G2 seed | 4.11 dB | 4.12 dB | 4.18 dB | -1.6 % | 0.346 dB | 0.396 dB | -12.8 % | 3.43 dB | 3.56 dB |
 | SG13G2 corner-aware seed | 32.67 dB | 32.79 dB | 32.54 dB | +0.8 % | 1.462 dB | 1.387 dB | +5.4 % | 30.20 dB | 29.65 dB |
 
-The SG13G2 seed is the seed of 9908223, before the corner steps, and the corner-aware seed is the one `wood seed` writes today (signoff run on 4920cb2, after its matching step grew the Rf pieces to 3.25 um). The nominal figure equals signoff's cmrr row within 0.01 dB in every case. On both hand points the Rf strings carry 95 % to 98 % of the mismatch power. On the SG13G2 seed the TIA inverters carry 49 %, the Rf strings 28 % and the CSDA pair 21 %. The seed's cmrr is low with no mismatch at all, because its CSDA tails are starved. `tests/test_matching.py` repeats the four predictions against signoff's samples, which are kept in `tests/cases/matching_signoff_*.csv` with the sizings in `tests/cases/matching_sizing_*.toml`.
+The SG13G2 seed is the seed of 9908223, before the corner steps, and the corner-aware seed is the one `wood seed` wrote on 4920cb2, after its matching step grew the Rf pieces to 3.25 um (signoff run on that commit). The seed of today grows them further, because the SG13G2 Rf grid now reaches 10 um. The nominal figure equals signoff's cmrr row within 0.01 dB in every case. On both hand points the Rf strings carry 95 % to 98 % of the mismatch power. On the SG13G2 seed the TIA inverters carry 49 %, the Rf strings 28 % and the CSDA pair 21 %. The seed's cmrr is low with no mismatch at all, because its CSDA tails are starved. `tests/test_matching.py` repeats the four predictions against signoff's samples, which are kept in `tests/cases/matching_signoff_*.csv` with the sizings in `tests/cases/matching_sizing_*.toml`.
 
 ## Allocation
 
