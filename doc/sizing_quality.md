@@ -83,5 +83,11 @@ Two rows hold every run short, and they pull against each other.
 
 The CSDA's gain sets its common-mode rejection (README, Seed, step 5), and gain at the pole that bw needs costs current, which the stack cannot carry at 1.08 V and -40 C. Near the hand point every move that raised cmrr_mismatch_corners lowered bw, and the reverse, until trial 92 met bw by 0.08 MHz over its band. With the 1 dB band that cmrr_mismatch_corners had before `doc/guard_bands.md`, trial 92 would be feasible, but a band is never lowered to reach feasibility.
 
-The committed `sizing_sg13g2.toml` therefore stays the hand point, which meets every row but the project row cmrr_mismatch_corners on the schematic (`signoff/pending`). Trial 92 (the tables above) is the start for the next sizing turn.
+The committed `sizing_sg13g2.toml` therefore stays the hand point, which meets every row but the project row cmrr_mismatch_corners on the schematic (`signoff/pending`). Trial 92 (the tables above) is the start for the next sizing turn. In a copy of the tree at 23a5fa9 with trial 92 as `sizing_sg13g2.toml`, `signoff run signoff/twin_tia_sg13g2.toml --only spec` met every row on the schematic with the default draw and with `--seed 13` and `--seed 14`. The mismatch rows came out as below, so the project row holds under fresh draws on the schematic, but by less than its band.
+
+| Draw | cmrr_mismatch (worst of 150 at tt) | cmrr_mismatch_corners (worst of 150 at the corners) |
+|---|---|---|
+| default (samples 1 to 30) | 31.73 dB (tt, 85 C, sample 6) | 31.13 dB (ff_rlow, sample 28) |
+| `--seed 13` | 32.03 dB (tt, 85 C) | 31.06 dB (ff_rlow) |
+| `--seed 14` | 31.56 dB (tt, 85 C) | 30.59 dB (ff_rlow) |
 
