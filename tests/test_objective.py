@@ -91,8 +91,9 @@ def test_structural_rows_sit_at_every_corner_and_temperature(target):
 def test_mismatch_points_total(target):
     samples = [point for point in target.points if point.sample is not None]
     print(f"{target.kit}: {len(target.points)} points, {len(samples)} of them samples")
-    expected = 270 if target.kit == "sky130" else 150
-    assert len(samples) == expected
+    # 150 tt samples of cmrr_mismatch and 30 at each of the four other corners for the
+    # project row cmrr_mismatch_corners, whose tt, 27 C samples are cmrr_mismatch's own
+    assert len(samples) == 270
 
 
 # Scoring a trial from given figures
@@ -121,9 +122,10 @@ def test_a_trial_clear_of_every_row_is_feasible(target):
 
 
 @pytest.mark.parametrize("name, bad, good, where", [
-    ("zt_dbohm", 60.999, 61.0, "ss_rlow/-40C"), ("bw_mhz", 419.999, 420.0, "ss_rlow/-40C"),
+    ("zt_dbohm", 60.999, 61.0, "ss_rlow/-40C"), ("bw_mhz", 469.999, 470.0, "ss_rlow/-40C"),
     ("in_rms_na", 240.001, 240.0, "ss_rlow/-40C"), ("cmrr_db", 30.999, 31.0, "ss_rlow/-40C"),
-    ("cmrr_db", 30.999, 31.0, "tt/85C/sample30"), ("pm_deg", 51.999, 52.0, "ss_rlow/-40C"),
+    ("cmrr_db", 31.499, 31.5, "tt/85C/sample30"), ("cmrr_db", 32.499, 32.5, "ff_rlow/85C/sample30"),
+    ("pm_deg", 51.999, 52.0, "ss_rlow/-40C"),
     ("gm_rf_l", 2.999, 3.0, "ff_rhigh/0C"), ("gm_rf_d", 2.999, 3.0, "tt/50C"),
     ("zt_sense_ohm", 0.0, 0.002, "ss_rhigh/27C"),
 ])

@@ -223,18 +223,25 @@ def test_a_screened_trial_never_ranks_above_a_measured_one(target, sample_cmrr):
 
 def test_the_review_case_falls_further_short_than_the_measured_trial():
     """A trial screened for a nominal bw of 375 MHz against trial 136 of the 200-trial
-    SG13G2 run, which fell short by 0.124 in all."""
+    SG13G2 run, which fell short by 0.124 in all.
+
+    With the 70 MHz bw band of today the bw margin is (375 - 470)/400 = -0.2375, and
+    both mismatch rows take it as their stand-in, where the nominal cmrr margin would
+    have added nothing.
+    """
     target = objective.build("sg13g2", "twin_tia", 1, "/nonexistent")
     evaluation = screened(target, [(f"ac/{COLD}", "bw_mhz", 375.0)], cause="bw")
     names = target.constraint_names
     nominal_cmrr = evaluation.constraints["cmrr"]
+    mismatch = ("cmrr_mismatch", "cmrr_mismatch_corners")
     old = sum(-margin for name, margin in evaluation.constraints.items()
-              if name != "cmrr_mismatch" and margin < 0) + max(-nominal_cmrr, 0)
+              if name not in mismatch and margin < 0) + max(-nominal_cmrr, 0)
     found = engines.shortfall(evaluation, names)
     print(f"bw margin {evaluation.constraints['bw']:.4f}, shortfall {found:.4f}, with the"
           f" nominal cmrr margin as the stand-in {old:.4f}")
-    assert old == pytest.approx(0.1125)
-    assert found == pytest.approx(0.225)
+    assert evaluation.constraints["bw"] == pytest.approx(-0.2375)
+    assert old == pytest.approx(0.2375)
+    assert found == pytest.approx(0.7125)
     assert found > 0.124
 
 
@@ -373,5 +380,5 @@ def test_the_progress_line_counts_screened_trials(faked):
             for values in batch_trials(target, [4, 6, 5])]
     tracker.evaluate(rows, [0, 1, 2])
     print(lines)
-    assert lines == [f"optuna: 3/3 trials, 1 feasible, 1 screened, best area"
+    assert lines == [f"optuna, search: 3/3 trials, 1 feasible, 1 screened, best area"
                      f" {tracker.best.evaluation.area:.1f} um2 (trial 2)"]
