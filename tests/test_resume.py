@@ -207,7 +207,17 @@ def start_runner(folder, hold, engine, sampler, trials, batch, refine=None):
             *options(folder, engine, sampler, trials, batch, refine=refine)]
     print(f"starting {' '.join(argv[1:])}, held in objective call {hold}")
     return subprocess.Popen(argv, cwd=ROOT, env=environment, stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True)
+                            stderr=subprocess.PIPE, text=True, preexec_fn=foreground_signals)
+
+
+def foreground_signals():
+    """Take SIGINT and SIGTERM as a run started in the foreground does.
+
+    A shell ignores SIGINT in the commands it starts in the background, and a run
+    keeps an ignored signal ignored, so a test started that way would wait forever.
+    """
+    signal.signal(signal.SIGINT, signal.default_int_handler)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
 
 
 def run_runner(folder, *extra, engine="optuna", sampler="tpe", trials=16, batch=4,
@@ -293,6 +303,15 @@ def test_a_signal_stops_the_run_with_one_line_and_a_valid_log(tmp_path, engine, 
 
 
 def test_signals_wait_outside_the_objective_and_stop_ngspice_inside():
+    # Take SIGINT as a foreground run does, whatever the shell that started the tests
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    try:
+        signals_in_and_out_of_the_objective()
+    finally:
+        signal.signal(signal.SIGINT, previous)
+
+
+def signals_in_and_out_of_the_objective():
     stopped = []
     with engines.Signals(stop=lambda: stopped.append(True)) as signals:
         print("SIGTERM outside the objective waits for the next check")
