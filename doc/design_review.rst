@@ -338,7 +338,8 @@ Review of the sizing steps
 
 The plan's review of the sizing steps raised two findings, 25 and 26, against the
 sizing-quality work. Both are built, and the runs that measured them are named in each
-row. The sizing runs themselves are recorded in ``doc/sizing_quality.md``.
+row. N2 was found while the seed's cell bandwidth was checked against ngspice, and it is
+open. The sizing runs themselves are recorded in ``doc/sizing_quality.md``.
 
 .. list-table::
    :header-rows: 1
@@ -356,3 +357,7 @@ row. The sizing runs themselves are recorded in ``doc/sizing_quality.md``.
      - Each MOS group had one length for its n and p devices. At ss_rlow, -40 C the SG13G2 nfet drives most current per um at 0.5 um and the pfet at 0.2 um (gate and drain at 0.54 V), and the SKY130 pfet's threshold rises with length while the nfet's falls, so one length cannot serve both, and a study without that lever could call the slow corners out of reach.
      - ``ln`` and ``lp`` in every MOS group of the sizing files, ``variables.toml``, the netlist writers and the area model. A sizing file with one ``l`` in a MOS group is refused with one line. The seed picks each type's length at the weak corner (README, Seed, step 1).
      - ``tests/test_netlist.py``, ``tests/test_sizing.py``, ``tests/test_space.py``, ``tests/test_area.py`` (distinct lengths reach each device type, one ``l`` is refused, the area grows with ``lp`` alone). The committed SKY130 netlist, GDS (``strmcmp``) and area figure are unchanged, and ``tests/cases/sizing_sky130_split_lengths.toml`` (tia 0.2/0.15, csda_pair 0.3/0.15, csda_tail 0.55/0.45 um) passes DRC and LVS with an area model error of 1.4 %.
+   * - N2
+     - The seed's CSDA two-port (``csda_ports``) is measured at 1 MHz, where the common source nodes ps and ns drop out, so its pole never includes them. On SKY130 its response dips to 0.766 of the low-frequency gain near 1.5 GHz and rises again, so the pole search ends on its 1 THz bound at every scale, and the stack budget (README, Seed, steps 5 and 6) picks the SKY130 stack on that bound (tails 0.2 of the pairs at 0.3 um, pole scale 0.0458). The drawn SKY130 CSDA falls 3 dB at 502.9 MHz, under its 566.2 MHz target. The cell's predicted bandwidth was 1673 MHz against 498.7 MHz simulated.
+     - The cell's bandwidth in the seed report now comes from an AC run of the drawn CSDA and a TIA loaded by it (479.8 MHz against 498.7 MHz on SKY130, 544.0 against 553.5 MHz on SG13G2), checked at 30 %. The stack choice itself is not changed yet, because that changes ``seed_sky130.toml``. It is open for the SKY130 slow-corner work, where the seed is sized again.
+     - ``tests/test_seed.py`` (the cell's bandwidth on both kits, the loaded TIA's pole, the first 3 dB fall of two poles in both orders and just past the level)

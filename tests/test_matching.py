@@ -1,6 +1,8 @@
 """Pelgrom matching step: coefficients, prediction and allocation"""
 
+import copy
 import csv
+import dataclasses
 import math
 import os
 import statistics
@@ -172,6 +174,79 @@ def test_allocation_refuses_a_target_out_of_reach():
         matching.allocate("sg13g2", sizing, nominal + 0.01, model)
     with pytest.raises(matching.MatchingError, match="largest size"):
         matching.allocate("sg13g2", sizing, nominal - 0.01, model)
+
+
+# Rounds of the allocation, on made-up models in place of the sensitivity runs
+def rounds_case(monkeypatch, factors):
+    """Return the start sizing, its model and the runs of a faked matching.model.
+
+    FACTORS gives each round's multiplier on every common-mode sensitivity, so
+    that a round can fall short of what the round before it predicted.
+    """
+    sizing = read_case_sizing("matching_sizing_sg13g2_hand.toml")
+    runs = []
+
+    def fake_model(kit_name, grown, folder, coefficients=None, block="twin_tia", base=None):
+        number = int(os.path.basename(folder).split("_")[1])
+        runs.append((number, copy.deepcopy(grown)))
+        found = synthetic_model(kit_name, grown)
+        found.terms = [dataclasses.replace(term, common=term.common * factors[number])
+                       for term in found.terms]
+        print(f"round {number}: predicted worst of 30 {matching.predict(found).worst:.2f} dB")
+        return found
+
+    monkeypatch.setattr(matching, "model", fake_model)
+    return sizing, synthetic_model("sg13g2", sizing), runs
+
+
+def test_first_round_that_reaches_the_target_ends_the_rounds(monkeypatch, tmp_path):
+    sizing, start, runs = rounds_case(monkeypatch, {1: 1.0})
+    result = matching.allocate("sg13g2", sizing, 33.0, start, str(tmp_path))
+    print(f"rounds {result.rounds}, after {result.after.worst:.2f} dB, notes {result.notes}")
+    assert [number for number, _ in runs] == [1]
+    assert result.rounds == 1
+    assert result.sizing == runs[0][1] != sizing
+    assert result.after.worst >= 33.0
+    assert result.notes == []
+
+
+def test_round_that_cannot_reach_further_keeps_the_round_before(monkeypatch, tmp_path):
+    sizing, start, runs = rounds_case(monkeypatch, {1: 3.0})
+    result = matching.allocate("sg13g2", sizing, 33.0, start, str(tmp_path))
+    print(f"rounds {result.rounds}, after {result.after.worst:.2f} dB, notes {result.notes}")
+    assert [number for number, _ in runs] == [1]
+    assert result.rounds == 1
+    assert result.sizing == runs[0][1] != sizing
+    assert result.after.worst < 33.0
+    assert len(result.notes) == 1
+    assert result.notes[0].startswith("round 2 stopped")
+    assert "out of reach on the grids" in result.notes[0]
+    assert result.before.worst == pytest.approx(matching.predict(start).worst)
+
+
+def test_rounds_that_run_out_keep_the_last_simulated_sizing(monkeypatch, tmp_path):
+    sizing, start, runs = rounds_case(monkeypatch, {1: 1.1, 2: 1.2, 3: 1.3})
+    result = matching.allocate("sg13g2", sizing, 33.0, start, str(tmp_path), rounds=3)
+    print(f"rounds {result.rounds}, after {result.after.worst:.2f} dB, notes {result.notes}")
+    assert [number for number, _ in runs] == [1, 2, 3]
+    assert result.rounds == 3
+    assert result.sizing == runs[2][1]
+    assert runs[0][1] != runs[1][1] != runs[2][1]
+    assert result.after.worst < 33.0
+    assert len(result.notes) == 1 and "rounds ran out after 3" in result.notes[0]
+
+
+def test_failed_run_of_a_round_is_never_taken_for_a_stop(monkeypatch, tmp_path):
+    sizing = read_case_sizing("matching_sizing_sg13g2_hand.toml")
+
+    def broken_model(kit_name, grown, folder, coefficients=None, block="twin_tia", base=None):
+        raise matching.MatchingError(f"the sensitivity run printed no dm_real_nominal ({folder})")
+
+    monkeypatch.setattr(matching, "model", broken_model)
+    print("round 1's sensitivity run fails")
+    with pytest.raises(matching.MatchingError, match="round_1"):
+        matching.allocate("sg13g2", sizing, 33.0, synthetic_model("sg13g2", sizing),
+                          str(tmp_path))
 
 
 # Matching files and kits

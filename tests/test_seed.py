@@ -46,6 +46,18 @@ def test_noise_within_30_percent(seeds, kit):
 
 
 @pytest.mark.parametrize("kit", KITS)
+def test_cell_bandwidth_within_30_percent(seeds, kit):
+    result = seeds[kit][0]
+    predicted, simulated = result.bw_predicted / 1e6, result.ac["bw_mhz"]
+    print(f"{kit}: TIA with {result.tia_cout * 1e15:.1f} fF on its output"
+          f" {result.bw_tia_cell / 1e6:.1f} MHz, drawn CSDA {result.csda_pole_run / 1e6:.1f} MHz,"
+          f" cell predicted {predicted:.1f} MHz, simulated {simulated:.1f} MHz")
+    assert abs(seed.deviation(predicted, simulated)) <= seed.TOLERANCE["cell_bw"]
+    assert ("bandwidth of the cell", predicted, simulated, "MHz", seed.TOLERANCE["cell_bw"]) \
+        in seed.checks(result)
+
+
+@pytest.mark.parametrize("kit", KITS)
 def test_equation_two_is_printed_as_the_limit_of_the_exact_referral(seeds, kit):
     result = seeds[kit][0]
     factor = seed.referral_factor(result.rf, result.gm)
@@ -138,6 +150,94 @@ def test_two_equal_poles_give_the_textbook_bandwidth():
     assert seed.cascade_bw(1e9, 1e9) == pytest.approx(1e9 * math.sqrt(math.sqrt(2) - 1))
     assert seed.cascade_bw(1e9, 1e12) == pytest.approx(1e9, rel=1e-5)
     assert seed.cascade_bw(1e12, 1e9) == pytest.approx(1e9, rel=1e-5)
+
+
+def test_tia_without_output_load_keeps_the_loaded_pole():
+    gm, gds, rf, c_in = 26.5e-3, 2.3e-3, 1756.0, 541.5e-15
+    expected = seed.loaded_bw(gm / gds, c_in, rf, 1 / gds)
+    found = seed.first_fall(lambda frequency: seed.tia_transimpedance(
+        gm, gds, rf, c_in, 0.0, frequency))
+    print(f"no output load: {found / 1e6:.2f} MHz against the loaded formula's"
+          f" {expected / 1e6:.2f} MHz")
+    assert found == pytest.approx(expected, rel=1e-6)
+    low = abs(seed.tia_transimpedance(gm, gds, rf, c_in, 0.0, 1.0))
+    assert low == pytest.approx((gm * rf - 1) / (gm + gds))
+
+    # A light load peaks the response and moves the fall up; a heavy one pulls it down
+    light = seed.first_fall(lambda frequency: seed.tia_transimpedance(
+        gm, gds, rf, c_in, 100e-15, frequency))
+    heavy = seed.first_fall(lambda frequency: seed.tia_transimpedance(
+        gm, gds, rf, c_in, 5e-12, frequency))
+    print(f"100 fF on the output: {light / 1e6:.1f} MHz, 5 pF: {heavy / 1e6:.1f} MHz")
+    assert light > found > heavy
+
+
+@pytest.mark.parametrize("first,second", [(300e6, 2e9), (2e9, 300e6)])
+def test_first_fall_of_two_poles_in_either_order(first, second):
+    found = seed.first_fall(lambda frequency: 1 / ((1 + 1j * frequency / first)
+                                                   * (1 + 1j * frequency / second)), start=1.0)
+    print(f"poles {first / 1e6:g} and {second / 1e6:g} MHz: first fall {found / 1e6:.3f} MHz")
+    assert found == pytest.approx(seed.cascade_bw(first, second), rel=1e-6)
+
+
+@pytest.mark.parametrize("floor,falls", [(0.72, False), (0.70, True)])
+def test_first_fall_just_past_the_3_db_level(floor, falls):
+    # A pole at 500 MHz and a zero above it leave a floor that may stay above 1/sqrt(2)
+    pole = 500e6
+    found = seed.first_fall(lambda frequency: (1 + 1j * frequency / (pole / floor))
+                            / (1 + 1j * frequency / pole), start=1.0)
+    print(f"floor {floor}: first fall {found}")
+    assert (found is not None) == falls
+    if falls:
+        level = abs((1 + 1j * found / (pole / floor)) / (1 + 1j * found / pole))
+        assert level == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+
+
+def bare_seed(tmp_path, kit="sky130"):
+    """Return a seed with only the figures that the cell prediction reads."""
+    result = seed.Seed.__new__(seed.Seed)
+    result.kit_name, result.work = kit, str(tmp_path)
+    result.rows, result.corners = seed.locked_rows("twin_tia", kit)
+    result.tt = result.corners["tt"]
+    result.shape = {"rl_piece_w": 0.35}
+    result.l = {"n": 0.15, "p": 0.15}
+    result.trip, result.load = 0.9, 30e-15
+    result.pair_wn, result.pair_wp, result.pair_nf = 10.0, 50.0, 2
+    result.tail_wn, result.tail_wp, result.tail_nf, result.tail_l = 2.0, 10.0, 1, 0.3
+    result.rl_l, result.rl_pieces = 7.5, 1
+    result.tia_zt, result.csda_gain = 1580.0, 2.0
+    result.gm, result.gds_u, result.tia_wn, result.rf = 26.5e-3, 62.75e-6, 36.88, 1756.0
+    result.cin, result.cdd_u = 541.5e-15, 2e-15
+    return result
+
+
+@pytest.mark.parametrize("figures", [{"csda_bw": 5e8, "cin": 0.0},
+                                     {"csda_bw": -1.0, "cin": 1e-13}])
+def test_drawn_csda_run_refuses_a_figure_not_above_zero(tmp_path, monkeypatch, figures):
+    from wood import characterise
+
+    monkeypatch.setattr(characterise, "figures_of", lambda *args: dict(figures))
+    print(f"drawn CSDA run printing {figures}")
+    with pytest.raises(seed.SeedError, match="not above 0"):
+        bare_seed(tmp_path).csda_run()
+
+
+def test_cell_prediction_fails_when_the_tia_never_falls(tmp_path, monkeypatch):
+    result = bare_seed(tmp_path)
+    result.cin, result.cdd_u = 1e-30, 0.0
+    monkeypatch.setattr(result, "csda_run", lambda: {"csda_bw": 5e8, "cin": 1e-30})
+    print("a TIA with next to no capacitance has no fall by 1 THz")
+    with pytest.raises(seed.SeedError, match="can't be predicted"):
+        result.predict()
+
+
+def test_second_pole_keeps_the_cascade_at_its_target():
+    print("the least second pole for a cascade at the target, and just under it")
+    first, target = 1673e6, 514.9e6
+    found = seed.second_pole(first, target)
+    assert seed.cascade_bw(first, found) >= target
+    assert seed.cascade_bw(first, found * 0.999) < target
+    assert seed.cascade_bw(found, first) == pytest.approx(seed.cascade_bw(first, found))
 
 
 def test_equation_two_resistor_term_is_4kt_over_r():

@@ -684,7 +684,12 @@ def allocate(kit_name, sizing, target_db, model_=None, folder=None, block="twin_
                         block=block, base=base)
         result.after = predict(checked)
         result.rounds = number
-        if result.after.worst >= target_db or number == rounds:
+        if result.after.worst >= target_db:
+            break
+        if number == rounds:
+            result.notes.append(f"the rounds ran out after {rounds}, with the grown sizing"
+                                f" simulated again at {result.after.worst:.2f} dB against the"
+                                f" target of {target_db:g} dB")
             break
         sizing = result.sizing
         try:

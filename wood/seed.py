@@ -33,6 +33,9 @@ GRID = 0.01
 # Widest CSDA scale over the unit that the noise search tries
 WIDEST = 1e3
 
+# Highest CSDA pole that the pole search returns (Hz)
+POLE_BOUND = 1e12
+
 
 class SeedError(Exception):
     pass
@@ -148,6 +151,41 @@ def loaded_bw(gain, capacitance, rf, ro):
     return (1 + gain) / (2 * math.pi * capacitance * (rf + ro))
 
 
+def tia_transimpedance(gm, gds, rf, c_in, c_out, frequency):
+    """Return the TIA's transimpedance (Ohm) with capacitance at its input and its output.
+
+    With no output capacitance its one pole is the loaded formula's.
+    """
+    s = 2j * math.pi * frequency
+    g = 1 / rf
+    return -(gm - g) / (s * s * c_in * c_out + s * (c_in * (gds + g) + g * c_out)
+                        + g * (gds + gm))
+
+
+def first_fall(response, start=1e6, stop=1e12, per_decade=200):
+    """Return the first frequency above START where abs(RESPONSE) is 3 dB below its level
+    there, or None when it never falls that far by STOP.
+
+    The response may peak first, so it is stepped up from START and only the
+    first crossing is bisected.
+    """
+    level = abs(response(start)) / math.sqrt(2)
+    step = 10 ** (1 / per_decade)
+    low = start
+    while low < stop:
+        high = low * step
+        if abs(response(high)) < level:
+            for _ in range(60):
+                middle = math.sqrt(low * high)
+                if abs(response(middle)) < level:
+                    high = middle
+                else:
+                    low = middle
+            return high
+        low = high
+    return None
+
+
 def least_width(target, gain, cpd, cgg, gds, rf):
     """Return the least width (um) whose loaded bandwidth reaches the target, or None.
 
@@ -238,6 +276,18 @@ def cascade_bw(first, second):
     # (1 + a f^2)(1 + b f^2) = 2
     x = (-(a + b) + math.sqrt((a + b) ** 2 + 4 * a * b)) / (2 * a * b)
     return math.sqrt(x)
+
+
+def second_pole(first, target):
+    """Return the least pole that keeps the cascade with FIRST at TARGET, by bisection on log f."""
+    low, high = target, 1e13
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if cascade_bw(first, middle) >= target:
+            high = middle
+        else:
+            low = middle
+    return high
 
 
 def quiet_scale(noise, start, ceilings, widest=WIDEST):
@@ -339,7 +389,7 @@ def rl_for_gain(ports, scale, load, gain):
 def csda_pole(ports, scale, rl, load):
     """Return the -3 dB frequency of a CSDA response, by bisection on log f."""
     level = abs(csda_response(ports, scale, rl, load, 0)) / math.sqrt(2)
-    low, high = 1e5, 1e12
+    low, high = 1e5, POLE_BOUND
     if abs(csda_response(ports, scale, rl, load, high)) > level:
         return high
     for _ in range(80):
@@ -575,14 +625,7 @@ class Seed:
         if self.bw_loaded <= self.cascade_target:
             raise SeedError(f"the TIA's pole of {self.bw_loaded / 1e6:.0f} MHz leaves no room"
                             f" for the CSDA under {self.cascade_target / 1e6:.0f} MHz")
-        low, high = self.cascade_target, 1e13
-        for _ in range(100):
-            middle = math.sqrt(low * high)
-            if cascade_bw(self.bw_loaded, middle) >= self.cascade_target:
-                high = middle
-            else:
-                low = middle
-        self.csda_target = high
+        self.csda_target = second_pole(self.bw_loaded, self.cascade_target)
 
         # The same at the slow corner, against its own target
         self.cascade_slow = self.rows["bw_mhz"] * 1e6 * self.guard["bw_weak"]
@@ -590,14 +633,7 @@ class Seed:
             raise SeedError(f"the TIA's pole of {self.bw_slow / 1e6:.0f} MHz at {SLOW_CORNER},"
                             f" {WEAK_TEMP} C leaves no room for the CSDA under"
                             f" {self.cascade_slow / 1e6:.0f} MHz")
-        low, high = self.cascade_slow, 1e13
-        for _ in range(100):
-            middle = math.sqrt(low * high)
-            if cascade_bw(self.bw_slow, middle) >= self.cascade_slow:
-                high = middle
-            else:
-                low = middle
-        self.csda_target_slow = high
+        self.csda_target_slow = second_pole(self.bw_slow, self.cascade_slow)
 
     def csda_poles_met(self, ports, ports_slow, scale, gain):
         """Return whether a scaled CSDA with RL for GAIN at tt reaches both pole targets."""
@@ -829,7 +865,18 @@ class Seed:
     def predict(self):
         """Predict zt, bandwidth and input noise of the seed at tt, 27 C."""
         self.zt_predicted = 20 * math.log10(self.tia_zt * self.csda_gain)
-        self.bw_predicted = cascade_bw(self.bw_loaded, self.csda_pole)
+
+        # Cell bandwidth: each TIA loaded by its own drain and the CSDA's input, then the CSDA
+        run = self.csda_run()
+        self.csda_cin, self.csda_pole_run = run["cin"], run["csda_bw"]
+        self.tia_cout = self.cdd_u * self.tia_wn + self.csda_cin
+        gds = self.gds_u * self.tia_wn
+        self.bw_tia_cell = first_fall(lambda frequency: tia_transimpedance(
+            self.gm, gds, self.rf, self.cin, self.tia_cout, frequency))
+        if self.bw_tia_cell is None:
+            raise SeedError(f"the TIA with {self.tia_cout * 1e15:.1f} fF on its output never"
+                            f" falls 3 dB by 1 THz, so the cell's bandwidth can't be predicted")
+        self.bw_predicted = cascade_bw(self.bw_tia_cell, self.csda_pole_run)
 
         # Gains from each TIA output, since the noise bench drives the light side only
         args = (self.ports, self.scale, self.rl, self.load)
@@ -842,6 +889,50 @@ class Seed:
         # Equation (2) in place of the exact referral, printed as its limit
         self.noise_limit_parts = self.noise_at(self.scale, self.rl, equation_two)
         self.noise_limit = self.noise_limit_parts.pop("total")
+
+    def csda_run(self):
+        """Run the drawn CSDA alone at tt, 27 C, both inputs at the trip point.
+
+        The two-port of csda_ports is measured at 1 MHz, where the common source
+        nodes ps and ns are eliminated, and its g + jwc form does not roll off
+        with them. On SKY130 its response never falls 3 dB, so the pole of the
+        cell prediction comes from this AC run instead. The run drives tial and
+        tiad in opposite phase, as the ac bench does, and also returns the
+        capacitance at tial at the bw row's frequency, Miller part included.
+        """
+        kit = kits.load(self.kit_name)
+        widths = {"pair_n": self.pair_wn, "pair_p": self.pair_wp, "tail_n": self.tail_wn,
+                  "tail_p": self.tail_wp}
+        counts = {"pair": self.pair_nf, "tail": self.tail_nf}
+        lengths = {"pair": self.l, "tail": self.tail_l}
+        frequency = self.rows["bw_mhz"] * 1e6
+        lines = ["* drawn CSDA with RL and the load", deck.header(self.kit_name, self.tt, 27),
+                 "vdd vdd 0 {vdd}", f"vl tial 0 dc {self.trip:.6f} ac 0.5",
+                 f"vd tiad 0 dc {self.trip:.6f} ac 0.5 180"]
+        for name, kind, nets, width, group in characterise.CSDA_DEVICES:
+            lines.append(kit.mos_line(name, kind, nets, widths[width],
+                                      characterise.kind_length(lengths[group], kind),
+                                      counts[group]))
+        nets = ["vb"] + [f"rl_{index}" for index in range(1, self.rl_pieces)] + ["out"]
+        lines += [kit.resistor_line(f"rl{index}", nets[index], nets[index + 1], "0",
+                                    self.shape["rl_piece_w"], self.rl_l)
+                  for index in range(self.rl_pieces)]
+        lines += [
+            f"cload out 0 {self.load:.6g}", ".control", "ac dec 40 100k 20G",
+            "let gain = abs(v(out))", "meas ac gain_low find gain at=1e6",
+            "let gain_limit = gain_low/sqrt(2)",
+            "meas ac csda_bw when gain=gain_limit fall=1 from=1e6",
+            'echo "csda_bw = $&csda_bw"',
+            "let drawn = imag(-i(vl))", f"meas ac drawn_at find drawn at={frequency:g}",
+            f"let cin = drawn_at/(2*pi*{frequency:g}*0.5)", 'echo "cin = $&cin"',
+            ".endc", ".end", ""]
+        self.say("running the drawn CSDA for the cell's bandwidth")
+        found = characterise.figures_of("\n".join(lines), self.folder("csda_run"), "csda_run",
+                                        self.kit_name, ["csda_bw", "cin"])
+        for key in ("csda_bw", "cin"):
+            if not found[key] > 0:
+                raise SeedError(f"the drawn CSDA's run gives {key} = {found[key]:g}, not above 0")
+        return found
 
     def noise_at(self, scale, rl, referral=tia_noise):
         """Return the input noise parts (A rms) of the seed with a CSDA scale and RL.
@@ -929,7 +1020,7 @@ def run(kit_name, spec_path, block="twin_tia", work=None, base=None):
 
 
 # Cross-check tolerances of the seed against ngspice at tt, 27 C
-TOLERANCE = {"tia_bw": 0.30, "noise": 0.30}
+TOLERANCE = {"tia_bw": 0.30, "noise": 0.30, "cell_bw": 0.30}
 
 
 def deviation(predicted, simulated):
@@ -946,7 +1037,8 @@ def checks(seed):
         ("input noise, equation (2) in place of the exact referral", seed.noise_limit * 1e9,
          seed.noise_sim["in_rms_na"], "nA", None),
         ("zt of the cell", seed.zt_predicted, seed.ac["zt_dbohm"], "dBOhm", None),
-        ("bandwidth of the cell", seed.bw_predicted / 1e6, seed.ac["bw_mhz"], "MHz", None),
+        ("bandwidth of the cell", seed.bw_predicted / 1e6, seed.ac["bw_mhz"], "MHz",
+         TOLERANCE["cell_bw"]),
     ]
 
 
@@ -1150,7 +1242,9 @@ def report_text(seed, spec_path, area_lines):
         f" {f(seed.rl)} Ohm |",
         f"| differential gain | {f(seed.csda_gain)} |",
         f"| gain from tial / from tiad | {f(seed.gain_light)} / {f(seed.gain_dark)} |",
-        f"| output pole | {f(seed.csda_pole / 1e6)} MHz |",
+        f"| output pole, two-port at 1 MHz | {f(seed.csda_pole / 1e6)} MHz |",
+        f"| output pole, AC run of the drawn CSDA | {f(seed.csda_pole_run / 1e6)} MHz |",
+        f"| capacitance at each input at {f(rows['bw_mhz'])} MHz | {f(seed.csda_cin * 1e15)} fF |",
         "",
         f"At ss_rlow, {seed.corners['ss_rlow']['vdd']} V, -40 C the seed's tails keep"
         f" {f(seed.tails['vds_pt'] * 1e3)} mV (p) and {f(seed.tails['vds_nt'] * 1e3)} mV (n)"
@@ -1223,6 +1317,15 @@ def report_text(seed, spec_path, area_lines):
         "The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its"
         " photodiode, and the noise and the cell's figures against the committed ac and noise"
         " benches run on the seed netlist.",
+        "",
+        f"The cell's bandwidth is predicted from two stages in cascade. Each TIA carries its own"
+        f" drain capacitance and the CSDA's input on its output, {f(seed.tia_cout * 1e15)} fF in"
+        f" all, which moves its response from one pole at {f(seed.bw_loaded / 1e6)} MHz to two"
+        f" that fall 3 dB at {f(seed.bw_tia_cell / 1e6)} MHz. The CSDA's pole of"
+        f" {f(seed.csda_pole_run / 1e6)} MHz comes from the AC run of the drawn CSDA, because the"
+        f" two-port measured at 1 MHz leaves out the poles of the common source nodes"
+        + (f" (its response never falls 3 dB by {f(POLE_BOUND / 1e6)} MHz)."
+           if seed.csda_pole >= POLE_BOUND else f" (it gives {f(seed.csda_pole / 1e6)} MHz)."),
         "",
         "| Figure | Predicted | Simulated | Deviation | Tolerance |",
         "|---|---|---|---|---|",

@@ -91,7 +91,7 @@ A missing or garbled spec, an unknown kit or block, or a failed simulation stops
 8. The matching step (see Matching). The cmrr bench's sensitivity to every gate offset and every Rf string's dR/R is simulated on the sizing of steps 1 to 7, and the TIAs, the CSDA pair and the Rf strings get the least total area that brings the predicted worst of 30 samples at tt, 27 C to the cmrr_mismatch row plus the spec's `cmrr_mismatch_db`. Where the nominal cmrr or the grids leave that out of reach, the report says so and names the target it took instead.
 9. The equations' sizing (before step 8) is simulated at ss_rlow, -40 C for the CSDA tails' drain-source voltages, and at tt, 27 C with the committed ac and noise benches and with one TIA on its photodiode.
 
-`tests/test_seed.py` holds the TIA bandwidth and the input noise within 30 % of ngspice on both kits and checks that the committed seed files are what the command writes today. It also runs a small-signal model of one TIA in ngspice (`tests/cases/seed_noise_small_signal.spice`, with gm, ro, Rf, CinT and noise sources of known density). At gm Rf = 3.68 its input noise matches the exact referral within 2 % from 1 MHz to 1 GHz and lies 1.885 times above equation (2) in power. These are the committed seeds' figures (`blocks/twin_tia/seed_KIT.md`).
+`tests/test_seed.py` holds the TIA bandwidth, the input noise and the cell's bandwidth within 30 % of ngspice on both kits and checks that the committed seed files are what the command writes today. It also runs a small-signal model of one TIA in ngspice (`tests/cases/seed_noise_small_signal.spice`, with gm, ro, Rf, CinT and noise sources of known density). At gm Rf = 3.68 its input noise matches the exact referral within 2 % from 1 MHz to 1 GHz and lies 1.885 times above equation (2) in power. These are the committed seeds' figures (`blocks/twin_tia/seed_KIT.md`).
 
 | Figure at tt, 27 C | SKY130 predicted | SKY130 simulated | SG13G2 predicted | SG13G2 simulated |
 |---|---|---|---|---|
@@ -99,10 +99,10 @@ A missing or garbled spec, an unknown kit or block, or a failed simulation stops
 | input noise | 200.0 nA | 155.4 nA | 131.3 nA | 124.5 nA |
 | input noise with equation (2) in place of the exact referral | 199.1 nA | 155.4 nA | 119.6 nA | 124.5 nA |
 | zt of the cell | 70.00 dBOhm | 70.46 dBOhm | 80.02 dBOhm | 80.42 dBOhm |
-| bandwidth of the cell | 1673 MHz | 498.7 MHz | 555.2 MHz | 553.5 MHz |
+| bandwidth of the cell | 479.8 MHz | 498.7 MHz | 544.0 MHz | 553.5 MHz |
 | CSDA tails at ss_rlow, -40 C (p, n) | 198.1, 136.0 mV | | 118.2, 151.6 mV | |
 
-On both kits the inverter width is set by gm Rf at ss_rlow, -40 C rather than by the pole at tt, so the TIA's own bandwidth lies far above its target. The SG13G2 CSDA takes a gain of 6.34 for the cmrr row, and its zt rises to 80.0 dBOhm. The predicted cell bandwidth leaves out the CSDA pairs' input capacitance on the TIA outputs, so it is printed only. On SKY130, where the CSDA is widened for noise, that load sets the cell's bandwidth, and the predicted CSDA pole runs into the 1 THz bound of its search, so the prediction is 3.4 times too high.
+On both kits the inverter width is set by gm Rf at ss_rlow, -40 C rather than by the pole at tt, so the TIA's own bandwidth lies far above its target. The SG13G2 CSDA takes a gain of 6.34 for the cmrr row, and its zt rises to 80.0 dBOhm. The cell's bandwidth is predicted from the two stages in cascade. Each TIA carries its own drain capacitance and the CSDA's input capacitance (taken at the bw row's frequency) on its output, and the CSDA's pole into the load comes from an AC run of the drawn CSDA with both inputs at the trip point, driven in opposite phase. The CSDA two-port that steps 5 and 6 size with is measured at 1 MHz and leaves out the poles of the common source nodes (ps and ns). On SKY130 its response never falls 3 dB, so its pole stands at the 1 THz bound of the search while the drawn CSDA falls 3 dB at 502.9 MHz. The pole step is therefore met on that bound on SKY130, where the CSDA's width is set by the noise, and the stack choice there does not yet weigh the pole (see `doc/design_review.rst`, finding 27).
 
 ## Matching
 
@@ -113,7 +113,7 @@ On both kits the inverter width is set by gm Rf at ss_rlow, -40 C rather than by
 | SKY130 | 8.478 mV um | 7.084 mV um | 3.648 % um |
 | SG13G2 | 5.499 mV um | 3.470 mV um | 2.693 % um |
 
-`tests/test_matching.py` checks the Pelgrom sigma of one W and L against a hand calculation, and holds the predicted mean and sigma within 30 % of 30 samples of `signoff sim ... cmrr --schematic` on both hand points and the earlier SG13G2 seed (`tests/cases/matching_signoff_*.csv`).
+`tests/test_matching.py` checks the Pelgrom sigma of one W and L against a hand calculation, runs the allocation's rounds on made-up models (a first round that reaches the target, a second that cannot reach further and leaves the first round's sizing with a note, and rounds that run out, with a note), and holds the predicted mean and sigma within 30 % of 30 samples of `signoff sim ... cmrr --schematic` on both hand points and the earlier SG13G2 seed (`tests/cases/matching_signoff_*.csv`).
 
 ## Size
 

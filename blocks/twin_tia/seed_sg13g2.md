@@ -189,7 +189,9 @@ A unit CSDA (n pair 5.0 um, p pair 18.06 um, tails 0.3 x the pairs at L = 0.13 u
 | RL (1 piece of 0.5 x 14.91 um) | 7712 Ohm |
 | differential gain | 6.343 |
 | gain from tial / from tiad | 6.272 / 6.413 |
-| output pole | 636.8 MHz |
+| output pole, two-port at 1 MHz | 636.8 MHz |
+| output pole, AC run of the drawn CSDA | 651.2 MHz |
+| capacitance at each input at 400 MHz | 151.2 fF |
 
 At ss_rlow, 1.08 V, -40 C the seed's tails keep 118.2 mV (p) and 151.6 mV (n) across drain and source, with the TIAs at 0.5142 V and vb at 0.5526 V.
 
@@ -281,13 +283,15 @@ The floorplan of twin_tia on sg13g2 is 63.820 x 52.330 um, and its packing facto
 
 The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its photodiode, and the noise and the cell's figures against the committed ac and noise benches run on the seed netlist.
 
+The cell's bandwidth is predicted from two stages in cascade. Each TIA carries its own drain capacitance and the CSDA's input on its output, 177.8 fF in all, which moves its response from one pole at 1503 MHz to two that fall 3 dB at 1289 MHz. The CSDA's pole of 651.2 MHz comes from the AC run of the drawn CSDA, because the two-port measured at 1 MHz leaves out the poles of the common source nodes (it gives 636.8 MHz).
+
 | Figure | Predicted | Simulated | Deviation | Tolerance |
 |---|---|---|---|---|
 | TIA bandwidth, loaded formula | 1503 MHz | 1515 MHz | -0.7 % | 30 % |
 | input noise, exact referral with the dark TIA and the CSDA | 131.3 nA | 124.5 nA | +5.4 % | 30 % |
 | input noise, equation (2) in place of the exact referral | 119.6 nA | 124.5 nA | -4.0 % | printed only |
 | zt of the cell | 80.02 dBOhm | 80.42 dBOhm | -0.39 dB | printed only |
-| bandwidth of the cell | 555.2 MHz | 553.5 MHz | +0.3 % | printed only |
+| bandwidth of the cell | 544 MHz | 553.5 MHz | -1.7 % | 30 % |
 
 ## Seed sizing
 

@@ -186,7 +186,9 @@ A unit CSDA (n pair 10.0 um, p pair 52.96 um, tails 0.2 x the pairs at L = 0.3 u
 | RL (1 piece of 0.35 x 7.52 um) | 8445 Ohm |
 | differential gain | 2.001 |
 | gain from tial / from tiad | 1.986 / 2.016 |
-| output pole | 1e+06 MHz |
+| output pole, two-port at 1 MHz | 1e+06 MHz |
+| output pole, AC run of the drawn CSDA | 502.9 MHz |
+| capacitance at each input at 400 MHz | 100.3 fF |
 
 At ss_rlow, 1.62 V, -40 C the seed's tails keep 198.1 mV (p) and 136 mV (n) across drain and source, with the TIAs at 0.7381 V and vb at 0.6493 V.
 
@@ -276,13 +278,15 @@ The floorplan of twin_tia on sky130 is 40.150 x 58.425 um, and its packing facto
 
 The TIA bandwidth is checked against an ngspice AC run of one seed TIA on its photodiode, and the noise and the cell's figures against the committed ac and noise benches run on the seed netlist.
 
+The cell's bandwidth is predicted from two stages in cascade. Each TIA carries its own drain capacitance and the CSDA's input on its output, 175.3 fF in all, which moves its response from one pole at 1673 MHz to two that fall 3 dB at 2216 MHz. The CSDA's pole of 502.9 MHz comes from the AC run of the drawn CSDA, because the two-port measured at 1 MHz leaves out the poles of the common source nodes (its response never falls 3 dB by 1e+06 MHz).
+
 | Figure | Predicted | Simulated | Deviation | Tolerance |
 |---|---|---|---|---|
 | TIA bandwidth, loaded formula | 1673 MHz | 1653 MHz | +1.2 % | 30 % |
 | input noise, exact referral with the dark TIA and the CSDA | 200 nA | 155.4 nA | +28.7 % | 30 % |
 | input noise, equation (2) in place of the exact referral | 199.1 nA | 155.4 nA | +28.1 % | printed only |
 | zt of the cell | 70 dBOhm | 70.46 dBOhm | -0.46 dB | printed only |
-| bandwidth of the cell | 1673 MHz | 498.7 MHz | +235.4 % | printed only |
+| bandwidth of the cell | 479.8 MHz | 498.7 MHz | -3.8 % | 30 % |
 
 ## Seed sizing
 
