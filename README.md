@@ -181,6 +181,10 @@ The corner reducer takes the least value of a lower limit and the greatest of an
 
 The guard bands of cmrr_mismatch (1.5 dB), cmrr_mismatch_corners (2.5 dB) and bw (70 MHz) cover what the objective cannot see: the extracted cell draws its mismatch afresh, and extraction costs bandwidth. `python3 bench/guard_spread.py --run KIT:LABEL=FOLDER ...` reads copies of signoff's `report.json` and `spec/values.csv` and prints the worst sample of each set under each draw, the drop from the objective's schematic draw, and the bw loss at each point. The label `schematic` names the objective's draw. A missing or garbled report, a missing row or a set with too few samples stops it with one line and exit status 2. `doc/guard_bands.md` gives the measurement at commit 9908223 and how each band follows from it.
 
+### Reading a run
+
+You can see where a run ended with two scripts. `python3 bench/sizing_front.py LABEL=FOLDER ...` reads finished run folders and draws the worst bw of every trial against its worst cmrr_mismatch_corners into `build/sizing_front.png` (`--output` names another path), with the limits, the limits with their guard bands and the front of all trials, and it prints the front as a table. Screened trials are left out, because their mismatch rows hold a stand-in and no figure. `python3 bench/sensitivity.py --kit KIT --sizing FILE --point cmrr/ff_rlow/85 --point ac/ss_rhigh/-40 --step csda_pair.ln=0.6 --jobs 2` runs each bench at each point on a sizing and on each one-variable step, and prints the figure and the change that each step makes. A point may end in `/sN` for mismatch sample N as signoff draws it. Both scripts stop with one line and exit status 2 on a missing or garbled input, and `bench/sensitivity.py` also on an unknown variable, a value that the sizing check refuses, a failed simulation or a missing figure. `doc/sizing_quality.md` shows both on the SG13G2 runs.
+
 ### Screening
 
 A batch runs the 125 nominal points of its trials first. A trial then runs its mismatch samples only when every nominal row (zt, bw, noise, cmrr, pm, gm_rf_l, gm_rf_d, sense, and on SKY130 the `*_tt_ff` rows) misses its limit by no more than its band in `[screen]` of `blocks/twin_tia/variables.toml`. A trial outside a band is screened out. It is infeasible already, so its samples could not change that.
