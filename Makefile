@@ -4,15 +4,9 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 KIT ?= sky130
 BLOCK ?= twin_tia
-MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-PARAMS = build/layout/$(BLOCK)_$(KIT).params.tcl
-LAYOUT_LOG = build/layout/$(BLOCK)_$(KIT).magic.log
 GDS = build/gds/$(BLOCK).gds
-
-# Magic output that marks a failed layout script
-MAGIC_ERRORS = error|while executing|invoked from within
 
 # Kits with a sign-off configuration; only SKY130 is drawn so far
 KITS = sky130 sg13g2
@@ -30,21 +24,12 @@ install: .installed
 netlist:
 	$(PYTHON) -m wood.spice.netlist --block $(BLOCK) --kit $(KIT)
 
-# Draw the cell with Magic. Magic exits 0 after a Tcl error in its script,
-# so the old GDS is removed first and the log is searched for errors.
-layout: SHELL = /bin/bash
-layout: .SHELLFLAGS = -o pipefail -c
+# Draw the cell with Magic through wood layout, which searches Magic's log for
+# errors (Magic exits 0 after a Tcl error), measures the cell and pictures it.
+# SIZING=FILE draws another sizing file.
 layout: layout-kit
-	rm -f $(GDS) $(PARAMS) $(LAYOUT_LOG)
-	$(PYTHON) -m wood.layout.params --block $(BLOCK) --kit $(KIT) --gds $(GDS) --output $(PARAMS)
-	mkdir -p $(dir $(GDS))
-	WOOD_LAYOUT_PARAMS=$(PARAMS) magic -dnull -noconsole -rcfile $(MAGICRC) \
-		blocks/$(BLOCK)/layout/$(BLOCK)_$(KIT).tcl < /dev/null 2>&1 | tee $(LAYOUT_LOG)
-	@if grep -Ei '$(MAGIC_ERRORS)' $(LAYOUT_LOG) >&2; then \
-		echo "make layout: Magic reported the error above, log in $(LAYOUT_LOG)" >&2; \
-		rm -f $(GDS); exit 1; \
-	fi
-	@test -s $(GDS) || { echo "make layout: Magic wrote no $(GDS)" >&2; exit 1; }
+	PDK_ROOT=$(PDK_ROOT) PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m wood layout \
+		--block $(BLOCK) --kit $(KIT) $(if $(SIZING),--sizing $(SIZING))
 
 # Refuse a kit that has no layout script yet
 layout-kit:

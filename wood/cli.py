@@ -8,6 +8,7 @@ import tomllib
 
 from wood import block as blocks
 from wood import kits, seed, size
+from wood.layout import draw
 
 
 def has_layout(config_path, cell, shown=None):
@@ -75,11 +76,16 @@ def main(argv=None):
     search = commands.add_parser("size", help="search the sizing of least area that meets the"
                                               " specification at every corner")
     size.add_arguments(search)
+    drawing = commands.add_parser("layout", help="draw a sizing of a block, measure it and"
+                                                 " picture it")
+    draw.add_arguments(drawing)
     args = parser.parse_args(argv)
     if args.command == "seed":
         return seed.command(args)
     if args.command == "size":
         return size.command(args)
+    if args.command == "layout":
+        return draw.command(args)
     try:
         return signoff(args)
     except (kits.KitError, blocks.BlockError) as error:

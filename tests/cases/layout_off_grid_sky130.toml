@@ -1,0 +1,33 @@
+# Committed SKY130 sizing with tia.wn = 40.02 over 8 fingers, 5.0025 um a finger, which
+# Magic would draw as 5.0 um while the netlist states 5.0025 um.
+
+[tia]
+wn = 40.02
+wp = 80.0
+ln = 0.15
+lp = 0.15
+nf = 8
+
+[csda_pair]
+wn = 20.0
+wp = 40.0
+ln = 0.15
+lp = 0.15
+nf = 4
+
+[csda_tail]
+wn = 32.0
+wp = 64.0
+ln = 0.5
+lp = 0.5
+nf = 8
+
+[rf]
+piece_w = 2.85
+piece_l = 17.0
+pieces = 2
+
+[rl]
+piece_w = 0.35
+piece_l = 6.0
+pieces = 1
