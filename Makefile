@@ -79,3 +79,14 @@ test: install
 
 clean:
 	rm -rf build runs .installed
+
+# Mismatch yield of the extracted SKY130 cell, 30 samples at all 25 points. The cell is
+# extracted into its own folder, so a sign-off report in build/signoff is kept. This is a
+# long run (see doc/mc.md), so CI leaves it out. MC_JOBS sets the ngspice processes.
+MC_SIGNOFF = build/mc/signoff_sky130
+.PHONY: mc-full
+mc-full: install
+	$(MAKE) --no-print-directory netlist layout KIT=sky130
+	signoff run signoff/$(BLOCK)_sky130.toml --only lvs,pex --out $(MC_SIGNOFF)
+	$(PYTHON) -m wood mc --kit sky130 --block $(BLOCK) --runs 30 \
+		--extracted $(MC_SIGNOFF)/netlists/$(BLOCK).spice $(if $(MC_JOBS),--jobs $(MC_JOBS))

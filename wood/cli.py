@@ -7,7 +7,7 @@ import sys
 import tomllib
 
 from wood import block as blocks
-from wood import kits, seed, size
+from wood import kits, mc, seed, size
 
 
 def has_layout(config_path, cell, shown=None):
@@ -75,11 +75,16 @@ def main(argv=None):
     search = commands.add_parser("size", help="search the sizing of least area that meets the"
                                               " specification at every corner")
     size.add_arguments(search)
+    samples = commands.add_parser("mc", help="run mismatch samples at every corner and print"
+                                             " the yield of every binding row")
+    mc.add_arguments(samples)
     args = parser.parse_args(argv)
     if args.command == "seed":
         return seed.command(args)
     if args.command == "size":
         return size.command(args)
+    if args.command == "mc":
+        return mc.command(args)
     try:
         return signoff(args)
     except (kits.KitError, blocks.BlockError) as error:

@@ -1,0 +1,33 @@
+# SKY130 hand point with an Rf piece width that the kit does not draw (0.5 um)
+# Widths and lengths in um.
+
+[tia]
+wn = 40.0
+wp = 80.0
+ln = 0.15
+lp = 0.15
+nf = 8
+
+[csda_pair]
+wn = 20.0
+wp = 40.0
+ln = 0.15
+lp = 0.15
+nf = 4
+
+[csda_tail]
+wn = 32.0
+wp = 64.0
+ln = 0.5
+lp = 0.5
+nf = 8
+
+[rf]
+piece_w = 0.5
+piece_l = 17.0
+pieces = 2
+
+[rl]
+piece_w = 0.35
+piece_l = 6.0
+pieces = 1
