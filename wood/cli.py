@@ -7,7 +7,7 @@ import sys
 import tomllib
 
 from wood import block as blocks
-from wood import kits, seed, size
+from wood import kits, mc, seed, size
 from wood.layout import draw
 
 
@@ -79,6 +79,9 @@ def main(argv=None):
     drawing = commands.add_parser("layout", help="draw a sizing of a block, measure it and"
                                                  " picture it")
     draw.add_arguments(drawing)
+    samples = commands.add_parser("mc", help="run mismatch samples at every corner and print"
+                                             " the yield of every binding row")
+    mc.add_arguments(samples)
     args = parser.parse_args(argv)
     if args.command == "seed":
         return seed.command(args)
@@ -86,6 +89,8 @@ def main(argv=None):
         return size.command(args)
     if args.command == "layout":
         return draw.command(args)
+    if args.command == "mc":
+        return mc.command(args)
     try:
         return signoff(args)
     except (kits.KitError, blocks.BlockError) as error:
