@@ -170,14 +170,13 @@ proc tap_ring {diff contact x0 y0 x1 y1} {
 # ---- Placement ----
 
 # Centre the selected instance on (x, y)
-proc centre_selection {x y flip {upside 0}} {
+proc centre_selection {x y flip} {
     set bbox [select bbox]
     set dx [expr {[internal $x] - ([lindex $bbox 0] + [lindex $bbox 2]) / 2}]
     set dy [expr {[internal $y] - ([lindex $bbox 1] + [lindex $bbox 3]) / 2}]
     if {$dx > 0} {move e ${dx}i} elseif {$dx < 0} {move w [expr {-$dx}]i}
     if {$dy > 0} {move n ${dy}i} elseif {$dy < 0} {move s [expr {-$dy}]i}
     if {$flip} {sideways}
-    if {$upside} {upsidedown}
 }
 
 # Stage each new instance apart, because Magic refuses to place a copy on itself

@@ -102,7 +102,8 @@ foreach device {mpa mna mpb mnb} {
     set larger [expr {($nf + 1) / 2}]
     set smaller [expr {$nf - $larger}]
     if {$smaller == 0} {
-        error "twin_tia layout: $device needs two fingers to be split"
+        error "twin_tia layout: csda_pair nf = $nf cannot be drawn, because $device is split\
+            in two units and needs nf of 2 or more"
     }
     if {[string index $device 2] eq "a"} {
         add_unit ${device}_left $device $larger
@@ -136,8 +137,8 @@ proc min_of {key args} {
 
 # Set the row offsets of the pair drain tracks. In the p row they sit near
 # the finger ends, so that each drain strip needs little met1. In the n row
-# vb runs on the gap side, so that the tail gate risers reach it in a short
-# stub.
+# they run on the gap side, so that the tail gate riser reaches vb in a
+# short stub. vb and out share the offset, since each stays on its own side.
 set p_units {mpl mpd mpa_left mpa_right mpb_left mpb_right mpt}
 set n_units {mnl mnd mna_left mna_right mnb_left mnb_right mnt}
 set offset_p [expr {min(4.1, [min_of wf mpa_left mpa_right mpb_left mpb_right] / 2.0 - 0.9)}]
@@ -146,9 +147,11 @@ set offset_n [expr {min(1.6, [min_of wf mna_left mna_right mnb_left mnb_right] /
 # A tail cell with gate contacts on both sides feeds its sources through
 # straps at the finger ends, which the pair tracks across it must clear.
 # The generator alternates the contacts below its own min_allc.
+set strapped_tails {}
 foreach unit {mpt mnt} {
     set interleave_below [dict get $device_rules [unit_get $unit type] min_allc]
     if {[unit_get $unit nf] > 1 && [unit_get $unit l] < $interleave_below} {
+        lappend strapped_tails $unit
         set limit [expr {[unit_get $unit wf] / 2.0 - 0.1 - $strap_len - $space_m1 - $track_w / 2.0}]
         if {[unit_get $unit type] eq "p"} {
             set offset_p [expr {min($offset_p, $limit)}]
@@ -158,15 +161,33 @@ foreach unit {mpt mnt} {
     }
 }
 set least_offset [expr {$source_track_w / 2.0 + $space_m1 + $via_half + 0.03}]
+
+# Name the sizing value that leaves no room for the three pair tracks
+proc too_narrow {group key unit least} {
+    if {[unit_get $unit wf] < $least - 1e-9} {
+        error [format "twin_tia layout: %s %s = %.3f um (w / nf) cannot be drawn, because\
+            the pair tracks across it need %s of %.3f um or more" \
+            $group $key [unit_get $unit wf] $key $least]
+    }
+}
 if {$offset_p < $least_offset || $offset_n < $least_offset} {
+    foreach unit {mpa_left mpa_right mpb_left mpb_right} {
+        too_narrow csda_pair finger_wp $unit [expr {2.0 * ($least_offset + 0.9)}]
+    }
+    foreach unit {mna_left mna_right mnb_left mnb_right} {
+        too_narrow csda_pair finger_wn $unit [expr {2.0 * ($least_offset + 0.35)}]
+    }
+    set tail_least [expr {2.0 * ($least_offset + 0.1 + $strap_len + $space_m1 + $track_w / 2.0)}]
+    foreach unit $strapped_tails {
+        too_narrow csda_tail finger_w[unit_get $unit type] $unit $tail_least
+    }
     error "twin_tia layout: pair fingers are too narrow for three tracks"
 }
 proc drain_offset {unit} {
     global offset_p offset_n net_vb net_out
     set net [mos_get [unit_get $unit device] drain]
     set offset [expr {[unit_get $unit type] eq "p" ? $offset_p : $offset_n}]
-    if {$net eq $net_vb} {return $offset}
-    if {$net eq $net_out} {return [expr {-$offset}]}
+    if {$net eq $net_vb || $net eq $net_out} {return $offset}
     return 0.0
 }
 
@@ -228,27 +249,11 @@ dict for {unit record} $units {
     set bbox [select bbox]
     set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
     set both [expr {$height > $wf + 2.0 * $gate_to_contact + 0.27}]
-
-    # Anchor the drain metal at the bottom by turning a two-sided cell upside
-    # down, because the generator keeps only a top anchor. A one-sided cell
-    # cannot turn, so it is drawn again with full metal.
-    set upside [expr {$offset < 0.0 && $both}]
-    if {$offset < 0.0 && !$both} {
-        delete
-        select clear
-        stage_box
-        magic::gencell $generator $unit w $wf l $l nf $nf m 1 guard 0 \
-            {*}$contacts full_metal 1 viasrc 100 viadrn 100 viagate 100
-        select clear
-        select cell $unit
-        set bbox [select bbox]
-    }
     set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
     set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
     set pitch [expr {round(($width - $diff_contact_w - $well_margin) / $nf * 200.0) / 200.0}]
     dict set units $unit inner $inner
     dict set units $unit both $both
-    dict set units $unit upside $upside
     dict set units $unit pitch $pitch
     dict set units $unit height $height
     dict set units $unit strip_edge [expr {$nf * $pitch / 2.0 + 0.115}]
@@ -418,10 +423,24 @@ foreach end $ends {
     if {$outermost && [lsearch $jog_nets $net] < 0} {lappend jog_nets $net}
 }
 
+# Place each pair on the side of the TIA that drives it, the larger half
+# outside, so that the right half of the CSDA is the mirror image of the
+# left one and tial and tiad see the same wiring. pair_slots gives the side
+# and position of each pair unit.
+set pair_slots [dict create a_left {left outer} a_right {left inner} \
+    b_left {right inner} b_right {right outer}]
+proc slot_unit {side position} {
+    global pair_slots
+    dict for {unit slot} $pair_slots {
+        if {$slot eq [list $side $position]} {return $unit}
+    }
+}
+
 # Plan the columns outward from the axis. Between the central ring and each
-# TIA ring run the drops of out, vb and the TIA output, in that order, so
-# that out stays away from tiad. The outer columns are pushed out past the
-# resistor row only when a drop would land on a resistor stub.
+# TIA ring run the drop of the side's pair drain (vb on the left, out on the
+# right) and the TIA output, with a free column between them to keep the
+# two apart. The outer columns are pushed out past the resistor row only when a
+# drop would land on a resistor stub.
 set riser_tail [expr {[max_of strip_edge mpt mnt] + $gap_line}]
 set edge_tia [max_of strip_edge mpl mnl mpd mnd]
 proc make_plan {min_drop_in} {
@@ -429,23 +448,26 @@ proc make_plan {min_drop_in} {
         edge_tia well_over_tap well_to_ptap riser_clear
     set plan {}
     foreach side {left right} sign {-1 1} {
-        set edge_b [max_of strip_edge mpb_$side mnb_$side]
-        set edge_a [max_of strip_edge mpa_$side mna_$side]
-        set centre_b [expr {$riser_tail + $gap_line + $edge_b}]
-        set riser_b [expr {$centre_b + $edge_b + $gap_line}]
-        set centre_a [expr {$riser_b + $gap_line + $edge_a}]
-        set riser_a [expr {$centre_a + $edge_a + $gap_line}]
-        set ring_c [expr {$riser_a + $ring_pitch}]
+        set inner [slot_unit $side inner]
+        set outer [slot_unit $side outer]
+        set edge_inner [max_of strip_edge mp$inner mn$inner]
+        set edge_outer [max_of strip_edge mp$outer mn$outer]
+        set centre_inner [expr {$riser_tail + $gap_line + $edge_inner}]
+        set riser_inner [expr {$centre_inner + $edge_inner + $gap_line}]
+        set centre_outer [expr {$riser_inner + $gap_line + $edge_outer}]
+        set riser_outer [expr {$centre_outer + $edge_outer + $gap_line}]
+        set ring_c [expr {$riser_outer + $ring_pitch}]
         set col_out [expr {max($ring_c + $ring_pitch, $min_drop_in)}]
-        set col_vb [expr {$col_out + $column_pitch}]
-        set col_tia [expr {$col_vb + $column_pitch}]
+        set col_free [expr {$col_out + $column_pitch}]
+        set col_tia [expr {$col_free + $column_pitch}]
         set ring_in [expr {$col_tia + $ring_pitch}]
         set centre_tia [expr {$ring_in + $tap_w / 2.0 + $tap_to_diff - $strip_margin + $edge_tia}]
         set riser_tia [expr {$centre_tia + $edge_tia + $gap_line + $riser_clear}]
         set ring_out [expr {$riser_tia + $ring_pitch}]
         set well_edge [expr {$ring_out + $tap_w / 2.0 + $well_over_tap}]
         set sub_ring [expr {$well_edge + $well_to_ptap + $tap_w / 2.0}]
-        foreach key {sign centre_b riser_b centre_a riser_a ring_c col_out col_vb col_tia \
+        foreach key {sign centre_inner riser_inner centre_outer riser_outer ring_c col_out \
+                col_free col_tia \
                 ring_in centre_tia riser_tia ring_out well_edge sub_ring} {
             dict set plan $side $key [set $key]
         }
@@ -484,7 +506,7 @@ proc route_row {} {
     global ends piece_w bottom_nets left_nets row_left row_right jog_nets \
         net_tial net_tiad net_inl net_ind net_vb net_out
     set columns [list [list [px left col_tia] $net_tial] [list [px right col_tia] $net_tiad] \
-        [list [px right col_out] $net_out] [list [px right col_vb] $net_vb] \
+        [list [px right col_out] $net_out] [list [px left col_out] $net_vb] \
         [list [px left riser_tia] $net_inl] [list [px right riser_tia] $net_ind]]
     set drops {}
     foreach column $columns {lappend drops [lindex $column 0]}
@@ -548,6 +570,21 @@ if {[llength $routes] == 0} {
 }
 lassign $routes stub_x side_x
 
+# Widen the substrate ring where the resistor row or its side risers reach
+# past the transistor rows. A poly resistor must stay 0.48 um (poly.9) from
+# the ring's tap.
+set res_to_tap [expr {0.48 + $tap_w / 2.0 + 0.05}]
+set riser_to_ring [expr {$line_w / 2.0 + $space_m1 + $ring_m1_w / 2.0 + 0.05}]
+foreach side {left right} sign {-1 1} edge [list [expr {-$row_left}] $row_right] {
+    set need [expr {$edge + $res_to_tap}]
+    dict for {net x} $side_x {
+        if {$sign * $x > 0} {set need [expr {max($need, abs($x) + $riser_to_ring)}]}
+    }
+    if {$need > [dict get $plan $side sub_ring]} {
+        dict set plan $side sub_ring [on_grid [expr {ceil($need * 200.0) / 200.0}]]
+    }
+}
+
 # Plan the rows: p row at y = 0, n row below, the vss rail under the n row,
 # then the channel and the resistor row. The vdd rail sits on the top side
 # of the well rings.
@@ -579,10 +616,11 @@ foreach unit $n_units {dict set unit_y $unit $y_n}
 foreach side {left right} code {l d} {
     dict set unit_x mp$code [px $side centre_tia]
     dict set unit_x mn$code [px $side centre_tia]
-    foreach pair {a b} {
-        dict set unit_x mp${pair}_$side [px $side centre_$pair]
-        dict set unit_x mn${pair}_$side [px $side centre_$pair]
-    }
+}
+dict for {unit slot} $pair_slots {
+    lassign $slot side position
+    dict set unit_x mp$unit [px $side centre_$position]
+    dict set unit_x mn$unit [px $side centre_$position]
 }
 dict set unit_x mpt 0.0
 dict set unit_x mnt 0.0
@@ -621,7 +659,7 @@ dict for {unit record} $units {
     }
     select clear
     select cell $unit
-    centre_selection [dict get $unit_x $unit] $centre $flip [dict get $record upside]
+    centre_selection [dict get $unit_x $unit] $centre $flip
 }
 
 # Place the resistor pieces, tops aligned
@@ -795,9 +833,9 @@ proc riser {x p_unit n_unit {reach {}}} {
 
 # Set the row track heights
 set p_tracks [dict create $net_ps $y_p $net_tial $y_p $net_tiad $y_p \
-    $net_vb [expr {$y_p + $offset_p}] $net_out [expr {$y_p - $offset_p}]]
+    $net_vb [expr {$y_p + $offset_p}] $net_out [expr {$y_p + $offset_p}]]
 set n_tracks [dict create $net_ns $y_n $net_tial $y_n $net_tiad $y_n \
-    $net_vb [expr {$y_n + $offset_n}] $net_out [expr {$y_n - $offset_n}]]
+    $net_vb [expr {$y_n + $offset_n}] $net_out [expr {$y_n + $offset_n}]]
 proc p_track {net} {
     global p_tracks
     return [dict get $p_tracks $net]
@@ -813,18 +851,21 @@ foreach side {left right} net [list $net_inl $net_ind] unit_p {mpl mpd} unit_n {
     set reach [expr {[uses_channel $net] ? [cr_track $net] : ""}]
     riser [px $side riser_tia] $unit_p $unit_n $reach
 }
-foreach side {left right} {
-    riser [px $side riser_a] mpa_$side mna_$side
-    riser [px $side riser_b] mpb_$side mnb_$side
+dict for {unit slot} $pair_slots {
+    lassign $slot side position
+    riser [px $side riser_$position] mp$unit mn$unit
 }
+
+# Take vb to the tail gates on the left riser only. The gate bars join the
+# right riser to it, and vb stays out of the right half, where out runs.
 riser [expr {-$riser_tail}] mpt mnt [n_track $net_vb]
-riser $riser_tail mpt mnt [n_track $net_vb]
+riser $riser_tail mpt mnt
 
 # Route the p row
 set xs {}
 foreach unit {mpa_left mpa_right mpb_left mpb_right} {lappend xs {*}[strips $unit s]}
 track [p_track $net_ps] [concat $xs [strips mpt d]] $source_track_w
-track [p_track $net_vb] [concat [strips mpa_left d] [strips mpa_right d] [list [px right col_vb]]]
+track [p_track $net_vb] [concat [strips mpa_left d] [strips mpa_right d] [list [px left col_out]]]
 track [p_track $net_out] [concat [strips mpb_left d] [strips mpb_right d] [list [px right col_out]]]
 track [p_track $net_tial] [concat [strips mpl d] [list [px left col_tia]]]
 track [p_track $net_tiad] [concat [strips mpd d] [list [px right col_tia]]]
@@ -834,32 +875,32 @@ set xs {}
 foreach unit {mna_left mna_right mnb_left mnb_right} {lappend xs {*}[strips $unit s]}
 track [n_track $net_ns] [concat $xs [strips mnt d]] $source_track_w
 track [n_track $net_vb] [concat [strips mna_left d] [strips mna_right d] \
-    [list [expr {-$riser_tail}] $riser_tail [px right col_vb]]]
+    [list [expr {-$riser_tail}] [px left col_out]]]
 track [n_track $net_out] [concat [strips mnb_left d] [strips mnb_right d] [list [px right col_out]]]
 track [n_track $net_tial] [concat [strips mnl d] [list [px left col_tia]]]
 track [n_track $net_tiad] [concat [strips mnd d] [list [px right col_tia]]]
 
 # Drop the row nets between the rings and on to the channel
 foreach {net x} [list $net_tial [px left col_tia] $net_tiad [px right col_tia] \
-        $net_vb [px right col_vb] $net_out [px right col_out]] {
+        $net_vb [px left col_out] $net_out [px right col_out]] {
     set ys [list [p_track $net] [n_track $net]]
     if {[uses_channel $net]} {lappend ys [cr_track $net]}
     drop $x $ys [list $rail_band]
 }
 
-# Cross the TIA outputs to the far pair units in met3 below the ring,
-# clear of the ring metal and of the gate bars of both rows
-set cross_tial [expr {$ring_bottom - $cross_drop}]
-set cross_tiad [lindex $ring_band 1]
-via1 [px left col_tia] $cross_tial
-cross $cross_tial [list [px left col_tia] [px left riser_a] [px right riser_a]]
-via1 [px right col_tia] $cross_tiad
-cross $cross_tiad [list [px right col_tia] [px left riser_b] [px right riser_b]]
+# Run each TIA output to the gates of its own pair in met3 below the ring,
+# clear of the ring metal and of the gate bars of both rows, at the same
+# height on both sides
+set cross_y [expr {$ring_bottom - $cross_drop}]
+foreach side {left right} {
+    via1 [px $side col_tia] $cross_y
+    cross $cross_y [list [px $side col_tia] [px $side riser_outer] [px $side riser_inner]]
+}
 
 # Route the resistor ends through the channels
 set source_x [dict create \
     $net_tial [px left col_tia] $net_tiad [px right col_tia] \
-    $net_vb [px right col_vb] $net_out [px right col_out] \
+    $net_vb [px left col_out] $net_out [px right col_out] \
     $net_inl [px left riser_tia] $net_ind [px right riser_tia]]
 set cr_xs {}
 set cb_xs {}
@@ -933,7 +974,7 @@ set label_y [expr {$y_n + 0.5 * $offset_n}]
 put_label $net_out metal1 [px right col_out] $label_y
 put_label $net_tial metal1 [px left col_tia] $label_y
 put_label $net_tiad metal1 [px right col_tia] $label_y
-put_label $net_vb metal1 [px right col_vb] $label_y
+put_label $net_vb metal1 [px left col_out] $label_y
 put_label $net_ps metal2 0.0 [p_track $net_ps]
 put_label $net_ns metal2 0.0 [n_track $net_ns]
 

@@ -1,0 +1,115 @@
+# Supply drop and CSDA wiring of the SKY130 cell
+
+The CSDA of the SKY130 twin TIA is drawn as two halves that are mirror images about the cell's vertical axis. Each pair device is split into two units, and both units of a pair sit on the side of the TIA that drives it: pair a (gate tial, drain vb) on the left, pair b (gate tiad, drain out) on the right, the larger unit outside and the shared tails on the axis. Each TIA output reaches the gates of its own pair through a metal3 run at the same height on both sides, and each pair drain drops in the same column slot on its own side, with a free column between it and the TIA output's column. The drain tracks of both pairs sit at the same offset in each row.
+
+Before this change the pairs were placed a, b, tails, b, a, so that tial and tiad each crossed the whole CSDA in metal3 at two different heights (0.5 um and 1.6 um below the bottom side of the p-row ring), and vb and out ran at opposite offsets of each row.
+
+## CSDA wiring
+
+The capacitances below are the sums of every capacitor on each net in signoff's RC extraction (`build/signoff/twin_tia_sky130/cells/twin_tia/rc/flat.spice`), on the committed sizing. Before is main at commit 1a7d03b, after is the `wiring10` tree. Both were built with `make layout` and extracted with `signoff run signoff/twin_tia_sky130.toml` (the after tree with `--only drc,lvs,pex`).
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| tial | 55.57 | 50.51 |
+| tiad | 56.05 | 50.68 |
+| vb | 49.63 | 46.00 |
+| out | 23.41 | 21.35 |
+| inl | 22.00 | 22.39 |
+| ind | 22.61 | 23.01 |
+
+The TIA outputs now see the same neighbours. The couplings of each to the other nets are these.
+
+| Coupling to | tial before | tiad before | tial after | tiad after |
+|---|---|---|---|---|
+| its own TIA input (inl, ind) | 2.42 | 2.33 | 2.33 | 2.27 |
+| its own pair drain (vb, out) | 1.66 | 1.77 | 3.28 | 2.87 |
+| the other pair drain | 0.64 | 2.57 | 0 | 0.55 |
+| ps | 1.25 | 1.92 | 1.56 | 1.56 |
+| ns | 0.82 | 1.34 | 1.10 | 1.10 |
+| vdd | 14.30 | 11.55 | 12.74 | 12.74 |
+| vss | 31.96 | 32.07 | 29.17 | 29.25 |
+| each other | 2.50 | 2.50 | 0.34 | 0.34 |
+
+vb and out cannot match, because vb is the self-biased gate of both tails and it also runs to the bottom end of the load string RL, which stands on the right of the resistor row. vb therefore keeps the tail gates and a channel track across the cell, which couples 0.55 fF to tiad and 0.64 fF to ind. vb reaches the tail gates through the left tail riser only, and the tail gate bars join the right riser to it, so that vb stays out of the right half of the rows.
+
+## Supply drop at the transistor sources
+
+`bench/supply_drop.py` runs an ngspice operating point of signoff's extracted cell in the ac bench's fixture (supply, 30 fF load and both photodiode junctions, with no photocurrent) at one corner of `signoff/twin_tia_sky130.limits.toml`. For each MOS device whose source or drain lies on vdd (p) or vss (n), it prints the drop from the supply port to that terminal, V(vdd) - V(source) for p devices and V(source) - V(vss) for n devices, and then the worst. Devices whose sources are ps or ns are not on a supply and are not listed.
+
+```
+python3 bench/supply_drop.py --corner ff_rlow
+python3 bench/supply_drop.py --corner tt --temp 27 --limit-mv 10
+```
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--netlist` | `build/signoff/twin_tia_sky130/netlists/twin_tia.spice` | the extracted cell, a `.subckt twin_tia inl ind out vdd vss` |
+| `--kit` | sky130 | the kit whose model files are included one by one |
+| `--corner` | ff_rlow | a corner of the locked limits |
+| `--temp` | the corner's own | temperature in C |
+| `--limit-mv` | none | exit status 1 when the worst drop is above it |
+| `--work` | `build/supply_drop` | the ngspice run folder |
+
+The default netlist is the copy of `rc/flat.spice` that signoff's benches run, with the net names put back (`vdd__label9xt35`). `rc/flat.spice` itself names its ports only by label number, so it cannot be placed in the fixture. A missing or unreadable netlist, a netlist without the `twin_tia` subcircuit or without a MOS device, a device line that cannot be read, an unknown corner or a failed simulation stops the script with one line and exit status 2.
+
+`tests/test_supply_drop.py` checks the script on hand-written netlists in the extracted style (`tests/cases/supply_drop_*.spice`): a resistor divider under a p source and one over an n source give 180 mV and 100 mV as the hand calculation does, the worst of 180 mV and 90 mV is found whichever device comes first, a limit 0.01 mV below the worst fails and one 0.01 mV above it passes, and a missing file, a device line without its nodes, a netlist without devices and a model that the kit lacks each fail.
+
+| Corner | Worst p drop (mV) | Worst n drop (mV) |
+|---|---|---|
+| ff_rlow, 85 C, before | 24.36 | 20.21 |
+| ff_rlow, 85 C, after | 24.36 | 20.21 |
+| tt, 27 C, before and after | 8.11 | |
+
+The worst drops are at the TIA devices, whose sources carry the crowbar current of the self-biased inverters. The limit of 10 mV at ff_rlow, 85 C is not met, and it cannot be met by wiring. The path from a TIA p device's source terminal to the vdd port in `rc/flat.spice` is made of these resistors.
+
+| Element | p device (Ohm) | n device (Ohm) |
+|---|---|---|
+| diffusion to the contact strip | 3.25 | 3.96 |
+| licon of the strip | 22.85 | 13.45 |
+| the rest (li, mcon, metal and vias to the port) | 7.58 | 10.61 |
+| total | 33.68 | 28.02 |
+
+These are the series resistors of the least-resistance path, for the worst p device (X60) and an n device of the illuminated TIA (X37, 19.83 mV). The licon element is near what Magic's sky130A tech file gives, 585 Ohm a cut on p+ (185 Ohm on n+) over the cuts of one strip (20.2 Ohm for 29 cuts), and each 10 um p source strip already holds 29 licons, as many as fit along it. Each source strip feeds two fingers. At the same current, the licon and the diffusion alone leave a p drop of about 18.9 mV at ff_rlow, 85 C, whatever metal is added. A drop of 10 mV needs a second contact column in every source strip (a wider source diffusion than the kit's generator draws) or a lower current density in the TIA devices, which is a sizing change. The layout of the supply straps is therefore unchanged.
+
+## Supply current, extracted against schematic
+
+The supply current (`idd_ma` of the ac bench) was printed with `signoff sim signoff/twin_tia_sky130.toml ac --corner tt` and `--corner ff_rlow`, each with and without `--schematic`, in a copy of main at commit 1a7d03b (before) and in the `wiring10` tree (after), each after `make layout` and signoff's extraction.
+
+| Corner | Schematic (mA) | Extracted before (mA) | Extracted after (mA) | Extracted below schematic |
+|---|---|---|---|---|
+| tt, 27 C | 2.334 | 2.140 | 2.140 | 8.3 % |
+| ff_rlow, 85 C | 7.466 | 6.550 | 6.550 | 12.3 % |
+
+The current is the same before and after, because the supply path was not changed. The extracted cell draws less than the schematic mostly because the source resistance above degenerates the TIA inverters.
+
+## Bounds of the search space
+
+The lower and upper bound of every variable in `blocks/twin_tia/variables.toml` are kept as sizing files (`tests/cases/supply_drop_sizing_lower.toml` and `supply_drop_sizing_upper.toml`). Each was put in place of `blocks/twin_tia/sizing_sky130.toml` in a copy of the tree and run with `make netlist layout` and `signoff run signoff/twin_tia_sky130.toml --only drc,lvs`.
+
+| Sizing | Before | After |
+|---|---|---|
+| upper bound | drawn, DRC fails poly.9 (219 places) and LVS shorts ind to vss, because the resistor row ran past the substrate ring | DRC and LVS clean, 75.88 um by 79.47 um |
+| lower bound | stops with `pair fingers are too narrow for three tracks` | stops with the line below |
+
+```
+twin_tia layout: csda_pair finger_wp = 1.050 um (w / nf) cannot be drawn, because the pair tracks across it need finger_wp of 2.900 um or more
+```
+
+The substrate ring now widens to keep 0.48 um from the resistor row and to clear the side risers. Each pair finger must carry the source track and one drain track, and the script names the first group and value that leaves no room: `csda_pair` `finger_wp` of 2.9 um or more and `finger_wn` of 1.8 um or more, and for a tail with gate contacts on both sides 3.68 um. The search space of `variables.toml` starts at 1.05 um for both pair widths, so those points cannot be drawn until the space or the pair routing changes.
+
+## Sign-off before and after
+
+`signoff run signoff/twin_tia_sky130.toml` was run in full on main at commit 1a7d03b and on the `wiring10` tree, each in a copy of its own after `make layout`. Both end in `SIGNOFF OPEN` with the same checks open (spec and faults), and every row that passes before passes after. These figures moved.
+
+| Row or check | Before | After |
+|---|---|---|
+| pex, wiring capacitance | 182.9 fF, 2752 resistors | 178.4 fF, 2746 resistors |
+| pm | 59.14 deg | 59.44 deg |
+| bw_tt_ff | 446.50 MHz | 447.53 MHz |
+| cmrr_tt_ff | 32.71 dB | 32.90 dB |
+| cmrr_mismatch | 31.91 dB (tt, 85 C, sample 21) | 31.73 dB (tt, 85 C, sample 16) |
+| bw (open) | 69.45 MHz at ss_rlow, -40 C, 7 of 25 points missed | 213.92 MHz at ss_rhigh, 0 C, 6 of 25 points missed |
+| noise (open) | 952.41 nA at ss_rlow, -40 C | 963.91 nA at ss_rlow, -40 C |
+| cmrr_mismatch_corners (open) | 3.33 dB, 31 of 150 samples missed | 3.32 dB, 33 of 150 samples missed |
+
+The extracted cell changes its device order, so the mismatch samples are drawn afresh on it, and the worst cmrr_mismatch sample moves by amounts of this size (see `doc/guard_bands.md`). At ss, -40 C the CSDA is starved and zt is 49.5 dBOhm on both cells, and there the first 3 dB fall of the response moved from 69.4 MHz to 505.0 MHz (ss_rlow) and from 79.2 MHz to 388.5 MHz (ss_rhigh) on 4.5 fF less wiring. The bandwidth at these points is therefore not a stable figure of the wiring.
