@@ -19,7 +19,7 @@ GDS = "build/gds/twin_tia.gds"
 PICTURE = "build/layout/twin_tia_sky130.png"
 NETLIST = "build/layout/twin_tia_sky130.spice"
 SCHEMATIC = "blocks/twin_tia/twin_tia_sky130.spice"
-DRAWABLE = os.path.join(CASES, "layout_lower_pair_drawable_sky130.toml")
+DRAWABLE = os.path.join(CASES, "layout_lower_sky130.toml")
 
 
 def wood_layout(folder, *options):
@@ -115,16 +115,22 @@ def test_undrawable_sizing_names_its_variable(project, tmp_path, case, fragment)
     refused_in_copy(folder, tmp_path, os.path.join(CASES, case), fragment)
 
 
-def test_layout_script_error_names_the_pair_fingers(project, tmp_path):
-    """The lower bound's CSDA pair is too narrow for the layout script, which stops."""
+@pytest.mark.parametrize("case, fragment", [
+    ("layout_narrow_pair_sky130.toml",
+     "csda_pair finger_wp = 1.050 um (w / nf) cannot be drawn, because the pair tracks across"
+     " it need finger_wp of 2.900 um or more"),
+    ("layout_narrow_tail_sky130.toml",
+     "csda_tail finger_wn = 2.000 um (w / nf) cannot be drawn"),
+])
+def test_layout_script_error_names_the_fingers(project, tmp_path, case, fragment):
+    """A sizing under the layout script's finger limits stops it with the value named."""
     folder, _ = project
     copy = tmp_path / "project"
     shutil.copytree(folder, copy)
-    done = wood_layout(copy, "--kit", "sky130", "--sizing",
-                       os.path.join(CASES, "layout_lower_sky130.toml"))
+    done = wood_layout(copy, "--kit", "sky130", "--sizing", os.path.join(CASES, case))
+    print(f"{case}: exit {done.returncode}")
     assert done.returncode == 1, done.stdout[-2000:] + done.stderr
-    assert "pair fingers are too narrow for three tracks" in done.stderr
-    assert "csda_pair.wn = 2.1 (1.05 um a finger), csda_pair.wp = 2.1" in done.stderr
+    assert fragment in done.stdout + done.stderr, done.stdout[-2000:] + done.stderr
     assert not (copy / GDS).exists(), "a GDS from a failed run is left behind"
 
 

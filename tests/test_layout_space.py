@@ -19,25 +19,14 @@ SIZING = "blocks/twin_tia/sizing_sky130.toml"
 CONFIG = "signoff/twin_tia_sky130.toml"
 REPORT = "build/signoff/twin_tia_sky130/report.json"
 
-# The committed sizing, the lower and upper bound of every [sky130.*] variable
-# of variables.toml, and two sizings that move one bound each back to where the
-# layout script can draw it
+# The committed sizing and the lower and upper bound of every [sky130.*] variable
+# of variables.toml
 SIZINGS = {
     "committed": "layout_committed_sky130.toml",
     "lower": "layout_lower_sky130.toml",
     "upper": "layout_upper_sky130.toml",
-    "lower_pair_drawable": "layout_lower_pair_drawable_sky130.toml",
-    "upper_mos": "layout_upper_mos_sky130.toml",
 }
-MISSES = {
-    "lower": "wood layout: the layout script stops with 'pair fingers are too narrow for"
-             " three tracks' at csda_pair finger_wn = finger_wp = 1.05 um (1.8 um n and"
-             " 2.9 um p still stop it, 2.05 and 3.05 um draw clean)",
-    "upper": "drc poly.9 (poly resistor spacing to diffusion < 0.48 um, 219 places from"
-             " x = 37.4 um, by the substrate ring) and lvs 'ind and vss are shorted': the"
-             " ring is placed from the MOS rows and the row of 5.73 um resistor pieces"
-             " reaches it",
-}
+MISSES = {}
 
 
 def copy_tree(folder):

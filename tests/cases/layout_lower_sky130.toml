@@ -9,15 +9,15 @@ lp = 0.15
 nf = 1
 
 [csda_pair]
-wn = 2.1
-wp = 2.1
+wn = 4.1
+wp = 6.1
 ln = 0.15
 lp = 0.15
 nf = 2
 
 [csda_tail]
-wn = 1.05
-wp = 1.05
+wn = 3.8
+wp = 3.8
 ln = 0.15
 lp = 0.15
 nf = 1

@@ -25,7 +25,10 @@ You need Python 3.11, ngspice, Magic, KLayout, the sky130A and ihp-sg13g2 PDKs u
 | `make netlist` | writes the schematic netlist (`KIT=sg13g2` for SG13G2) |
 | `python -m wood seed --kit KIT --spec specs/twin_tia.toml` | writes the seed point and its report (see Seed) |
 | `python -m wood size --kit KIT --engine optuna --trials 200` | searches the sizing of least area that meets the specification at every corner (see Size) |
-| `make layout` | draws `build/gds/twin_tia.gds` with Magic |
+| `python -m wood layout --kit sky130 [--sizing FILE]` | draws a sizing to `build/gds/twin_tia.gds`, prints its size against the area model and writes its picture (see Layout) |
+| `make layout` | runs `wood layout` on the committed sizing (`SIZING=FILE` draws another) |
+| `python -m wood mc --runs 30` | runs 30 fixed-seed mismatch samples at every corner and temperature and prints the yield of every binding row (see Mismatch yield) |
+| `make mc-full` | extracts the SKY130 cell and runs `wood mc --runs 30 --extracted` on it, a long run outside CI |
 | `make check-guard` | runs the guard-ring check on the built GDS |
 | `make clean` | removes `build/` and `runs/` |
 
@@ -49,6 +52,8 @@ You need Python 3.11, ngspice, Magic, KLayout, the sky130A and ihp-sg13g2 PDKs u
 | `doc/guard_bands.md` | the spread of the mismatch rows under fresh draws, the bandwidth lost to extraction, and the guard bands they support |
 | `doc/matching.md` | the kits' Pelgrom coefficients and the predicted cmrr spread against signoff's samples |
 | `doc/sizing_quality.md` | the SG13G2 sizing runs of every engine and the random baseline |
+| `doc/supply_drop.md` | the mirrored CSDA wiring, the supply drop at the transistor sources and the extracted supply current |
+| `doc/mc.md` | the `wood mc` guide, its cmrr and Rf spread against signoff and the hand sizing, and the yield of `make mc-full` |
 
 ## Sizing file
 
@@ -225,6 +230,41 @@ The command exits with 0 when a feasible trial was found, with 1 when none was, 
 | SG13G2, 0.6 V | doutcaparea | 750 | 530 | 7.013e-17 | 0.3874 | 0.3357 | 4.713e-16 | 0.2843 | 0.6372 | 35.36 fF | 206.85 fF |
 
 The totals are 285.96 fF on SKY130 and 264.39 fF on SG13G2. The other two diodes of ddnwpsub (douter, douteredge0) carry no capacitance.
+
+## Layout
+
+`python -m wood layout --kit sky130` draws the twin TIA from its sizing with Magic and writes `build/gds/twin_tia.gds`. It writes the parameter file of the layout script, runs the script and keeps Magic's output in `build/layout/twin_tia_sky130.magic.log`. Magic exits with 0 after an error in its script, so the log is searched for errors, and the command fails when it finds one or when Magic writes no GDS. The GDS, log, parameter file, netlist and picture of the last run are removed first, so a refused or failed run leaves none of them behind. The command then prints the bounding box of the cell, its drawn area and the area model's estimate with its error against the drawn area (the figures of the areamodel bench), and writes a picture of the cell with KLayout in `$PYTHON_EXE` (`build/layout/twin_tia_sky130.png`).
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--kit` | sky130 | the kit; sg13g2 is refused, because its cell is not laid out yet |
+| `--block` | twin_tia | the block folder under `blocks/` |
+| `--sizing` | `blocks/twin_tia/sizing_sky130.toml` | the sizing file to draw |
+| `--schematic` | off | also writes the sizing's netlist to `blocks/twin_tia/twin_tia_sky130.spice`, the schematic that signoff's LVS reads |
+
+Every run writes the netlist of the drawn sizing to `build/layout/twin_tia_sky130.spice` and compares it with the schematic that LVS reads. When they differ, for example after `--sizing` with another file, the command prints a line that names both files, because LVS would compare the cell with another sizing. Run it again with `--schematic` before you sign off a sizing that is not committed.
+
+Besides the checks of the sizing file, the command refuses a sizing that Magic would draw differently from its netlist: a length, piece length or finger width (`wn` or `wp` over `nf`) off Magic's 0.005 um grid, which Magic would snap while LVS passes within its tolerance, and a CSDA pair of one finger, which cannot be split into common-centroid halves. When the layout script stops on a sizing, the command names the sizing values behind the error. An unknown kit or block, a missing or garbled sizing file or a refused sizing stops the command with one line and exit status 2, and an error in the layout script ends in exit status 1.
+
+`tests/test_layout_space.py` draws the sizings below from `tests/cases/`, each in its own copy of the project, through `make netlist`, `wood layout` and `signoff run signoff/twin_tia_sky130.toml --only drc,lvs`.
+
+| Sizing | Result |
+|---|---|
+| the committed sizing (`layout_committed_sky130.toml`) | DRC and LVS clean |
+| the lower bound of every variable (`layout_lower_sky130.toml`) | DRC and LVS clean |
+| the upper bound of every variable (`layout_upper_sky130.toml`, 75.88 um by 79.47 um) | DRC and LVS clean |
+
+The layout script runs three tracks over each CSDA pair finger, and a short tail of several fingers takes source straps over its own, so the script stops, with a line that names the group, key and value, on a pair finger under 2.05 um (n) or 3.05 um (p) or a split tail finger under 3.68 um (`tests/cases/layout_narrow_pair_sky130.toml`, `layout_narrow_tail_sky130.toml`). The SKY130 search space starts at those widths (`blocks/twin_tia/variables.toml`), so every point of it can be drawn.
+
+The CSDA is drawn as two mirrored halves: pair a (gate tial, drain vb) left of the axis, pair b (gate tiad, drain out) right of it and the tails on the axis. Each TIA output reaches its own pair's gates in metal3 at the same height on both sides, so tial and tiad carry the same wiring (50.51 and 50.68 fF extracted, `doc/supply_drop.md`).
+
+### Supply drop
+
+`python3 bench/supply_drop.py --corner ff_rlow` runs an operating point of the extracted cell that signoff last built (`build/signoff/twin_tia_sky130/netlists/twin_tia.spice`) in the ac bench's fixture at a corner of the locked limits. For every MOS device on a supply it prints the drop from the supply port to that device, V(vdd) - V(source) for p devices and V(source) - V(vss) for n devices, and then the worst. `--temp` overrides the corner's temperature, and `--limit-mv` makes the script exit with status 1 above a limit. A missing netlist, a netlist without the cell or without MOS devices, a device line that cannot be read, an unknown corner or a failed simulation stops it with one line and exit status 2 (`tests/test_supply_drop.py`). At ff_rlow, 85 C the worst drop is 24.36 mV (p) and 20.21 mV (n), set mostly by the contacts of each TIA source strip, so the 10 mV aim is not met yet (`doc/supply_drop.md`, `signoff/pending`).
+
+## Mismatch yield
+
+`python -m wood mc --runs 30` runs 30 mismatch samples at each of the 25 corner and temperature points of the locked rows with the batch runner of `wood size`, on the schematic of the block's sizing (`--sizing FILE` for another one) or, with `--extracted`, on the netlist that signoff extracted from the built cell. For every binding row it prints the samples that meet the locked limit, the worst value with its point and sample, the mean and the sigma. It writes `runs/mc/KIT/BLOCK/summary.csv`, every figure in `samples.csv` and a histogram of each row with its limit drawn in. Sample k is drawn with ngspice seed `--seed` + k - 1, so the default seed gives signoff's own samples. A sample without a figure counts as a miss. The command exits with 1 when any sample misses, and with 2 and one line on an unknown kit, a `--runs` below 1 or a missing extracted netlist. At tt, 27 C its cmrr mean and sigma over 30 samples equal those of `signoff sim ... cmrr --schematic --samples 30` (`tests/test_mc.py`). `make mc-full` runs the 30 samples on the extracted SKY130 cell, about 80 minutes of processor time. `doc/mc.md` gives the options and the yield of the current cell.
 
 ## Area model
 

@@ -2,7 +2,7 @@
 
 The CSDA of the SKY130 twin TIA is drawn as two halves that are mirror images about the cell's vertical axis. Each pair device is split into two units, and both units of a pair sit on the side of the TIA that drives it: pair a (gate tial, drain vb) on the left, pair b (gate tiad, drain out) on the right, the larger unit outside and the shared tails on the axis. Each TIA output reaches the gates of its own pair through a metal3 run at the same height on both sides, and each pair drain drops in the same column slot on its own side, with a free column between it and the TIA output's column. The drain tracks of both pairs sit at the same offset in each row.
 
-Before this change the pairs were placed a, b, tails, b, a, so that tial and tiad each crossed the whole CSDA in metal3 at two different heights (0.5 um and 1.6 um below the bottom side of the p-row ring), and vb and out ran at opposite offsets of each row.
+The halves give up the common centroid that the split pairs had, so a linear gradient across the CSDA now offsets the pairs, while the parasitics of the two inputs match. signoff's mismatch samples are random and carry no gradient, so no row shows that trade. Before this change the pairs were placed a, b, tails, b, a, so that tial and tiad each crossed the whole CSDA in metal3 at two different heights (0.5 um and 1.6 um below the bottom side of the p-row ring), and vb and out ran at opposite offsets of each row.
 
 ## CSDA wiring
 
@@ -95,7 +95,7 @@ The lower and upper bound of every variable in `blocks/twin_tia/variables.toml` 
 twin_tia layout: csda_pair finger_wp = 1.050 um (w / nf) cannot be drawn, because the pair tracks across it need finger_wp of 2.900 um or more
 ```
 
-The substrate ring now widens to keep 0.48 um from the resistor row and to clear the side risers. Each pair finger must carry the source track and one drain track, and the script names the first group and value that leaves no room: `csda_pair` `finger_wp` of 2.9 um or more and `finger_wn` of 1.8 um or more, and for a tail with gate contacts on both sides 3.68 um. The search space of `variables.toml` starts at 1.05 um for both pair widths, so those points cannot be drawn until the space or the pair routing changes.
+The substrate ring now widens to keep 0.48 um from the resistor row and to clear the side risers. Each pair finger must carry the source track and one drain track, and the script names the first group and value that leaves no room: `csda_pair` `finger_wp` of 2.9 um or more and `finger_wn` of 1.8 um or more, and for a tail with gate contacts on both sides 3.68 um. The search space of `variables.toml` started at 1.05 um for every pair and tail finger, so it now starts at 2.05 um (pair n), 3.05 um (pair p) and 3.8 um (tails), the first grid points at or above those limits. Its lower bound (`tests/cases/layout_lower_sky130.toml`) is then drawn DRC and LVS clean by `tests/test_layout_space.py`, and `tests/cases/supply_drop_sizing_lower.toml` holds the same values.
 
 ## Sign-off before and after
 
