@@ -58,7 +58,32 @@ The command exits with 0 when every sample of every row was measured and met its
 
 A run of 2 samples at every point on the extracted cell of commit 1a7d03b took 4.0 minutes at `--jobs 2` on two cores (457 s of processor time). Runs of 2 and 6 samples at tt, 27 C put a sample at about the cost of a model load there. The full run is therefore expected to take about 80 minutes of processor time, or about 40 minutes at `--jobs 2` and 10 minutes at `--jobs 8`. The schematic is faster: 30 samples at the 5 benches of tt, 27 C took 9.3 s at `--jobs 2`, so all 125 points take about 4 minutes.
 
-The exit status of `make mc-full` is that of `wood mc`, so it ends in an error while the SKY130 cell misses at the ss corners.
+The exit status of `make mc-full` is that of `wood mc`, so it ends in an error while the SKY130 cell misses at the ss corners (see the yield below).
+
+## Yield of the SKY130 cell
+
+`make mc-full MC_JOBS=N` ran on clean clones of two commits: 8a1f07b, the cell before its CSDA halves were mirrored (4 jobs on 4 cores, 23 minutes), and 2473171, the mirrored cell (6 jobs on 6 cores, 22 minutes). Both draw the committed sizing, and each table entry comes from the `summary.csv` of its run. Each row counts 30 samples at each of its points, so the 25-point rows hold 750 samples. Both runs exited with 1, because the rows below miss at the ss corners, as `signoff/pending` says.
+
+| Row | Limit | Yield, 8a1f07b | Yield, 2473171 | Worst, 2473171 | Where | Mean | Sigma |
+|---|---|---|---|---|---|---|---|
+| zt | >= 60 dBOhm | 690/750 | 690/750 (92.0 %) | 49.02 dBOhm | ac/ss_rlow/-40C, sample 8 | 76.65 | 10.02 |
+| bw | >= 400 MHz | 562/750 | 577/750 (76.9 %) | 50.44 MHz | ac/ss_rlow/-40C, sample 26 | 564.6 | 201.1 |
+| noise | <= 250 nA | 630/750 | 630/750 (84.0 %) | 1067 nA | noise/ss_rlow/-40C, sample 16 | 193 | 248.2 |
+| cmrr | >= 30 dB | 510/750 | 509/750 (67.9 %) | 3.316 dB | cmrr/ss_rlow/-40C, sample 8 | 31.72 | 10.11 |
+| cmrr_mismatch | >= 30 dB | 150/150 | 150/150 (100.0 %) | 31.73 dB | cmrr/tt/85C, sample 16 | 36.5 | 2.955 |
+| pm | >= 50 deg | 750/750 | 750/750 (100.0 %) | 59.23 deg | loop/ss_rlow/27C, sample 29 | 74.32 | 12.13 |
+| zt_tt_ff | >= 60 dBOhm | 450/450 | 450/450 (100.0 %) | 73.64 dBOhm | ac/tt/-40C, sample 25 | 83.05 | 3.142 |
+| bw_tt_ff | >= 400 MHz | 450/450 | 450/450 (100.0 %) | 435.7 MHz | ac/tt/-40C, sample 10 | 696 | 108.2 |
+| noise_tt_ff | <= 250 nA | 450/450 | 450/450 (100.0 %) | 91.28 nA | noise/tt/-40C, sample 16 | 74.66 | 7.142 |
+| cmrr_tt_ff | >= 30 dB | 450/450 | 450/450 (100.0 %) | 30.82 dB | cmrr/ff_rlow/85C, sample 12 | 37.67 | 4.642 |
+| cmrr_mismatch_corners | >= 30 dB | 119/150 | 117/150 (78.0 %) | 3.316 dB | cmrr/ss_rlow/-40C, sample 8 | 30.01 | 14.11 |
+| sense | >= 0.001 Ohm | 750/750 | 750/750 (100.0 %) | 282.5 Ohm | ac/ss_rlow/-40C, sample 8 | 1.04e+04 | 6858 |
+
+The misses sit at ss below 85 C, where the CSDA of this sizing runs starved (`doc/hand_sizing.md`), and every tt and ff row holds in every sample. The mirrored cell redraws its mismatch, because the extracted device order changed, so its worst samples move by a few tenths of a decibel. Its bw histogram and its cmrr_mismatch_corners histogram, with the limits drawn in, show the same split between the starved ss points and the rest.
+
+![bw over 750 samples of the extracted SKY130 cell](mc_sky130_bw.png)
+
+![cmrr_mismatch_corners over 150 samples of the extracted SKY130 cell](mc_sky130_cmrr_mismatch_corners.png)
 
 ## Comparison with signoff and the hand sizing
 
