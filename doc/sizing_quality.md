@@ -26,7 +26,7 @@ Each run is `python -m wood size --kit sg13g2 --trials 200 --seed 7` with the en
 
 ### Attempts with Optuna TPE
 
-The runs at 1a1243f and 24b5158 had 6 jobs on cores 2 to 7 while lighter work took cores 0 and 1.
+The runs at 1a1243f and 24b5158 had 6 jobs on cores 2 to 7 while lighter work took cores 0 and 1, and the run at 742394a 2 jobs on cores 6 and 7. The run at 24b5158 started from the seed of 1a1243f, because the committed seed was not written again for the wider range until 742394a.
 
 | Commit | What changed before it |
 |---|---|
@@ -35,6 +35,7 @@ The runs at 1a1243f and 24b5158 had 6 jobs on cores 2 to 7 while lighter work to
 | 4920cb2 | a new centre takes the last centre's slopes (its log came out byte for byte the log of ae7b3dc, so no centre of this run took that path) |
 | 1a1243f | Rf pieces up to 10 um wide (52cb9c3), the seed written again on that grid (69b4f5e), single steps of every variable first in the refinement (67912ac), the project row cmrr_mismatch_corners on SG13G2 |
 | 24b5158 | SG13G2 CSDA pair lengths up to 1 um (from 0.5 um) |
+| 742394a | the seed written again for the 1 um pair lengths, whose matching step grew the pairs to 38.25 um by 0.93 um (n) and 135 um by 0.37 um (p) |
 
 | Run | First feasible trial | Feasible trials | Best trial | Area | Shortfall | Rows short (margin) | Wall time |
 |---|---|---|---|---|---|---|---|
@@ -43,8 +44,9 @@ The runs at 1a1243f and 24b5158 had 6 jobs on cores 2 to 7 while lighter work to
 | optuna tpe, 4920cb2 | none | 0 | 194 (refine) | 2630.6 um2 | 0.456 | bw (-0.114), cmrr (-0.100), cmrr_mismatch (-0.069), cmrr_mismatch_corners (-0.173) | 24.2 min |
 | optuna tpe, 1a1243f | none | 0 | 199 (refine) | 3973.8 um2 | 0.079 | area (-0.018), cmrr (-0.006), cmrr_mismatch_corners (-0.055) | 33.1 min, 6 jobs |
 | optuna tpe, 24b5158 | none | 0 | 189 (refine) | 3568.4 um2 | 0.064 | bw (-0.006), cmrr (-0.005), cmrr_mismatch_corners (-0.050), pm (-0.003) | 30.0 min, 6 jobs |
+| optuna tpe, 742394a | none | 0 | 197 (refine) | 3760.8 um2 | 0.433 | bw (-0.134), cmrr (-0.043), cmrr_mismatch (-0.098), cmrr_mismatch_corners (-0.152), noise (-0.006) | 82.8 min, 2 jobs |
 
-Trial 189 of the run at 24b5158 reaches bw 467.49 MHz (ss_rhigh, -40 C), cmrr 30.86 dB (ss_rlow, 85 C), cmrr_mismatch 31.95 dB (tt, 85 C, sample 6), cmrr_mismatch_corners 31.00 dB (ss_rlow, -40 C, sample 28) and pm 51.83 deg (ss_rlow, 27 C), so it meets every row's limit on the schematic but misses four bands. The run at 1a1243f ended in the same way at more area, with its Rf strings of three 7.75 um by 24.25 um pieces.
+Trial 189 of the run at 24b5158 reaches bw 467.49 MHz (ss_rhigh, -40 C), cmrr 30.86 dB (ss_rlow, 85 C), cmrr_mismatch 31.95 dB (tt, 85 C, sample 6), cmrr_mismatch_corners 31.00 dB (ss_rlow, -40 C, sample 28) and pm 51.83 deg (ss_rlow, 27 C), so it meets every row's limit on the schematic but misses four bands. The run at 1a1243f ended in the same way at more area, with its Rf strings of three 7.75 um by 24.25 um pieces. The seed of 742394a starts far worse (bw 282.9 MHz at ss_rhigh, -40 C, noise 1124 nA at ss_rlow, -40 C, pm 38.8 deg at ff_rhigh, -40 C), because its long, wide pairs load the TIAs, and its run ended at 0.433. The pair lengths therefore went back to 0.5 um, which gives the seed of 1a1243f again, byte for byte, and `wood size --kit sg13g2` today is the run at 1a1243f.
 
 ### Every engine and the random baseline
 
@@ -123,7 +125,7 @@ Each variable moves the two rows against each other. `python3 bench/sensitivity.
 | tia.wn 81 to 100 um | -0.407 dB | +0.015 dB | +0.064 dB | -6.796 MHz |
 | tia.lp 0.13 to 0.2 um | -1.591 dB | -0.009 dB | +0.061 dB | +2.184 MHz |
 
-The figures of trial 92 equal those of its trial log. The CSDA sets both rows. Its gain (RL and the pair widths) buys cmrr at every corner for 30 to 70 MHz a decibel, and the cheap levers move one corner against another (a wider p tail trades ff_rlow, 85 C for ss_rlow, -40 C). Rf moves no cmrr, and its zt and noise margins are wide (zt 72.72 dBOhm against 61, noise 145.56 nA against 240), but it gives only 2 MHz an um, because the CSDA's pole sets the bandwidth at ss_rhigh, -40 C. The nominal cmrr also falls by about 4.2 dB from -40 C to 85 C at tt and ff (1.5 dB at ss), and the mismatch samples spread by 0.7 to 1.3 dB (sigma) at each corner, so the worst of 30 samples sits 1.1 to 2.3 dB under the nominal figure. To clear 32.5 dB in every sample, the nominal cmrr at ss_rlow, -40 C must therefore reach about 34.8 dB (33.5 dB at trial 92), with bw held at 470 MHz. The pair length range was widened to 1 um on that evidence (24b5158), and the run that followed reached the same curve.
+The figures of trial 92 equal those of its trial log. The CSDA sets both rows. Its gain (RL and the pair widths) buys cmrr at every corner for 30 to 70 MHz a decibel, and the cheap levers move one corner against another (a wider p tail trades ff_rlow, 85 C for ss_rlow, -40 C). Rf moves no cmrr, and its zt and noise margins are wide (zt 72.72 dBOhm against 61, noise 145.56 nA against 240), but it gives only 2 MHz an um, because the CSDA's pole sets the bandwidth at ss_rhigh, -40 C. The nominal cmrr also falls by about 4.2 dB from -40 C to 85 C at tt and ff (1.5 dB at ss), and the mismatch samples spread by 0.7 to 1.3 dB (sigma) at each corner, so the worst of 30 samples sits 1.1 to 2.3 dB under the nominal figure. To clear 32.5 dB in every sample, the nominal cmrr at ss_rlow, -40 C must therefore reach about 34.8 dB (33.5 dB at trial 92), with bw held at 470 MHz. The pair length range was widened to 1 um on that evidence (24b5158), and the run that followed reached the same curve, so it went back to 0.5 um after the seed of the wider range proved a worse start.
 
 The CSDA's gain sets its common-mode rejection (README, Seed, step 5), and gain at the pole that bw needs costs current, which the stack cannot carry at 1.08 V and -40 C. With the 1 dB band that cmrr_mismatch_corners had before `doc/guard_bands.md`, trial 92 would be feasible, but a band is never lowered to reach feasibility. The band covers the fresh draws of the extracted cell (2.10 dB on SKY130), which SG13G2 will have as soon as it is laid out.
 

@@ -235,7 +235,7 @@ Group areas for a predicted worst of 30 of 31.5 dB:
 
 | Group | Area before | Lagrange area | Area on the grid |
 |---|---|---|---|
-| csda_pair | 49.52 um2 | 168.56 um2 | 171.05 um2 |
+| csda_pair | 49.52 um2 | 49.52 um2 | 49.52 um2 |
 | csda_tail | 3.63 um2 | 3.63 um2 | 3.63 um2 |
 | rf | 20.16 um2 | 2022.86 um2 | 1800.00 um2 |
 | rl | 7.46 um2 | 7.46 um2 | 7.46 um2 |
@@ -244,7 +244,9 @@ Group areas for a predicted worst of 30 of 31.5 dB:
 | cmrr at tt, 27 C | Nominal | Mean | Sigma | Worst of 30 |
 |---|---|---|---|---|
 | before | 32.67 dB | 34.09 dB | 6.129 dB | 26.53 dB |
-| after, simulated again (rounds: 2) | 35.15 dB | 35.18 dB | 0.842 dB | 33.60 dB |
+| after, simulated again (rounds: 2) | 32.67 dB | 32.70 dB | 0.640 dB | 31.48 dB |
+
+Note: round 3 stopped, on the grown sizing simulated again: the target 31.5 dB is out of reach on the grids: every group at its largest size gives 31.48 dB.
 
 The cross-checks below are run on the equations' sizing, before the matching step.
 
@@ -255,27 +257,27 @@ The cross-checks below are run on the equations' sizing, before the matching ste
 | n fingers, tia (0.88 x 2.87 um) | 8 | 2.526 | 20.20 |
 | p fingers, tia (0.58 x 8.93 um) | 8 | 5.179 | 41.44 |
 | p fingers, csda_tail (0.51 x 7.84 um) | 3 | 3.998 | 12.00 |
-| p fingers, csda_pair (0.75 x 15.55 um) | 18 | 11.662 | 209.92 |
-| n fingers, csda_pair (1.31 x 4.8 um) | 18 | 6.288 | 113.18 |
+| p fingers, csda_pair (0.58 x 8.68 um) | 18 | 5.034 | 90.62 |
+| n fingers, csda_pair (0.88 x 2.8 um) | 18 | 2.464 | 44.35 |
 | n fingers, csda_tail (0.51 x 2.57 um) | 3 | 1.311 | 3.93 |
 | n end strips, tia (0.3 x 2.87 um) | 2 | 0.861 | 1.72 |
 | p end strips, tia (0.3 x 8.93 um) | 2 | 2.679 | 5.36 |
 | p end strips, csda_tail (0.3 x 7.84 um) | 1 | 2.352 | 2.35 |
-| p end strips, csda_pair (0.3 x 15.55 um) | 4 | 4.665 | 18.66 |
-| n end strips, csda_pair (0.3 x 4.8 um) | 4 | 1.440 | 5.76 |
+| p end strips, csda_pair (0.3 x 8.68 um) | 4 | 2.604 | 10.42 |
+| n end strips, csda_pair (0.3 x 2.8 um) | 4 | 0.840 | 3.36 |
 | n end strips, csda_tail (0.3 x 2.57 um) | 1 | 0.771 | 0.77 |
 | resistor pieces, rf (10.4 x 31.22 um) | 4 | 324.688 | 1298.75 |
 | resistor pieces, rl (0.9 x 16.13 um) | 1 | 14.517 | 14.52 |
 | dummy pieces, rf (10.4 x 31.22 um) | 2 | 324.688 | 649.38 |
-| packing, factor 1.442 over the devices | 1 | 1060.416 | 1060.42 |
-| substrate ring (0.33 um band) | 1 | 81.866 | 81.87 |
-| n-well ring, tia (5.13 x 15.99 um) | 2 | 12.672 | 25.34 |
-| n-well ring, csda (30.19 x 15.99 um) | 1 | 27.708 | 27.71 |
-| routing channel, TIA to CSDA (2.03 x 24.105 um) | 2 | 48.933 | 97.87 |
+| packing, factor 1.350 over the devices | 1 | 770.452 | 770.45 |
+| substrate ring (0.33 um band) | 1 | 76.223 | 76.22 |
+| n-well ring, tia (5.13 x 9.37 um) | 2 | 8.700 | 17.40 |
+| n-well ring, csda (22.45 x 9.37 um) | 1 | 19.092 | 19.09 |
+| routing channel, TIA to CSDA (2.03 x 15.555 um) | 2 | 31.577 | 63.15 |
 | string channel (63.16 x 3.075 um) | 1 | 194.217 | 194.22 |
-| total | | | 3885.4 |
+| total | | | 3339.7 |
 
-The floorplan of twin_tia on sg13g2 is 63.820 x 60.880 um, and its packing factor is 1.442 over 2397.9 um2 of drawn devices.
+The floorplan of twin_tia on sg13g2 is 63.820 x 52.330 um, and its packing factor is 1.350 over 2199.2 um2 of drawn devices.
 
 ## Cross-checks at tt, 27 C
 
@@ -296,7 +298,7 @@ The cell's bandwidth is predicted from two stages in cascade. Each TIA carries i
 | Group | n width | p width | n length | p length | Fingers |
 |---|---|---|---|---|---|
 | tia | 9.28 um | 33.52 um | 0.5 um | 0.2 um | 4 |
-| csda_pair | 38.25 um | 135.0 um | 0.93 um | 0.37 um | 9 |
+| csda_pair | 20.25 um | 73.17 um | 0.5 um | 0.2 um | 9 |
 | csda_tail | 6.06 um | 21.87 um | 0.13 um | 0.13 um | 3 |
 
 | String | Pieces | Piece w | Piece l |
