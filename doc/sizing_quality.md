@@ -91,7 +91,7 @@ Two rows hold every run short, and they pull against each other.
 - bw at ss_rhigh, -40 C. The band asks 470 MHz. The slow devices at -40 C with the high resistors give the least bandwidth there.
 - cmrr_mismatch_corners. The band asks 32.5 dB in every one of the 150 corner samples. The worst sample sits at ff_rlow, 85 C near the hand point and at ss_rlow, -40 C or ss_rhigh, 85 C in the seed-started runs.
 
-The figure below draws the worst bw of every trial that was not screened against its worst cmrr_mismatch_corners, for every run on this page, with the limits, the limits with their guard bands and the front of all trials. It was made with `python3 bench/sizing_front.py LABEL=FOLDER ...` over the run folders named in the tables, at 3ba5df7.
+The figure below draws the worst bw of every trial that was not screened against its worst cmrr_mismatch_corners, for every run on this page up to 24b5158 (the run at 742394a lies inside the front), with the limits, the limits with their guard bands and the front of all trials. It was made with `python3 bench/sizing_front.py LABEL=FOLDER ...` over the run folders named in the tables, at 3ba5df7.
 
 ![bw against cmrr_mismatch_corners over every SG13G2 sizing run](sizing_front_sg13g2.png)
 
