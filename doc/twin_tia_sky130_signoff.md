@@ -1,6 +1,6 @@
 # Sign-off of the SKY130 twin TIA
 
-After layout and extraction the hand-sized twin TIA of `doc/hand_sizing.md` meets zt, bw, noise and cmrr at tt and at both ff corners and misses them at the ss corners. The figures in this report come from `make test` (signoff 1.6c) on commit febd3b6, which ended in `SIGNOFF OPEN`. Every figure of the extracted cell was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. After your own run you can read the same figures in `build/signoff/twin_tia_sky130/spec/values.csv`.
+After layout and extraction the hand-sized twin TIA of `doc/hand_sizing.md` meets zt, bw, noise and cmrr at tt and at both ff corners and misses them at the ss corners. The figures in this report come from `make test` (signoff 1.6c) on commit febd3b6, which ended in `SIGNOFF OPEN`, except the table of worst values below, which comes from `.ci/run` on commit 2402546 after the CSDA halves were mirrored (`doc/supply_drop.md`), also `SIGNOFF OPEN`. Every figure of the extracted cell was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. After your own run you can read the same figures in `build/signoff/twin_tia_sky130/spec/values.csv`.
 
 ## Checks
 
@@ -22,10 +22,12 @@ Each entry is the worst over the five temperatures (-40, 0, 27, 50 and 85 C) at 
 | Row | Limit | tt | ss_rhigh | ss_rlow | ff_rhigh | ff_rlow |
 |---|---|---|---|---|---|---|
 | zt (dBOhm) | >= 60 | 74.0 (-40) | 54.7 (-40) | 49.5 (-40) | 85.1 (-40) | 81.4 (-40) |
-| bw (MHz) | >= 400 | 447 (-40) | 79 (-40) | 69 (-40) | 579 (85) | 764 (85) |
-| noise (nA) | <= 250 | 88 (-40) | 826 (-40) | 952 (-40) | 72 (85) | 84 (85) |
-| cmrr (dB) | >= 30 | 34.3 (85) | 6.3 (-40) | 4.0 (-40) | 33.5 (85) | 32.7 (85) |
-| pm (deg) | >= 50 | 72.0 (-40) | 59.4 (0) | 59.1 (27) | 87.8 (-40) | 86.5 (-40) |
+| bw (MHz) | >= 400 | 448 (-40) | 214 (0) | 248 (0) | 583 (85) | 771 (85) |
+| noise (nA) | <= 250 | 88 (-40) | 843 (-40) | 964 (-40) | 72 (85) | 84 (85) |
+| cmrr (dB) | >= 30 | 34.3 (85) | 6.3 (-40) | 3.9 (-40) | 33.8 (85) | 32.9 (85) |
+| pm (deg) | >= 50 | 72.2 (-40) | 59.7 (0) | 59.4 (27) | 87.8 (-40) | 86.5 (-40) |
+
+At ss, -40 C, where zt is under its row, the bw entry is the first 3 dB fall of a starved CSDA's response, and it moved from 69 MHz to 505 MHz at ss_rlow on 4.5 fF less wiring, so the worst bw at ss is now at 0 C.
 
 The misses at the ss corners are worst at -40 C, where the CSDA runs in weak inversion with its tails starved. `doc/hand_sizing.md` gives the analysis and three attempts on the schematic.
 
