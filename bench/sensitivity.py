@@ -7,7 +7,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -102,17 +101,9 @@ def parse_step(text, base, kit, source):
 
 def read_sizing(path, kit):
     try:
-        with open(path, "rb") as handle:
-            sizing = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SensitivityError(f"no sizing file {path}")
-    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SensitivityError(f"can't read the sizing file {path}: {error}")
-    try:
-        blocks.check_sizing(sizing, kit, path)
+        return blocks.read_sizing(path, kit)
     except blocks.BlockError as error:
         raise SensitivityError(str(error))
-    return sizing
 
 
 def folder_name(text):

@@ -92,7 +92,7 @@ def test_other_input_faults_fail(tmp_path, capsys):
     fails(base_args(tmp_path, kit="nokit"), capsys, "unknown kit 'nokit'")
     fails(base_args(tmp_path, sizing=str(tmp_path / "none.toml")), capsys, "no sizing file")
     fails(base_args(tmp_path, sizing=os.path.join(CASES, "sensitivity_garbled.toml")), capsys,
-          "can't read the sizing file")
+          "garbled sizing file")
     fails(base_args(tmp_path, step="rl.piece_l=15") + ["--step", "rl.piece_l=15"], capsys,
           "step rl.piece_l=15 is given twice")
     fails(base_args(tmp_path) + ["--jobs", "0"], capsys, "--jobs 0 is below 1")

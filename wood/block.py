@@ -48,12 +48,22 @@ def load_topology(block, base=None):
 def load_sizing(block, kit, base=None):
     """Read a block's sizing file on a kit and check every value in it."""
     path = os.path.join(block_dir(block, base), f"sizing_{kit}.toml")
-    shown = os.path.relpath(path, base or root())
+    return read_sizing(path, kits.load(kit), os.path.relpath(path, base or root()))
+
+
+def read_sizing(path, kit, shown=None, what="sizing file"):
+    """Read a sizing file from any path and check every value in it against KIT.
+
+    SHOWN names the file in messages (default PATH), and WHAT names its role.
+    """
+    shown = shown or path
     try:
         with open(path, "rb") as handle:
             data = handle.read()
     except FileNotFoundError:
-        raise BlockError(f"no sizing file {shown}")
+        raise BlockError(f"no {what} {shown}")
+    except IsADirectoryError:
+        raise BlockError(f"the {what} {shown} is a folder")
     except OSError as error:
         raise BlockError(f"can't read {shown}: {error.strerror}")
     try:
@@ -61,8 +71,8 @@ def load_sizing(block, kit, base=None):
     except UnicodeDecodeError:
         raise BlockError(f"{shown} is not a text file")
     except tomllib.TOMLDecodeError as error:
-        raise BlockError(f"garbled sizing file {shown}: {error}")
-    check_sizing(sizing, kits.load(kit), shown)
+        raise BlockError(f"garbled {what} {shown}: {error}")
+    check_sizing(sizing, kit, shown)
     return sizing
 
 

@@ -802,14 +802,9 @@ def sizing_text(sizing, source):
 
 def read_sizing(path, kit_name):
     try:
-        with open(path, "rb") as handle:
-            sizing = tomllib.load(handle)
-    except FileNotFoundError:
-        raise MatchingError(f"no sizing file {path}")
-    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise MatchingError(f"can't read the sizing {path}: {str(error).splitlines()[0]}")
-    blocks.check_sizing(sizing, kits.load(kit_name), path)
-    return sizing
+        return blocks.read_sizing(path, kits.load(kit_name))
+    except blocks.BlockError as error:
+        raise MatchingError(str(error))
 
 
 def command(args):

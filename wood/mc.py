@@ -7,7 +7,6 @@ import shutil
 import statistics
 import sys
 import threading
-import tomllib
 from dataclasses import dataclass
 
 from wood import block as blocks
@@ -72,18 +71,9 @@ def add_arguments(parser):
 
 def read_sizing(path, kit, shown):
     try:
-        with open(path, "rb") as handle:
-            sizing = tomllib.load(handle)
-    except FileNotFoundError:
-        raise McError(f"no sizing file {shown}")
-    except IsADirectoryError:
-        raise McError(f"the sizing {shown} is a folder, not a file")
-    except OSError as error:
-        raise McError(f"can't read the sizing {shown}: {error.strerror}")
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise McError(f"garbled sizing file {shown}: {error}")
-    blocks.check_sizing(sizing, kit, shown)
-    return sizing
+        return blocks.read_sizing(path, kit, shown)
+    except blocks.BlockError as error:
+        raise McError(str(error))
 
 
 def has_layout(root, block, kit_name):

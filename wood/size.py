@@ -110,17 +110,7 @@ def check(args):
 
 def start_sizing(path, kit, shown):
     """Read the start sizing and check it against the kit."""
-    try:
-        with open(path, "rb") as handle:
-            sizing = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SizeError(f"no start file {shown}")
-    except OSError as error:
-        raise SizeError(f"can't read the start file {shown}: {error.strerror}")
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizeError(f"garbled start file {shown}: {error}")
-    blocks.check_sizing(sizing, kit, shown)
-    return sizing
+    return blocks.read_sizing(path, kit, shown, what="start file")
 
 
 def start_point(variables, sizing, where=""):

@@ -3,7 +3,6 @@
 import argparse
 import os
 import sys
-import tomllib
 
 from wood import block as blocks
 from wood import kits
@@ -19,24 +18,7 @@ def library(kit_name):
 
 def read_sizing(path, kit_name):
     """Read a sizing file from any path and check every value in it against the kit."""
-    kit = kits.load(kit_name)
-    try:
-        with open(path, "rb") as handle:
-            data = handle.read()
-    except FileNotFoundError:
-        raise blocks.BlockError(f"no sizing file {path}")
-    except IsADirectoryError:
-        raise blocks.BlockError(f"the sizing file {path} is a folder")
-    except OSError as error:
-        raise blocks.BlockError(f"can't read {path}: {error.strerror}")
-    try:
-        sizing = tomllib.loads(data.decode("utf-8"))
-    except UnicodeDecodeError:
-        raise blocks.BlockError(f"{path} is not a text file")
-    except tomllib.TOMLDecodeError as error:
-        raise blocks.BlockError(f"garbled sizing file {path}: {error}")
-    blocks.check_sizing(sizing, kit, path)
-    return sizing
+    return blocks.read_sizing(path, kits.load(kit_name))
 
 
 def write(block, kit_name, base=None, gds=None, sizing=None, source=None):
