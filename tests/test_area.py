@@ -416,7 +416,7 @@ def test_estimate_refusals(tmp_path):
         area.estimate("twin_tia", "nokit", SG13G2_SIZING)
     with pytest.raises(blocks.BlockError, match="piece_w = 2.0 is not a kit resistor width"):
         area.estimate("twin_tia", "sky130", changed(committed(), "rf", piece_w=2.0))
-    with pytest.raises(area.AreaError, match="common-centroid halves"):
+    with pytest.raises(area.AreaError, match="split into its two halves"):
         area.estimate("twin_tia", "sky130", changed(committed(), "csda_pair", nf=1, wn=5.0,
                                                     wp=10.0))
     # A block folder with its topology but no sizing file

@@ -87,7 +87,7 @@ def units(topology, sizing):
             continue
         if device["nf"] < 2:
             raise AreaError(f"{device['name']} has {device['nf']} finger, and a CSDA pair"
-                            f" device needs two to be split into common-centroid halves")
+                            f" device needs two to be split into its two halves")
         larger = (device["nf"] + 1) // 2
         for half, fingers in (("left", larger), ("right", device["nf"] - larger)):
             found.append(dict(device, wf=finger_w, nf=fingers,

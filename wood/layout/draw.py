@@ -65,8 +65,8 @@ def check_drawable(sizing, source):
     fingers = sizing.get(area.PAIR_GROUP, {}).get("nf")
     if fingers is not None and fingers < 2:
         raise LayoutError(f"{source}: {area.PAIR_GROUP}.nf = {fingers} cannot be drawn,"
-                          f" because each CSDA pair device is split into two common-centroid"
-                          f" halves and needs 2 fingers or more")
+                          f" because each CSDA pair device is split into two halves and needs"
+                          f" 2 fingers or more")
 
     # Magic snaps every size to its grid, and LVS passes the small difference
     # within its tolerance, so an off-grid size would leave the cell and the

@@ -244,7 +244,7 @@ The totals are 285.96 fF on SKY130 and 264.39 fF on SG13G2. The other two diodes
 
 Every run writes the netlist of the drawn sizing to `build/layout/twin_tia_sky130.spice` and compares it with the schematic that LVS reads. When they differ, for example after `--sizing` with another file, the command prints a line that names both files, because LVS would compare the cell with another sizing. Run it again with `--schematic` before you sign off a sizing that is not committed.
 
-Besides the checks of the sizing file, the command refuses a sizing that Magic would draw differently from its netlist: a length, piece length or finger width (`wn` or `wp` over `nf`) off Magic's 0.005 um grid, which Magic would snap while LVS passes within its tolerance, and a CSDA pair of one finger, which cannot be split into common-centroid halves. When the layout script stops on a sizing, the command names the sizing values behind the error. An unknown kit or block, a missing or garbled sizing file or a refused sizing stops the command with one line and exit status 2, and an error in the layout script ends in exit status 1.
+Besides the checks of the sizing file, the command refuses a sizing that Magic would draw differently from its netlist: a length, piece length or finger width (`wn` or `wp` over `nf`) off Magic's 0.005 um grid, which Magic would snap while LVS passes within its tolerance, and a CSDA pair of one finger, which cannot be split into the two halves that the layout draws. When the layout script stops on a sizing, the command names the sizing values behind the error. An unknown kit or block, a missing or garbled sizing file or a refused sizing stops the command with one line and exit status 2, and an error in the layout script ends in exit status 1.
 
 `tests/test_layout_space.py` draws the sizings below from `tests/cases/`, each in its own copy of the project, through `make netlist`, `wood layout` and `signoff run signoff/twin_tia_sky130.toml --only drc,lvs`.
 
