@@ -31,8 +31,9 @@ def expected_points(row, corners):
     found = set()
     for name in names:
         for temp in row.get("at", {}).get("temp") or [corners[name]["temp"]]:
-            for sample in range(1, row.get("samples", 0) + 1) or [None]:
-                found.add((name, float(temp), sample))
+            for vdd in row.get("at", {}).get("vdd") or [corners[name]["vdd"]]:
+                for sample in range(1, row.get("samples", 0) + 1) or [None]:
+                    found.add((name, float(temp), float(vdd), sample))
     return found
 
 
@@ -62,7 +63,8 @@ def test_every_row_is_scored_at_each_locked_point(target):
         if entry["name"] not in rows or entry["figure"].endswith("area_um2"):
             continue
         expected = expected_points(entry, corners)
-        scored = {(point.corner, point.temp, point.sample) for point in rows[entry["name"]].points}
+        scored = {(point.corner, point.temp, point.vdd, point.sample)
+                  for point in rows[entry["name"]].points}
         print(f"{target.kit} {entry['name']}: {len(scored)} points")
         assert scored == expected, (
             f"the objective leaves out locked points of {entry['name']}:"
@@ -75,6 +77,47 @@ def test_the_slow_corners_are_scored(target):
     assert {"tt", "ss", "ff"} <= processes, "the objective leaves out the ss corners"
     zt = next(row for row in target.rows if row.name == "zt")
     assert len(zt.points) == 25
+
+
+def test_the_low_supply_rows_run_at_their_own_supply(target):
+    rows = [row for row in target.rows if row.name.endswith("_low_supply")]
+    if target.kit != "sky130":
+        assert not rows
+        return
+    assert {row.name for row in rows} == {"zt_low_supply", "bw_low_supply",
+                                          "noise_low_supply", "cmrr_low_supply"}
+    for row in rows:
+        assert {point.vdd for point in row.points} == {1.62}
+        assert {point.corner for point in row.points} == {"tt", "ff_rhigh", "ff_rlow"}
+        assert len(row.points) == 15
+    point = next(point for point in rows[0].points if point.corner == "tt")
+    header = target.header(point)
+    print(f"{point.name}: {[line for line in header.splitlines() if 'vdd' in line]}")
+    assert point.name.endswith("/1.62V")
+    assert ".param vdd=1.62" in header.splitlines()
+    locked = next(point for point in target.points
+                  if point.bench == "ac" and point.corner == "tt" and not point.moved)
+    assert f".param vdd={locked.vdd:g}" in target.header(locked).splitlines()
+    assert locked.vdd == 1.8
+
+
+@pytest.mark.parametrize("supplies", [[], ["1.62"], [0.0], [float("nan")], [-1.62]])
+def test_a_garbled_supply_of_a_row_is_refused(supplies):
+    row = {"name": "zt_low_supply", "figure": "ac.zt_dbohm", "corners": ["tt"],
+           "at": {"temp": [27], "vdd": supplies}}
+    corners = {"tt": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}}
+    with pytest.raises(objective.ObjectiveError) as caught:
+        objective.row_points(row, corners)
+    print(caught.value)
+    assert "at.vdd" in str(caught.value)
+
+
+def test_a_single_supply_of_a_row_is_one_point():
+    row = {"name": "zt", "figure": "ac.zt_dbohm", "corners": ["tt"],
+           "at": {"temp": [27], "vdd": 1.62}}
+    corners = {"tt": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}}
+    points = objective.row_points(row, corners)
+    assert [(point.vdd, point.name) for point in points] == [(1.62, "ac/tt/27C/1.62V")]
 
 
 def test_structural_rows_sit_at_every_corner_and_temperature(target):

@@ -72,7 +72,8 @@ def test_every_nominal_row_has_a_screening_band_and_no_other_row_does(target):
     names = {row.name for row in target.rows if row.nominal}
     expected = {name for name, _, _ in ROWS}
     if target.kit == "sky130":
-        expected |= {"zt_tt_ff", "bw_tt_ff", "noise_tt_ff", "cmrr_tt_ff"}
+        expected |= {"zt_tt_ff", "bw_tt_ff", "noise_tt_ff", "cmrr_tt_ff", "zt_low_supply",
+                     "bw_low_supply", "noise_low_supply", "cmrr_low_supply"}
     assert names == expected
 
 

@@ -18,6 +18,7 @@ ROOT = blocks.root()
 CASES = os.path.join(ROOT, "tests", "cases")
 KITS = ["sky130", "sg13g2"]
 PARTS = ["zt_tt_ff", "bw_tt_ff", "noise_tt_ff", "cmrr_tt_ff"]
+LOW_SUPPLY = ["zt_low_supply", "bw_low_supply", "noise_low_supply", "cmrr_low_supply"]
 
 
 def case_tree(folder, case):
@@ -208,6 +209,9 @@ def test_every_scored_row_has_a_band_and_keeps_its_limit(kit):
     for part in PARTS:
         if part in locked:
             assert bands[part] == guards[part.removesuffix("_tt_ff")] > 0
+    for part in LOW_SUPPLY:
+        if part in locked:
+            assert bands[part] == guards[part.removesuffix("_low_supply")] > 0
     assert bands["gm_rf_l"] == bands["gm_rf_d"] == guards["gm_rf"]
     assert bands["sense"] == guards["sense"]
 
@@ -256,6 +260,16 @@ def test_a_bare_part_with_no_whole_row_band_is_refused():
                                  " in [guard] of variables.toml")
     assert space.band({"bw": 20.0, "bw_tt_ff": 10.0}, "bw_tt_ff") == 10.0
     assert space.band({"bw": 20.0, "bw_tt_ff": 10.0}, "bw") == 20.0
+
+
+def test_a_low_supply_part_takes_its_row_band_or_its_own():
+    assert space.band({"bw": 20.0}, "bw_low_supply") == 20.0
+    assert space.band({"bw": 20.0, "bw_low_supply": 5.0}, "bw_low_supply") == 5.0
+    with pytest.raises(space.SpaceError) as caught:
+        space.band({"bw": 20.0}, "zt_low_supply")
+    print(caught.value)
+    assert str(caught.value) == ("row zt_low_supply has no guard band, nor has zt,"
+                                 " in [guard] of variables.toml")
 
 
 @pytest.mark.parametrize("case, message", [

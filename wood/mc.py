@@ -381,13 +381,14 @@ def write_samples(path, title, points, seeds, figures):
     with open(path, "w", newline="") as handle:
         handle.write(f"# {title}\n")
         out = csv.writer(handle)
-        out.writerow(["bench", "corner", "temp", "sample", "figure", "value"])
+        out.writerow(["bench", "corner", "temp", "vdd", "sample", "figure", "value"])
         for point in points:
             for seed in seeds:
                 found = figures.get((point.name, seed)) or {}
                 for name in sorted(found):
                     value = found[name]
-                    out.writerow([point.bench, point.corner, f"{point.temp:g}", seed, name,
+                    out.writerow([point.bench, point.corner, f"{point.temp:g}",
+                                  f"{point.vdd:g}", seed, name,
                                   "" if value is None else f"{value:.10g}"])
 
 

@@ -82,8 +82,23 @@ def corner_table(limits):
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
+def row_supplies(row):
+    """Return the supplies that a row's `at` sets, or None where it keeps each corner's."""
+    found = row.get("at", {}).get("vdd")
+    if found is None:
+        return None
+    found = found if isinstance(found, list) else [found]
+    if not found or any(type(value) not in (int, float) or not math.isfinite(value)
+                        or value <= 0 for value in found):
+        raise ObjectiveError(f"row {row['name']} has at.vdd = {found!r}, which is not a"
+                             f" list of supplies above 0")
+    return [float(value) for value in found]
+
+
 def row_points(row, corners):
-    """Return every point at which signoff judges a row: corners, temperatures, samples."""
+    """Return every point at which signoff judges a row: corners, temperatures, supplies
+    and samples."""
+    supplies = row_supplies(row)
     bench = row["figure"].split(".")[0]
     samples = row.get("samples")
     names = row.get("corners") or (["tt"] if samples else list(corners))
@@ -94,11 +109,18 @@ def row_points(row, corners):
         corner = corners[name]
         temps = row.get("at", {}).get("temp") or [corner["temp"]]
         for temp in temps:
-            for sample in (range(1, samples + 1) if samples else [None]):
-                points.append(batch.Point(
-                    bench, name, corner["process"], corner["vdd"], float(temp),
-                    corner.get("res", "typical"), corner.get("cap", "typical"), sample))
+            for vdd in supplies or [corner["vdd"]]:
+                for sample in (range(1, samples + 1) if samples else [None]):
+                    points.append(batch.Point(
+                        bench, name, corner["process"], float(vdd), float(temp),
+                        corner.get("res", "typical"), corner.get("cap", "typical"), sample,
+                        moved=supplies is not None))
     return tuple(points)
+
+
+def point_corner(limits, point):
+    """Return the locked corner of a point, with the point's own supply."""
+    return dict(corner_table(limits)[point.corner], vdd=point.vdd)
 
 
 def rows_of(limits, config, guards):
@@ -269,8 +291,8 @@ class Objective:
 
     def header(self, point):
         """Return the header of one simulation of a point, seeded as signoff seeds a sample."""
-        corner = corner_table(self.limits)[point.corner]
-        return deck.header(self.kit, corner, point.temp, self.block, self.base, point.sample)
+        return deck.header(self.kit, point_corner(self.limits, point), point.temp, self.block,
+                           self.base, point.sample)
 
     def deck_text(self, point, netlist_path, counts, trials, samples=None):
         """Return the deck of one process: every trial at a point, or at each of SAMPLES.
@@ -280,9 +302,8 @@ class Objective:
         """
         samples = tuple(samples) if samples else (point.sample,)
         plain = dataclasses.replace(point, sample=None)
-        corner = corner_table(self.limits)[point.corner]
-        header = deck.header(self.kit, corner, point.temp, self.block, self.base,
-                             mismatch=samples != (None,))
+        header = deck.header(self.kit, point_corner(self.limits, point), point.temp, self.block,
+                             self.base, mismatch=samples != (None,))
         circuit, control, defaults = self.circuit(plain, netlist_path, counts)
         controls = batch.control_lines(trials, control, defaults, samples)
         title = point.name

@@ -12,8 +12,9 @@ from wood import kits
 FINGER_KEYS = {"finger_wn": "wn", "finger_wp": "wp"}
 COUNT_KEYS = {"nf", "pieces"}
 
-# A row named X_tt_ff is row X at the tt and ff corners only
-PART_SUFFIX = "_tt_ff"
+# A row named X_tt_ff is row X at the tt and ff corners only, and X_low_supply is
+# row X at tt and ff with the supply at the low end of its range
+PART_SUFFIXES = ("_tt_ff", "_low_supply")
 
 # Digits kept on a grid value, so that 0.15 + 7 * 0.05 reads 0.5
 DIGITS = 6
@@ -176,10 +177,11 @@ def screens(block, base=None):
 
 
 def band(table, row, table_name="guard"):
-    """Return the band of a row, a tt and ff part taking its whole row's band."""
+    """Return the band of a row, a part of a row taking its whole row's band."""
     if row in table:
         return table[row]
-    whole = row.removesuffix(PART_SUFFIX)
+    whole = next((row.removesuffix(suffix) for suffix in PART_SUFFIXES
+                  if row.endswith(suffix)), row)
     if whole != row and whole in table:
         return table[whole]
     also = f", nor has {whole}," if whole != row else ""

@@ -50,7 +50,11 @@ class BatchStopped(BatchError):
 
 @dataclass(frozen=True)
 class Point:
-    """A bench at one corner and temperature, or at one mismatch sample there."""
+    """A bench at one corner and temperature, or at one mismatch sample there.
+
+    MOVED marks a supply that a row's own `at` sets in place of the corner's, and
+    the name then carries it.
+    """
     bench: str
     corner: str
     process: str
@@ -59,12 +63,14 @@ class Point:
     res: str = "typical"
     cap: str = "typical"
     sample: int | None = None
+    moved: bool = False
 
     @property
     def name(self):
         temp = f"{self.temp:g}C"
+        supply = f"/{self.vdd:g}V" if self.moved else ""
         sample = "" if self.sample is None else f"/sample{self.sample}"
-        return f"{self.bench}/{self.corner}/{temp}{sample}"
+        return f"{self.bench}/{self.corner}/{temp}{supply}{sample}"
 
     def record(self):
         return {"bench": self.bench, "corner": self.corner, "process": self.process,

@@ -43,7 +43,7 @@ A sample whose figure is missing, NaN or infinite, or reads 0 or below for a fig
 | File | Contents |
 |---|---|
 | `summary.csv` | one line a row: figure, sense, limit, unit, samples, met, missed, not measured, yield in %, worst value, its point and sample, mean, sigma |
-| `samples.csv` | every figure of every sample, by bench, corner, temperature and sample |
+| `samples.csv` | every figure of every sample, by bench, corner, temperature, supply and sample |
 | `ROW.png` | the histogram of each row, with its limit drawn in |
 | `problems.log` | every problem of the runs |
 | `spice/` | the cell netlist and one folder a bench, corner and temperature with its deck and ngspice log |
