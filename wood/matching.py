@@ -310,7 +310,7 @@ def cell_lines(kit, topology, sizing):
         lines.append(f"vos_{name} g_{name} {device['gate']} dc 0")
         nets = [device["drain"], f"g_{name}", device["source"], device["body"]]
         lines.append(kit.mos_line(name, device["type"], nets, device["w"], device["l"],
-                                  device["nf"]))
+                                  device["nf"], device["vt"]))
     for piece in blocks.string_pieces(topology, sizing, kit.RESISTOR_W):
         start = piece["a"]
         if not piece["dummy"] and piece["name"] == f"{piece['string']}0":
