@@ -113,12 +113,17 @@ On both kits the inverter width is set by gm Rf at ss_rlow, -40 C rather than by
 
 `python3 -m wood.matching predict --kit sg13g2` predicts the mean, sigma and expected worst of 30 samples of cmrr at tt, 27 C under mismatch, and prints each term with its sigma, its sensitivity and its share of the variance. Each device's and each Rf string's sigma comes from Pelgrom's law with the coefficients in `blocks/twin_tia/matching_KIT.toml`, and the cmrr bench's sensitivity to it is simulated. `python3 -m wood.matching characterise --kit KIT` simulates the kit's device and resistor pairs and writes that file again. `python3 -m wood.matching allocate --kit KIT --target 31` grows the TIAs, the CSDA pair and the Rf strings by the least total area that brings the predicted worst of 30 to the target, and `--output` writes the new sizing. The seed's step 8 calls the same allocation. A missing or garbled matching file, an unknown kit or a target out of reach stops the command with one line and exit status 2. See `doc/matching.md`.
 
-| Kit | A_VT n | A_VT p | A_R |
-|---|---|---|---|
-| SKY130 | 8.478 mV um | 7.084 mV um | 3.648 % um |
-| SG13G2 | 5.499 mV um | 3.470 mV um | 2.693 % um |
+Each device takes the coefficient of its own type and threshold. The n devices of a group with `vtn = "low"` and the p devices of a group with `vtp = "low"` take the low-threshold coefficients (sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt), and every other device takes the standard ones. On SKY130 `characterise` runs the pairs of both thresholds and writes the low-threshold sections `[nfet_lvt]` and `[pfet_lvt]`. A sizing that uses a threshold whose section is missing from the matching file stops `predict` and `allocate` with one line and exit status 2.
 
-`tests/test_matching.py` checks the Pelgrom sigma of one W and L against a hand calculation, runs the allocation's rounds on made-up models (a first round that reaches the target, a second that cannot reach further and leaves the first round's sizing with a note, and rounds that run out, with a note), and holds the predicted mean and sigma within 30 % of 30 samples of `signoff sim ... cmrr --schematic` on both hand points and the earlier SG13G2 seed (`tests/cases/matching_signoff_*.csv`).
+| Kit | Threshold | A_VT n | A_VT p | A_R |
+|---|---|---|---|---|
+| SKY130 | standard | 8.478 mV um | 7.084 mV um | 3.648 % um |
+| SKY130 | low | 7.845 mV um | 10.92 mV um | |
+| SG13G2 | standard | 5.499 mV um | 3.470 mV um | 2.693 % um |
+
+The SKY130 figures come from `python3 -m wood.matching characterise --kit sky130`. SG13G2 has no low-threshold devices.
+
+`tests/test_matching.py` checks the Pelgrom sigma of one standard and one low-threshold W and L against a hand calculation, gives every device of a low-threshold sizing the coefficient of its own threshold, refuses a matching file whose low-threshold section is missing or garbled, runs the allocation's rounds on made-up models (a first round that reaches the target, a second that cannot reach further and leaves the first round's sizing with a note, and rounds that run out, with a note), and holds the predicted mean and sigma within 30 % of 30 samples of `signoff sim ... cmrr --schematic` on both hand points and the earlier SG13G2 seed (`tests/cases/matching_signoff_*.csv`). The low-threshold SKY130 sizing is a listed miss of that test: its predicted sigma of 3.895 dB is 46.6 % above the 2.656 dB of signoff's 30 samples.
 
 ## Size
 
