@@ -18,6 +18,7 @@ ROOT = blocks.root()
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 SCHEMATIC = os.path.join(ROOT, "blocks/twin_tia/twin_tia_sky130.spice")
 CONFIG = "signoff/twin_tia_sky130.toml"
+HAND = os.path.join(CASES, "sizing_sky130_hand.toml")
 BUILT = os.path.join(ROOT, "build/gds/twin_tia.gds")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGICRC = os.path.join(PDK_ROOT, "sky130A/libs.tech/magic/sky130A.magicrc")
@@ -36,8 +37,8 @@ SG13G2_SIZING = {
 }
 
 
-def committed():
-    return blocks.load_sizing("twin_tia", "sky130")
+def hand():
+    return blocks.read_sizing(HAND, SKY130)
 
 
 def changed(sizing, group, **values):
@@ -117,6 +118,18 @@ def footprints(path, cells, layers):
     return found
 
 
+def generator_cases():
+    """Return the MOS cases of area_generators_sky130.tcl by number."""
+    with open(os.path.join(CASES, "area_generators_sky130.tcl")) as handle:
+        text = handle.read()
+    listed = re.search(r"set mos_cases \{(.*?)\}", text, re.S).group(1).split()
+    cases = {}
+    for index in range(0, len(listed), 5):
+        case, device, w, l, nf = listed[index:index + 5]
+        cases[int(case)] = (device, float(w), float(l), int(nf))
+    return cases
+
+
 def test_sky130_rules_match_the_generators(tmp_path):
     gds = tmp_path / "generators.gds"
     command = ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC,
@@ -136,11 +149,13 @@ def test_sky130_rules_match_the_generators(tmp_path):
     poly = footprints(gds, cases, [SKY130.LAYERS["poly"]])
     body = footprints(gds, cases, [SKY130.LAYERS["poly_res"]])
     implant = footprints(gds, cases, [(86, 20)])
+    lvtn = footprints(gds, cases, [(125, 44)])
     print("measured", mos)
     rules = SKY130.AREA_MOS
 
-    # Cases 1 to 6 are nfets, 7 to 12 pfets, all 1 um wide (area_generators_sky130.tcl)
-    for first, kind in ((1, "n"), (7, "p")):
+    # Cases 1 to 6 are nfets, 7 to 12 pfets and 15 to 20 low-threshold nfets,
+    # all 1 um wide (area_generators_sky130.tcl)
+    for first, kind in ((1, "n"), (7, "p"), (15, "n")):
         one, three = mos[first], mos[first + 1]
         pitch = (three[0] - one[0]) / 2
         assert pitch == pytest.approx(0.5 + rules["sd_strip"])
@@ -153,6 +168,23 @@ def test_sky130_rules_match_the_generators(tmp_path):
         assert mos[first + 5][1] == pytest.approx(1.0 + rules["gate_head"][kind]
                                                   + rules["gate_end"])
         assert rules["both_heads_below_l"] == pytest.approx(0.26)
+
+    # Cases 21 to 24 are low-threshold pfets, at 0.5 um and at their 0.35 um
+    # least length, which is above min_pitch_l and both_heads_below_l
+    one, three = mos[21], mos[22]
+    assert (three[0] - one[0]) / 2 == pytest.approx(0.5 + rules["sd_strip"])
+    assert one[0] == pytest.approx(0.5 + rules["sd_strip"] + rules["end_strip"])
+    assert (mos[24][0] - mos[23][0]) / 2 == pytest.approx(0.35 + rules["sd_strip"])
+    for case in range(21, 25):
+        assert mos[case][1] == pytest.approx(1.0 + rules["gate_head"]["p"] + rules["gate_end"])
+
+    # Compare every MOS case with the model's unit, and check that only the
+    # low-threshold cases carry LVTN
+    for case, (device, w, l, nf) in generator_cases().items():
+        kind = device[0]
+        print(f"case {case}: {device} {w} x {l} um, {nf} fingers, LVTN {lvtn[case]}")
+        assert mos[case] == pytest.approx(area.unit_footprint(kind, w, l, nf, rules)), case
+        assert (lvtn[case][0] > 0) == device.endswith("_lvt"), case
 
     # Cases 13 and 14 are res_high_po pieces of 2.85 by 17 um and 0.35 by 2 um
     resistor = SKY130.AREA_RESISTOR
@@ -303,8 +335,8 @@ def test_sg13g2_rppd_piece_against_the_pcell(sg13g2_pcells):
 
 # Estimates
 
-def test_sky130_estimate_of_the_committed_sizing():
-    result = area.estimate("twin_tia", "sky130")
+def test_sky130_estimate_of_the_hand_point():
+    result = area.estimate("twin_tia", "sky130", hand())
     print("\n".join(area.report_lines(result)))
 
     # Floorplan by hand: CSDA units, risers and ring, two channels, two TIAs
@@ -348,11 +380,11 @@ def test_sg13g2_estimate_of_a_sizing():
 
 
 def test_width_follows_the_wider_of_the_rows():
-    # The committed point: the MOS rows are wider than the resistor row
-    narrow = area.estimate("twin_tia", "sky130")
+    # The hand point: the MOS rows are wider than the resistor row
+    narrow = area.estimate("twin_tia", "sky130", hand())
     # Twelve 5.73 um Rf pieces, two dummies and rl: the resistor row is wider
     wide = area.estimate("twin_tia", "sky130",
-                         changed(committed(), "rf", piece_w=5.73, pieces=6))
+                         changed(hand(), "rf", piece_w=5.73, pieces=6))
     row = 14 * 5.73 + 0.35 + 14 * 0.48
     print(f"widths {narrow.width:.3f} and {wide.width:.3f} um, row {row:.3f} um")
     assert narrow.width == pytest.approx(33.42)
@@ -361,9 +393,9 @@ def test_width_follows_the_wider_of_the_rows():
 
 @pytest.mark.parametrize("tia, pair, tallest", [(12.0, 8.0, 12.0), (8.0, 12.0, 12.0)])
 def test_p_row_height_follows_the_taller_unit(tia, pair, tallest):
-    sizing = changed(changed(committed(), "tia", wp=tia * 8), "csda_pair", wp=pair * 4)
+    sizing = changed(changed(hand(), "tia", wp=tia * 8), "csda_pair", wp=pair * 4)
     result = area.estimate("twin_tia", "sky130", sizing)
-    base = area.estimate("twin_tia", "sky130")
+    base = area.estimate("twin_tia", "sky130", hand())
     print(f"p fingers {tia} and {pair} um: height {result.height:.3f} um")
     assert result.height - base.height == pytest.approx(tallest - 10.0)
 
@@ -372,7 +404,7 @@ def test_p_row_height_follows_the_taller_unit(tia, pair, tallest):
 def test_rows_keep_their_own_heights(n_finger, p_finger):
     # The p ring holds the p row alone, and the n row sits below it, so a tall
     # n unit must not stretch the p ring
-    sizing = changed(committed(), "tia", wn=n_finger * 8, wp=p_finger * 8)
+    sizing = changed(hand(), "tia", wn=n_finger * 8, wp=p_finger * 8)
     result = area.estimate("twin_tia", "sky130", sizing)
     n_height = n_finger + 2 * 0.44
     p_height = p_finger + 2 * 0.485
@@ -388,8 +420,8 @@ def test_rows_keep_their_own_heights(n_finger, p_finger):
 def test_one_length_widens_its_own_type(grown, kept):
     # Both tails share one column, so the longer of the two sets its width:
     # 8 fingers of 0.79 um grow to 0.99 um
-    base = area.estimate("twin_tia", "sky130")
-    result = area.estimate("twin_tia", "sky130", changed(committed(), "csda_tail", **{grown: 0.7}))
+    base = area.estimate("twin_tia", "sky130", hand())
+    result = area.estimate("twin_tia", "sky130", changed(hand(), "csda_tail", **{grown: 0.7}))
     grown_kind, kept_kind = grown[1], kept[1]
     print(f"csda_tail {grown} 0.5 to 0.7 um: {base.total:.1f} to {result.total:.1f} um2")
     assert result.total > base.total
@@ -415,9 +447,9 @@ def test_estimate_refusals(tmp_path):
     with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
         area.estimate("twin_tia", "nokit", SG13G2_SIZING)
     with pytest.raises(blocks.BlockError, match="piece_w = 2.0 is not a kit resistor width"):
-        area.estimate("twin_tia", "sky130", changed(committed(), "rf", piece_w=2.0))
+        area.estimate("twin_tia", "sky130", changed(hand(), "rf", piece_w=2.0))
     with pytest.raises(area.AreaError, match="split into its two halves"):
-        area.estimate("twin_tia", "sky130", changed(committed(), "csda_pair", nf=1, wn=5.0,
+        area.estimate("twin_tia", "sky130", changed(hand(), "csda_pair", nf=1, wn=5.0,
                                                     wp=10.0))
     # A block folder with its topology but no sizing file
     folder = tmp_path / "blocks" / "twin_tia"
@@ -428,7 +460,7 @@ def test_estimate_refusals(tmp_path):
 
 
 def test_report_table():
-    lines = area.report_lines(area.estimate("twin_tia", "sky130"))
+    lines = area.report_lines(area.estimate("twin_tia", "sky130", hand()))
     print("\n".join(lines))
     assert lines[0] == "| Term | Count | Each (um2) | Subtotal (um2) |"
     assert "| n fingers, tia (0.48 x 5.88 um) | 16 | 2.822 | 45.16 |" in lines
@@ -518,9 +550,9 @@ def test_bench_on_the_built_cell(built):
     assert found["error_pct"] == pytest.approx(
         abs(model - box.width() * box.height()) / (box.width() * box.height()) * 100, abs=1e-3)
 
-    # Once by hand: the model's 33.42 um against the built 32.94 um, both 48.275 um tall
-    assert (box.width(), box.height()) == pytest.approx((32.94, 48.275))
-    assert found["error_pct"] == pytest.approx((33.42 - 32.94) / 32.94 * 100, abs=1e-3)
+    # Once by hand: the model's 45.90 um against the built 45.42 um, both 44.965 um tall
+    assert (box.width(), box.height()) == pytest.approx((45.42, 44.965))
+    assert found["error_pct"] == pytest.approx((45.90 - 45.42) / 45.42 * 100, abs=1e-3)
 
 
 def test_bench_on_an_extracted_style_netlist(built, tmp_path):
@@ -529,7 +561,7 @@ def test_bench_on_an_extracted_style_netlist(built, tmp_path):
         netlist.write_text(extracted_style(handle.read()))
     done = run_bench(netlist)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "holds 32 n fingers (152 um), 32 p fingers (304 um) and 7 resistor pieces" in done.stdout
+    assert "holds 32 n fingers (172 um), 32 p fingers (272 um) and 7 resistor pieces" in done.stdout
 
 
 def test_error_pct_both_ways():
@@ -540,7 +572,7 @@ def test_error_pct_both_ways():
 
 @pytest.mark.parametrize("drop, narrow, fragment", [
     ("xmnl", None, "holds 31 n fingers, and the sizing declares 32"),
-    (None, "xmpt", "holds 303.99 um of p width, and the sizing declares 304"),
+    (None, "xmpt", "holds 271.99 um of p width, and the sizing declares 272"),
     ("xrfx1", None, "holds 6 resistor pieces, and the sizing declares 7"),
 ])
 def test_bench_refuses_a_netlist_that_disagrees(tmp_path, drop, narrow, fragment):

@@ -140,8 +140,8 @@ def check(sizing):
     draw.check_drawable(sizing, "case")
 
 
-def committed():
-    with open(os.path.join(ROOT, "blocks/twin_tia/sizing_sky130.toml"), "rb") as handle:
+def hand():
+    with open(os.path.join(CASES, "sizing_sky130_hand.toml"), "rb") as handle:
         return tomllib.load(handle)
 
 
@@ -154,7 +154,7 @@ def committed():
     ("csda_pair", "nf", 2, 1),
 ])
 def test_drawability_limits(group, key, inside, outside):
-    sizing = committed()
+    sizing = hand()
     sizing[group][key] = inside
     print(f"{group}.{key} = {inside} is drawn")
     check(sizing)
@@ -174,13 +174,13 @@ def test_drawability_limits(group, key, inside, outside):
     ("twin_tia layout: mpa needs two fingers to be split", "csda_pair.nf must be 2 or more"),
 ])
 def test_layout_script_errors_are_traced_to_the_sizing(log, fragment):
-    line = draw.explain(log, committed(), blocks.load_topology("twin_tia"))
+    line = draw.explain(log, hand(), blocks.load_topology("twin_tia"))
     print(f"{log} -> {line}")
     assert fragment in line
 
 
 def test_unknown_layout_script_error_names_no_variable():
-    assert draw.explain('Error parsing "x.tcl": invalid command name "oops"', committed(),
+    assert draw.explain('Error parsing "x.tcl": invalid command name "oops"', hand(),
                         blocks.load_topology("twin_tia")) is None
 
 
@@ -275,7 +275,9 @@ def test_parameter_file_of_a_given_sizing(tmp_path):
     assert done.returncode == 0, done.stderr
     text = output.read_text()
     assert text.splitlines()[0].endswith(f"blocks/twin_tia/topology.py and {DRAWABLE}")
-    assert "name mpa type p group csda_pair drain vb gate tial source ps body vdd w 6.1" in text
+    assert ("name mpa type p vt low group csda_pair drain vb gate tial source ps body vdd w 6.1"
+            in text)
+    assert "name mpl type p vt standard group tia " in text
 
     # A garbled file writes nothing
     garbled = os.path.join(CASES, "layout_garbled_sky130.toml")

@@ -9,22 +9,25 @@ lp = 0.15
 nf = 8
 
 [csda_pair]
-wn = 20.0
+wn = 22.0
 wp = 40.0
-ln = 0.15
-lp = 0.15
+ln = 0.3
+lp = 0.35
 nf = 4
+vtn = "low"
+vtp = "low"
 
 [csda_tail]
-wn = 32.0
-wp = 64.0
-ln = 0.5
-lp = 0.5
+wn = 48.0
+wp = 32.0
+ln = 0.55
+lp = 1.9
 nf = 8
+vtp = "low"
 
 [rf]
 piece_w = 2.85
-piece_l = 17.0
+piece_l = 13.0
 pieces = 2
 
 [rl]

@@ -252,9 +252,11 @@ Besides the checks of the sizing file, the command refuses a sizing that Magic w
 |---|---|
 | the committed sizing (`layout_committed_sky130.toml`) | DRC and LVS clean |
 | the lower bound of every variable (`layout_lower_sky130.toml`) | DRC and LVS clean |
-| the upper bound of every variable (`layout_upper_sky130.toml`, 75.88 um by 79.47 um) | DRC and LVS clean |
+| the upper bound of every variable (`layout_upper_sky130.toml`, 111.73 um by 79.47 um) | DRC and LVS clean |
 
 The layout script runs three tracks over each CSDA pair finger, and a short tail of several fingers takes source straps over its own, so the script stops, with a line that names the group, key and value, on a pair finger under 2.05 um (n) or 3.05 um (p) or a split tail finger under 3.68 um (`tests/cases/layout_narrow_pair_sky130.toml`, `layout_narrow_tail_sky130.toml`). The SKY130 search space starts at those widths (`blocks/twin_tia/variables.toml`), so every point of it can be drawn.
+
+Each MOS device is drawn by the Magic generator of its type and threshold, so the CSDA pairs and the p tail come from `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`, and Magic adds the LVTN layer round their gates when it writes the GDS. A low-threshold gate must stay 0.36 um from a standard one (lvtn.3a), or 0.415 um when they face each other across source and drain (lvtn.3b). The script checks every pair of units of different thresholds against these rules and prints the least space it found. The two thresholds meet in the n row, where the standard n tail stands between the low-threshold pair units, and the riser between them keeps at least 1.09 um between gates, so the rules add nothing to the floorplan or to the area model.
 
 The CSDA is drawn as two mirrored halves: pair a (gate tial, drain vb) left of the axis, pair b (gate tiad, drain out) right of it and the tails on the axis. Each TIA output reaches its own pair's gates in metal3 at the same height on both sides, so tial and tiad carry the same wiring (50.51 and 50.68 fF extracted, `doc/supply_drop.md`).
 
@@ -280,6 +282,8 @@ The CSDA is drawn as two mirrored halves: pair a (gate tial, drain vb) left of t
 | n-well rings | TIA rings, CSDA ring | centre-line perimeter by tap width |
 | routing channel, TIA to CSDA | 2 | three drops at column pitch between the rings |
 | string channel | 1 | four tracks above the resistor row, across the cell |
+
+On SKY130, `tests/test_area.py` draws nfets, pfets and res_high_po pieces with Magic's generators and compares each with the model. The low-threshold generators draw the same diffusion and poly as the standard ones, so one set of rules serves both thresholds, and the test draws them too.
 
 On SG13G2 the device terms come from the SG13_dev PCells, and `tests/test_area.py` draws nmos, pmos and rppd cases in KLayout and compares them with the model. Unit widths and rppd pieces agree exactly. Each MOS unit is 0.19 um taller than the PCell draws it, because the PCell leaves the gates without a contact and the model counts the 0.37 um head (Cnt.e, Cnt.a and Cnt.d) that the layout must add in place of one 0.18 um end cap. A 2-finger sg13_lv_nmos of 5 um by 0.15 um therefore reads 4.148 um2 in the model and 3.890 um2 as the PCell draws it. Fingers narrower than 0.30 um are drawn 0.06 um wider a finger than the model counts, a listed miss of the test (the search space starts at 0.5 um). No SG13G2 layout exists yet, so the SG13G2 floorplan keeps the pitches of the SKY130 layout script.
 
