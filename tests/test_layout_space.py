@@ -19,12 +19,14 @@ SIZING = "blocks/twin_tia/sizing_sky130.toml"
 CONFIG = "signoff/twin_tia_sky130.toml"
 REPORT = "build/signoff/twin_tia_sky130/report.json"
 
-# The committed sizing and the lower and upper bound of every [sky130.*] variable
-# of variables.toml
+# The committed sizing, the lower and upper bound of every [sky130.*] variable
+# of variables.toml, and the lower bound with TIA fingers whose source straps
+# push the drain track off the finger centre
 SIZINGS = {
     "committed": "layout_committed_sky130.toml",
     "lower": "layout_lower_sky130.toml",
     "upper": "layout_upper_sky130.toml",
+    "narrow_tia": "layout_narrow_tia_sky130.toml",
 }
 MISSES = {}
 

@@ -49,6 +49,7 @@ set bridge_down 1.60
 set cross_drop 0.50
 set riser_clear 0.30
 set strap_len 0.90
+set least_strap 0.32
 set outer_drain_units {mpl mnl mpd mnd}
 
 # Derive the spacings
@@ -191,8 +192,36 @@ if {$offset_p < $least_offset || $offset_n < $least_offset} {
     }
     error "twin_tia layout: pair fingers are too narrow for three tracks"
 }
+
+# Move the drain track of a TIA unit with gate contacts on both sides toward
+# its gate side where the source straps at the far end would cross it at
+# mid-finger. On the narrowest fingers the straps are also cut short, down to
+# one via1 with its met1 ends (least_strap).
+set tia_offsets {}
+dict for {unit record} $units {
+    dict set units $unit strap $strap_len
+}
+foreach unit {mpl mnl mpd mnd} {
+    set interleave_below [dict get $device_rules [unit_get $unit generator] min_allc]
+    if {[unit_get $unit nf] < 2 || [unit_get $unit l] >= $interleave_below} {continue}
+    set wf [unit_get $unit wf]
+    set clear [expr {$track_w / 2.0 + $space_m1}]
+    set offset [expr {min(max(0.0, $strap_len + 0.1 + $clear - $wf / 2.0), $wf / 2.0 - $via_reach)}]
+    set offset [snap_down $offset]
+    set strap [snap_down [expr {min($strap_len, $wf / 2.0 - 0.1 + $offset - $clear)}]]
+    if {$strap < $least_strap - 1e-9} {
+        set key finger_w[unit_get $unit type]
+        error [format "twin_tia layout: tia %s = %.3f um (w / nf) cannot be drawn, because\
+            its source straps and drain track need %s of %.3f um or more" \
+            $key $wf $key [expr {$least_strap + 0.1 + $via_reach + $clear}]]
+    }
+    dict set units $unit strap $strap
+    dict set tia_offsets $unit [expr {[unit_get $unit type] eq "p" ? -$offset : $offset}]
+}
+
 proc drain_offset {unit} {
-    global offset_p offset_n net_vb net_out
+    global offset_p offset_n net_vb net_out tia_offsets
+    if {[dict exists $tia_offsets $unit]} {return [dict get $tia_offsets $unit]}
     set net [mos_get [unit_get $unit device] drain]
     set offset [expr {[unit_get $unit type] eq "p" ? $offset_p : $offset_n}]
     if {$net eq $net_vb || $net eq $net_out} {return $offset}
@@ -221,7 +250,9 @@ proc window {wf offset} {
         return [expr {int(ceil(100.0 * $drain_window / $wf))}]
     }
     set span [expr {$wf / 2.0 - abs($offset) + $drain_window / 2.0}]
-    return -[expr {min(100, int(ceil(100.0 * $span / $wf)))}]
+    set cover [expr {min(100, int(ceil(100.0 * $span / $wf)))}]
+    if {$offset > 0} {return -$cover}
+    return +$cover
 }
 dict for {unit record} $units {
     set rules [dict get $device_rules [dict get $record generator]]
@@ -802,7 +833,7 @@ foreach unit [concat $p_units $n_units] {
     set sign [expr {$source eq $net_vdd ? 1 : -1}]
     set y [dict get $unit_y $unit]
     set end [expr {$y + $sign * ([unit_get $unit wf] / 2.0 - 0.1)}]
-    set inner [expr {$end - $sign * $strap_len}]
+    set inner [expr {$end - $sign * [unit_get $unit strap]}]
     foreach x [strips $unit s] {
         if {![unit_get $unit both]} {
             vline metal1 $x $end [expr {$sign > 0 ? $ring_top : $vss_y}] 0.23
@@ -876,9 +907,11 @@ proc riser {x p_unit n_unit {reach {}}} {
 }
 
 # Set the row track heights
-set p_tracks [dict create $net_ps $y_p $net_tial $y_p $net_tiad $y_p \
+set p_tracks [dict create $net_ps $y_p \
+    $net_tial [expr {$y_p + [drain_offset mpl]}] $net_tiad [expr {$y_p + [drain_offset mpd]}] \
     $net_vb [expr {$y_p + $offset_p}] $net_out [expr {$y_p + $offset_p}]]
-set n_tracks [dict create $net_ns $y_n $net_tial $y_n $net_tiad $y_n \
+set n_tracks [dict create $net_ns $y_n \
+    $net_tial [expr {$y_n + [drain_offset mnl]}] $net_tiad [expr {$y_n + [drain_offset mnd]}] \
     $net_vb [expr {$y_n + $offset_n}] $net_out [expr {$y_n + $offset_n}]]
 proc p_track {net} {
     global p_tracks

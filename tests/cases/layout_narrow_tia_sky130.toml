@@ -1,0 +1,37 @@
+# Twin TIA sizing on SKY130: the lower bound of every variable of blocks/twin_tia/variables.toml,
+# but with 16 TIA fingers, the narrowest fingers that take gate contacts on both sides.
+# Widths in um are finger_wn or finger_wp times nf.
+
+[tia]
+wn = 16.8
+wp = 16.8
+ln = 0.15
+lp = 0.15
+nf = 16
+
+[csda_pair]
+wn = 4.1
+wp = 6.1
+ln = 0.15
+lp = 0.35
+nf = 2
+vtn = "low"
+vtp = "low"
+
+[csda_tail]
+wn = 3.8
+wp = 3.8
+ln = 0.15
+lp = 0.4
+nf = 1
+vtp = "low"
+
+[rf]
+piece_w = 0.35
+piece_l = 1.0
+pieces = 1
+
+[rl]
+piece_w = 0.35
+piece_l = 1.05
+pieces = 1

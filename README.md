@@ -253,8 +253,11 @@ Besides the checks of the sizing file, the command refuses a sizing that Magic w
 | the committed sizing (`layout_committed_sky130.toml`) | DRC and LVS clean |
 | the lower bound of every variable (`layout_lower_sky130.toml`) | DRC and LVS clean |
 | the upper bound of every variable (`layout_upper_sky130.toml`, 111.73 um by 79.47 um) | DRC and LVS clean |
+| the lower bound with 16 TIA fingers of 1.05 um (`layout_narrow_tia_sky130.toml`) | DRC and LVS clean |
 
 The layout script runs three tracks over each CSDA pair finger, and a short tail of several fingers takes source straps over its own, so the script stops, with a line that names the group, key and value, on a pair finger under 2.05 um (n) or 3.05 um (p) or a split tail finger under 3.68 um (`tests/cases/layout_narrow_pair_sky130.toml`, `layout_narrow_tail_sky130.toml`). The SKY130 search space starts at those widths (`blocks/twin_tia/variables.toml`), so every point of it can be drawn.
+
+A TIA unit with gate contacts on both sides (a length under 0.26 um and two fingers or more) leaves its sources through straps at the far ends of its fingers. Where its fingers are narrower than 2.58 um, the drain track is moved from the finger centre toward the gate side, and the straps are shortened if needed, so that the two stay apart. Below 0.87 um the script stops with a line that names the key and value, and the search space starts at 1.05 um (`layout_narrow_tia_sky130.toml` draws that case).
 
 Each MOS device is drawn by the Magic generator of its type and threshold, so the CSDA pairs and the p tail come from `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`, and Magic adds the LVTN layer round their gates when it writes the GDS. A low-threshold gate must stay 0.36 um from a standard one (lvtn.3a), or 0.415 um when they face each other across source and drain (lvtn.3b). The script checks every pair of units of different thresholds against these rules and prints the least space it found. The two thresholds meet in the n row, where the standard n tail stands between the low-threshold pair units, and the riser between them keeps at least 1.09 um between gates, so the rules add nothing to the floorplan or to the area model.
 
