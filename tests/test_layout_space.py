@@ -19,12 +19,14 @@ SIZING = "blocks/twin_tia/sizing_sky130.toml"
 CONFIG = "signoff/twin_tia_sky130.toml"
 REPORT = "build/signoff/twin_tia_sky130/report.json"
 
-# The committed sizing and the lower and upper bound of every [sky130.*] variable
-# of variables.toml
+# The committed sizing, the lower and upper bound of every [sky130.*] variable
+# of variables.toml, and the lower bound with TIA fingers whose source straps
+# push the drain track off the finger centre
 SIZINGS = {
     "committed": "layout_committed_sky130.toml",
     "lower": "layout_lower_sky130.toml",
     "upper": "layout_upper_sky130.toml",
+    "narrow_tia": "layout_narrow_tia_sky130.toml",
 }
 MISSES = {}
 
@@ -124,6 +126,8 @@ def test_fixtures_are_the_bounds_of_the_variables():
         variables = tomllib.load(handle)["sky130"]
 
     def bound(entry, end):
+        if not isinstance(entry, dict):
+            return entry
         if "values" in entry:
             return (min if end == "min" else max)(entry["values"])
         return entry[end]
