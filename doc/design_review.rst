@@ -146,14 +146,14 @@ Checks and faults of the project
      - A 1 um gap in the ring must fail ``make check-guard``.
      - Caught, with the gap's place in um.
    * - rf_halved
-     - Halved Rf pieces must fail the zt_tt_ff row.
-     - Listed miss. With Rf halved, zt keeps more than 6 dB above 60 dBOhm at tt and ff, so zt_tt_ff still passes. Its figures are in ``signoff/pending``.
+     - Halved Rf pieces must fail the zt row.
+     - Listed miss. With Rf halved, zt keeps more than 6 dB above 60 dBOhm at every point (68.6 dBOhm at ss_rlow, -40 C), so zt still passes. Its figures are in ``signoff/pending``.
    * - dark_rf_open
-     - The dark TIA's Rf removed must fail the cmrr_tt_ff row.
+     - The dark TIA's Rf removed must fail the cmrr row.
      - Caught. With rfd removed, cmrr falls to about -6 dB at every point.
    * - areamodel bench
      - The area model of ``wood/area.py`` against the bounding box of the built cell (area_model row, 25 %).
-     - Met at 1.457 % on SKY130 (model 1613.4 um2, cell 1590.2 um2). The hand sums of one resistor piece and one transistor are in ``tests/test_area.py``. SG13G2 waits for its layout.
+     - Met at 1.385 % on SKY130 (model 1843.6 um2, cell 1818.4 um2). The hand sums of one resistor piece and one transistor are in ``tests/test_area.py``. SG13G2 waits for its layout.
    * - photodiode capacitance
      - The model-card capacitance against ngspice AC of the same subcircuit at the same bias, within 2 %.
      - ``tests/test_photodiode.py`` on both kits at two biases at tt and at two other corners.
@@ -361,3 +361,7 @@ open. The sizing runs themselves are recorded in ``doc/sizing_quality.md``.
      - The seed's CSDA two-port (``csda_ports``) is measured at 1 MHz, where the common source nodes ps and ns drop out, so its pole never includes them. On SKY130 its response dips to 0.766 of the low-frequency gain near 1.5 GHz and rises again, so the pole search ends on its 1 THz bound at every scale, and the stack budget (README, Seed, steps 5 and 6) picks the SKY130 stack on that bound (tails 0.2 of the pairs at 0.3 um, pole scale 0.0458). The drawn SKY130 CSDA falls 3 dB at 502.9 MHz, under its 566.2 MHz target. The cell's predicted bandwidth was 1673 MHz against 498.7 MHz simulated.
      - The cell's bandwidth in the seed report now comes from an AC run of the drawn CSDA and a TIA loaded by it (479.8 MHz against 498.7 MHz on SKY130, 544.0 against 553.5 MHz on SG13G2), checked at 30 %. The stack choice itself is not changed yet, because that changes ``seed_sky130.toml``. It is open for the SKY130 slow-corner work, where the seed is sized again.
      - ``tests/test_seed.py`` (the cell's bandwidth on both kits, the loaded TIA's pole, the first 3 dB fall of two poles in both orders and just past the level)
+   * - N3
+     - Locked corners ran tt and ff only at 1.8 and 1.98 V. At 1.62 V the CSDA tails' thresholds (1.80 V at tt, -40 C) exceeded the supply.
+     - Low-threshold CSDA pairs and p tail (``doc/hand_sizing.md``, CSDA).
+     - The ``*_low_supply`` rows.

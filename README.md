@@ -61,9 +61,10 @@ The netlist and layout writers check every value of the sizing file against the 
 
 | Value | SKY130 | SG13G2 |
 |---|---|---|
-| every value | a finite number above 0 | a finite number above 0 |
+| every size and count | a finite number above 0 | a finite number above 0 |
 | counts (`nf`, `pieces`) | whole numbers | whole numbers |
-| MOS lengths (`ln` of the n devices, `lp` of the p devices) | 0.15 um or more | 0.13 um or more |
+| thresholds (`vtn` of the n devices, `vtp` of the p devices) | "standard" or "low" | "standard" |
+| MOS lengths (`ln` of the n devices, `lp` of the p devices) | 0.15 um or more, 0.35 um for a low-threshold p device | 0.13 um or more |
 | finger width (`wn` or `wp` over `nf`) | 0.42 um or more | 0.15 um or more |
 | resistor piece width (`piece_w`) | 0.35, 0.69, 1.41, 2.85 or 5.73 um | 0.5 um or more |
 | resistor piece length (`piece_l`) | 0.5 um or more | 0.5 um or more |
@@ -72,9 +73,11 @@ Any other value stops the writer with one line that names the file, key and valu
 
 Each MOS group (`tia`, `csda_pair`, `csda_tail`) gives the lengths of its n and p devices apart, as `ln` and `lp`, because the slow corner needs both levers (the nfet's threshold falls with length on both kits, while the pfet's rises on SKY130 and falls more slowly on SG13G2). A sizing file that still gives one `l` in a MOS group is refused with a line that names the file and the group and asks for `ln` and `lp`, so an old file is never read as one of them.
 
+A MOS group may also name the threshold of its devices. A group without `vtn` or `vtp` draws the kit's standard devices (nfet_01v8 and pfet_01v8 on SKY130, sg13_lv_nmos and sg13_lv_pmos on SG13G2), and `"low"` draws SKY130's nfet_01v8_lvt or pfet_01v8_lvt. The SKY130 hand point takes them for its CSDA pairs and its p tail (`doc/hand_sizing.md`, CSDA). SG13G2's low-voltage devices come in one threshold, so a low one is refused there.
+
 ## Seed
 
-`python -m wood seed --kit sky130 --spec specs/twin_tia.toml` (or `--kit sg13g2`) sizes the twin TIA and its CSDA from the hand equations and writes the seed point that the optimiser starts from, `blocks/twin_tia/seed_KIT.toml`, with its report `blocks/twin_tia/seed_KIT.md`. Both are generated files, so you run the command again rather than edit them. The rows' limits and the load come from the locked limits, and the spec holds only the seed's margins and the device shapes. The seed is sized from tt equations and then takes the two steps that the slow, cold corner (ss_rlow, -40 C) and mismatch ask for: the stack budget of the CSDA and the matching of the devices that set cmrr. The remaining corners are left to the optimiser.
+`python -m wood seed --kit sky130 --spec specs/twin_tia.toml` (or `--kit sg13g2`) sizes the twin TIA and its CSDA from the hand equations and writes the seed point that the optimiser starts from, `blocks/twin_tia/seed_KIT.toml`, with its report `blocks/twin_tia/seed_KIT.md`. Both are generated files, so you run the command again rather than edit them. The rows' limits and the load come from the locked limits, and the spec holds only the seed's margins and the device shapes. The seed is sized from tt equations and then takes the two steps that the slow, cold corner (ss_rlow, -40 C) and mismatch ask for: the stack budget of the CSDA and the matching of the devices that set cmrr. The remaining corners are left to the optimiser. The seed sizes every device in the kit's standard threshold. The thresholds that `variables.toml` fixes (see Size) are applied to it when `wood size` starts from it, so the seed's stack budget describes standard tails and pairs.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -136,7 +139,7 @@ The SKY130 figures come from `python3 -m wood.matching characterise --kit sky130
 | `pymoo` | genetic algorithm with rounded SBX crossover and polynomial mutation | `--batch`, at least 4 |
 | `scipy` | differential evolution with integer variables and a nonlinear constraint, not polished | `--batch`, at least 5 |
 
-`variables.toml` must give a variable for every key that each sizing group of `topology.py` needs: `wn` or `finger_wn` and `wp` or `finger_wp` for the device types in the group, `ln`, `lp` and `nf` for every MOS group, and `piece_w`, `piece_l` and `pieces` for every resistor string. A missing group or key, a group or key that the block does not have, a width given twice, a max below its min, or a grid or bound that is not a finite number above 0 stops the command with one line (`tests/test_space.py`).
+Thresholds are chosen with the circuit and never searched. A group of `variables.toml` may fix them (`vtp = "low"` in `[sky130.csda_tail]`), and every trial, the start points among them, takes them. `variables.toml` must give a variable for every key that each sizing group of `topology.py` needs: `wn` or `finger_wn` and `wp` or `finger_wp` for the device types in the group, `ln`, `lp` and `nf` for every MOS group, and `piece_w`, `piece_l` and `pieces` for every resistor string. A missing group or key, a group or key that the block does not have, a width given twice, a max below its min, or a grid or bound that is not a finite number above 0 stops the command with one line (`tests/test_space.py`).
 
 The budget is a number of trials, and exactly that many are simulated unless the engine ends earlier, which is then printed. pymoo and SciPy simulate whole generations, so the last one is cut at the budget. SciPy simulates a point that it proposes twice only once. A `--batch` below an engine's least population raises the population and the batch together, so that a generation is one batch, and a line says so.
 
@@ -208,13 +211,13 @@ A batch runs the 125 nominal points of its trials first. A trial then runs its m
 | gm_rf_l, gm_rf_d | 0.6 |
 | sense | 0 |
 
-A band is in the row's unit, is measured from the limit on the failing side and never moves a limit. A row named `X_tt_ff` takes the band of X unless it has a key of its own, and a nominal row without a band, or a band that is negative or not a number, stops the command with one line. Each mismatch row of a screened trial takes as its margin the lesser of the nominal cmrr margin and the margin of the row that screened the trial, so the engines never see a screened trial closer to feasible than its nominal rows allow. Its log line marks each mismatch row `"note": "not run, screened"` with `"screened_by"`, and its `points` hold the nominal points only. A screened trial is never feasible and is never the best sizing while a fully run trial exists (`tests/test_screen.py`). On SKY130 the zt, bw, noise and cmrr rows miss far at the ss corners, so most SKY130 trials are screened until the slow corners are closed.
+A band is in the row's unit, is measured from the limit on the failing side and never moves a limit. A row named `X_tt_ff` or `X_low_supply` takes the band of X unless it has a key of its own, and a nominal row without a band, or a band that is negative or not a number, stops the command with one line. Each mismatch row of a screened trial takes as its margin the lesser of the nominal cmrr margin and the margin of the row that screened the trial, so the engines never see a screened trial closer to feasible than its nominal rows allow. Its log line marks each mismatch row `"note": "not run, screened"` with `"screened_by"`, and its `points` hold the nominal points only. A screened trial is never feasible and is never the best sizing while a fully run trial exists (`tests/test_screen.py`). On SKY130 a trial whose CSDA starves at ss, -40 C misses the zt, bw, noise and cmrr rows far there and is screened.
 
 ### Batch runner
 
-`wood/spice/batch.py` runs one ngspice process for each point and netlist of a batch: a bench at one corner and temperature, or at one mismatch sample. It runs the committed bench decks of the sign-off configuration (ac, noise, cmrr), the loop bench's probes spliced into the netlist, and a gmrf deck of its own, on the schematic with the same load. The netlist carries every size and finger count as a `.param` value, so a process loads the models once and moves from trial to trial with `alterparam` and `reset`. A string's piece count changes the netlist itself, so the trials of a batch are grouped by their piece counts and each group gets a netlist. The 30 samples of one trial at one bench, corner and temperature share one process, on the trial's netlist written with numbers, because on SKY130 a size written as a `.param` expression on a device line draws other samples than signoff's. Each sample runs `setseed` with its number before every `reset`, and the deck has no `.option seed`, because ngspice applies that option again at each `reset` and would undo the `setseed`. The 150 tt samples on SKY130 equal `signoff sim signoff/twin_tia_sky130.toml cmrr --schematic --corner tt --samples 30` (`tests/fixtures/signoff_cmrr_samples_sky130.csv`). `destroy all` drops each trial's plots. Each process has its own folder under `OUTPUT/spice/batch_N` and one thread. The figures of a trial reached by `alterparam` equal those of one ngspice run on the netlist written with numbers, on both kits (`tests/test_batch.py`), and the SG13G2 hand point scored by the objective gives signoff's own figure at all 275 points of its schematic run (`tests/test_objective.py` against `tests/fixtures/signoff_values_sg13g2.csv`).
+`wood/spice/batch.py` runs one ngspice process for each point and netlist of a batch: a bench at one corner and temperature, or at one mismatch sample. It runs the committed bench decks of the sign-off configuration (ac, noise, cmrr), the loop bench's probes spliced into the netlist, and a gmrf deck of its own, on the schematic with the same load. The netlist carries every size and finger count as a `.param` value, so a process loads the models once and moves from trial to trial with `alterparam` and `reset`. A string's piece count and a device's threshold change the netlist itself, so the trials of a batch are grouped by their piece counts and thresholds and each group gets a netlist. The 30 samples of one trial at one bench, corner and temperature share one process, on the trial's netlist written with numbers, because on SKY130 a size written as a `.param` expression on a device line draws other samples than signoff's. Each sample runs `setseed` with its number before every `reset`, and the deck has no `.option seed`, because ngspice applies that option again at each `reset` and would undo the `setseed`. The 150 tt samples on SKY130 equal `signoff sim signoff/twin_tia_sky130.toml cmrr --schematic --corner tt --samples 30` (`tests/fixtures/signoff_cmrr_samples_sky130.csv`). `destroy all` drops each trial's plots. Each process has its own folder under `OUTPUT/spice/batch_N` and one thread. The figures of a trial reached by `alterparam` equal those of one ngspice run on the netlist written with numbers, on both kits (`tests/test_batch.py`), and the SG13G2 hand point scored by the objective gives signoff's own figure at all 275 points of its schematic run (`tests/test_objective.py` against `tests/fixtures/signoff_values_sg13g2.csv`).
 
-SKY130 sizes in `variables.toml` stay off the edges of the model bins. At an edge (a finger width of 1, 3, 5 or 7 um, a length of 0.18, 0.25, 0.5 or 1 um) the bin depends on the last bit of the number, and a size written as a `.param` expression took another bin than the same size written out, which moved vth0 by 33 mV. The hand point of `sizing_sky130.toml` has 5 um fingers, on such an edge.
+SKY130 sizes in `variables.toml` stay off the edges of the model bins. At an edge (a finger width of 1, 3, 5 or 7 um, a length of 0.18, 0.25, 0.5 or 1 um, or for pfet_01v8_lvt 0.5, 1, 1.5 or 2 um) the bin depends on the last bit of the number, and a size written as a `.param` expression took another bin than the same size written out, which moved vth0 by 33 mV. The hand point of `sizing_sky130.toml` keeps off these edges.
 
 Every deck of the batch runner carries `.option itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1`. These are ngspice's own defaults written out, so each operating point, gmin or source step and time point is bounded by its iteration count and no figure moves. ngspice cannot bound a loop in a control section, so every process also runs under a stall guard of 300 s (`STALL_GUARD_S` in `wood/spice/batch.py`), about 100 times the slowest process measured (a batch of 8 trials at one point took at most 2.94 s, and one trial's 30 mismatch samples at most 3.7 s). The guard decides no figure. When it stops a process, ngspice and its children are killed, a trial that ended with every figure keeps them, and every other trial or sample runs again in a process of its own, so only a trial that stalls alone fails, with the problem `stopped by the stall guard after 300 s`. `batch.terminate_all()` stops every ngspice process that the runner started, and `run()` then raises `BatchStopped` without starting another job (`tests/test_batch.py`).
 
@@ -270,7 +273,7 @@ The CSDA is drawn as two mirrored halves: pair a (gate tial, drain vb) left of t
 
 ### Supply drop
 
-`python3 bench/supply_drop.py --corner ff_rlow` runs an operating point of the extracted cell that signoff last built (`build/signoff/twin_tia_sky130/netlists/twin_tia.spice`) in the ac bench's fixture at a corner of the locked limits. For every MOS device on a supply it prints the drop from the supply port to that device, V(vdd) - V(source) for p devices and V(source) - V(vss) for n devices, and then the worst. `--temp` overrides the corner's temperature, and `--limit-mv` makes the script exit with status 1 above a limit. A missing netlist, a netlist without the cell or without MOS devices, a device line that cannot be read, an unknown corner or a failed simulation stops it with one line and exit status 2 (`tests/test_supply_drop.py`). At ff_rlow, 85 C the worst drop is 24.36 mV (p) and 20.21 mV (n), set mostly by the contacts of each TIA source strip, so the 10 mV aim is not met yet (`doc/supply_drop.md`, `signoff/pending`).
+`python3 bench/supply_drop.py --corner ff_rlow` runs an operating point of the extracted cell that signoff last built (`build/signoff/twin_tia_sky130/netlists/twin_tia.spice`) in the ac bench's fixture at a corner of the locked limits. For every MOS device on a supply it prints the drop from the supply port to that device, V(vdd) - V(source) for p devices and V(source) - V(vss) for n devices, and then the worst. `--temp` overrides the corner's temperature, and `--limit-mv` makes the script exit with status 1 above a limit. A missing netlist, a netlist without the cell or without MOS devices, a device line that cannot be read, an unknown corner or a failed simulation stops it with one line and exit status 2 (`tests/test_supply_drop.py`). At ff_rlow, 85 C the worst drop is 26.71 mV (p) and 22.51 mV (n), set mostly by the contacts of each TIA source strip, so the 10 mV aim is not met yet (`doc/supply_drop.md`, `signoff/pending`).
 
 ## Mismatch yield
 
@@ -327,8 +330,8 @@ Each fault is a `[[fault]]` in `signoff/twin_tia_sky130.toml` and a patch under 
 
 | Fault | Patch | Rebuilt | Must fail |
 |---|---|---|---|
-| rf_halved | Rf piece length halved in `sizing_sky130.toml` | netlist and layout | spec:zt_tt_ff |
-| dark_rf_open | rfd removed from `topology.py` | netlist and layout | spec:cmrr_tt_ff |
+| rf_halved | Rf piece length halved in `sizing_sky130.toml` | netlist and layout | spec:zt |
+| dark_rf_open | rfd removed from `topology.py` | netlist and layout | spec:cmrr |
 | in_out_short | a metal wire from inl to out in the layout script | GDS | lvs |
 | guard_ring_gap | a gap in the substrate ring in the layout script | GDS | `make check-guard` |
 | ss_dropped | the objective scores no ss point | none | its own test, `tests/test_objective.py` |

@@ -115,3 +115,16 @@ A mismatch band is the largest drop over both kits rounded up to 0.5 dB, and nev
 | bw | 20.0 MHz | 14.0 % loss | sky130, tt, 85 C | 70.0 MHz |
 
 These bands were measured, not yet applied, and `variables.toml` still holds today's values. The sizing chosen with them must be checked with two new seeds before it is committed.
+
+## Check of the low-threshold SKY130 hand point
+
+The SKY130 hand point with low-threshold CSDA devices (`doc/hand_sizing.md`) was checked with the same draws: `signoff run signoff/twin_tia_sky130.toml` at the default seed, and `--only spec` at seeds 11 and 12 (each with `--out` to a folder of its own), all on the cell of commit MEND. Its schematic figures come from `signoff sim signoff/twin_tia_sky130.toml cmrr --schematic --samples 30`.
+
+| Set | Schematic, seeds 1 to 30 | default | seed11 | seed12 | Largest drop (dB) |
+|---|---|---|---|---|---|
+| cmrr_mismatch, tt at five temperatures (150) | 33.33 (26) | 33.36 (1) | 33.87 (110024) | 30.87 (120029) | 2.46 (seed12) |
+| cmrr_mismatch_corners, ss_rlow, -40 C (30) | 29.33 (24) | 29.66 (23) | 30.69 (110019) | 28.75 (120029) | 0.57 (seed12) |
+
+Every draw holds the cmrr_mismatch row, but the drop of 2.46 dB at seed 12 is larger than the 1.5 dB band of cmrr_mismatch. Sample 120029 is the worst of seed 12 at every corner (31.60 dB at tt, 27 C and 30.07 dB at ss_rhigh, 85 C), so one draw of the extracted cell, rather than one corner, sets it. The band is not changed here, and a sizing that `wood size` brings to the edge of the 1.5 dB band can still miss a fresh draw by about 1 dB.
+
+The bandwidth lost to extraction is at most 13.5 % at tt and ss (tt, -40 C, 808.1 MHz against 698.7 MHz), inside the 14.0 % that the bw band covers, and 15.2 % at ff (ff_rlow, -40 C, 905.2 MHz against 767.7 MHz).

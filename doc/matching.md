@@ -52,7 +52,7 @@ These are the predictions against `signoff sim signoff/twin_tia_KIT.toml cmrr --
 
 | Sizing | Nominal | Mean predicted | Mean signoff | Difference | Sigma predicted | Sigma signoff | Difference | Worst of 30 predicted | Least of signoff's 30 |
 |---|---|---|---|---|---|---|---|---|---|
-| SKY130 hand point | 37.99 dB | 38.38 dB | 38.80 dB | -1.1 % | 2.859 dB | 2.578 dB | +10.9 % | 33.90 dB | 34.12 dB |
+| SKY130 standard-threshold point | 37.99 dB | 38.38 dB | 38.80 dB | -1.1 % | 2.859 dB | 2.578 dB | +10.9 % | 33.90 dB | 34.12 dB |
 | SG13G2 hand point | 35.07 dB | 35.13 dB | 34.96 dB | +0.5 % | 1.108 dB | 1.006 dB | +10.2 % | 33.10 dB | 32.58 dB |
 | SG13G2 seed | 4.11 dB | 4.12 dB | 4.18 dB | -1.6 % | 0.346 dB | 0.396 dB | -12.8 % | 3.43 dB | 3.56 dB |
 | SG13G2 corner-aware seed | 32.67 dB | 32.79 dB | 32.54 dB | +0.8 % | 1.462 dB | 1.387 dB | +5.4 % | 30.20 dB | 29.65 dB |
@@ -61,6 +61,8 @@ These are the predictions against `signoff sim signoff/twin_tia_KIT.toml cmrr --
 The SG13G2 seed is the seed of 9908223, before the corner steps, and the corner-aware seed is the one `wood seed` wrote on 4920cb2, after its matching step grew the Rf pieces to 3.25 um (signoff run on that commit). The seed of today grows them further, because the SG13G2 Rf grid now reaches 10 um. The nominal figure equals signoff's cmrr row within 0.01 dB in every case. On both hand points the Rf strings carry 95 % to 98 % of the mismatch power. On the SG13G2 seed the TIA inverters carry 49 %, the Rf strings 28 % and the CSDA pair 21 %. The seed's cmrr is low with no mismatch at all, because its CSDA tails are starved.
 
 The SKY130 low-threshold case is the LOW sizing, predicted by `python3 -m wood.matching predict --kit sky130 --sizing tests/cases/matching_sizing_sky130_lvt.toml`. Its samples were run on d08af72 in a copy of the tree whose `sizing_sky130.toml` was that sizing, after `python3 -m wood.spice.netlist --block twin_tia --kit sky130`. Its predicted sigma misses the 30 % of the test, so `tests/test_matching.py` lists it as a miss. Two more sets of 30 from the same copy (`--seed 31` and `--seed 61`) gave sigmas of 3.355 dB and 3.018 dB, and all 90 samples give a mean of 39.74 dB and a sigma of 3.024 dB, which the prediction still exceeds by 29 %. The Rf strings carry 98.5 % of the predicted mismatch power and the low-threshold devices 0.8 %, so the low-threshold coefficients hardly move this prediction.
+
+The SKY130 standard-threshold point is the hand point as it stood before its CSDA took low-threshold devices (`tests/cases/matching_sizing_sky130_hand.toml`). The hand point of today (`blocks/twin_tia/sizing_sky130.toml`, Rf pieces of 16 um) also takes low-threshold devices: `python3 -m wood.matching predict --kit sky130` gives a nominal 38.00 dB, a mean of 38.45 dB, a sigma of 3.063 dB and a worst of 30 of 33.82 dB, with 99.5 % of the power in the Rf strings, where signoff's 30 samples (`tests/fixtures/signoff_cmrr_tt27_sky130.csv`) give a mean of 38.60 dB, a sigma of 1.909 dB and a least sample of 34.27 dB. On both low-threshold sizings the worst of 30 is predicted within 0.5 dB while the sigma is not.
 
 `tests/test_matching.py` repeats the five predictions against signoff's samples, which are kept in `tests/cases/matching_signoff_*.csv` with the sizings in `tests/cases/matching_sizing_*.toml`.
 
@@ -75,7 +77,7 @@ Each round holds the sensitivities of the sizing it starts from. The grown sizin
 | Sizing | Target | Result |
 |---|---|---|
 | SG13G2 hand point | 31 dB | unchanged, predicted worst of 30 33.10 dB |
-| SKY130 hand point | 31 dB | unchanged, predicted worst of 30 33.90 dB |
+| SKY130 standard-threshold point | 31 dB | unchanged, predicted worst of 30 33.90 dB |
 | SG13G2 seed | 31 dB | refused: cmrr is 4.11 dB with no mismatch |
 | SG13G2 hand point | 33.3 dB | Rf pieces 4.75 um by 23.75 um (rf group from 480 to 676.9 um2), simulated again: worst of 30 33.37 dB, mean 35.11 dB, sigma 0.936 dB |
 

@@ -26,7 +26,7 @@ A progress line is printed as each bench, corner and temperature finishes, for e
 | `--row` | every binding row | run this row only, and can be given more than once |
 | `--output` | `runs/mc/KIT/BLOCK` | the folder of the results and the ngspice runs |
 
-Sample k of a run is drawn with the ngspice seed SEED + k - 1. The default seed therefore gives signoff's own samples 1 to N, and `--seed 31 --runs 30` gives 30 samples that share none of the default draws. On the extracted SKY130 cell, samples 1 and 2 of the cmrr bench at tt, 27 C print 39.9399 dB and 39.777 dB, the same figures as signoff's full run on that netlist.
+Sample k of a run is drawn with the ngspice seed SEED + k - 1. The default seed therefore gives signoff's own samples 1 to N, and `--seed 31 --runs 30` gives 30 samples that share none of the default draws. On the extracted SKY130 cell, samples 1 and 2 of the cmrr bench at tt, 27 C print 34.362 dB and 36.9693 dB, the same figures as signoff's full run on that netlist.
 
 The default extracted netlist is the one that `signoff run signoff/twin_tia_sky130.toml` leaves for its spec checks. It holds the RC parasitics of `cells/twin_tia/rc/flat.spice` under the schematic's port and net names. Any netlist that defines the block's cell with the schematic's ports can be given after `--extracted`. `--extracted` and `--sizing` cannot be given together, because the extracted cell carries the sizing it was drawn with.
 
@@ -58,28 +58,32 @@ The command exits with 0 when every sample of every row was measured and met its
 
 A run of 2 samples at every point on the extracted cell of commit 1a7d03b took 4.0 minutes at `--jobs 2` on two cores (457 s of processor time). Runs of 2 and 6 samples at tt, 27 C put a sample at about the cost of a model load there. The full run is therefore expected to take about 80 minutes of processor time, or about 40 minutes at `--jobs 2` and 10 minutes at `--jobs 8`. The schematic is faster: 30 samples at the 5 benches of tt, 27 C took 9.3 s at `--jobs 2`, so all 125 points take about 4 minutes.
 
-The exit status of `make mc-full` is that of `wood mc`, so it ends in an error while the SKY130 cell misses at the ss corners (see the yield below).
+The exit status of `make mc-full` is that of `wood mc`, so it ends in an error while any sample of the SKY130 cell misses a row (see the yield below).
 
 ## Yield of the SKY130 cell
 
-`make mc-full MC_JOBS=N` ran on clean clones of two commits: 8a1f07b, the cell before its CSDA halves were mirrored (4 jobs on 4 cores, 23 minutes), and 2473171, the mirrored cell (6 jobs on 6 cores, 22 minutes). Both draw the committed sizing, and each table entry comes from the `summary.csv` of its run. Each row counts 30 samples at each of its points, so the 25-point rows hold 750 samples. Both runs exited with 1, because the rows below miss at the ss corners, as `signoff/pending` says.
+`make mc-full MC_JOBS=6` ran on the low-threshold hand point of commit MEND (6 jobs on 8 cores, 7 minutes after the extraction). Each row counts 30 samples at each of its points, so the 25-point rows hold 750 samples and the tt and ff rows 450. The run exited with 1, because two samples at ss_rlow, -40 C miss the cmrr row, as `signoff/pending` says for cmrr_mismatch_corners.
 
-| Row | Limit | Yield, 8a1f07b | Yield, 2473171 | Worst, 2473171 | Where | Mean | Sigma |
-|---|---|---|---|---|---|---|---|
-| zt | >= 60 dBOhm | 690/750 | 690/750 (92.0 %) | 49.02 dBOhm | ac/ss_rlow/-40C, sample 8 | 76.65 | 10.02 |
-| bw | >= 400 MHz | 562/750 | 577/750 (76.9 %) | 50.44 MHz | ac/ss_rlow/-40C, sample 26 | 564.6 | 201.1 |
-| noise | <= 250 nA | 630/750 | 630/750 (84.0 %) | 1067 nA | noise/ss_rlow/-40C, sample 16 | 193 | 248.2 |
-| cmrr | >= 30 dB | 510/750 | 509/750 (67.9 %) | 3.316 dB | cmrr/ss_rlow/-40C, sample 8 | 31.72 | 10.11 |
-| cmrr_mismatch | >= 30 dB | 150/150 | 150/150 (100.0 %) | 31.73 dB | cmrr/tt/85C, sample 16 | 36.5 | 2.955 |
-| pm | >= 50 deg | 750/750 | 750/750 (100.0 %) | 59.23 deg | loop/ss_rlow/27C, sample 29 | 74.32 | 12.13 |
-| zt_tt_ff | >= 60 dBOhm | 450/450 | 450/450 (100.0 %) | 73.64 dBOhm | ac/tt/-40C, sample 25 | 83.05 | 3.142 |
-| bw_tt_ff | >= 400 MHz | 450/450 | 450/450 (100.0 %) | 435.7 MHz | ac/tt/-40C, sample 10 | 696 | 108.2 |
-| noise_tt_ff | <= 250 nA | 450/450 | 450/450 (100.0 %) | 91.28 nA | noise/tt/-40C, sample 16 | 74.66 | 7.142 |
-| cmrr_tt_ff | >= 30 dB | 450/450 | 450/450 (100.0 %) | 30.82 dB | cmrr/ff_rlow/85C, sample 12 | 37.67 | 4.642 |
-| cmrr_mismatch_corners | >= 30 dB | 119/150 | 117/150 (78.0 %) | 3.316 dB | cmrr/ss_rlow/-40C, sample 8 | 30.01 | 14.11 |
-| sense | >= 0.001 Ohm | 750/750 | 750/750 (100.0 %) | 282.5 Ohm | ac/ss_rlow/-40C, sample 8 | 1.04e+04 | 6858 |
+| Row | Limit | Yield | Worst | Where | Mean | Sigma |
+|---|---|---|---|---|---|---|
+| zt | >= 60 dBOhm | 750/750 (100.0 %) | 74.56 dBOhm | ac/ss_rlow/-40C, sample 25 | 85.16 | 4.38 |
+| bw | >= 400 MHz | 750/750 (100.0 %) | 406.0 MHz | ac/ss_rhigh/-40C, sample 18 | 617.9 | 86.8 |
+| noise | <= 250 nA | 750/750 (100.0 %) | 106.8 nA | noise/ss_rlow/-40C, sample 2 | 78.85 | 11.1 |
+| cmrr | >= 30 dB | 748/750 (99.7 %) | 29.66 dB | cmrr/ss_rlow/-40C, sample 23 | 36.6 | 3.42 |
+| cmrr_mismatch | >= 30 dB | 150/150 (100.0 %) | 33.36 dB | cmrr/tt/85C, sample 1 | 37.73 | 2.72 |
+| pm | >= 50 deg | 750/750 (100.0 %) | 55.84 deg | loop/ss_rlow/0C, sample 12 | 71.94 | 11.5 |
+| zt_tt_ff | >= 60 dBOhm | 450/450 (100.0 %) | 86.11 dBOhm | ac/tt/-40C, sample 25 | 88.12 | 1.96 |
+| bw_tt_ff | >= 400 MHz | 450/450 (100.0 %) | 513.5 MHz | ac/ff_rhigh/85C, sample 18 | 651.3 | 74.7 |
+| noise_tt_ff | <= 250 nA | 450/450 (100.0 %) | 84.05 nA | noise/ff_rlow/85C, sample 12 | 71.99 | 6.45 |
+| cmrr_tt_ff | >= 30 dB | 450/450 (100.0 %) | 33.36 dB | cmrr/tt/85C, sample 1 | 38.31 | 3.05 |
+| cmrr_mismatch_corners | >= 30 dB | 148/150 (98.7 %) | 29.66 dB | cmrr/ss_rlow/-40C, sample 23 | 36.5 | 4.02 |
+| zt_low_supply | >= 60 dBOhm | 450/450 (100.0 %) | 81.38 dBOhm | ac/tt/-40C/1.62V, sample 25 | 84.28 | 2.01 |
+| bw_low_supply | >= 400 MHz | 450/450 (100.0 %) | 510.8 MHz | ac/ff_rhigh/85C/1.62V, sample 18 | 612.4 | 58.2 |
+| noise_low_supply | <= 250 nA | 450/450 (100.0 %) | 89.41 nA | noise/ff_rlow/85C/1.62V, sample 12 | 77.32 | 6.42 |
+| cmrr_low_supply | >= 30 dB | 450/450 (100.0 %) | 32.66 dB | cmrr/tt/85C/1.62V, sample 1 | 36.94 | 2.52 |
+| sense | >= 0.001 Ohm | 750/750 (100.0 %) | 5346 Ohm | ac/ss_rlow/-40C, sample 25 | 2.03e+04 | 9.02e+03 |
 
-The misses sit at ss below 85 C, where the CSDA of this sizing runs starved (`doc/hand_sizing.md`), and every tt and ff row holds in every sample. The mirrored cell redraws its mismatch, because the extracted device order changed, so its worst samples move by a few tenths of a decibel. Its bw histogram and its cmrr_mismatch_corners histogram, with the limits drawn in, show the same split between the starved ss points and the rest.
+The only misses are two cmrr samples at ss_rlow, -40 C, where the CSDA runs on its least current (`doc/hand_sizing.md`). The bandwidth under mismatch comes closest to its row at ss_rhigh, -40 C (406.0 MHz). The bw histogram and the cmrr_mismatch_corners histogram, with the limits drawn in, show both.
 
 ![bw over 750 samples of the extracted SKY130 cell](mc_sky130_bw.png)
 
@@ -87,7 +91,7 @@ The misses sit at ss below 85 C, where the CSDA of this sizing runs starved (`do
 
 ## Comparison with signoff and the hand sizing
 
-The cmrr spread at tt, 27 C was run by both tools on the committed SKY130 schematic (commit 1a7d03b).
+The cmrr spread at tt, 27 C was run by both tools on the committed SKY130 schematic (the low-threshold hand point).
 
 ```
 python -m wood mc --runs 30 --corner tt --temp 27 --row cmrr_mismatch --jobs 2
@@ -96,13 +100,13 @@ signoff sim signoff/twin_tia_sky130.toml cmrr --schematic --corner tt --samples 
 
 | Figure at tt, 27 C, 30 samples | wood mc | signoff sim | Difference | Allowed |
 |---|---|---|---|---|
-| cmrr mean | 38.799 dB | 38.799 dB | 0 % | 10 % |
-| cmrr sigma | 2.578 dB | 2.578 dB | 0 % | 30 % |
-| least cmrr | 34.124 dB (sample 25) | 34.124 dB (sample 25) | 0 | |
+| cmrr mean | 38.603 dB | 38.603 dB | 0 % | 10 % |
+| cmrr sigma | 1.909 dB | 1.909 dB | 0 % | 30 % |
+| least cmrr | 34.273 dB (sample 26) | 34.273 dB (sample 26) | 0 | |
 
 Both tools draw the same samples, so the figures agree to every printed digit. signoff runs each sample in its own process with `.option seed`, and `wood mc` runs them in one process with `setseed`, so the agreement shows that the runner's reseeding gives signoff's draws. signoff's values are kept in `tests/fixtures/signoff_cmrr_tt27_sky130.csv`.
 
-The sigma of the Rf string mismatch was measured on the Rf string alone. The gmrf bench holds a copy of one Rf string (two pieces of 2.85 um by 17 um) with 0.1 V across it and prints its resistance (`rf_ohm`), so its spread over the samples is the spread of one string. The hand figure of `doc/hand_sizing.md` is the sigma of the difference of two strings, built from the kit's body and head coefficients, and is compared with the sigma of one string times the square root of 2.
+The sigma of the Rf string mismatch was measured on the Rf string alone. The gmrf bench holds a copy of one Rf string (two pieces of 2.85 um by 16 um) with 0.1 V across it and prints its resistance (`rf_ohm`), so its spread over the samples is the spread of one string. The hand figure of `doc/hand_sizing.md` is the sigma of the difference of two strings, built from the kit's body and head coefficients, and is compared with the sigma of one string times the square root of 2.
 
 ```
 python -m wood mc --runs 300 --corner tt --temp 27 --row gm_rf_l --jobs 2
@@ -110,7 +114,7 @@ python -m wood mc --runs 300 --corner tt --temp 27 --row gm_rf_l --jobs 2
 
 | Figure at tt, 27 C, 300 samples | wood mc | Hand figure | Difference | Allowed |
 |---|---|---|---|---|
-| sigma of one Rf string | 0.238 % (9.88 Ohm of 4159 Ohm) | 0.26 % | | |
-| sigma of the difference of two strings | 0.336 % | 0.37 % | -9 % | 20 % |
+| sigma of one Rf string | 0.255 % (10.0 Ohm of 3931 Ohm) | 0.27 % | | |
+| sigma of the difference of two strings | 0.360 % | 0.38 % | -5 % | 20 % |
 
 The sigma of a sigma estimated from 300 samples is about 4 %, so the simulated string lies somewhat below the hand figure. The hand figure takes the head share of each piece from its resistance at tt. `tests/test_mc.py` runs both comparisons, in about 15 s together on two cores.

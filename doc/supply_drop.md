@@ -54,13 +54,15 @@ The default netlist is the copy of `rc/flat.spice` that signoff's benches run, w
 
 `tests/test_supply_drop.py` checks the script on hand-written netlists in the extracted style (`tests/cases/supply_drop_*.spice`): a resistor divider under a p source and one over an n source give 180 mV and 100 mV as the hand calculation does, the worst of 180 mV and 90 mV is found whichever device comes first, a limit 0.01 mV below the worst fails and one 0.01 mV above it passes, and a missing file, a device line without its nodes, a netlist without devices and a model that the kit lacks each fail.
 
-| Corner | Worst p drop (mV) | Worst n drop (mV) |
-|---|---|---|
-| ff_rlow, 85 C, before | 24.36 | 20.21 |
-| ff_rlow, 85 C, after | 24.36 | 20.21 |
-| tt, 27 C, before and after | 8.11 | |
+| Cell | Corner | Worst p drop (mV) | Worst n drop (mV) |
+|---|---|---|---|
+| before the mirrored wiring (TIA 40 and 80 um) | ff_rlow, 85 C | 24.36 | 20.21 |
+| after it (TIA 40 and 80 um, commit 2402546) | ff_rlow, 85 C | 24.36 | 20.21 |
+| both | tt, 27 C | 8.11 | |
+| low-threshold hand point (TIA 50 and 100 um) | ff_rlow, 85 C | 26.71 | 22.51 |
+| low-threshold hand point | tt, 27 C | 9.22 | |
 
-The worst drops are at the TIA devices, whose sources carry the crowbar current of the self-biased inverters. The limit of 10 mV at ff_rlow, 85 C is not met, and it cannot be met by wiring. The path from a TIA p device's source terminal to the vdd port in `rc/flat.spice` is made of these resistors.
+The figures of the low-threshold hand point come from the cell extracted by `signoff run signoff/twin_tia_sky130.toml` on the commit that added them. The worst drops are at the TIA devices, whose sources carry the crowbar current of the self-biased inverters, and they grew with the inverters' width and current. The limit of 10 mV at ff_rlow, 85 C is not met, and it cannot be met by wiring. On the cell of commit 2402546 the path from a TIA p device's source terminal to the vdd port in `rc/flat.spice` is made of these resistors.
 
 | Element | p device (Ohm) | n device (Ohm) |
 |---|---|---|
@@ -81,6 +83,8 @@ The supply current (`idd_ma` of the ac bench) was printed with `signoff sim sign
 | ff_rlow, 85 C | 7.466 | 6.550 | 6.550 | 12.3 % |
 
 The current is the same before and after, because the supply path was not changed. The extracted cell draws less than the schematic mostly because the source resistance above degenerates the TIA inverters.
+
+On the low-threshold hand point, whose inverters are 25 % wider, the same benches (`signoff run` for the extracted cell, `signoff sim ... ac --schematic` for the schematic) give 3.11 mA on the schematic against 2.81 mA extracted at tt, 27 C (9.6 % below), and 9.36 mA against 8.01 mA at ff_rlow, 85 C (14.4 % below).
 
 ## Bounds of the search space
 

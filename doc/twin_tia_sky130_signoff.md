@@ -1,6 +1,6 @@
 # Sign-off of the SKY130 twin TIA
 
-After layout and extraction the hand-sized twin TIA of `doc/hand_sizing.md` meets zt, bw, noise and cmrr at tt and at both ff corners and misses them at the ss corners. The figures in this report come from `make test` (signoff 1.6c) on commit febd3b6, which ended in `SIGNOFF OPEN`, except the table of worst values below, which comes from `.ci/run` on commit 2402546 after the CSDA halves were mirrored (`doc/supply_drop.md`), also `SIGNOFF OPEN`. Every figure of the extracted cell was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. After your own run you can read the same figures in `build/signoff/twin_tia_sky130/spec/values.csv`.
+After layout and extraction the hand-sized twin TIA of `doc/hand_sizing.md` meets zt, bw, noise, cmrr and pm at all five corners over the five temperatures, each corner at its own supply (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V), and meets zt, bw, noise and cmrr at tt and at both ff corners with the supply at 1.62 V (the `*_low_supply` rows). The one row still open is the project's cmrr_mismatch_corners, which misses at ss_rlow, -40 C. The figures in this report come from `signoff run signoff/twin_tia_sky130.toml` (signoff 1.6c) on commit MEND, which ended in `SIGNOFF OPEN`. Every figure of the extracted cell was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. After your own run you can read the same figures in `build/signoff/twin_tia_sky130/spec/values.csv`.
 
 ## Checks
 
@@ -11,50 +11,58 @@ After layout and extraction the hand-sized twin TIA of `doc/hand_sizing.md` meet
 | pex | pass |
 | lock | pass |
 | spec | open, every failing row on `signoff/pending` |
-| faults | open, 3 of 4 caught |
+| faults | open, 5 of 6 caught |
 
-dark_rf_open, in_out_short and guard_ring_gap were caught. rf_halved was not, and it stands on `signoff/pending` with its figure (`doc/design_review.rst` gives why it stays a listed miss).
+dark_rf_open, in_out_short, guard_ring_gap, ss_dropped and minmax_swapped were caught. rf_halved was not, and it stands on `signoff/pending` with its figure (`doc/design_review.rst` gives why it stays a listed miss).
 
 ## Worst value of each row per corner
 
 Each entry is the worst over the five temperatures (-40, 0, 27, 50 and 85 C) at that corner, with the temperature where it occurs.
 
-| Row | Limit | tt | ss_rhigh | ss_rlow | ff_rhigh | ff_rlow |
+| Row | Limit | tt, 1.8 V | ss_rhigh, 1.62 V | ss_rlow, 1.62 V | ff_rhigh, 1.98 V | ff_rlow, 1.98 V |
 |---|---|---|---|---|---|---|
-| zt (dBOhm) | >= 60 | 74.0 (-40) | 54.7 (-40) | 49.5 (-40) | 85.1 (-40) | 81.4 (-40) |
-| bw (MHz) | >= 400 | 448 (-40) | 214 (0) | 248 (0) | 583 (85) | 771 (85) |
-| noise (nA) | <= 250 | 88 (-40) | 843 (-40) | 964 (-40) | 72 (85) | 84 (85) |
-| cmrr (dB) | >= 30 | 34.3 (85) | 6.3 (-40) | 3.9 (-40) | 33.8 (85) | 32.9 (85) |
-| pm (deg) | >= 50 | 72.2 (-40) | 59.7 (0) | 59.4 (27) | 87.8 (-40) | 86.5 (-40) |
+| zt (dBOhm) | >= 60 | 86.4 (-40) | 79.9 (-40) | 74.9 (-40) | 90.4 (85) | 86.4 (85) |
+| bw (MHz) | >= 400 | 654.6 (85) | 413.9 (-40) | 472.1 (-40) | 520.4 (85) | 676.2 (85) |
+| noise (nA) | <= 250 | 79.5 (85) | 88.6 (-40) | 105.4 (-40) | 72.4 (85) | 83.7 (85) |
+| cmrr (dB) | >= 30 | 36.0 (85) | 34.6 (85) | 32.5 (-40) | 37.6 (85) | 36.1 (85) |
+| pm (deg) | >= 50 | 71.3 (-40) | 57.9 (-40) | 56.0 (0) | 83.7 (-40) | 82.2 (-40) |
 
-At ss, -40 C, where zt is under its row, the bw entry is the first 3 dB fall of a starved CSDA's response, and it moved from 69 MHz to 505 MHz at ss_rlow on 4.5 fF less wiring, so the worst bw at ss is now at 0 C.
+| Row | Limit | tt, 1.62 V | ff_rhigh, 1.62 V | ff_rlow, 1.62 V |
+|---|---|---|---|---|
+| zt_low_supply (dBOhm) | >= 60 | 81.7 (-40) | 86.2 (-40) | 81.7 (-40) |
+| bw_low_supply (MHz) | >= 400 | 577.2 (-40) | 520.7 (85) | 654.8 (85) |
+| noise_low_supply (nA) | <= 250 | 83.4 (85) | 76.4 (85) | 89.1 (85) |
+| cmrr_low_supply (dB) | >= 30 | 35.1 (85) | 37.0 (85) | 35.2 (85) |
 
-The misses at the ss corners are worst at -40 C, where the CSDA runs in weak inversion with its tails starved. `doc/hand_sizing.md` gives the analysis and three attempts on the schematic.
+The least margins sit at ss, -40 C, where the CSDA runs on the least current (`doc/hand_sizing.md`, CSDA): bw at ss_rhigh (413.9 MHz) and cmrr at ss_rlow (32.5 dB).
 
 ## Other rows
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| zt_tt_ff | >= 60 dBOhm | 74.0 dBOhm (met) | tt, -40 C |
-| bw_tt_ff | >= 400 MHz | 446.5 MHz (met) | tt, -40 C |
-| noise_tt_ff | <= 250 nA | 88.4 nA (met) | tt, -40 C |
-| cmrr_tt_ff | >= 30 dB | 32.7 dB (met) | ff_rlow, 85 C |
-| cmrr_mismatch | >= 30 dB | 31.9 dB (met) | tt, 85 C, sample 21 of 30 |
-| cmrr_mismatch_corners (project row) | >= 30 dB | 3.3 dB | ss_rlow, sample 16 |
-| area | <= 4000 um2 | 1590.2 um2 (met) | bounding box |
-| area_model | <= 25 % | 1.457 % (met) | model 1613.4 um2 against the 1590.2 um2 bounding box (`make test` on commit 259de1b) |
-| idd (stretch) | <= 3 mA | 6.55 mA | ff_rlow |
-| area_small (stretch) | <= 2000 um2 | 1590.2 um2 (met) | bounding box |
-| eye (stretch) | >= 80 % | -92.6 % | ss_rlow (99.95 % at best, ff_rhigh) |
+| zt_tt_ff | >= 60 dBOhm | 86.4 dBOhm (met) | ff_rlow, 85 C |
+| bw_tt_ff | >= 400 MHz | 520.4 MHz (met) | ff_rhigh, 85 C |
+| noise_tt_ff | <= 250 nA | 83.7 nA (met) | ff_rlow, 85 C |
+| cmrr_tt_ff | >= 30 dB | 36.0 dB (met) | tt, 85 C |
+| cmrr_mismatch | >= 30 dB | 33.4 dB (met) | tt, 85 C, sample 1 of 30 |
+| cmrr_mismatch_corners (project row) | >= 30 dB | 29.7 dB, 2 of 150 samples under the row | ss_rlow, -40 C, sample 23 |
+| area | <= 4000 um2 | 1818.4 um2 (met) | bounding box |
+| area_model | <= 25 % | 1.385 % (met) | model 1843.6 um2 against the 1818.4 um2 bounding box |
+| idd (stretch) | <= 3 mA | 8.05 mA | ff_rlow |
+| area_small (stretch) | <= 2000 um2 | 1818.4 um2 (met) | bounding box |
+| eye (stretch) | >= 80 % | 99.74 % (met) | ss_rlow (99.89 % at best, ff_rhigh) |
 
-The four `*_tt_ff` rows hold the limits of zt, bw, noise and cmrr at tt, ff_rhigh and ff_rlow over the five temperatures. The cell meets them, so they are not pending, and the met part of each row cannot slip while the ss corners stay open.
+The four `*_tt_ff` rows hold the limits of zt, bw, noise and cmrr at tt, ff_rhigh and ff_rlow over the five temperatures at the locked supplies (1.8 V and 1.98 V), and the four `*_low_supply` rows hold the same limits at those corners with the supply at 1.62 V. All eight are met. The whole rows zt, bw, noise and cmrr are met too, so none of them is pending. The supply current stays under the 3 mA stretch row at tt on the extracted cell (2.83 mA) and exceeds it at ff.
+
+cmrr_mismatch_corners holds the cmrr row under 30 mismatch samples at every corner at its own temperature. At ss_rlow, -40 C the nominal cmrr is 32.5 dB, and 2 of its 30 samples fall under 30 dB (29.7 dB and 29.8 dB), so the row stays on `signoff/pending` with that figure. The other four corners hold it (32.2 dB at ss_rhigh, 85 C at worst).
 
 ## Extraction against the schematic
 
 | Quantity | Schematic | Extracted cell | Run |
 |---|---|---|---|
-| bandwidth at tt, -40 C | 508.4 MHz | 446.5 MHz | `signoff sim signoff/twin_tia_sky130.toml ac --corner tt --at temp=-40`, with and without `--schematic` |
-| supply current at tt, -40 C | 1.17 mA | 1.09 mA | the same runs |
-| Rf string at tt | 4159 Ohm | 4228 Ohm | `tests/test_rstring.py` in the `make test` run above |
+| bandwidth at ss_rhigh, -40 C | 476.3 MHz | 413.9 MHz | `signoff sim signoff/twin_tia_sky130.toml ac --corner ss_rhigh --at temp=-40`, with and without `--schematic` |
+| bandwidth at tt, -40 C | 808.1 MHz | 698.7 MHz | the same at `--corner tt` |
+| supply current at tt, 27 C | 3.13 mA | 2.83 mA | `signoff sim signoff/twin_tia_sky130.toml ac --corner tt --schematic` and the sign-off run |
+| Rf string at tt | 3931 Ohm | 4002 Ohm | `tests/test_rstring.py` |
 
-The loss comes from wiring capacitance on the CSDA nodes and from the contact resistance of each finger, which Magic extracts as about 43 Ohm (n) and 54 Ohm (p) a finger. The Rf strings read 1.7 % high, within the 2 % that the resistor-string check allows.
+The loss comes from wiring capacitance on the CSDA nodes and from the contact resistance of each finger. The Rf strings read 1.81 % high, within the 2 % that the resistor-string check allows, because the wiring and contacts between the TIA and the string add about 71 Ohm.
