@@ -118,7 +118,7 @@ These bands were measured, not yet applied, and `variables.toml` still holds tod
 
 ## Check of the low-threshold SKY130 hand point
 
-The SKY130 hand point with low-threshold CSDA devices (`doc/hand_sizing.md`) was checked with the same draws: `signoff run signoff/twin_tia_sky130.toml` at the default seed, and `--only spec` at seeds 11 and 12 (each with `--out` to a folder of its own), all on the cell of commit MEND. Its schematic figures come from `signoff sim signoff/twin_tia_sky130.toml cmrr --schematic --samples 30`.
+The SKY130 hand point with low-threshold CSDA devices (`doc/hand_sizing.md`) was checked with the same draws: `signoff run signoff/twin_tia_sky130.toml` at the default seed, and `--only spec` at seeds 11 and 12 (each with `--out` to a folder of its own), all on the cell of commit 668d634. Its schematic figures come from `signoff sim signoff/twin_tia_sky130.toml cmrr --schematic --samples 30`.
 
 | Set | Schematic, seeds 1 to 30 | default | seed11 | seed12 | Largest drop (dB) |
 |---|---|---|---|---|---|

@@ -62,7 +62,7 @@ The exit status of `make mc-full` is that of `wood mc`, so it ends in an error w
 
 ## Yield of the SKY130 cell
 
-`make mc-full MC_JOBS=6` ran on the low-threshold hand point of commit MEND (6 jobs on 8 cores, 7 minutes after the extraction). Each row counts 30 samples at each of its points, so the 25-point rows hold 750 samples and the tt and ff rows 450. The run exited with 1, because two samples at ss_rlow, -40 C miss the cmrr row, as `signoff/pending` says for cmrr_mismatch_corners.
+`make mc-full MC_JOBS=6` ran on the low-threshold hand point of commit 668d634 (6 jobs on 8 cores, 7 minutes after the extraction). Each row counts 30 samples at each of its points, so the 25-point rows hold 750 samples and the tt and ff rows 450. The run exited with 1, because two samples at ss_rlow, -40 C miss the cmrr row, as `signoff/pending` says for cmrr_mismatch_corners.
 
 | Row | Limit | Yield | Worst | Where | Mean | Sigma |
 |---|---|---|---|---|---|---|

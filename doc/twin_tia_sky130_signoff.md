@@ -1,6 +1,6 @@
 # Sign-off of the SKY130 twin TIA
 
-After layout and extraction the hand-sized twin TIA of `doc/hand_sizing.md` meets zt, bw, noise, cmrr and pm at all five corners over the five temperatures, each corner at its own supply (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V), and meets zt, bw, noise and cmrr at tt and at both ff corners with the supply at 1.62 V (the `*_low_supply` rows). The one row still open is the project's cmrr_mismatch_corners, which misses at ss_rlow, -40 C. The figures in this report come from `signoff run signoff/twin_tia_sky130.toml` (signoff 1.6c) on commit MEND, which ended in `SIGNOFF OPEN`. Every figure of the extracted cell was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. After your own run you can read the same figures in `build/signoff/twin_tia_sky130/spec/values.csv`.
+After layout and extraction the hand-sized twin TIA of `doc/hand_sizing.md` meets zt, bw, noise, cmrr and pm at all five corners over the five temperatures, each corner at its own supply (tt at 1.8 V, ss at 1.62 V, ff at 1.98 V), and meets zt, bw, noise and cmrr at tt and at both ff corners with the supply at 1.62 V (the `*_low_supply` rows). The one row still open is the project's cmrr_mismatch_corners, which misses at ss_rlow, -40 C. The figures in this report come from `signoff run signoff/twin_tia_sky130.toml` (signoff 1.6c) on commit 668d634, which ended in `SIGNOFF OPEN`. Every figure of the extracted cell was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. After your own run you can read the same figures in `build/signoff/twin_tia_sky130/spec/values.csv`.
 
 ## Checks
 
