@@ -91,4 +91,4 @@ The schematic was run through the committed benches with `signoff sim signoff/tw
 | idd (stretch) | <= 3 mA | 9.40 mA | ff_rlow, 85 C |
 | eye (stretch) | >= 80 % | 99.74 % | ss_rlow, -40 C |
 
-Every binding row holds at every corner and temperature, and at tt and both ff corners with the supply at 1.62 V. The weakest point is ss_rlow, -40 C, where the CSDA runs on 37 uA and its cmrr is 32.6 dB, so the mismatch samples there spread below the row. The supply current exceeds the 3 mA stretch row at tt (3.13 mA at 27 C) and at ff. Most of it is the inverters' own current, which rises steeply with the supply less their thresholds, and the inverters are as wide as gm Rf at ss, -40 C asks.
+Every binding row holds at every corner and temperature, each corner at its own supply (1.8 V at tt, 1.62 V at ss, 1.98 V at ff), and zt, bw, noise and cmrr also hold at tt and at both ff corners with the supply at 1.62 V. The weakest point is ss_rlow, -40 C, where the CSDA runs on 37 uA and its cmrr is 32.6 dB, so the mismatch samples there spread below the row. The supply current exceeds the 3 mA stretch row at tt (3.13 mA at 27 C) and at ff. Most of it is the inverters' own current, which rises steeply with the supply less their thresholds, and the inverters are as wide as gm Rf at ss, -40 C asks.

@@ -32,7 +32,7 @@ The default extracted netlist is the one that `signoff run signoff/twin_tia_sky1
 
 ## Rows and points
 
-Every row that `wood size` scores is run, with the points of its locked row (the 25 corner and temperature points for zt, bw, noise, cmrr, pm and the structural rows, the tt and ff points for the `*_tt_ff` rows, tt at five temperatures for cmrr_mismatch, and each corner at its own temperature for cmrr_mismatch_corners). Each point runs all N samples. The area row is held by the area model, which mismatch does not move, so it is left out. On the extracted cell gm_rf_l and gm_rf_d are also left out, because the gmrf bench reads the gm of each device by its schematic name. A line names each row that is left out.
+Every row that `wood size` scores is run, with the points of its locked row (the 25 corner and temperature points for zt, bw, noise, cmrr, pm and the structural rows, the tt and ff points for the `*_tt_ff` rows, the same points at 1.62 V for the `*_low_supply` rows, tt at five temperatures for cmrr_mismatch, and each corner at its own temperature for cmrr_mismatch_corners). Each point runs all N samples. The area row is held by the area model, which mismatch does not move, so it is left out. On the extracted cell gm_rf_l and gm_rf_d are also left out, because the gmrf bench reads the gm of each device by its schematic name. A line names each row that is left out.
 
 A sample meets a row when its figure meets the locked limit itself (at or above a lower limit, at or below an upper one). The guard bands of `variables.toml` are not applied. The worst value is the least one of a lower limit and the greatest one of an upper limit. The mean and sigma are taken over the measured samples, and sigma is the sample standard deviation (divided by N - 1).
 
