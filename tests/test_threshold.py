@@ -158,21 +158,42 @@ def test_every_trial_takes_the_space_thresholds(tmp_path):
     assert space.thresholds("twin_tia", "sg13g2", base) == {}
 
 
-@pytest.mark.parametrize("kit_name, line, message", [
-    ("sky130", 'vtp = "lvt"', "sky130.rl.vtp is not a key of rl in twin_tia, which has no p device"),
-    ("sg13g2", 'vtp = "low"', "sg13g2.rl.vtp is not a key of rl in twin_tia, which has no p device"),
-])
-def test_a_threshold_in_a_group_without_that_device_is_refused(tmp_path, kit_name, line,
-                                                                message):
+def with_line(table, line):
+    """Return the committed variables.toml with LINE in TABLE, in place of that table's
+    own key of the same name."""
     path = os.path.join(ROOT, "blocks", "twin_tia", "variables.toml")
-    text = open(path).read().replace(f"[{kit_name}.rl]\n", f"[{kit_name}.rl]\n{line}\n")
+    key = line.split("=")[0].strip()
+    lines, inside = [], False
+    for entry in open(path).read().splitlines():
+        if entry.startswith("["):
+            inside = entry == f"[{table}]"
+            lines.append(entry)
+            if inside:
+                lines.append(line)
+            continue
+        if not (inside and entry.split("=")[0].strip() == key):
+            lines.append(entry)
+    return "\n".join(lines) + "\n"
+
+
+def threshold_error(tmp_path, kit_name, text):
+    """Return the refusal of space.thresholds on a tree whose variables.toml is TEXT."""
     block = tmp_path / "blocks" / "twin_tia"
     shutil.copytree(os.path.join(ROOT, "blocks", "twin_tia"), block)
     (block / "variables.toml").write_text(text)
     with pytest.raises(space.SpaceError) as caught:
         space.thresholds("twin_tia", kit_name, str(tmp_path))
     print(caught.value)
-    assert str(caught.value) == message
+    return str(caught.value)
+
+
+@pytest.mark.parametrize("kit_name, line, message", [
+    ("sky130", 'vtp = "lvt"', "sky130.rl.vtp is not a key of rl in twin_tia, which has no p device"),
+    ("sg13g2", 'vtp = "low"', "sg13g2.rl.vtp is not a key of rl in twin_tia, which has no p device"),
+])
+def test_a_threshold_in_a_group_without_that_device_is_refused(tmp_path, kit_name, line,
+                                                                message):
+    assert threshold_error(tmp_path, kit_name, with_line(f"{kit_name}.rl", line)) == message
 
 
 @pytest.mark.parametrize("kit_name, line, message", [
@@ -183,19 +204,8 @@ def test_a_threshold_in_a_group_without_that_device_is_refused(tmp_path, kit_nam
      " (standard)"),
 ])
 def test_a_garbled_space_threshold_is_refused(tmp_path, kit_name, line, message):
-    path = os.path.join(ROOT, "blocks", "twin_tia", "variables.toml")
-    text = open(path).read()
-    head = f"[{kit_name}.csda_tail]\n"
-    text = text.replace(head, head + line + "\n")
-    text = "\n".join(entry for entry in text.splitlines()
-                     if not (entry.startswith("vtp = ") and entry != line)) + "\n"
-    block = tmp_path / "blocks" / "twin_tia"
-    shutil.copytree(os.path.join(ROOT, "blocks", "twin_tia"), block)
-    (block / "variables.toml").write_text(text)
-    with pytest.raises(space.SpaceError) as caught:
-        space.thresholds("twin_tia", kit_name, str(tmp_path))
-    print(caught.value)
-    assert str(caught.value) == message
+    text = with_line(f"{kit_name}.csda_tail", line)
+    assert threshold_error(tmp_path, kit_name, text) == message
 
 
 def test_an_unknown_kit_has_no_thresholds():
