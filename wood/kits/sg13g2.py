@@ -176,3 +176,6 @@ AREA_FLOORPLAN = {
     "res_spacing": 0.18,
     "res_row_side": 0.94,
 }
+
+# Devices of the twin TIA as the specification names them
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd")

@@ -228,3 +228,12 @@ AREA_FLOORPLAN = {
     # ring metal
     "res_row_side": 1.00,
 }
+
+# Devices of the twin TIA as the specification names them, with the fixed-width
+# res_high_po cells that the layout draws and extraction writes
+DEVICES = (
+    "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po",
+    "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po_0p69",
+    "sky130_fd_pr__res_high_po_1p41", "sky130_fd_pr__res_high_po_2p85",
+    "sky130_fd_pr__res_high_po_5p73",
+)
