@@ -324,6 +324,19 @@ No kit rule requires the substrate ring to be closed, so `make check-guard` runs
 
 On a fault it prints the place in um, for example `gap in the p+ tap ring at (-16.200, -28.470) um on the left side, 1.000 um long`. One missing licon right beside a corner still passes, and its test stands as a listed miss.
 
+## Device check
+
+Every device of the twin TIA must be one that the specification names for its kit. `python3 -m wood.checks.devices NETLIST --kit sky130` reads a schematic or extracted netlist and holds the model of every device against the list in the kit adapter (`DEVICES` in `wood/kits/sky130.py` and `wood/kits/sg13g2.py`).
+
+| Kit | Devices |
+|---|---|
+| SKY130 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sky130_fd_pr__res_high_po and its fixed-width cells (`_0p35`, `_0p69`, `_1p41`, `_2p85`, `_5p73`) that the layout draws and extraction writes |
+| SG13G2 | sg13_lv_nmos, sg13_lv_pmos, rppd |
+
+Model names must match exactly, so sky130_fd_pr__nfet_01v8_lvt is refused although sky130_fd_pr__nfet_01v8 is allowed. Plain R and C elements with a value and no model are the wiring of an extracted netlist and are counted apart. An instance of a subcircuit that the same file defines is followed into that subcircuit, and its devices are named by their path (`twin_tia/xpa/xmn`). The check prints one line for every refused device, for example `refused twin_tia/xmna: sky130_fd_pr__nfet_01v8_lvt (line 10)`, and ends with `devices: PASS` or `devices: FAIL`. It exits with 1 when a device is refused, when the netlist holds no device, when a line cannot be read, when the file is missing and when the kit is unknown.
+
+`tests/test_devices.py` runs the check on the committed schematics of both kits and on the SKY130 layout, which it extracts with `signoff extract` into its own folder. A missing GDS fails that test. The extracted fingers are numbered (`X1`), so the test names the schematic device of each refused finger by its model and nets. The committed SKY130 cell still takes sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt for its CSDA pairs and p tail (mna, mnb, mpa, mpb and mpt), so both SKY130 tests fail until the cell is drawn on the named devices.
+
 ## Planted faults
 
 Each fault is a `[[fault]]` in `signoff/twin_tia_sky130.toml` and a patch under `tests/faults/`. The SG13G2 configuration plants rf_halved (`rf_halved_sg13g2.patch`) and dark_rf_open on the schematic, and lists in_out_short and guard_ring_gap, which wait for its layout. Signoff plants it in a copy of the project, rebuilds, and expects the named check to fail.
