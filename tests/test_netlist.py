@@ -242,12 +242,12 @@ def test_parametric_netlist_has_one_length_parameter_a_group_and_type(kit, patte
     topology = blocks.load_topology("twin_tia")
     sizing = blocks.load_sizing("twin_tia", kit)
     sizing["tia"]["ln"], sizing["tia"]["lp"] = 0.2, 0.3
-    sizing["csda_pair"]["ln"], sizing["csda_pair"]["lp"] = 0.45, 0.4
-    print(f"{kit}: tia ln 0.2 below lp 0.3, csda_pair ln 0.45 above lp 0.4")
+    sizing["csda_pair"]["ln"], sizing["csda_pair"]["lp"] = 0.35, 0.2
+    print(f"{kit}: tia ln 0.2 below lp 0.3, csda_pair ln 0.35 above lp 0.2")
     text = netlist.parametric("twin_tia", kit, sizing, source="the split sizing")
     values = dict(re.findall(r"^\.param (\w+)=(\S+)$", text, re.M))
     assert float(values["tia_ln"]) == 0.2 and float(values["tia_lp"]) == 0.3
-    assert float(values["csda_pair_ln"]) == 0.45 and float(values["csda_pair_lp"]) == 0.4
+    assert float(values["csda_pair_ln"]) == 0.35 and float(values["csda_pair_lp"]) == 0.2
     assert "tia_l" not in values and "csda_pair_l" not in values
     lines = {match.group(1): match for match in map(pattern.match, text.splitlines()) if match}
     assert len(lines) == len(topology.MOSFETS)

@@ -97,9 +97,7 @@ def test_bad_value_is_refused(copy, group, key, text, fragment):
 
 @pytest.mark.parametrize("group, key, inside, outside, fragment", [
     ("tia", "ln", "0.15", "0.149", "below the kit's 0.15 um"),
-    ("tia", "lp", "0.15", "0.149", "below the kit's 0.15 um"),
-    ("csda_pair", "lp", "0.35", "0.349",
-     "below the 0.35 um of the kit's sky130_fd_pr__pfet_01v8_lvt"),
+    ("csda_pair", "lp", "0.15", "0.149", "below the kit's 0.15 um"),
     ("tia", "wn", "3.36", "3.35", "below the kit's 0.42 um"),
     ("rf", "piece_l", "0.5", "0.49", "below the kit's 0.5 um"),
     ("rf", "piece_w", "1.41", "1.4", "is not a kit resistor width"),

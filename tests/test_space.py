@@ -158,8 +158,7 @@ def test_the_committed_space_takes_separate_n_and_p_lengths():
     found = {group: (sizing[group]["ln"], sizing[group]["lp"])
              for group in ("tia", "csda_pair", "csda_tail")}
     print(f"lengths of the split sizing on the grid: {found}")
-    # The low-threshold pfet of the CSDA pair starts at 0.35 um
-    assert found == {"tia": (0.2, 0.15), "csda_pair": (0.3, 0.35), "csda_tail": (0.55, 0.45)}
+    assert found == {"tia": (0.2, 0.15), "csda_pair": (0.3, 0.15), "csda_tail": (0.55, 0.45)}
 
 
 @pytest.mark.parametrize("case, message", [

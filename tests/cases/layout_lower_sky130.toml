@@ -12,18 +12,15 @@ nf = 1
 wn = 4.1
 wp = 6.1
 ln = 0.15
-lp = 0.35
+lp = 0.15
 nf = 2
-vtn = "low"
-vtp = "low"
 
 [csda_tail]
 wn = 3.8
 wp = 3.8
 ln = 0.15
-lp = 0.4
+lp = 0.15
 nf = 1
-vtp = "low"
 
 [rf]
 piece_w = 0.35

@@ -12,18 +12,15 @@ nf = 16
 wn = 117.6
 wp = 285.6
 ln = 0.45
-lp = 0.9
+lp = 0.45
 nf = 12
-vtn = "low"
-vtp = "low"
 
 [csda_tail]
 wn = 156.8
 wp = 380.8
 ln = 0.9
-lp = 2.5
+lp = 0.9
 nf = 16
-vtp = "low"
 
 [rf]
 piece_w = 5.73

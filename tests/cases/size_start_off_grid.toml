@@ -11,7 +11,7 @@ nf = 1
 wn = 7.6
 wp = 40.6
 ln = 0.15
-lp = 0.35
+lp = 0.15
 nf = 2
 
 [csda_tail]

@@ -1,6 +1,4 @@
-# Twin TIA hand point on SKY130 (doc/hand_sizing.md) with every device of standard threshold
-# This was the committed sizing before the CSDA took low-threshold devices, and it stays fixed
-# for the hand sums of tests/test_area.py and tests/test_layout_cli.py.
+# Fixed SKY130 sizing for the hand sums of tests/test_area.py and tests/test_layout_cli.py
 # Widths and lengths in um, w is the total width over nf fingers.
 
 [tia]
