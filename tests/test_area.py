@@ -118,18 +118,6 @@ def footprints(path, cells, layers):
     return found
 
 
-def generator_cases():
-    """Return the MOS cases of area_generators_sky130.tcl by number."""
-    with open(os.path.join(CASES, "area_generators_sky130.tcl")) as handle:
-        text = handle.read()
-    listed = re.search(r"set mos_cases \{(.*?)\}", text, re.S).group(1).split()
-    cases = {}
-    for index in range(0, len(listed), 5):
-        case, device, w, l, nf = listed[index:index + 5]
-        cases[int(case)] = (device, float(w), float(l), int(nf))
-    return cases
-
-
 def test_sky130_rules_match_the_generators(tmp_path):
     gds = tmp_path / "generators.gds"
     command = ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC,
@@ -149,13 +137,11 @@ def test_sky130_rules_match_the_generators(tmp_path):
     poly = footprints(gds, cases, [SKY130.LAYERS["poly"]])
     body = footprints(gds, cases, [SKY130.LAYERS["poly_res"]])
     implant = footprints(gds, cases, [(86, 20)])
-    lvtn = footprints(gds, cases, [(125, 44)])
     print("measured", mos)
     rules = SKY130.AREA_MOS
 
-    # Cases 1 to 6 are nfets, 7 to 12 pfets and 15 to 20 low-threshold nfets,
-    # all 1 um wide (area_generators_sky130.tcl)
-    for first, kind in ((1, "n"), (7, "p"), (15, "n")):
+    # Cases 1 to 6 are nfets, 7 to 12 pfets, all 1 um wide (area_generators_sky130.tcl)
+    for first, kind in ((1, "n"), (7, "p")):
         one, three = mos[first], mos[first + 1]
         pitch = (three[0] - one[0]) / 2
         assert pitch == pytest.approx(0.5 + rules["sd_strip"])
@@ -168,23 +154,6 @@ def test_sky130_rules_match_the_generators(tmp_path):
         assert mos[first + 5][1] == pytest.approx(1.0 + rules["gate_head"][kind]
                                                   + rules["gate_end"])
         assert rules["both_heads_below_l"] == pytest.approx(0.26)
-
-    # Cases 21 to 24 are low-threshold pfets, at 0.5 um and at their 0.35 um
-    # least length, which is above min_pitch_l and both_heads_below_l
-    one, three = mos[21], mos[22]
-    assert (three[0] - one[0]) / 2 == pytest.approx(0.5 + rules["sd_strip"])
-    assert one[0] == pytest.approx(0.5 + rules["sd_strip"] + rules["end_strip"])
-    assert (mos[24][0] - mos[23][0]) / 2 == pytest.approx(0.35 + rules["sd_strip"])
-    for case in range(21, 25):
-        assert mos[case][1] == pytest.approx(1.0 + rules["gate_head"]["p"] + rules["gate_end"])
-
-    # Compare every MOS case with the model's unit, and check that only the
-    # low-threshold cases carry LVTN
-    for case, (device, w, l, nf) in generator_cases().items():
-        kind = device[0]
-        print(f"case {case}: {device} {w} x {l} um, {nf} fingers, LVTN {lvtn[case]}")
-        assert mos[case] == pytest.approx(area.unit_footprint(kind, w, l, nf, rules)), case
-        assert (lvtn[case][0] > 0) == device.endswith("_lvt"), case
 
     # Cases 13 and 14 are res_high_po pieces of 2.85 by 17 um and 0.35 by 2 um
     resistor = SKY130.AREA_RESISTOR

@@ -126,8 +126,6 @@ def test_fixtures_are_the_bounds_of_the_variables():
         variables = tomllib.load(handle)["sky130"]
 
     def bound(entry, end):
-        if not isinstance(entry, dict):
-            return entry
         if "values" in entry:
             return (min if end == "min" else max)(entry["values"])
         return entry[end]

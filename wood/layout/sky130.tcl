@@ -31,27 +31,6 @@ proc generator_rules {device} {
     }
 }
 
-# Name the MOS generator of a device type (n, p) and threshold (standard, low)
-proc mos_generator {type vt} {
-    set generators {
-        n,standard sky130_fd_pr__nfet_01v8
-        p,standard sky130_fd_pr__pfet_01v8
-        n,low sky130_fd_pr__nfet_01v8_lvt
-        p,low sky130_fd_pr__pfet_01v8_lvt
-    }
-    if {![dict exists $generators $type,$vt]} {
-        error "sky130 layout library: no $type device of $vt threshold"
-    }
-    return [dict get $generators $type,$vt]
-}
-
-# Space a low-threshold gate keeps from a standard one (um): lvtn.3a, and
-# lvtn.3b across source and drain. They are typed in because Magic checks
-# them in the LVTN section of sky130A.tech, and its Tcl ruleset lacks them.
-proc threshold_rule {name} {
-    return [dict get {gate_space 0.36 sd_space 0.415} $name]
-}
-
 # Round a derived length to the 0.005 um grid, so that a sum of rules equals
 # the value typed in full
 proc on_grid {value} {

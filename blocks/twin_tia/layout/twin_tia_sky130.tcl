@@ -25,6 +25,9 @@ set well_over_tap [kit_rule sub_surround]
 set diff_contact_w [on_grid [expr {$contact_size + 2.0 * $diff_surround}]]
 set tap_w $diff_contact_w
 set poly_contact_half [on_grid [expr {$contact_size / 2.0 + $poly_surround}]]
+set device_rules [dict create \
+    n [generator_rules sky130_fd_pr__nfet_01v8] \
+    p [generator_rules sky130_fd_pr__pfet_01v8]]
 
 # Set the project's own values (um). The kit's ruleset holds none of them.
 set strip_margin 0.03
@@ -72,16 +75,6 @@ proc mos_get {name key} {
     return [dict get $mos $name $key]
 }
 
-# Read the rules of each generator in use
-set device_rules [dict create]
-dict for {name device} $mos {
-    set generator [mos_generator [dict get $device type] [dict get $device vt]]
-    dict set mos $name generator $generator
-    if {![dict exists $device_rules $generator]} {
-        dict set device_rules $generator [generator_rules $generator]
-    }
-}
-
 set net_tial [mos_get mnl drain]
 set net_tiad [mos_get mnd drain]
 set net_inl  [mos_get mnl gate]
@@ -99,7 +92,6 @@ proc add_unit {unit device fingers} {
     global units
     set finger_w [expr {double([mos_get $device w]) / [mos_get $device nf]}]
     dict set units $unit [dict create device $device type [mos_get $device type] \
-        vt [mos_get $device vt] generator [mos_get $device generator] \
         wf $finger_w l [mos_get $device l] nf $fingers]
 }
 
@@ -158,7 +150,7 @@ set offset_n [expr {min(1.6, [min_of wf mna_left mna_right mnb_left mnb_right] /
 # The generator alternates the contacts below its own min_allc.
 set strapped_tails {}
 foreach unit {mpt mnt} {
-    set interleave_below [dict get $device_rules [unit_get $unit generator] min_allc]
+    set interleave_below [dict get $device_rules [unit_get $unit type] min_allc]
     if {[unit_get $unit nf] > 1 && [unit_get $unit l] < $interleave_below} {
         lappend strapped_tails $unit
         set limit [expr {[unit_get $unit wf] / 2.0 - 0.1 - $strap_len - $space_m1 - $track_w / 2.0}]
@@ -202,7 +194,7 @@ dict for {unit record} $units {
     dict set units $unit strap $strap_len
 }
 foreach unit {mpl mnl mpd mnd} {
-    set interleave_below [dict get $device_rules [unit_get $unit generator] min_allc]
+    set interleave_below [dict get $device_rules [unit_get $unit type] min_allc]
     if {[unit_get $unit nf] < 2 || [unit_get $unit l] >= $interleave_below} {continue}
     set wf [unit_get $unit wf]
     set clear [expr {$track_w / 2.0 + $space_m1}]
@@ -255,12 +247,13 @@ proc window {wf offset} {
     return +$cover
 }
 dict for {unit record} $units {
-    set rules [dict get $device_rules [dict get $record generator]]
-    set generator sky130::[dict get $record generator]
+    set rules [dict get $device_rules [dict get $record type]]
     if {[dict get $record type] eq "n"} {
+        set generator sky130::sky130_fd_pr__nfet_01v8
         set well_margin 0.0
         set contacts {topc 1 botc 0}
     } else {
+        set generator sky130::sky130_fd_pr__pfet_01v8
         set well_margin [expr {2.0 * [dict get $rules sub_surround]}]
         set contacts {topc 0 botc 1}
     }
@@ -698,43 +691,6 @@ dict for {unit record} $units {
     select clear
     select cell $unit
     centre_selection [dict get $unit_x $unit] $centre $flip
-}
-
-# Check the space between gates of the two thresholds. Units side by side in
-# a row face each other across source and drain, where lvtn.3b applies.
-proc gate_box {unit} {
-    global unit_x unit_y diff_contact_w
-    set half_w [expr {[unit_get $unit nf] * [unit_get $unit pitch] / 2.0 \
-        + $diff_contact_w / 2.0 - [kit_rule diff_extension]}]
-    set half_h [expr {[unit_get $unit wf] / 2.0}]
-    set x [dict get $unit_x $unit]
-    set y [dict get $unit_y $unit]
-    return [list [expr {$x - $half_w}] [expr {$y - $half_h}] \
-        [expr {$x + $half_w}] [expr {$y + $half_h}]]
-}
-set least_gate_space {}
-foreach a [dict keys $units] {
-    foreach b [dict keys $units] {
-        if {[string compare $a $b] >= 0 || [unit_get $a vt] eq [unit_get $b vt]} {continue}
-        lassign [gate_box $a] ax0 ay0 ax1 ay1
-        lassign [gate_box $b] bx0 by0 bx1 by1
-        set dx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
-        set dy [expr {max($by0 - $ay1, $ay0 - $by1)}]
-        set space [expr {max($dx, $dy)}]
-        set rule [expr {$dy < 0 ? "sd_space" : "gate_space"}]
-        if {$space < [threshold_rule $rule] - 1e-9} {
-            error [format "twin_tia layout: gates of %s and %s are %.3f um apart, under the\
-                %.3f um that a low-threshold gate keeps from a standard one" \
-                $a $b $space [threshold_rule $rule]]
-        }
-        if {$least_gate_space eq "" || $space < [lindex $least_gate_space 0]} {
-            set least_gate_space [list $space $a $b]
-        }
-    }
-}
-if {$least_gate_space ne ""} {
-    puts [format "twin_tia: gates of the two thresholds at least %.3f um apart (%s, %s)" \
-        {*}$least_gate_space]
 }
 
 # Place the resistor pieces, tops aligned
