@@ -60,27 +60,12 @@ def test_pelgrom_sigma_by_hand():
     assert matching.device_sigma(5.0, 1.0) == pytest.approx(3.5355, rel=1e-4)
 
     # The committed SG13G2 nfet coefficient on the hand point's TIA device, 60 um by 0.2 um
-    coefficient = matching.load_coefficients("sg13g2")["n"]["standard"]
+    coefficient = matching.load_coefficients("sg13g2")["n"]
     hand = coefficient / math.sqrt(60.0 * 0.2)
     print(f"sg13g2 A_VT {coefficient:.4g} mV um gives {hand:.4g} mV on a 60 x 0.2 um pair")
     assert matching.pelgrom_sigma(coefficient, 60.0, 0.2) == pytest.approx(hand)
     with pytest.raises(matching.MatchingError):
         matching.pelgrom_sigma(5.0, 0.0, 0.25)
-
-
-def test_low_threshold_pelgrom_sigma_by_hand():
-    # The LOW p pair, 40 um by 0.35 um: 14 um2, sqrt(14) = 3.7417, so A_VT / 3.7417
-    found = matching.load_coefficients("sky130")
-    coefficient = found["p"]["low"]
-    hand = coefficient / 3.7417
-    sigma = matching.pelgrom_sigma(coefficient, 40.0, 0.35)
-    print(f"sky130 pfet_lvt A_VT {coefficient:.5g} mV um: {sigma:.4g} mV on a 40 x 0.35 um pair,"
-          f" {hand:.4g} mV by hand")
-    assert coefficient == pytest.approx(10.925)
-    assert sigma == pytest.approx(hand, rel=1e-4)
-    assert sigma == pytest.approx(2.9198, rel=1e-4)
-    assert matching.device_sigma(coefficient, 14.0) == pytest.approx(2.0646, rel=1e-4)
-    assert coefficient != found["p"]["standard"]
 
 
 def test_fit_recovers_a_known_coefficient():
@@ -279,29 +264,6 @@ def test_committed_matching_files_read():
         found = matching.load_coefficients(kit)
         print(f"{kit}: {found}")
         assert set(found) == {"n", "p", "r"}
-        for kind in ("n", "p"):
-            assert set(found[kind]) == set(kits.load(kit).THRESHOLDS)
-
-
-# Thresholds
-def test_characterisation_runs_every_threshold_of_the_kit():
-    for kit_name in kits.KITS:
-        found = matching.threshold_sizes(kit_name)
-        print(f"{kit_name}: {list(found)}")
-        assert tuple(found) == kits.load(kit_name).THRESHOLDS
-    assert matching.threshold_sizes("sky130")["standard"] == matching.SIZES["sky130"]
-    with pytest.raises(matching.MatchingError, match="no characterisation sizes"):
-        matching.threshold_sizes("sky130", other_sizes={})
-
-
-def test_low_threshold_sizes_stay_off_the_bin_edges():
-    kit = kits.load("sky130")
-    for kind, sizes in matching.THRESHOLD_SIZES["sky130"]["low"].items():
-        for w, l, nf in sizes:
-            print(f"{kit.model(kind, 'low')}: {w:g} um in {nf} fingers by {l:g} um")
-            assert all(abs(w / nf - edge) > 0.01 for edge in kit.BIN_EDGES["w"])
-            assert all(abs(l - edge) > 0.01 for edge in kit.LOW_L_EDGES[kind])
-            assert l >= kit.min_length(kind, "low")
 
 
 def test_characterise_writes_the_committed_sky130_file(tmp_path):
@@ -313,27 +275,7 @@ def test_characterise_writes_the_committed_sky130_file(tmp_path):
     matching.write_coefficients("sky130", table, str(path))
     with open(matching.coefficient_path("sky130")) as handle:
         assert path.read_text() == handle.read()
-    assert [name for name in table if name in matching.SECTIONS.values()] == [
-        "nfet", "pfet", "nfet_lvt", "pfet_lvt"]
-    assert (tmp_path / "pairs.sp").is_file() and (tmp_path / "pairs_low.sp").is_file()
-
-
-def test_each_device_takes_the_coefficient_of_its_threshold(tmp_path):
-    sizing = read_case_sizing("matching_sizing_sky130_lvt.toml")
-    found = matching.load_coefficients("sky130")
-    low = {"mpa", "mpb", "mna", "mnb", "mpt"}
-    print(f"simulating the sensitivities of the low-threshold sizing in {tmp_path}")
-    model = matching.model("sky130", sizing, str(tmp_path))
-    for term in model.terms:
-        if term.kind == "r":
-            continue
-        threshold = "low" if term.name in low else "standard"
-        expected = matching.device_sigma(found[term.kind][threshold], term.area) * 1e-3
-        print(f"{term.name}: {term.label}, {term.sigma * 1e3:.4g} mV,"
-              f" {threshold} A_VT {found[term.kind][threshold]:.5g} mV um")
-        assert term.threshold == threshold
-        assert term.sigma == pytest.approx(expected)
-    assert {term.name for term in model.terms if term.threshold == "low"} == low
+    assert (tmp_path / "pairs.sp").is_file()
 
 
 def matching_file_without(tmp_path, section, added=""):
@@ -347,51 +289,30 @@ def matching_file_without(tmp_path, section, added=""):
     return path
 
 
-def test_a_missing_low_threshold_section_is_refused(tmp_path, monkeypatch, capsys):
-    path = matching_file_without(tmp_path, "pfet_lvt")
-    monkeypatch.setattr(matching, "coefficient_path", lambda *args, **kwargs: str(path))
-    found = matching.load_coefficients("sky130")
-    assert "low" not in found["p"] and "low" in found["n"]
-
-    # A standard sizing still finds every coefficient
-    topology = blocks.load_topology("twin_tia")
-    for device in blocks.mosfets(topology, read_case_sizing("matching_sizing_sky130_hand.toml")):
-        assert matching.coefficient(found, device) == found[device["type"]]["standard"]
-
-    # The low-threshold sizing stops before any simulation, with one line and status 2
-    status = matching.main(["predict", "--kit", "sky130", "--sizing",
-                            case("matching_sizing_sky130_lvt.toml"),
-                            "--work", str(tmp_path / "work")])
-    message = capsys.readouterr().err
-    print(f"without [pfet_lvt]: {found}")
-    print(message)
-    assert status == 2 and message.count("\n") == 1
-    assert "has no [pfet_lvt] section" in message and "characterise --kit sky130" in message
-    assert not (tmp_path / "work").exists()
-
-
 @pytest.mark.parametrize("added", [
-    pytest.param('\n[pfet_lvt]\na_vt_mv_um = 0\n', id="zero"),
-    pytest.param('\n[pfet_lvt]\na_vt_mv_um = "10.9"\n', id="text"),
-    pytest.param('\n[pfet_lvt]\na_vt_mv_um = nan\n', id="nan"),
-    pytest.param('\n[pfet_lvt]\npoints = []\n', id="no_coefficient"),
-    pytest.param('\n[[pfet_lvt]]\na_vt_mv_um = 10.9\n', id="array"),
-    pytest.param('\n[pfet_lvt]\na_vt_mv_um = = 10.9\n', id="syntax"),
+    pytest.param("", id="missing"),
+    pytest.param('\n[pfet]\na_vt_mv_um = 0\n', id="zero"),
+    pytest.param('\n[pfet]\na_vt_mv_um = "7.1"\n', id="text"),
+    pytest.param('\n[pfet]\na_vt_mv_um = nan\n', id="nan"),
+    pytest.param('\n[pfet]\npoints = []\n', id="no_coefficient"),
+    pytest.param('\n[[pfet]]\na_vt_mv_um = 7.1\n', id="array"),
+    pytest.param('\n[pfet]\na_vt_mv_um = = 7.1\n', id="syntax"),
 ])
-def test_a_garbled_low_threshold_section_is_refused(tmp_path, monkeypatch, capsys, added):
-    path = matching_file_without(tmp_path, "pfet_lvt", added)
+def test_a_bad_pfet_section_stops_the_command(tmp_path, monkeypatch, capsys, added):
+    path = matching_file_without(tmp_path, "pfet", added)
     with pytest.raises(matching.MatchingError) as error:
         matching.read_coefficients(str(path))
+    print(f"{added.strip()!r}: {error.value}")
     assert "\n" not in str(error.value)
-    assert "pfet_lvt" in str(error.value) or "garbled" in str(error.value)
+    assert "pfet" in str(error.value) or "garbled" in str(error.value)
 
-    # The command stops on it with one line, whatever the sizing's thresholds
+    # Stop predict before any simulation, with one line and status 2
     monkeypatch.setattr(matching, "coefficient_path", lambda *args, **kwargs: str(path))
     status = matching.main(["predict", "--kit", "sky130", "--sizing",
                             case("matching_sizing_sky130_hand.toml"),
                             "--work", str(tmp_path / "work")])
     message = capsys.readouterr().err
-    print(f"{added.strip()!r}: {message.strip()}")
+    print(message.strip())
     assert status == 2 and message.count("\n") == 1
 
 
@@ -413,13 +334,8 @@ def signoff_samples(name):
     return values
 
 
-@pytest.mark.parametrize("name,kit", [
-    ("sky130_hand", "sky130"), ("sg13g2_hand", "sg13g2"), ("sg13g2_seed", "sg13g2"),
-    ("sg13g2_corner_seed", "sg13g2"),
-    pytest.param("sky130_lvt", "sky130", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: sigma predicted 3.895 dB against 2.656 dB of signoff's 30 samples"
-        " (+46.6 %), mean 39.80 against 40.09 dB (-0.7 %)"))),
-])
+@pytest.mark.parametrize("name,kit", [("sky130_hand", "sky130"), ("sg13g2_hand", "sg13g2"),
+                                      ("sg13g2_seed", "sg13g2"), ("sg13g2_corner_seed", "sg13g2")])
 def test_prediction_within_30_percent_of_signoff(tmp_path, name, kit):
     values = signoff_samples(name)
     sizing = read_case_sizing(f"matching_sizing_{name}.toml")

@@ -30,20 +30,6 @@ SIZES = {
     },
 }
 
-# Low-threshold pairs, run in a deck of their own so that the draws of the
-# standard deck stay as they were. The sizes take in the lengths of the CSDA
-# pairs and tails and stay off the lvt bin edges (sky130.LOW_L_EDGES).
-THRESHOLD_SIZES = {
-    "sky130": {
-        "low": {
-            "n": [(2.0, 0.15, 1), (8.0, 0.3, 2), (22.0, 0.3, 4), (64.0, 0.15, 8),
-                  (80.0, 0.7, 10)],
-            "p": [(2.0, 0.35, 1), (8.0, 0.45, 2), (40.0, 0.35, 4), (32.0, 1.9, 8),
-                  (120.0, 0.7, 12)],
-        },
-    },
-}
-
 # Drain current of a diode-connected pair device, per square (A), between the
 # densities of the CSDA pairs and the TIA inverters of both hand points
 DENSITY = {"n": 2e-6, "p": 1e-6}
@@ -66,12 +52,6 @@ SEED = 1
 # Model groups and their sizing keys
 MOS_KINDS = ("n", "p")
 LENGTH_KEYS = ("l", "ln", "lp")
-
-# Matching file sections, in the order they are written
-STANDARD = blocks.STANDARD
-SECTIONS = {("n", "standard"): "nfet", ("p", "standard"): "pfet",
-            ("n", "low"): "nfet_lvt", ("p", "low"): "pfet_lvt"}
-RESISTOR_SECTION = "resistor"
 
 # Groups that the matching step may grow. The tails and RL keep their sizes, since
 # the tails' bias and the CSDA gain hang on them.
@@ -119,23 +99,18 @@ def fit(points):
 
 # Characterisation
 
-def characterise_deck(kit_name, sizes, samples, threshold=STANDARD):
+def characterise_deck(kit_name, sizes, samples):
     """Return a deck of every pair at once, run at each mismatch seed in turn.
 
     Each MOS device is diode-connected on a current source, so it sits in
     saturation at DENSITY times its W/L, and the two gate voltages of a pair are
-    subtracted. Each resistor piece has RESISTOR_VOLTS across it. Every MOS
-    device takes THRESHOLD, and SIZES without "r" give a deck without resistors.
+    subtracted. Each resistor piece has RESISTOR_VOLTS across it.
     """
     kit = kits.load(kit_name)
     corner = deck.corners("twin_tia", kit_name)["tt"]
-    title = "* pair mismatch characterisation"
-    if threshold != STANDARD:
-        title += f", {threshold} threshold"
-    lines = [title,
+    lines = ["* pair mismatch characterisation",
              deck.header(kit_name, corner, TEMP, mismatch=True),
              f"vsupply s 0 {corner['vdd']}"]
-    resistors = sizes.get("r", ())
 
     # MOS pairs
     for kind in MOS_KINDS:
@@ -145,15 +120,13 @@ def characterise_deck(kit_name, sizes, samples, threshold=STANDARD):
                 node = f"d{kind}{index}{copy}"
                 if kind == "n":
                     lines += [f"i{node} 0 {node} dc {current:.6g}",
-                              kit.mos_line(f"m{node}", "n", [node, node, "0", "0"], w, l, nf,
-                                           threshold)]
+                              kit.mos_line(f"m{node}", "n", [node, node, "0", "0"], w, l, nf)]
                 else:
                     lines += [f"i{node} {node} 0 dc {current:.6g}",
-                              kit.mos_line(f"m{node}", "p", [node, node, "s", "s"], w, l, nf,
-                                           threshold)]
+                              kit.mos_line(f"m{node}", "p", [node, node, "s", "s"], w, l, nf)]
 
     # Resistor pairs
-    for index, (w, l) in enumerate(resistors):
+    for index, (w, l) in enumerate(sizes["r"]):
         for copy in ("a", "b"):
             node = f"r{index}{copy}"
             lines += [f"v{node} {node} 0 dc {RESISTOR_VOLTS}",
@@ -168,7 +141,7 @@ def characterise_deck(kit_name, sizes, samples, threshold=STANDARD):
                 name = f"dv{kind}{index}_{sample}"
                 lines += [f"let {name} = v(d{kind}{index}a) - v(d{kind}{index}b)",
                           f'echo "{name} = $&{name}"']
-        for index in range(len(resistors)):
+        for index in range(len(sizes["r"])):
             name = f"dr{index}_{sample}"
             lines += [f"let {name} = 2*(i(vr{index}b) - i(vr{index}a))"
                       f"/(i(vr{index}a) + i(vr{index}b))",
@@ -178,94 +151,56 @@ def characterise_deck(kit_name, sizes, samples, threshold=STANDARD):
     return "\n".join(lines)
 
 
-def threshold_sizes(kit_name, sizes=None, other_sizes=None):
-    """Return the pair sizes of each threshold of the kit, standard first.
+def characterise(kit_name, folder, samples=SAMPLES, sizes=None):
+    """Run the pairs and fit the kit's coefficients; return the matching table."""
+    kits.load(kit_name)
+    sizes = sizes or SIZES[kit_name]
+    text = characterise_deck(kit_name, sizes, samples)
+    try:
+        figures = deck.run(text, folder, "pairs", deck.spiceinit(kit_name))
+    except deck.DeckError as error:
+        raise MatchingError(str(error))
+    where = os.path.join(folder, "pairs.sp")
 
-    SIZES replaces the standard sizes and OTHER_SIZES those of the other thresholds.
-    """
-    kit = kits.load(kit_name)
-    found = {STANDARD: sizes or SIZES[kit_name]}
-    others = THRESHOLD_SIZES.get(kit_name, {}) if other_sizes is None else other_sizes
-    for threshold in kit.THRESHOLDS:
-        if threshold == STANDARD:
-            continue
-        if threshold not in others:
-            raise MatchingError(f"{kit_name} has no characterisation sizes for its"
-                                f" {threshold}-threshold devices")
-        found[threshold] = others[threshold]
-    return found
+    def spread(prefix, scale):
+        values = []
+        for sample in range(1, samples + 1):
+            key = f"{prefix}_{sample}"
+            if key not in figures or not math.isfinite(figures[key]):
+                raise MatchingError(f"the pair run printed no {key} ({where})")
+            values.append(figures[key])
+        sigma = float(np.std(values, ddof=1)) * scale
+        if not sigma > 0:
+            raise MatchingError(f"{prefix} does not vary over {samples} samples, so the"
+                                f" kit's mismatch is off ({where})")
+        return sigma
 
-
-def characterise(kit_name, folder, samples=SAMPLES, sizes=None, other_sizes=None):
-    """Run the pairs of every threshold and fit the kit's coefficients; return the table.
-
-    The table holds an entry for each section of the matching file. Each
-    threshold runs in a deck of its own, named pairs (standard) or pairs_THRESHOLD.
-    """
     table = {"samples": samples, "temp": TEMP,
-             "density_ua": {kind: DENSITY[kind] * 1e6 for kind in MOS_KINDS},
-             "models": {}}
-    kit = kits.load(kit_name)
-    for threshold, found in threshold_sizes(kit_name, sizes, other_sizes).items():
-        name = "pairs" if threshold == STANDARD else f"pairs_{threshold}"
-        text = characterise_deck(kit_name, found, samples, threshold)
-        try:
-            figures = deck.run(text, folder, name, deck.spiceinit(kit_name))
-        except deck.DeckError as error:
-            raise MatchingError(str(error))
-        where = os.path.join(folder, f"{name}.sp")
-
-        def spread(prefix, scale):
-            values = []
-            for sample in range(1, samples + 1):
-                key = f"{prefix}_{sample}"
-                if key not in figures or not math.isfinite(figures[key]):
-                    raise MatchingError(f"the pair run printed no {key} ({where})")
-                values.append(figures[key])
-            sigma = float(np.std(values, ddof=1)) * scale
-            if not sigma > 0:
-                raise MatchingError(f"{prefix} does not vary over {samples} samples, so the"
-                                    f" kit's mismatch is off ({where})")
-            return sigma
-
-        # MOS pairs of this threshold
-        for kind in MOS_KINDS:
-            section = SECTIONS[kind, threshold]
-            points = [(w, l, spread(f"dv{kind}{index}", 1e3))
-                      for index, (w, l, _nf) in enumerate(found[kind])]
-            coefficient, residuals = fit(points)
-            table[section] = {"a": coefficient, "points": [
-                {"w": w, "l": l, "nf": nf, "sigma": sigma, "residual": residual}
-                for (w, l, nf), (_w, _l, sigma), residual
-                in zip(found[kind], points, residuals)]}
-            table["models"][section] = kit.model(kind, threshold)
-
-        # Resistor pairs, in the standard deck only
-        if "r" in found:
-            points = [(w, l, spread(f"dr{index}", 100))
-                      for index, (w, l) in enumerate(found["r"])]
-            coefficient, residuals = fit(points)
-            table[RESISTOR_SECTION] = {"a": coefficient, "points": [
-                {"w": w, "l": l, "sigma": sigma, "residual": residual}
-                for (w, l, sigma), residual in zip(points, residuals)]}
+             "density_ua": {kind: DENSITY[kind] * 1e6 for kind in MOS_KINDS}}
+    for kind in MOS_KINDS:
+        points = [(w, l, spread(f"dv{kind}{index}", 1e3))
+                  for index, (w, l, _nf) in enumerate(sizes[kind])]
+        coefficient, residuals = fit(points)
+        table[kind] = {"a": coefficient, "points": [
+            {"w": w, "l": l, "nf": nf, "sigma": sigma, "residual": residual}
+            for (w, l, nf), (_w, _l, sigma), residual in zip(sizes[kind], points, residuals)]}
+    points = [(w, l, spread(f"dr{index}", 100)) for index, (w, l) in enumerate(sizes["r"])]
+    coefficient, residuals = fit(points)
+    table["r"] = {"a": coefficient, "points": [
+        {"w": w, "l": l, "sigma": sigma, "residual": residual}
+        for (w, l, sigma), residual in zip(points, residuals)]}
     return table
-
-
-def table_sections(table):
-    """Return the sections of a matching table in file order."""
-    return [section for section in (*SECTIONS.values(), RESISTOR_SECTION) if section in table]
 
 
 def characterise_lines(table):
     """Return the printed fit of each pair type with its residuals."""
     lines = []
-    for section in table_sections(table):
-        entry = table[section]
-        if section == RESISTOR_SECTION:
-            symbol, unit, sigma_unit = "A_R", "% um", "%"
-        else:
-            symbol, unit, sigma_unit = "A_VT", "mV um", "mV"
-        lines.append(f"{section}: {symbol} = {entry['a']:.4g} {unit}")
+    names = {"n": ("nfet", "A_VT", "mV um", "mV"), "p": ("pfet", "A_VT", "mV um", "mV"),
+             "r": ("resistor", "A_R", "% um", "%")}
+    for kind in ("n", "p", "r"):
+        device, symbol, unit, sigma_unit = names[kind]
+        entry = table[kind]
+        lines.append(f"{device}: {symbol} = {entry['a']:.4g} {unit}")
         for point in entry["points"]:
             lines.append(f"  {point['w']:g} x {point['l']:g} um: sigma {point['sigma']:.4g}"
                          f" {sigma_unit}, fit {point['sigma'] - point['residual']:.4g},"
@@ -279,6 +214,7 @@ def coefficient_path(kit_name, block="twin_tia", base=None):
 
 def write_coefficients(kit_name, table, path):
     """Write the matching file of a kit, with the points behind each coefficient."""
+    sections = {"n": "nfet", "p": "pfet", "r": "resistor"}
     lines = [
         f"# Generated by python3 -m wood.matching characterise --kit {kit_name}; run it again"
         f" rather than edit",
@@ -286,27 +222,17 @@ def write_coefficients(kit_name, table, path):
         f" {table['samples']}. MOS sigma is the gate voltage difference of two"
         f" diode-connected devices at the density below (uA per square), resistor sigma is"
         f" dR/R of two pieces.",
-    ]
-
-    # Name the models of the low-threshold sections
-    models = table.get("models", {})
-    others = [f"[{section}] {models[section]}" for kind_threshold, section in SECTIONS.items()
-              if kind_threshold[1] != STANDARD and section in table and section in models]
-    if others:
-        lines.append(f"# Low-threshold sections: {', '.join(others)}.")
-    lines += [
         "",
         f"samples = {table['samples']}",
         f"temp = {table['temp']:g}",
         f"density_n_ua = {table['density_ua']['n']:g}",
         f"density_p_ua = {table['density_ua']['p']:g}",
     ]
-    for section in table_sections(table):
-        entry = table[section]
-        resistor = section == RESISTOR_SECTION
-        unit = "a_r_pct_um" if resistor else "a_vt_mv_um"
-        sigma = "sigma_pct" if resistor else "sigma_mv"
-        lines += ["", f"[{section}]", f"{unit} = {entry['a']:.5g}", "points = ["]
+    for kind in ("n", "p", "r"):
+        entry = table[kind]
+        unit = "a_r_pct_um" if kind == "r" else "a_vt_mv_um"
+        sigma = "sigma_pct" if kind == "r" else "sigma_mv"
+        lines += ["", f"[{sections[kind]}]", f"{unit} = {entry['a']:.5g}", "points = ["]
         for point in entry["points"]:
             size = f"w = {point['w']:g}, l = {point['l']:g}"
             if "nf" in point:
@@ -319,20 +245,14 @@ def write_coefficients(kit_name, table, path):
 
 
 def load_coefficients(kit_name, block="twin_tia", base=None):
-    """Return the coefficients of the kit's matching file (see read_coefficients)."""
+    """Return A_VT of n and p devices (mV um) and A_R (% um) from the kit's matching file."""
     kits.load(kit_name)
     path = coefficient_path(kit_name, block, base)
     return read_coefficients(path, os.path.relpath(path, base or blocks.root()), kit_name)
 
 
 def read_coefficients(path, shown=None, kit_name="KIT"):
-    """Return the coefficients of one matching file, or raise MatchingError with one line.
-
-    The result holds A_VT (mV um) by device type and threshold, as
-    {"n": {"standard": ..., "low": ...}, "p": {...}}, and A_R (% um) as "r".
-    The standard and resistor sections must be there. A low-threshold section
-    may be missing, and coefficient() refuses a device that would need it.
-    """
+    """Return the coefficients of one matching file, or raise MatchingError with one line."""
     shown = shown or path
     try:
         with open(path, "rb") as handle:
@@ -344,8 +264,9 @@ def read_coefficients(path, shown=None, kit_name="KIT"):
         raise MatchingError(f"can't read {shown}: {error.strerror}")
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise MatchingError(f"garbled matching file {shown}: {str(error).splitlines()[0]}")
-
-    def read(section, key):
+    found = {}
+    for kind, section, key in (("n", "nfet", "a_vt_mv_um"), ("p", "pfet", "a_vt_mv_um"),
+                               ("r", "resistor", "a_r_pct_um")):
         table = data.get(section)
         if table is not None and not isinstance(table, dict):
             raise MatchingError(f"{shown}: {section} is not a table")
@@ -353,30 +274,8 @@ def read_coefficients(path, shown=None, kit_name="KIT"):
         if type(value) not in (int, float) or not math.isfinite(value) or value <= 0:
             raise MatchingError(f"{shown}: {section}.{key} is {value!r}, not a coefficient"
                                 f" above 0")
-        return float(value)
-
-    found = {"n": {}, "p": {}}
-    for (kind, threshold), section in SECTIONS.items():
-        if threshold == STANDARD or section in data:
-            found[kind][threshold] = read(section, "a_vt_mv_um")
-    found["r"] = read(RESISTOR_SECTION, "a_r_pct_um")
+        found[kind] = float(value)
     return found
-
-
-def coefficient(coefficients, device, shown="the matching coefficients", kit_name="KIT"):
-    """Return A_VT (mV um) of a device's type and threshold, or raise MatchingError.
-
-    SHOWN names the matching file in the message.
-    """
-    kind, threshold = device["type"], device.get("vt", STANDARD)
-    try:
-        return coefficients[kind][threshold]
-    except KeyError:
-        section = SECTIONS.get((kind, threshold), f"{kind} {threshold}")
-        raise MatchingError(
-            f"{shown} has no [{section}] section for {device['group']}"
-            f".{blocks.THRESHOLD_KEYS[kind]} = \"{threshold}\"; run python3 -m wood.matching"
-            f" characterise --kit {kit_name}")
 
 
 # Sensitivity of the cmrr bench to each mismatch term
@@ -391,15 +290,10 @@ class Term:
     sigma: float
     common: complex
     differential: complex
-    threshold: str = STANDARD
 
     @property
     def label(self):
-        if self.kind not in MOS_KINDS:
-            return "dR/R"
-        if self.threshold == STANDARD:
-            return "gate offset"
-        return f"gate offset ({self.threshold} vt)"
+        return "gate offset" if self.kind in MOS_KINDS else "dR/R"
 
 
 @dataclass
@@ -419,7 +313,7 @@ def cell_lines(kit, topology, sizing):
         lines.append(f"vos_{name} g_{name} {device['gate']} dc 0")
         nets = [device["drain"], f"g_{name}", device["source"], device["body"]]
         lines.append(kit.mos_line(name, device["type"], nets, device["w"], device["l"],
-                                  device["nf"], device["vt"]))
+                                  device["nf"]))
     for piece in blocks.string_pieces(topology, sizing, kit.RESISTOR_W):
         start = piece["a"]
         if not piece["dummy"] and piece["name"] == f"{piece['string']}0":
@@ -517,16 +411,9 @@ def group_areas(topology, sizing, kit):
 def model(kit_name, sizing, folder, coefficients=None, block="twin_tia", base=None):
     """Simulate the sensitivities of a sizing and return its linear mismatch model."""
     kit = kits.load(kit_name)
-    shown = "the coefficients given"
-    if coefficients is None:
-        coefficients = load_coefficients(kit_name, block, base)
-        shown = os.path.relpath(coefficient_path(kit_name, block, base), base or blocks.root())
+    coefficients = coefficients or load_coefficients(kit_name, block, base)
     topology = blocks.load_topology(block, base)
     blocks.check_sizing(sizing, kit, "the sizing")
-
-    # Find every device's coefficient before the run, so a missing section costs no simulation
-    devices = list(blocks.mosfets(topology, sizing))
-    vt_coefficients = [coefficient(coefficients, device, shown, kit_name) for device in devices]
     text = sensitivity_deck(kit_name, sizing, block, base)
     try:
         figures = deck.run(text, folder, "sensitivity", deck.spiceinit(kit_name))
@@ -538,14 +425,14 @@ def model(kit_name, sizing, folder, coefficients=None, block="twin_tia", base=No
 
     # Gate offsets, by central differences
     terms = []
-    for device, a_vt in zip(devices, vt_coefficients):
+    for device in blocks.mosfets(topology, sizing):
         up = response(figures, f"{device['name']}_up", folder)
         down = response(figures, f"{device['name']}_down", folder)
         area = device["w"] * device["l"]
-        sigma = device_sigma(a_vt, area) * 1e-3
+        sigma = device_sigma(coefficients[device["type"]], area) * 1e-3
         terms.append(Term(device["name"], device["group"], device["type"], area, sigma,
                           (up[1] - down[1]) / (2 * GATE_STEP),
-                          (up[0] - down[0]) / (2 * GATE_STEP), device["vt"]))
+                          (up[0] - down[0]) / (2 * GATE_STEP)))
 
     # String resistance, one-sided: the strings carry no DC current
     pieces = list(blocks.string_pieces(topology, sizing, kit.RESISTOR_W))
@@ -929,9 +816,7 @@ def command(args):
     started = time.monotonic()
     if args.action == "characterise":
         path = coefficient_path(args.kit, args.block)
-        thresholds = " and ".join(kits.load(args.kit).THRESHOLDS)
-        print(f"characterising {SAMPLES} pair samples on {args.kit} ({thresholds} threshold)",
-              flush=True)
+        print(f"characterising {SAMPLES} pair samples on {args.kit}", flush=True)
         table = characterise(args.kit, folder)
         for line in characterise_lines(table):
             print(line)

@@ -1,35 +1,0 @@
-# copied from LOW in tests/test_threshold.py at d08af72, the sizing of tests/cases/matching_signoff_sky130_lvt.csv
-
-[tia]
-wn = 40.0
-wp = 80.0
-ln = 0.15
-lp = 0.15
-nf = 8
-
-[csda_pair]
-wn = 22.0
-wp = 40.0
-ln = 0.3
-lp = 0.35
-nf = 4
-vtn = "low"
-vtp = "low"
-
-[csda_tail]
-wn = 48.0
-wp = 32.0
-ln = 0.55
-lp = 1.9
-nf = 8
-vtp = "low"
-
-[rf]
-piece_w = 2.85
-piece_l = 13.0
-pieces = 2
-
-[rl]
-piece_w = 0.35
-piece_l = 6.0
-pieces = 1
