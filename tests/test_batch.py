@@ -560,19 +560,12 @@ def test_no_grid_size_sits_on_a_model_bin_edge():
     from wood import kits
     for kit_name in ("sky130", "sg13g2"):
         kit = kits.load(kit_name)
-        fixed = space.thresholds("twin_tia", kit_name)
         for variable in space.load("twin_tia", kit_name):
             edges = {"finger_wn": "w", "finger_wp": "w", "ln": "l", "lp": "l"}.get(variable.key)
             if not edges:
                 continue
-            found = kit.BIN_EDGES[edges]
-
-            # Take the length edges of a low-threshold model where the group fixes one
-            kind = variable.key[-1]
-            if edges == "l" and fixed.get(variable.group, {}).get(f"vt{kind}") == "low":
-                found = kit.LOW_L_EDGES[kind]
             for value in variable.values:
-                near = [edge for edge in found if abs(edge - value) < 0.005]
+                near = [edge for edge in kit.BIN_EDGES[edges] if abs(edge - value) < 0.005]
                 assert not near, f"{kit_name} {variable.name} = {value} sits on bin edge {near}"
         print(f"{kit_name}: no size within 5 nm of a bin edge")
 

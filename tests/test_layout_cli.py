@@ -275,9 +275,7 @@ def test_parameter_file_of_a_given_sizing(tmp_path):
     assert done.returncode == 0, done.stderr
     text = output.read_text()
     assert text.splitlines()[0].endswith(f"blocks/twin_tia/topology.py and {DRAWABLE}")
-    assert ("name mpa type p vt low group csda_pair drain vb gate tial source ps body vdd w 6.1"
-            in text)
-    assert "name mpl type p vt standard group tia " in text
+    assert "name mpa type p group csda_pair drain vb gate tial source ps body vdd w 6.1" in text
 
     # A garbled file writes nothing
     garbled = os.path.join(CASES, "layout_garbled_sky130.toml")

@@ -118,11 +118,15 @@ def test_group_that_is_no_table_is_refused(copy):
     assert_refused(copy, [SIZING, "tia = 3"])
 
 
-def test_unknown_key_is_refused(copy):
-    print("planting a misspelt key tia.wm")
+@pytest.mark.parametrize("group, line, fragment", [
+    ("tia", "wm = 4.0", "tia.wm = 4.0"),
+    ("csda_pair", 'vtp = "low"', 'csda_pair.vtp = "low"'),
+])
+def test_unknown_key_is_refused(copy, group, line, fragment):
+    print(f"planting {group}.{line}")
     original = open(os.path.join(ROOT, SIZING)).read()
-    (copy / SIZING).write_text(original.replace("[tia]\n", "[tia]\nwm = 4.0\n", 1))
-    assert_refused(copy, [SIZING, "tia.wm = 4.0", "not a sizing key"])
+    (copy / SIZING).write_text(original.replace(f"[{group}]\n", f"[{group}]\n{line}\n", 1))
+    assert_refused(copy, [SIZING, fragment, "not a sizing key"])
 
 
 @pytest.mark.parametrize("case, sizing, writers, fragment", [

@@ -186,6 +186,18 @@ def test_an_incomplete_or_bad_space_is_refused_in_one_line(tmp_path, case, messa
     assert "\n" not in str(caught.value)
 
 
+def test_a_device_threshold_is_no_variable(tmp_path):
+    block = tmp_path / "blocks" / "twin_tia"
+    shutil.copytree(os.path.join(ROOT, "blocks", "twin_tia"), block)
+    text = (block / "variables.toml").read_text()
+    (block / "variables.toml").write_text(
+        text.replace("[sky130.csda_tail]\n", '[sky130.csda_tail]\nvtp = "low"\n', 1))
+    with pytest.raises(space.SpaceError) as caught:
+        space.load("twin_tia", "sky130", str(tmp_path))
+    print(caught.value)
+    assert str(caught.value) == "sky130.csda_tail.vtp is not a sizing key"
+
+
 def test_a_kit_with_no_variables_is_refused(tmp_path):
     base = case_tree(tmp_path, "complete")
     with pytest.raises(space.SpaceError) as caught:

@@ -18,14 +18,9 @@ BLOCKS = ("twin_tia",)
 COUNTS = {"nf", "pieces"}
 SIZES = {"wn", "wp", "ln", "lp", "piece_w", "piece_l"}
 
-# Width, length and threshold keys of each device type
+# Width and length keys of each device type
 WIDTH_KEYS = {"n": "wn", "p": "wp"}
 LENGTH_KEYS = {"n": "ln", "p": "lp"}
-THRESHOLD_KEYS = {"n": "vtn", "p": "vtp"}
-THRESHOLDS = set(THRESHOLD_KEYS.values())
-
-# Threshold of a device whose group names none
-STANDARD = "standard"
 RESISTOR_KEYS = {"piece_w", "piece_l", "pieces"}
 
 # Slack for sizes written in decimal (um)
@@ -95,29 +90,21 @@ def check_sizing(sizing, kit, path):
             if key == "l" and not RESISTOR_KEYS & set(table):
                 raise BlockError(f"{where} is one length for both device types, give"
                                  f" {group}.ln and {group}.lp (n and p lengths) in its place")
-            if key in THRESHOLDS:
-                if not isinstance(number, str) or number not in kit.THRESHOLDS:
-                    raise BlockError(f"{where} is not a threshold of the kit"
-                                     f" ({', '.join(kit.THRESHOLDS)})")
-                continue
             if key not in COUNTS and key not in SIZES:
                 raise BlockError(f"{where} is not a sizing key"
-                                 f" (known: {', '.join(sorted(COUNTS | SIZES | THRESHOLDS))})")
+                                 f" (known: {', '.join(sorted(COUNTS | SIZES))})")
             if key in COUNTS and (type(number) is not int or number < 1):
                 raise BlockError(f"{where} must be a whole number of 1 or more")
             if key in SIZES and (type(number) not in (int, float) or not math.isfinite(number)
                                  or number <= 0):
                 raise BlockError(f"{where} must be a finite length above 0 um")
 
-        # Hold each size to the kit's own minimum, a length to that of its threshold
+        # Hold each size to the kit's own minimum
         where = f"{path}: {group}"
-        for kind, key in LENGTH_KEYS.items():
-            threshold = table.get(THRESHOLD_KEYS[kind], STANDARD)
-            least = kit.min_length(kind, threshold)
-            if key in table and table[key] < least - TOLERANCE:
-                shown = f"the kit's {least} um" if threshold == STANDARD else (
-                    f"the {least} um of the kit's {kit.model(kind, threshold)}")
-                raise BlockError(f"{where}.{key} = {table[key]!r} is below {shown}")
+        for key in ("ln", "lp"):
+            if key in table and table[key] < kit.MOS_MIN_L - TOLERANCE:
+                raise BlockError(f"{where}.{key} = {table[key]!r} is below the kit's"
+                                 f" {kit.MOS_MIN_L} um")
         for key in ("wn", "wp"):
             if key in table:
                 fingers = table.get("nf", 1)
@@ -145,7 +132,7 @@ def value(sizing, group, key):
 
 
 def mosfets(topology, sizing):
-    """Yield each MOS device with its nets, drawn size and threshold."""
+    """Yield each MOS device with its nets and drawn size."""
     for name, kind, drain, gate, source, body, group in topology.MOSFETS:
         width = value(sizing, group, WIDTH_KEYS[kind])
         yield {
@@ -153,7 +140,6 @@ def mosfets(topology, sizing):
             "drain": drain, "gate": gate, "source": source, "body": body,
             "w": float(width), "l": float(value(sizing, group, LENGTH_KEYS[kind])),
             "nf": int(value(sizing, group, "nf")),
-            "vt": sizing.get(group, {}).get(THRESHOLD_KEYS[kind], STANDARD),
         }
 
 

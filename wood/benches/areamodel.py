@@ -60,7 +60,7 @@ def netlist_devices(text, cell_name, kit):
     """Return the fingers, width and gate area of each MOS type and the resistor piece
     count of a cell."""
     cell = parse.read_cell(text, cell_name)
-    models = {name.lower(): kind for (kind, _), name in kit.MODELS.items()}
+    models = {kit.NFET.lower(): "n", kit.PFET.lower(): "p"}
     resistor = trace.piece_model(kit.RESISTOR)
     found = empty_count()
     for item in cell.elements:

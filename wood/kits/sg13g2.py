@@ -5,10 +5,6 @@ import os
 NAME = "sg13g2"
 NFET = "sg13_lv_nmos"
 PFET = "sg13_lv_pmos"
-
-# The low-voltage devices come in one threshold only
-THRESHOLDS = ("standard",)
-MODELS = {("n", "standard"): NFET, ("p", "standard"): PFET}
 RESISTOR = "rppd"
 RESISTOR_W = 0.5
 VDD = 1.2
@@ -70,24 +66,10 @@ def fmt(number):
     return f"{number:.6g}"
 
 
-def model(kind, threshold="standard"):
-    """Return the MOS model of a device type and threshold."""
-    try:
-        return MODELS[kind, threshold]
-    except KeyError:
-        raise ValueError(f"sg13g2 has no {kind} device of {threshold} threshold")
-
-
-def min_length(kind, threshold="standard"):
-    """Return the shortest drawn length of a device type and threshold (um)."""
-    model(kind, threshold)
-    return MOS_MIN_L
-
-
-def mos_line(name, kind, nets, w, l, nf, threshold="standard"):
+def mos_line(name, kind, nets, w, l, nf):
     """Return a MOS instance line; sizes in um, w over all fingers."""
-    return (f"x{name} {' '.join(nets)} {model(kind, threshold)} w={fmt(w)}u l={fmt(l)}u"
-            f" ng={nf}")
+    model = NFET if kind == "n" else PFET
+    return f"x{name} {' '.join(nets)} {model} w={fmt(w)}u l={fmt(l)}u ng={nf}"
 
 
 def resistor_line(name, a, b, body, w, l):
@@ -95,10 +77,10 @@ def resistor_line(name, a, b, body, w, l):
     return f"x{name} {a} {b} {body} {RESISTOR} w={fmt(w)}u l={fmt(l)}u"
 
 
-def mos_param_line(name, kind, nets, w, l, nf, threshold="standard"):
+def mos_param_line(name, kind, nets, w, l, nf):
     """Return a MOS instance line whose sizes are the named .param values (um)."""
-    return (f"x{name} {' '.join(nets)} {model(kind, threshold)} w={{{w}*1e-6}}"
-            f" l={{{l}*1e-6}} ng={{{nf}}}")
+    model = NFET if kind == "n" else PFET
+    return f"x{name} {' '.join(nets)} {model} w={{{w}*1e-6}} l={{{l}*1e-6}} ng={{{nf}}}"
 
 
 def resistor_param_line(name, a, b, body, w, l):
@@ -106,9 +88,10 @@ def resistor_param_line(name, a, b, body, w, l):
     return f"x{name} {a} {b} {body} {RESISTOR} w={{{w}*1e-6}} l={{{l}*1e-6}}"
 
 
-def gm_vector(path, kind, threshold="standard"):
+def gm_vector(path, kind):
     """Return the ngspice vector of the gm of MOS instance PATH, such as xdut.xmnl."""
-    return f"@n.{path}.n{model(kind, threshold)}[gm]"
+    model = NFET if kind == "n" else PFET
+    return f"@n.{path}.n{model}[gm]"
 
 
 # Area model rules

@@ -5,13 +5,6 @@ import os
 NAME = "sky130"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-
-# MOS models by type and threshold
-THRESHOLDS = ("standard", "low")
-MODELS = {
-    ("n", "standard"): NFET, ("p", "standard"): PFET,
-    ("n", "low"): "sky130_fd_pr__nfet_01v8_lvt", ("p", "low"): "sky130_fd_pr__pfet_01v8_lvt",
-}
 RESISTOR = "sky130_fd_pr__res_high_po"
 RESISTOR_W = 0.35
 VDD = 1.8
@@ -22,13 +15,8 @@ MOS_MIN_L = 0.15
 MOS_MIN_FINGER_W = 0.42
 RESISTOR_MIN_L = 0.50
 
-# The pfet_01v8_lvt is drawn no shorter than this (um)
-MIN_L = {("p", "low"): 0.35}
-
-# Edges of the nfet_01v8 and pfet_01v8 model bins (um): finger width, length.
-# The low-threshold models share the width edges; their length edges differ.
+# Edges of the nfet_01v8 and pfet_01v8 model bins (um): finger width, length
 BIN_EDGES = {"w": (0.42, 0.55, 1.0, 3.0, 5.0, 7.0), "l": (0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)}
-LOW_L_EDGES = {"n": (0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0), "p": (0.5, 1.0, 1.5, 2.0, 4.0, 8.0)}
 
 # Widths of the res_high_po pieces that the kit models and draws (um)
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
@@ -108,25 +96,11 @@ def diffusion(width, fingers):
     return drains * area, drains * perimeter, sources * area, sources * perimeter
 
 
-def model(kind, threshold="standard"):
-    """Return the MOS model of a device type and threshold."""
-    try:
-        return MODELS[kind, threshold]
-    except KeyError:
-        raise ValueError(f"sky130 has no {kind} device of {threshold} threshold")
-
-
-def min_length(kind, threshold="standard"):
-    """Return the shortest drawn length of a device type and threshold (um)."""
-    model(kind, threshold)
-    return MIN_L.get((kind, threshold), MOS_MIN_L)
-
-
-def mos_line(name, kind, nets, w, l, nf, threshold="standard"):
+def mos_line(name, kind, nets, w, l, nf):
     """Return a MOS instance line; sizes in um, w over all fingers."""
-    model_name = model(kind, threshold)
+    model = NFET if kind == "n" else PFET
     drain_area, drain_perimeter, source_area, source_perimeter = diffusion(w, nf)
-    return (f"x{name} {' '.join(nets)} {model_name} w={fmt(w)} l={fmt(l)} nf={nf}"
+    return (f"x{name} {' '.join(nets)} {model} w={fmt(w)} l={fmt(l)} nf={nf}"
             f" ad={fmt(drain_area)} pd={fmt(drain_perimeter)}"
             f" as={fmt(source_area)} ps={fmt(source_perimeter)}")
 
@@ -136,14 +110,14 @@ def resistor_line(name, a, b, body, w, l):
     return f"x{name} {a} {b} {body} {RESISTOR} w={fmt(w)} l={fmt(l)}"
 
 
-def mos_param_line(name, kind, nets, w, l, nf, threshold="standard"):
+def mos_param_line(name, kind, nets, w, l, nf):
     """Return a MOS instance line whose sizes are the named .param values (um)."""
-    model_name = model(kind, threshold)
+    model = NFET if kind == "n" else PFET
     finger = f"({w}/{nf})"
     drains = f"floor(({nf}+1)/2)"
     sources = f"({nf}+1-{drains})"
     area, perimeter = f"{finger}*{DIFF_REGION}", f"2*({finger}+{DIFF_REGION})"
-    return (f"x{name} {' '.join(nets)} {model_name} w={{{w}}} l={{{l}}} nf={{{nf}}}"
+    return (f"x{name} {' '.join(nets)} {model} w={{{w}}} l={{{l}}} nf={{{nf}}}"
             f" ad={{{drains}*{area}}} pd={{{drains}*{perimeter}}}"
             f" as={{{sources}*{area}}} ps={{{sources}*{perimeter}}}")
 
@@ -153,9 +127,10 @@ def resistor_param_line(name, a, b, body, w, l):
     return f"x{name} {a} {b} {body} {RESISTOR} w={{{w}}} l={{{l}}}"
 
 
-def gm_vector(path, kind, threshold="standard"):
+def gm_vector(path, kind):
     """Return the ngspice vector of the gm of MOS instance PATH, such as xdut.xmnl."""
-    return f"@m.{path}.m{model(kind, threshold)}[gm]"
+    model = NFET if kind == "n" else PFET
+    return f"@m.{path}.m{model}[gm]"
 
 
 

@@ -56,7 +56,7 @@ def write(block, kit_name, base=None, gds=None, sizing=None, source=None):
         lines.append(
             "lappend mosfets [dict create "
             + " ".join(f"{key} {device[key]}" for key in (
-                "name", "type", "vt", "group", "drain", "gate", "source", "body",
+                "name", "type", "group", "drain", "gate", "source", "body",
                 "w", "l", "nf"))
             + "]")
 

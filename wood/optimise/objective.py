@@ -192,7 +192,6 @@ class Objective:
         self.kit_module = kits.load(kit_name)
         self.topology = blocks.load_topology(block, self.base)
         self.variables = space.load(block, kit_name, self.base)
-        self.thresholds = space.thresholds(block, kit_name, self.base)
         try:
             self.limits = deck.limits(block, kit_name, self.base)
             self.config = deck.config(block, kit_name, self.base)
@@ -284,11 +283,7 @@ class Objective:
             side = name[len("rf"):]
             devices = [(device, kind) for device, kind, net, _, _, _, grouping
                        in self.topology.MOSFETS if grouping == "tia" and net == drain]
-            tia = self.thresholds.get("tia", {})
-            terms = "+".join(
-                kit.gm_vector(f"xdut.x{device}", kind,
-                              tia.get(blocks.THRESHOLD_KEYS[kind], blocks.STANDARD))
-                for device, kind in devices)
+            terms = "+".join(kit.gm_vector(f"xdut.x{device}", kind) for device, kind in devices)
             control += [f"let gm_{side} = {terms}", f"let gmrf_{side} = gm_{side}*rf",
                         f'echo "gm_{side}_s = $&gm_{side}"', f'echo "gm_rf_{side} = $&gmrf_{side}"',
                         f"let trip_{side} = v(xdut.{drain})", f'echo "trip_{side}_v = $&trip_{side}"']
@@ -339,7 +334,7 @@ class Objective:
         # Size each trial and estimate its area
         evaluations, groups = [], {}
         for index, values in enumerate(trial_values):
-            sizing = space.sizing_of(self.variables, values, self.thresholds)
+            sizing = space.sizing_of(self.variables, values)
             evaluation = Evaluation(dict(values), sizing, float("nan"),
                                     {name: None for name in self.constraint_names},
                                     points={point.name: point.record() for point in self.points})
@@ -350,17 +345,17 @@ class Objective:
                 evaluation.problems.append(f"not drawn: {error}")
             evaluations.append(evaluation)
             if not evaluation.problems:
-                groups.setdefault(netlist.structure(sizing), []).append(index)
+                groups.setdefault(netlist.counts(sizing), []).append(index)
 
-        # Write a netlist for each group of piece counts and thresholds
+        # Write a netlist for each group of piece counts
         netlists = []
-        for number, (_, members) in enumerate(sorted(groups.items())):
+        for number, (key, members) in enumerate(sorted(groups.items())):
             sizing = evaluations[members[0]].sizing
             path = os.path.join(folder, f"netlist_{number}.spice")
             with open(path, "w") as handle:
                 handle.write(netlist.parametric(self.block, self.kit, sizing,
                                                 self.base, "a trial's sizing"))
-            netlists.append((f"netlist_{number}", dict(netlist.counts(sizing)), members, path))
+            netlists.append((f"netlist_{number}", dict(key), members, path))
 
         # Run the nominal points, then screen each trial on its nominal rows
         plain = [point for point in self.points if point.sample is None]
@@ -383,7 +378,7 @@ class Objective:
 
     def area(self, values):
         """Return the area model's estimate of one trial, infinite where it can't be drawn."""
-        sizing = space.sizing_of(self.variables, values, self.thresholds)
+        sizing = space.sizing_of(self.variables, values)
         try:
             blocks.check_sizing(sizing, self.kit_module, "the trial's sizing")
             return areas.estimate(self.block, self.kit, sizing, self.base).total

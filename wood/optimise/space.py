@@ -126,8 +126,6 @@ def load(block, kit_name, base=None):
         taken = {}
         for key, entry in entries.items():
             where = f"{kit_name}.{group}.{key}"
-            if key in blocks.THRESHOLDS:
-                continue
             sizing_key = FINGER_KEYS.get(key, key)
             if key == "l" and group in needed and "nf" in needed[group]:
                 raise SpaceError(f"{where} is one length for both device types, give"
@@ -191,44 +189,13 @@ def band(table, row, table_name="guard"):
     raise SpaceError(f"row {row} has no {kind}{also} in [{table_name}] of variables.toml")
 
 
-def thresholds(block, kit_name, base=None):
-    """Return the device thresholds that variables.toml sets for every trial, by group.
-
-    A threshold is chosen with the circuit and never searched, so it is a plain
-    value (vtn = "low") where a size has a range.
-    """
-    kit = kits.load(kit_name)
-    needed = required(blocks.load_topology(block, base))
-    table = read(block, base).get(kit_name)
-    found = {}
-    for group, entries in (table.items() if isinstance(table, dict) else ()):
-        if not isinstance(entries, dict):
-            continue
-        for kind, key in blocks.THRESHOLD_KEYS.items():
-            if key not in entries:
-                continue
-            where = f"{kit_name}.{group}.{key}"
-            if blocks.LENGTH_KEYS[kind] not in needed.get(group, ()):
-                raise SpaceError(f"{where} is not a key of {group} in {block}, which has no"
-                                 f" {kind} device")
-            entry = entries[key]
-            if not isinstance(entry, str) or entry not in kit.THRESHOLDS:
-                raise SpaceError(f"{where} = {entry!r} is not a threshold of {kit_name}"
-                                 f" ({', '.join(kit.THRESHOLDS)})")
-            found.setdefault(group, {})[key] = entry
-    return found
-
-
-def sizing_of(variables, values, fixed=None):
-    """Return the sizing tables for one value of each variable, by name, with the
-    thresholds of FIXED (from thresholds()) in every group that has them."""
+def sizing_of(variables, values):
+    """Return the sizing tables for one value of each variable, by name."""
     sizing = {}
     for variable in variables:
         if variable.name not in values:
             raise SpaceError(f"no value for {variable.name}")
         sizing.setdefault(variable.group, {})[variable.key] = values[variable.name]
-    for group, table in (fixed or {}).items():
-        sizing.setdefault(group, {}).update(table)
 
     # Turn finger widths into total widths
     for group, table in sizing.items():

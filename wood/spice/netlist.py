@@ -32,7 +32,7 @@ def write(block, kit_name, base=None, sizing=None, source=None):
     for device in blocks.mosfets(topology, sizing):
         nets = [device[key] for key in ("drain", "gate", "source", "body")]
         lines.append(kit.mos_line(device["name"], device["type"], nets,
-                                  device["w"], device["l"], device["nf"], device["vt"]))
+                                  device["w"], device["l"], device["nf"]))
 
     # Resistor pieces
     for piece in blocks.string_pieces(topology, sizing, kit.RESISTOR_W):
@@ -50,13 +50,13 @@ def parameter(group, key):
 def parameters(sizing):
     """Return the .param value of every size and finger count, by name.
 
-    Piece counts and thresholds are left out: they change the netlist itself, so each
-    set of them gets a netlist of its own.
+    Piece counts are left out: a string's count changes the netlist itself, so each
+    set of counts gets a netlist of its own.
     """
     found = {}
     for group, table in sizing.items():
         for key, number in table.items():
-            if key != "pieces" and key not in blocks.THRESHOLDS:
+            if key != "pieces":
                 found[parameter(group, key)] = number
     return found
 
@@ -65,13 +65,6 @@ def counts(sizing):
     """Return the piece count of every string group, the key of a parametric netlist."""
     return tuple(sorted((group, table["pieces"]) for group, table in sizing.items()
                         if "pieces" in table))
-
-
-def structure(sizing):
-    """Return the piece counts and thresholds, which together key a parametric netlist."""
-    thresholds = tuple(sorted((group, key, table[key]) for group, table in sizing.items()
-                              for key in table if key in blocks.THRESHOLDS))
-    return counts(sizing) + thresholds
 
 
 def parametric(block, kit_name, sizing, base=None, source=None):
@@ -94,7 +87,7 @@ def parametric(block, kit_name, sizing, base=None, source=None):
         width, length = blocks.WIDTH_KEYS[device["type"]], blocks.LENGTH_KEYS[device["type"]]
         lines.append(kit.mos_param_line(
             device["name"], device["type"], nets, parameter(group, width),
-            parameter(group, length), parameter(group, "nf"), device["vt"]))
+            parameter(group, length), parameter(group, "nf")))
 
     # Resistor pieces, the width on the kit's default where the group gives none
     for piece in blocks.string_pieces(topology, sizing, kit.RESISTOR_W):
