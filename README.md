@@ -61,10 +61,9 @@ The netlist and layout writers check every value of the sizing file against the 
 
 | Value | SKY130 | SG13G2 |
 |---|---|---|
-| every size and count | a finite number above 0 | a finite number above 0 |
+| every value | a finite number above 0 | a finite number above 0 |
 | counts (`nf`, `pieces`) | whole numbers | whole numbers |
-| thresholds (`vtn` of the n devices, `vtp` of the p devices) | "standard" or "low" | "standard" |
-| MOS lengths (`ln` of the n devices, `lp` of the p devices) | 0.15 um or more, 0.35 um for a low-threshold p device | 0.13 um or more |
+| MOS lengths (`ln` of the n devices, `lp` of the p devices) | 0.15 um or more | 0.13 um or more |
 | finger width (`wn` or `wp` over `nf`) | 0.42 um or more | 0.15 um or more |
 | resistor piece width (`piece_w`) | 0.35, 0.69, 1.41, 2.85 or 5.73 um | 0.5 um or more |
 | resistor piece length (`piece_l`) | 0.5 um or more | 0.5 um or more |
@@ -73,11 +72,11 @@ Any other value stops the writer with one line that names the file, key and valu
 
 Each MOS group (`tia`, `csda_pair`, `csda_tail`) gives the lengths of its n and p devices apart, as `ln` and `lp`, because the slow corner needs both levers (the nfet's threshold falls with length on both kits, while the pfet's rises on SKY130 and falls more slowly on SG13G2). A sizing file that still gives one `l` in a MOS group is refused with a line that names the file and the group and asks for `ln` and `lp`, so an old file is never read as one of them.
 
-A MOS group may also name the threshold of its devices. A group without `vtn` or `vtp` draws the kit's standard devices (nfet_01v8 and pfet_01v8 on SKY130, sg13_lv_nmos and sg13_lv_pmos on SG13G2), and `"low"` draws SKY130's nfet_01v8_lvt or pfet_01v8_lvt. The SKY130 hand point takes them for its CSDA pairs and its p tail (`doc/hand_sizing.md`, CSDA). SG13G2's low-voltage devices come in one threshold, so a low one is refused there.
+Every MOS device is the kit's standard device of its type: sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 on SKY130, sg13_lv_nmos and sg13_lv_pmos on SG13G2. A sizing file or `variables.toml` that names a threshold (`vtn`, `vtp`) is refused like any other unknown key.
 
 ## Seed
 
-`python -m wood seed --kit sky130 --spec specs/twin_tia.toml` (or `--kit sg13g2`) sizes the twin TIA and its CSDA from the hand equations and writes the seed point that the optimiser starts from, `blocks/twin_tia/seed_KIT.toml`, with its report `blocks/twin_tia/seed_KIT.md`. Both are generated files, so you run the command again rather than edit them. The rows' limits and the load come from the locked limits, and the spec holds only the seed's margins and the device shapes. The seed is sized from tt equations and then takes the two steps that the slow, cold corner (ss_rlow, -40 C) and mismatch ask for: the stack budget of the CSDA and the matching of the devices that set cmrr. The remaining corners are left to the optimiser. The seed sizes every device in the kit's standard threshold. The thresholds that `variables.toml` fixes (see Size) are applied to it when `wood size` starts from it, so the seed's stack budget describes standard tails and pairs.
+`python -m wood seed --kit sky130 --spec specs/twin_tia.toml` (or `--kit sg13g2`) sizes the twin TIA and its CSDA from the hand equations and writes the seed point that the optimiser starts from, `blocks/twin_tia/seed_KIT.toml`, with its report `blocks/twin_tia/seed_KIT.md`. Both are generated files, so you run the command again rather than edit them. The rows' limits and the load come from the locked limits, and the spec holds only the seed's margins and the device shapes. The seed is sized from tt equations and then takes the two steps that the slow, cold corner (ss_rlow, -40 C) and mismatch ask for: the stack budget of the CSDA and the matching of the devices that set cmrr. The remaining corners are left to the optimiser.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -116,17 +115,12 @@ On both kits the inverter width is set by gm Rf at ss_rlow, -40 C rather than by
 
 `python3 -m wood.matching predict --kit sg13g2` predicts the mean, sigma and expected worst of 30 samples of cmrr at tt, 27 C under mismatch, and prints each term with its sigma, its sensitivity and its share of the variance. Each device's and each Rf string's sigma comes from Pelgrom's law with the coefficients in `blocks/twin_tia/matching_KIT.toml`, and the cmrr bench's sensitivity to it is simulated. `python3 -m wood.matching characterise --kit KIT` simulates the kit's device and resistor pairs and writes that file again. `python3 -m wood.matching allocate --kit KIT --target 31` grows the TIAs, the CSDA pair and the Rf strings by the least total area that brings the predicted worst of 30 to the target, and `--output` writes the new sizing. The seed's step 8 calls the same allocation. A missing or garbled matching file, an unknown kit or a target out of reach stops the command with one line and exit status 2. See `doc/matching.md`.
 
-Each device takes the coefficient of its own type and threshold. The n devices of a group with `vtn = "low"` and the p devices of a group with `vtp = "low"` take the low-threshold coefficients (sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt), and every other device takes the standard ones. On SKY130 `characterise` runs the pairs of both thresholds and writes the low-threshold sections `[nfet_lvt]` and `[pfet_lvt]`. A sizing that uses a threshold whose section is missing from the matching file stops `predict` and `allocate` with one line and exit status 2.
+| Kit | A_VT n | A_VT p | A_R |
+|---|---|---|---|
+| SKY130 | 8.478 mV um | 7.084 mV um | 3.648 % um |
+| SG13G2 | 5.499 mV um | 3.470 mV um | 2.693 % um |
 
-| Kit | Threshold | A_VT n | A_VT p | A_R |
-|---|---|---|---|---|
-| SKY130 | standard | 8.478 mV um | 7.084 mV um | 3.648 % um |
-| SKY130 | low | 7.845 mV um | 10.92 mV um | |
-| SG13G2 | standard | 5.499 mV um | 3.470 mV um | 2.693 % um |
-
-The SKY130 figures come from `python3 -m wood.matching characterise --kit sky130`. SG13G2 has no low-threshold devices.
-
-`tests/test_matching.py` checks the Pelgrom sigma of one standard and one low-threshold W and L against a hand calculation, gives every device of a low-threshold sizing the coefficient of its own threshold, refuses a matching file whose low-threshold section is missing or garbled, runs the allocation's rounds on made-up models (a first round that reaches the target, a second that cannot reach further and leaves the first round's sizing with a note, and rounds that run out, with a note), and holds the predicted mean and sigma within 30 % of 30 samples of `signoff sim ... cmrr --schematic` on both hand points and the earlier SG13G2 seed (`tests/cases/matching_signoff_*.csv`). The low-threshold SKY130 sizing is a listed miss of that test: its predicted sigma of 3.895 dB is 46.6 % above the 2.656 dB of signoff's 30 samples.
+`tests/test_matching.py` checks the Pelgrom sigma of one W and L against a hand calculation, checks that `characterise --kit sky130` writes the committed SKY130 file again, refuses a matching file whose `[pfet]` section is missing, garbled or not a table, runs the allocation's rounds on made-up models (a first round that reaches the target, a second that cannot reach further and leaves the first round's sizing with a note, and rounds that run out, with a note), and holds the predicted mean and sigma within 30 % of 30 samples of `signoff sim ... cmrr --schematic` on the committed SKY130 sizing, the SG13G2 hand point and two SG13G2 seeds (`tests/cases/matching_signoff_*.csv`).
 
 ## Size
 
@@ -139,7 +133,7 @@ The SKY130 figures come from `python3 -m wood.matching characterise --kit sky130
 | `pymoo` | genetic algorithm with rounded SBX crossover and polynomial mutation | `--batch`, at least 4 |
 | `scipy` | differential evolution with integer variables and a nonlinear constraint, not polished | `--batch`, at least 5 |
 
-Thresholds are chosen with the circuit and never searched. A group of `variables.toml` may fix them (`vtp = "low"` in `[sky130.csda_tail]`), and every trial, the start points among them, takes them. `variables.toml` must give a variable for every key that each sizing group of `topology.py` needs: `wn` or `finger_wn` and `wp` or `finger_wp` for the device types in the group, `ln`, `lp` and `nf` for every MOS group, and `piece_w`, `piece_l` and `pieces` for every resistor string. A missing group or key, a group or key that the block does not have, a width given twice, a max below its min, or a grid or bound that is not a finite number above 0 stops the command with one line (`tests/test_space.py`).
+`variables.toml` must give a variable for every key that each sizing group of `topology.py` needs: `wn` or `finger_wn` and `wp` or `finger_wp` for the device types in the group, `ln`, `lp` and `nf` for every MOS group, and `piece_w`, `piece_l` and `pieces` for every resistor string. A missing group or key, a group or key that the block does not have, a width given twice, a max below its min, or a grid or bound that is not a finite number above 0 stops the command with one line (`tests/test_space.py`).
 
 The budget is a number of trials, and exactly that many are simulated unless the engine ends earlier, which is then printed. pymoo and SciPy simulate whole generations, so the last one is cut at the budget. SciPy simulates a point that it proposes twice only once. A `--batch` below an engine's least population raises the population and the batch together, so that a generation is one batch, and a line says so.
 
@@ -215,9 +209,9 @@ A band is in the row's unit, is measured from the limit on the failing side and 
 
 ### Batch runner
 
-`wood/spice/batch.py` runs one ngspice process for each point and netlist of a batch: a bench at one corner and temperature, or at one mismatch sample. It runs the committed bench decks of the sign-off configuration (ac, noise, cmrr), the loop bench's probes spliced into the netlist, and a gmrf deck of its own, on the schematic with the same load. The netlist carries every size and finger count as a `.param` value, so a process loads the models once and moves from trial to trial with `alterparam` and `reset`. A string's piece count and a device's threshold change the netlist itself, so the trials of a batch are grouped by their piece counts and thresholds and each group gets a netlist. The 30 samples of one trial at one bench, corner and temperature share one process, on the trial's netlist written with numbers, because on SKY130 a size written as a `.param` expression on a device line draws other samples than signoff's. Each sample runs `setseed` with its number before every `reset`, and the deck has no `.option seed`, because ngspice applies that option again at each `reset` and would undo the `setseed`. The 150 tt samples on SKY130 equal `signoff sim signoff/twin_tia_sky130.toml cmrr --schematic --corner tt --samples 30` (`tests/fixtures/signoff_cmrr_samples_sky130.csv`). `destroy all` drops each trial's plots. Each process has its own folder under `OUTPUT/spice/batch_N` and one thread. The figures of a trial reached by `alterparam` equal those of one ngspice run on the netlist written with numbers, on both kits (`tests/test_batch.py`), and the SG13G2 hand point scored by the objective gives signoff's own figure at all 275 points of its schematic run (`tests/test_objective.py` against `tests/fixtures/signoff_values_sg13g2.csv`).
+`wood/spice/batch.py` runs one ngspice process for each point and netlist of a batch: a bench at one corner and temperature, or at one mismatch sample. It runs the committed bench decks of the sign-off configuration (ac, noise, cmrr), the loop bench's probes spliced into the netlist, and a gmrf deck of its own, on the schematic with the same load. The netlist carries every size and finger count as a `.param` value, so a process loads the models once and moves from trial to trial with `alterparam` and `reset`. A string's piece count changes the netlist itself, so the trials of a batch are grouped by their piece counts and each group gets a netlist. The 30 samples of one trial at one bench, corner and temperature share one process, on the trial's netlist written with numbers, because on SKY130 a size written as a `.param` expression on a device line draws other samples than signoff's. Each sample runs `setseed` with its number before every `reset`, and the deck has no `.option seed`, because ngspice applies that option again at each `reset` and would undo the `setseed`. The 150 tt samples on SKY130 equal `signoff sim signoff/twin_tia_sky130.toml cmrr --schematic --corner tt --samples 30` (`tests/fixtures/signoff_cmrr_samples_sky130.csv`). `destroy all` drops each trial's plots. Each process has its own folder under `OUTPUT/spice/batch_N` and one thread. The figures of a trial reached by `alterparam` equal those of one ngspice run on the netlist written with numbers, on both kits (`tests/test_batch.py`), and the SG13G2 hand point scored by the objective gives signoff's own figure at all 275 points of its schematic run (`tests/test_objective.py` against `tests/fixtures/signoff_values_sg13g2.csv`).
 
-SKY130 sizes in `variables.toml` stay off the edges of the model bins. At an edge (a finger width of 1, 3, 5 or 7 um, a length of 0.18, 0.25, 0.5 or 1 um, or for pfet_01v8_lvt 0.5, 1, 1.5 or 2 um) the bin depends on the last bit of the number, and a size written as a `.param` expression took another bin than the same size written out, which moved vth0 by 33 mV. The hand point of `sizing_sky130.toml` keeps off these edges.
+SKY130 sizes in `variables.toml` stay off the edges of the model bins. At an edge (a finger width of 1, 3, 5 or 7 um, a length of 0.18, 0.25, 0.5 or 1 um) the bin depends on the last bit of the number, and a size written as a `.param` expression took another bin than the same size written out, which moved vth0 by 33 mV. The committed `sizing_sky130.toml` sits on such edges, with 5 um fingers and 0.5 um tails.
 
 Every deck of the batch runner carries `.option itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1`. These are ngspice's own defaults written out, so each operating point, gmin or source step and time point is bounded by its iteration count and no figure moves. ngspice cannot bound a loop in a control section, so every process also runs under a stall guard of 300 s (`STALL_GUARD_S` in `wood/spice/batch.py`), about 100 times the slowest process measured (a batch of 8 trials at one point took at most 2.94 s, and one trial's 30 mismatch samples at most 3.7 s). The guard decides no figure. When it stops a process, ngspice and its children are killed, a trial that ended with every figure keeps them, and every other trial or sample runs again in a process of its own, so only a trial that stalls alone fails, with the problem `stopped by the stall guard after 300 s`. `batch.terminate_all()` stops every ngspice process that the runner started, and `run()` then raises `BatchStopped` without starting another job (`tests/test_batch.py`).
 
@@ -260,20 +254,18 @@ Besides the checks of the sizing file, the command refuses a sizing that Magic w
 |---|---|
 | the committed sizing (`layout_committed_sky130.toml`) | DRC and LVS clean |
 | the lower bound of every variable (`layout_lower_sky130.toml`) | DRC and LVS clean |
-| the upper bound of every variable (`layout_upper_sky130.toml`, 111.73 um by 79.47 um) | DRC and LVS clean |
+| the upper bound of every variable (`layout_upper_sky130.toml`, 75.88 um by 79.47 um) | DRC and LVS clean |
 | the lower bound with 16 TIA fingers of 1.05 um (`layout_narrow_tia_sky130.toml`) | DRC and LVS clean |
 
 The layout script runs three tracks over each CSDA pair finger, and a short tail of several fingers takes source straps over its own, so the script stops, with a line that names the group, key and value, on a pair finger under 2.05 um (n) or 3.05 um (p) or a split tail finger under 3.68 um (`tests/cases/layout_narrow_pair_sky130.toml`, `layout_narrow_tail_sky130.toml`). The SKY130 search space starts at those widths (`blocks/twin_tia/variables.toml`), so every point of it can be drawn.
 
 A TIA unit with gate contacts on both sides (a length under 0.26 um and two fingers or more) leaves its sources through straps at the far ends of its fingers. Where its fingers are narrower than 2.58 um, the drain track is moved from the finger centre toward the gate side, and the straps are shortened if needed, so that the two stay apart. Below 0.87 um the script stops with a line that names the key and value, and the search space starts at 1.05 um (`layout_narrow_tia_sky130.toml` draws that case).
 
-Each MOS device is drawn by the Magic generator of its type and threshold, so the CSDA pairs and the p tail come from `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`, and Magic adds the LVTN layer round their gates when it writes the GDS. A low-threshold gate must stay 0.36 um from a standard one (lvtn.3a), or 0.415 um when they face each other across source and drain (lvtn.3b). The script checks every pair of units of different thresholds against these rules and prints the least space it found. The two thresholds meet in the n row, where the standard n tail stands between the low-threshold pair units, and the riser between them keeps at least 1.09 um between gates, so the rules add nothing to the floorplan or to the area model.
-
 The CSDA is drawn as two mirrored halves: pair a (gate tial, drain vb) left of the axis, pair b (gate tiad, drain out) right of it and the tails on the axis. Each TIA output reaches its own pair's gates in metal3 at the same height on both sides, so tial and tiad carry the same wiring (50.51 and 50.68 fF extracted, `doc/supply_drop.md`).
 
 ### Supply drop
 
-`python3 bench/supply_drop.py --corner ff_rlow` runs an operating point of the extracted cell that signoff last built (`build/signoff/twin_tia_sky130/netlists/twin_tia.spice`) in the ac bench's fixture at a corner of the locked limits. For every MOS device on a supply it prints the drop from the supply port to that device, V(vdd) - V(source) for p devices and V(source) - V(vss) for n devices, and then the worst. `--temp` overrides the corner's temperature, and `--limit-mv` makes the script exit with status 1 above a limit. A missing netlist, a netlist without the cell or without MOS devices, a device line that cannot be read, an unknown corner or a failed simulation stops it with one line and exit status 2 (`tests/test_supply_drop.py`). At ff_rlow, 85 C the worst drop is 26.71 mV (p) and 22.51 mV (n), set mostly by the contacts of each TIA source strip, so the 10 mV aim is not met yet (`doc/supply_drop.md`, `signoff/pending`).
+`python3 bench/supply_drop.py --corner ff_rlow` runs an operating point of the extracted cell that signoff last built (`build/signoff/twin_tia_sky130/netlists/twin_tia.spice`) in the ac bench's fixture at a corner of the locked limits. For every MOS device on a supply it prints the drop from the supply port to that device, V(vdd) - V(source) for p devices and V(source) - V(vss) for n devices, and then the worst. `--temp` overrides the corner's temperature, and `--limit-mv` makes the script exit with status 1 above a limit. A missing netlist, a netlist without the cell or without MOS devices, a device line that cannot be read, an unknown corner or a failed simulation stops it with one line and exit status 2 (`tests/test_supply_drop.py`). At ff_rlow, 85 C the worst drop is 24.36 mV (p) and 20.21 mV (n), set mostly by the contacts of each TIA source strip, so the 10 mV aim is not met yet (`doc/supply_drop.md`, `signoff/pending`).
 
 ## Mismatch yield
 
@@ -294,7 +286,7 @@ The CSDA is drawn as two mirrored halves: pair a (gate tial, drain vb) left of t
 | routing channel, TIA to CSDA | 2 | three drops at column pitch between the rings |
 | string channel | 1 | four tracks above the resistor row, across the cell |
 
-On SKY130, `tests/test_area.py` draws nfets, pfets and res_high_po pieces with Magic's generators and compares each with the model. The low-threshold generators draw the same diffusion and poly as the standard ones, so one set of rules serves both thresholds, and the test draws them too.
+On SKY130, `tests/test_area.py` draws nfets, pfets and res_high_po pieces with Magic's generators and checks the model's rules against them.
 
 On SG13G2 the device terms come from the SG13_dev PCells, and `tests/test_area.py` draws nmos, pmos and rppd cases in KLayout and compares them with the model. Unit widths and rppd pieces agree exactly. Each MOS unit is 0.19 um taller than the PCell draws it, because the PCell leaves the gates without a contact and the model counts the 0.37 um head (Cnt.e, Cnt.a and Cnt.d) that the layout must add in place of one 0.18 um end cap. A 2-finger sg13_lv_nmos of 5 um by 0.15 um therefore reads 4.148 um2 in the model and 3.890 um2 as the PCell draws it. Fingers narrower than 0.30 um are drawn 0.06 um wider a finger than the model counts, a listed miss of the test (the search space starts at 0.5 um). No SG13G2 layout exists yet, so the SG13G2 floorplan keeps the pitches of the SKY130 layout script.
 

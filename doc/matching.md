@@ -12,7 +12,7 @@ The sizing defaults to `blocks/twin_tia/sizing_KIT.toml`, and the run folders go
 
 ## Coefficients
 
-`characterise` puts five pairs of n devices, five pairs of p devices and five pairs of Rf pieces into one deck, sized across `variables.toml`, and runs it at mismatch seeds 1 to 100. On SKY130 a second deck holds five pairs of each low-threshold device and runs at the same seeds. It is kept apart because more devices in the first deck would change that deck's draws and with them the standard coefficients. SG13G2 has one threshold, so it runs the first deck alone. As in the batch runner, every sample runs `setseed` before its `reset`, the deck has no `.option seed`, and every size is written as a number. The models are the kit's mismatch sections (`model_includes(..., mismatch=True)`), at tt, 27 C.
+`characterise` puts five pairs of n devices, five pairs of p devices and five pairs of Rf pieces into one deck, sized across `variables.toml`, and runs it at mismatch seeds 1 to 100. As in the batch runner, every sample runs `setseed` before its `reset`, the deck has no `.option seed`, and every size is written as a number. The models are the kit's mismatch sections (`model_includes(..., mismatch=True)`), at tt, 27 C.
 
 Each MOS device is diode-connected on a current source, so it is in saturation. The current is 2 uA per square (W/L) for n devices and 1 uA per square for p devices, which lies between the densities of the CSDA pairs and the TIA inverters of both hand points. dVth is the difference of the two gate voltages. The resistor figure is dR/R of two pieces with 0.1 V across each. The coefficient is the least-squares fit of sigma = A / sqrt(W L) through the origin, where sigma is that of the difference of the pair.
 
@@ -27,44 +27,22 @@ The points and the residual of each fit are in the matching files. Neither kit f
 - SG13G2 also draws an absolute length offset of 2 nm on every device. At short lengths this stays large however wide the device is. A p pair of 60 um by 0.13 um gives 2.73 mV against 1.24 mV from the fit, and an n pair of 60 um by 0.2 um gives 2.31 mV against 1.59 mV, so wide short devices get terms that are too small on SG13G2.
 - Both resistors have heads whose mismatch does not scale with area, and the fits lie within 0.15 % of every point.
 
-### Low-threshold devices
-
-A device takes the coefficient of its own type and threshold. The n devices of a group with `vtn = "low"` and the p devices of a group with `vtp = "low"` take the coefficients below, and every other device takes the standard ones. In the low-threshold SKY130 sizing (LOW in `tests/test_threshold.py`) these are the CSDA pairs (mna, mnb, mpa, mpb) and the p tail (mpt). When the matching file has no section for a threshold that the sizing uses, `predict` and `allocate` stop with one line and exit status 2 before anything is simulated.
-
-| Section | Model | Pairs, W by L in um (fingers) | A_VT |
-|---|---|---|---|
-| nfet_lvt | sky130_fd_pr__nfet_01v8_lvt | 2 by 0.15 (1), 8 by 0.3 (2), 22 by 0.3 (4), 64 by 0.15 (8), 80 by 0.7 (10) | 7.845 mV um |
-| pfet_lvt | sky130_fd_pr__pfet_01v8_lvt | 2 by 0.35 (1), 8 by 0.45 (2), 40 by 0.35 (4), 32 by 1.9 (8), 120 by 0.7 (12) | 10.92 mV um |
-
-The figures come from `python3 -m wood.matching characterise --kit sky130`, which printed the standard coefficients unchanged. The sizes include the LOW pairs (22 um by 0.3 um and 40 um by 0.35 um) and its p tail (32 um by 1.9 um). Their finger widths and lengths stay off the edges of the lvt bins (`BIN_EDGES` and `LOW_L_EDGES` in `wood/kits/sky130.py`), and no pfet_01v8_lvt is shorter than its 0.35 um minimum.
-
-- The kit's cards draw the Vth mismatch of both lvt devices as a plain coefficient over sqrt(W L). The nfet_lvt fit is within 15 % of the simulated sigma at every size, furthest at 64 um by 0.15 um (2.53 mV against 2.20 mV).
-- The pfet_lvt fit is 17 % below the simulated sigma at 8 um by 0.45 um (5.76 mV against 6.94 mV) and within 10 % of it at the other sizes. At the LOW pair's own size it is within 1 % (2.92 mV against 2.94 mV).
-- A low-threshold p pair spreads about 1.5 times as much as a standard one of the same area (10.92 against 7.084 mV um).
-
 ## Prediction
 
 Mismatch turns common-mode photocurrent into a differential signal. `predict` measures how the cmrr bench's two transimpedances at 10 MHz (`blocks/twin_tia/benches/cmrr.sp`, with its own circuit lines and drives) move with each mismatch term. A voltage source is placed in series with every gate and stepped by plus and minus 2 mV, which stands for a Vth shift on both kits. A resistor placed at the start of each string is stepped by 1 Ohm, and the step is scaled by the string's resistance to give the change per dR/R. The strings carry no DC current, so that step is one-sided. The deck runs at reltol = 1e-5. Tighter tolerances left the SG13G2 operating point without convergence.
 
-Each term's sigma comes from the coefficients. A device of a pair takes A_VT / sqrt(2 W L), and a string of n pieces takes A_R / sqrt(2 n w l). The differential and common transimpedances are linear in the terms, and 30000 draws with numpy seed 1 give the distribution of cmrr, its mean, its sigma and the expected worst of 30 (the mean over 1000 sets of 30 of the least value in each set). Each term's share is its part of the mismatch power of the common-mode transimpedance. On one core, `predict` takes 1.1 s on SKY130 and 2.7 s on SG13G2, and `characterise` takes 5.9 s and 9.6 s. With its low-threshold deck, `characterise --kit sky130` took 7.1 s.
+Each term's sigma comes from the coefficients. A device of a pair takes A_VT / sqrt(2 W L), and a string of n pieces takes A_R / sqrt(2 n w l). The differential and common transimpedances are linear in the terms, and 30000 draws with numpy seed 1 give the distribution of cmrr, its mean, its sigma and the expected worst of 30 (the mean over 1000 sets of 30 of the least value in each set). Each term's share is its part of the mismatch power of the common-mode transimpedance. On one core, `predict` takes 1.1 s on SKY130 and 2.7 s on SG13G2, and `characterise` takes 5.9 s and 9.6 s.
 
-These are the predictions against `signoff sim signoff/twin_tia_KIT.toml cmrr --schematic --corner tt --samples 30 --at temp=27`. The first four were run on 9908223 with the matching work uncommitted. The SG13G2 seed case was run in a copy of the tree whose `sizing_sg13g2.toml` was `seed_sg13g2.toml`, after `make netlist KIT=sg13g2`.
+These are the predictions against `signoff sim signoff/twin_tia_KIT.toml cmrr --schematic --corner tt --samples 30 --at temp=27`, run on 9908223 with the matching work uncommitted. The SG13G2 seed case was run in a copy of the tree whose `sizing_sg13g2.toml` was `seed_sg13g2.toml`, after `make netlist KIT=sg13g2`.
 
 | Sizing | Nominal | Mean predicted | Mean signoff | Difference | Sigma predicted | Sigma signoff | Difference | Worst of 30 predicted | Least of signoff's 30 |
 |---|---|---|---|---|---|---|---|---|---|
-| SKY130 standard-threshold point | 37.99 dB | 38.38 dB | 38.80 dB | -1.1 % | 2.859 dB | 2.578 dB | +10.9 % | 33.90 dB | 34.12 dB |
+| SKY130 committed sizing | 37.99 dB | 38.38 dB | 38.80 dB | -1.1 % | 2.859 dB | 2.578 dB | +10.9 % | 33.90 dB | 34.12 dB |
 | SG13G2 hand point | 35.07 dB | 35.13 dB | 34.96 dB | +0.5 % | 1.108 dB | 1.006 dB | +10.2 % | 33.10 dB | 32.58 dB |
 | SG13G2 seed | 4.11 dB | 4.12 dB | 4.18 dB | -1.6 % | 0.346 dB | 0.396 dB | -12.8 % | 3.43 dB | 3.56 dB |
 | SG13G2 corner-aware seed | 32.67 dB | 32.79 dB | 32.54 dB | +0.8 % | 1.462 dB | 1.387 dB | +5.4 % | 30.20 dB | 29.65 dB |
-| SKY130 low threshold | 39.13 dB | 39.80 dB | 40.09 dB | -0.7 % | 3.895 dB | 2.656 dB | +46.6 % | 34.09 dB | 34.47 dB |
 
-The SG13G2 seed is the seed of 9908223, before the corner steps, and the corner-aware seed is the one `wood seed` wrote on 4920cb2, after its matching step grew the Rf pieces to 3.25 um (signoff run on that commit). The seed of today grows them further, because the SG13G2 Rf grid now reaches 10 um. The nominal figure equals signoff's cmrr row within 0.01 dB in every case. On both hand points the Rf strings carry 95 % to 98 % of the mismatch power. On the SG13G2 seed the TIA inverters carry 49 %, the Rf strings 28 % and the CSDA pair 21 %. The seed's cmrr is low with no mismatch at all, because its CSDA tails are starved.
-
-The SKY130 low-threshold case is the LOW sizing, predicted by `python3 -m wood.matching predict --kit sky130 --sizing tests/cases/matching_sizing_sky130_lvt.toml`. Its samples were run on d08af72 in a copy of the tree whose `sizing_sky130.toml` was that sizing, after `python3 -m wood.spice.netlist --block twin_tia --kit sky130`. Its predicted sigma misses the 30 % of the test, so `tests/test_matching.py` lists it as a miss. Two more sets of 30 from the same copy (`--seed 31` and `--seed 61`) gave sigmas of 3.355 dB and 3.018 dB, and all 90 samples give a mean of 39.74 dB and a sigma of 3.024 dB, which the prediction still exceeds by 29 %. The Rf strings carry 98.5 % of the predicted mismatch power and the low-threshold devices 0.8 %, so the low-threshold coefficients hardly move this prediction.
-
-The SKY130 standard-threshold point is the hand point as it stood before its CSDA took low-threshold devices (`tests/cases/matching_sizing_sky130_hand.toml`). The hand point of today (`blocks/twin_tia/sizing_sky130.toml`, Rf pieces of 16 um) also takes low-threshold devices: `python3 -m wood.matching predict --kit sky130` gives a nominal 38.00 dB, a mean of 38.45 dB, a sigma of 3.063 dB and a worst of 30 of 33.82 dB, with 99.5 % of the power in the Rf strings, where signoff's 30 samples (`tests/fixtures/signoff_cmrr_tt27_sky130.csv`) give a mean of 38.60 dB, a sigma of 1.909 dB and a least sample of 34.27 dB. On both low-threshold sizings the worst of 30 is predicted within 0.5 dB while the sigma is not.
-
-`tests/test_matching.py` repeats the five predictions against signoff's samples, which are kept in `tests/cases/matching_signoff_*.csv` with the sizings in `tests/cases/matching_sizing_*.toml`.
+The SKY130 case is the committed `sizing_sky130.toml`, of which `tests/cases/matching_sizing_sky130_hand.toml` is a copy. The SG13G2 seed is the seed of 9908223, before the corner steps, and the corner-aware seed is the one `wood seed` wrote on 4920cb2, after its matching step grew the Rf pieces to 3.25 um (signoff run on that commit). The seed of today grows them further, because the SG13G2 Rf grid now reaches 10 um. The nominal figure equals signoff's cmrr row within 0.01 dB in every case. On the SKY130 sizing and the SG13G2 hand point the Rf strings carry 95 % to 98 % of the mismatch power. On the SG13G2 seed the TIA inverters carry 49 %, the Rf strings 28 % and the CSDA pair 21 %. The seed's cmrr is low with no mismatch at all, because its CSDA tails are starved. `tests/test_matching.py` repeats the four predictions against signoff's samples, which are kept in `tests/cases/matching_signoff_*.csv` with the sizings in `tests/cases/matching_sizing_*.toml`.
 
 ## Allocation
 
@@ -77,7 +55,7 @@ Each round holds the sensitivities of the sizing it starts from. The grown sizin
 | Sizing | Target | Result |
 |---|---|---|
 | SG13G2 hand point | 31 dB | unchanged, predicted worst of 30 33.10 dB |
-| SKY130 standard-threshold point | 31 dB | unchanged, predicted worst of 30 33.90 dB |
+| SKY130 committed sizing | 31 dB | unchanged, predicted worst of 30 33.90 dB |
 | SG13G2 seed | 31 dB | refused: cmrr is 4.11 dB with no mismatch |
 | SG13G2 hand point | 33.3 dB | Rf pieces 4.75 um by 23.75 um (rf group from 480 to 676.9 um2), simulated again: worst of 30 33.37 dB, mean 35.11 dB, sigma 0.936 dB |
 
