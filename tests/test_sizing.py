@@ -97,9 +97,7 @@ def test_bad_value_is_refused(copy, group, key, text, fragment):
 
 @pytest.mark.parametrize("group, key, inside, outside, fragment", [
     ("tia", "ln", "0.15", "0.149", "below the kit's 0.15 um"),
-    ("tia", "lp", "0.15", "0.149", "below the kit's 0.15 um"),
-    ("csda_pair", "lp", "0.35", "0.349",
-     "below the 0.35 um of the kit's sky130_fd_pr__pfet_01v8_lvt"),
+    ("csda_pair", "lp", "0.15", "0.149", "below the kit's 0.15 um"),
     ("tia", "wn", "3.36", "3.35", "below the kit's 0.42 um"),
     ("rf", "piece_l", "0.5", "0.49", "below the kit's 0.5 um"),
     ("rf", "piece_w", "1.41", "1.4", "is not a kit resistor width"),
@@ -120,11 +118,15 @@ def test_group_that_is_no_table_is_refused(copy):
     assert_refused(copy, [SIZING, "tia = 3"])
 
 
-def test_unknown_key_is_refused(copy):
-    print("planting a misspelt key tia.wm")
+@pytest.mark.parametrize("group, line, fragment", [
+    ("tia", "wm = 4.0", "tia.wm = 4.0"),
+    ("csda_pair", 'vtp = "low"', 'csda_pair.vtp = "low"'),
+])
+def test_unknown_key_is_refused(copy, group, line, fragment):
+    print(f"planting {group}.{line}")
     original = open(os.path.join(ROOT, SIZING)).read()
-    (copy / SIZING).write_text(original.replace("[tia]\n", "[tia]\nwm = 4.0\n", 1))
-    assert_refused(copy, [SIZING, "tia.wm = 4.0", "not a sizing key"])
+    (copy / SIZING).write_text(original.replace(f"[{group}]\n", f"[{group}]\n{line}\n", 1))
+    assert_refused(copy, [SIZING, fragment, "not a sizing key"])
 
 
 @pytest.mark.parametrize("case, sizing, writers, fragment", [

@@ -158,8 +158,7 @@ def test_the_committed_space_takes_separate_n_and_p_lengths():
     found = {group: (sizing[group]["ln"], sizing[group]["lp"])
              for group in ("tia", "csda_pair", "csda_tail")}
     print(f"lengths of the split sizing on the grid: {found}")
-    # The low-threshold pfet of the CSDA pair starts at 0.35 um
-    assert found == {"tia": (0.2, 0.15), "csda_pair": (0.3, 0.35), "csda_tail": (0.55, 0.45)}
+    assert found == {"tia": (0.2, 0.15), "csda_pair": (0.3, 0.15), "csda_tail": (0.55, 0.45)}
 
 
 @pytest.mark.parametrize("case, message", [
@@ -185,6 +184,18 @@ def test_an_incomplete_or_bad_space_is_refused_in_one_line(tmp_path, case, messa
     print(f"{case}: {caught.value}")
     assert str(caught.value).startswith(message)
     assert "\n" not in str(caught.value)
+
+
+def test_a_device_threshold_is_no_variable(tmp_path):
+    block = tmp_path / "blocks" / "twin_tia"
+    shutil.copytree(os.path.join(ROOT, "blocks", "twin_tia"), block)
+    text = (block / "variables.toml").read_text()
+    (block / "variables.toml").write_text(
+        text.replace("[sky130.csda_tail]\n", '[sky130.csda_tail]\nvtp = "low"\n', 1))
+    with pytest.raises(space.SpaceError) as caught:
+        space.load("twin_tia", "sky130", str(tmp_path))
+    print(caught.value)
+    assert str(caught.value) == "sky130.csda_tail.vtp is not a sizing key"
 
 
 def test_a_kit_with_no_variables_is_refused(tmp_path):
