@@ -553,7 +553,7 @@ def test_bench_refuses_a_netlist_that_disagrees(tmp_path, drop, narrow, fragment
 
 def test_bench_refuses_a_missing_device():
     done = run_bench(os.path.join(CASES, "area_missing_device.spice"))
-    assert_fails(done, "holds 24 n fingers, and the sizing declares 32")
+    assert_fails(done, "holds 28 n fingers, and the sizing declares 36")
 
 
 def test_bench_refuses_a_missing_gds(tmp_path):

@@ -17,7 +17,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 FIXTURES = os.path.join(ROOT, "tests", "fixtures")
 
 # Sigma of the difference of the two Rf strings, from doc/hand_sizing.md (%)
-HAND_RF_SIGMA_PCT = 0.37
+HAND_RF_SIGMA_PCT = 0.38
 
 
 def run_mc(arguments, output):
