@@ -147,13 +147,13 @@ Checks and faults of the project
      - Caught, with the gap's place in um.
    * - rf_halved
      - Halved Rf pieces must fail the zt row.
-     - Listed miss. With Rf halved, zt keeps more than 6 dB above 60 dBOhm at every point (68.6 dBOhm at ss_rlow, -40 C), so zt still passes. Its figures are in ``signoff/pending``.
+     - Caught. With Rf halved, zt falls to 58.3 dBOhm at ss_rlow, -40 C (signoff run on commit 4813994).
    * - dark_rf_open
      - The dark TIA's Rf removed must fail the cmrr row.
-     - Caught. With rfd removed, cmrr falls to about -6 dB at every point.
+     - Caught on cmrr_tt_ff, because the whole cmrr row already fails at ss. With rfd removed, cmrr falls to about -6 dB at every point.
    * - areamodel bench
      - The area model of ``wood/area.py`` against the bounding box of the built cell (area_model row, 25 %).
-     - Met at 1.385 % on SKY130 (model 1843.6 um2, cell 1818.4 um2). The hand sums of one resistor piece and one transistor are in ``tests/test_area.py``. SG13G2 waits for its layout.
+     - Met at 1.409 % on SKY130 (cell 1989.8 um2, signoff run on commit 4813994). The hand sums of one resistor piece and one transistor are in ``tests/test_area.py``. SG13G2 waits for its layout.
    * - photodiode capacitance
      - The model-card capacitance against ngspice AC of the same subcircuit at the same bias, within 2 %.
      - ``tests/test_photodiode.py`` on both kits at two biases at tt and at two other corners.
@@ -363,5 +363,5 @@ open. The sizing runs themselves are recorded in ``doc/sizing_quality.md``.
      - ``tests/test_seed.py`` (the cell's bandwidth on both kits, the loaded TIA's pole, the first 3 dB fall of two poles in both orders and just past the level)
    * - N3
      - Locked corners ran tt and ff only at 1.8 and 1.98 V. At 1.62 V the CSDA tails' thresholds (1.80 V at tt, -40 C) exceeded the supply.
-     - Low-threshold CSDA pairs and p tail (``doc/hand_sizing.md``, CSDA).
-     - The ``*_low_supply`` rows.
+     - Each CSDA device at its lowest-threshold length, with named devices only. bw_low_supply stays pending.
+     - The ``*_low_supply`` rows, ``tests/test_devices.py``.

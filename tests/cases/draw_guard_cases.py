@@ -296,6 +296,9 @@ def drop_built(layer, count, source, target, below_top=1.5):
     start = hull.top - int(round(below_top / dbu))
     first = min(range(len(side)), key=lambda number: abs(side[number].center().y - start))
     count = int(count)
+
+    # Keep one cut above and below the run, so that its bare length is measured
+    first = max(1, min(first, len(side) - count - 1))
     gone = side[first:first + count]
     below, above = side[first - 1], side[first + count]
     shapes.clear()

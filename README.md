@@ -9,7 +9,7 @@ Wood sizes an inductorless optical receiver front end that sits behind an on-chi
 | inl | input | cathode (n-well) of the illuminated junctions |
 | ind | input | cathode (n-well) of the dark junctions |
 | out | output | CSDA output, single ended, drives 30 fF |
-| vdd | supply | 1.62 V to 1.98 V on SKY130 (1.8 V nominal), the range of its sign-off corners, and 1.2 V on SG13G2 |
+| vdd | supply | 1.62 V to 1.98 V on SKY130 (1.8 V nominal), the range of its sign-off corners, and 1.2 V on SG13G2. On SKY130 bw fails at tt and ff at 1.62 V from -40 C up to 27 C (tt) and 0 C (ff), and bw, noise and cmrr fail at ss, 1.62 V and -40 C |
 | vss | supply | ground and substrate |
 
 Each TIA is a CMOS inverter with a feedback string Rf of poly resistor pieces (res_high_po on SKY130, rppd on SG13G2). The CSDA is the Bazes amplifier with a load string RL between its two drain nodes (vb and out). The transimpedance is positive in the sense of the benches, so out rises when photocurrent is drawn from inl into the illuminated diode. The photodiode is not part of the cell. The benches build each junction from the locked geometry (5 fingers of 3 um by 50 um) with the `photodiode` subcircuit that the sign-off configuration includes: `benches/photodiode_sky130.inc` uses the kit's card `sky130_fd_pr__model__parasitic__diode_pd2nw`, and `benches/photodiode_sg13g2.inc` uses ddnwpsub. Despite its name, that SKY130 card is not the p+ to n-well diode of a p device (`sky130_fd_pr__diode_pd2nw_05v5`). It holds the n-well junction: its sidewall and grading parameters are those of the kit's p-substrate to n-well card (`sky130_fd_pr__model__parasitic__diode_ps2nw`), and its area capacitance is 9e-5 F/m2 against that card's 9.155e-5 F/m2. (The comment above the card in `libs.tech/combined/continuous/models_diodes.spice` calls it the n-well to isolated p-well diode.) SG13G2 has no plain n-well to substrate diode model, so the n-well to substrate junction of its isolation box (ddnwpsub) is the nearest one that the kit gives.
@@ -120,7 +120,7 @@ On both kits the inverter width is set by gm Rf at ss_rlow, -40 C rather than by
 | SKY130 | 8.478 mV um | 7.084 mV um | 3.648 % um |
 | SG13G2 | 5.499 mV um | 3.470 mV um | 2.693 % um |
 
-`tests/test_matching.py` checks the Pelgrom sigma of one W and L against a hand calculation, checks that `characterise --kit sky130` writes the committed SKY130 file again, refuses a matching file whose `[pfet]` section is missing, garbled or not a table, runs the allocation's rounds on made-up models (a first round that reaches the target, a second that cannot reach further and leaves the first round's sizing with a note, and rounds that run out, with a note), and holds the predicted mean and sigma within 30 % of 30 samples of `signoff sim ... cmrr --schematic` on the committed SKY130 sizing, the SG13G2 hand point and two SG13G2 seeds (`tests/cases/matching_signoff_*.csv`).
+`tests/test_matching.py` checks the Pelgrom sigma of one W and L against a hand calculation, checks that `characterise --kit sky130` writes the committed SKY130 file again, refuses a matching file whose `[pfet]` section is missing, garbled or not a table, runs the allocation's rounds on made-up models (a first round that reaches the target, a second that cannot reach further and leaves the first round's sizing with a note, and rounds that run out, with a note), and holds the predicted mean and sigma within 30 % of 30 samples of `signoff sim ... cmrr --schematic` on the SKY130 hand point of 9908223, the SG13G2 hand point and two SG13G2 seeds (`tests/cases/matching_signoff_*.csv`).
 
 ## Size
 
@@ -211,7 +211,7 @@ A band is in the row's unit, is measured from the limit on the failing side and 
 
 `wood/spice/batch.py` runs one ngspice process for each point and netlist of a batch: a bench at one corner and temperature, or at one mismatch sample. It runs the committed bench decks of the sign-off configuration (ac, noise, cmrr), the loop bench's probes spliced into the netlist, and a gmrf deck of its own, on the schematic with the same load. The netlist carries every size and finger count as a `.param` value, so a process loads the models once and moves from trial to trial with `alterparam` and `reset`. A string's piece count changes the netlist itself, so the trials of a batch are grouped by their piece counts and each group gets a netlist. The 30 samples of one trial at one bench, corner and temperature share one process, on the trial's netlist written with numbers, because on SKY130 a size written as a `.param` expression on a device line draws other samples than signoff's. Each sample runs `setseed` with its number before every `reset`, and the deck has no `.option seed`, because ngspice applies that option again at each `reset` and would undo the `setseed`. The 150 tt samples on SKY130 equal `signoff sim signoff/twin_tia_sky130.toml cmrr --schematic --corner tt --samples 30` (`tests/fixtures/signoff_cmrr_samples_sky130.csv`). `destroy all` drops each trial's plots. Each process has its own folder under `OUTPUT/spice/batch_N` and one thread. The figures of a trial reached by `alterparam` equal those of one ngspice run on the netlist written with numbers, on both kits (`tests/test_batch.py`), and the SG13G2 hand point scored by the objective gives signoff's own figure at all 275 points of its schematic run (`tests/test_objective.py` against `tests/fixtures/signoff_values_sg13g2.csv`).
 
-SKY130 sizes in `variables.toml` stay off the edges of the model bins. At an edge (a finger width of 1, 3, 5 or 7 um, a length of 0.18, 0.25, 0.5 or 1 um) the bin depends on the last bit of the number, and a size written as a `.param` expression took another bin than the same size written out, which moved vth0 by 33 mV. The committed `sizing_sky130.toml` sits on such edges, with 5 um fingers and 0.5 um tails.
+SKY130 sizes in `variables.toml` stay off the edges of the model bins. At an edge (a finger width of 1, 3, 5 or 7 um, a length of 0.18, 0.25, 0.5 or 1 um) the bin depends on the last bit of the number, and a size written as a `.param` expression took another bin than the same size written out, which moved vth0 by 33 mV. The committed `sizing_sky130.toml` stays off them.
 
 Every deck of the batch runner carries `.option itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1`. These are ngspice's own defaults written out, so each operating point, gmin or source step and time point is bounded by its iteration count and no figure moves. ngspice cannot bound a loop in a control section, so every process also runs under a stall guard of 300 s (`STALL_GUARD_S` in `wood/spice/batch.py`), about 100 times the slowest process measured (a batch of 8 trials at one point took at most 2.94 s, and one trial's 30 mismatch samples at most 3.7 s). The guard decides no figure. When it stops a process, ngspice and its children are killed, a trial that ended with every figure keeps them, and every other trial or sample runs again in a process of its own, so only a trial that stalls alone fails, with the problem `stopped by the stall guard after 300 s`. `batch.terminate_all()` stops every ngspice process that the runner started, and `run()` then raises `BatchStopped` without starting another job (`tests/test_batch.py`).
 
@@ -261,15 +261,15 @@ The layout script runs three tracks over each CSDA pair finger, and a short tail
 
 A TIA unit with gate contacts on both sides (a length under 0.26 um and two fingers or more) leaves its sources through straps at the far ends of its fingers. Where its fingers are narrower than 2.58 um, the drain track is moved from the finger centre toward the gate side, and the straps are shortened if needed, so that the two stay apart. Below 0.87 um the script stops with a line that names the key and value, and the search space starts at 1.05 um (`layout_narrow_tia_sky130.toml` draws that case).
 
-The CSDA is drawn as two mirrored halves: pair a (gate tial, drain vb) left of the axis, pair b (gate tiad, drain out) right of it and the tails on the axis. Each TIA output reaches its own pair's gates in metal3 at the same height on both sides, so tial and tiad carry the same wiring (50.51 and 50.68 fF extracted, `doc/supply_drop.md`).
+The CSDA is drawn as two mirrored halves: pair a (gate tial, drain vb) left of the axis, pair b (gate tiad, drain out) right of it and the tails on the axis. Each TIA output reaches its own pair's gates in metal3 at the same height on both sides, so tial and tiad carry the same wiring (56.92 and 57.10 fF extracted on the cell of commit 4813994, `doc/supply_drop.md`).
 
 ### Supply drop
 
-`python3 bench/supply_drop.py --corner ff_rlow` runs an operating point of the extracted cell that signoff last built (`build/signoff/twin_tia_sky130/netlists/twin_tia.spice`) in the ac bench's fixture at a corner of the locked limits. For every MOS device on a supply it prints the drop from the supply port to that device, V(vdd) - V(source) for p devices and V(source) - V(vss) for n devices, and then the worst. `--temp` overrides the corner's temperature, and `--limit-mv` makes the script exit with status 1 above a limit. A missing netlist, a netlist without the cell or without MOS devices, a device line that cannot be read, an unknown corner or a failed simulation stops it with one line and exit status 2 (`tests/test_supply_drop.py`). At ff_rlow, 85 C the worst drop is 24.36 mV (p) and 20.21 mV (n), set mostly by the contacts of each TIA source strip, so the 10 mV aim is not met yet (`doc/supply_drop.md`, `signoff/pending`).
+`python3 bench/supply_drop.py --corner ff_rlow` runs an operating point of the extracted cell that signoff last built (`build/signoff/twin_tia_sky130/netlists/twin_tia.spice`) in the ac bench's fixture at a corner of the locked limits. For every MOS device on a supply it prints the drop from the supply port to that device, V(vdd) - V(source) for p devices and V(source) - V(vss) for n devices, and then the worst. `--temp` overrides the corner's temperature, and `--limit-mv` makes the script exit with status 1 above a limit. A missing netlist, a netlist without the cell or without MOS devices, a device line that cannot be read, an unknown corner or a failed simulation stops it with one line and exit status 2 (`tests/test_supply_drop.py`). At ff_rlow, 85 C the worst drop is 21.56 mV (p) and 22.71 mV (n), both at TIA fingers and set mostly by the diffusion and contacts of each TIA source strip, so the 10 mV aim is not met yet (`doc/supply_drop.md`, `signoff/pending`).
 
 ## Mismatch yield
 
-`python -m wood mc --runs 30` runs 30 mismatch samples at each of the 25 corner and temperature points of the locked rows with the batch runner of `wood size`, on the schematic of the block's sizing (`--sizing FILE` for another one) or, with `--extracted`, on the netlist that signoff extracted from the built cell. For every binding row it prints the samples that meet the locked limit, the worst value with its point and sample, the mean and the sigma. It writes `runs/mc/KIT/BLOCK/summary.csv`, every figure in `samples.csv` and a histogram of each row with its limit drawn in. Sample k is drawn with ngspice seed `--seed` + k - 1, so the default seed gives signoff's own samples. A sample without a figure counts as a miss. The command exits with 1 when any sample misses, and with 2 and one line on an unknown kit, a `--runs` below 1 or a missing extracted netlist. At tt, 27 C its cmrr mean and sigma over 30 samples equal those of `signoff sim ... cmrr --schematic --samples 30` (`tests/test_mc.py`). `make mc-full` runs the 30 samples on the extracted SKY130 cell, about 80 minutes of processor time. `doc/mc.md` gives the options and the yield of the current cell.
+`python -m wood mc --runs 30` runs 30 mismatch samples at each of the 25 corner and temperature points of the locked rows with the batch runner of `wood size`, on the schematic of the block's sizing (`--sizing FILE` for another one) or, with `--extracted`, on the netlist that signoff extracted from the built cell. For every binding row it prints the samples that meet the locked limit, the worst value with its point and sample, the mean and the sigma. It writes `runs/mc/KIT/BLOCK/summary.csv`, every figure in `samples.csv` and a histogram of each row with its limit drawn in. Sample k is drawn with ngspice seed `--seed` + k - 1, so the default seed gives signoff's own samples. A sample without a figure counts as a miss. The command exits with 1 when any sample misses, and with 2 and one line on an unknown kit, a `--runs` below 1 or a missing extracted netlist. At tt, 27 C its cmrr mean and sigma over 30 samples equal those of `signoff sim ... cmrr --schematic --samples 30` (`tests/test_mc.py`). `make mc-full` runs the 30 samples on the extracted SKY130 cell, 12 minutes at `MC_JOBS=4` on the cell of commit 4813994 (`doc/mc.md`). `doc/mc.md` gives the options and the yield of the current cell.
 
 ## Area model
 
@@ -327,7 +327,7 @@ Every device of the twin TIA must be one that the specification names for its ki
 
 Model names must match exactly, so sky130_fd_pr__nfet_01v8_lvt is refused although sky130_fd_pr__nfet_01v8 is allowed. Plain R and C elements with a value and no model are the wiring of an extracted netlist and are counted apart. An instance of a subcircuit that the same file defines is followed into that subcircuit, and its devices are named by their path (`twin_tia/xpa/xmn`). The check prints one line for every refused device, for example `refused twin_tia/xmna: sky130_fd_pr__nfet_01v8_lvt (line 10)`, and ends with `devices: PASS` or `devices: FAIL`. It exits with 1 when a device is refused, when the netlist holds no device, when a line cannot be read, when the file is missing and when the kit is unknown.
 
-`tests/test_devices.py` runs the check on the committed schematics of both kits and on the SKY130 layout, which it extracts with `signoff extract` into its own folder. A missing GDS fails that test. The extracted fingers are numbered (`X1`), so the test names the schematic device of each refused finger by its model and nets. The committed SKY130 cell still takes sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt for its CSDA pairs and p tail (mna, mnb, mpa, mpb and mpt), so both SKY130 tests fail until the cell is drawn on the named devices.
+`tests/test_devices.py` runs the check on the committed schematics of both kits and on the SKY130 layout, which it extracts with `signoff extract` into its own folder. A missing GDS fails that test. The extracted fingers are numbered (`X1`), so the test names the schematic device of each refused finger by its model and nets. The committed cells of both kits pass.
 
 ## Planted faults
 
@@ -336,7 +336,7 @@ Each fault is a `[[fault]]` in `signoff/twin_tia_sky130.toml` and a patch under 
 | Fault | Patch | Rebuilt | Must fail |
 |---|---|---|---|
 | rf_halved | Rf piece length halved in `sizing_sky130.toml` | netlist and layout | spec:zt |
-| dark_rf_open | rfd removed from `topology.py` | netlist and layout | spec:cmrr |
+| dark_rf_open | rfd removed from `topology.py` | netlist and layout | spec:cmrr_tt_ff (SKY130), spec:cmrr (SG13G2) |
 | in_out_short | a metal wire from inl to out in the layout script | GDS | lvs |
 | guard_ring_gap | a gap in the substrate ring in the layout script | GDS | `make check-guard` |
 | ss_dropped | the objective scores no ss point | none | its own test, `tests/test_objective.py` |

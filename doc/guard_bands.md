@@ -116,15 +116,22 @@ A mismatch band is the largest drop over both kits rounded up to 0.5 dB, and nev
 
 These bands were measured, not yet applied, and `variables.toml` still holds today's values. The sizing chosen with them must be checked with two new seeds before it is committed.
 
-## Check of the low-threshold SKY130 hand point
+## Check of the SKY130 hand point
 
-The SKY130 hand point with low-threshold CSDA devices (`doc/hand_sizing.md`) was checked with the same draws: `signoff run signoff/twin_tia_sky130.toml` at the default seed, and `--only spec` at seeds 11 and 12 (each with `--out` to a folder of its own), all on the cell of commit 668d634. Its schematic figures come from `signoff sim signoff/twin_tia_sky130.toml cmrr --schematic --samples 30`.
+The SKY130 hand point on the kit's standard devices (`doc/hand_sizing.md`) was checked with the same draws on the cell of commit 4813994. The default draw is that of a full `signoff run signoff/twin_tia_sky130.toml`, and the fresh draws come from `signoff run signoff/twin_tia_sky130.toml --only spec --seed 11` and `--seed 12`, each with `--out` to a folder of its own. The schematic figures come from `signoff sim signoff/twin_tia_sky130.toml ac cmrr --schematic --samples 30`. `bench/guard_spread.py` printed the figures below from copies of the four runs.
 
 | Set | Schematic, seeds 1 to 30 | default | seed11 | seed12 | Largest drop (dB) |
 |---|---|---|---|---|---|
-| cmrr_mismatch, tt at five temperatures (150) | 33.33 (26) | 33.36 (1) | 33.87 (110024) | 30.87 (120029) | 2.46 (seed12) |
-| cmrr_mismatch_corners, ss_rlow, -40 C (30) | 29.33 (24) | 29.66 (23) | 30.69 (110019) | 28.75 (120029) | 0.57 (seed12) |
+| cmrr_mismatch, tt at five temperatures (150) | 33.21 (25) | 31.98 (19) | 31.76 (110021) | 32.17 (120011) | 1.45 (seed11) |
+| cmrr_mismatch_corners, ss_rlow, -40 C (30) | 21.88 (24) | 20.46 (11) | 21.21 (110024) | 21.16 (120029) | 1.41 (default) |
+| cmrr_mismatch_corners, ff_rlow, 85 C (30) | 31.38 (25) | 29.56 (19) | 29.35 (110021) | 29.66 (120011) | 2.03 (seed11) |
 
-Every draw holds the cmrr_mismatch row, but the drop of 2.46 dB at seed 12 is larger than the 1.5 dB band of cmrr_mismatch. Sample 120029 is the worst of seed 12 at every corner (31.60 dB at tt, 27 C and 30.07 dB at ss_rhigh, 85 C), so one draw of the extracted cell, rather than one corner, sets it. The band is not changed here, and a sizing that `wood size` brings to the edge of the 1.5 dB band can still miss a fresh draw by about 1 dB.
+Every draw holds the cmrr_mismatch row. Taken one temperature at a time, its largest drop is 1.61 dB at tt, -40 C (seed 11, 36.30 dB against 37.91 dB on the schematic), which exceeds the 1.5 dB band of cmrr_mismatch. Sample 110021 is the worst of seed 11 at every set but ss_rlow, so one draw of the extracted cell sets that drop.
 
-The bandwidth lost to extraction is at most 13.5 % at tt and ss (tt, -40 C, 808.1 MHz against 698.7 MHz), inside the 14.0 % that the bw band covers, and 15.2 % at ff (ff_rlow, -40 C, 905.2 MHz against 767.7 MHz).
+At ss_rlow, -40 C every sample misses cmrr_mismatch_corners on the schematic and in every draw. The starved CSDA gives too little gain there, and the nominal cmrr is 23.6 dB on the schematic and 23.1 dB extracted, so that set says nothing about the band. The worst set that is not all missing is ff_rlow, 85 C. Its drop of 2.03 dB lies inside the 2.5 dB band of cmrr_mismatch_corners, but the schematic's worst sample there clears the limit by only 1.38 dB, so every draw misses (3 samples at the default seed, 2 at seed 11 and 4 at seed 12). Most of that drop is the extraction itself, because the nominal cmrr at ff_rlow, 85 C falls from 33.91 dB on the schematic to 31.90 dB extracted.
+
+The bandwidth lost to extraction at tt and ss reaches 25.1 % (tt, 50 C, 833.9 MHz against 624.9 MHz, with tt, 27 C within 0.02 % of it), far above the 14.0 % that the 70 MHz bw band covers. Keeping 400 MHz after that loss needs a schematic bw of 533.8 MHz, a band of 140 MHz. The ss points at -40 C count, because the schematic meets zt there (65.7 dBOhm at ss_rlow and 71.1 dBOhm at ss_rhigh), and they lose 17.1 % (ss_rlow, 133.7 MHz against 110.8 MHz) and 17.4 % (ss_rhigh, 122.7 MHz against 101.3 MHz). At ff the loss is at most 25.1 % (ff_rlow, -40 C, 1175.5 MHz against 880.0 MHz).
+
+The extracted figure of each point is the least of the three extracted runs. Each run extracts the same layout again, and the RC networks that they write differ, so their bw differs by up to 1.6 MHz at tt and 3.2 MHz at ff (ff_rlow, -40 C).
+
+Both the cmrr_mismatch drop and the bw loss of this cell exceed their bands. The bands are not changed here.

@@ -37,12 +37,12 @@ These are the predictions against `signoff sim signoff/twin_tia_KIT.toml cmrr --
 
 | Sizing | Nominal | Mean predicted | Mean signoff | Difference | Sigma predicted | Sigma signoff | Difference | Worst of 30 predicted | Least of signoff's 30 |
 |---|---|---|---|---|---|---|---|---|---|
-| SKY130 committed sizing | 37.99 dB | 38.38 dB | 38.80 dB | -1.1 % | 2.859 dB | 2.578 dB | +10.9 % | 33.90 dB | 34.12 dB |
+| SKY130 hand point of 9908223 | 37.99 dB | 38.38 dB | 38.80 dB | -1.1 % | 2.859 dB | 2.578 dB | +10.9 % | 33.90 dB | 34.12 dB |
 | SG13G2 hand point | 35.07 dB | 35.13 dB | 34.96 dB | +0.5 % | 1.108 dB | 1.006 dB | +10.2 % | 33.10 dB | 32.58 dB |
 | SG13G2 seed | 4.11 dB | 4.12 dB | 4.18 dB | -1.6 % | 0.346 dB | 0.396 dB | -12.8 % | 3.43 dB | 3.56 dB |
 | SG13G2 corner-aware seed | 32.67 dB | 32.79 dB | 32.54 dB | +0.8 % | 1.462 dB | 1.387 dB | +5.4 % | 30.20 dB | 29.65 dB |
 
-The SKY130 case is the committed `sizing_sky130.toml`, of which `tests/cases/matching_sizing_sky130_hand.toml` is a copy. The SG13G2 seed is the seed of 9908223, before the corner steps, and the corner-aware seed is the one `wood seed` wrote on 4920cb2, after its matching step grew the Rf pieces to 3.25 um (signoff run on that commit). The seed of today grows them further, because the SG13G2 Rf grid now reaches 10 um. The nominal figure equals signoff's cmrr row within 0.01 dB in every case. On the SKY130 sizing and the SG13G2 hand point the Rf strings carry 95 % to 98 % of the mismatch power. On the SG13G2 seed the TIA inverters carry 49 %, the Rf strings 28 % and the CSDA pair 21 %. The seed's cmrr is low with no mismatch at all, because its CSDA tails are starved. `tests/test_matching.py` repeats the four predictions against signoff's samples, which are kept in `tests/cases/matching_signoff_*.csv` with the sizings in `tests/cases/matching_sizing_*.toml`.
+The SKY130 case is `sizing_sky130.toml` of 9908223 (standard devices, CSDA tails of 0.5 um), kept as `tests/cases/matching_sizing_sky130_hand.toml`. The SG13G2 seed is the seed of 9908223, before the corner steps, and the corner-aware seed is the one `wood seed` wrote on 4920cb2, after its matching step grew the Rf pieces to 3.25 um (signoff run on that commit). The seed of today grows them further, because the SG13G2 Rf grid now reaches 10 um. The nominal figure equals signoff's cmrr row within 0.01 dB in every case. On the SKY130 sizing and the SG13G2 hand point the Rf strings carry 95 % to 98 % of the mismatch power. On the SG13G2 seed the TIA inverters carry 49 %, the Rf strings 28 % and the CSDA pair 21 %. The seed's cmrr is low with no mismatch at all, because its CSDA tails are starved. `tests/test_matching.py` repeats the four predictions against signoff's samples, which are kept in `tests/cases/matching_signoff_*.csv` with the sizings in `tests/cases/matching_sizing_*.toml`.
 
 ## Allocation
 
@@ -55,7 +55,7 @@ Each round holds the sensitivities of the sizing it starts from. The grown sizin
 | Sizing | Target | Result |
 |---|---|---|
 | SG13G2 hand point | 31 dB | unchanged, predicted worst of 30 33.10 dB |
-| SKY130 committed sizing | 31 dB | unchanged, predicted worst of 30 33.90 dB |
+| SKY130 hand point of 9908223 | 31 dB | unchanged, predicted worst of 30 33.90 dB |
 | SG13G2 seed | 31 dB | refused: cmrr is 4.11 dB with no mismatch |
 | SG13G2 hand point | 33.3 dB | Rf pieces 4.75 um by 23.75 um (rf group from 480 to 676.9 um2), simulated again: worst of 30 33.37 dB, mean 35.11 dB, sigma 0.936 dB |
 

@@ -8,7 +8,7 @@ python -m wood mc --runs 30 --extracted --jobs 8
 python -m wood mc --runs 3 --corner tt --temp 27 --row cmrr
 ```
 
-A progress line is printed as each bench, corner and temperature finishes, for example `mc: 12 of 125 points, 360 of 3750 samples done`. At the end the command prints one line a row, with the yield, the worst value with its point and sample, the mean and the sigma.
+A progress line is printed as each bench, corner and temperature finishes, for example `mc: 12 of 170 points, 360 of 5100 samples done` on the SKY130 schematic. At the end the command prints one line a row, with the yield, the worst value with its point and sample, the mean and the sigma.
 
 ## Options
 
@@ -26,7 +26,7 @@ A progress line is printed as each bench, corner and temperature finishes, for e
 | `--row` | every binding row | run this row only, and can be given more than once |
 | `--output` | `runs/mc/KIT/BLOCK` | the folder of the results and the ngspice runs |
 
-Sample k of a run is drawn with the ngspice seed SEED + k - 1. The default seed therefore gives signoff's own samples 1 to N, and `--seed 31 --runs 30` gives 30 samples that share none of the default draws. On the extracted SKY130 cell, samples 1 and 2 of the cmrr bench at tt, 27 C print 34.362 dB and 36.9693 dB, the same figures as signoff's full run on that netlist.
+Sample k of a run is drawn with the ngspice seed SEED + k - 1. The default seed therefore gives signoff's own samples 1 to N, and `--seed 31 --runs 30` gives 30 samples that share none of the default draws. On the netlist that the full `signoff run signoff/twin_tia_sky130.toml` of commit 4813994 extracted, samples 1 and 2 of the cmrr bench at tt, 27 C print 41.6486 dB and 36.5737 dB, the same figures as that run. Note that two extractions of one layout need not write the same RC network, so on the netlist that `make mc-full` extracted again from the same cell the same samples print 41.6498 dB and 36.5742 dB.
 
 The default extracted netlist is the one that `signoff run signoff/twin_tia_sky130.toml` leaves for its spec checks. It holds the RC parasitics of `cells/twin_tia/rc/flat.spice` under the schematic's port and net names. Any netlist that defines the block's cell with the schematic's ports can be given after `--extracted`. `--extracted` and `--sizing` cannot be given together, because the extracted cell carries the sizing it was drawn with.
 
@@ -54,44 +54,56 @@ The command exits with 0 when every sample of every row was measured and met its
 
 ## Full run on the extracted cell
 
-`make mc-full` draws the SKY130 cell, runs `signoff run signoff/twin_tia_sky130.toml --only lvs,pex --out build/mc/signoff_sky130` to extract it, and then runs `wood mc --runs 30 --extracted` on that netlist, 3000 samples at 100 points (ac, noise, cmrr and loop at 25 points). The extraction goes to its own folder, so a sign-off report under `build/signoff` is kept. `MC_JOBS=N` sets `--jobs`. The run is not part of CI.
+`make mc-full` draws the SKY130 cell, runs `signoff run signoff/twin_tia_sky130.toml --only lvs,pex --out build/mc/signoff_sky130` to extract it, and then runs `wood mc --runs 30 --extracted` on that netlist, 4350 samples at 145 points (ac, noise, cmrr and loop at the 25 corner points, and ac, noise and cmrr at the 15 tt and ff points at 1.62 V). The extraction goes to its own folder, so a sign-off report under `build/signoff` is kept. `MC_JOBS=N` sets `--jobs`. The run is not part of CI.
 
-A run of 2 samples at every point on the extracted cell of commit 1a7d03b took 4.0 minutes at `--jobs 2` on two cores (457 s of processor time). Runs of 2 and 6 samples at tt, 27 C put a sample at about the cost of a model load there. The full run is therefore expected to take about 80 minutes of processor time, or about 40 minutes at `--jobs 2` and 10 minutes at `--jobs 8`. The schematic is faster: 30 samples at the 5 benches of tt, 27 C took 9.3 s at `--jobs 2`, so all 125 points take about 4 minutes.
+On the cell of commit 4813994, `make mc-full MC_JOBS=4` took 22 s to draw and extract the cell and then 11.8 minutes in `wood mc` (from the times of its log and of `summary.csv`), while the other four cores of the machine ran other simulations. The schematic is faster: `python -m wood mc --runs 30 --jobs 4` ran its 5100 samples at 170 points (the gmrf bench included) in 35 s.
 
-The exit status of `make mc-full` is that of `wood mc`, so it ends in an error while any sample of the SKY130 cell misses a row (see the yield below).
+`wood mc` exits with 1 while any sample of the SKY130 cell misses a row, and make then stops with `Error 1` and exits with 2 (see the yield below).
 
 ## Yield of the SKY130 cell
 
-`make mc-full MC_JOBS=6` ran on the low-threshold hand point of commit 668d634 (6 jobs on 8 cores, 7 minutes after the extraction). Each row counts 30 samples at each of its points, so the 25-point rows hold 750 samples and the tt and ff rows 450. The run exited with 1, because two samples at ss_rlow, -40 C miss the cmrr row, as `signoff/pending` says for cmrr_mismatch_corners.
+`make mc-full MC_JOBS=4` ran on the hand point of commit 4813994 (4 jobs). Each row counts 30 samples at each of its points, so the 25-point rows hold 750 samples and the tt and ff rows 450. The ss corners run at 1.62 V, the supply of their locked corners, like the `*_low_supply` rows. `wood mc` exited with 1, because samples miss seven rows.
 
 | Row | Limit | Yield | Worst | Where | Mean | Sigma |
 |---|---|---|---|---|---|---|
-| zt | >= 60 dBOhm | 750/750 (100.0 %) | 74.56 dBOhm | ac/ss_rlow/-40C, sample 25 | 85.16 | 4.38 |
-| bw | >= 400 MHz | 750/750 (100.0 %) | 406.0 MHz | ac/ss_rhigh/-40C, sample 18 | 617.9 | 86.8 |
-| noise | <= 250 nA | 750/750 (100.0 %) | 106.8 nA | noise/ss_rlow/-40C, sample 2 | 78.85 | 11.1 |
-| cmrr | >= 30 dB | 748/750 (99.7 %) | 29.66 dB | cmrr/ss_rlow/-40C, sample 23 | 36.6 | 3.42 |
-| cmrr_mismatch | >= 30 dB | 150/150 (100.0 %) | 33.36 dB | cmrr/tt/85C, sample 1 | 37.73 | 2.72 |
-| pm | >= 50 deg | 750/750 (100.0 %) | 55.84 deg | loop/ss_rlow/0C, sample 12 | 71.94 | 11.5 |
-| zt_tt_ff | >= 60 dBOhm | 450/450 (100.0 %) | 86.11 dBOhm | ac/tt/-40C, sample 25 | 88.12 | 1.96 |
-| bw_tt_ff | >= 400 MHz | 450/450 (100.0 %) | 513.5 MHz | ac/ff_rhigh/85C, sample 18 | 651.3 | 74.7 |
-| noise_tt_ff | <= 250 nA | 450/450 (100.0 %) | 84.05 nA | noise/ff_rlow/85C, sample 12 | 71.99 | 6.45 |
-| cmrr_tt_ff | >= 30 dB | 450/450 (100.0 %) | 33.36 dB | cmrr/tt/85C, sample 1 | 38.31 | 3.05 |
-| cmrr_mismatch_corners | >= 30 dB | 148/150 (98.7 %) | 29.66 dB | cmrr/ss_rlow/-40C, sample 23 | 36.5 | 4.02 |
-| zt_low_supply | >= 60 dBOhm | 450/450 (100.0 %) | 81.38 dBOhm | ac/tt/-40C/1.62V, sample 25 | 84.28 | 2.01 |
-| bw_low_supply | >= 400 MHz | 450/450 (100.0 %) | 510.8 MHz | ac/ff_rhigh/85C/1.62V, sample 18 | 612.4 | 58.2 |
-| noise_low_supply | <= 250 nA | 450/450 (100.0 %) | 89.41 nA | noise/ff_rlow/85C/1.62V, sample 12 | 77.32 | 6.42 |
-| cmrr_low_supply | >= 30 dB | 450/450 (100.0 %) | 32.66 dB | cmrr/tt/85C/1.62V, sample 1 | 36.94 | 2.52 |
-| sense | >= 0.001 Ohm | 750/750 (100.0 %) | 5346 Ohm | ac/ss_rlow/-40C, sample 25 | 2.03e+04 | 9.02e+03 |
+| zt | >= 60 dBOhm | 750/750 (100.0 %) | 65.41 dBOhm | ac/ss_rlow/-40C, sample 11 | 85.11 | 5.9 |
+| bw | >= 400 MHz | 480/750 (64.0 %) | 99.34 MHz | ac/ss_rhigh/-40C, sample 11 | 549.4 | 261 |
+| noise | <= 250 nA | 690/750 (92.0 %) | 639.1 nA | noise/ss_rlow/-40C, sample 11 | 118.2 | 123 |
+| cmrr | >= 30 dB | 684/750 (91.2 %) | 20.46 dB | cmrr/ss_rlow/-40C, sample 11 | 36.42 | 5.98 |
+| cmrr_mismatch | >= 30 dB | 150/150 (100.0 %) | 31.98 dB | cmrr/tt/85C, sample 19 | 39.89 | 4.79 |
+| pm | >= 50 deg | 750/750 (100.0 %) | 53.86 deg | loop/ss_rlow/50C, sample 11 | 67.31 | 9.78 |
+| zt_tt_ff | >= 60 dBOhm | 450/450 (100.0 %) | 85.04 dBOhm | ac/tt/-40C, sample 11 | 87.84 | 1.55 |
+| bw_tt_ff | >= 400 MHz | 450/450 (100.0 %) | 403.6 MHz | ac/tt/-40C, sample 22 | 734 | 144 |
+| noise_tt_ff | <= 250 nA | 450/450 (100.0 %) | 82.91 nA | noise/ff_rlow/85C, sample 13 | 72.41 | 5.92 |
+| cmrr_tt_ff | >= 30 dB | 445/450 (98.9 %) | 29.56 dB | cmrr/ff_rlow/85C, sample 19 | 38.31 | 5.47 |
+| cmrr_mismatch_corners | >= 30 dB | 117/150 (78.0 %) | 20.46 dB | cmrr/ss_rlow/-40C, sample 11 | 35.19 | 8.19 |
+| zt_low_supply | >= 60 dBOhm | 450/450 (100.0 %) | 73.13 dBOhm | ac/tt/-40C/1.62V, sample 11 | 82.76 | 4.48 |
+| bw_low_supply | >= 400 MHz | 243/450 (54.0 %) | 142.9 MHz | ac/tt/-40C/1.62V, sample 11 | 414.9 | 154 |
+| noise_low_supply | <= 250 nA | 450/450 (100.0 %) | 237.5 nA | noise/tt/-40C/1.62V, sample 11 | 99.07 | 40 |
+| cmrr_low_supply | >= 30 dB | 443/450 (98.4 %) | 28.53 dB | cmrr/tt/-40C/1.62V, sample 29 | 40.78 | 5.25 |
+| sense | >= 0.001 Ohm | 750/750 (100.0 %) | 1864 Ohm | ac/ss_rlow/-40C, sample 11 | 2.101e+04 | 8.45e+03 |
 
-The only misses are two cmrr samples at ss_rlow, -40 C, where the CSDA runs on its least current (`doc/hand_sizing.md`). The bandwidth under mismatch comes closest to its row at ss_rhigh, -40 C (406.0 MHz). The bw histogram and the cmrr_mismatch_corners histogram, with the limits drawn in, show both.
+The misses follow the points where the CSDA runs on its least current, at 1.62 V and low temperature (`doc/hand_sizing.md`), and mismatch adds few of its own. The points below miss with every one of their 30 samples unless a count is given.
 
-![bw over 750 samples of the extracted SKY130 cell](mc_sky130_bw.png)
+| Row | Points that miss |
+|---|---|
+| bw | every ss point but ss_rlow, 85 C (9 points) |
+| noise | ss_rhigh and ss_rlow at -40 C |
+| cmrr | ss_rhigh and ss_rlow at -40 C, and 1 sample at ss_rlow, 0 C, 2 at ff_rhigh, 85 C and 3 at ff_rlow, 85 C |
+| cmrr_tt_ff | 2 samples at ff_rhigh, 85 C and 3 at ff_rlow, 85 C |
+| cmrr_mismatch_corners | ss_rlow, -40 C, and 3 samples at ff_rlow, 85 C |
+| bw_low_supply | tt at -40, 0 and 27 C, ff_rhigh at -40 and 0 C, ff_rlow at -40 C, and 27 samples at ff_rlow, 0 C |
+| cmrr_low_supply | 7 samples at tt, -40 C |
+
+Mismatch moves the bandwidth little beside the corners. At each point that misses bw or bw_low_supply, the 30 samples lie within about 7 % of each other (99.3 to 106.4 MHz at ss_rhigh, -40 C, and 142.9 to 152.3 MHz at tt, -40 C, 1.62 V). At tt, -40 C and 1.8 V the bandwidth keeps only 3.6 MHz above its row (403.6 MHz, sample 22). The bw_low_supply histogram shows the points at 1.62 V on both sides of the limit, and the cmrr_mismatch_corners histogram shows the ss_rlow, -40 C samples apart from the rest, all under 26 dB.
+
+![bw_low_supply over 450 samples of the extracted SKY130 cell](mc_sky130_bw_low_supply.png)
 
 ![cmrr_mismatch_corners over 150 samples of the extracted SKY130 cell](mc_sky130_cmrr_mismatch_corners.png)
 
 ## Comparison with signoff and the hand sizing
 
-The cmrr spread at tt, 27 C was run by both tools on the committed SKY130 schematic (the low-threshold hand point).
+The cmrr spread at tt, 27 C was run by both tools on the committed SKY130 schematic (the hand point of commit 4813994). Its nominal cmrr there is 40.966 dB.
 
 ```
 python -m wood mc --runs 30 --corner tt --temp 27 --row cmrr_mismatch --jobs 2
@@ -100,9 +112,10 @@ signoff sim signoff/twin_tia_sky130.toml cmrr --schematic --corner tt --samples 
 
 | Figure at tt, 27 C, 30 samples | wood mc | signoff sim | Difference | Allowed |
 |---|---|---|---|---|
-| cmrr mean | 38.603 dB | 38.603 dB | 0 % | 10 % |
-| cmrr sigma | 1.909 dB | 1.909 dB | 0 % | 30 % |
-| least cmrr | 34.273 dB (sample 26) | 34.273 dB (sample 26) | 0 | |
+| cmrr mean | 42.783 dB | 42.783 dB | 0 % | 10 % |
+| cmrr sigma | 4.565 dB | 4.565 dB | 0 % | 30 % |
+| least cmrr | 36.120 dB (sample 25) | 36.120 dB (sample 25) | 0 | |
+| greatest cmrr | 56.342 dB (sample 3) | 56.342 dB (sample 3) | 0 | |
 
 Both tools draw the same samples, so the figures agree to every printed digit. signoff runs each sample in its own process with `.option seed`, and `wood mc` runs them in one process with `setseed`, so the agreement shows that the runner's reseeding gives signoff's draws. signoff's values are kept in `tests/fixtures/signoff_cmrr_tt27_sky130.csv`.
 
@@ -114,7 +127,7 @@ python -m wood mc --runs 300 --corner tt --temp 27 --row gm_rf_l --jobs 2
 
 | Figure at tt, 27 C, 300 samples | wood mc | Hand figure | Difference | Allowed |
 |---|---|---|---|---|
-| sigma of one Rf string | 0.255 % (10.0 Ohm of 3931 Ohm) | 0.27 % | | |
-| sigma of the difference of two strings | 0.360 % | 0.38 % | -5 % | 20 % |
+| sigma of one Rf string | 0.246 % (9.69 Ohm of 3931.5 Ohm) | 0.27 % | | |
+| sigma of the difference of two strings | 0.348 % | 0.38 % | -8 % | 20 % |
 
-The sigma of a sigma estimated from 300 samples is about 4 %, so the simulated string lies somewhat below the hand figure. The hand figure takes the head share of each piece from its resistance at tt. `tests/test_mc.py` runs both comparisons, in about 15 s together on two cores.
+The sigma of a sigma estimated from 300 samples is about 4 %, so the simulated string lies about two of those below the hand figure. The hand figure takes the head share of each piece from its resistance at tt. `tests/test_mc.py` runs both comparisons, in about 11 s together on two cores.

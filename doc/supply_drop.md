@@ -6,31 +6,31 @@ The halves give up the common centroid that the split pairs had, so a linear gra
 
 ## CSDA wiring
 
-The capacitances below are the sums of every capacitor on each net in signoff's RC extraction (`build/signoff/twin_tia_sky130/cells/twin_tia/rc/flat.spice`), on the committed sizing. Before is main at commit 1a7d03b, after is the `wiring10` tree. Both were built with `make layout` and extracted with `signoff run signoff/twin_tia_sky130.toml` (the after tree with `--only drc,lvs,pex`).
+The capacitances below are the sums of every capacitor on each net in signoff's RC extraction (`build/signoff/twin_tia_sky130/cells/twin_tia/rc/flat.spice`). Before is main at commit 1a7d03b and after is the `wiring10` tree, both on the sizing committed then, built with `make layout` and extracted with `signoff run signoff/twin_tia_sky130.toml` (the after tree with `--only drc,lvs,pex`). The last column is the cell of commit 4813994 on its own sizing, from a full `signoff run signoff/twin_tia_sky130.toml`.
 
-| Net | Before (fF) | After (fF) |
-|---|---|---|
-| tial | 55.57 | 50.51 |
-| tiad | 56.05 | 50.68 |
-| vb | 49.63 | 46.00 |
-| out | 23.41 | 21.35 |
-| inl | 22.00 | 22.39 |
-| ind | 22.61 | 23.01 |
+| Net | Before (fF) | After (fF) | Commit 4813994 (fF) |
+|---|---|---|---|
+| tial | 55.57 | 50.51 | 56.92 |
+| tiad | 56.05 | 50.68 | 57.10 |
+| vb | 49.63 | 46.00 | 65.32 |
+| out | 23.41 | 21.35 | 35.09 |
+| inl | 22.00 | 22.39 | 22.56 |
+| ind | 22.61 | 23.01 | 23.10 |
 
 The TIA outputs now see the same neighbours. The couplings of each to the other nets are these.
 
-| Coupling to | tial before | tiad before | tial after | tiad after |
-|---|---|---|---|---|
-| its own TIA input (inl, ind) | 2.42 | 2.33 | 2.33 | 2.27 |
-| its own pair drain (vb, out) | 1.66 | 1.77 | 3.28 | 2.87 |
-| the other pair drain | 0.64 | 2.57 | 0 | 0.55 |
-| ps | 1.25 | 1.92 | 1.56 | 1.56 |
-| ns | 0.82 | 1.34 | 1.10 | 1.10 |
-| vdd | 14.30 | 11.55 | 12.74 | 12.74 |
-| vss | 31.96 | 32.07 | 29.17 | 29.25 |
-| each other | 2.50 | 2.50 | 0.34 | 0.34 |
+| Coupling to | tial before | tiad before | tial after | tiad after | tial, 4813994 | tiad, 4813994 |
+|---|---|---|---|---|---|---|
+| its own TIA input (inl, ind) | 2.42 | 2.33 | 2.33 | 2.27 | 2.19 | 2.14 |
+| its own pair drain (vb, out) | 1.66 | 1.77 | 3.28 | 2.87 | 4.73 | 4.39 |
+| the other pair drain | 0.64 | 2.57 | 0 | 0.55 | 0 | 0.50 |
+| ps | 1.25 | 1.92 | 1.56 | 1.56 | 1.67 | 1.67 |
+| ns | 0.82 | 1.34 | 1.10 | 1.10 | 1.30 | 1.30 |
+| vdd | 14.30 | 11.55 | 12.74 | 12.74 | 14.58 | 14.58 |
+| vss | 31.96 | 32.07 | 29.17 | 29.25 | 32.11 | 32.19 |
+| each other | 2.50 | 2.50 | 0.34 | 0.34 | 0.34 | 0.34 |
 
-vb and out cannot match, because vb is the self-biased gate of both tails and it also runs to the bottom end of the load string RL, which stands on the right of the resistor row. vb therefore keeps the tail gates and a channel track across the cell, which couples 0.55 fF to tiad and 0.64 fF to ind. vb reaches the tail gates through the left tail riser only, and the tail gate bars join the right riser to it, so that vb stays out of the right half of the rows.
+vb and out cannot match, because vb is the self-biased gate of both tails and it also runs to the bottom end of the load string RL, which stands on the right of the resistor row. vb therefore keeps the tail gates and a channel track across the cell, which couples 0.55 fF to tiad and 0.64 fF to ind on the `wiring10` tree (0.50 fF and 0.64 fF at commit 4813994). vb reaches the tail gates through the left tail riser only, and the tail gate bars join the right riser to it, so that vb stays out of the right half of the rows.
 
 ## Supply drop at the transistor sources
 
@@ -54,37 +54,38 @@ The default netlist is the copy of `rc/flat.spice` that signoff's benches run, w
 
 `tests/test_supply_drop.py` checks the script on hand-written netlists in the extracted style (`tests/cases/supply_drop_*.spice`): a resistor divider under a p source and one over an n source give 180 mV and 100 mV as the hand calculation does, the worst of 180 mV and 90 mV is found whichever device comes first, a limit 0.01 mV below the worst fails and one 0.01 mV above it passes, and a missing file, a device line without its nodes, a netlist without devices and a model that the kit lacks each fail.
 
-| Cell | Corner | Worst p drop (mV) | Worst n drop (mV) |
+The figures below are those of the cell of commit 4813994, extracted by a full `signoff run signoff/twin_tia_sky130.toml` (signoff 1.6c) and run with `python3 bench/supply_drop.py --corner ff_rlow` and `python3 bench/supply_drop.py --corner tt --temp 27` on the netlist that the run left. Each line gives the worst device of its group, and the two TIAs agree within 0.01 mV.
+
+| Group | Worst fingers | ff_rlow, 85 C (mV) | tt, 27 C (mV) |
 |---|---|---|---|
-| before the mirrored wiring (TIA 40 and 80 um) | ff_rlow, 85 C | 24.36 | 20.21 |
-| after it (TIA 40 and 80 um, commit 2402546) | ff_rlow, 85 C | 24.36 | 20.21 |
-| both | tt, 27 C | 8.11 | |
-| low-threshold hand point (TIA 50 and 100 um) | ff_rlow, 85 C | 26.71 | 22.51 |
-| low-threshold hand point | tt, 27 C | 9.22 | |
+| TIA n, 3.25 um fingers | X16 (dark), X70 (illuminated) | 22.71 | 7.48 |
+| TIA p, 10 um fingers | X43 (dark), X67 (illuminated) | 21.56 | 7.10 |
+| CSDA p tail, 20 um fingers | X8, X20 (the two outer fingers) | 18.80 | 4.83 |
+| CSDA n tail, 4 um fingers | X36, X53, X58, X77 | 5.00 | 1.24 |
 
-The figures of the low-threshold hand point come from the cell extracted by `signoff run signoff/twin_tia_sky130.toml` on the commit that added them. The worst drops are at the TIA devices, whose sources carry the crowbar current of the self-biased inverters, and they grew with the inverters' width and current. The limit of 10 mV at ff_rlow, 85 C is not met, and it cannot be met by wiring. On the cell of commit 2402546 the path from a TIA p device's source terminal to the vdd port in `rc/flat.spice` is made of these resistors.
+The worst n device is a TIA finger (gate ind, drain tiad, source on vss), not a CSDA tail finger. The TIA fingers carry the crowbar current of the self-biased inverters, 0.32 mA each at ff_rlow, 85 C, against about 0.1 mA in a tail finger. The other six p tail fingers drop at most 3.26 mV at ff_rlow, 85 C. The two outer ones reach vdd through a 247 Ohm element of signoff's netlist, because `rc/flat.spice` puts 387 Ohm between the terminal of each outer strip and its licon column, where an inner strip has 1.4 Ohm. The mirrored wiring did not move the drop. On the earlier sizing with TIAs of 40 and 80 um, the cells before and after it (commit 1a7d03b and commit 2402546) both gave 24.36 mV (p) and 20.21 mV (n) at ff_rlow, 85 C and 8.11 mV (p) at tt, 27 C.
 
-| Element | p device (Ohm) | n device (Ohm) |
+The limit of 10 mV at ff_rlow, 85 C is not met, and it cannot be met by wiring. In `rc/flat.spice` of the same run, the least-resistance path from the source terminal of each worst TIA finger to its supply port is made of these resistors.
+
+| Element | p device, X43 (Ohm) | n device, X16 (Ohm) |
 |---|---|---|
-| diffusion to the contact strip | 3.25 | 3.96 |
-| licon of the strip | 22.85 | 13.45 |
-| the rest (li, mcon, metal and vias to the port) | 7.58 | 10.61 |
-| total | 33.68 | 28.02 |
+| diffusion to the contact strip | 3.25 | 6.09 |
+| licon of the strip | 22.85 | 20.90 |
+| the rest (li, mcon, metal and vias to the port) | 9.87 | 13.71 |
+| total | 35.97 | 40.70 |
 
-These are the series resistors of the least-resistance path, for the worst p device (X60) and an n device of the illuminated TIA (X37, 19.83 mV). The licon element is near what Magic's sky130A tech file gives, 585 Ohm a cut on p+ (185 Ohm on n+) over the cuts of one strip (20.2 Ohm for 29 cuts), and each 10 um p source strip already holds 29 licons, as many as fit along it. Each source strip feeds two fingers. At the same current, the licon and the diffusion alone leave a p drop of about 18.9 mV at ff_rlow, 85 C, whatever metal is added. A drop of 10 mV needs a second contact column in every source strip (a wider source diffusion than the kit's generator draws) or a lower current density in the TIA devices, which is a sizing change. The layout of the supply straps is therefore unchanged.
+The licon element is near what Magic's sky130A tech file gives for the cuts of one strip: 585 Ohm a cut on p+ over the 29 cuts of a 10 um p strip (20.2 Ohm), and 185 Ohm a cut on n+ over the 9 cuts of a 3.25 um n strip (20.6 Ohm). Each strip already holds as many licons as fit along it and feeds two fingers (X43 with X3, X16 with X63). With the finger currents of the operating point, the diffusion and the licons alone leave about 15.6 mV (p) and 15.2 mV (n) at ff_rlow, 85 C, whatever metal is added. A drop of 10 mV needs a second contact column in every source strip (a wider source diffusion than the kit's generator draws) or a lower current density in the TIA devices, which is a sizing change. The layout of the supply straps is therefore unchanged.
 
 ## Supply current, extracted against schematic
 
-The supply current (`idd_ma` of the ac bench) was printed with `signoff sim signoff/twin_tia_sky130.toml ac --corner tt` and `--corner ff_rlow`, each with and without `--schematic`, in a copy of main at commit 1a7d03b (before) and in the `wiring10` tree (after), each after `make layout` and signoff's extraction.
+The supply current (`idd_ma` of the ac bench) of the cell of commit 4813994 was printed with `signoff sim signoff/twin_tia_sky130.toml ac --corner tt` and `--corner ff_rlow`, each with and without `--schematic` and each with `--out` to a folder of its own. Each corner runs at its locked temperature, and the extracted figures equal those of the full sign-off run.
 
-| Corner | Schematic (mA) | Extracted before (mA) | Extracted after (mA) | Extracted below schematic |
-|---|---|---|---|---|
-| tt, 27 C | 2.334 | 2.140 | 2.140 | 8.3 % |
-| ff_rlow, 85 C | 7.466 | 6.550 | 6.550 | 12.3 % |
+| Corner | Schematic (mA) | Extracted (mA) | Extracted below schematic |
+|---|---|---|---|
+| tt, 27 C | 2.036 | 1.880 | 7.7 % |
+| ff_rlow, 85 C | 6.657 | 5.930 | 10.9 % |
 
-The current is the same before and after, because the supply path was not changed. The extracted cell draws less than the schematic mostly because the source resistance above degenerates the TIA inverters.
-
-On the low-threshold hand point, whose inverters are 25 % wider, the same benches (`signoff run` for the extracted cell, `signoff sim ... ac --schematic` for the schematic) give 3.11 mA on the schematic against 2.81 mA extracted at tt, 27 C (9.6 % below), and 9.36 mA against 8.01 mA at ff_rlow, 85 C (14.4 % below).
+The extracted cell draws less than the schematic mostly because the source resistance above degenerates the TIA inverters. The mirrored wiring left the current unchanged (2.140 mA at tt, 27 C and 6.550 mA at ff_rlow, 85 C both before and after it, on the earlier sizing), because it did not change the supply path.
 
 ## Bounds of the search space
 
