@@ -362,6 +362,6 @@ open. The sizing runs themselves are recorded in ``doc/sizing_quality.md``.
      - The cell's bandwidth in the seed report now comes from an AC run of the drawn CSDA and a TIA loaded by it (479.8 MHz against 498.7 MHz on SKY130, 544.0 against 553.5 MHz on SG13G2), checked at 30 %. The stack choice itself is not changed yet, because that changes ``seed_sky130.toml``. It is open for the SKY130 slow-corner work, where the seed is sized again.
      - ``tests/test_seed.py`` (the cell's bandwidth on both kits, the loaded TIA's pole, the first 3 dB fall of two poles in both orders and just past the level)
    * - N3
-     - Locked corners ran tt and ff only at 1.8 and 1.98 V. At 1.62 V the CSDA tails' thresholds (1.80 V at tt, -40 C) exceeded the supply.
-     - Each CSDA device at its lowest-threshold length, with named devices only. bw_low_supply stays pending.
-     - The ``*_low_supply`` rows, ``tests/test_devices.py``.
+     - At 1.62 V, which the locked corners give ss only, the CSDA tails' thresholds (1.80 V at tt, -40 C) exceeded the supply.
+     - Each CSDA device at its lowest-threshold length, named devices only. bw_low_supply stays pending.
+     - ``*_low_supply`` rows, ``tests/test_devices.py``.
