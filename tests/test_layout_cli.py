@@ -141,7 +141,7 @@ def check(sizing):
 
 
 def hand():
-    with open(os.path.join(CASES, "sizing_sky130_hand.toml"), "rb") as handle:
+    with open(os.path.join(CASES, "matching_sizing_sky130_hand.toml"), "rb") as handle:
         return tomllib.load(handle)
 
 

@@ -1,4 +1,5 @@
 # copied from blocks/twin_tia/sizing_sky130.toml at 9908223, the sizing of tests/cases/matching_signoff_sky130_hand.csv
+# and the fixed sizing of the hand sums in tests/test_area.py and tests/test_layout_cli.py
 
 [tia]
 wn = 40.0
