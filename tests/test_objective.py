@@ -1,5 +1,6 @@
 """Sizing objective: rows, points, margins, and one batch scored on the twin TIA"""
 
+import dataclasses
 import math
 import os
 import tomllib
@@ -57,7 +58,7 @@ def test_every_binding_row_is_a_constraint(target):
 
 def test_every_row_is_scored_at_each_locked_point(target):
     limits, config = locked(target.kit)
-    corners = {corner["name"]: corner for corner in limits["corner"]}
+    corners = {corner["name"]: corner for corner in limits["corner"] + config.get("corner", [])}
     rows = {row.name: row for row in target.rows}
     for entry in limits["spec"] + config.get("spec", []):
         if entry["name"] not in rows or entry["figure"].endswith("area_um2"):
@@ -75,8 +76,49 @@ def test_the_slow_corners_are_scored(target):
     processes = {point.process for point in target.points}
     print(f"{target.kit}: processes {sorted(processes)}")
     assert {"tt", "ss", "ff"} <= processes, "the objective leaves out the ss corners"
+    limits, config = locked(target.kit)
     zt = next(row for row in target.rows if row.name == "zt")
-    assert len(zt.points) == 25
+    assert len(zt.points) == 5 * len(limits["corner"] + config.get("corner", []))
+
+
+def test_the_resistor_corner_rows_run_at_tt_over_the_supply_range(target):
+    rows = [row for row in target.rows if row.name.endswith("_tt_rcorners")]
+    if target.kit != "sky130":
+        assert not rows
+        return
+    assert {row.name for row in rows} == {"zt_tt_rcorners", "bw_tt_rcorners",
+                                          "noise_tt_rcorners", "cmrr_tt_rcorners"}
+    for row in rows:
+        assert {point.corner for point in row.points} == {"tt_rhigh", "tt_rlow"}
+        assert {point.vdd for point in row.points} == {1.62, 1.8, 1.98}
+        assert {(point.res, point.cap) for point in row.points} == {("high", "high"),
+                                                                    ("low", "low")}
+        assert len(row.points) == 30
+    point = next(point for point in rows[0].points
+                 if point.corner == "tt_rhigh" and point.vdd == 1.98)
+    header = target.header(point).splitlines()
+    print(f"{point.name}: {[line for line in header if 'vdd' in line or 'res' in line]}")
+    assert ".param vdd=1.98" in header
+    assert header != target.header(dataclasses.replace(point, corner="tt")).splitlines()
+
+
+def test_a_configuration_corner_with_a_locked_name_is_refused():
+    limits = {"corner": [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}]}
+    config = {"corner": [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27,
+                          "res": "high", "cap": "high"}]}
+    with pytest.raises(objective.ObjectiveError) as caught:
+        objective.corner_table(limits, config)
+    print(caught.value)
+    assert "name of a locked corner" in str(caught.value)
+
+
+def test_a_row_at_an_unknown_corner_is_refused():
+    row = {"name": "zt_tt_rcorners", "figure": "ac.zt_dbohm", "corners": ["nocorner"]}
+    corners = {"tt": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}}
+    with pytest.raises(objective.ObjectiveError) as caught:
+        objective.row_points(row, corners)
+    print(caught.value)
+    assert "nocorner" in str(caught.value)
 
 
 def test_the_low_supply_rows_run_at_their_own_supply(target):

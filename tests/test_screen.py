@@ -73,7 +73,9 @@ def test_every_nominal_row_has_a_screening_band_and_no_other_row_does(target):
     expected = {name for name, _, _ in ROWS}
     if target.kit == "sky130":
         expected |= {"zt_tt_ff", "bw_tt_ff", "noise_tt_ff", "cmrr_tt_ff", "zt_low_supply",
-                     "bw_low_supply", "noise_low_supply", "cmrr_low_supply"}
+                     "bw_low_supply", "noise_low_supply", "cmrr_low_supply",
+                     "zt_tt_rcorners", "bw_tt_rcorners", "noise_tt_rcorners",
+                     "cmrr_tt_rcorners"}
     assert names == expected
 
 

@@ -142,7 +142,7 @@ def chosen_rows(rows, args, extracted):
     corners = {point.corner for row in rows for point in row.points}
     for name in args.corner or []:
         if name not in corners:
-            raise McError(f"unknown corner '{name}' (locked: {', '.join(sorted(corners))})")
+            raise McError(f"unknown corner '{name}' (corners: {', '.join(sorted(corners))})")
     temps = {point.temp for row in rows for point in row.points}
     for temp in args.temp or []:
         if temp not in temps:

@@ -78,8 +78,19 @@ class Row:
         return bool(self.points) and all(point.sample is None for point in self.points)
 
 
-def corner_table(limits):
-    return {corner["name"]: corner for corner in limits["corner"]}
+def corner_table(limits, config=None):
+    """Return the locked corners and the configuration's own corners, by name.
+
+    signoff runs every row that names no corners at both kinds, so the objective does too.
+    A configuration corner that takes a locked corner's name is refused.
+    """
+    table = {corner["name"]: corner for corner in limits["corner"]}
+    for corner in (config or {}).get("corner", []):
+        if corner["name"] in table:
+            raise ObjectiveError(f"the configuration's corner {corner['name']} has the name"
+                                 f" of a locked corner")
+        table[corner["name"]] = corner
+    return table
 
 
 def row_supplies(row):
@@ -105,7 +116,8 @@ def row_points(row, corners):
     points = []
     for name in names:
         if name not in corners:
-            raise ObjectiveError(f"row {row['name']} names corner {name}, which is not locked")
+            raise ObjectiveError(f"row {row['name']} names corner {name}, which is neither"
+                                 f" locked nor in the configuration")
         corner = corners[name]
         temps = row.get("at", {}).get("temp") or [corner["temp"]]
         for temp in temps:
@@ -118,9 +130,9 @@ def row_points(row, corners):
     return tuple(points)
 
 
-def point_corner(limits, point):
-    """Return the locked corner of a point, with the point's own supply."""
-    return dict(corner_table(limits)[point.corner], vdd=point.vdd)
+def point_corner(limits, point, config=None):
+    """Return the corner of a point, locked or the configuration's, with the point's own supply."""
+    return dict(corner_table(limits, config)[point.corner], vdd=point.vdd)
 
 
 def rows_of(limits, config, guards):
@@ -130,7 +142,7 @@ def rows_of(limits, config, guards):
     at the corner and temperature points of the zt row. A scored row with no guard band
     is refused.
     """
-    corners = corner_table(limits)
+    corners = corner_table(limits, config)
     rows = []
     for entry in list(limits.get("spec", [])) + list(config.get("spec", [])):
         if entry.get("stretch") or entry["figure"] in UNSCORED:
@@ -291,8 +303,8 @@ class Objective:
 
     def header(self, point):
         """Return the header of one simulation of a point, seeded as signoff seeds a sample."""
-        return deck.header(self.kit, point_corner(self.limits, point), point.temp, self.block,
-                           self.base, point.sample)
+        return deck.header(self.kit, point_corner(self.limits, point, self.config), point.temp,
+                           self.block, self.base, point.sample)
 
     def deck_text(self, point, netlist_path, counts, trials, samples=None):
         """Return the deck of one process: every trial at a point, or at each of SAMPLES.
@@ -302,8 +314,8 @@ class Objective:
         """
         samples = tuple(samples) if samples else (point.sample,)
         plain = dataclasses.replace(point, sample=None)
-        header = deck.header(self.kit, point_corner(self.limits, point), point.temp, self.block,
-                             self.base, mismatch=samples != (None,))
+        header = deck.header(self.kit, point_corner(self.limits, point, self.config),
+                             point.temp, self.block, self.base, mismatch=samples != (None,))
         circuit, control, defaults = self.circuit(plain, netlist_path, counts)
         controls = batch.control_lines(trials, control, defaults, samples)
         title = point.name

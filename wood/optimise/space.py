@@ -12,9 +12,10 @@ from wood import kits
 FINGER_KEYS = {"finger_wn": "wn", "finger_wp": "wp"}
 COUNT_KEYS = {"nf", "pieces"}
 
-# A row named X_tt_ff is row X at the tt and ff corners only, and X_low_supply is
-# row X at tt and ff with the supply at the low end of its range
-PART_SUFFIXES = ("_tt_ff", "_low_supply")
+# A row named X_tt_ff is row X at the tt and ff corners only, X_low_supply is row X
+# at tt and ff with the supply at the low end of its range, and X_tt_rcorners is row X
+# at tt with res and cap high and low over the supply range
+PART_SUFFIXES = ("_tt_ff", "_low_supply", "_tt_rcorners")
 
 # Digits kept on a grid value, so that 0.15 + 7 * 0.05 reads 0.5
 DIGITS = 6
