@@ -147,13 +147,13 @@ Checks and faults of the project
      - Caught, with the gap's place in um.
    * - rf_halved
      - Halved Rf pieces must fail the zt row.
-     - Caught. With Rf halved, zt falls to 58.3 dBOhm at ss_rlow, -40 C (signoff run on commit 4813994).
+     - Caught. With Rf halved, zt falls to 57.8 dBOhm at ss_rlow, -40 C (signoff run on commit MEND).
    * - dark_rf_open
      - The dark TIA's Rf removed must fail the cmrr row.
      - Caught on cmrr_tt_ff, because the whole cmrr row already fails at ss. With rfd removed, cmrr falls to about -6 dB at every point.
    * - areamodel bench
      - The area model of ``wood/area.py`` against the bounding box of the built cell (area_model row, 25 %).
-     - Met at 1.409 % on SKY130 (cell 1989.8 um2, signoff run on commit 4813994). The hand sums of one resistor piece and one transistor are in ``tests/test_area.py``. SG13G2 waits for its layout.
+     - Met at 1.417 % on SKY130 (cell 2021.8 um2, signoff run on commit MEND). The hand sums of one resistor piece and one transistor are in ``tests/test_area.py``. SG13G2 waits for its layout.
    * - photodiode capacitance
      - The model-card capacitance against ngspice AC of the same subcircuit at the same bias, within 2 %.
      - ``tests/test_photodiode.py`` on both kits at two biases at tt and at two other corners.
@@ -365,3 +365,7 @@ open. The sizing runs themselves are recorded in ``doc/sizing_quality.md``.
      - At 1.62 V, which the locked corners give ss only, the CSDA tails' thresholds (1.80 V at tt, -40 C) exceeded the supply.
      - Each CSDA device at its lowest-threshold length, named devices only. bw_low_supply stays pending.
      - ``*_low_supply`` rows, ``tests/test_devices.py``.
+   * - N4
+     - Extraction took 24 % of bw, which missed at tt_rhigh, -40 C and warm ss; noise missed at tt_rlow, 1.62 V, -40 C.
+     - p tail 0.23 um, n tail 0.6 um, RL 10 um, wider TIA and pairs.
+     - ``*_tt_rcorners`` rows.

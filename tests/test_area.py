@@ -519,9 +519,9 @@ def test_bench_on_the_built_cell(built):
     assert found["error_pct"] == pytest.approx(
         abs(model - box.width() * box.height()) / (box.width() * box.height()) * 100, abs=1e-3)
 
-    # Once by hand: the model's 34.54 um against the built 34.06 um, both 58.42 um tall
-    assert (box.width(), box.height()) == pytest.approx((34.06, 58.42))
-    assert found["error_pct"] == pytest.approx((34.54 - 34.06) / 34.06 * 100, abs=1e-3)
+    # Once by hand: the model's 34.36 um against the built 33.88 um, both 59.675 um tall
+    assert (box.width(), box.height()) == pytest.approx((33.88, 59.675))
+    assert found["error_pct"] == pytest.approx((34.36 - 33.88) / 33.88 * 100, abs=1e-3)
 
 
 def test_bench_on_an_extracted_style_netlist(built, tmp_path):
@@ -530,7 +530,7 @@ def test_bench_on_an_extracted_style_netlist(built, tmp_path):
         netlist.write_text(extracted_style(handle.read()))
     done = run_bench(netlist)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "holds 36 n fingers (162 um), 36 p fingers (446 um) and 7 resistor pieces" in done.stdout
+    assert "holds 34 n fingers (191.2 um), 34 p fingers (424.7 um) and 7 resistor pieces" in done.stdout
 
 
 def test_error_pct_both_ways():
@@ -540,8 +540,8 @@ def test_error_pct_both_ways():
 
 
 @pytest.mark.parametrize("drop, narrow, fragment", [
-    ("xmnl", None, "holds 35 n fingers, and the sizing declares 36"),
-    (None, "xmpt", "holds 445.99 um of p width, and the sizing declares 446"),
+    ("xmnl", None, "holds 33 n fingers, and the sizing declares 34"),
+    (None, "xmpt", "holds 424.69 um of p width, and the sizing declares 424.7"),
     ("xrfx1", None, "holds 6 resistor pieces, and the sizing declares 7"),
 ])
 def test_bench_refuses_a_netlist_that_disagrees(tmp_path, drop, narrow, fragment):
@@ -553,7 +553,7 @@ def test_bench_refuses_a_netlist_that_disagrees(tmp_path, drop, narrow, fragment
 
 def test_bench_refuses_a_missing_device():
     done = run_bench(os.path.join(CASES, "area_missing_device.spice"))
-    assert_fails(done, "holds 28 n fingers, and the sizing declares 36")
+    assert_fails(done, "holds 28 n fingers, and the sizing declares 34")
 
 
 def test_bench_refuses_a_missing_gds(tmp_path):

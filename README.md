@@ -9,7 +9,7 @@ Wood sizes an inductorless optical receiver front end that sits behind an on-chi
 | inl | input | cathode (n-well) of the illuminated junctions |
 | ind | input | cathode (n-well) of the dark junctions |
 | out | output | CSDA output, single ended, drives 30 fF |
-| vdd | supply | 1.62 V to 1.98 V on SKY130 (1.8 V nominal), the range of its sign-off corners, and 1.2 V on SG13G2. On SKY130 bw fails at tt and ff at 1.62 V from -40 C up to 27 C (tt) and 0 C (ff), and bw, noise and cmrr fail at ss, 1.62 V and -40 C |
+| vdd | supply | 1.62 V to 1.98 V on SKY130 (1.8 V nominal), the range of its sign-off corners, and 1.2 V on SG13G2. On SKY130 bw fails at ss at every temperature up to 50 C with high resistors and up to 27 C with low resistors, and noise and cmrr fail at ss at -40 C. At -40 C bw fails at tt for any supply under 1.76 V (1.74 V with typical resistors) and at ff for any supply up to 1.70 V, and at 0 C at tt for any supply under 1.68 V |
 | vss | supply | ground and substrate |
 
 Each TIA is a CMOS inverter with a feedback string Rf of poly resistor pieces (res_high_po on SKY130, rppd on SG13G2). The CSDA is the Bazes amplifier with a load string RL between its two drain nodes (vb and out). The transimpedance is positive in the sense of the benches, so out rises when photocurrent is drawn from inl into the illuminated diode. The photodiode is not part of the cell. The benches build each junction from the locked geometry (5 fingers of 3 um by 50 um) with the `photodiode` subcircuit that the sign-off configuration includes: `benches/photodiode_sky130.inc` uses the kit's card `sky130_fd_pr__model__parasitic__diode_pd2nw`, and `benches/photodiode_sg13g2.inc` uses ddnwpsub. Despite its name, that SKY130 card is not the p+ to n-well diode of a p device (`sky130_fd_pr__diode_pd2nw_05v5`). It holds the n-well junction: its sidewall and grading parameters are those of the kit's p-substrate to n-well card (`sky130_fd_pr__model__parasitic__diode_ps2nw`), and its area capacitance is 9e-5 F/m2 against that card's 9.155e-5 F/m2. (The comment above the card in `libs.tech/combined/continuous/models_diodes.spice` calls it the n-well to isolated p-well diode.) SG13G2 has no plain n-well to substrate diode model, so the n-well to substrate junction of its isolation box (ddnwpsub) is the nearest one that the kit gives.
@@ -177,7 +177,7 @@ SIGINT or SIGTERM stops a run at the next batch boundary, or at once while ngspi
 
 ### Objective and constraints
 
-The objective is the drawn area of `wood/area.py`. Every binding row of `signoff/twin_tia_KIT.limits.toml` and of the configuration's own `[[spec]]` rows is a constraint, scored at the same points as signoff scores it: the five corners at -40, 0, 27, 50 and 85 C (25 points), the 30 mismatch samples at tt over the five temperatures for cmrr_mismatch, and the 30 samples at every corner at its own temperature for the project row cmrr_mismatch_corners, which both configurations have. Stretch rows are not scored, and area_model needs the drawn cell. The area row is held by the model's area. Three structural constraints are added at the 25 corner points.
+The objective is the drawn area of `wood/area.py`. Every binding row of `signoff/twin_tia_KIT.limits.toml` and of the configuration's own `[[spec]]` rows is a constraint, scored at the same points as signoff scores it: the locked corners and the configuration's own corners at -40, 0, 27, 50 and 85 C (25 points on SG13G2, and 35 on SKY130 with its tt_rhigh and tt_rlow), each row at its own corners and supplies where it names them, the 30 mismatch samples at tt over the five temperatures for cmrr_mismatch, and the 30 samples at every corner at its own temperature for the project row cmrr_mismatch_corners, which both configurations have. Stretch rows are not scored, and area_model needs the drawn cell. The area row is held by the model's area. Three structural constraints are added at the corner points of the zt row.
 
 | Constraint | Figure | Limit |
 |---|---|---|
@@ -265,11 +265,11 @@ The CSDA is drawn as two mirrored halves: pair a (gate tial, drain vb) left of t
 
 ### Supply drop
 
-`python3 bench/supply_drop.py --corner ff_rlow` runs an operating point of the extracted cell that signoff last built (`build/signoff/twin_tia_sky130/netlists/twin_tia.spice`) in the ac bench's fixture at a corner of the locked limits. For every MOS device on a supply it prints the drop from the supply port to that device, V(vdd) - V(source) for p devices and V(source) - V(vss) for n devices, and then the worst. `--temp` overrides the corner's temperature, and `--limit-mv` makes the script exit with status 1 above a limit. A missing netlist, a netlist without the cell or without MOS devices, a device line that cannot be read, an unknown corner or a failed simulation stops it with one line and exit status 2 (`tests/test_supply_drop.py`). At ff_rlow, 85 C the worst drop is 21.56 mV (p) and 22.71 mV (n), both at TIA fingers and set mostly by the diffusion and contacts of each TIA source strip, so the 10 mV aim is not met yet (`doc/supply_drop.md`, `signoff/pending`).
+`python3 bench/supply_drop.py --corner ff_rlow` runs an operating point of the extracted cell that signoff last built (`build/signoff/twin_tia_sky130/netlists/twin_tia.spice`) in the ac bench's fixture at a corner of the locked limits. For every MOS device on a supply it prints the drop from the supply port to that device, V(vdd) - V(source) for p devices and V(source) - V(vss) for n devices, and then the worst. `--temp` overrides the corner's temperature, and `--limit-mv` makes the script exit with status 1 above a limit. A missing netlist, a netlist without the cell or without MOS devices, a device line that cannot be read, an unknown corner or a failed simulation stops it with one line and exit status 2 (`tests/test_supply_drop.py`). At ff_rlow, 85 C the worst drop on the cell of commit MEND is 23.50 mV (p) and 22.83 mV (n), both at TIA fingers and set mostly by the diffusion and contacts of each TIA source strip, so the 10 mV aim is not met yet (`doc/supply_drop.md` gives the cell of commit 4813994, `signoff/pending`).
 
 ## Mismatch yield
 
-`python -m wood mc --runs 30` runs 30 mismatch samples at each of the 25 corner and temperature points of the locked rows with the batch runner of `wood size`, on the schematic of the block's sizing (`--sizing FILE` for another one) or, with `--extracted`, on the netlist that signoff extracted from the built cell. For every binding row it prints the samples that meet the locked limit, the worst value with its point and sample, the mean and the sigma. It writes `runs/mc/KIT/BLOCK/summary.csv`, every figure in `samples.csv` and a histogram of each row with its limit drawn in. Sample k is drawn with ngspice seed `--seed` + k - 1, so the default seed gives signoff's own samples. A sample without a figure counts as a miss. The command exits with 1 when any sample misses, and with 2 and one line on an unknown kit, a `--runs` below 1 or a missing extracted netlist. At tt, 27 C its cmrr mean and sigma over 30 samples equal those of `signoff sim ... cmrr --schematic --samples 30` (`tests/test_mc.py`). `make mc-full` runs the 30 samples on the extracted SKY130 cell, 12 minutes at `MC_JOBS=4` on the cell of commit 4813994 (`doc/mc.md`). `doc/mc.md` gives the options and the yield of the current cell.
+`python -m wood mc --runs 30` runs 30 mismatch samples at each corner, temperature and supply point of the rows that `wood size` scores with the batch runner of `wood size`, on the schematic of the block's sizing (`--sizing FILE` for another one) or, with `--extracted`, on the netlist that signoff extracted from the built cell. For every binding row it prints the samples that meet the locked limit, the worst value with its point and sample, the mean and the sigma. It writes `runs/mc/KIT/BLOCK/summary.csv`, every figure in `samples.csv` and a histogram of each row with its limit drawn in. Sample k is drawn with ngspice seed `--seed` + k - 1, so the default seed gives signoff's own samples. A sample without a figure counts as a miss. The command exits with 1 when any sample misses, and with 2 and one line on an unknown kit, a `--runs` below 1 or a missing extracted netlist. At tt, 27 C its cmrr mean and sigma over 30 samples equal those of `signoff sim ... cmrr --schematic --samples 30` (`tests/test_mc.py`). `make mc-full` runs the 30 samples on the extracted SKY130 cell, 12 minutes at `MC_JOBS=4` on the cell of commit 4813994 (`doc/mc.md`). `doc/mc.md` gives the options and the yield of the current cell.
 
 ## Area model
 

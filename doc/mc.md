@@ -32,7 +32,7 @@ The default extracted netlist is the one that `signoff run signoff/twin_tia_sky1
 
 ## Rows and points
 
-Every row that `wood size` scores is run, with the points of its locked row (the 25 corner and temperature points for zt, bw, noise, cmrr, pm and the structural rows, the tt and ff points for the `*_tt_ff` rows, the same points at 1.62 V for the `*_low_supply` rows, tt at five temperatures for cmrr_mismatch, and each corner at its own temperature for cmrr_mismatch_corners). Each point runs all N samples. The area row is held by the area model, which mismatch does not move, so it is left out. On the extracted cell gm_rf_l and gm_rf_d are also left out, because the gmrf bench reads the gm of each device by its schematic name. A line names each row that is left out.
+Every row that `wood size` scores is run, with the points of its locked row (the 35 corner and temperature points of the locked corners and the configuration's tt_rhigh and tt_rlow for zt, bw, noise, cmrr, pm and the structural rows, the tt and ff points for the `*_tt_ff` rows, the same points at 1.62 V for the `*_low_supply` rows, tt_rhigh and tt_rlow at 1.62 V, 1.8 V and 1.98 V for the `*_tt_rcorners` rows, tt at five temperatures for cmrr_mismatch, and each corner at its own temperature for cmrr_mismatch_corners). Each point runs all N samples. The area row is held by the area model, which mismatch does not move, so it is left out. On the extracted cell gm_rf_l and gm_rf_d are also left out, because the gmrf bench reads the gm of each device by its schematic name. A line names each row that is left out.
 
 A sample meets a row when its figure meets the locked limit itself (at or above a lower limit, at or below an upper one). The guard bands of `variables.toml` are not applied. The worst value is the least one of a lower limit and the greatest one of an upper limit. The mean and sigma are taken over the measured samples, and sigma is the sample standard deviation (divided by N - 1).
 
@@ -54,9 +54,9 @@ The command exits with 0 when every sample of every row was measured and met its
 
 ## Full run on the extracted cell
 
-`make mc-full` draws the SKY130 cell, runs `signoff run signoff/twin_tia_sky130.toml --only lvs,pex --out build/mc/signoff_sky130` to extract it, and then runs `wood mc --runs 30 --extracted` on that netlist, 4350 samples at 145 points (ac, noise, cmrr and loop at the 25 corner points, and ac, noise and cmrr at the 15 tt and ff points at 1.62 V). The extraction goes to its own folder, so a sign-off report under `build/signoff` is kept. `MC_JOBS=N` sets `--jobs`. The run is not part of CI.
+`make mc-full` draws the SKY130 cell, runs `signoff run signoff/twin_tia_sky130.toml --only lvs,pex --out build/mc/signoff_sky130` to extract it, and then runs `wood mc --runs 30 --extracted` on that netlist, 8250 samples at 275 points (ac, noise, cmrr and loop at the 35 corner points, ac, noise and cmrr at the 15 tt and ff points at 1.62 V, and ac, noise and cmrr at the 30 points of the `*_tt_rcorners` rows). The runs below were made before the tt_rhigh and tt_rlow corners were added, with 4350 samples at 145 points. The extraction goes to its own folder, so a sign-off report under `build/signoff` is kept. `MC_JOBS=N` sets `--jobs`. The run is not part of CI.
 
-On the cell of commit 4813994, `make mc-full MC_JOBS=4` took 22 s to draw and extract the cell and then 11.8 minutes in `wood mc` (from the times of its log and of `summary.csv`), while the other four cores of the machine ran other simulations. The schematic is faster: `python -m wood mc --runs 30 --jobs 4` ran its 5100 samples at 170 points (the gmrf bench included) in 35 s.
+On the cell of commit 4813994, `make mc-full MC_JOBS=4` took 22 s to draw and extract the cell and then 11.8 minutes in `wood mc` (from the times of its log and of `summary.csv`), while the other four cores of the machine ran other simulations. The schematic is faster: `python -m wood mc --runs 30 --jobs 4` ran its 5100 samples at 170 points (the gmrf bench included) in 35 s, before the tt_rhigh and tt_rlow corners were added; it now runs 310 points.
 
 `wood mc` exits with 1 while any sample of the SKY130 cell misses a row, and make then stops with `Error 1` and exits with 2 (see the yield below).
 
@@ -103,7 +103,7 @@ Mismatch moves the bandwidth little beside the corners. At each point that misse
 
 ## Comparison with signoff and the hand sizing
 
-The cmrr spread at tt, 27 C was run by both tools on the committed SKY130 schematic (the hand point of commit 4813994). Its nominal cmrr there is 40.966 dB.
+The cmrr spread at tt, 27 C was run by both tools on the committed SKY130 schematic (the hand point of `doc/hand_sizing.md`). Its nominal cmrr there is 37.329 dB.
 
 ```
 python -m wood mc --runs 30 --corner tt --temp 27 --row cmrr_mismatch --jobs 2
@@ -112,14 +112,14 @@ signoff sim signoff/twin_tia_sky130.toml cmrr --schematic --corner tt --samples 
 
 | Figure at tt, 27 C, 30 samples | wood mc | signoff sim | Difference | Allowed |
 |---|---|---|---|---|
-| cmrr mean | 42.783 dB | 42.783 dB | 0 % | 10 % |
-| cmrr sigma | 4.565 dB | 4.565 dB | 0 % | 30 % |
-| least cmrr | 36.120 dB (sample 25) | 36.120 dB (sample 25) | 0 | |
-| greatest cmrr | 56.342 dB (sample 3) | 56.342 dB (sample 3) | 0 | |
+| cmrr mean | 38.212 dB | 38.212 dB | 0 % | 10 % |
+| cmrr sigma | 2.627 dB | 2.627 dB | 0 % | 30 % |
+| least cmrr | 33.682 dB (sample 25) | 33.682 dB (sample 25) | 0 | |
+| greatest cmrr | 44.964 dB (sample 3) | 44.964 dB (sample 3) | 0 | |
 
 Both tools draw the same samples, so the figures agree to every printed digit. signoff runs each sample in its own process with `.option seed`, and `wood mc` runs them in one process with `setseed`, so the agreement shows that the runner's reseeding gives signoff's draws. signoff's values are kept in `tests/fixtures/signoff_cmrr_tt27_sky130.csv`.
 
-The sigma of the Rf string mismatch was measured on the Rf string alone. The gmrf bench holds a copy of one Rf string (two pieces of 2.85 um by 16 um) with 0.1 V across it and prints its resistance (`rf_ohm`), so its spread over the samples is the spread of one string. The hand figure of `doc/hand_sizing.md` is the sigma of the difference of two strings, built from the kit's body and head coefficients, and is compared with the sigma of one string times the square root of 2.
+The sigma of the Rf string mismatch was measured on the Rf string alone. The gmrf bench holds a copy of one Rf string (two pieces of 2.85 um by 15.5 um) with 0.1 V across it and prints its resistance (`rf_ohm`), so its spread over the samples is the spread of one string. The hand figure of `doc/hand_sizing.md` is the sigma of the difference of two strings, built from the kit's body and head coefficients, and is compared with the sigma of one string times the square root of 2.
 
 ```
 python -m wood mc --runs 300 --corner tt --temp 27 --row gm_rf_l --jobs 2
@@ -127,7 +127,7 @@ python -m wood mc --runs 300 --corner tt --temp 27 --row gm_rf_l --jobs 2
 
 | Figure at tt, 27 C, 300 samples | wood mc | Hand figure | Difference | Allowed |
 |---|---|---|---|---|
-| sigma of one Rf string | 0.246 % (9.69 Ohm of 3931.5 Ohm) | 0.27 % | | |
-| sigma of the difference of two strings | 0.348 % | 0.38 % | -8 % | 20 % |
+| sigma of one Rf string | 0.251 % (9.59 Ohm of 3817.6 Ohm) | 0.27 % | | |
+| sigma of the difference of two strings | 0.355 % | 0.38 % | -7 % | 20 % |
 
 The sigma of a sigma estimated from 300 samples is about 4 %, so the simulated string lies about two of those below the hand figure. The hand figure takes the head share of each piece from its resistance at tt. `tests/test_mc.py` runs both comparisons, in about 11 s together on two cores.

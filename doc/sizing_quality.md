@@ -4,7 +4,7 @@ This page records what `wood size` reaches on the SG13G2 twin TIA from the corne
 
 ## The problem
 
-Every run scores the 25 corner points, the 150 tt samples of cmrr_mismatch and the 150 corner samples of the project row cmrr_mismatch_corners (README, Objective and constraints). The guard bands are those of `doc/guard_bands.md`.
+Every run below was made before the SKY130 configuration added its tt_rhigh and tt_rlow corners, and scores the 25 corner points, the 150 tt samples of cmrr_mismatch and the 150 corner samples of the project row cmrr_mismatch_corners (README, Objective and constraints). The guard bands are those of `doc/guard_bands.md`.
 
 | Row | Limit | Guard band | A trial must reach |
 |---|---|---|---|
