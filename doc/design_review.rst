@@ -147,13 +147,13 @@ Checks and faults of the project
      - Caught, with the gap's place in um.
    * - rf_halved
      - Halved Rf pieces must fail the zt row.
-     - Caught. With Rf halved, zt falls to 57.8 dBOhm at ss_rlow, -40 C (signoff run on commit MEND).
+     - Caught. With Rf halved, zt falls to 57.8 dBOhm at ss_rlow, -40 C (signoff run on commit 1d3ab5e).
    * - dark_rf_open
      - The dark TIA's Rf removed must fail the cmrr row.
      - Caught on cmrr_tt_ff, because the whole cmrr row already fails at ss. With rfd removed, cmrr falls to about -6 dB at every point.
    * - areamodel bench
      - The area model of ``wood/area.py`` against the bounding box of the built cell (area_model row, 25 %).
-     - Met at 1.417 % on SKY130 (cell 2021.8 um2, signoff run on commit MEND). The hand sums of one resistor piece and one transistor are in ``tests/test_area.py``. SG13G2 waits for its layout.
+     - Met at 1.417 % on SKY130 (cell 2021.8 um2, signoff run on commit 1d3ab5e). The hand sums of one resistor piece and one transistor are in ``tests/test_area.py``. SG13G2 waits for its layout.
    * - photodiode capacitance
      - The model-card capacitance against ngspice AC of the same subcircuit at the same bias, within 2 %.
      - ``tests/test_photodiode.py`` on both kits at two biases at tt and at two other corners.

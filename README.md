@@ -265,7 +265,7 @@ The CSDA is drawn as two mirrored halves: pair a (gate tial, drain vb) left of t
 
 ### Supply drop
 
-`python3 bench/supply_drop.py --corner ff_rlow` runs an operating point of the extracted cell that signoff last built (`build/signoff/twin_tia_sky130/netlists/twin_tia.spice`) in the ac bench's fixture at a corner of the locked limits. For every MOS device on a supply it prints the drop from the supply port to that device, V(vdd) - V(source) for p devices and V(source) - V(vss) for n devices, and then the worst. `--temp` overrides the corner's temperature, and `--limit-mv` makes the script exit with status 1 above a limit. A missing netlist, a netlist without the cell or without MOS devices, a device line that cannot be read, an unknown corner or a failed simulation stops it with one line and exit status 2 (`tests/test_supply_drop.py`). At ff_rlow, 85 C the worst drop on the cell of commit MEND is 23.50 mV (p) and 22.83 mV (n), both at TIA fingers and set mostly by the diffusion and contacts of each TIA source strip, so the 10 mV aim is not met yet (`doc/supply_drop.md` gives the cell of commit 4813994, `signoff/pending`).
+`python3 bench/supply_drop.py --corner ff_rlow` runs an operating point of the extracted cell that signoff last built (`build/signoff/twin_tia_sky130/netlists/twin_tia.spice`) in the ac bench's fixture at a corner of the locked limits. For every MOS device on a supply it prints the drop from the supply port to that device, V(vdd) - V(source) for p devices and V(source) - V(vss) for n devices, and then the worst. `--temp` overrides the corner's temperature, and `--limit-mv` makes the script exit with status 1 above a limit. A missing netlist, a netlist without the cell or without MOS devices, a device line that cannot be read, an unknown corner or a failed simulation stops it with one line and exit status 2 (`tests/test_supply_drop.py`). At ff_rlow, 85 C the worst drop on the cell of commit 1d3ab5e is 23.50 mV (p) and 22.83 mV (n), both at TIA fingers and set mostly by the diffusion and contacts of each TIA source strip, so the 10 mV aim is not met yet (`doc/supply_drop.md` gives the cell of commit 4813994, `signoff/pending`).
 
 ## Mismatch yield
 
