@@ -81,13 +81,20 @@ def test_the_slow_corners_are_scored(target):
     assert len(zt.points) == 5 * len(limits["corner"] + config.get("corner", []))
 
 
-def test_the_resistor_corner_rows_run_at_tt_over_the_supply_range(target):
-    rows = [row for row in target.rows if row.name.endswith("_tt_rcorners")]
+def part_rows(target, suffix):
+    """Return the SKY130 rows X + suffix of zt, bw, noise and cmrr, or None on SG13G2."""
+    rows = [row for row in target.rows if row.name.endswith(suffix)]
     if target.kit != "sky130":
         assert not rows
+        return None
+    assert {row.name for row in rows} == {name + suffix for name in ("zt", "bw", "noise", "cmrr")}
+    return rows
+
+
+def test_the_resistor_corner_rows_run_at_tt_over_the_supply_range(target):
+    rows = part_rows(target, "_tt_rcorners")
+    if rows is None:
         return
-    assert {row.name for row in rows} == {"zt_tt_rcorners", "bw_tt_rcorners",
-                                          "noise_tt_rcorners", "cmrr_tt_rcorners"}
     for row in rows:
         assert {point.corner for point in row.points} == {"tt_rhigh", "tt_rlow"}
         assert {point.vdd for point in row.points} == {1.62, 1.8, 1.98}
@@ -122,12 +129,9 @@ def test_a_row_at_an_unknown_corner_is_refused():
 
 
 def test_the_low_supply_rows_run_at_their_own_supply(target):
-    rows = [row for row in target.rows if row.name.endswith("_low_supply")]
-    if target.kit != "sky130":
-        assert not rows
+    rows = part_rows(target, "_low_supply")
+    if rows is None:
         return
-    assert {row.name for row in rows} == {"zt_low_supply", "bw_low_supply",
-                                          "noise_low_supply", "cmrr_low_supply"}
     for row in rows:
         assert {point.vdd for point in row.points} == {1.62}
         assert {point.corner for point in row.points} == {"tt", "ff_rhigh", "ff_rlow"}
