@@ -9,7 +9,7 @@ Wood sizes an inductorless optical receiver front end that sits behind an on-chi
 | inl | input | cathode (n-well) of the illuminated junctions |
 | ind | input | cathode (n-well) of the dark junctions |
 | out | output | CSDA output, single ended, drives 30 fF |
-| vdd | supply | 1.62 V to 1.98 V on SKY130 (1.8 V nominal), the range of its sign-off corners, and 1.2 V on SG13G2. On SKY130 bw fails at ss at every temperature up to 50 C with high resistors and up to 27 C with low resistors, and noise and cmrr fail at ss at -40 C. At -40 C bw fails at tt for any supply under 1.76 V (1.74 V with typical resistors) and at ff for any supply up to 1.70 V, and at 0 C at tt for any supply under 1.68 V |
+| vdd | supply | 1.62 V to 1.98 V on SKY130 (1.8 V nominal), the range of its sign-off corners, and 1.2 V on SG13G2. On SKY130 bw fails at ss from -40 C up to 50 C with high resistors and up to 27 C with low resistors, and noise and cmrr fail at ss at -40 C. At -40 C bw fails at tt for any supply under 1.76 V (1.74 V with typical resistors) and at ff for any supply up to 1.70 V, and at 0 C at tt for any supply under 1.68 V |
 | vss | supply | ground and substrate |
 
 Each TIA is a CMOS inverter with a feedback string Rf of poly resistor pieces (res_high_po on SKY130, rppd on SG13G2). The CSDA is the Bazes amplifier with a load string RL between its two drain nodes (vb and out). The transimpedance is positive in the sense of the benches, so out rises when photocurrent is drawn from inl into the illuminated diode. The photodiode is not part of the cell. The benches build each junction from the locked geometry (5 fingers of 3 um by 50 um) with the `photodiode` subcircuit that the sign-off configuration includes: `benches/photodiode_sky130.inc` uses the kit's card `sky130_fd_pr__model__parasitic__diode_pd2nw`, and `benches/photodiode_sg13g2.inc` uses ddnwpsub. Despite its name, that SKY130 card is not the p+ to n-well diode of a p device (`sky130_fd_pr__diode_pd2nw_05v5`). It holds the n-well junction: its sidewall and grading parameters are those of the kit's p-substrate to n-well card (`sky130_fd_pr__model__parasitic__diode_ps2nw`), and its area capacitance is 9e-5 F/m2 against that card's 9.155e-5 F/m2. (The comment above the card in `libs.tech/combined/continuous/models_diodes.spice` calls it the n-well to isolated p-well diode.) SG13G2 has no plain n-well to substrate diode model, so the n-well to substrate junction of its isolation box (ddnwpsub) is the nearest one that the kit gives.
