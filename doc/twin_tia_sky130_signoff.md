@@ -28,18 +28,18 @@ Each entry is the worst over the five temperatures (-40, 0, 27, 50 and 85 C) at 
 | Row | Limit | tt, 1.8 V | ss_rhigh, 1.62 V | ss_rlow, 1.62 V | ff_rhigh, 1.98 V | ff_rlow, 1.98 V | tt_rhigh, 1.8 V | tt_rlow, 1.8 V |
 |---|---|---|---|---|---|---|---|---|
 | zt (dBOhm) | >= 60 | 83.7 (-40) | 70.2 (-40) | 64.9 (-40) | 88.2 (-40) | 85.2 (-40) | 85.4 (-40) | 81.5 (-40) |
-| bw (MHz) | >= 400 | 490.4 (-40) | **139.7 (-40)**, fails at four, up to 50 C | **148.8 (-40)**, fails at three, up to 27 C | 650.2 (85) | 797.4 (85) | 454.2 (-40) | 536.5 (-40) |
-| noise (nA) | <= 250 | 79.4 (85) | **447.3 (-40)** | **581.5 (-40)** | 72.3 (85) | 83.7 (85) | 74.6 (85) | 86.1 (85) |
+| bw (MHz) | >= 400 | 490.0 (-40) | **139.7 (-40)**, fails at four, up to 50 C | **148.8 (-40)**, fails at three, up to 27 C | 650.0 (85) | 797.2 (85) | 453.9 (-40) | 536.0 (-40) |
+| noise (nA) | <= 250 | 79.4 (85) | **446.8 (-40)** | **581.0 (-40)** | 72.3 (85) | 83.6 (85) | 74.6 (85) | 86.1 (85) |
 | cmrr (dB) | >= 30 | 33.6 (85) | **25.0 (-40)** | **22.9 (-40)** | 32.4 (85) | 32.0 (85) | 34.0 (85) | 33.2 (85) |
 | pm (deg) | >= 50 | 63.1 (-40) | 52.1 (27) | 51.9 (27) | 80.1 (-40) | 79.0 (-40) | 64.7 (-40) | 61.4 (-40) |
 
-At ss_rhigh, 85 C bw is 409.2 MHz, at ss_rlow, 50 C 439.8 MHz, and at tt_rhigh, -40 C 454.2 MHz.
+At ss_rhigh, 85 C bw is 409.0 MHz, at ss_rlow, 50 C 439.6 MHz, and at tt_rhigh, -40 C 453.9 MHz.
 
 | Row | Limit | tt, 1.62 V | ff_rhigh, 1.62 V | ff_rlow, 1.62 V |
 |---|---|---|---|---|
 | zt_low_supply (dBOhm) | >= 60 | 72.4 (-40) | 77.4 (-40) | 72.9 (-40) |
 | bw_low_supply (MHz) | >= 400 | **204.7 (-40)**, fails at -40 and 0 C | **267.9 (-40)**, fails at -40 C | **297.8 (-40)**, fails at -40 C |
-| noise_low_supply (nA) | <= 250 | 200.1 (-40) | 93.8 (-40) | 119.5 (-40) |
+| noise_low_supply (nA) | <= 250 | 200.1 (-40) | 93.8 (-40) | 119.6 (-40) |
 | cmrr_low_supply (dB) | >= 30 | 31.2 (-40) | 37.5 (-40) | 35.8 (-40) |
 
 Each entry below is the worst over the five temperatures and the supplies 1.62 V, 1.8 V and 1.98 V, with the temperature and supply where it occurs.
@@ -48,20 +48,20 @@ Each entry below is the worst over the five temperatures and the supplies 1.62 V
 |---|---|---|---|
 | zt_tt_rcorners (dBOhm) | >= 60 | 74.5 (-40, 1.62 V) | 69.7 (-40, 1.62 V) |
 | bw_tt_rcorners (MHz) | >= 400 | **196.5 (-40, 1.62 V)**, fails at 1.62 V at -40 and 0 C | **214.6 (-40, 1.62 V)**, fails at 1.62 V at -40 and 0 C |
-| noise_tt_rcorners (nA) | <= 250 | 176.4 (-40, 1.62 V) | 238.3 (-40, 1.62 V) |
+| noise_tt_rcorners (nA) | <= 250 | 176.4 (-40, 1.62 V) | 238.2 (-40, 1.62 V) |
 | cmrr_tt_rcorners (dB) | >= 30 | 32.1 (-40, 1.62 V) | 30.1 (-40, 1.62 V) |
 
 Between 1.62 V and 1.8 V the bandwidth at -40 C first reaches the row at 1.74 V at tt (400.0 MHz; 383.4 MHz at 1.73 V), at 1.76 V at tt_rhigh (402.4 MHz; 388.4 MHz at 1.75 V) and at 1.71 V at ff_rhigh (399.9 MHz at 1.70 V). At 0 C it reaches the row at 1.65 V at tt and at 1.68 V at tt_rhigh (396.7 MHz at 1.67 V).
 
-The rows fail where the CSDA runs on the least current (`doc/hand_sizing.md`, CSDA). Both tail gates sit on vb, so the tails' gate-source voltages add up to the supply, and at 1.62 V and -40 C the thresholds of nfet_01v8 and pfet_01v8 add up to more than that, so the CSDA runs on 11.7 uA at tt and 7.1 uA at ss. The least margins of the rows that hold are cmrr_tt_rcorners at tt_rlow, 1.62 V, -40 C (30.1 dB), bw at ss_rhigh, 85 C (409.2 MHz) and pm at ss_rlow, 27 C (51.9 deg).
+The rows fail where the CSDA runs on the least current (`doc/hand_sizing.md`, CSDA). Both tail gates sit on vb, so the tails' gate-source voltages add up to the supply, and at 1.62 V and -40 C the thresholds of nfet_01v8 and pfet_01v8 add up to more than that, so the CSDA runs on 11.7 uA at tt and 7.1 uA at ss. The least margins of the rows that hold are cmrr_tt_rcorners at tt_rlow, 1.62 V, -40 C (30.1 dB), bw at ss_rhigh, 85 C (409.0 MHz) and pm at ss_rlow, 27 C (51.9 deg).
 
 ## Other rows
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | zt_tt_ff | >= 60 dBOhm | 83.7 dBOhm (met) | tt, -40 C |
-| bw_tt_ff | >= 400 MHz | 490.4 MHz (met) | tt, -40 C |
-| noise_tt_ff | <= 250 nA | 83.7 nA (met) | ff_rlow, 85 C |
+| bw_tt_ff | >= 400 MHz | 490.0 MHz (met) | tt, -40 C |
+| noise_tt_ff | <= 250 nA | 83.6 nA (met) | ff_rlow, 85 C |
 | cmrr_tt_ff | >= 30 dB | 32.0 dB (met) | ff_rlow, 85 C |
 | cmrr_mismatch | >= 30 dB | 31.9 dB (met) | tt, 85 C, sample 4 of 30 |
 | cmrr_mismatch_corners (project row) | >= 30 dB | **20.3 dB**, 30 of 150 samples under the row | ss_rlow, -40 C, sample 8 |
@@ -69,7 +69,7 @@ The rows fail where the CSDA runs on the least current (`doc/hand_sizing.md`, CS
 | area_model | <= 25 % | 1.417 % (met) | model against the bounding box |
 | idd (stretch) | <= 3 mA | 6.35 mA | ff_rlow |
 | area_small (stretch) | <= 2000 um2 | **2021.8 um2** | bounding box |
-| eye (stretch) | >= 80 % | -0.42 % (closed) | ss_rlow (99.68 % or more at the other six corners) |
+| eye (stretch) | >= 80 % | -0.41 % (closed) | ss_rlow (99.68 % or more at the other six corners) |
 
 cmrr_mismatch_corners holds the cmrr row under 30 mismatch samples at every locked corner at its own temperature. At ss_rlow, -40 C the nominal cmrr is 22.9 dB, so all 30 samples fail. At ff_rlow, 85 C, where the nominal cmrr is 32.0 dB, every sample holds (30.5 dB at worst). The row stays on `signoff/pending` with those figures. The supply current stays under the 3 mA stretch row at tt on the extracted cell (2.06 mA) and exceeds it at ff. The cell is 21.8 um2 over the area_small stretch row, which the cell of commit 4813994 met at 1989.8 um2: the wider TIA and pair devices and the longer n tail add height.
 
@@ -77,9 +77,9 @@ cmrr_mismatch_corners holds the cmrr row under 30 mismatch samples at every lock
 
 | Quantity | Schematic | Extracted cell | Run |
 |---|---|---|---|
-| bandwidth at tt, -40 C | 652.8 MHz | 490.4 MHz | `signoff sim signoff/twin_tia_sky130.toml ac --corner tt --schematic` and the sign-off run |
-| bandwidth at tt_rhigh, -40 C | 605.7 MHz | 454.2 MHz | the same, `--corner tt_rhigh` |
-| bandwidth at ss_rhigh, 85 C | 548.1 MHz | 409.2 MHz | the same, `--corner ss_rhigh` |
+| bandwidth at tt, -40 C | 652.8 MHz | 490.0 MHz | `signoff sim signoff/twin_tia_sky130.toml ac --corner tt --schematic` and the sign-off run |
+| bandwidth at tt_rhigh, -40 C | 605.7 MHz | 453.9 MHz | the same, `--corner tt_rhigh` |
+| bandwidth at ss_rhigh, 85 C | 548.1 MHz | 409.0 MHz | the same, `--corner ss_rhigh` |
 | bandwidth at tt, 1.62 V, -40 C | 251.4 MHz | 204.7 MHz | the same, `--at vdd=1.62` |
 | cmrr at tt, 1.62 V, -40 C | 31.4 dB | 31.2 dB | `signoff sim signoff/twin_tia_sky130.toml cmrr --corner tt --at vdd=1.62 --schematic` and the sign-off run |
 | supply current at tt, 27 C | 2.25 mA | 2.06 mA | `signoff sim signoff/twin_tia_sky130.toml ac --corner tt --schematic` and the sign-off run |
