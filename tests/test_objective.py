@@ -1,6 +1,5 @@
 """Sizing objective: rows, points, margins, and one batch scored on the twin TIA"""
 
-import dataclasses
 import math
 import os
 import tomllib
@@ -101,12 +100,15 @@ def test_the_resistor_corner_rows_run_at_tt_over_the_supply_range(target):
         assert {(point.res, point.cap) for point in row.points} == {("high", "high"),
                                                                     ("low", "low")}
         assert len(row.points) == 30
-    point = next(point for point in rows[0].points
-                 if point.corner == "tt_rhigh" and point.vdd == 1.98)
-    header = target.header(point).splitlines()
-    print(f"{point.name}: {[line for line in header if 'vdd' in line or 'res' in line]}")
-    assert ".param vdd=1.98" in header
-    assert header != target.header(dataclasses.replace(point, corner="tt")).splitlines()
+    # Each corner's header takes its own resistor corner and the point's supply
+    for corner, own, other in (("tt_rhigh", "res_high__cap_high", "res_low"),
+                               ("tt_rlow", "res_low__cap_low", "res_high")):
+        point = next(point for point in rows[0].points
+                     if point.corner == corner and point.vdd == 1.98)
+        header = target.header(point)
+        print(f"{point.name}: {[line for line in header.splitlines() if 'res' in line]}")
+        assert ".param vdd=1.98" in header.splitlines()
+        assert own in header and other not in header
 
 
 def test_a_configuration_corner_with_a_locked_name_is_refused():

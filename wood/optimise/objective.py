@@ -130,9 +130,9 @@ def row_points(row, corners):
     return tuple(points)
 
 
-def point_corner(limits, point, config=None):
-    """Return the corner of a point, locked or the configuration's, with the point's own supply."""
-    return dict(corner_table(limits, config)[point.corner], vdd=point.vdd)
+def point_corner(corners, point):
+    """Return the corner of a point from a corner table, with the point's own supply."""
+    return dict(corners[point.corner], vdd=point.vdd)
 
 
 def rows_of(limits, config, guards):
@@ -209,6 +209,7 @@ class Objective:
             self.config = deck.config(block, kit_name, self.base)
         except deck.DeckError as error:
             raise ObjectiveError(str(error))
+        self.corners = corner_table(self.limits, self.config)
         self.rows = rows_of(self.limits, self.config, space.guards(block, self.base))
         set_screens(self.rows, space.screens(block, self.base))
         self.screen = True
@@ -303,8 +304,8 @@ class Objective:
 
     def header(self, point):
         """Return the header of one simulation of a point, seeded as signoff seeds a sample."""
-        return deck.header(self.kit, point_corner(self.limits, point, self.config), point.temp,
-                           self.block, self.base, point.sample)
+        return deck.header(self.kit, point_corner(self.corners, point), point.temp, self.block,
+                           self.base, point.sample)
 
     def deck_text(self, point, netlist_path, counts, trials, samples=None):
         """Return the deck of one process: every trial at a point, or at each of SAMPLES.
@@ -314,8 +315,8 @@ class Objective:
         """
         samples = tuple(samples) if samples else (point.sample,)
         plain = dataclasses.replace(point, sample=None)
-        header = deck.header(self.kit, point_corner(self.limits, point, self.config),
-                             point.temp, self.block, self.base, mismatch=samples != (None,))
+        header = deck.header(self.kit, point_corner(self.corners, point), point.temp, self.block,
+                             self.base, mismatch=samples != (None,))
         circuit, control, defaults = self.circuit(plain, netlist_path, counts)
         controls = batch.control_lines(trials, control, defaults, samples)
         title = point.name

@@ -1,6 +1,6 @@
 # Sign-off of the SKY130 twin TIA
 
-After layout and extraction the hand-sized twin TIA of `doc/hand_sizing.md`, drawn from nfet_01v8, pfet_01v8 and res_high_po only, meets zt, bw, noise, cmrr and pm at tt, at tt with res and cap high and low (tt_rhigh, tt_rlow) and at both ff corners over the five temperatures at their locked supplies (1.8 V and 1.98 V), meets zt and pm at ss as well, and meets zt, noise and cmrr at tt and ff with the supply at 1.62 V and at tt_rhigh and tt_rlow at 1.62 V, 1.8 V and 1.98 V. It fails bw at ss from -40 C up to 50 C with high resistors and up to 27 C with low resistors, noise and cmrr at ss at -40 C, and bw at tt and ff at the low supply: at -40 C bw fails at tt for any supply under 1.76 V (under 1.74 V with typical resistors) and at ff for any supply up to 1.70 V, and at 0 C at tt under 1.68 V, where the self-biased CSDA is starved. Every failing row is on `signoff/pending` with its figure. The figures in this report come from `signoff run signoff/twin_tia_sky130.toml` (signoff 1.6c) on commit 1d3ab5e, and the supplies between 1.62 V and 1.8 V from `signoff sim signoff/twin_tia_sky130.toml ac --corner CORNER --at temp=T --at vdd=V` on the same cell. Every figure of the extracted cell was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. After your own run you can read the same figures in `build/signoff/twin_tia_sky130/spec/values.csv`.
+After layout and extraction the hand-sized twin TIA of `doc/hand_sizing.md`, drawn from nfet_01v8, pfet_01v8 and res_high_po only, meets zt, bw, noise, cmrr and pm at tt, at tt with res and cap high and low (tt_rhigh, tt_rlow) and at both ff corners over the five temperatures at their locked supplies (1.8 V and 1.98 V), meets zt and pm at ss as well, and meets zt, noise and cmrr at tt and ff with the supply at 1.62 V and at tt_rhigh and tt_rlow at 1.62 V, 1.8 V and 1.98 V. It fails bw at ss from -40 C up to 50 C with high resistors and up to 27 C with low resistors, noise and cmrr at ss at -40 C, and bw at tt and ff at the low supply: at -40 C bw fails at tt for any supply under 1.76 V (under 1.74 V with typical resistors) and at ff for any supply up to 1.70 V, and at 0 C at tt under 1.68 V, where the self-biased CSDA is starved. Every failing row is on `signoff/pending` with its figure. The figures in this report come from `signoff run signoff/twin_tia_sky130.toml` (signoff 1.6c) on commit 1d3ab5e, and the supplies between 1.62 V and 1.8 V from `signoff sim signoff/twin_tia_sky130.toml ac --corner CORNER --at temp=T --at vdd=V` on the same cell. Every figure of the extracted cell was simulated on the netlist that signoff extracted from `build/gds/twin_tia.gds` with rc parasitics. After your own run you can read the same figures in `build/signoff/twin_tia_sky130/spec/values.csv`. Two extractions of the same layout do not always write the same RC network, so a run can read the last digit differently: the CI runs of commits 5f78a0e and 18a9aa2, which draw the same cell, gave 409.0 and 409.2 MHz for bw at ss_rhigh, 85 C and 581.0 and 581.5 nA for noise at ss_rlow, -40 C. The tables give the figures of the first.
 
 ## Layout
 
